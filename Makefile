@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+WORKERS ?= 0
+
+.PHONY: library test ci-library install bench
+
+install: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# MAIN JOB
+library: install
+	GLIMMER_WORKERS=$(WORKERS) $(PY) -m glimmerdelay library --config config/library.toml
+	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
+	$(PY) -m glimmerdelay pending --build build/library
+	signoff run signoff/library.toml; status=$$?; \
+	$(PY) -m glimmerdelay report --build build/library --signoff build/signoff/library/report.json \
+		--out reports/library_0p70v.md; exit $$status
+
+# WHAT CI RUNS
+ci-library: install
+	GLIMMER_WORKERS=$(WORKERS) $(PY) -m glimmerdelay library --config config/ci.toml
+
+test: ci-library
+	$(PY) -m pytest -q tests
+	$(PY) -m glimmerdelay pending --build build/ci
+	@echo "signoff/pending:"; cat signoff/pending
+	signoff run signoff/ci.toml
+
+bench: ci-library
+	$(PY) -m glimmerdelay bench --build build/ci

@@ -1,0 +1,276 @@
+import functools
+import glob
+import gzip
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CONFIG = Path(__file__).resolve().parent.parent / "config"
+
+HEADER_NUMBERS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
+)
+HEADER_UNITS = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit",
+)
+
+CELL_NAME = re.compile(r"^([A-Z][A-Z0-9]*?)(x(?:p\d+|\d+(?:p\d+)?))$")
+
+
+class KitError(Exception):
+    pass
+
+
+def drive_number(drive):
+    """Drive strength of a name part such as x2, xp33 or x1p5."""
+    match = re.fullmatch(r"x(\d*)(?:p(\d+))?", drive)
+    if not match or not (match.group(1) or match.group(2)):
+        raise KitError(f"drive '{drive}' is not of the form x2, xp5 or x1p5")
+    whole = match.group(1) or "0"
+    return float(f"{whole}.{match.group(2) or '0'}")
+
+
+def split_name(base):
+    match = CELL_NAME.match(base)
+    if not match:
+        raise KitError(f"cell '{base}' is not a function followed by a drive (such as NAND2xp5)")
+    return match.group(1), match.group(2)
+
+
+def nearest_drive(wanted, drives):
+    """Drive closest to the wanted one; a tie goes to the weaker drive whatever the order."""
+    if not drives:
+        raise KitError("no drive to choose from")
+    target = drive_number(wanted)
+    return min(drives, key=lambda d: (round(abs(drive_number(d) - target), 6), drive_number(d)))
+
+
+@dataclass
+class Cell:
+    name: str           # full kit name, e.g. NAND2xp5_ASAP7_75t_SL
+    function_name: str  # NAND2
+    drive: str          # xp5
+    flavour: str        # SL
+    function: str       # logic in pin names
+    inputs: list
+    output: str
+    requested: str = ""
+    note: str = ""
+
+
+@dataclass
+class Kit:
+    name: str
+    settings: dict
+    functions: dict
+    flavours: dict
+    _cells: dict = field(default_factory=dict)
+    _headers: dict = field(default_factory=dict)
+    _netlists: dict = field(default_factory=dict)
+
+    # PATHS
+    def path(self, key, **fields):
+        text = self.settings[key].format(**fields)
+        expanded = os.path.expandvars(text)
+        if "$" in expanded:
+            raise KitError(f"kit {self.name}: {key} names an unset variable ({text})")
+        return expanded
+
+    def existing(self, key, **fields):
+        pattern = self.path(key, **fields)
+        found = sorted(glob.glob(pattern))
+        if not found:
+            raise KitError(f"kit {self.name}: no file matches {pattern}")
+        return found
+
+    def models(self, process):
+        return self.existing("models", process=process)[0]
+
+    def osdi(self):
+        return self.existing("osdi")[0]
+
+    def suffix(self, flavour):
+        return self.settings["suffix"].format(flavour=flavour)
+
+    # CELL NAMES
+    def names(self, flavour):
+        """Base names found in the netlists, the plain netlists, the shipped Liberty and the LEF."""
+        if flavour in self._cells:
+            return self._cells[flavour]
+        if flavour not in self.flavours:
+            raise KitError(f"kit {self.name} has no flavour '{flavour}' (has {', '.join(self.flavours)})")
+        suffix = self.suffix(flavour)
+        sources = {
+            "netlist": subckt_names(read_text(self.existing("netlist", flavour=flavour)[0])),
+            "plain netlist": subckt_names(read_text(self.existing("plain_netlist", flavour=flavour)[0])),
+            "liberty": set(),
+            "lef": set(),
+        }
+        for path in self.existing("liberty", threshold=self.flavours[flavour]):
+            sources["liberty"] |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\S+?)\"?\s*\)", read_text(path), re.M))
+        for path in self.existing("lef", flavour=flavour):
+            sources["lef"] |= set(re.findall(r"^MACRO\s+(\S+)", read_text(path), re.M))
+        common = set.intersection(*sources.values())
+        bases = {name[: -len(suffix)] for name in common if name.endswith(suffix)}
+        self._cells[flavour] = bases
+        return bases
+
+    def cell(self, request, flavour):
+        """The kit cell for a request such as NAND2xp5, with the nearest drive where that one is missing."""
+        function_name, drive = split_name(request)
+        if function_name not in self.functions:
+            raise KitError(f"function {function_name} has no logic in the kit configuration")
+        drives = []
+        for base in self.names(flavour):
+            try:
+                other_function, other_drive = split_name(base)
+            except KitError:
+                continue
+            if other_function == function_name:
+                drives.append(other_drive)
+        if not drives:
+            raise KitError(f"kit {self.name} has no {function_name} cell in flavour {flavour}")
+        chosen = drive if drive in drives else nearest_drive(drive, drives)
+        note = "" if chosen == drive else f"{request} is not in the kit; the nearest drive {function_name}{chosen} stands in"
+        function = self.functions[function_name]
+        inputs = pins_of(function)
+        name = f"{function_name}{chosen}{self.suffix(flavour)}"
+        ports = self.ports(name, flavour)
+        missing = [pin for pin in inputs + ["Y"] if pin not in ports]
+        if missing:
+            raise KitError(f"{name} has no port {', '.join(missing)} for function {function}")
+        return Cell(name, function_name, chosen, flavour, function, inputs, "Y", request, note)
+
+    # NETLISTS
+    def ports(self, name, flavour):
+        blocks = subckt_blocks(read_text(self.existing("netlist", flavour=flavour)[0]))
+        if name not in blocks:
+            raise KitError(f"{name} is not in the netlist of flavour {flavour}")
+        return blocks[name].split("\n", 1)[0].split()[2:]
+
+    def netlist(self, cell, plain=False):
+        """Subcircuit text of the cell for ngspice, with OSDI device names and no fin width."""
+        if (cell.name, plain) in self._netlists:
+            return self._netlists[(cell.name, plain)]
+        key = "plain_netlist" if plain else "netlist"
+        blocks = subckt_blocks(read_text(self.existing(key, flavour=cell.flavour)[0]))
+        wanted = [cell.name] if plain else [cell.name] + [n for n in blocks if n.startswith(f"PM_{cell.name}%")]
+        if cell.name not in blocks:
+            raise KitError(f"{cell.name} is not in {self.settings[key]}")
+        text = "\n".join(osdi_devices(blocks[name]) for name in wanted) + "\n"
+        self._netlists[(cell.name, plain)] = text
+        return text
+
+    # SHIPPED LIBERTY
+    def header(self, flavour):
+        if flavour in self._headers:
+            return self._headers[flavour]
+        values = None
+        for path in self.existing("liberty", threshold=self.flavours[flavour]):
+            header = parse_header(read_text(path), path)
+            if values is None:
+                values = header
+            elif header != values:
+                differing = sorted(k for k in values if values[k] != header.get(k))
+                raise KitError(f"{path}: header differs from the other libraries of {flavour} in {', '.join(differing)}")
+        self._headers[flavour] = values
+        return values
+
+    def area(self, cell):
+        for path in self.existing("lef", flavour=cell.flavour):
+            text = read_text(path)
+            match = re.search(rf"^MACRO\s+{re.escape(cell.name)}\s*$(.*?)^END\s+{re.escape(cell.name)}", text, re.M | re.S)
+            if match:
+                size = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1))
+                if not size:
+                    raise KitError(f"{path}: {cell.name} has no SIZE")
+                return round(float(size.group(1)) * float(size.group(2)), 6)
+        raise KitError(f"{cell.name} is not in the LEF of flavour {cell.flavour}")
+
+
+def load(name, config=CONFIG):
+    path = Path(config) / "kit.toml"
+    if not path.is_file():
+        raise KitError(f"kit configuration {path} is missing")
+    with open(path, "rb") as handle:
+        kits = tomllib.load(handle)
+    if name not in kits:
+        raise KitError(f"kit '{name}' is not on this machine (known: {', '.join(kits)})")
+    settings = dict(kits[name])
+    functions = settings.pop("functions")
+    flavours = settings.pop("flavours")
+    return Kit(name, settings, functions, flavours)
+
+
+@functools.lru_cache(maxsize=64)
+def read_text(path):
+    try:
+        if str(path).endswith(".gz"):
+            with gzip.open(path, "rt") as handle:
+                return handle.read()
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error}") from error
+
+
+def subckt_names(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+
+
+@functools.lru_cache(maxsize=8)
+def subckt_blocks(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.I | re.S):
+        blocks[match.group(1)] = match.group(0)
+    return blocks
+
+
+def osdi_devices(block):
+    """Continuation lines joined, inline comments dropped, M lines renamed N and stripped of W."""
+    joined = re.sub(r"\n\+", " ", block)
+    lines = []
+    for line in joined.splitlines():
+        line = re.sub(r"\s\$.*$", "", line).rstrip()
+        if re.match(r"^[Mm]", line):
+            line = "N" + re.sub(r"\s+[Ww]=\S+", "", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def pins_of(function):
+    names = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)
+    ordered = []
+    for name in names:
+        if name not in ordered:
+            ordered.append(name)
+    return ordered
+
+
+def parse_header(text, path="liberty"):
+    head = re.split(r"^\s*cell\s*\(", text, maxsplit=1, flags=re.M)[0]
+    header = {}
+    for key in HEADER_NUMBERS:
+        match = re.search(rf"^\s*{key}\s*:\s*([^;\n]*);", head, re.M)
+        if not match:
+            raise KitError(f"{path}: header has no {key}")
+        try:
+            header[key] = float(match.group(1).strip().strip('"'))
+        except ValueError as error:
+            raise KitError(f"{path}: {key} is '{match.group(1).strip()}', not a number") from error
+    for key in HEADER_UNITS:
+        match = re.search(rf"^\s*{key}\s*:\s*\"?([0-9.]+)\s*([A-Za-z]+)\"?\s*;", head, re.M)
+        if not match:
+            raise KitError(f"{path}: header has no readable {key}")
+        header[key] = (float(match.group(1)), match.group(2))
+    match = re.search(r"^\s*capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([A-Za-z]+)\s*\)\s*;", head, re.M)
+    if not match:
+        raise KitError(f"{path}: header has no readable capacitive_load_unit")
+    header["capacitive_load_unit"] = (float(match.group(1)), match.group(2))
+    return header

@@ -1,0 +1,377 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import arcs as arcs_module
+from . import kit as kit_module
+from .spice import Job, MeasureMissing, render
+
+SETTLE_PS = 20.0
+LEVEL_SHARE = 0.02          # output must be this close to its rail before the next edge
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    window_ps: float
+    window_ps_per_ff: float
+
+
+@dataclass
+class ArcTables:
+    """Tables of one arc at one side state, indexed [slew, load]."""
+    cell_rise: np.ndarray
+    cell_fall: np.ndarray
+    rise_transition: np.ndarray
+    fall_transition: np.ndarray
+    rise_energy: np.ndarray
+    fall_energy: np.ndarray
+
+
+@dataclass
+class CellResult:
+    cell: object
+    arcs: list
+    slews: list
+    loads: list
+    loads_start: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)          # (pin, state label) -> ArcTables
+    capacitance: dict = field(default_factory=dict)     # pin -> (rise, fall) in fF
+    leakage: dict = field(default_factory=dict)         # when -> pW
+    misses: list = field(default_factory=list)          # (pin, quantity, slew, load, error text)
+    refinement: list = field(default_factory=list)      # half-tolerance misses left after the last round
+    dropped: list = field(default_factory=list)         # pins left out of the Liberty
+
+    def default(self, pin):
+        """Largest delay and largest transition over the side states at each point.
+
+        The transition of the slowest-delay state would jump where two states cross (XOR2xp5 A to Y
+        near 330 ps input at 0.36 fF), which no table between points can follow.
+        """
+        arc = next(a for a in self.arcs if a.pin == pin)
+        stack = [self.tables[(pin, state.label())] for state in arc.states]
+        merged = {}
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            merged[delay] = np.array([getattr(t, delay) for t in stack]).max(axis=0)
+            merged[transition] = np.array([getattr(t, transition) for t in stack]).max(axis=0)
+        energies = {name: np.array([getattr(t, name) for t in stack]).mean(axis=0) for name in ("rise_energy", "fall_energy")}
+        return ArcTables(merged["cell_rise"], merged["cell_fall"], merged["rise_transition"],
+                         merged["fall_transition"], energies["rise_energy"], energies["fall_energy"])
+
+
+def thresholds(header):
+    """Delay and slew levels as shares of the swing, from the library header."""
+    share = {key: header[key] / 100.0 for key in header if key.endswith(("_rise", "_fall")) and "pct" in key}
+    if abs(share["input_threshold_pct_rise"] - share["input_threshold_pct_fall"]) > 1e-9:
+        raise CharacterisationError("rise and fall input thresholds differ; the deck measures one level")
+    if abs(share["output_threshold_pct_rise"] - share["output_threshold_pct_fall"]) > 1e-9:
+        raise CharacterisationError("rise and fall output thresholds differ; the deck measures one level")
+    if abs(share["input_threshold_pct_rise"] - share["output_threshold_pct_rise"]) > 1e-9:
+        raise CharacterisationError("input and output delay thresholds differ; the deck measures one level")
+    return share
+
+
+def ramp_ps(slew, share, derate):
+    """Full 0 to 100% ramp whose lower-to-upper time, times the derate, is the index value."""
+    return slew / derate / (share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"])
+
+
+def window_ps(corner, slew_ramp, load):
+    return 2.0 * slew_ramp + corner.window_ps + corner.window_ps_per_ff * load
+
+
+class Characteriser:
+    def __init__(self, kit, corner, runner, grids):
+        self.kit = kit
+        self.corner = corner
+        self.runner = runner
+        self.grids = grids
+        self.models = kit.models(corner.process)
+
+    # DECKS
+    def ports(self, cell):
+        return " ".join(port.lower() for port in self.kit.ports(cell.name, cell.flavour))
+
+    def arc_job(self, cell, arc, state, slew, load):
+        header = self.kit.header(cell.flavour)
+        share = thresholds(header)
+        vdd = self.corner.vdd
+        ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
+        low, high = share["slew_lower_threshold_pct_rise"] * vdd, share["slew_upper_threshold_pct_rise"] * vdd
+        edge_a, edge_b = ("rise", "fall") if state.positive else ("fall", "rise")
+        sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in state.values)
+        label = f"{cell.name}/{arc.pin}/{state.label()}/{slew:g}ps/{load:g}fF"
+
+        def make(scale):
+            window = window_ps(self.corner, ramp, load) * scale
+            t_rise = SETTLE_PS
+            t_fall = t_rise + ramp + window
+            t_last = t_fall + ramp + window
+            step = min(ramp / 10.0, window / 400.0)
+            return render(
+                "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
+                sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
+                t_rise=fmt(t_rise), t_rise_end=fmt(t_rise + ramp), t_fall=fmt(t_fall),
+                t_fall_end=fmt(t_fall + ramp), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0), step=fmt(step),
+                quiet_a=fmt(t_fall - window / 10), settled_a=fmt(t_fall - window / 100),
+                quiet_b=fmt(t_last - window / 10),
+                v_mid=fmt(share["input_threshold_pct_rise"] * vdd), edge_a=edge_a, edge_b=edge_b,
+                v_a_from=fmt(low if edge_a == "rise" else high), v_a_to=fmt(high if edge_a == "rise" else low),
+                v_b_from=fmt(low if edge_b == "rise" else high), v_b_to=fmt(high if edge_b == "rise" else low),
+            )
+
+        def check(values):
+            rail_a = vdd if edge_a == "rise" else 0.0
+            for name, rail in (("level_start", vdd - rail_a), ("level_a", rail_a), ("level_b", vdd - rail_a)):
+                if abs(values[name] - rail) > LEVEL_SHARE * vdd:
+                    raise MeasureMissing(f"{label}: {name} is {values[name]:.4f} V, not settled at {rail} V")
+
+        expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "leak") for edge in "ab"]
+        expected += ["level_start", "level_a", "level_b", "window_a", "window_b"]
+        return Job(label, make, expected, {"cell.sp": self.kit.netlist(cell)}, check=check)
+
+    def leakage_job(self, cell, inputs, prints=()):
+        vdd = self.corner.vdd
+        sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in inputs.items())
+        label = f"{cell.name}/" + "".join(f"{pin}{level}" for pin, level in inputs.items())
+        text = render("leakage.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
+                      inputs=sources, cell=cell.name, ports=self.ports(cell),
+                      prints="\n".join(f"print {name}" for name in prints))
+        expected = ["i(vdd)"] + [name.lower() for name in prints]
+        return Job(label, lambda scale: text, expected, {"cell.sp": self.kit.netlist(cell)}, retry=False)
+
+    # PRE-PASS
+    def prepass(self, cells):
+        """Output slews at each cell's smallest and largest load, at two probe slews and at the candidate last index."""
+        probes = [p * self.corner.window_ps / 60.0 for p in self.grids["slew"]["probe_ps"]]
+        arcs = [(cell, arc, state) for cell in cells for arc in arcs_module.derive(cell.function, cell.inputs)
+                for state in arc.states]
+        jobs = []
+        for cell, arc, state in arcs:
+            loads = self.loads(cell)
+            for slew in probes:
+                for load in (loads[0], loads[-1]):
+                    jobs.append((load == loads[0], self.arc_job(cell, arc, state, slew, load)))
+        results = self.runner.run("prepass", [job for _, job in jobs])
+        smallest = min(ps(v[k]) for (first, _), v in zip(jobs, results) if first for k in ("slew_a", "slew_b"))
+        largest = max(ps(v[k]) for (first, _), v in zip(jobs, results) if not first for k in ("slew_a", "slew_b"))
+
+        # Output slew at the largest load still grows with the input slew, so probe once more at the last index
+        last = self.slew_index(smallest, largest)[-1]
+        again = [self.arc_job(cell, arc, state, last, self.loads(cell)[-1]) for cell, arc, state in arcs]
+        results = self.runner.run("prepass", again)
+        largest = max([largest] + [ps(v[k]) for v in results for k in ("slew_a", "slew_b")])
+        return smallest, largest
+
+    def slew_index(self, smallest, largest):
+        rule = self.grids["slew"]
+        first = smallest * rule["below"]
+        last = largest * rule["above"]
+        return geometric(first, last, rule["ratio"])
+
+    # TABLES
+    def characterise(self, cells, slews):
+        results = [CellResult(cell, arcs_module.derive(cell.function, cell.inputs), list(slews), self.loads(cell),
+                              self.loads(cell)) for cell in cells]
+        runs = {}
+        rounds = self.grids["refine"]["rounds"]
+        for round_index in range(rounds + 1):
+            self.run_points(results, runs, grid=True)
+            self.run_points(results, runs, grid=False)
+            grew = False
+            for result in results:
+                self.fill(result, runs)
+                misses = self.centre_misses(result, runs, self.grids["refine"])
+                if not misses:
+                    continue
+                if round_index == rounds:
+                    result.refinement = misses
+                    continue
+                slews, loads = set(result.slews), set(result.loads)
+                for miss in misses:
+                    for axis in refine_axes(miss["table"], result.slews, result.loads, miss["i"], miss["j"]):
+                        if axis == "slew":
+                            slews.add(round((result.slews[miss["i"]] + result.slews[miss["i"] + 1]) / 2, 4))
+                        else:
+                            loads.add(round((result.loads[miss["j"]] + result.loads[miss["j"] + 1]) / 2, 4))
+                result.slews, result.loads = sorted(slews), sorted(loads)
+                grew = True
+            if not grew:
+                break
+        for result in results:
+            result.misses = self.centre_misses(result, runs, self.grids["arc"])
+            result.dropped = sorted({miss["pin"] for miss in result.misses})
+            self.capacitance(result, runs)
+        return results
+
+    def loads(self, cell):
+        """The x1 load index, halved for drives below x1 and doubled for each doubling above."""
+        drive = kit_module.drive_number(cell.drive)
+        scale = 0.5 if drive < 1 else 2.0 ** math.floor(math.log2(drive))
+        return [round(load * scale, 4) for load in self.grids["loads"]]
+
+    def points(self, result, grid):
+        if grid:
+            return [(s, l) for s in result.slews for l in result.loads]
+        return [((a + b) / 2, (c + d) / 2) for a, b in zip(result.slews, result.slews[1:])
+                for c, d in zip(result.loads, result.loads[1:])]
+
+    def run_points(self, results, runs, grid):
+        wanted = []
+        for result in results:
+            for arc in result.arcs:
+                for state in arc.states:
+                    for slew, load in self.points(result, grid):
+                        key = (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
+                        if key not in runs:
+                            wanted.append((key, self.arc_job(result.cell, arc, state, slew, load)))
+        values = self.runner.run("tables", [job for _, job in wanted])
+        for (key, _), value in zip(wanted, values):
+            runs[key] = value
+
+    def measured(self, value, state):
+        """Delay, transition and energy of the output rise and fall from one run."""
+        vdd = self.corner.vdd
+        rise, fall = ("a", "b") if state.positive else ("b", "a")
+        out = {
+            "cell_rise": ps(value[f"delay_{rise}"]), "cell_fall": ps(value[f"delay_{fall}"]),
+            "rise_transition": ps(value[f"slew_{rise}"]), "fall_transition": ps(value[f"slew_{fall}"]),
+        }
+        for edge, name in ((rise, "rise_energy"), (fall, "fall_energy")):
+            out[name] = supply_energy_fj(value, edge, vdd)
+        return out
+
+    def fill(self, result, runs):
+        for arc in result.arcs:
+            for state in arc.states:
+                shape = (len(result.slews), len(result.loads))
+                arrays = {name: np.zeros(shape) for name in ArcTables.__dataclass_fields__}
+                for i, slew in enumerate(result.slews):
+                    for j, load in enumerate(result.loads):
+                        key = (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
+                        figures = self.measured(runs[key], state)
+                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                            arrays[name][i, j] = figures[name]
+                        arrays["rise_energy"][i, j] = figures["rise_energy"] - load * vdd_squared(self.corner)
+                        arrays["fall_energy"][i, j] = figures["fall_energy"]
+                result.tables[(arc.pin, state.label())] = ArcTables(**arrays)
+
+    def centre_misses(self, result, runs, tolerance):
+        """Bilinear value at every cell centre against the run there, per side state and default group."""
+        misses = []
+        for arc in result.arcs:
+            groups = [(state.label(), result.tables[(arc.pin, state.label())], [state]) for state in arc.states]
+            if len(arc.states) > 1:
+                groups.append(("default", result.default(arc.pin), list(arc.states)))
+            for label, tables, states in groups:
+                for i in range(len(result.slews) - 1):
+                    for j in range(len(result.loads) - 1):
+                        slew = (result.slews[i] + result.slews[i + 1]) / 2
+                        load = (result.loads[j] + result.loads[j + 1]) / 2
+                        centre = [self.measured(runs[(result.cell.name, arc.pin, state.label(), round(slew, 6),
+                                                      round(load, 6))], state) for state in states]
+                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                            table = getattr(tables, name)
+                            bilinear = table[i:i + 2, j:j + 2].mean()
+                            run = max(figures[name] for figures in centre)
+                            error = bilinear - run
+                            if abs(error) > max(tolerance["percent"] / 100 * abs(run), tolerance["ps"]):
+                                misses.append({
+                                    "pin": arc.pin, "name": name, "i": i, "j": j, "table": table,
+                                    "text": f"{arc.pin} {label} {name} at {slew:.4g} ps, {load:.4g} fF: table "
+                                            f"{bilinear:.3f} ps, run {run:.3f} ps ({100 * error / run:+.1f}%)",
+                                })
+        return misses
+
+    # PIN CAPACITANCE
+    def capacitance(self, result, runs):
+        """Charge over swing at the second slew and the first load, averaged over side states."""
+        slew, load = result.slews[min(1, len(result.slews) - 1)], result.loads[0]
+        for arc in result.arcs:
+            rises, falls = [], []
+            for state in arc.states:
+                value = runs[(result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))]
+                rises.append(input_capacitance_ff(value["charge_in_a"], self.corner.vdd))
+                falls.append(input_capacitance_ff(value["charge_in_b"], self.corner.vdd))
+            result.capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
+
+    # LEAKAGE
+    def leakage(self, results):
+        wanted = []
+        for result in results:
+            for inputs in arcs_module.input_states(result.cell.inputs):
+                wanted.append((result, inputs, self.leakage_job(result.cell, inputs)))
+        values = self.runner.run("leakage", [job for _, _, job in wanted])
+        for (result, inputs, _), value in zip(wanted, values):
+            when = " & ".join((pin if level else f"!{pin}") for pin, level in inputs.items())
+            result.leakage[when] = leakage_pw(value["i(vdd)"], self.corner.vdd)
+
+
+# FIGURES
+def ps(seconds):
+    return seconds * 1e12
+
+
+def fmt(number):
+    return f"{number:.6g}"
+
+
+def vdd_squared(corner):
+    return corner.vdd ** 2
+
+
+def supply_energy_fj(value, edge, vdd):
+    """Energy the supply gives over one edge's window, less its leakage over the same window, in fJ."""
+    window = value[f"window_{edge}"]
+    charge = -value[f"charge_vdd_{edge}"]
+    leak = -value[f"leak_{edge}"]
+    return (charge - leak * window) * vdd * 1e15
+
+
+def input_capacitance_ff(charge, vdd):
+    return abs(charge) / vdd * 1e15
+
+
+def leakage_pw(current, vdd):
+    return -current * vdd * 1e12
+
+
+def refine_axes(table, slews, loads, i, j):
+    """Axes whose midpoint error, from the second divided difference times h squared over 4, is large.
+
+    A function linear in one axis has a raw second difference on a geometric grid but no divided
+    one, so only the curved axis gets a point.
+    """
+    def estimate(axis):
+        points = slews if axis == "slew" else loads
+        index = i if axis == "slew" else j
+        if len(points) < 3:
+            return math.inf
+        start = min(max(index - 1, 0), len(points) - 3)
+        x = points[start:start + 3]
+        width = points[index + 1] - points[index]
+        worst = 0.0
+        for other in ((j, j + 1) if axis == "slew" else (i, i + 1)):
+            f = [table[start + k, other] if axis == "slew" else table[other, start + k] for k in range(3)]
+            divided = ((f[2] - f[1]) / (x[2] - x[1]) - (f[1] - f[0]) / (x[1] - x[0])) / (x[2] - x[0])
+            worst = max(worst, abs(divided) * width * width / 4)
+        return worst
+
+    errors = {"slew": estimate("slew"), "load": estimate("load")}
+    largest = max(errors.values())
+    return [axis for axis, error in errors.items() if error >= largest / 2]
+
+
+def geometric(first, last, ratio):
+    if not (0 < first < last) or ratio <= 1:
+        raise CharacterisationError(f"cannot spread an index from {first} to {last} with ratio {ratio}")
+    count = max(2, math.ceil(math.log(last / first) / math.log(ratio) - 1e-9) + 1)
+    return [round(first * (last / first) ** (k / (count - 1)), 4) for k in range(count)]

@@ -1,0 +1,110 @@
+import pytest
+
+from conftest import ROOT
+from glimmerdelay import kit as kit_module
+from glimmerdelay.kit import KitError
+
+CELLS = ["INVx2", "NAND2xp5", "NOR3xp33", "AOI21xp5", "XOR2xp5", "MAJIxp5"]
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(KitError, match="nokit"):
+        kit_module.load("nokit")
+
+
+def test_missing_kit_file_is_named():
+    kit = kit_module.load("asap7", ROOT / "tests" / "cases" / "kit_missing_file")
+    with pytest.raises(KitError, match="_absent.pm"):
+        kit.models("TT")
+
+
+def test_missing_configuration_is_named(tmp_path):
+    with pytest.raises(KitError, match="kit.toml"):
+        kit_module.load("asap7", tmp_path)
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_every_requested_cell_is_in_the_kit(kit, flavour):
+    for request in CELLS:
+        cell = kit.cell(request, flavour)
+        assert cell.name == f"{request}_ASAP7_75t_{flavour}"
+        assert cell.note == ""
+        assert kit.area(cell) > 0
+
+
+def test_missing_drive_takes_the_nearest(kit):
+    cell = kit.cell("NAND2xp4", "R")
+    assert cell.name == "NAND2xp33_ASAP7_75t_R"
+    assert "NAND2xp33" in cell.note
+
+
+@pytest.mark.parametrize("drives", [["xp33", "xp67"], ["xp67", "xp33"]])
+def test_drive_tie_goes_to_the_weaker_in_either_order(drives):
+    assert kit_module.nearest_drive("xp5", drives) == "xp33"
+
+
+@pytest.mark.parametrize("drives", [["x1", "x2"], ["x2", "x1"]])
+def test_nearest_drive_in_either_order(drives):
+    assert kit_module.nearest_drive("x1p67", drives) == "x2"
+
+
+def test_function_without_a_cell_is_an_error():
+    kit = kit_module.load("asap7", ROOT / "tests" / "cases" / "kit_one_function")
+    with pytest.raises(KitError, match="no NAND7 cell"):
+        kit.cell("NAND7xp5", "R")
+
+
+def test_function_without_logic_is_an_error(kit):
+    with pytest.raises(KitError, match="no logic"):
+        kit.cell("DFFHQNx1", "R")
+
+
+@pytest.mark.parametrize("name, value", [("x2", 2.0), ("xp5", 0.5), ("xp33", 0.33), ("x1p5", 1.5), ("x13", 13.0)])
+def test_drive_numbers(name, value):
+    assert kit_module.drive_number(name) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("name", ["x", "xp", "2", "xq5"])
+def test_garbled_drive_is_an_error(name):
+    with pytest.raises(KitError):
+        kit_module.drive_number(name)
+
+
+def test_header_values(kit):
+    header = kit.header("R")
+    assert header["nom_voltage"] == 0.7
+    assert header["nom_temperature"] == 25
+    assert header["slew_lower_threshold_pct_rise"] == 10
+    assert header["slew_upper_threshold_pct_fall"] == 90
+    assert header["slew_derate_from_library"] == 1
+    assert header["time_unit"] == (1.0, "ps")
+    assert header["capacitive_load_unit"] == (1.0, "ff")
+
+
+def test_garbled_header_value_is_an_error():
+    text = (ROOT / "tests" / "cases" / "header_garbled.lib").read_text()
+    with pytest.raises(KitError, match="nom_voltage"):
+        kit_module.parse_header(text, "header_garbled.lib")
+
+
+def test_missing_header_value_is_an_error():
+    text = (ROOT / "tests" / "cases" / "header_garbled.lib").read_text()
+    text = text.replace("0.7V", "0.7").replace("  nom_process : 1;\n", "")
+    with pytest.raises(KitError, match="nom_process"):
+        kit_module.parse_header(text)
+
+
+def test_netlist_devices_are_rewritten_for_osdi(kit):
+    cell = kit.cell("XOR2xp5", "SL")
+    for plain in (False, True):
+        text = kit.netlist(cell, plain=plain)
+        devices = [line for line in text.splitlines() if line[:1] in "MmNn" and "mos_" in line]
+        assert len(devices) == 10
+        assert all(line.startswith("N") and " W=" not in line.upper() and "nfin=" in line for line in devices)
+        assert "$" not in text and "\n+" not in text
+
+
+def test_ports_follow_each_netlist(kit):
+    cell = kit.cell("INVx2", "R")
+    assert kit.ports(cell.name, "R") == ["VSS", "VDD", "A", "Y"]
+    assert kit.netlist(cell, plain=True).splitlines()[0].split()[2:] == ["A", "VDD", "VSS", "Y"]

@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from glimmerdelay import arcs, nldm
+from glimmerdelay.kit import Cell
+
+SLEWS = [2.0, 4.0, 8.0, 16.0, 32.0]
+LOADS = [0.36, 0.72, 1.44, 2.88]
+
+
+# INDEX
+def test_geometric_index_keeps_each_step_within_the_ratio():
+    index = nldm.geometric(3.1, 577.0, 2.0)
+    assert index[0] == pytest.approx(3.1) and index[-1] == pytest.approx(577.0)
+    assert max(b / a for a, b in zip(index, index[1:])) <= 2.0 + 1e-6
+    assert len(index) == 9
+
+
+def test_geometric_index_just_past_a_power_of_two_adds_a_point():
+    assert len(nldm.geometric(1.0, 256.0, 2.0)) == 9
+    assert len(nldm.geometric(1.0, 256.5, 2.0)) == 10
+
+
+@pytest.mark.parametrize("first, last, ratio", [(0.0, 10.0, 2.0), (10.0, 5.0, 2.0), (1.0, 10.0, 1.0)])
+def test_geometric_index_refuses_bad_ranges(first, last, ratio):
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.geometric(first, last, ratio)
+
+
+def test_loads_scale_with_drive(grids, corner):
+    characteriser = nldm.Characteriser.__new__(nldm.Characteriser)
+    characteriser.grids = grids
+
+    def cell(drive):
+        return Cell("X", "INV", drive, "R", "!A", ["A"], "Y")
+    assert characteriser.loads(cell("xp33"))[-1] == pytest.approx(23.04)
+    assert characteriser.loads(cell("x1"))[0] == pytest.approx(0.36)
+    assert characteriser.loads(cell("x2"))[-1] == pytest.approx(92.16)
+    assert characteriser.loads(cell("x3"))[-1] == pytest.approx(92.16)
+
+
+# REFINEMENT AXIS
+def table_of(function):
+    return np.array([[function(s, l) for l in LOADS] for s in SLEWS])
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (3, 2), (2, 1)])
+def test_curved_load_axis_alone_gets_a_point(i, j):
+    table = table_of(lambda s, l: 3.0 * s + 40.0 * l * l)
+    assert nldm.refine_axes(table, SLEWS, LOADS, i, j) == ["load"]
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (3, 2)])
+def test_curved_slew_axis_alone_gets_a_point(i, j):
+    table = table_of(lambda s, l: 0.5 * s * s + 7.0 * l)
+    assert nldm.refine_axes(table, SLEWS, LOADS, i, j) == ["slew"]
+
+
+def test_both_axes_when_both_curve_alike():
+    table = table_of(lambda s, l: (s / 16.0) ** 2 + (l / 1.44) ** 2)
+    assert nldm.refine_axes(table, SLEWS, LOADS, 3, 2) == ["slew", "load"]
+
+
+def test_two_point_axis_is_always_refined():
+    table = table_of(lambda s, l: 3.0 * s + 2.0 * l)[:, :2]
+    assert "load" in nldm.refine_axes(table, SLEWS, LOADS[:2], 1, 0)
+
+
+# CENTRE INTERPOLATION
+def test_centre_value_in_the_last_interval_with_unequal_corners():
+    table = np.array([[1.0, 2.0, 4.0], [3.0, 7.0, 13.0], [5.0, 11.0, 29.0]])
+    assert table[1:3, 1:3].mean() == pytest.approx((7.0 + 13.0 + 11.0 + 29.0) / 4)
+    assert table[0:2, 0:2].mean() == pytest.approx(13.0 / 4)
+
+
+# THRESHOLDS AND RAMP
+def header(**changes):
+    values = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+              "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+              "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
+              "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0}
+    values.update(changes)
+    return values
+
+
+def test_ramp_spans_the_slew_thresholds():
+    share = nldm.thresholds(header())
+    assert nldm.ramp_ps(20.0, share, 1.0) == pytest.approx(25.0)
+    assert nldm.ramp_ps(20.0, share, 0.5) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("key", ["input_threshold_pct_fall", "output_threshold_pct_rise"])
+def test_unequal_delay_thresholds_are_refused(key):
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.thresholds(header(**{key: 40.0}))
+
+
+# FIGURES
+def test_supply_energy_by_hand():
+    value = {"window_a": 1e-9, "charge_vdd_a": -2e-15, "leak_a": -1e-7}
+    assert nldm.supply_energy_fj(value, "a", 0.7) == pytest.approx((2e-15 - 1e-16) * 0.7 * 1e15)
+
+
+def test_capacitance_and_leakage_units():
+    assert nldm.input_capacitance_ff(-0.7e-15, 0.7) == pytest.approx(1.0)
+    assert nldm.leakage_pw(-1e-10, 0.7) == pytest.approx(70.0)
+
+
+# DEFAULT GROUP
+def default_of(first, second):
+    arc = arcs.derive("A ^ B", ["A", "B"])[0]
+    result = nldm.CellResult(Cell("X", "XOR2", "xp5", "SL", "A ^ B", ["A", "B"], "Y"), [arc], [1.0, 2.0], [1.0, 2.0])
+    for state, values in zip(arc.states, (first, second)):
+        result.tables[("A", state.label())] = nldm.ArcTables(*[np.array(v, dtype=float) for v in values])
+    return result.default("A")
+
+
+def tables(delay, transition):
+    energy = [[0.0, 0.0], [0.0, 0.0]]
+    return (delay, delay, transition, transition, energy, energy)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_takes_largest_delay_and_transition_in_either_order(order):
+    slow = tables([[5.0, 9.0], [2.0, 4.0]], [[1.0, 8.0], [3.0, 3.0]])
+    fast = tables([[4.0, 10.0], [3.0, 1.0]], [[2.0, 7.0], [1.0, 6.0]])
+    pair = (slow, fast) if order == 0 else (fast, slow)
+    merged = default_of(*pair)
+    assert merged.cell_rise.tolist() == [[5.0, 10.0], [3.0, 4.0]]
+    assert merged.rise_transition.tolist() == [[2.0, 8.0], [3.0, 6.0]]

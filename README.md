@@ -1,0 +1,39 @@
+# glimmerdelay
+
+glimmerdelay characterises ASAP7 combinational cells from its own ngspice runs and writes Liberty files that OpenSTA and Yosys read. It targets the near- and subthreshold supplies of a sensor chip for which the kit ships no timing data. The cells are INVx2, NAND2xp5, NOR3xp33, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours.
+
+## Set-up and use
+
+The two commands below do all set-up. Each makes a Python 3.11 virtual environment under `build/venv` and installs numpy, scipy, pandas, matplotlib and pytest from PyPI.
+
+| Command | What it does |
+|---|---|
+| `make library` | Characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
+
+`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel (the default is one per core).
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ngspice with OSDI | every simulation, with the kit's BSIM-CMG model |
+| OpenSTA (`sta`) and Yosys | read by signoff |
+| `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ASAP7 in `$PDK_ROOT` and the flow platform in `$FLOW_HOME` | models, netlists, LEF and the header values of the shipped Liberty |
+
+`signoff run` ends with one verdict line. SIGNOFF PASS is the only verdict that signs a library off. SIGNOFF OPEN, PARTIAL, FAIL and ERROR are not sign-off.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| `glimmerdelay/` | kit access, ngspice runs, arcs, NLDM tables, Liberty and Verilog writers, the pending-list check |
+| `decks/` | SPICE deck templates |
+| `config/` | kit, corners, grids, run budgets and the two build configurations |
+| `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
+| `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
+| `lib/` | a small committed Liberty sample |
+| `reports/` | short reports, each naming the run that made it |
+| `doc/` | method notes and the design review table |
+| `tests/` | pytest cases, with inputs we wrote in `tests/cases/` |
