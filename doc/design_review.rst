@@ -1,0 +1,149 @@
+Design review table
+===================
+
+Each row is a failing case found against the plan, with its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet keeps its row here and stands in ``signoff/pending`` under the key given.
+
+Plan review
+-----------
+
+The eight findings of the plan's first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Nominal delay at an unseen supply taken log-linearly between neighbouring corners comes out 14% high at 0.40 V for INVx2_R.
+     - high
+     - ln(delay) on a monotone cubic through all corners with a supply midpoint rule. Not built yet.
+     - ``glimmer:surrogate:supply_interpolation``
+   * - 2
+     - A tail width within 15% was taken to imply the percentile within 15%; at 0.30 V p5 can be 19 to 27% off and pass.
+     - high
+     - p5 and p95 gated directly at 15%. Not built yet.
+     - ``glimmer:surrogate:unseen_points``
+   * - 3
+     - LVF sigmas measured from the mean while ``cell_rise`` holds the nominal give optimistic late percentiles.
+     - high
+     - Early and late sigma about the nominal, moments carry the mean shift, OpenSTA read-back. Not built yet.
+     - ``glimmer:liberty:lvf``, ``glimmer:liberty:readback``
+   * - 4
+     - One slew index for every flavour leaves SL cells at 0.30 V three times below the first index, and NOR3xp33_R at 0.70 V past the last.
+     - high
+     - Built, and widened after the second review: the input index of every cell at a corner spans the output slews of every cell in that Liberty (see case 3 below). A pre-pass sets the range and a coverage check reads every table.
+     - ``tests/test_build.py`` coverage and first-index tests on the CI sample; signoff arcs on ``signoff/ci.toml``
+   * - 5
+     - Statistics gated at 50 samples with the normal-formula standard error fail a correct design on most seeds.
+     - high
+     - 200 samples, standard errors from the sample itself. Not built yet.
+     - ``glimmer:montecarlo:statistics``
+   * - 6
+     - Real DMA switches of 4 fins lower the sigma estimate by 15 to 17% on the exact 21 x 21 network.
+     - medium
+     - Off gates at -0.2 V, on gates at 1.0 V, compared with ideal switches. Not built yet.
+     - ``glimmer:dma:switches``
+   * - 7
+     - A percentile swap in shared statistics changes fit and reference alike; the threshold-sign test's slow-tail clause fails a correct design half the time.
+     - high
+     - Swap test reads the written Liberty at 0.35 V; the sign test shifts one device by +3 sigma. Not built yet.
+     - ``glimmer:fault:percentile_swap``, ``glimmer:fault:threshold_sign``
+   * - 8
+     - Budgets: CI nominal tables overrun 60 minutes, draws named by cell give every instance on a path the same shift, the full library was not budgeted.
+     - high
+     - Built for this release: both edges in one transient, a run-count budget per step that fails the build when exceeded, run counts and seconds per step from ``make bench``, and a deck cache that makes the library run resumable. Draw names with the instance path wait for the variation scheme.
+     - ``tests/test_spice.py`` budget and cache tests; ``tests/test_build.py`` run counts; ``glimmer:variation:scheme``
+
+Review of the index and timing-group rules
+------------------------------------------
+
+The NLDM rules of this release were given, with the plan alone, to a reviewer who had no part in them. The reviewer ran its own ngspice decks on the kit's ``.sp`` netlists. Every finding was taken up except the third, for the reason given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - A refined index written inside a table, longer than its template's, aborts yosys-abc (a 9-point ``index_1`` on a 7-point template).
+     - high
+     - One ``lu_table_template`` and one ``power_lut_template`` per cell, carrying that cell's refined index.
+     - ``tests/test_liberty.py::test_cell_has_its_own_template_of_its_own_index``; signoff liberty (Yosys reads the files)
+   * - R2
+     - The default transition taken from the slowest-delay state jumps from about 18 to 87 ps for XOR2xp5_SL A to Y at 0.36 fF near a 330 ps input, where the B=0 and B=1 states cross; it misses 27% at a centre and is optimistic elsewhere.
+     - high
+     - The default group takes the largest delay and the largest transition over the side states at each point, and its centres are checked like the others.
+     - ``tests/test_nldm.py::test_default_takes_largest_delay_and_transition_in_either_order``; signoff arcs on the XOR2xp5_SL default groups
+   * - R3
+     - Leaving a missed arc out of the Liberty leaves a cell that the mapper uses with no arc through it.
+     - high
+     - No change. A missed arc is left out and listed with its error, as the project's rules require, and no release is cut while the list holds a row. The build check fails when a left-out arc is not listed.
+     - ``tests/test_pending.py::test_dropped_arc_must_be_listed``
+   * - R4
+     - With the index spread over all cells, the CI sample needs more runs than the plan's 750, and a pre-pass over all 63 arcs adds 252 runs.
+     - high
+     - The CI Liberty holds only the CI sample, so its pre-pass covers those 7 arcs (35 runs). The budget is set from measured counts (``doc/method.md``), and the CI run time is measured on a clean clone.
+     - ``make bench``; ``tests/test_build.py::test_run_counts_stay_within_budget``
+   * - R5
+     - The kit's xp5 and xp33 cells use 0.36 to 23.04 fF and INVx2 uses 1.44 to 92.16 fF, so one load index for all cells doubles NOR3xp33_R's slew range (1,179 ps at 46.08 fF) and halves INVx2's ``max_capacitance``.
+     - medium
+     - The load index is scaled by drive class: halved below x1, doubled for each doubling above. No index is copied from the shipped Liberty.
+     - ``tests/test_nldm.py::test_loads_scale_with_drive``; ``tests/test_build.py::test_max_capacitance_is_the_last_load``
+   * - R6
+     - Raw second differences on a ratio-2 grid pick a linear axis for refinement (NOR3xp33_R at 0.30 V: 3,624 ps along load where the centre is 0.016% off).
+     - medium
+     - The axis is chosen from the second divided difference times h^2/4.
+     - ``tests/test_nldm.py`` refinement-axis tests on tables linear in one axis
+   * - R7
+     - Probe slews below the final last index read the largest output slew up to 8% low at 0.30 V, which forces a rerun of every table.
+     - low
+     - A third pre-pass probe at the candidate last index.
+     - ``tests/test_build.py::test_every_output_slew_lies_inside_every_input_index``
+
+Second review of the plan
+-------------------------
+
+Cases found by reading the plan, each run where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The surrogate divides by nominal delay and takes its log, but at a large slew and a light load the nominal delay is zero or negative. CASE1_RUN
+     - high
+     - Not built yet. The surrogate must normalise by a time that is always positive (such as input slew combined with nominal output slew) and interpolate signed delay in supply on that scale.
+     - ``glimmer:review:signed_delay_scale``
+   * - S2
+     - Writing ``ocv_std_dev`` makes OpenSTA's normal POCV mode use it and ignore the early and late sigmas; for a lognormal delay with kurtosis 6.9 the early figure is 60% low.
+     - high
+     - Not built yet. A separate normal-mode Liberty per corner without the moment groups, with p5 and p95 read back from OpenSTA gated at 15% in both modes.
+     - ``glimmer:review:normal_mode_liberty``
+   * - S3
+     - Slew ranges set per flavour while each Liberty mixes all three flavours, so an R cell can drive an SL cell past its last index. CASE3_RUN
+     - high
+     - Fixed: the input index of every cell at a corner spans the output slews of all cells in that Liberty.
+     - ``tests/test_build.py`` coverage tests; ``doc/method.md`` (Indices)
+   * - S4
+     - Statistical tables of 45 of the 63 arcs would ship with no measured error, because validation ran on one arc per cell and flavour.
+     - high
+     - Not built yet. The unseen-point comparison must run on every arc, edge and corner, and only arcs with a passing result are written.
+     - ``glimmer:review:every_arc_statistics``
+   * - S5
+     - ``ocv_skewness`` must fill every table point, but the surrogate does not predict skewness; writing zero at 0.30 V moves p5 from 0.50 to 0.29.
+     - high
+     - Not built yet. Skewness becomes a fitted surrogate output, and the percentiles OpenSTA computes from the written moments are gated at unseen points.
+     - ``glimmer:review:fitted_skewness``

@@ -1,0 +1,57 @@
+# Nominal NLDM characterisation
+
+We characterise every arc with the kit's `.sp` netlists, which carry the extracted R and C, because signoff simulates the same netlists. Devices are the kit's BSIM-CMG model loaded through OSDI. kit.py rewrites each `M` line of a netlist as an `N` instance without `W`, joins continuation lines and drops the extractor's inline comments. Ports are always connected by name from the `.subckt` line, since the `.sp` and `.cdl` port orders differ.
+
+## Kit access
+
+kit.py confirms every requested cell against four sources: the `.sp` netlist, the `.cdl` netlist, the shipped TT Liberty of its flavour and the LEF. A requested drive that is missing is replaced by the nearest drive of the same function by drive number (xp33 is 0.33, x1p5 is 1.5). A tie goes to the weaker drive, so the choice never depends on the order of the kit files. The substitution is written into the build summary. A function with no cell at all is an error.
+
+From the shipped Liberty we read only header values: the delay and slew thresholds, `slew_derate_from_library`, the units, `nom_voltage`, `nom_temperature` and `nom_process`. All libraries of the requested flavours must agree on them. Areas come from the LEF `SIZE`.
+
+## One run, both edges
+
+Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs/`, with a `.spiceinit` that loads the OSDI model and sets one thread. The input is a straight ramp that rises and then falls, so one run gives the rise and the fall figures of an arc at one slew and load. Side inputs are held by DC sources at the side state's levels.
+
+| Figure | Measurement |
+|---|---|
+| delay | input 50% to output 50%, the output crossing counted from the start of the input ramp, so a negative delay is kept |
+| transition | output 10% to 90% (or 90% to 10%) |
+| ramp | the full 0 to 100% ramp is the index slew divided by the derate and by 0.8 |
+| energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
+| pin capacitance | input source charge over the edge's window divided by VDD |
+
+The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The output must be within 2% of its rail at the end of each window. Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer, and then it fails with the folder named. A run's values are cached under the hash of its deck text and netlist, so a repeated build simulates only what changed.
+
+## Indices
+
+The load index is the kit's x1 set (0.72 to 46.08 fF) with 0.36 fF added below, halved for drives below x1 and doubled for each doubling above it. INVx2 therefore runs from 0.72 to 92.16 fF, and NAND2xp5 from 0.18 to 23.04 fF. `max_capacitance` is the last load.
+
+Every Liberty holds several flavours, and a cell of one flavour can drive a cell of another. The first input index of every cell at a corner is therefore set below the smallest output slew of any cell of that Liberty at its smallest load, and the last above the largest output slew of any cell at its largest load. A pre-pass runs every arc at both loads at two probe slews, and once more at the candidate last index because the output slew into a heavy load still grows with the input slew. Points are spread geometrically with a ratio of at most 2. After the tables are run, a coverage check reads every output slew of every table; if one lies outside the index, the index is widened and the tables are rerun once, and then the build fails.
+
+## Refinement
+
+Every cell centre (the middle of four grid points) is run. Where the bilinear value misses the run by more than 2.5% or 1 ps, which is half the arc tolerance of signoff, the cell gets a point in the middle of that interval. The axis is chosen from the second divided difference of the table times h^2/4 on each axis. A function that is linear in one axis has no divided second difference there, so only the curved axis is refined. The other axis is refined as well when its estimate is at least half of the larger one. Refinement runs three rounds at most. All arcs of a cell share its index, and each cell has its own `lu_table_template`, because yosys-abc rejects a table index that is longer than its template's.
+
+After the last round every centre is compared against the full 5% or 2 ps. An arc that misses is left out of the Liberty and must stand in `signoff/pending` as `glimmer:arcs:CELL/PIN` with its error, which `python3 -m glimmerdelay pending` checks.
+
+## Timing groups
+
+arcs.py derives the arcs from the function by the Boolean difference. An arc with one side state is written as one timing group without `when`. An arc with several side states gets one group per state with `when` and `sdf_cond`, and a default group whose delay and transition are the largest over the states at each point. Taking the transition of the slowest-delay state would jump where two states cross (XOR2xp5 A to Y near 330 ps input and 0.36 fF at 0.70 V), which no table can follow between points. The default group's cell centres are checked like the others, against the largest of the states' runs.
+
+## Capacitance, leakage and energy
+
+Pin capacitance is taken at the second input index and the first load, averaged over the side states. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several.
+
+signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
+
+| Figure | Second method | Bound |
+|---|---|---|
+| pin capacitance | AC input admittance integrated over the input swing at 40 levels, with the output on its transfer curve, against the charge of a 2 ns ramp | 15% |
+| leakage | the drain and source currents (ideff, iseff) of every device terminal tied to VDD, for each state of XOR2xp5_SL | 5% |
+| energy | at the largest load, a rising output takes C V^2 from VDD within 5%, and a falling one less than 5% of it | 5% |
+
+BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain is tied to VDD gives the wrong sign; the terminal currents do not.
+
+## Run budgets
+
+`config/budget.toml` holds the largest count of ngspice runs each step may need. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,824 table runs and 10 leakage runs (`python3 -m glimmerdelay library --config config/ci.toml`, as built for the first landing), about 2.4 times the first estimate of 750, because the input index spans 3.1 to 577 ps and refinement adds points.
