@@ -123,7 +123,7 @@ Cases found by reading the plan, each run where the part exists.
      - Fix or reason
      - Covered by
    * - S1
-     - The surrogate divides by nominal delay and takes its log, but at a large slew and a light load the nominal delay is zero or negative. CASE1_RUN
+     - The surrogate divides by nominal delay and takes its log, but at a large slew and a light load the nominal delay is zero or negative. The case holds at 0.70 V already: the library build of this release has a cell_fall of -43.6 ps for NAND2xp5_SL at an 841 ps input and 0.18 fF. The NLDM tables carry the signed value.
      - high
      - Not built yet. The surrogate must normalise by a time that is always positive (such as input slew combined with nominal output slew) and interpolate signed delay in supply on that scale.
      - ``glimmer:review:signed_delay_scale``
@@ -133,7 +133,7 @@ Cases found by reading the plan, each run where the part exists.
      - Not built yet. A separate normal-mode Liberty per corner without the moment groups, with p5 and p95 read back from OpenSTA gated at 15% in both modes.
      - ``glimmer:review:normal_mode_liberty``
    * - S3
-     - Slew ranges set per flavour while each Liberty mixes all three flavours, so an R cell can drive an SL cell past its last index. CASE3_RUN
+     - Slew ranges set per flavour while each Liberty mixes all three flavours, so an R cell can drive an SL cell past its last index. Run at 0.30 V for this table (three cells, two points each): NOR3xp33_R into 23.04 fF at a 1 ns input gives a 12.8 ns rise transition, against 1.68 ns for NOR3xp33_SL and 1.13 ns for INVx2_SL into 92.16 fF, so a range set from the SL cells alone would end near 2.1 ns. At 0.70 V the case does not show: the largest output slews of the R, L and SL cells are 692, 606 and 558 ps, and 1.25 times the SL figure still covers the R one.
      - high
      - Fixed: the input index of every cell at a corner spans the output slews of all cells in that Liberty.
      - ``tests/test_build.py`` coverage tests; ``doc/method.md`` (Indices)

@@ -50,3 +50,38 @@ def test_run_counts_stay_within_budget(ci_build):
         budget = tomllib.load(handle)["ci"]
     for step, count in ci_build["runs_needed"].items():
         assert count <= budget[step], step
+
+
+def timing_groups(text, cell):
+    """(related pin, when or None, {table: values}) of each timing group of one cell in a written Liberty."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    groups = []
+    for block in body.split("timing () {")[1:]:
+        pin = re.search(r'related_pin : "(\w+)"', block).group(1)
+        when = re.search(r'when : "([^"]*)"', block.split("cell_rise")[0])
+        tables = {}
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            values = re.search(rf"{kind} \(\S+\) \{{.*?values \((.*?)\);", block, re.S).group(1)
+            tables[kind] = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+        groups.append((pin, when.group(1) if when else None, tables))
+    return groups
+
+
+def test_default_group_is_the_slowest_state_at_every_point(ci_build):
+    text = liberty_text(ci_build)
+    for name in ci_build["corners"]["tt_0p70v"]["cells"]:
+        groups = timing_groups(text, name)
+        for pin in {pin for pin, _, _ in groups}:
+            states = [tables for p, when, tables in groups if p == pin and when is not None]
+            default = [tables for p, when, tables in groups if p == pin and when is None]
+            assert len(default) == 1, f"{name} {pin} has {len(default)} groups without when"
+            if not states:
+                continue
+            for kind, table in default[0].items():
+                for i, row in enumerate(table):
+                    for j, value in enumerate(row):
+                        slowest = max(state[kind][i][j] for state in states)
+                        assert value == pytest.approx(slowest, rel=1e-5), (
+                            f"default group of {name} {pin} {kind}[{i}][{j}] is {value}, not the slowest side state's {slowest}")

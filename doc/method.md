@@ -14,11 +14,13 @@ Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs
 
 | Figure | Measurement |
 |---|---|
-| delay | input 50% to output 50%, the output crossing counted from the start of the input ramp, so a negative delay is kept |
-| transition | output 10% to 90% (or 90% to 10%) |
+| delay | input 50% to the last output 50% crossing of the edge's window, so a negative delay is kept |
+| transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window |
 | ramp | the full 0 to 100% ramp is the index slew divided by the derate and by 0.8 |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
 | pin capacitance | input source charge over the edge's window divided by VDD |
+
+The last crossings are taken because a fast input edge couples through to the output before it switches. In the first library build of this release, XOR2xp5_R with A low and B falling at a 3.0 ps input into 0.29 fF dipped to 0.628 V, just below the 90% level, recovered to 0.754 V and only then fell. Its first 90% crossing gave a 19.9 ps fall transition where the fall itself takes 8.0 ps, and at 0.34 fF, where the dip stayed above 90%, the run gave 8.3 ps. No table can follow such a jump, so that arc missed at its centres and would have been left out.
 
 The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The output must be within 2% of its rail at the end of each window. Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer, and then it fails with the folder named. A run's values are cached under the hash of its deck text and netlist, so a repeated build simulates only what changed.
 
@@ -51,6 +53,10 @@ signoff compares these figures only within a factor of 1.35, so each is checked 
 | energy | at the largest load, a rising output takes C V^2 from VDD within 5%, and a falling one less than 5% of it | 5% |
 
 BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain is tied to VDD gives the wrong sign; the terminal currents do not.
+
+## Planted faults
+
+Two deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. The four faults of the later parts wait in `signoff/pending` for the parts they guard.
 
 ## Run budgets
 
