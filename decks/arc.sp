@@ -8,31 +8,42 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 {sides}
 
-* INPUT RAMP, RISE THEN FALL
-vin {pin} 0 pwl(0 0 {t_rise}p 0 {t_rise_end}p {vdd} {t_fall}p {vdd} {t_fall_end}p 0)
+* INPUT RAMP
+vin {pin} 0 pwl(0 0 {t_start}p 0 {t_end}p {vdd})
 
 xcell {ports} {cell}
 cload y 0 {load}f
 
-.tran {step}p {t_stop}p 0 {step}p
+* Each edge starts from its own operating point, because internal nodes of a stack keep the charge
+* an earlier edge left them for longer than any window. The last crossings of the window are taken,
+* so a feed-through dip across a threshold is passed over.
+.control
 
-* FIRST EDGE
-* The last crossings of the window are taken, so a feed-through dip across a threshold is passed over.
-.meas tran delay_a trig v({pin}) val={v_mid} rise=1 targ v(y) val={v_mid} {edge_a}=last from={t_rise}p to={t_fall}p
-.meas tran slew_a trig v(y) val={v_a_from} {edge_a}=last from={t_rise}p to={t_fall}p targ v(y) val={v_a_to} {edge_a}=last from={t_rise}p to={t_fall}p
-.meas tran charge_vdd_a integ i(vdd) from={t_rise}p to={t_fall}p
-.meas tran charge_in_a integ i(vin) from={t_rise}p to={t_fall}p
-.meas tran leak_a avg i(vdd) from={quiet_a}p to={settled_a}p
-.meas tran level_start find v(y) at={t_rise}p
-.meas tran level_a find v(y) at={settled_a}p
-.meas tran window_a param='{t_fall}p-{t_rise}p'
+* RISING INPUT
+tran {step}p {t_stop}p 0 {step}p
+meas tran delay_a trig v({pin}) val={v_mid} rise=1 targ v(y) val={v_mid} {edge_a}=last from={t_start}p to={t_last}p
+meas tran slew_a trig v(y) val={v_a_from} {edge_a}=last from={t_start}p to={t_last}p targ v(y) val={v_a_to} {edge_a}=last from={t_start}p to={t_last}p
+meas tran charge_vdd_a integ i(vdd) from={t_start}p to={t_last}p
+meas tran charge_in_a integ i(vin) from={t_start}p to={t_last}p
+meas tran idle_a avg i(vdd) from={t_idle}p to={t_start}p
+meas tran cross_a when v(y)={v_mid} {edge_a}=last from={t_start}p to={t_last}p
+meas tran level_start find v(y) at={t_start}p
+meas tran level_a find v(y) at={t_last}p
 
-* SECOND EDGE
-.meas tran delay_b trig v({pin}) val={v_mid} fall=1 targ v(y) val={v_mid} {edge_b}=last from={t_fall}p to={t_last}p
-.meas tran slew_b trig v(y) val={v_b_from} {edge_b}=last from={t_fall}p to={t_last}p targ v(y) val={v_b_to} {edge_b}=last from={t_fall}p to={t_last}p
-.meas tran charge_vdd_b integ i(vdd) from={t_fall}p to={t_last}p
-.meas tran charge_in_b integ i(vin) from={t_fall}p to={t_last}p
-.meas tran leak_b avg i(vdd) from={quiet_b}p to={t_last}p
-.meas tran level_b find v(y) at={t_last}p
-.meas tran window_b param='{t_last}p-{t_fall}p'
+* FALLING INPUT
+alter @vin[pwl] = [ 0 {vdd} {t_start_s} {vdd} {t_end_s} 0 ]
+tran {step}p {t_stop}p 0 {step}p
+meas tran delay_b trig v({pin}) val={v_mid} fall=1 targ v(y) val={v_mid} {edge_b}=last from={t_start}p to={t_last}p
+meas tran slew_b trig v(y) val={v_b_from} {edge_b}=last from={t_start}p to={t_last}p targ v(y) val={v_b_to} {edge_b}=last from={t_start}p to={t_last}p
+meas tran charge_vdd_b integ i(vdd) from={t_start}p to={t_last}p
+meas tran charge_in_b integ i(vin) from={t_start}p to={t_last}p
+meas tran idle_b avg i(vdd) from={t_idle}p to={t_start}p
+meas tran cross_b when v(y)={v_mid} {edge_b}=last from={t_start}p to={t_last}p
+meas tran level_b_start find v(y) at={t_start}p
+meas tran level_b find v(y) at={t_last}p
+
+echo start = {t_start_s}
+echo window_a = {window_s}
+echo window_b = {window_s}
+.endc
 .end

@@ -147,3 +147,43 @@ Cases found by reading the plan, each run where the part exists.
      - high
      - Not built yet. Skewness becomes a fitted surrogate output, and the percentiles OpenSTA computes from the written moments are gated at unseen points.
      - ``glimmer:review:fitted_skewness``
+
+Review of the two-analysis arc deck
+-----------------------------------
+
+After the second library build showed the history effect on MAJIxp5_R, the deck was changed to run each edge from its own operating point, still in one ngspice run. The change was given, with the plan alone, to a reviewer who had no part in it and who ran its own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - Leakage taken as the supply current over the last tenth of the window, times the window, counts settling current as leakage. INVx2_R into 46.08 fF with the shortest window that meets the 2% rail check gives -3.29 fJ for the rising output against 0.414 fJ from a 3 ns window.
+     - high
+     - Leakage comes from the two operating points, the one before the edge up to the output's 50% crossing and the other analysis's after it, and the load's charge is C VDD times the output's measured swing.
+     - ``tests/test_second.py::test_internal_energy_does_not_depend_on_the_window``; ``tests/test_nldm.py::test_supply_energy_by_hand``
+   * - T2
+     - A control-block deck can exit 0 after an analysis aborted ("Timestep too small") and still print measures from truncated data.
+     - medium
+     - Any line reporting a too-small time step or an aborted simulation fails the run, as every ``Error`` line already did, and every expected measure of both edges must be present. The reviewer's other case, an exit code of 1 from every control-block deck without ``quit``, did not occur with the project's decks (exit 0 in every run of the CI sample).
+     - ``tests/test_spice.py::test_aborted_analysis_fails``; ``tests/test_measure.py::test_output_that_never_switches_fails_after_one_retry``
+   * - T3
+     - A rail check at exactly the stop time reports "out of interval" at some step-to-window ratios.
+     - medium
+     - Already handled: each analysis runs 1 ps past the end of the window, where the rail is checked.
+     - ``tests/test_measure.py`` by-hand tests
+   * - T4
+     - In a Monte Carlo deck that sweeps about 20 points, a retry of the whole run with a four times longer window costs four times the deck for one slow point.
+     - low
+     - Not built yet. The Monte Carlo decks must retry one point and count retries in the run budget.
+     - ``glimmer:montecarlo:decks``
+   * - T5
+     - ``reset`` after ``alterparam`` undoes the ``alter`` of the input source, so a second point would repeat the rising edge.
+     - low
+     - Not built yet. In a Monte Carlo deck the ``alter`` must follow every ``reset``; a falling-edge trigger that never fires makes the mistake loud.
+     - ``glimmer:montecarlo:decks``

@@ -186,8 +186,10 @@ def arc_errors(report):
         table = item["table_ps"]
         nearest = min(max(table, low), high)
         error = 100.0 * (table - nearest) / nearest if nearest else math.inf
-        entry = worst.setdefault(cell, {"delay": 0.0, "slew": 0.0, "items": 0})
+        share = 100.0 * abs(table - nearest) / max(0.05 * abs(nearest), 2.0)
+        entry = worst.setdefault(cell, {"delay": 0.0, "slew": 0.0, "items": 0, "share": 0.0})
         entry["items"] += 1
+        entry["share"] = max(entry["share"], share)
         if abs(error) > abs(entry[kind]):
             entry[kind] = error
     return worst
@@ -216,13 +218,16 @@ def write_report(build, signoff_report, out):
     ]
     for name, value in sorted(report.get("figures", {}).items()):
         lines.append(f"- {name}: {value:.3f}")
-    lines += ["", "| Cell | Items | Worst delay error (%) | Worst slew error (%) | Slew points | Load points |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "Errors are of the table against signoff's own ngspice runs. The bound is 5% or 2 ps, whichever is "
+              "larger, so a small delay can be more than 5% off and pass; the last error column gives the largest "
+              "share of that bound used by any item of the cell.",
+              "", "| Cell | Items | Worst delay error (%) | Worst slew error (%) | Largest share of the bound (%) | "
+              "Slew points | Load points |", "|---|---|---|---|---|---|---|"]
     for corner in summary["corners"].values():
         for cell, entry in corner["cells"].items():
-            errors = worst.get(cell, {"delay": math.nan, "slew": math.nan, "items": 0})
+            errors = worst.get(cell, {"delay": math.nan, "slew": math.nan, "items": 0, "share": math.nan})
             lines.append(f"| {cell} | {errors['items']} | {errors['delay']:+.2f} | {errors['slew']:+.2f} | "
-                         f"{len(entry['slews'])} | {len(entry['loads'])} |")
+                         f"{errors['share']:.0f} | {len(entry['slews'])} | {len(entry['loads'])} |")
     lines += ["", "| Step | ngspice runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
     for step, count in summary["runs_needed"].items():
         lines.append(f"| {step} | {count} | {summary['runs_simulated'].get(step, 0)} | {summary['budget'][step]} | "

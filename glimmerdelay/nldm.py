@@ -112,17 +112,16 @@ class Characteriser:
 
         def make(scale):
             window = window_ps(self.corner, ramp, load) * scale
-            t_rise = SETTLE_PS
-            t_fall = t_rise + ramp + window
-            t_last = t_fall + ramp + window
+            t_start = SETTLE_PS
+            t_end = t_start + ramp
+            t_last = t_end + window
             step = min(ramp / 10.0, window / 400.0)
             return render(
                 "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
                 sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
-                t_rise=fmt(t_rise), t_rise_end=fmt(t_rise + ramp), t_fall=fmt(t_fall),
-                t_fall_end=fmt(t_fall + ramp), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0), step=fmt(step),
-                quiet_a=fmt(t_fall - window / 10), settled_a=fmt(t_fall - window / 100),
-                quiet_b=fmt(t_last - window / 10),
+                t_start=fmt(t_start), t_end=fmt(t_end), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0),
+                t_idle=fmt(t_start / 2), step=fmt(step),
+                t_start_s=fmt(t_start * 1e-12), t_end_s=fmt(t_end * 1e-12), window_s=fmt((t_last - t_start) * 1e-12),
                 v_mid=fmt(share["input_threshold_pct_rise"] * vdd), edge_a=edge_a, edge_b=edge_b,
                 v_a_from=fmt(low if edge_a == "rise" else high), v_a_to=fmt(high if edge_a == "rise" else low),
                 v_b_from=fmt(low if edge_b == "rise" else high), v_b_to=fmt(high if edge_b == "rise" else low),
@@ -130,12 +129,14 @@ class Characteriser:
 
         def check(values):
             rail_a = vdd if edge_a == "rise" else 0.0
-            for name, rail in (("level_start", vdd - rail_a), ("level_a", rail_a), ("level_b", vdd - rail_a)):
+            for name, rail in (("level_start", vdd - rail_a), ("level_a", rail_a), ("level_b_start", rail_a),
+                               ("level_b", vdd - rail_a)):
                 if abs(values[name] - rail) > LEVEL_SHARE * vdd:
                     raise MeasureMissing(f"{label}: {name} is {values[name]:.4f} V, not settled at {rail} V")
 
-        expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "leak") for edge in "ab"]
-        expected += ["level_start", "level_a", "level_b", "window_a", "window_b"]
+        expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "idle", "cross", "window")
+                    for edge in "ab"]
+        expected += ["level_start", "level_a", "level_b_start", "level_b", "start"]
         return Job(label, make, expected, {"cell.sp": self.kit.netlist(cell)}, check=check)
 
     def leakage_job(self, cell, inputs, prints=()):
@@ -237,17 +238,18 @@ class Characteriser:
         for (key, _), value in zip(wanted, values):
             runs[key] = value
 
-    def measured(self, value, state):
-        """Delay, transition and energy of the output rise and fall from one run."""
+    def measured(self, value, state, load=0.0):
+        """Delay, transition and internal energy of the output rise and fall from one run."""
         vdd = self.corner.vdd
         rise, fall = ("a", "b") if state.positive else ("b", "a")
-        out = {
+        levels = {"a": (value["level_start"], value["level_a"]), "b": (value["level_b_start"], value["level_b"])}
+        begin, end = levels[rise]
+        return {
             "cell_rise": ps(value[f"delay_{rise}"]), "cell_fall": ps(value[f"delay_{fall}"]),
             "rise_transition": ps(value[f"slew_{rise}"]), "fall_transition": ps(value[f"slew_{fall}"]),
+            "rise_energy": supply_energy_fj(value, rise, vdd) - load * vdd * (end - begin),
+            "fall_energy": supply_energy_fj(value, fall, vdd),
         }
-        for edge, name in ((rise, "rise_energy"), (fall, "fall_energy")):
-            out[name] = supply_energy_fj(value, edge, vdd)
-        return out
 
     def fill(self, result, runs):
         for arc in result.arcs:
@@ -257,11 +259,9 @@ class Characteriser:
                 for i, slew in enumerate(result.slews):
                     for j, load in enumerate(result.loads):
                         key = (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
-                        figures = self.measured(runs[key], state)
-                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        figures = self.measured(runs[key], state, load)
+                        for name in arrays:
                             arrays[name][i, j] = figures[name]
-                        arrays["rise_energy"][i, j] = figures["rise_energy"] - load * vdd_squared(self.corner)
-                        arrays["fall_energy"][i, j] = figures["fall_energy"]
                 result.tables[(arc.pin, state.label())] = ArcTables(**arrays)
 
     def centre_misses(self, result, runs, tolerance):
@@ -324,16 +324,20 @@ def fmt(number):
     return f"{number:.6g}"
 
 
-def vdd_squared(corner):
-    return corner.vdd ** 2
-
-
 def supply_energy_fj(value, edge, vdd):
-    """Energy the supply gives over one edge's window, less its leakage over the same window, in fJ."""
-    window = value[f"window_{edge}"]
-    charge = -value[f"charge_vdd_{edge}"]
-    leak = -value[f"leak_{edge}"]
-    return (charge - leak * window) * vdd * 1e15
+    """Energy the supply gives over one edge's window beyond leakage, in fJ.
+
+    Leakage is that of the operating point before the edge up to the output's 50% crossing, and of
+    the state after it from there on, which is the other analysis's operating point. The current at
+    the end of a window still carries settling charge, so it never stands for leakage.
+    """
+    other = "b" if edge == "a" else "a"
+    start = value["start"]
+    end = start + value[f"window_{edge}"]
+    crossing = min(max(value[f"cross_{edge}"], start), end)
+    before, after = -value[f"idle_{edge}"], -value[f"idle_{other}"]
+    leakage = before * (crossing - start) + after * (end - crossing)
+    return (-value[f"charge_vdd_{edge}"] - leakage) * vdd * 1e15
 
 
 def input_capacitance_ff(charge, vdd):

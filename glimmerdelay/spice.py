@@ -16,7 +16,7 @@ RETRY_WINDOW = 4.0
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#]*)\s*=\s*(\S+)")
 MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.I)
-ERROR_LINE = re.compile(r"^\s*(Error|\*\*\s*error|fatal)\b", re.I)
+ERROR_LINE = re.compile(r"^\s*(Error|\*\*\s*error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
 
 class SpiceError(Exception):
@@ -56,7 +56,7 @@ def parse(output, expected, folder):
         if measure:
             failed.append(measure.group(1).lower())
             continue
-        if ERROR_LINE.match(line):
+        if ERROR_LINE.search(line):
             raise SpiceError(f"{folder}: ngspice error: {line.strip()}")
         match = VALUE.match(line)
         if not match:

@@ -97,8 +97,12 @@ def test_unequal_delay_thresholds_are_refused(key):
 
 # FIGURES
 def test_supply_energy_by_hand():
-    value = {"window_a": 1e-9, "charge_vdd_a": -2e-15, "leak_a": -1e-7}
-    assert nldm.supply_energy_fj(value, "a", 0.7) == pytest.approx((2e-15 - 1e-16) * 0.7 * 1e15)
+    value = {"start": 2e-11, "window_a": 1e-9, "window_b": 1e-9, "cross_a": 5e-10, "cross_b": 3e-10,
+             "idle_a": -1e-7, "idle_b": -3e-7, "charge_vdd_a": -2e-15, "charge_vdd_b": -1e-15}
+    leakage_a = 1e-7 * (5e-10 - 2e-11) + 3e-7 * (1.02e-9 - 5e-10)
+    leakage_b = 3e-7 * (3e-10 - 2e-11) + 1e-7 * (1.02e-9 - 3e-10)
+    assert nldm.supply_energy_fj(value, "a", 0.7) == pytest.approx((2e-15 - leakage_a) * 0.7e15)
+    assert nldm.supply_energy_fj(value, "b", 0.7) == pytest.approx((1e-15 - leakage_b) * 0.7e15)
 
 
 def test_capacitance_and_leakage_units():

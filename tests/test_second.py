@@ -75,11 +75,28 @@ def test_energy_of_a_heavy_load_is_its_cv_squared(kit, grids, corner, runner):
     characteriser = nldm.Characteriser(kit, corner, runner, grids)
     load = characteriser.loads(cell)[-1]
     value, = runner.run("second", [characteriser.arc_job(cell, arc, arc.states[0], 20.0, load)])
-    figures = characteriser.measured(value, arc.states[0])
     hand = load * VDD ** 2
-    assert figures["rise_energy"] == pytest.approx(hand, rel=0.05)
+    rising_output = "b"
+    assert nldm.supply_energy_fj(value, rising_output, VDD) == pytest.approx(hand, rel=0.05)
+    figures = characteriser.measured(value, arc.states[0], load)
+    assert 0 < figures["rise_energy"] < 0.05 * hand
     assert abs(figures["fall_energy"]) < 0.05 * hand
-    assert figures["rise_energy"] - hand > figures["fall_energy"]
+
+
+def test_internal_energy_does_not_depend_on_the_window(kit, grids, corner, runner):
+    """Leakage is taken from the operating points, so settling current at a window's end is never counted as leakage."""
+    cell = kit.cell("INVx2", "R")
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    characteriser = nldm.Characteriser(kit, corner, runner, grids)
+    load = characteriser.loads(cell)[-1]
+    job = characteriser.arc_job(cell, arc, arc.states[0], 20.0, load)
+    longer = characteriser.arc_job(cell, arc, arc.states[0], 20.0, load)
+    make = longer.make
+    longer.make = lambda scale: make(3.0 * scale)
+    values = runner.run("second", [job, longer])
+    energies = [characteriser.measured(value, arc.states[0], load) for value in values]
+    assert energies[0]["rise_energy"] == pytest.approx(energies[1]["rise_energy"], rel=0.02)
+    assert energies[0]["fall_energy"] == pytest.approx(energies[1]["fall_energy"], rel=0.05, abs=0.005)
 
 
 def test_input_rise_charges_the_pin_from_the_source(kit, grids, corner, runner):

@@ -31,6 +31,15 @@ def test_error_line_fails():
         spice.parse("Error: unknown subckt: xbad\ncrossing = 1\n", ["crossing"], "run")
 
 
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node y",
+    "run simulation(s) aborted",
+])
+def test_aborted_analysis_fails(line):
+    with pytest.raises(SpiceError, match="ngspice error"):
+        spice.parse(f"{line}\ncrossing = 1\n", ["crossing"], "run")
+
+
 def test_failed_measure_is_missing():
     output = "Error: measure  crossing  when(WHEN) : out of interval\n .meas tran crossing failed!\n"
     with pytest.raises(MeasureMissing, match="crossing"):

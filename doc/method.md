@@ -10,11 +10,11 @@ From the shipped Liberty we read only header values: the delay and slew threshol
 
 ## One run, both edges
 
-Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs/`, with a `.spiceinit` that loads the OSDI model and sets one thread. The input is a straight ramp that rises and then falls, so one run gives the rise and the fall figures of an arc at one slew and load. Side inputs are held by DC sources at the side state's levels.
+Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs/`, with a `.spiceinit` that loads the OSDI model and sets one thread. One ngspice run holds two transient analyses of an arc at one slew and load. In the first the input rises as a straight ramp, and in the second the source is altered to fall. Each analysis starts from its own DC operating point, as signoff's runs do. Internal nodes of a stack keep the charge that an earlier edge left them for longer than any window, so a falling edge that follows a rising one in the same transient sees another cell. In the second library build of this release, MAJIxp5_R with A low and C high, B falling at a 182 ps input into 0.54 fF, gave 35.72 ps after the rising edge in one transient. The same deck with the falling edge alone gave 36.92 ps, and signoff's run gave 36.76 ps. Side inputs are held by DC sources at the side state's levels.
 
 | Figure | Measurement |
 |---|---|
-| delay | input 50% to the last output 50% crossing of the edge's window, so a negative delay is kept |
+| delay | input 50% to the last output 50% crossing of the edge's window, which starts with the ramp, so a negative delay is kept |
 | transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window |
 | ramp | the full 0 to 100% ramp is the index slew divided by the derate and by 0.8 |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
