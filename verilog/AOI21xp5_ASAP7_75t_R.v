@@ -5,8 +5,8 @@ module AOI21xp5_ASAP7_75t_R (A1, A2, B, Y);
   output Y;
   assign Y = ~((A1 & A2) | B);
   specify
-    (A1 => Y) = (21.496, 18.663);
-    (A2 => Y) = (22.105, 17.808);
+    (A1 => Y) = (21.703, 18.663);
+    (A2 => Y) = (22.313, 17.808);
     (B => Y) = (22.759, 16.561);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module MAJIxp5_ASAP7_75t_L (A, B, C, Y);
   specify
     (A => Y) = (19.286, 15.853);
     (B => Y) = (21.21, 17.411);
-    (C => Y) = (19.528, 15.767);
+    (C => Y) = (19.883, 15.767);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module MAJIxp5_ASAP7_75t_R (A, B, C, Y);
   specify
     (A => Y) = (23.787, 19.617);
     (B => Y) = (26.251, 21.568);
-    (C => Y) = (24.519, 20.267);
+    (C => Y) = (25.161, 20.267);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module MAJIxp5_ASAP7_75t_SL (A, B, C, Y);
   specify
     (A => Y) = (16.361, 13.518);
     (B => Y) = (17.94, 14.863);
-    (C => Y) = (16.062, 12.797);
+    (C => Y) = (16.173, 12.797);
   endspecify
 endmodule

@@ -6,7 +6,7 @@ module NOR3xp33_ASAP7_75t_L (A, B, C, Y);
   assign Y = ~(A | B | C);
   specify
     (A => Y) = (23.06, 13.918);
-    (B => Y) = (23.576, 14.465);
-    (C => Y) = (23.482, 14.957);
+    (B => Y) = (23.738, 14.465);
+    (C => Y) = (23.86, 14.957);
   endspecify
 endmodule

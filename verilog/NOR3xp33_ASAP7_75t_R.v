@@ -6,7 +6,7 @@ module NOR3xp33_ASAP7_75t_R (A, B, C, Y);
   assign Y = ~(A | B | C);
   specify
     (A => Y) = (29.12, 16.819);
-    (B => Y) = (30.069, 17.458);
-    (C => Y) = (30.208, 18.041);
+    (B => Y) = (30.432, 17.458);
+    (C => Y) = (30.93, 18.041);
   endspecify
 endmodule

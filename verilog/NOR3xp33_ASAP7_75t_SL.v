@@ -6,7 +6,7 @@ module NOR3xp33_ASAP7_75t_SL (A, B, C, Y);
   assign Y = ~(A | B | C);
   specify
     (A => Y) = (19.295, 11.974);
-    (B => Y) = (19.324, 12.448);
-    (C => Y) = (18.946, 12.872);
+    (B => Y) = (19.356, 12.448);
+    (C => Y) = (19.063, 12.872);
   endspecify
 endmodule

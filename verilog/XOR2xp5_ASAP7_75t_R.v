@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (32.018, 26.089);
-    (B => Y) = (31.612, 25.908);
+    (A => Y) = (32.018, 26.312);
+    (B => Y) = (31.612, 25.909);
   endspecify
 endmodule
