@@ -1,6 +1,6 @@
 # Library at tt_0p70v
 
-Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library` at commit cb6152a.
+Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library` at commit 9a879ec with uncommitted changes.
 This file is written by `python3 -m glimmerdelay report`.
 
 Verdict of signoff: **PASS**.
@@ -35,6 +35,8 @@ Errors are of the table against signoff's own ngspice runs. The bound is 5% or 2
 | prepass | 315 | 315 | 320 | 134.3 |
 | tables | 20326 | 20305 | 24000 | 1474.8 |
 | leakage | 102 | 0 | 120 | 0.0 |
+
+A run that was needed but not simulated was read from the cache of an earlier build of the same deck.
 
 Wall time of the characterisation: 1614.1 s on 6 workers.
 
