@@ -138,9 +138,11 @@ def cell_group(result, area):
                 lines.append(table(kind, delay, result.slews, result.loads, getattr(tables, kind), 8))
             lines.append("      }")
         power_groups = [(state, result.tables[(arc.pin, state.label())]) for state in arc.states]
+        if len(arc.states) > 1:
+            power_groups.append((None, result.default(arc.pin)))
         for state, tables in power_groups:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";', "        related_pg_pin : VDD;"]
-            if len(arc.states) > 1:
+            if len(arc.states) > 1 and state is not None:
                 lines.append(f'        when : "{state.when()}";')
             lines.append(table("rise_power", energy, result.slews, result.loads, tables.rise_energy, 8))
             lines.append(table("fall_power", energy, result.slews, result.loads, tables.fall_energy, 8))

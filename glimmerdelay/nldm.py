@@ -51,7 +51,7 @@ class CellResult:
     dropped: list = field(default_factory=list)         # pins left out of the Liberty
 
     def default(self, pin):
-        """Largest delay and largest transition over the side states at each point.
+        """Largest delay and largest transition over the side states at each point, and their mean energy.
 
         The transition of the slowest-delay state would jump where two states cross (XOR2xp5 A to Y
         near 330 ps input at 0.36 fF), which no table between points can follow.

@@ -50,7 +50,8 @@ def test_cell_has_its_own_template_of_its_own_index():
 def test_multi_state_arc_has_when_groups_and_a_default():
     result = result_of_xor()
     text = liberty.cell_group(result, 0.1312)
-    assert text.count('related_pin : "A"') == 3 + 2
+    assert text.count('related_pin : "A"') == 3 + 3
+    assert text.count("internal_power ()") == 6
     assert 'when : "!B"' in text and 'sdf_cond : "B == 1\'b1"' in text
     assert text.count("timing_sense : non_unate") == 2
     assert "cell_leakage_power : 15" in text
