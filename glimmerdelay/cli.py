@@ -232,7 +232,8 @@ def write_report(build, signoff_report, out):
     for step, count in summary["runs_needed"].items():
         lines.append(f"| {step} | {count} | {summary['runs_simulated'].get(step, 0)} | {summary['budget'][step]} | "
                      f"{summary['step_seconds'].get(step, 0)} |")
-    lines += ["", "A run that was needed but not simulated was read from the cache of an earlier build of the same deck.",
+    lines += ["", "A run that was needed but not simulated was read from the deck cache, filled by an earlier build or by "
+              "a centre that refinement later made a grid point.",
               "", f"Wall time of the characterisation: {summary['wall_seconds']} s on {summary['workers']} workers."]
     misses = [(cell, miss) for corner in summary["corners"].values() for cell, entry in corner["cells"].items()
               for miss in entry["misses"]]

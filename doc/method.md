@@ -60,4 +60,4 @@ Two deliberate test bugs under `tests/faults/` are planted by `signoff run signo
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,824 table runs and 10 leakage runs (`python3 -m glimmerdelay library --config config/ci.toml`, as built for the first landing), about 2.4 times the first estimate of 750, because the input index spans 3.1 to 577 ps and refinement adds points.
+`config/budget.toml` holds the largest count of ngspice runs each step may need. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,853 table runs and 10 leakage runs (the CI build of this landing), about 2.5 times the first estimate of 750 table runs, because the input index spans 3.1 to 577 ps and refinement adds points. The whole of `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1`, took 444 s, of which the sample build took 330 s. The full library at 0.70 V needs 315 pre-pass runs, 20,326 table runs and 102 leakage runs.
