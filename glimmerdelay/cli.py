@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import subprocess
 import sys
 import time
 import tomllib
@@ -100,8 +101,21 @@ def build_library(config_path, workers=None, config=ROOT / "config"):
     summary["workers"] = runner.workers
     summary["wall_seconds"] = round(time.time() - started, 1)
     summary["substitutions"] = [cell.note for cell in cells if cell.note]
+    summary["commit"] = git_state()
     (build / "summary.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def git_state():
+    """Commit of the working tree and the paths that differ from it, or None outside a checkout."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return {"commit": commit, "changed": sorted(line[3:] for line in changed)}
 
 
 def index_coverage(results):
@@ -205,12 +219,17 @@ def write_report(build, signoff_report, out):
     if "arcs" not in report.get("checks", {}):
         raise ConfigError(f"{signoff_report} has no arcs check")
     worst = arc_errors(report)
-    commit = os.popen("git rev-parse --short HEAD 2>/dev/null").read().strip() or "none"
-    dirty = " with uncommitted changes" if os.popen("git status --porcelain 2>/dev/null").read().strip() else ""
+    state = summary.get("commit")
+    if state is None:
+        built = "The commit of the build was not recorded."
+    elif state["changed"]:
+        built = f"Built at commit {state['commit']}, with uncommitted changes in {', '.join(state['changed'])}."
+    else:
+        built = f"Built at commit {state['commit']}."
     lines = [
         f"# Library at {', '.join(summary['corners'])}",
         "",
-        f"Made by `{summary['command']}` and `signoff run {report.get('name')}` at commit {commit}{dirty}.",
+        f"Made by `{summary['command']}` and `signoff run {report.get('name')}`. {built}",
         "This file is written by `python3 -m glimmerdelay report`.",
         "",
         f"Verdict of signoff: **{report['verdict']}**.",
