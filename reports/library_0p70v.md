@@ -1,6 +1,6 @@
 # Library at tt_0p70v
 
-Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library`. The commit of the build was not recorded.
+Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library`. Built at commit 13dfb9f.
 This file is written by `python3 -m glimmerdelay report`.
 
 Verdict of signoff: **PASS**.
@@ -32,12 +32,12 @@ Errors are of the table against signoff's own ngspice runs. The bound is 5% or 2
 
 | Step | ngspice runs needed | Simulated | Budget | Wall seconds |
 |---|---|---|---|---|
-| prepass | 315 | 315 | 320 | 135.4 |
-| tables | 20326 | 20305 | 24000 | 1252.5 |
-| leakage | 102 | 102 | 120 | 0.7 |
+| prepass | 315 | 315 | 320 | 127.2 |
+| tables | 20326 | 20305 | 24000 | 1425.5 |
+| leakage | 102 | 102 | 120 | 0.6 |
 
 A run that was needed but not simulated was read from the deck cache, filled by an earlier build or by a centre that refinement later made a grid point.
 
-Wall time of the characterisation: 1394.3 s on 8 workers.
+Wall time of the characterisation: 1558.5 s on 6 workers.
 
 No arc missed 5% or 2 ps at any cell centre, so none was left out.
