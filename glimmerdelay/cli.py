@@ -189,7 +189,7 @@ def write_verilog(build, corner_name, config=ROOT / "config"):
     return written
 
 
-def arc_errors(report):
+def arc_errors(report, tolerance):
     """Worst delay and slew error of each cell from signoff's arcs items, in percent of ngspice."""
     worst = {}
     for item in report["checks"]["arcs"]["items"]:
@@ -200,7 +200,7 @@ def arc_errors(report):
         table = item["table_ps"]
         nearest = min(max(table, low), high)
         error = 100.0 * (table - nearest) / nearest if nearest else math.inf
-        share = 100.0 * abs(table - nearest) / max(0.05 * abs(nearest), 2.0)
+        share = 100.0 * abs(table - nearest) / max(tolerance["percent"] / 100 * abs(nearest), tolerance["ps"])
         entry = worst.setdefault(cell, {"delay": 0.0, "slew": 0.0, "items": 0, "share": 0.0})
         entry["items"] += 1
         entry["share"] = max(entry["share"], share)
@@ -218,7 +218,7 @@ def write_report(build, signoff_report, out):
     report = json.loads(Path(signoff_report).read_text())
     if "arcs" not in report.get("checks", {}):
         raise ConfigError(f"{signoff_report} has no arcs check")
-    worst = arc_errors(report)
+    worst = arc_errors(report, read_toml(ROOT / "config" / "grids.toml")["arc"])
     state = summary.get("commit")
     if state is None:
         built = "The commit of the build was not recorded."

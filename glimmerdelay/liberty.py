@@ -86,6 +86,19 @@ def templates(result):
     return "\n".join(lines)
 
 
+def arc_groups(result, arc):
+    """(state, sense, tables) of each group of an arc, the state None for the group without when.
+
+    A single side state is written once without when. Several get a group each and a default that
+    holds the slowest delay and transition and the mean energy.
+    """
+    if len(arc.states) == 1:
+        return [(None, arc.sense, result.tables[(arc.pin, arc.states[0].label())])]
+    groups = [(state, "positive_unate" if state.positive else "negative_unate", result.tables[(arc.pin, state.label())])
+              for state in arc.states]
+    return groups + [(None, arc.sense, result.default(arc.pin))]
+
+
 def cell_group(result, area):
     cell = result.cell
     delay, energy = f"delay_{cell.name}", f"energy_{cell.name}"
@@ -121,14 +134,7 @@ def cell_group(result, area):
     for arc in result.arcs:
         if arc.pin in result.dropped:
             continue
-        groups = []
-        if len(arc.states) == 1:
-            groups.append((None, arc.sense, result.tables[(arc.pin, arc.states[0].label())]))
-        else:
-            for state in arc.states:
-                sense = "positive_unate" if state.positive else "negative_unate"
-                groups.append((state, sense, result.tables[(arc.pin, state.label())]))
-            groups.append((None, arc.sense, result.default(arc.pin)))
+        groups = arc_groups(result, arc)
         for state, sense, tables in groups:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                       f"        timing_sense : {sense};", "        timing_type : combinational;"]
@@ -137,12 +143,9 @@ def cell_group(result, area):
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines.append(table(kind, delay, result.slews, result.loads, getattr(tables, kind), 8))
             lines.append("      }")
-        power_groups = [(state, result.tables[(arc.pin, state.label())]) for state in arc.states]
-        if len(arc.states) > 1:
-            power_groups.append((None, result.default(arc.pin)))
-        for state, tables in power_groups:
+        for state, _, tables in groups:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";', "        related_pg_pin : VDD;"]
-            if len(arc.states) > 1 and state is not None:
+            if state is not None:
                 lines.append(f'        when : "{state.when()}";')
             lines.append(table("rise_power", energy, result.slews, result.loads, tables.rise_energy, 8))
             lines.append(table("fall_power", energy, result.slews, result.loads, tables.fall_energy, 8))

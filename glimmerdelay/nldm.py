@@ -231,7 +231,7 @@ class Characteriser:
             for arc in result.arcs:
                 for state in arc.states:
                     for slew, load in self.points(result, grid):
-                        key = (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
+                        key = run_key(result, arc, state, slew, load)
                         if key not in runs:
                             wanted.append((key, self.arc_job(result.cell, arc, state, slew, load)))
         values = self.runner.run("tables", [job for _, job in wanted])
@@ -258,7 +258,7 @@ class Characteriser:
                 arrays = {name: np.zeros(shape) for name in ArcTables.__dataclass_fields__}
                 for i, slew in enumerate(result.slews):
                     for j, load in enumerate(result.loads):
-                        key = (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
+                        key = run_key(result, arc, state, slew, load)
                         figures = self.measured(runs[key], state, load)
                         for name in arrays:
                             arrays[name][i, j] = figures[name]
@@ -276,8 +276,7 @@ class Characteriser:
                     for j in range(len(result.loads) - 1):
                         slew = (result.slews[i] + result.slews[i + 1]) / 2
                         load = (result.loads[j] + result.loads[j + 1]) / 2
-                        centre = [self.measured(runs[(result.cell.name, arc.pin, state.label(), round(slew, 6),
-                                                      round(load, 6))], state) for state in states]
+                        centre = [self.measured(runs[run_key(result, arc, state, slew, load)], state) for state in states]
                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             table = getattr(tables, name)
                             bilinear = table[i:i + 2, j:j + 2].mean()
@@ -298,7 +297,7 @@ class Characteriser:
         for arc in result.arcs:
             rises, falls = [], []
             for state in arc.states:
-                value = runs[(result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))]
+                value = runs[run_key(result, arc, state, slew, load)]
                 rises.append(input_capacitance_ff(value["charge_in_a"], self.corner.vdd))
                 falls.append(input_capacitance_ff(value["charge_in_b"], self.corner.vdd))
             result.capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
@@ -316,6 +315,10 @@ class Characteriser:
 
 
 # FIGURES
+def run_key(result, arc, state, slew, load):
+    return (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
+
+
 def ps(seconds):
     return seconds * 1e12
 
