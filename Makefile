@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-WORKERS ?= 0
+WORKERS ?=
 
 .PHONY: library test ci-library install bench
 
@@ -14,7 +14,7 @@ $(VENV)/ready: requirements.txt
 
 # MAIN JOB
 library: install
-	GLIMMER_WORKERS=$(WORKERS) $(PY) -m glimmerdelay library --config config/library.toml
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
 	signoff run signoff/library.toml; status=$$?; \
@@ -23,7 +23,7 @@ library: install
 
 # WHAT CI RUNS
 ci-library: install
-	GLIMMER_WORKERS=$(WORKERS) $(PY) -m glimmerdelay library --config config/ci.toml
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/ci.toml
 
 test: ci-library
 	$(PY) -m pytest -q tests

@@ -5,37 +5,25 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import kit as kit_module
-from . import liberty, nldm, pending
+from . import liberty, nldm, pending, settings
+from .files import write_whole
+from .settings import ConfigError
 from .spice import Runner, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config"
+STEPS = ("prepass", "tables", "leakage")
 
 
-class ConfigError(Exception):
-    pass
-
-
-def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ConfigError(f"configuration {path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from error
-
-
-def requests(settings):
+def requests(build_settings):
     """(request, flavour) pairs from either cells with flavours, or cells named REQUEST_FLAVOUR."""
-    if "flavours" in settings:
-        return [(cell, flavour) for flavour in settings["flavours"] for cell in settings["cells"]]
+    if "flavours" in build_settings:
+        return [(cell, flavour) for flavour in build_settings["flavours"] for cell in build_settings["cells"]]
     pairs = []
-    for entry in settings["cells"]:
+    for entry in build_settings["cells"]:
         request, _, flavour = entry.rpartition("_")
         if not request or not flavour:
             raise ConfigError(f"cell '{entry}' must be written REQUEST_FLAVOUR, such as INVx2_R")
@@ -43,66 +31,82 @@ def requests(settings):
     return pairs
 
 
-def corner(name, config):
-    corners = read_toml(config / "corners.toml")
-    if name not in corners:
-        raise ConfigError(f"corner {name} is not in corners.toml (has {', '.join(corners)})")
-    entry = corners[name]
-    return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                       float(entry["window_ps"]), float(entry["window_ps_per_ff"]))
+def workers(text, source):
+    """A count of parallel ngspice runs, a whole number of at least 1."""
+    try:
+        count = int(text)
+    except (TypeError, ValueError):
+        raise ConfigError(f"{source} is '{text}', not a whole number of at least 1") from None
+    if count < 1 or str(count) != str(text).strip():
+        raise ConfigError(f"{source} is '{text}', not a whole number of at least 1")
+    return count
 
 
-def build_library(config_path, workers=None, config=ROOT / "config"):
-    settings = read_toml(config_path)
-    profile = Path(config_path).stem
-    grids = read_toml(config / "grids.toml")
-    budgets = read_toml(config / "budget.toml")
-    if profile not in budgets:
-        raise ConfigError(f"budget.toml has no budget for {profile}")
-    kit = kit_module.load(settings["kit"], config)
-    cells = [kit.cell(request, flavour) for request, flavour in requests(settings)]
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# BUILD
+def build_library(config_path, worker_count=None, config=CONFIG):
+    build_settings = settings.read(config_path, "build")
+    grids = settings.read(Path(config) / "grids.toml", "grids")
+    budgets = settings.read(Path(config) / "budget.toml", "budget")
+    corners = settings.read(Path(config) / "corners.toml", "corners")
+    if build_settings["budget"] not in budgets:
+        raise ConfigError(f"{config_path}: budget {build_settings['budget']} is not in {Path(config) / 'budget.toml'} "
+                          f"(has {', '.join(budgets)})")
+    spots = []
+    for name in build_settings["corners"]:
+        if name not in corners:
+            raise ConfigError(f"{config_path}: corner {name} is not in {Path(config) / 'corners.toml'} "
+                              f"(has {', '.join(corners)})")
+        entry = corners[name]
+        spots.append(nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                 float(entry["window_ps"]), float(entry["window_ps_per_ff"])))
+
+    kit = kit_module.load(build_settings["kit"], config)
+    cells = [kit.cell(request, flavour) for request, flavour in requests(build_settings)]
+    for cell in cells:
+        if cell.note:
+            print(f"glimmerdelay: {cell.note}", file=sys.stderr)
+    names = [cell.name for cell in cells]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise ConfigError(f"{config_path}: {', '.join(doubled)} would be built twice")
     headers = {cell.flavour: kit.header(cell.flavour) for cell in cells}
     first = next(iter(headers.values()))
     for flavour, values in headers.items():
         if values != first:
             raise kit_module.KitError(f"shipped Liberty header of flavour {flavour} differs from the others")
-    build = ROOT / settings["build"]
+
+    build = ROOT / build_settings["build"]
     command = f"python3 -m glimmerdelay library --config {Path(config_path).as_posix()}"
-    summary = {"config": str(config_path), "command": command, "corners": {}}
-    runner = Runner(build, kit.osdi(), budgets[profile], workers=workers)
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "corners": {}}
+    runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count)
     started = time.time()
-    for corner_name in settings["corners"]:
-        spot = corner(corner_name, config)
+    for spot in spots:
         characteriser = nldm.Characteriser(kit, spot, runner, grids)
-        smallest, largest = characteriser.prepass(cells)
-        slews = characteriser.slew_index(smallest, largest)
-        results = characteriser.characterise(cells, slews)
-        coverage = index_coverage(results)
-        for _ in range(grids["slew"]["widen_rounds"]):
-            if coverage["inside"]:
-                break
-            slews = characteriser.slew_index(min(smallest, coverage["smallest"]), max(largest, coverage["largest"]))
-            results = characteriser.characterise(cells, slews)
-            coverage = index_coverage(results)
-        if not coverage["inside"]:
-            raise nldm.CharacterisationError(
-                f"{corner_name}: output slews {coverage['smallest']:.3g} to {coverage['largest']:.3g} ps "
-                f"lie outside an input index of {coverage['first']:.3g} to {coverage['last']:.3g} ps")
+        results, slews, coverage = characteriser.tables(cells)
         characteriser.leakage(results)
-        name = f"glimmerdelay_{corner_name}"
-        path = build / "lib" / corner_name / f"{name}.lib"
+        name = f"glimmerdelay_{spot.name}"
+        path = build / "lib" / spot.name / f"{name}.lib"
         areas = {cell.name: kit.area(cell) for cell in cells}
         liberty.write(path, name, spot, first, results, areas, command)
-        summary["corners"][corner_name] = corner_summary(results, slews, grids["loads"], coverage, path)
+        summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path)
     summary["runs_needed"] = runner.needed
     summary["runs_simulated"] = runner.simulated
     summary["step_seconds"] = runner.seconds
-    summary["budget"] = budgets[profile]
+    summary["budget_name"] = build_settings["budget"]
+    summary["budget"] = budgets[build_settings["budget"]]
     summary["workers"] = runner.workers
     summary["wall_seconds"] = round(time.time() - started, 1)
     summary["substitutions"] = [cell.note for cell in cells if cell.note]
     summary["commit"] = git_state()
-    (build / "summary.json").write_text(json.dumps(summary, indent=1))
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
     return summary
 
 
@@ -118,34 +122,11 @@ def git_state():
     return {"commit": commit, "changed": sorted(line[3:] for line in changed)}
 
 
-def index_coverage(results):
-    """Every output slew of every table against every cell's input index."""
-    smallest = min(float(getattr(t, k).min()) for r in results for t in r.tables.values()
-                   for k in ("rise_transition", "fall_transition"))
-    largest = max(float(getattr(t, k).max()) for r in results for t in r.tables.values()
-                  for k in ("rise_transition", "fall_transition"))
-    first = max(r.slews[0] for r in results)
-    last = min(r.slews[-1] for r in results)
-    return {"smallest": smallest, "largest": largest, "first": first, "last": last,
-            "inside": first <= smallest and largest <= last}
-
-
-def specify_delays(result, slew=20.0, load_index=3):
-    """Rise and fall delay of each pin at the input index nearest 20 ps and the fourth load of the cell."""
-    i = min(range(len(result.slews)), key=lambda k: abs(math.log(result.slews[k] / slew)))
-    j = result.loads.index(result.loads_start[load_index])
-    delays = {}
-    for arc in result.arcs:
-        tables = result.tables[(arc.pin, arc.states[0].label())] if len(arc.states) == 1 else result.default(arc.pin)
-        delays[arc.pin] = (round(float(tables.cell_rise[i, j]), 3), round(float(tables.cell_fall[i, j]), 3))
-    return {"slew": result.slews[i], "load": result.loads[j], "delays": delays}
-
-
 def corner_summary(results, slews, loads, coverage, path):
     cells = {}
     for result in results:
         worst = {}
-        for (pin, state), tables in result.tables.items():
+        for tables in result.tables.values():
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 worst[kind] = max(worst.get(kind, 0.0), float(getattr(tables, kind).max()))
         cells[result.cell.name] = {
@@ -159,38 +140,59 @@ def corner_summary(results, slews, loads, coverage, path):
             "dropped": result.dropped,
             "refinement_left": [miss["text"] for miss in result.refinement],
             "largest": worst,
-            "specify": specify_delays(result),
+            "specify": nldm.specify_delays(result),
         }
-    return {"liberty": str(path.relative_to(ROOT)), "slews": slews, "loads": loads,
-            "coverage": coverage, "cells": cells}
+    return {"liberty": shown(path), "slews": slews, "loads": loads, "coverage": coverage, "cells": cells}
 
 
-def write_verilog(build, corner_name, config=ROOT / "config"):
-    build = Path(build)
+def read_summary(build):
+    path = ROOT / build / "summary.json"
+    try:
+        summary = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"{path} is missing; build the library first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ConfigError(f"{path} cannot be read ({error}); build the library again") from None
+    if not isinstance(summary, dict) or not summary.get("corners"):
+        raise ConfigError(f"{path} holds no corner; build the library again")
+    for key in ("config", "command", "runs_needed", "runs_simulated", "step_seconds", "budget", "workers",
+                "wall_seconds", "substitutions"):
+        if key not in summary:
+            raise ConfigError(f"{path} has no {key}; build the library again")
+    return summary
+
+
+# VERILOG
+def write_verilog(build, corner_name, folder=ROOT / "verilog"):
     """Verilog of every cell in a build, with specify delays from its tables at one corner."""
+    build = Path(build)
+    summary = read_summary(build)
     summary_path = ROOT / build / "summary.json"
-    if not summary_path.is_file():
-        raise ConfigError(f"{summary_path} is missing; build the library first")
-    summary = json.loads(summary_path.read_text())
     if corner_name not in summary["corners"]:
         raise ConfigError(f"{summary_path} has no corner {corner_name}")
-    settings = read_toml(summary["config"])
-    kit = kit_module.load(settings["kit"], config)
+    config = ROOT / summary.get("settings", str(CONFIG))
+    build_settings = settings.read(ROOT / summary["config"], "build")
+    kit = kit_module.load(build_settings["kit"], config)
     command = f"python3 -m glimmerdelay verilog --build {build.as_posix()} --corner {corner_name}"
     written = []
-    for request, flavour in requests(settings):
+    for request, flavour in requests(build_settings):
         cell = kit.cell(request, flavour)
         entry = summary["corners"][corner_name]["cells"].get(cell.name)
         if entry is None:
             raise ConfigError(f"{cell.name} is not in {summary_path}")
-        path = ROOT / "verilog" / f"{cell.name}.v"
-        path.write_text(liberty.verilog(cell, entry["specify"]["delays"], command))
+        path = Path(folder) / f"{cell.name}.v"
+        write_whole(path, liberty.verilog(cell, entry["specify"]["delays"], command))
         written.append(path)
     return written
 
 
+# REPORT
 def arc_errors(report, tolerance):
-    """Worst delay and slew error of each cell from signoff's arcs items, in percent of ngspice."""
+    """Worst delay and slew error of each cell from signoff's arcs items, in percent of ngspice.
+
+    An item carries the range of signoff's runs over the side states its group allows, and its error
+    is the distance from the table to that range.
+    """
     worst = {}
     for item in report["checks"]["arcs"]["items"]:
         if "table_ps" not in item:
@@ -209,16 +211,18 @@ def arc_errors(report, tolerance):
     return worst
 
 
-def write_report(build, signoff_report, out):
-    summary_path = ROOT / build / "summary.json"
-    for path in (summary_path, Path(signoff_report)):
-        if not path.is_file():
-            raise ConfigError(f"{path} is missing")
-    summary = json.loads(summary_path.read_text())
-    report = json.loads(Path(signoff_report).read_text())
-    if "arcs" not in report.get("checks", {}):
-        raise ConfigError(f"{signoff_report} has no arcs check")
-    worst = arc_errors(report, read_toml(ROOT / "config" / "grids.toml")["arc"])
+def write_report(build, signoff_report, out, config=CONFIG):
+    summary = read_summary(build)
+    try:
+        report = json.loads(Path(signoff_report).read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"{signoff_report} is missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ConfigError(f"{signoff_report} cannot be read ({error})") from None
+    if not isinstance(report, dict) or "arcs" not in report.get("checks", {}) or "verdict" not in report:
+        raise ConfigError(f"{signoff_report} has no verdict or no arcs check")
+    tolerance = settings.read(ROOT / summary.get("settings", config) / "grids.toml", "grids")["arc"]
+    worst = arc_errors(report, tolerance)
     state = summary.get("commit")
     if state is None:
         built = "The commit of the build was not recorded."
@@ -226,6 +230,7 @@ def write_report(build, signoff_report, out):
         built = f"Built at commit {state['commit']}, with uncommitted changes in {', '.join(state['changed'])}."
     else:
         built = f"Built at commit {state['commit']}."
+    bound = f"{tolerance['percent']:g}% or {tolerance['ps']:g} ps"
     lines = [
         f"# Library at {', '.join(summary['corners'])}",
         "",
@@ -237,44 +242,58 @@ def write_report(build, signoff_report, out):
     ]
     for name, value in sorted(report.get("figures", {}).items()):
         lines.append(f"- {name}: {value:.3f}")
-    lines += ["", "Errors are of the table against signoff's own ngspice runs. The bound is 5% or 2 ps, whichever is "
-              "larger, so a small delay can be more than 5% off and pass; the last error column gives the largest "
-              "share of that bound used by any item of the cell.",
-              "", "| Cell | Items | Worst delay error (%) | Worst slew error (%) | Largest share of the bound (%) | "
-              "Slew points | Load points |", "|---|---|---|---|---|---|---|"]
+    lines += ["", f"Errors are of the table against signoff's own ngspice runs. The bound is {bound}, whichever is "
+              "larger, so a small delay can be more than the percentage off and pass. The last error column gives "
+              "the largest share of that bound used by any item of the cell. A group that allows several side "
+              "states is run by signoff in each of them, and its error is the distance from the table to the range "
+              "of those runs, which is zero inside it. The States column gives the most side states of any arc of the cell.",
+              "", "| Cell | Items | States | Worst delay error (%) | Worst slew error (%) | "
+              "Largest share of the bound (%) | Slew points | Load points |", "|---|---|---|---|---|---|---|---|"]
     for corner in summary["corners"].values():
         for cell, entry in corner["cells"].items():
-            errors = worst.get(cell, {"delay": math.nan, "slew": math.nan, "items": 0, "share": math.nan})
-            lines.append(f"| {cell} | {errors['items']} | {errors['delay']:+.2f} | {errors['slew']:+.2f} | "
-                         f"{errors['share']:.0f} | {len(entry['slews'])} | {len(entry['loads'])} |")
+            if cell not in worst:
+                raise ConfigError(f"{signoff_report} has no arcs item of {cell}")
+            errors = worst[cell]
+            states = max(len(arc["states"]) for arc in entry["arcs"])
+            lines.append(f"| {cell} | {errors['items']} | {states} | {errors['delay']:+.2f} | "
+                         f"{errors['slew']:+.2f} | {errors['share']:.0f} | {len(entry['slews'])} | "
+                         f"{len(entry['loads'])} |")
     lines += ["", "| Step | ngspice runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
-    for step, count in summary["runs_needed"].items():
-        lines.append(f"| {step} | {count} | {summary['runs_simulated'].get(step, 0)} | {summary['budget'][step]} | "
-                     f"{summary['step_seconds'].get(step, 0)} |")
+    for step in STEPS:
+        figures = [summary[key].get(step) for key in ("runs_needed", "runs_simulated", "budget", "step_seconds")]
+        if any(figure is None for figure in figures):
+            raise ConfigError(f"{ROOT / build / 'summary.json'} has no run count, budget or time of step {step}")
+        lines.append("| " + " | ".join([step] + [str(figure) for figure in figures]) + " |")
     lines += ["", "A run that was needed but not simulated was read from the deck cache, filled by an earlier build or by "
               "a centre that refinement later made a grid point.",
               "", f"Wall time of the characterisation: {summary['wall_seconds']} s on {summary['workers']} workers."]
+    lines.append("")
+    if summary["substitutions"]:
+        lines.append("Requested drives that the kit lacks, and the cells built in their place:")
+        lines += [f"- {note}" for note in summary["substitutions"]]
+    else:
+        lines.append("Every requested drive is in the kit, so no cell stands in for another.")
     misses = [(cell, miss) for corner in summary["corners"].values() for cell, entry in corner["cells"].items()
               for miss in entry["misses"]]
     lines.append("")
     if misses:
-        lines.append("Arcs left out of the Liberty (centre misses over 5% or 2 ps):")
+        lines.append(f"Arcs left out of the Liberty (centre misses over {bound}):")
         lines += [f"- {cell}: {miss}" for cell, miss in misses]
     else:
-        lines.append("No arc missed 5% or 2 ps at any cell centre, so none was left out.")
-    Path(out).write_text("\n".join(lines) + "\n")
+        lines.append(f"No arc missed {bound} at any cell centre, so none was left out.")
+    write_whole(out, "\n".join(lines) + "\n")
 
 
 def bench(build):
-    summary_path = ROOT / build / "summary.json"
-    if not summary_path.is_file():
-        raise ConfigError(f"{summary_path} is missing; build the library first")
-    summary = json.loads(summary_path.read_text())
+    """Runs and seconds of each step of a build; the steps whose count is over their budget."""
+    summary = read_summary(build)
     print(f"{'step':12} {'needed':>8} {'simulated':>10} {'budget':>8} {'seconds':>9}")
     over = []
     for step, count in summary["runs_needed"].items():
-        print(f"{step:12} {count:8d} {summary['runs_simulated'].get(step, 0):10d} {summary['budget'][step]:8d} "
-              f"{summary['step_seconds'].get(step, 0):9.1f}")
+        if step not in summary["budget"] or step not in summary["runs_simulated"] or step not in summary["step_seconds"]:
+            raise ConfigError(f"{ROOT / build / 'summary.json'} has no budget, simulated count or time of step {step}")
+        print(f"{step:12} {count:8d} {summary['runs_simulated'][step]:10d} {summary['budget'][step]:8d} "
+              f"{summary['step_seconds'][step]:9.1f}")
         if count > summary["budget"][step]:
             over.append(step)
     return over
@@ -285,7 +304,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("library", help="characterise cells and write one Liberty per corner")
     build.add_argument("--config", required=True)
-    build.add_argument("--workers", type=int, default=int(os.environ.get("GLIMMER_WORKERS", "0")) or None)
+    build.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    build.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners, grids and budget (config/)")
     models = commands.add_parser("verilog", help="write the Verilog model of every cell of a build")
     models.add_argument("--build", required=True)
     models.add_argument("--corner", default="tt_0p70v")
@@ -301,12 +321,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "library":
-            summary = build_library(arguments.config, arguments.workers)
+            if arguments.workers is not None:
+                count = workers(arguments.workers, "--workers")
+            elif "GLIMMER_WORKERS" in os.environ:
+                count = workers(os.environ["GLIMMER_WORKERS"], "GLIMMER_WORKERS")
+            else:
+                count = None
+            summary = build_library(arguments.config, count, Path(arguments.settings))
             print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
                               "wall_seconds": summary["wall_seconds"]}))
         elif arguments.command == "verilog":
             for path in write_verilog(arguments.build, arguments.corner):
-                print(path.relative_to(ROOT))
+                print(shown(path))
         elif arguments.command == "report":
             write_report(arguments.build, arguments.signoff, arguments.out)
         elif arguments.command == "bench":

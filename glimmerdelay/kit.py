@@ -3,9 +3,10 @@ import glob
 import gzip
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import settings
 
 CONFIG = Path(__file__).resolve().parent.parent / "config"
 
@@ -196,17 +197,14 @@ class Kit:
 
 
 def load(name, config=CONFIG):
-    path = Path(config) / "kit.toml"
-    if not path.is_file():
-        raise KitError(f"kit configuration {path} is missing")
-    with open(path, "rb") as handle:
-        kits = tomllib.load(handle)
+    """Kit of that name from the checked kit.toml of a settings folder."""
+    kits = settings.read(Path(config) / "kit.toml", "kit")
     if name not in kits:
         raise KitError(f"kit '{name}' is not on this machine (known: {', '.join(kits)})")
-    settings = dict(kits[name])
-    functions = settings.pop("functions")
-    flavours = settings.pop("flavours")
-    return Kit(name, settings, functions, flavours)
+    entry = dict(kits[name])
+    functions = entry.pop("functions")
+    flavours = entry.pop("flavours")
+    return Kit(name, entry, functions, flavours)
 
 
 @functools.lru_cache(maxsize=64)

@@ -7,10 +7,6 @@ from . import arcs as arcs_module
 from . import kit as kit_module
 from .spice import Job, MeasureMissing, render
 
-SETTLE_PS = 20.0
-LEVEL_SHARE = 0.02          # output must be this close to its rail before the next edge
-
-
 class CharacterisationError(Exception):
     pass
 
@@ -80,8 +76,17 @@ def thresholds(header):
 
 
 def ramp_ps(slew, share, derate):
-    """Full 0 to 100% ramp whose lower-to-upper time, times the derate, is the index value."""
-    return slew / derate / (share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"])
+    """Full 0 to 100% ramp of an index slew, whose lower-to-upper time is the slew times the derate.
+
+    Liberty's slew_derate_from_library scales a library transition to the time between the slew
+    thresholds, so a threshold-to-threshold time is divided by the derate to give a library value.
+    """
+    return slew * derate / (share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"])
+
+
+def transition_ps(seconds, derate):
+    """Library transition of a measured threshold-to-threshold time."""
+    return ps(seconds) / derate
 
 
 def window_ps(corner, slew_ramp, load):
@@ -94,9 +99,13 @@ class Characteriser:
         self.corner = corner
         self.runner = runner
         self.grids = grids
+        self.timing = grids["transient"]
         self.models = kit.models(corner.process)
 
     # DECKS
+    def derate(self, cell):
+        return self.kit.header(cell.flavour)["slew_derate_from_library"]
+
     def ports(self, cell):
         return " ".join(port.lower() for port in self.kit.ports(cell.name, cell.flavour))
 
@@ -112,10 +121,10 @@ class Characteriser:
 
         def make(scale):
             window = window_ps(self.corner, ramp, load) * scale
-            t_start = SETTLE_PS
+            t_start = self.timing["settle_ps"]
             t_end = t_start + ramp
             t_last = t_end + window
-            step = min(ramp / 10.0, window / 400.0)
+            step = min(ramp / self.timing["steps_per_ramp"], window / self.timing["steps_per_window"])
             return render(
                 "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
                 sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
@@ -131,7 +140,7 @@ class Characteriser:
             rail_a = vdd if edge_a == "rise" else 0.0
             for name, rail in (("level_start", vdd - rail_a), ("level_a", rail_a), ("level_b_start", rail_a),
                                ("level_b", vdd - rail_a)):
-                if abs(values[name] - rail) > LEVEL_SHARE * vdd:
+                if abs(values[name] - rail) > self.timing["rail_share"] * vdd:
                     raise MeasureMissing(f"{label}: {name} is {values[name]:.4f} V, not settled at {rail} V")
 
         expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "idle", "cross", "window")
@@ -152,7 +161,8 @@ class Characteriser:
     # PRE-PASS
     def prepass(self, cells):
         """Output slews at each cell's smallest and largest load, at two probe slews and at the candidate last index."""
-        probes = [p * self.corner.window_ps / 60.0 for p in self.grids["slew"]["probe_ps"]]
+        rule = self.grids["slew"]
+        probes = [p * self.corner.window_ps / rule["probe_window_ps"] for p in rule["probe_ps"]]
         arcs = [(cell, arc, state) for cell in cells for arc in arcs_module.derive(cell.function, cell.inputs)
                 for state in arc.states]
         jobs = []
@@ -160,16 +170,19 @@ class Characteriser:
             loads = self.loads(cell)
             for slew in probes:
                 for load in (loads[0], loads[-1]):
-                    jobs.append((load == loads[0], self.arc_job(cell, arc, state, slew, load)))
-        results = self.runner.run("prepass", [job for _, job in jobs])
-        smallest = min(ps(v[k]) for (first, _), v in zip(jobs, results) if first for k in ("slew_a", "slew_b"))
-        largest = max(ps(v[k]) for (first, _), v in zip(jobs, results) if not first for k in ("slew_a", "slew_b"))
+                    jobs.append((load == loads[0], cell, self.arc_job(cell, arc, state, slew, load)))
+        results = self.runner.run("prepass", [job for _, _, job in jobs])
+        slews = [(first, transition_ps(v[k], self.derate(cell))) for (first, cell, _), v in zip(jobs, results)
+                 for k in ("slew_a", "slew_b")]
+        smallest = min(slew for first, slew in slews if first)
+        largest = max(slew for first, slew in slews if not first)
 
         # Output slew at the largest load still grows with the input slew, so probe once more at the last index
         last = self.slew_index(smallest, largest)[-1]
         again = [self.arc_job(cell, arc, state, last, self.loads(cell)[-1]) for cell, arc, state in arcs]
         results = self.runner.run("prepass", again)
-        largest = max([largest] + [ps(v[k]) for v in results for k in ("slew_a", "slew_b")])
+        largest = max([largest] + [transition_ps(v[k], self.derate(cell)) for (cell, _, _), v in zip(arcs, results)
+                                   for k in ("slew_a", "slew_b")])
         return smallest, largest
 
     def slew_index(self, smallest, largest):
@@ -213,6 +226,28 @@ class Characteriser:
             self.capacitance(result, runs)
         return results
 
+    def tables(self, cells):
+        """Tables of every cell on an input index that spans every output slew of the corner's Liberty.
+
+        The index is set from the pre-pass and widened to the tables' own output slews at most
+        widen_rounds times, after which an output slew outside it is an error.
+        """
+        smallest, largest = self.prepass(cells)
+        slews = self.slew_index(smallest, largest)
+        results = self.characterise(cells, slews)
+        coverage = index_coverage(results)
+        for _ in range(self.grids["slew"]["widen_rounds"]):
+            if coverage["inside"]:
+                break
+            slews = self.slew_index(min(smallest, coverage["smallest"]), max(largest, coverage["largest"]))
+            results = self.characterise(cells, slews)
+            coverage = index_coverage(results)
+        if not coverage["inside"]:
+            raise CharacterisationError(
+                f"{self.corner.name}: output slews {coverage['smallest']:.3g} to {coverage['largest']:.3g} ps "
+                f"lie outside an input index of {coverage['first']:.3g} to {coverage['last']:.3g} ps")
+        return results, slews, coverage
+
     def loads(self, cell):
         """The x1 load index, halved for drives below x1 and doubled for each doubling above."""
         drive = kit_module.drive_number(cell.drive)
@@ -238,15 +273,17 @@ class Characteriser:
         for (key, _), value in zip(wanted, values):
             runs[key] = value
 
-    def measured(self, value, state, load=0.0):
+    def measured(self, value, cell, state, load=0.0):
         """Delay, transition and internal energy of the output rise and fall from one run."""
         vdd = self.corner.vdd
+        derate = self.derate(cell)
         rise, fall = ("a", "b") if state.positive else ("b", "a")
         levels = {"a": (value["level_start"], value["level_a"]), "b": (value["level_b_start"], value["level_b"])}
         begin, end = levels[rise]
         return {
             "cell_rise": ps(value[f"delay_{rise}"]), "cell_fall": ps(value[f"delay_{fall}"]),
-            "rise_transition": ps(value[f"slew_{rise}"]), "fall_transition": ps(value[f"slew_{fall}"]),
+            "rise_transition": transition_ps(value[f"slew_{rise}"], derate),
+            "fall_transition": transition_ps(value[f"slew_{fall}"], derate),
             "rise_energy": supply_energy_fj(value, rise, vdd) - load * vdd * (end - begin),
             "fall_energy": supply_energy_fj(value, fall, vdd),
         }
@@ -259,7 +296,7 @@ class Characteriser:
                 for i, slew in enumerate(result.slews):
                     for j, load in enumerate(result.loads):
                         key = run_key(result, arc, state, slew, load)
-                        figures = self.measured(runs[key], state, load)
+                        figures = self.measured(runs[key], result.cell, state, load)
                         for name in arrays:
                             arrays[name][i, j] = figures[name]
                 result.tables[(arc.pin, state.label())] = ArcTables(**arrays)
@@ -276,10 +313,11 @@ class Characteriser:
                     for j in range(len(result.loads) - 1):
                         slew = (result.slews[i] + result.slews[i + 1]) / 2
                         load = (result.loads[j] + result.loads[j + 1]) / 2
-                        centre = [self.measured(runs[run_key(result, arc, state, slew, load)], state) for state in states]
+                        centre = [self.measured(runs[run_key(result, arc, state, slew, load)], result.cell, state)
+                                  for state in states]
                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             table = getattr(tables, name)
-                            bilinear = table[i:i + 2, j:j + 2].mean()
+                            bilinear = interpolate(table, result.slews, result.loads, slew, load)
                             run = max(figures[name] for figures in centre)
                             error = bilinear - run
                             if abs(error) > max(tolerance["percent"] / 100 * abs(run), tolerance["ps"]):
@@ -312,6 +350,33 @@ class Characteriser:
         for (result, inputs, _), value in zip(wanted, values):
             when = " & ".join((pin if level else f"!{pin}") for pin, level in inputs.items())
             result.leakage[when] = leakage_pw(value["i(vdd)"], self.corner.vdd)
+
+
+def index_coverage(results):
+    """Every output slew of every table against every cell's input index."""
+    transitions = [getattr(tables, kind) for result in results for tables in result.tables.values()
+                   for kind in ("rise_transition", "fall_transition")]
+    if not transitions:
+        raise CharacterisationError("no table to read output slews from")
+    smallest = min(float(table.min()) for table in transitions)
+    largest = max(float(table.max()) for table in transitions)
+    first = max(result.slews[0] for result in results)
+    last = min(result.slews[-1] for result in results)
+    return {"smallest": smallest, "largest": largest, "first": first, "last": last,
+            "inside": first <= smallest and largest <= last}
+
+
+def specify_delays(result, slew=20.0, load_index=3):
+    """Rise and fall delay of each arc the Liberty holds, at the input index nearest 20 ps and the cell's fourth load."""
+    i = min(range(len(result.slews)), key=lambda k: abs(math.log(result.slews[k] / slew)))
+    j = result.loads.index(result.loads_start[min(load_index, len(result.loads_start) - 1)])
+    delays = {}
+    for arc in result.arcs:
+        if arc.pin in result.dropped:
+            continue
+        tables = result.tables[(arc.pin, arc.states[0].label())] if len(arc.states) == 1 else result.default(arc.pin)
+        delays[arc.pin] = (round(float(tables.cell_rise[i, j]), 3), round(float(tables.cell_fall[i, j]), 3))
+    return {"slew": result.slews[i], "load": result.loads[j], "delays": delays}
 
 
 # FIGURES
@@ -349,6 +414,21 @@ def input_capacitance_ff(charge, vdd):
 
 def leakage_pw(current, vdd):
     return -current * vdd * 1e12
+
+
+def interpolate(table, slews, loads, slew, load):
+    """Bilinear value of a table at a point inside its index, as a timing tool reads it."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(slews), len(loads)):
+        raise CharacterisationError(f"table of shape {table.shape} for a {len(slews)} x {len(loads)} index")
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CharacterisationError(f"{slew:g} ps, {load:g} fF lies outside the index")
+    i = min(int(np.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
+    j = min(int(np.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * table[i, j] + (1 - u) * v * table[i, j + 1]
+                 + u * (1 - v) * table[i + 1, j] + u * v * table[i + 1, j + 1])
 
 
 def refine_axes(table, slews, loads, i, j):

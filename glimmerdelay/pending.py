@@ -1,37 +1,64 @@
 import json
 import re
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)?$")
-
-# Accuracy gates fail CI when missed, so none of them may be listed
-GATES = (
-    re.compile(r"^[^:]+:reference(:|$)"),
-    re.compile(r"^glimmer:gate:"),
-)
+OWN = "glimmer"
+ACCURACY_CHECKS = ("reference", "arcs")  # signoff checks against the kit's tables and fresh ngspice runs
+OWN_GATES = ("gate", "reference")
 
 
 class PendingError(Exception):
     pass
 
 
+def refusal(key):
+    """Why a key may not stand on the list, or None when it may."""
+    name, check = key.split(":")[:2]
+
+    # PROJECT ROWS
+    if name == OWN:
+        if "*" in key:
+            return f"{key} holds *, but rows under {OWN}: take exact keys"
+        if check in OWN_GATES:
+            return f"{key} is an accuracy gate and may not stand on the list"
+        return None
+
+    # SIGNOFF ROWS
+    # Any other NAME can match a signoff configuration, and signoff then reports a listed failure as open
+    # and exits 0, so neither an accuracy check nor a pattern in CHECK is taken.
+    if any(fnmatchcase(accuracy, check.lower()) for accuracy in ACCURACY_CHECKS):
+        return f"{key} could list signoff's accuracy check {' or '.join(ACCURACY_CHECKS)}, which may never stand on the list"
+    if "*" in check:
+        return f"{key} holds * in CHECK, which signoff could read as a pattern over its checks"
+    return None
+
+
 def read(path):
-    """Rows of the pending list as (key, reason); a garbled row raises."""
+    """Rows of the pending list as (key, reason); a garbled row or a row that lists an accuracy gate raises."""
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path} is missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path} is not text: {error}") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
             continue
-        match = ROW.match(text)
+        match = ROW.match(line)
         if not match or not KEY.match(match.group(1)):
-            raise PendingError(f"{path}:{number}: not a row of KEY and reason: '{text}'")
+            raise PendingError(f"{path}:{number}: not a row of KEY and reason: '{line}'")
         key, reason = match.groups()
         if len(reason.split()) < 3:
             raise PendingError(f"{path}:{number}: the reason of {key} is too short to say why")
+        problem = refusal(key)
+        if problem:
+            raise PendingError(f"{path}:{number}: {problem}")
         rows.append((key, reason))
     keys = [key for key, _ in rows]
     doubled = sorted({key for key in keys if keys.count(key) > 1})
@@ -40,34 +67,48 @@ def read(path):
     return rows
 
 
-def gates_listed(rows):
-    return [key for key, _ in rows if any(gate.match(key) for gate in GATES)]
-
-
 def arc_key(cell, pin):
-    return f"glimmer:arcs:{cell}/{pin}"
+    return f"{OWN}:arcs:{cell}/{pin}"
+
+
+def dropped_arcs(build):
+    """Cells of a build's summary.json and the arcs it left out; a summary without corners or cells raises."""
+    summary_path = Path(build) / "summary.json"
+    if not summary_path.is_file():
+        raise PendingError(f"{summary_path} is missing; build the library first")
+    try:
+        summary = json.loads(summary_path.read_text())
+    except ValueError as error:
+        raise PendingError(f"{summary_path} is not valid JSON: {error}") from None
+    if not isinstance(summary, dict):
+        raise PendingError(f"{summary_path} is not a JSON object")
+
+    corners = summary.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise PendingError(f"{summary_path} has no corners; build the library again")
+    built_cells = set()
+    dropped = set()
+    for corner_name, corner in corners.items():
+        cells = corner.get("cells") if isinstance(corner, dict) else None
+        if not isinstance(cells, dict) or not cells:
+            raise PendingError(f"{summary_path}: corner {corner_name} has no cells")
+        for cell, entry in cells.items():
+            pins = entry.get("dropped") if isinstance(entry, dict) else None
+            if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
+                raise PendingError(f"{summary_path}: {corner_name}/{cell} has no list of dropped pins")
+            built_cells.add(cell)
+            dropped.update(arc_key(cell, pin) for pin in pins)
+    return built_cells, dropped
 
 
 def check_build(path, build):
     """Every arc a build left out is listed, and every listed arc of the build's cells still misses."""
     rows = read(path)
-    problems = [f"{key} is an accuracy gate and may not stand on the list" for key in gates_listed(rows)]
-    summary_path = Path(build) / "summary.json"
-    if not summary_path.is_file():
-        raise PendingError(f"{summary_path} is missing; build the library first")
-    summary = json.loads(summary_path.read_text())
+    built_cells, dropped = dropped_arcs(build)
     listed = {key for key, _ in rows}
-    built_cells = set()
-    dropped = set()
-    for corner in summary["corners"].values():
-        for cell, entry in corner["cells"].items():
-            built_cells.add(cell)
-            for pin in entry["dropped"]:
-                dropped.add(arc_key(cell, pin))
-    for key in sorted(dropped - listed):
-        problems.append(f"{key} was left out of the Liberty but is not listed")
+    problems = [f"{key} was left out of the Liberty but is not listed" for key in sorted(dropped - listed)]
     for key in sorted(listed):
-        if key.startswith("glimmer:arcs:"):
+        if key.startswith(f"{OWN}:arcs:"):
             cell = key.split(":")[2].split("/")[0]
             if cell in built_cells and key not in dropped:
                 problems.append(f"{key} is listed but its arc passed in this build; remove the row")

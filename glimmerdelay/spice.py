@@ -4,11 +4,14 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .files import write_whole
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 HUNG_SECONDS = 900          # stops a hung process only; reaching it is a failure
@@ -16,7 +19,13 @@ RETRY_WINDOW = 4.0
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#]*)\s*=\s*(\S+)")
 MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.I)
+INCLUDE = re.compile(r"^\s*\.(?:inc(?:lude)?\s+(.+?)|lib\s+(\S+)\s+\S+)\s*$", re.I | re.M)
+NESTING = 8                 # deepest chain of included files followed
 ERROR_LINE = re.compile(r"^\s*(Error|\*\*\s*error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+
+
+def include_names(text):
+    return [(match.group(1) or match.group(2)).strip().strip("'\"") for match in INCLUDE.finditer(text)]
 
 
 class SpiceError(Exception):
@@ -86,7 +95,7 @@ class Job:
 
 
 class Runner:
-    """ngspice runs in their own folders, one thread each, cached by the hash of what they read."""
+    """ngspice runs in their own folders, one thread each, cached by the content of all that a run reads."""
 
     def __init__(self, build, osdi, budget, workers=None, executable="ngspice"):
         self.build = Path(build)
@@ -98,6 +107,9 @@ class Runner:
         self.simulated = {}
         self.seconds = {}
         self.lock = threading.Lock()
+        self.digests = {}
+        self.nested = {}
+        self.simulator = None
 
     def check_tool(self):
         if shutil.which(self.executable) is None:
@@ -109,6 +121,7 @@ class Runner:
             raise BudgetError(f"step {step} has no run budget")
         with self.lock:
             self.needed[step] = self.needed.get(step, 0) + len(jobs)
+            self.simulated.setdefault(step, 0)
             if self.needed[step] > self.budget[step]:
                 raise BudgetError(f"step {step} needs {self.needed[step]} ngspice runs, over its budget of {self.budget[step]}")
         self.check_tool()
@@ -127,39 +140,158 @@ class Runner:
                 raise
             return self.attempt(step, job, RETRY_WINDOW)
 
+    # CACHE KEY
+    def signature(self, path):
+        try:
+            stat = Path(path).stat()
+        except OSError as error:
+            raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+        return (stat.st_mtime_ns, stat.st_size, stat.st_ino, stat.st_dev)
+
+    def digest(self, path):
+        """SHA-256 of a file's content, read again whenever its size, time or inode changes."""
+        path = Path(path)
+        signature = self.signature(path)
+        known = self.digests.get(path)
+        if known is not None and known[0] == signature:
+            return known[1]
+        try:
+            value = hashlib.sha256(path.read_bytes()).hexdigest()
+        except OSError as error:
+            raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+        self.digests[path] = (signature, value)
+        return value
+
+    def named(self, path):
+        """Files that a file on disk includes, as absolute paths, read again when it changes."""
+        path = Path(path)
+        signature = self.signature(path)
+        known = self.nested.get(path)
+        if known is not None and known[0] == signature:
+            return known[1]
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+        names = [path.parent / name for name in include_names(text)]
+        self.nested[path] = (signature, names)
+        return names
+
+    def identity(self):
+        """Version text and binary content of the simulator, asked once a runner."""
+        with self.lock:
+            if self.simulator is None:
+                binary = shutil.which(self.executable)
+                if binary is None:
+                    raise SpiceError(f"{self.executable} is not on PATH")
+                try:
+                    version = subprocess.run([binary, "-v"], capture_output=True, text=True, timeout=60,
+                                             stdin=subprocess.DEVNULL)
+                except (OSError, subprocess.TimeoutExpired) as error:
+                    raise SpiceError(f"{binary} -v failed: {error}") from None
+                text = "\n".join(line for line in version.stdout.splitlines() if "ngspice" in line.lower())
+                if version.returncode != 0 or not text:
+                    raise SpiceError(f"{binary} -v printed no version (exit {version.returncode})")
+                self.simulator = (text, self.digest(binary))
+            return self.simulator
+
+    def includes(self, deck, files):
+        """Content digest of every file the deck includes, from the job's own files or from disk, nested ones too."""
+        found = []
+        pending = []
+        for name in include_names(deck):
+            if name in files:
+                found.append((name, hashlib.sha256(files[name].encode()).hexdigest()))
+                pending += [(Path(nested), 1) for nested in include_names(files[name]) if nested not in files]
+            elif os.path.isabs(name):
+                pending.append((Path(name), 0))
+            else:
+                raise SpiceError(f"deck includes {name}, which is neither a file of the job nor an absolute path")
+        while pending:
+            path, depth = pending.pop(0)
+            if not path.is_absolute():
+                raise SpiceError(f"an included file names {path}, which is not an absolute path")
+            if depth > NESTING:
+                raise SpiceError(f"{path}: includes nest deeper than {NESTING} files")
+            found.append((str(path), self.digest(path)))
+            pending += [(nested, depth + 1) for nested in self.named(path)]
+        return found
+
+    def key(self, deck, job):
+        return hashlib.sha256(json.dumps([
+            deck, sorted(job.files.items()), self.includes(deck, job.files),
+            self.osdi, self.digest(self.osdi), self.identity(), job.expected,
+        ]).encode()).hexdigest()
+
+    # RUNS
+    def cached(self, folder, job):
+        """Values of a finished run, or None where the folder holds no whole, readable result."""
+        try:
+            values = json.loads((folder / "values.json").read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+            return None
+        if not isinstance(values, dict) or sorted(values) != sorted(job.expected):
+            return None
+        if not all(isinstance(value, float) for value in values.values()):
+            return None
+        return values
+
     def attempt(self, step, job, scale):
         deck = job.make(scale)
-        key = hashlib.sha256(
-            json.dumps([deck, sorted(job.files.items()), self.osdi, job.expected]).encode()
-        ).hexdigest()
+        key = self.key(deck, job)
         folder = self.build / "runs" / step / key[:20]
-        done = folder / "values.json"
-        if done.is_file():
-            return json.loads(done.read_text())
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(f"osdi {self.osdi}\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(deck)
-        (folder / "job.txt").write_text(job.name + "\n")
+        values = self.cached(folder, job)
+        if values is not None:
+            if job.check is not None:
+                job.check(values)
+            return values
+
+        # Each attempt runs in a folder of its own and is renamed into place only when whole, so a
+        # build that is killed, or a second build of the same folder, never leaves a half result.
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix=f"{key[:20]}.", suffix=".part", dir=folder.parent))
+        write_whole(work / ".spiceinit", f"osdi {self.osdi}\nset num_threads=1\n")
+        write_whole(work / "deck.sp", deck)
+        write_whole(work / "job.txt", job.name + "\n")
         for name, text in job.files.items():
-            (folder / name).write_text(text)
+            write_whole(work / name, text)
         try:
             process = subprocess.run(
-                [self.executable, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                [self.executable, "-b", "deck.sp"], cwd=work, capture_output=True, stdin=subprocess.DEVNULL,
                 text=True, timeout=HUNG_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"},
             )
         except subprocess.TimeoutExpired:
-            raise SpiceError(f"{folder}: ngspice hung past {HUNG_SECONDS} s") from None
+            raise SpiceError(f"{work}: ngspice hung past {HUNG_SECONDS} s") from None
         except FileNotFoundError:
             raise SpiceError(f"{self.executable} is not on PATH") from None
         output = process.stdout + process.stderr
-        (folder / "output.txt").write_text(output)
+        write_whole(work / "output.txt", output)
         with self.lock:
             self.simulated[step] = self.simulated.get(step, 0) + 1
         if process.returncode != 0:
             tail = " | ".join(output.strip().splitlines()[-3:])
-            raise SpiceError(f"{folder}: ngspice exit {process.returncode}: {tail}")
-        values = parse(output, job.expected, folder)
+            raise SpiceError(f"{work}: ngspice exit {process.returncode}: {tail}")
+        values = parse(output, job.expected, work)
         if job.check is not None:
             job.check(values)
-        done.write_text(json.dumps(values))
+        write_whole(work / "values.json", json.dumps(values))
+        self.settle(work, folder, job)
         return values
+
+    def settle(self, work, folder, job):
+        """Rename a finished run into place; a whole result already there wins, a broken one is set aside."""
+        for _ in range(3):
+            try:
+                os.rename(work, folder)
+                return
+            except OSError:
+                if self.cached(folder, job) is not None:
+                    shutil.rmtree(work, ignore_errors=True)
+                    return
+            aside = Path(tempfile.mkdtemp(prefix=f"{folder.name}.", suffix=".broken", dir=folder.parent))
+            try:
+                os.rename(folder, aside / "run")
+            except OSError:
+                pass
+            shutil.rmtree(aside, ignore_errors=True)
+        raise SpiceError(f"{work}: cannot rename the finished run to {folder}")

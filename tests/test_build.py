@@ -2,10 +2,11 @@ import re
 
 import pytest
 
+import liberty_text
 from conftest import ROOT
 
 
-def liberty_text(ci_build):
+def built_liberty(ci_build):
     corner = ci_build["corners"]["tt_0p70v"]
     return (ROOT / corner["liberty"]).read_text()
 
@@ -27,7 +28,7 @@ def test_first_index_lies_below_the_smallest_output_slew(ci_build):
 
 
 def test_header_matches_the_kit(ci_build, kit):
-    text = liberty_text(ci_build)
+    text = built_liberty(ci_build)
     header = kit.header("R")
     for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
                 "output_threshold_pct_fall", "slew_derate_from_library"):
@@ -37,40 +38,27 @@ def test_header_matches_the_kit(ci_build, kit):
 
 
 def test_max_capacitance_is_the_last_load(ci_build):
-    text = liberty_text(ci_build)
+    text = built_liberty(ci_build)
     for name, cell in ci_build["corners"]["tt_0p70v"]["cells"].items():
         group = text[text.index(f"cell ({name})"):]
         found = float(re.search(r"max_capacitance : (\S+);", group).group(1))
         assert found == pytest.approx(cell["loads"][-1]), name
 
 
-def test_run_counts_stay_within_budget(ci_build):
-    import tomllib
-    with open(ROOT / "config" / "budget.toml", "rb") as handle:
-        budget = tomllib.load(handle)["ci"]
-    for step, count in ci_build["runs_needed"].items():
-        assert count <= budget[step], step
-
-
 def timing_groups(text, cell):
     """(related pin, when or None, {table: values}) of each timing group of one cell in a written Liberty."""
-    start = text.index(f"cell ({cell})")
-    end = text.find("\n  cell (", start + 1)
-    body = text[start:end if end > 0 else len(text)]
+    library = liberty_text.parse(text)
+    found, = library.find("cell", cell)
     groups = []
-    for block in body.split("timing () {")[1:]:
-        pin = re.search(r'related_pin : "(\w+)"', block).group(1)
-        when = re.search(r'when : "([^"]*)"', block.split("cell_rise")[0])
-        tables = {}
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            values = re.search(rf"{kind} \(\S+\) \{{.*?values \((.*?)\);", block, re.S).group(1)
-            tables[kind] = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
-        groups.append((pin, when.group(1) if when else None, tables))
+    for timing in found.walk("timing"):
+        tables = {kind: liberty_text.table(timing.find(kind)[0])
+                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        groups.append((timing.attributes["related_pin"], timing.attributes.get("when"), tables))
     return groups
 
 
 def test_default_group_is_the_slowest_state_at_every_point(ci_build):
-    text = liberty_text(ci_build)
+    text = built_liberty(ci_build)
     for name in ci_build["corners"]["tt_0p70v"]["cells"]:
         groups = timing_groups(text, name)
         for pin in {pin for pin, _, _ in groups}:

@@ -3,6 +3,7 @@ import pytest
 from conftest import ROOT
 from glimmerdelay import kit as kit_module
 from glimmerdelay.kit import KitError
+from glimmerdelay.settings import ConfigError
 
 CELLS = ["INVx2", "NAND2xp5", "NOR3xp33", "AOI21xp5", "XOR2xp5", "MAJIxp5"]
 
@@ -19,7 +20,7 @@ def test_missing_kit_file_is_named():
 
 
 def test_missing_configuration_is_named(tmp_path):
-    with pytest.raises(KitError, match="kit.toml"):
+    with pytest.raises(ConfigError, match="kit.toml"):
         kit_module.load("asap7", tmp_path)
 
 

@@ -3,6 +3,7 @@ import re
 import numpy as np
 import pytest
 
+import liberty_text
 from conftest import ROOT
 from glimmerdelay import arcs, liberty, nldm
 from glimmerdelay.kit import Cell
@@ -58,11 +59,35 @@ def test_multi_state_arc_has_when_groups_and_a_default():
     assert "max_capacitance : 1" in text
 
 
-def test_dropped_pin_has_no_timing():
+def output_groups(text, kind):
+    library = liberty_text.parse("library (probe) {\n" + text + "\n}\n")
+    cell, = library.find("cell")
+    output, = cell.find("pin", "Y")
+    return output.find(kind)
+
+
+def test_dropped_pin_has_no_timing_and_no_power():
     result = result_of_xor()
     result.dropped = ["B"]
     text = liberty.cell_group(result, 0.1312)
-    assert 'related_pin : "B";\n        timing_sense' not in text
+    for kind in ("timing", "internal_power"):
+        groups = output_groups(text, kind)
+        assert len(groups) == 3, kind
+        assert {group.attributes["related_pin"] for group in groups} == {"A"}, kind
+
+
+def test_pin_that_is_not_dropped_keeps_its_groups():
+    text = liberty.cell_group(result_of_xor(), 0.1312)
+    related = [group.attributes["related_pin"] for group in output_groups(text, "timing")]
+    assert sorted(related) == ["A", "A", "A", "B", "B", "B"]
+
+
+def test_verilog_model_leaves_out_a_dropped_arc():
+    cell = Cell("NAND2xp5_ASAP7_75t_L", "NAND2", "xp5", "L", "!(A & B)", ["A", "B"], "Y")
+    text = liberty.verilog(cell, {"A": (16.5, 13.5)}, "test")
+    assert "(A => Y) = (16.5, 13.5);" in text and "(B => Y)" not in text
+    with pytest.raises(liberty.LibertyError, match="no input C"):
+        liberty.verilog(cell, {"C": (1.0, 1.0)}, "test")
 
 
 def test_verilog_model_has_a_delay_for_each_pin():

@@ -1,6 +1,8 @@
 import pytest
 
+from conftest import ROOT
 from glimmerdelay import arcs, nldm
+from glimmerdelay import kit as kit_module
 from glimmerdelay.kit import Cell
 from glimmerdelay.spice import MeasureMissing
 
@@ -10,15 +12,19 @@ DELAY = 10.0
 VDD = 0.70
 
 
+DERATE_HEADER = kit_module.parse_header((ROOT / "tests" / "cases" / "header_derate.lib").read_text())
+
+
 class WaveformKit:
     """Stands in for the kit with an inverter made of an ideal delay line, so every figure is known by hand."""
 
-    def __init__(self, kit, glitch):
+    def __init__(self, kit, glitch, header=None):
         self.kit = kit
         self.glitch = glitch
+        self.library_header = header
 
     def header(self, flavour):
-        return self.kit.header(flavour)
+        return self.library_header or self.kit.header(flavour)
 
     def models(self, process):
         return self.kit.models(process)
@@ -38,16 +44,16 @@ class WaveformKit:
         )
 
 
-def run(kit, corner, grids, runner, glitch):
+def run(kit, corner, grids, runner, glitch, header=None):
     cell = Cell("FAKE", "INV", "x1", "R", "!A", ["A"], "Y")
     arc = arcs.derive("!A", ["A"])[0]
-    characteriser = nldm.Characteriser(WaveformKit(kit, glitch), corner, runner, grids)
+    characteriser = nldm.Characteriser(WaveformKit(kit, glitch, header), corner, runner, grids)
     value, = runner.run("second", [characteriser.arc_job(cell, arc, arc.states[0], SLEW, LOAD)])
-    return characteriser.measured(value, arc.states[0])
+    return characteriser.measured(value, cell, arc.states[0]), value
 
 
 def test_delay_and_slew_by_hand(kit, corner, grids, runner):
-    figures = run(kit, corner, grids, runner, [(0, 0.0), (1, 0.0)])
+    figures, _ = run(kit, corner, grids, runner, [(0, 0.0), (1, 0.0)])
     for name in ("cell_rise", "cell_fall"):
         assert figures[name] == pytest.approx(DELAY, abs=0.02), name
     for name in ("rise_transition", "fall_transition"):
@@ -56,12 +62,26 @@ def test_delay_and_slew_by_hand(kit, corner, grids, runner):
 
 def test_feed_through_dip_across_a_threshold_is_passed_over(kit, corner, grids, runner):
     """The falling output dips below 50% and recovers before it switches; delay and slew are those of the fall."""
-    start = nldm.SETTLE_PS
+    start = grids["transient"]["settle_ps"]
     glitch = [(0, 0.0), (start + 2, 0.0), (start + 4, -0.4), (start + 6, 0.0)]
-    figures = run(kit, corner, grids, runner, glitch)
+    figures, _ = run(kit, corner, grids, runner, glitch)
     assert figures["cell_fall"] == pytest.approx(DELAY, abs=0.02)
     assert figures["fall_transition"] == pytest.approx(SLEW, abs=0.02)
     assert figures["cell_rise"] == pytest.approx(DELAY, abs=0.02)
+
+
+def test_derated_slews_by_hand(kit, corner, grids, runner):
+    """With thresholds at 20/80 and a derate of 0.5, a 20 ps index is a 10 ps input between 20% and 80%.
+
+    The delay line copies that edge to the output, whose measured 10 ps is written back as 20 ps.
+    """
+    figures, value = run(kit, corner, grids, runner, [(0, 0.0), (1, 0.0)], DERATE_HEADER)
+    assert value["slew_a"] == pytest.approx(SLEW * 0.5e-12, rel=2e-3)
+    assert value["slew_b"] == pytest.approx(SLEW * 0.5e-12, rel=2e-3)
+    for name in ("rise_transition", "fall_transition"):
+        assert figures[name] == pytest.approx(SLEW, abs=0.04), name
+    for name in ("cell_rise", "cell_fall"):
+        assert figures[name] == pytest.approx(DELAY, abs=0.02), name
 
 
 class StuckKit(WaveformKit):

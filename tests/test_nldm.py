@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from glimmerdelay import arcs, nldm
+from glimmerdelay import kit as kit_module
 from glimmerdelay.kit import Cell
 
 SLEWS = [2.0, 4.0, 8.0, 16.0, 32.0]
@@ -66,11 +68,33 @@ def test_two_point_axis_is_always_refined():
     assert "load" in nldm.refine_axes(table, SLEWS, LOADS[:2], 1, 0)
 
 
-# CENTRE INTERPOLATION
-def test_centre_value_in_the_last_interval_with_unequal_corners():
-    table = np.array([[1.0, 2.0, 4.0], [3.0, 7.0, 13.0], [5.0, 11.0, 29.0]])
-    assert table[1:3, 1:3].mean() == pytest.approx((7.0 + 13.0 + 11.0 + 29.0) / 4)
-    assert table[0:2, 0:2].mean() == pytest.approx(13.0 / 4)
+# INTERPOLATION
+GRID_SLEWS = [1.0, 2.0, 5.0]
+GRID_LOADS = [10.0, 20.0, 40.0]
+GRID = np.array([[1.0, 2.0, 4.0], [3.0, 7.0, 13.0], [5.0, 11.0, 29.0]])
+
+
+@pytest.mark.parametrize("slew, load, value", [
+    (4.0, 35.0, (7.0 * 1 * 1 + 13.0 * 1 * 3 + 11.0 * 2 * 1 + 29.0 * 2 * 3) / 12),   # last interval of both axes
+    (1.5, 12.0, 0.5 * 0.8 * 1.0 + 0.5 * 0.2 * 2.0 + 0.5 * 0.8 * 3.0 + 0.5 * 0.2 * 7.0),
+    (3.5, 10.0, 0.5 * 3.0 + 0.5 * 5.0),                                               # off grid in slew only
+    (2.0, 30.0, 0.5 * 7.0 + 0.5 * 13.0),                                              # off grid in load only
+    (5.0, 40.0, 29.0),
+    (1.0, 10.0, 1.0),
+])
+def test_bilinear_value_by_hand_on_unequal_corners(slew, load, value):
+    assert nldm.interpolate(GRID, GRID_SLEWS, GRID_LOADS, slew, load) == pytest.approx(value)
+
+
+def test_cell_centre_is_the_mean_of_its_corners():
+    centre = nldm.interpolate(GRID, GRID_SLEWS, GRID_LOADS, 3.5, 30.0)
+    assert centre == pytest.approx((7.0 + 13.0 + 11.0 + 29.0) / 4)
+
+
+@pytest.mark.parametrize("slew, load", [(0.99, 20.0), (5.01, 20.0), (2.0, 9.99), (2.0, 40.01)])
+def test_point_outside_the_index_is_refused(slew, load):
+    with pytest.raises(nldm.CharacterisationError, match="outside"):
+        nldm.interpolate(GRID, GRID_SLEWS, GRID_LOADS, slew, load)
 
 
 # THRESHOLDS AND RAMP
@@ -86,7 +110,16 @@ def header(**changes):
 def test_ramp_spans_the_slew_thresholds():
     share = nldm.thresholds(header())
     assert nldm.ramp_ps(20.0, share, 1.0) == pytest.approx(25.0)
-    assert nldm.ramp_ps(20.0, share, 0.5) == pytest.approx(50.0)
+
+
+def test_derate_by_hand_on_a_header_at_20_80():
+    """A library slew times the derate is the time between the slew thresholds, both ways."""
+    derated = kit_module.parse_header((ROOT / "tests" / "cases" / "header_derate.lib").read_text())
+    assert derated["slew_derate_from_library"] == 0.5
+    share = nldm.thresholds(derated)
+    assert nldm.ramp_ps(20.0, share, 0.5) == pytest.approx(20.0 * 0.5 / 0.6)
+    assert nldm.transition_ps(10e-12, 0.5) == pytest.approx(20.0)
+    assert nldm.transition_ps(10e-12, 1.0) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("key", ["input_threshold_pct_fall", "output_threshold_pct_rise"])

@@ -13,10 +13,8 @@ def write(tmp_path, text):
     return path
 
 
-def test_committed_list_reads_and_holds_no_gate():
-    rows = pending.read(ROOT / "signoff" / "pending")
-    assert rows
-    assert pending.gates_listed(rows) == []
+def test_committed_list_reads():
+    assert pending.read(ROOT / "signoff" / "pending")
 
 
 @pytest.mark.parametrize("text", [
@@ -30,6 +28,13 @@ def test_garbled_row_fails(tmp_path, text):
         pending.read(write(tmp_path, text))
 
 
+def test_list_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"glimmer:a:b is not \xff built yet\n")
+    with pytest.raises(PendingError, match="not text"):
+        pending.read(path)
+
+
 def test_doubled_row_fails(tmp_path):
     with pytest.raises(PendingError, match="twice"):
         pending.read(write(tmp_path, "glimmer:a:b is not built yet\nglimmer:a:b is not built yet\n"))
@@ -40,22 +45,57 @@ def test_missing_list_fails(tmp_path):
         pending.read(tmp_path / "absent")
 
 
-@pytest.mark.parametrize("key", ["ci:reference:tt_0p70v/plain", "library:reference", "glimmer:gate:unseen_points"])
+# ACCURACY GATES AND PATTERNS
+
+@pytest.mark.parametrize("key", [
+    "*:*:*",
+    "*:arcs",
+    "ci:arc*:x",
+    "ci:*x:y",
+    "ci:ARCS:x",
+    "library:reference",
+    "c*:reference:tt",
+    "ci:reference:tt_0p70v/plain",
+    "glimmer:gate:unseen_points",
+    "glimmer:reference:tt_0p70v",
+])
 def test_accuracy_gate_may_not_be_listed(tmp_path, key):
-    rows = pending.read(write(tmp_path, f"{key} the median is over its bound\n"))
-    assert pending.gates_listed(rows) == [key]
+    with pytest.raises(PendingError, match="accuracy|CHECK"):
+        pending.read(write(tmp_path, f"{key} the median is over its bound\n"))
 
 
-def test_part_rows_are_not_gates(tmp_path):
-    rows = pending.read(write(tmp_path, "glimmer:surrogate:unseen_points the comparison is not built yet\n"))
-    assert pending.gates_listed(rows) == []
+@pytest.mark.parametrize("key", ["glimmer:arcs:*", "glimmer:*:x", "glimmer:arcs:XOR2xp5_ASAP7_75t_SL/*"])
+def test_own_key_with_a_star_fails(tmp_path, key):
+    with pytest.raises(PendingError, match="exact"):
+        pending.read(write(tmp_path, f"{key} the arc misses by 6% at a centre\n"))
 
+
+def test_refusal_names_the_line(tmp_path):
+    text = "glimmer:devices:sweeps the sweeps are not built yet\n*:*:* every failure is open for now\n"
+    with pytest.raises(PendingError, match=r"pending:2: \*:\*:\*"):
+        pending.read(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("key", [
+    "ci:liberty:X/tt_0p70v/present",
+    "c*:liberty:X/tt_0p70v/present",
+    "glimmer:arcs:XOR2xp5_ASAP7_75t_SL/A",
+    "ci:logic:X",
+    "ci:arc:x",
+    "ci:references:x",
+    "glimmer:surrogate:unseen_points",
+])
+def test_other_rows_are_allowed(tmp_path, key):
+    assert pending.read(write(tmp_path, f"{key} the part is not built yet\n")) == [(key, "the part is not built yet")]
+
+
+# BUILD CHECK
 
 def build_with(tmp_path, dropped):
     build = tmp_path / "build"
     build.mkdir()
     cells = {"XOR2xp5_ASAP7_75t_SL": {"dropped": dropped}, "INVx2_ASAP7_75t_R": {"dropped": []}}
-    (build / "summary.json").write_text(json.dumps({"corners": {"tt_0p70v": {"cells": cells}}}))
+    (build / "summary.json").write_text(json.dumps({"corners": {"tt_0p70v": {"cells": cells}}}, indent=1))
     return build
 
 
@@ -77,9 +117,38 @@ def test_listed_arc_of_a_cell_not_built_stays(tmp_path):
 
 def test_gate_row_fails_the_build_check(tmp_path):
     path = write(tmp_path, "ci:reference:tt_0p70v/plain the median is over its bound\n")
-    assert pending.check_build(path, build_with(tmp_path, []))
+    with pytest.raises(PendingError, match="accuracy"):
+        pending.check_build(path, build_with(tmp_path, []))
 
 
 def test_missing_build_fails(tmp_path):
     with pytest.raises(PendingError, match="summary.json"):
         pending.check_build(write(tmp_path, "# none\n"), tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    json.dumps({"corners": {}}),
+    json.dumps({"config": "config/ci.toml"}),
+    json.dumps({"corners": {"tt_0p70v": {"cells": {}}}}),
+    json.dumps({"corners": {"tt_0p70v": {"liberty": "build/ci/lib/tt_0p70v/glimmerdelay_tt_0p70v.lib"}}}),
+    json.dumps({"corners": {"tt_0p70v": {"cells": {"INVx2_ASAP7_75t_R": {"misses": []}}}}}),
+    "{\"corners\": {\"tt_0p70v\": ",
+    "corners = []\n",
+    json.dumps([{"corners": {}}]),
+    "",
+])
+def test_summary_without_corners_or_cells_fails(tmp_path, text):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "summary.json").write_text(text)
+    with pytest.raises(PendingError, match="summary.json"):
+        pending.check_build(write(tmp_path, "# none\n"), build)
+
+
+def test_summary_cut_at_100_bytes_fails(tmp_path):
+    build = build_with(tmp_path, [])
+    whole = (build / "summary.json").read_bytes()
+    assert len(whole) > 100
+    (build / "summary.json").write_bytes(whole[:100])
+    with pytest.raises(PendingError, match="summary.json"):
+        pending.check_build(write(tmp_path, "# none\n"), build)

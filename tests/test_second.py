@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from glimmerdelay import arcs, nldm
@@ -78,7 +77,7 @@ def test_energy_of_a_heavy_load_is_its_cv_squared(kit, grids, corner, runner):
     hand = load * VDD ** 2
     rising_output = "b"
     assert nldm.supply_energy_fj(value, rising_output, VDD) == pytest.approx(hand, rel=0.05)
-    figures = characteriser.measured(value, arc.states[0], load)
+    figures = characteriser.measured(value, cell, arc.states[0], load)
     assert 0 < figures["rise_energy"] < 0.05 * hand
     assert abs(figures["fall_energy"]) < 0.05 * hand
 
@@ -94,16 +93,23 @@ def test_internal_energy_does_not_depend_on_the_window(kit, grids, corner, runne
     make = longer.make
     longer.make = lambda scale: make(3.0 * scale)
     values = runner.run("second", [job, longer])
-    energies = [characteriser.measured(value, arc.states[0], load) for value in values]
+    energies = [characteriser.measured(value, cell, arc.states[0], load) for value in values]
     assert energies[0]["rise_energy"] == pytest.approx(energies[1]["rise_energy"], rel=0.02)
     assert energies[0]["fall_energy"] == pytest.approx(energies[1]["fall_energy"], rel=0.05, abs=0.005)
 
 
-def test_input_rise_charges_the_pin_from_the_source(kit, grids, corner, runner):
-    """The source current has the sign of charge flowing into the pin on the rising edge."""
+def test_supply_and_input_charge_follow_their_edges(kit, grids, corner, runner):
+    """The source charges the pin on the rising input, and VDD charges the load on the rising output.
+
+    The falling output takes from VDD only crowbar and coupled charge, well under half of what the
+    rising output takes, so a swapped edge or sign fails here.
+    """
     cell = kit.cell("INVx2", "R")
     arc = arcs.derive(cell.function, cell.inputs)[0]
     characteriser = nldm.Characteriser(kit, corner, runner, grids)
-    value, = runner.run("second", [characteriser.arc_job(cell, arc, arc.states[0], 20.0, 0.72)])
+    load = 0.72
+    value, = runner.run("second", [characteriser.arc_job(cell, arc, arc.states[0], 20.0, load)])
     assert value["charge_in_a"] < 0 < value["charge_in_b"]
-    assert np.sign(value["charge_vdd_a"]) != np.sign(value["charge_vdd_b"]) or value["charge_vdd_b"] < value["charge_vdd_a"]
+    supplied = -value["charge_vdd_b"]
+    assert supplied > load * 1e-15 * VDD
+    assert abs(value["charge_vdd_a"]) < 0.5 * supplied

@@ -1,3 +1,8 @@
+import json
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import pytest
 
 from conftest import ROOT
@@ -130,3 +135,130 @@ def test_budget_is_a_count(small_runner):
 def test_step_without_budget_fails(small_runner):
     with pytest.raises(BudgetError, match="no run budget"):
         small_runner.run("other", [rc_job(1000, 5)])
+
+
+# CACHE KEY
+INCLUDED = (ROOT / "tests" / "cases" / "rc_include.sp").read_text()
+
+
+def included_job(values):
+    return Job("rc/included", lambda scale: INCLUDED.format(label="rc", values=values), ["crossing"], retry=False)
+
+
+def test_changed_include_content_is_simulated_again(small_runner, tmp_path):
+    values = tmp_path / "values.inc"
+    values.write_text(".param cload=1000f\n")
+    first, = small_runner.run("unit", [included_job(values)])
+    values.write_text(".param cload=2000f\n")
+    second, = small_runner.run("unit", [included_job(values)])
+    assert small_runner.simulated["unit"] == 2
+    assert second["crossing"] - 1e-9 == pytest.approx(2 * (first["crossing"] - 1e-9), rel=0.03)
+
+
+def test_unreadable_include_fails_after_a_cached_run(small_runner, tmp_path):
+    """The stale-result case: a model file replaced after a build must be read again, not served from the cache."""
+    values = tmp_path / "values.inc"
+    values.write_text(".param cload=1000f\n")
+    small_runner.run("unit", [included_job(values)])
+    values.write_text("garbage \x01 that is no model\n+ more\n")
+    with pytest.raises(SpiceError, match="exit|error"):
+        small_runner.run("unit", [included_job(values)])
+
+
+def test_nested_include_is_part_of_the_key(small_runner, tmp_path):
+    inner = tmp_path / "inner.inc"
+    inner.write_text(".param cload=1000f\n")
+    outer = tmp_path / "outer.inc"
+    outer.write_text(f".include {inner}\n")
+    job = included_job(outer)
+    before = small_runner.key(job.make(1.0), job)
+    inner.write_text(".param cload=1500f\n")
+    assert small_runner.key(job.make(1.0), job) != before
+
+
+def test_missing_include_fails_before_any_run(small_runner, tmp_path):
+    with pytest.raises(SpiceError, match="absent.inc"):
+        small_runner.run("unit", [included_job(tmp_path / "absent.inc")])
+    assert small_runner.simulated.get("unit", 0) == 0
+
+
+def test_relative_include_outside_the_job_fails(small_runner):
+    with pytest.raises(SpiceError, match="neither a file of the job"):
+        small_runner.run("unit", [included_job("values.inc")])
+
+
+def test_osdi_content_and_simulator_are_part_of_the_key(kit, tmp_path):
+    osdi = tmp_path / "bsimcmg.osdi"
+    osdi.write_bytes(Path(kit.osdi()).read_bytes())
+    runner = Runner(tmp_path / "build", str(osdi), {"unit": 1}, workers=1)
+    job = rc_job(1000, 5)
+    first = runner.key(job.make(1.0), job)
+    with open(osdi, "ab") as handle:
+        handle.write(b"\0")
+    second = runner.key(job.make(1.0), job)
+    runner.simulator = ("ngspice-0 : another version", runner.simulator[1])
+    third = runner.key(job.make(1.0), job)
+    assert len({first, second, third}) == 3
+
+
+def test_check_holds_on_a_cache_hit(small_runner):
+    small_runner.run("unit", [rc_job(1000, 5)])
+    calls = []
+
+    def check(values):
+        calls.append(values)
+        if len(calls) == 1:
+            raise MeasureMissing("not settled")
+    scales = []
+    small_runner.run("unit", [rc_job(1000, 5, scales, check=check)])
+    assert scales == [1.0, spice.RETRY_WINDOW]
+    assert len(calls) == 2
+    assert small_runner.simulated["unit"] == 2
+
+
+# TORN AND CONCURRENT RESULTS
+def result_folder(runner, job):
+    return runner.build / "runs" / "unit" / runner.key(job.make(1.0), job)[:20]
+
+
+@pytest.mark.parametrize("damage", ["cut", "empty", "absent", "list"])
+def test_damaged_cached_result_is_simulated_again(small_runner, damage):
+    job = rc_job(1000, 5)
+    first, = small_runner.run("unit", [job])
+    done = result_folder(small_runner, job) / "values.json"
+    text = done.read_text()
+    if damage == "cut":
+        done.write_text(text[:len(text) // 2])
+    elif damage == "empty":
+        done.write_text("")
+    elif damage == "absent":
+        done.unlink()
+    else:
+        done.write_text("[1.0]")
+    second, = small_runner.run("unit", [job])
+    assert second == first
+    assert small_runner.simulated["unit"] == 2
+    assert json.loads(done.read_text()) == first
+
+
+def test_failed_run_leaves_no_result_in_place(kit, tmp_path):
+    runner = Runner(tmp_path, kit.osdi(), {"unit": 1}, workers=1)
+    job = Job("bad", lambda scale: "* bad\nxbad a b nosuch\n.op\n.end\n", ["x"], retry=False)
+    with pytest.raises(SpiceError, match=r"\.part"):
+        runner.run("unit", [job])
+    assert not result_folder(runner, job).exists()
+
+
+def test_two_runners_on_one_folder_agree(kit, tmp_path):
+    jobs = [rc_job(capacitance, 5) for capacitance in (500, 1000, 1500, 2000)]
+    runners = [Runner(tmp_path, kit.osdi(), {"unit": 4}, workers=4) for _ in range(2)]
+    start = threading.Barrier(2)
+
+    def build(runner):
+        start.wait()
+        return runner.run("unit", jobs)
+    with ThreadPoolExecutor(2) as pool:
+        first, second = pool.map(build, runners)
+    assert first == second
+    folders = sorted(path.name for path in (tmp_path / "runs" / "unit").iterdir())
+    assert len(folders) == 4 and not any("." in name for name in folders)

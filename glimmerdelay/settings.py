@@ -1,0 +1,213 @@
+import difflib
+import json
+import math
+import operator
+import re
+import tomllib
+from dataclasses import dataclass
+
+
+class ConfigError(Exception):
+    pass
+
+
+# SPECIFICATIONS
+# A plain dict is a table of exactly those keys. Every List and Each must hold at least one entry.
+
+@dataclass(frozen=True)
+class Text:
+    """Non-empty string."""
+
+
+@dataclass(frozen=True)
+class Number:
+    gt: float | None = None
+    ge: float | None = None
+    lt: float | None = None
+    le: float | None = None
+    whole: bool = False
+
+
+@dataclass(frozen=True)
+class List:
+    item: object
+    unique: bool = False
+    increasing: bool = False
+
+
+@dataclass(frozen=True)
+class Each:
+    """Table of one or more entries under names of the user's choice."""
+    item: object
+    noun: str
+
+
+@dataclass(frozen=True)
+class Optional:
+    spec: object
+
+
+TEXT = Text()
+POSITIVE = Number(gt=0)
+COUNT = Number(ge=0, whole=True)
+NAMES = List(TEXT, unique=True)
+
+LIMITS = (("gt", "above", operator.gt), ("ge", "at least", operator.ge),
+          ("lt", "below", operator.lt), ("le", "at most", operator.le))
+
+# SCHEMAS
+SCHEMAS = {
+    "build": {
+        "kit": TEXT,
+        "cells": NAMES,
+        "flavours": Optional(NAMES),
+        "corners": NAMES,
+        "build": TEXT,
+        "budget": TEXT,
+    },
+    "corners": Each({
+        "process": TEXT,
+        "vdd": POSITIVE,
+        "temp": Number(gt=-273.15),
+        "window_ps": POSITIVE,
+        "window_ps_per_ff": Number(ge=0),
+    }, "corner"),
+    "grids": {
+        "loads": List(POSITIVE, increasing=True),
+        "slew": {
+            "probe_ps": List(POSITIVE),
+            "probe_window_ps": POSITIVE,
+            "ratio": Number(gt=1),
+            "below": Number(gt=0, le=1),
+            "above": Number(ge=1),
+            "widen_rounds": COUNT,
+        },
+        "refine": {"percent": POSITIVE, "ps": POSITIVE, "rounds": COUNT},
+        "arc": {"percent": POSITIVE, "ps": POSITIVE},
+        "transient": {
+            "settle_ps": POSITIVE,
+            "steps_per_ramp": POSITIVE,
+            "steps_per_window": POSITIVE,
+            "rail_share": Number(gt=0, lt=1),
+        },
+    },
+    "budget": Each({step: COUNT for step in ("prepass", "tables", "capacitance", "leakage", "second")},
+                   "budget"),
+    "kit": Each({
+        **{key: TEXT for key in ("models", "osdi", "netlist", "plain_netlist", "liberty", "lef", "suffix")},
+        "flavours": Each(TEXT, "flavour"),
+        "functions": Each(TEXT, "function"),
+    }, "kit"),
+}
+
+
+def read(path, kind):
+    """Read a TOML file of the build and check it against the schema of its kind."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: file not found") from None
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
+    except ValueError as error:
+        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+    return check(data, kind, path)
+
+
+def check(data, kind, path):
+    """Check parsed TOML against the schema of its kind and return it unchanged."""
+    if kind not in SCHEMAS:
+        raise ValueError(f"unknown kind of configuration '{kind}', expected one of {', '.join(SCHEMAS)}")
+    walk(data, SCHEMAS[kind], "", path)
+    return data
+
+
+def walk(value, spec, where, path):
+    def fail(text):
+        raise ConfigError(f"{path}: {where or 'the file'} {text}")
+
+    if isinstance(spec, dict):
+        if not isinstance(value, dict):
+            fail(f"must be a table, not {shown(value)}")
+        for key in value:
+            if key not in spec:
+                near = difflib.get_close_matches(str(key), list(spec), n=1)
+                hint = f" (did you mean {near[0]}?)" if near else ""
+                raise ConfigError(f"{path}: {joined(where, key)} is not a known key{hint}")
+        for key, inner in spec.items():
+            optional = isinstance(inner, Optional)
+            if key not in value:
+                if optional:
+                    continue
+                raise ConfigError(f"{path}: {joined(where, key)} is missing")
+            walk(value[key], inner.spec if optional else inner, joined(where, key), path)
+
+    elif isinstance(spec, Each):
+        if not isinstance(value, dict):
+            fail(f"must be a table, not {shown(value)}")
+        if not value:
+            fail(f"defines no {spec.noun}")
+        for key, inner in value.items():
+            walk(inner, spec.item, joined(where, key), path)
+
+    elif isinstance(spec, List):
+        if not isinstance(value, list):
+            fail(f"must be a list, not {shown(value)}")
+        if not value:
+            fail("must not be empty")
+        for index, item in enumerate(value):
+            walk(item, spec.item, f"{where}[{index}]", path)
+        if spec.unique:
+            for index, item in enumerate(value):
+                if item in value[:index]:
+                    fail(f"lists {shown(item)} twice")
+        if spec.increasing:
+            for index in range(1, len(value)):
+                if value[index] <= value[index - 1]:
+                    fail(f"must increase strictly, but {shown(value[index])} follows {shown(value[index - 1])}")
+
+    elif isinstance(spec, Text):
+        if not isinstance(value, str):
+            fail(f"must be a string, not {shown(value)}")
+        if not value.strip():
+            fail("must not be empty")
+
+    elif isinstance(spec, Number):
+        # A TOML boolean arrives as a Python bool, which is also an int, so it is refused here by name.
+        if spec.whole:
+            if isinstance(value, bool) or not isinstance(value, int):
+                fail(f"must be a whole number, not {shown(value)}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)):
+            fail(f"must be a number, not {shown(value)}")
+        if not math.isfinite(value):
+            fail(f"must be a finite number, not {shown(value)}")
+        for name, words, holds in LIMITS:
+            bound = getattr(spec, name)
+            if bound is not None and not holds(value, bound):
+                fail(f"must be {words} {shown(bound)}, not {shown(value)}")
+
+    else:
+        raise TypeError(f"no check for specification {spec!r}")
+
+
+# MESSAGES
+def joined(where, key):
+    key = str(key)
+    if not re.fullmatch(r"[A-Za-z0-9_-]+", key):
+        key = json.dumps(key)
+    return f"{where}.{key}" if where else key
+
+
+def shown(value):
+    """Value as it would be written in TOML."""
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "a list"
+    if isinstance(value, float) and not math.isfinite(value):
+        return str(value)
+    try:
+        return json.dumps(value)
+    except TypeError:
+        return str(value)

@@ -1,0 +1,290 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from glimmerdelay import cli
+from glimmerdelay.settings import ConfigError
+
+SMALL = ROOT / "tests" / "cases" / "small"
+CELL = "INVx2_ASAP7_75t_R"
+
+
+# SMALL BUILDS
+@pytest.fixture(scope="module")
+def small(tmp_path_factory, kit):
+    """Settings folder with coarse grids and a linked copy of the kit's models, and one build of INVx2_R in it."""
+    folder = tmp_path_factory.mktemp("small")
+    settings = folder / "settings"
+    shutil.copytree(SMALL, settings)
+    models = folder / "models"
+    models.mkdir()
+    source = Path(kit.models("TT")).parent
+    for path in source.iterdir():
+        (models / path.name).symlink_to(path)
+    text = (ROOT / "config" / "kit.toml").read_text()
+    text = text.replace('models = "$PDK_ROOT/asap7/models/ngspice/7nm_{process}.pm"',
+                        f'models = "{models}/7nm_{{process}}.pm"')
+    assert str(models) in text
+    (settings / "kit.toml").write_text(text)
+    first = build_config(folder, "probe", ["INVx2_R"])
+    done = glimmer("library", "--config", first, "--settings", settings)
+    assert done.returncode == 0, done.stderr
+    return {"folder": folder, "settings": settings, "models": models, "config": first}
+
+
+def build_config(folder, name, cells, build="build", budget="small", extra=""):
+    path = folder / f"{name}.toml"
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    path.write_text(f'kit = "asap7"\ncells = [{listed}]\ncorners = ["tt_0p70v"]\nbuild = "{folder / build}"\n'
+                    f'budget = "{budget}"\n{extra}')
+    return path
+
+
+def glimmer(*arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "glimmerdelay", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, env={**os.environ, **(environment or {})}, timeout=900)
+
+
+def liberty_of(small, build="build"):
+    return (small["folder"] / build / "lib" / "tt_0p70v" / "glimmerdelay_tt_0p70v.lib").read_text()
+
+
+def test_budget_is_found_for_any_configuration_name(small):
+    summary = json.loads((small["folder"] / "build" / "summary.json").read_text())
+    assert summary["budget_name"] == "small" and summary["budget"]["tables"] == 40
+    assert list(summary["corners"]["tt_0p70v"]["cells"]) == [CELL]
+
+
+def test_two_builds_on_one_folder_write_the_same_liberty(small):
+    config = build_config(small["folder"], "twin", ["INVx2_R"], build="twin")
+    processes = [subprocess.Popen([sys.executable, "-m", "glimmerdelay", "library", "--config", str(config),
+                                   "--settings", str(small["settings"])], cwd=ROOT, stdout=subprocess.PIPE,
+                                  stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    outputs = [process.communicate(timeout=900) for process in processes]
+    assert [process.returncode for process in processes] == [0, 0], outputs
+    assert liberty_of(small, "twin").replace(str(config), "") == liberty_of(small).replace(str(small["config"]), "")
+    runs = small["folder"] / "twin" / "runs"
+    left = [path.name for path in runs.rglob("*") if path.is_dir() and "." in path.name]
+    assert left == [], left
+
+
+def test_replaced_model_file_is_simulated_again_and_fails(small):
+    """A model file replaced after a build must not be served from the cache."""
+    before = liberty_of(small)
+    config = build_config(small["folder"], "stale", ["INVx2_R"])
+    model = small["models"] / "7nm_TT.pm"
+    target = model.resolve()
+    model.unlink()
+    model.write_text("garbage that ngspice cannot read\n+ more\n")
+    try:
+        failed = glimmer("library", "--config", config, "--settings", small["settings"])
+    finally:
+        model.unlink()
+        model.symlink_to(target)
+    assert failed.returncode == 2
+    assert "ngspice" in failed.stderr and "Traceback" not in failed.stderr
+    assert liberty_of(small) == before
+
+
+def test_missing_drive_is_printed_and_reported(small, tmp_path):
+    config = build_config(small["folder"], "nearest", ["INVx2p5_R"])
+    done = glimmer("library", "--config", config, "--settings", small["settings"])
+    assert done.returncode == 0, done.stderr
+    assert "INVx2p5 is not in the kit; the nearest drive INVx2 stands in" in done.stderr
+    summary = json.loads((small["folder"] / "build" / "summary.json").read_text())
+    assert summary["substitutions"] == ["INVx2p5 is not in the kit; the nearest drive INVx2 stands in"]
+    out = tmp_path / "report.md"
+    cli.write_report(small["folder"] / "build", signoff_report(tmp_path, [CELL]), out)
+    text = out.read_text()
+    assert "- INVx2p5 is not in the kit; the nearest drive INVx2 stands in" in text
+
+
+# CONFIGURATION ERRORS
+@pytest.mark.parametrize("extra, message", [
+    ('celss = ["NAND2xp5_L"]\n', "celss is not a known key"),
+    ("", None),
+])
+def test_unknown_key_stops_the_build_before_any_run(small, tmp_path, extra, message):
+    config = build_config(tmp_path, "typo", ["INVx2_R"], build="typo", extra=extra)
+    done = glimmer("library", "--config", config, "--settings", small["settings"])
+    if message is None:
+        assert done.returncode == 0, done.stderr
+        return
+    assert done.returncode == 2 and message in done.stderr and "Traceback" not in done.stderr
+    assert not (tmp_path / "typo").exists()
+
+
+def test_empty_corner_list_keeps_the_old_summary(small):
+    summary = small["folder"] / "build" / "summary.json"
+    before = summary.read_text()
+    config = small["folder"] / "empty.toml"
+    config.write_text(small["config"].read_text().replace('corners = ["tt_0p70v"]', "corners = []"))
+    done = glimmer("library", "--config", config, "--settings", small["settings"])
+    assert done.returncode == 2 and "corners must not be empty" in done.stderr
+    assert summary.read_text() == before
+
+
+@pytest.mark.parametrize("vdd, runs", [("0.0", False), ("-0.1", False)])
+def test_supply_at_or_below_zero_fails_before_any_run(small, tmp_path, vdd, runs):
+    settings = tmp_path / "settings"
+    shutil.copytree(small["settings"], settings)
+    corners = settings / "corners.toml"
+    corners.write_text(corners.read_text().replace("vdd = 0.70", f"vdd = {vdd}"))
+    config = build_config(tmp_path, "zero", ["INVx2_R"], build="zero")
+    done = glimmer("library", "--config", config, "--settings", settings)
+    assert done.returncode == 2 and "tt_0p70v.vdd must be above 0" in done.stderr
+    assert (tmp_path / "zero" / "runs").exists() == runs
+
+
+def test_unknown_budget_is_named(small, tmp_path):
+    config = build_config(tmp_path, "nobudget", ["INVx2_R"], build="nobudget", budget="huge")
+    done = glimmer("library", "--config", config, "--settings", small["settings"])
+    assert done.returncode == 2 and "budget huge is not in" in done.stderr
+
+
+@pytest.mark.parametrize("text", ["abc", "-1", "0", "1.5", "", " "])
+def test_bad_worker_count_is_an_error(text):
+    with pytest.raises(ConfigError, match="whole number of at least 1"):
+        cli.workers(text, "GLIMMER_WORKERS")
+
+
+@pytest.mark.parametrize("text, count", [("1", 1), ("12", 12)])
+def test_worker_count(text, count):
+    assert cli.workers(text, "--workers") == count
+
+
+@pytest.mark.parametrize("arguments, environment", [
+    (["--workers", "-1"], {}),
+    (["--workers", "abc"], {}),
+    ([], {"GLIMMER_WORKERS": "abc"}),
+    ([], {"GLIMMER_WORKERS": "-1"}),
+])
+def test_bad_worker_count_from_the_command_line(arguments, environment):
+    done = glimmer("library", "--config", ROOT / "config" / "ci.toml", *arguments, environment=environment)
+    assert done.returncode == 2
+    assert "not a whole number of at least 1" in done.stderr and "Traceback" not in done.stderr
+
+
+# BUDGET
+def summary_with(tmp_path, needed, budget=100):
+    build = tmp_path / "build"
+    build.mkdir(exist_ok=True)
+    summary = json.loads((ROOT / "tests" / "cases" / "summary.json").read_text())
+    summary["runs_needed"]["tables"] = needed
+    summary["budget"]["tables"] = budget
+    (build / "summary.json").write_text(json.dumps(summary))
+    return build
+
+
+@pytest.mark.parametrize("needed, over", [(100, []), (101, ["tables"])])
+def test_bench_names_a_step_just_past_its_budget(tmp_path, needed, over):
+    assert cli.bench(summary_with(tmp_path, needed)) == over
+
+
+@pytest.mark.parametrize("key", ["runs_simulated", "step_seconds", "budget"])
+def test_bench_refuses_a_step_without_its_figures(tmp_path, key):
+    build = summary_with(tmp_path, 10)
+    summary = json.loads((build / "summary.json").read_text())
+    del summary[key]["tables"]
+    (build / "summary.json").write_text(json.dumps(summary))
+    with pytest.raises(ConfigError, match="step tables"):
+        cli.bench(build)
+
+
+def test_runner_refuses_a_step_just_past_its_budget(kit, tmp_path):
+    from glimmerdelay.spice import BudgetError, Job, Runner
+    runner = Runner(tmp_path, kit.osdi(), {"tables": 2}, workers=1)
+    job = Job("never run", lambda scale: "* never\n.end\n", ["x"])
+    with pytest.raises(BudgetError, match="3 ngspice runs, over its budget of 2"):
+        runner.run("tables", [job, job, job])
+    assert runner.simulated.get("tables", 0) == 0
+
+
+# REPORT
+def signoff_report(folder, cells):
+    items = []
+    for cell in cells:
+        items.append({"name": f"{cell}/tt_0p70v/delay/A-Y/fall", "status": "pass", "table_ps": 10.3,
+                      "ngspice_ps": [10.0, 10.1]})
+        items.append({"name": f"{cell}/tt_0p70v/slew/A-Y/fall", "status": "pass", "table_ps": 19.0,
+                      "ngspice_ps": [20.0, 20.0]})
+        items.append({"name": f"{cell}/tt_0p70v/leakage/A", "status": "pass"})
+    path = folder / "report.json"
+    path.write_text(json.dumps({"name": "probe", "verdict": "PASS", "figures": {},
+                                "checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def report_build(tmp_path, change=None):
+    build = tmp_path / "build"
+    build.mkdir(exist_ok=True)
+    summary = json.loads((ROOT / "tests" / "cases" / "summary.json").read_text())
+    if change:
+        change(summary)
+    (build / "summary.json").write_text(json.dumps(summary))
+    return build
+
+
+def test_report_errors_are_distance_to_the_range_of_runs(tmp_path):
+    out = tmp_path / "report.md"
+    cli.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out)
+    row = next(line for line in out.read_text().splitlines() if line.startswith(f"| {CELL}"))
+    cells = [cell.strip() for cell in row.split("|")[1:-1]]
+    assert cells[1] == "2" and cells[2] == "1"
+    assert float(cells[3]) == pytest.approx(100 * 0.2 / 10.1, abs=0.01)
+    assert float(cells[4]) == pytest.approx(-5.0, abs=0.01)
+    assert float(cells[5]) == pytest.approx(100 * 1.0 / 2.0, abs=1)
+    text = out.read_text()
+    assert "The bound is 5% or 2 ps" in text and "distance from the table to the range" in text
+
+
+def test_report_bound_follows_the_grids(tmp_path):
+    settings = tmp_path / "settings"
+    shutil.copytree(SMALL, settings)
+    grids = settings / "grids.toml"
+    grids.write_text(grids.read_text().replace("[arc]\npercent = 5.0\nps = 2.0", "[arc]\npercent = 4.0\nps = 1.5"))
+    out = tmp_path / "report.md"
+    build = report_build(tmp_path, lambda summary: summary.update(settings=str(settings)))
+    cli.write_report(build, signoff_report(tmp_path, [CELL]), out)
+    assert "The bound is 4% or 1.5 ps" in out.read_text()
+
+
+def test_report_refuses_a_cell_that_signoff_did_not_report(tmp_path):
+    with pytest.raises(ConfigError, match=f"no arcs item of {CELL}"):
+        cli.write_report(report_build(tmp_path), signoff_report(tmp_path, ["NAND2xp5_ASAP7_75t_L"]),
+                         tmp_path / "report.md")
+    assert not (tmp_path / "report.md").exists()
+
+
+@pytest.mark.parametrize("key", ["runs_needed", "runs_simulated", "step_seconds", "budget"])
+def test_report_refuses_a_missing_run_count_or_time(tmp_path, key):
+    build = report_build(tmp_path, lambda summary: summary[key].pop("tables"))
+    with pytest.raises(ConfigError, match="step tables"):
+        cli.write_report(build, signoff_report(tmp_path, [CELL]), tmp_path / "report.md")
+
+
+@pytest.mark.parametrize("text", ["", "{\"name\": ", "[]"])
+def test_report_refuses_a_garbled_signoff_report(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(ConfigError):
+        cli.write_report(report_build(tmp_path), path, tmp_path / "report.md")
+
+
+# VERILOG
+def test_verilog_holds_only_the_arcs_of_the_liberty(tmp_path):
+    def drop(summary):
+        entry = summary["corners"]["tt_0p70v"]["cells"][CELL]
+        entry["dropped"] = ["A"]
+        entry["specify"]["delays"] = {}
+    build = report_build(tmp_path, drop)
+    written = cli.write_verilog(build, "tt_0p70v", tmp_path / "verilog")
+    assert [path.name for path in written] == [f"{CELL}.v"]
+    text = written[0].read_text()
+    assert "(A => Y)" not in text and "assign Y = ~A;" in text

@@ -1,0 +1,259 @@
+import copy
+import re
+
+import pytest
+
+from conftest import ROOT
+from glimmerdelay import settings
+from glimmerdelay.settings import ConfigError
+
+CASES = ROOT / "tests" / "cases" / "settings"
+KINDS = {"ci": "build", "library": "build", "corners": "corners", "grids": "grids", "budget": "budget", "kit": "kit"}
+DROP = object()
+
+
+def good(name):
+    return settings.read(CASES / f"{name}.toml", KINDS[name])
+
+
+def edited(name, key, value):
+    data = copy.deepcopy(good(name))
+    *outer, last = key.split(".")
+    table = data
+    for part in outer:
+        table = table[part]
+    if value is DROP:
+        del table[last]
+    else:
+        table[last] = value
+    return data
+
+
+def refused(name, data, match):
+    path = f"config/{name}.toml"
+    with pytest.raises(ConfigError, match=match) as caught:
+        settings.check(data, KINDS[name], path)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+# GOOD FILES
+@pytest.mark.parametrize("name", list(KINDS))
+def test_good_file_passes_unchanged(name):
+    data = good(name)
+    assert data
+    assert settings.check(copy.deepcopy(data), KINDS[name], "x.toml") == data
+
+
+def test_flavours_may_be_left_out():
+    data = edited("library", "flavours", DROP)
+    assert settings.check(data, "build", "library.toml") == data
+
+
+# UNKNOWN KEYS
+@pytest.mark.parametrize("name, key", [
+    ("ci", "celss"),
+    ("library", "flavour"),
+    ("grids", "slew.ratoi"),
+    ("grids", "transient.rail"),
+    ("corners", "tt_0p70v.vdd_v"),
+    ("budget", "ci.second_pass"),
+    ("kit", "asap7.modles"),
+])
+def test_unknown_key_fails(name, key):
+    refused(name, edited(name, key, 1), re.escape(f"{key} is not a known key"))
+
+
+def test_unknown_key_suggests_the_near_one():
+    refused("ci", edited("ci", "celss", ["INVx2_R"]), r"celss is not a known key \(did you mean cells\?\)")
+
+
+def test_unknown_top_level_table_in_grids_fails():
+    refused("grids", edited("grids", "slews", {"ratio": 2.0}), "slews is not a known key")
+
+
+# MISSING KEYS
+def test_missing_key_names_file_and_dotted_key():
+    with pytest.raises(ConfigError) as caught:
+        settings.check(edited("corners", "tt_0p70v.vdd", DROP), "corners", "corners.toml")
+    assert str(caught.value) == "corners.toml: tt_0p70v.vdd is missing"
+
+
+@pytest.mark.parametrize("name, key", [
+    ("ci", "budget"),
+    ("ci", "cells"),
+    ("grids", "transient"),
+    ("grids", "slew.widen_rounds"),
+    ("grids", "arc.ps"),
+    ("budget", "library.leakage"),
+    ("kit", "asap7.functions"),
+    ("kit", "asap7.suffix"),
+])
+def test_missing_key_fails(name, key):
+    refused(name, edited(name, key, DROP), re.escape(f"{key} is missing"))
+
+
+# EMPTY TABLES AND LISTS
+@pytest.mark.parametrize("name, key", [
+    ("ci", "cells"),
+    ("ci", "corners"),
+    ("library", "flavours"),
+    ("grids", "loads"),
+    ("grids", "slew.probe_ps"),
+])
+def test_empty_list_fails(name, key):
+    refused(name, edited(name, key, []), re.escape(f"{key} must not be empty"))
+
+
+@pytest.mark.parametrize("name, noun", [("corners", "corner"), ("budget", "budget"), ("kit", "kit")])
+def test_file_without_entries_fails(name, noun):
+    refused(name, {}, f"the file defines no {noun}")
+
+
+@pytest.mark.parametrize("key", ["asap7.flavours", "asap7.functions"])
+def test_empty_kit_table_fails(key):
+    refused("kit", edited("kit", key, {}), re.escape(f"{key} defines no"))
+
+
+@pytest.mark.parametrize("name, key", [("ci", "kit"), ("ci", "build"), ("ci", "budget"), ("corners", "tt_0p70v.process"),
+                                       ("kit", "asap7.lef"), ("kit", "asap7.flavours.R")])
+def test_empty_string_fails(name, key):
+    refused(name, edited(name, key, ""), re.escape(f"{key} must not be empty"))
+
+
+@pytest.mark.parametrize("key", ["cells", "corners"])
+def test_empty_name_in_a_list_fails(key):
+    refused("ci", edited("ci", key, ["INVx2_R", ""]), re.escape(f"{key}[1] must not be empty"))
+
+
+# DUPLICATES
+@pytest.mark.parametrize("name, key, value", [
+    ("ci", "cells", ["INVx2_R", "NAND2xp5_L", "INVx2_R"]),
+    ("ci", "corners", ["tt_0p70v", "tt_0p70v"]),
+    ("library", "flavours", ["R", "L", "R"]),
+])
+def test_duplicate_entry_fails(name, key, value):
+    refused(name, edited(name, key, value), f'{key} lists "{value[0]}" twice')
+
+
+# LIMITS
+# Each limit has a value just past it, which fails, and one just inside, which passes.
+LIMITS = [
+    ("corners", "tt_0p70v.vdd", 0, False),
+    ("corners", "tt_0p70v.vdd", -0.1, False),
+    ("corners", "tt_0p70v.vdd", 1e-3, True),
+    ("corners", "tt_0p70v.temp", -273.15, False),
+    ("corners", "tt_0p70v.temp", -273.14, True),
+    ("corners", "tt_0p70v.temp", -40, True),
+    ("corners", "tt_0p70v.window_ps", 0, False),
+    ("corners", "tt_0p70v.window_ps", 1e-3, True),
+    ("corners", "tt_0p70v.window_ps_per_ff", -1e-3, False),
+    ("corners", "tt_0p70v.window_ps_per_ff", 0, True),
+    ("grids", "loads", [0.0, 0.36], False),
+    ("grids", "loads", [1e-3, 0.36], True),
+    ("grids", "loads", [0.72, 0.36], False),
+    ("grids", "loads", [0.36, 0.72], True),
+    ("grids", "loads", [0.36, 0.36], False),
+    ("grids", "loads", [0.36, 0.72, 0.5], False),
+    ("grids", "slew.probe_ps", [5.0, 0.0], False),
+    ("grids", "slew.probe_ps", [1e-3], True),
+    ("grids", "slew.probe_window_ps", 0, False),
+    ("grids", "slew.probe_window_ps", 1e-3, True),
+    ("grids", "slew.ratio", 1, False),
+    ("grids", "slew.ratio", 1.001, True),
+    ("grids", "slew.below", 0, False),
+    ("grids", "slew.below", 1e-3, True),
+    ("grids", "slew.below", 1, True),
+    ("grids", "slew.below", 1.001, False),
+    ("grids", "slew.above", 0.999, False),
+    ("grids", "slew.above", 1, True),
+    ("grids", "slew.widen_rounds", -1, False),
+    ("grids", "slew.widen_rounds", 0, True),
+    ("grids", "slew.widen_rounds", 1.5, False),
+    ("grids", "slew.widen_rounds", 1.0, False),
+    ("grids", "refine.percent", 0, False),
+    ("grids", "refine.percent", 1e-3, True),
+    ("grids", "refine.ps", 0, False),
+    ("grids", "refine.rounds", -1, False),
+    ("grids", "refine.rounds", 0, True),
+    ("grids", "arc.percent", 0, False),
+    ("grids", "arc.ps", 0, False),
+    ("grids", "arc.ps", 1e-3, True),
+    ("grids", "transient.settle_ps", 0, False),
+    ("grids", "transient.steps_per_ramp", 0, False),
+    ("grids", "transient.steps_per_window", 0, False),
+    ("grids", "transient.rail_share", 0, False),
+    ("grids", "transient.rail_share", 1e-3, True),
+    ("grids", "transient.rail_share", 1, False),
+    ("grids", "transient.rail_share", 0.999, True),
+    ("budget", "ci.tables", -1, False),
+    ("budget", "ci.tables", 0, True),
+    ("budget", "ci.tables", 2.5, False),
+    ("budget", "library.second", 20.0, False),
+]
+
+
+@pytest.mark.parametrize("name, key, value, passes", LIMITS)
+def test_limit(name, key, value, passes):
+    data = edited(name, key, value)
+    if passes:
+        assert settings.check(data, KINDS[name], f"{name}.toml") == data
+    else:
+        refused(name, data, re.escape(key))
+
+
+# WRONG TYPES
+@pytest.mark.parametrize("name, key, value", [
+    ("corners", "tt_0p70v.vdd", True),
+    ("corners", "tt_0p70v.temp", False),
+    ("corners", "tt_0p70v.vdd", "0.70"),
+    ("corners", "tt_0p70v.vdd", float("inf")),
+    ("corners", "tt_0p70v.temp", float("nan")),
+    ("corners", "tt_0p70v.process", 1),
+    ("grids", "slew.widen_rounds", True),
+    ("grids", "loads", [0.36, True]),
+    ("grids", "loads", 0.36),
+    ("grids", "slew", 2.0),
+    ("budget", "ci.tables", False),
+    ("budget", "ci", 40),
+    ("ci", "cells", "INVx2_R"),
+    ("ci", "cells", ["INVx2_R", 2]),
+    ("ci", "kit", ["asap7"]),
+    ("kit", "asap7.flavours", "RVT"),
+    ("kit", "asap7.functions.INV", True),
+])
+def test_wrong_type_fails(name, key, value):
+    refused(name, edited(name, key, value), re.escape(key) + r".* must be")
+
+
+def test_bool_message_says_true():
+    refused("corners", edited("corners", "tt_0p70v.vdd", True), "must be a number, not true")
+
+
+# FILES
+def test_garbled_file_names_the_path():
+    path = CASES / "garbled.toml"
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: not valid TOML")):
+        settings.read(path, "corners")
+
+
+def test_missing_file_names_the_path(tmp_path):
+    path = tmp_path / "corners.toml"
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: file not found")):
+        settings.read(path, "corners")
+
+
+def test_folder_instead_of_file_fails(tmp_path):
+    with pytest.raises(ConfigError, match=re.escape(str(tmp_path))):
+        settings.read(tmp_path, "corners")
+
+
+def test_file_read_is_checked(tmp_path):
+    path = tmp_path / "ci.toml"
+    path.write_text((CASES / "ci.toml").read_text().replace("cells", "celss"))
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: celss is not a known key")):
+        settings.read(path, "build")
+
+
+def test_unknown_kind_is_refused():
+    with pytest.raises(ValueError, match="nokind"):
+        settings.check({}, "nokind", "x.toml")

@@ -11,7 +11,19 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 | `make library` | Characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
 | `make test` | What CI runs: builds the CI sample (`config/ci.toml`), runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
 
-`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel (the default is one per core).
+`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel, a whole number of at least 1 (the default is one per core).
+
+A build configuration names its kit, cells, corners, build folder and run budget:
+
+```toml
+kit = "asap7"
+cells = ["INVx2_R", "NAND2xp5_L", "XOR2xp5_SL"]   # or cells = ["INVx2"] with flavours = ["R", "L", "SL"]
+corners = ["tt_0p70v"]
+build = "build/ci"
+budget = "ci"                                     # a section of config/budget.toml
+```
+
+`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed.
 
 ## Tools the project needs
 

@@ -4,7 +4,7 @@ We characterise every arc with the kit's `.sp` netlists, which carry the extract
 
 ## Kit access
 
-kit.py confirms every requested cell against four sources: the `.sp` netlist, the `.cdl` netlist, the shipped TT Liberty of its flavour and the LEF. A requested drive that is missing is replaced by the nearest drive of the same function by drive number (xp33 is 0.33, x1p5 is 1.5). A tie goes to the weaker drive, so the choice never depends on the order of the kit files. The substitution is written into the build summary. A function with no cell at all is an error.
+kit.py confirms every requested cell against four sources: the `.sp` netlist, the `.cdl` netlist, the shipped TT Liberty of its flavour and the LEF. A requested drive that is missing is replaced by the nearest drive of the same function by drive number (xp33 is 0.33, x1p5 is 1.5). A tie goes to the weaker drive, so the choice never depends on the order of the kit files. The substitution is printed when the build starts, written into the build summary and named in the library report. A function with no cell at all is an error.
 
 From the shipped Liberty we read only header values: the delay and slew thresholds, `slew_derate_from_library`, the units, `nom_voltage`, `nom_temperature` and `nom_process`. All libraries of the requested flavours must agree on them. Areas come from the LEF `SIZE`.
 
@@ -15,14 +15,26 @@ Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs
 | Figure | Measurement |
 |---|---|
 | delay | input 50% to the last output 50% crossing of the edge's window, which starts with the ramp, so a negative delay is kept |
-| transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window |
-| ramp | the full 0 to 100% ramp is the index slew divided by the derate and by 0.8 |
+| transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window, divided by the derate |
+| ramp | the full 0 to 100% ramp is the index slew times the derate, divided by the span of the slew thresholds (0.8) |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
 | pin capacitance | input source charge over the edge's window divided by VDD |
 
 The last crossings are taken because a fast input edge couples through to the output before it switches. In the first library build of this release, XOR2xp5_R with A low and B falling at a 3.0 ps input into 0.29 fF dipped to 0.628 V, just below the 90% level, recovered to 0.754 V and only then fell. Its first 90% crossing gave a 19.9 ps fall transition where the fall itself takes 8.0 ps, and at 0.34 fF, where the dip stayed above 90%, the run gave 8.3 ps. No table can follow such a jump, so that arc missed at its centres and would have been left out.
 
-The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The output must be within 2% of its rail at the end of each window. Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer, and then it fails with the folder named. A run's values are cached under the hash of its deck text and netlist, so a repeated build simulates only what changed.
+Liberty's `slew_derate_from_library` scales a library transition to the time between the slew thresholds. An index slew therefore becomes an input edge whose threshold-to-threshold time is the slew times the derate, and a measured output time is divided by the derate before it is written or used to set the input index. OpenSTA applies the derate the same way, dividing a threshold-to-threshold wire slew by it. The kit's derate is 1, and `tests/test_measure.py` checks both directions on an ideal delay line with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`).
+
+The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer, and then it fails with the folder named.
+
+## Run cache
+
+A run's values are cached under the SHA-256 of everything the run reads: the deck text, the job's own files (the cell netlist), the content of every file the deck includes (the kit's model file and anything it includes in turn), the content of the OSDI binary and the simulator's version lines and binary. A model file replaced in the kit therefore misses the cache and is simulated again, and a repeated build on unchanged inputs simulates nothing. The settling check of a run is applied to cached values as well.
+
+Each attempt runs in a folder of its own (`KEY.XXXX.part` beside the final folder) and is renamed to its final name only when its values are written whole. Every file the build writes (values, Liberty, summary, Verilog and reports) goes to a temporary name first and is renamed over the target. A build that is killed therefore leaves no half result, and two builds of one configuration on one build folder both finish with the same Liberty. A cached `values.json` that cannot be read or lacks an expected value is treated as absent and simulated again. A failed attempt keeps its `.part` folder, which the error names, and no later build reads it.
+
+## Configuration
+
+Every TOML file of the settings folder (`config/` unless `--settings` names another) and every build configuration is checked on reading by `glimmerdelay/settings.py`. An unknown key, a missing key, an empty cell or corner list, a supply at or below zero and every other value outside its range is an error that names the file and the key, before any ngspice run. A build configuration names its run budget (`budget = "ci"`), a section of `config/budget.toml`. `--workers` and `GLIMMER_WORKERS` must be whole numbers of at least 1, and without either the build runs one ngspice process per core.
 
 ## Indices
 
@@ -42,7 +54,7 @@ arcs.py derives the arcs from the function by the Boolean difference. An arc wit
 
 ## Capacitance, leakage and energy
 
-Pin capacitance is taken at the second input index and the first load, averaged over the side states. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
+Pin capacitance is taken at the second input index and the first load, averaged over the side states. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
 
 signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
 
@@ -60,4 +72,4 @@ Two deliberate test bugs under `tests/faults/` are planted by `signoff run signo
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,853 table runs and 10 leakage runs (the CI build of this landing), about 2.5 times the first estimate of 750 table runs, because the input index spans 3.1 to 577 ps and refinement adds points. The whole of `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1`, took 444 s, of which the sample build took 330 s. The full library at 0.70 V needs 315 pre-pass runs, 20,326 table runs and 102 leakage runs.
+`config/budget.toml` holds the largest count of ngspice runs each step may need, in one section per budget that a build configuration names. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,853 table runs and 10 leakage runs (the CI build of this landing), about 2.5 times the first estimate of 750 table runs, because the input index spans 3.1 to 577 ps and refinement adds points. The whole of `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1`, took 444 s, of which the sample build took 330 s. The full library at 0.70 V needs 315 pre-pass runs, 20,326 table runs and 102 leakage runs.
