@@ -56,7 +56,7 @@ The eight findings of the plan's first review.
      - Budgets: CI nominal tables overrun 60 minutes, draws named by cell give every instance on a path the same shift, the full library was not budgeted.
      - high
      - Built for this release: both edges in one transient, a run-count budget per step that fails the build when exceeded, run counts and seconds per step from ``make bench``, and a deck cache that makes the library run resumable. Draw names with the instance path wait for the variation scheme.
-     - ``tests/test_spice.py`` budget and cache tests; ``tests/test_build.py`` run counts; ``glimmer:variation:scheme``
+     - ``tests/test_spice.py`` budget and cache tests; ``tests/test_cli.py`` bench and runner tests just past a budget; ``glimmer:variation:scheme``
 
 Review of the index and timing-group rules
 ------------------------------------------
@@ -91,7 +91,7 @@ The NLDM rules of this release were given, with the plan alone, to a reviewer wh
      - With the index spread over all cells, the CI sample needs more runs than the plan's 750, and a pre-pass over all 63 arcs adds 252 runs.
      - high
      - The CI Liberty holds only the CI sample, so its pre-pass covers those 7 arcs (35 runs). The budget is set from measured counts (``doc/method.md``), and the CI run time is measured on a clean clone.
-     - ``make bench``; ``tests/test_build.py::test_run_counts_stay_within_budget``
+     - ``make bench``; ``tests/test_cli.py::test_bench_names_a_step_just_past_its_budget``; ``tests/test_cli.py::test_runner_refuses_a_step_just_past_its_budget``
    * - R5
      - The kit's xp5 and xp33 cells use 0.36 to 23.04 fF and INVx2 uses 1.44 to 92.16 fF, so one load index for all cells doubles NOR3xp33_R's slew range (1,179 ps at 46.08 fF) and halves INVx2's ``max_capacitance``.
      - medium
@@ -187,3 +187,138 @@ After the second library build showed the history effect on MAJIxp5_R, the deck 
      - low
      - Not built yet. In a Monte Carlo deck the ``alter`` must follow every ``reset``; a falling-edge trigger that never fires makes the mistake loud.
      - ``glimmer:montecarlo:decks``
+
+Probe of the backbone
+---------------------
+
+The backbone was probed as a new user would use it (a clean clone, bad inputs, interrupted and concurrent builds), and its code and tests were read for checks that cannot fail. Each case was fixed at its cause and kept as a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The kit's ``7nm_TT.pm`` replaced in a linked copy of the kit by a file that ngspice cannot read: the same build exited 0, simulated nothing and wrote the old Liberty, because the cache key held the deck text but not what the deck includes.
+     - high
+     - The key holds the content of every included file (nested ones too), of the OSDI binary and of the simulator's version lines and binary. The settling check also runs on cached values.
+     - ``tests/test_cli.py::test_replaced_model_file_is_simulated_again_and_fails``; ``tests/test_spice.py`` include, key and cache-hit tests
+   * - P2
+     - Two builds of one configuration on one build folder: the second read an empty ``values.json`` and crashed with a ``JSONDecodeError``. A ``values.json`` cut at 100 bytes stopped every later build with a traceback that named no folder.
+     - high
+     - Each attempt runs in its own folder and is renamed into place when whole. Every file the build writes goes to a temporary name first. A cached result that cannot be read is simulated again.
+     - ``tests/test_cli.py::test_two_builds_on_one_folder_write_the_same_liberty``; ``tests/test_spice.py::test_damaged_cached_result_is_simulated_again``; ``tests/test_spice.py::test_two_runners_on_one_folder_agree``
+   * - P3
+     - ``celss = [...]`` was ignored and a full build ran. A missing key gave a bare ``KeyError``, an empty cell list a bare ``StopIteration``, and ``corners = []`` overwrote ``summary.json`` with no corners. A supply of 0 V ran ten decks before it failed. ``GLIMMER_WORKERS=abc`` gave a traceback, and a budget was found only for configurations named ``ci`` or ``library``.
+     - high
+     - Every TOML file is checked against a schema on reading, before any run. The build configuration names its budget. Worker counts must be whole numbers of at least 1.
+     - ``tests/test_settings.py``; ``tests/test_cli.py`` configuration and worker tests
+   * - P4
+     - ``INVx2p5_ASAP7_75t_R`` built ``INVx2_ASAP7_75t_R`` with exit 0 and no message.
+     - medium
+     - The substitution is printed when the build starts and named in the report.
+     - ``tests/test_cli.py::test_missing_drive_is_printed_and_reported``
+   * - P5
+     - ``*:*:*`` was accepted in ``signoff/pending``, which lets ``signoff run`` end in SIGNOFF OPEN with every failure listed. ``pending --build`` passed on a summary with no corners.
+     - high
+     - A row that could match signoff's ``reference`` or ``arcs`` check under any name, and a ``glimmer:`` row holding ``*``, cannot be read. A summary with no corners or cells, or one that cannot be read, is an error.
+     - ``tests/test_pending.py``
+   * - P6
+     - Four tests could not fail: a centre-value test that checked numpy slicing, a run-count test that repeated the runner's own gate, a charge test whose ``or`` nearly always held, and a dropped-pin test that matched one indentation.
+     - medium
+     - Each calls the product: ``nldm.interpolate`` by hand on a table whose corners all differ, ``bench`` and the runner just past a budget, the supply charge of each output edge against the load's C V, and the written Liberty read by a parser that ignores layout.
+     - ``tests/test_nldm.py``; ``tests/test_cli.py``; ``tests/test_second.py::test_supply_and_input_charge_follow_their_edges``; ``tests/test_liberty.py``
+   * - P7
+     - The input ramp was the index divided by ``slew_derate_from_library`` and output transitions were written as measured, so a library with a derate other than 1 would be wrong both ways.
+     - medium
+     - The input's threshold-to-threshold time is the index times the derate, and a measured time is divided by the derate before it is written or sets the index.
+     - ``tests/test_measure.py::test_derated_slews_by_hand``; ``tests/test_nldm.py::test_derate_by_hand_on_a_header_at_20_80``
+   * - P8
+     - The report printed ``nan`` for a cell that signoff did not report and 0 for a missing run count or step time, and wrote its bound as a constant.
+     - medium
+     - Each is an error. The bound is read from ``config/grids.toml``, and the report says that the error of a group with several side states is the distance to the range of signoff's runs.
+     - ``tests/test_cli.py`` report tests
+   * - P9
+     - Specify delays were written for arcs that the Liberty leaves out, and crashed on a cell whose load index has fewer than four points.
+     - low
+     - Specify delays come from ``nldm.specify_delays`` for the arcs the Liberty holds, at the fourth load or the last where the index is shorter.
+     - ``tests/test_cli.py::test_verilog_holds_only_the_arcs_of_the_liberty``; ``tests/test_liberty.py::test_verilog_model_leaves_out_a_dropped_arc``; the two-load builds of ``tests/test_cli.py``
+
+Review of the run cache, slew derate and configuration checks
+-------------------------------------------------------------
+
+The repairs above change the run cache, the slew derate and the reading of the settings. The change was given, with the plan alone, to a reviewer who had no part in it and who ran its own decks in a scratch folder. The reviewer confirmed the derate direction against Liberty's definition and OpenSTA's use of it, found the derate applied once everywhere, and ran a kill in the middle of a build, a symlinked model folder pointed at new content and a ``~/.spiceinit`` beside the run's own without finding a stale or half result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - A ``.lib`` file whose sections call one another (the usual layout of a model library) runs in ngspice, but the key walked it round until "includes nest deeper than 8 files".
+     - medium
+     - Each included file is digested once.
+     - ``tests/test_spice.py::test_library_sections_that_call_one_another_are_keyed``
+   * - C2
+     - A build with ``NGSPICE_MEAS_PRECISION=2`` cached 1.7e-09 s, and a later build without it was served that value instead of 1.69811e-09 s. ngspice also reads its start-up script, which was not keyed.
+     - medium
+     - The key holds every ``SPICE*`` and ``NGSPICE*`` variable and the digest of the simulator's ``spinit``.
+     - ``tests/test_spice.py::test_simulator_variables_are_part_of_the_key``
+   * - C3
+     - ``loads = [5.76]`` passed the schema and the pre-pass crashed with a ``ValueError``.
+     - medium
+     - The load index must hold at least two points.
+     - ``tests/test_settings.py`` limit cases
+   * - C4
+     - A kit path naming ``{corner}`` passed the schema and crashed with a ``KeyError``.
+     - low
+     - The field error names the kit key and the fields it may use.
+     - ``tests/test_kit.py::test_kit_path_with_an_unknown_field_is_named``
+   * - C5
+     - A full disk gave an ``OSError`` that named no file, as a traceback.
+     - low
+     - A failed write names the file and ends the command with exit 2. No partial file is left.
+     - ``tests/test_spice.py::test_failed_write_names_the_file``
+   * - C6
+     - ``.incl FILE`` runs in ngspice but was not keyed, and ``.include FILE ; comment`` made the key fail.
+     - low
+     - Includes are read as ngspice reads them (any ``.inc`` prefix, the first word, quotes and inline comments dropped).
+     - ``tests/test_spice.py::test_include_names_follow_ngspice``
+   * - C7
+     - Unequal rise and fall slew thresholds were accepted, though the deck ramps both edges alike, and a derate of 0 divided by zero.
+     - low
+     - Both are refused.
+     - ``tests/test_nldm.py::test_unequal_delay_or_slew_thresholds_are_refused``; ``tests/test_kit.py::test_derate_must_be_above_zero``
+   * - C8
+     - A mended parser never reached cached runs, because a hit read only ``values.json``.
+     - low
+     - A hit parses the run's ``output.txt`` again, and ``values.json`` marks only that the run finished.
+     - ``tests/test_spice.py::test_cached_output_is_parsed_again``
+   * - C9
+     - ``.part`` folders of killed or failed attempts are never removed.
+     - low
+     - No change. They name the failure in the error and no build reads them; pruning them while another build runs could remove its work.
+     - listed in the closing note of this change
+   * - C10
+     - A build that fails after its first corner leaves the new Liberty beside the earlier build's ``summary.json``, which ``verilog`` and ``report`` would then read.
+     - low
+     - A build removes the old summary once its settings have been read, so a failed build leaves none.
+     - ``tests/test_cli.py::test_replaced_model_file_is_simulated_again_and_fails``
+   * - C11
+     - A kit moved to another folder with the same content reruns every deck, because the model path is part of the deck text.
+     - low
+     - No change. The deck names the model by its path, and a rerun costs time, never a wrong figure.
+     - none
+   * - C12
+     - After the first failed run, every queued run of the step still ran before the error was shown.
+     - low
+     - The runs not yet started are cancelled at the first failure.
+     - ``tests/test_spice.py::test_first_failure_cancels_the_runs_not_started``

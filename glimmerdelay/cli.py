@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import kit as kit_module
 from . import liberty, nldm, pending, settings
-from .files import write_whole
+from .files import WriteError, write_whole
 from .settings import ConfigError
 from .spice import Runner, SpiceError
 
@@ -86,6 +86,9 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     if Path(config).resolve() != CONFIG:
         command += f" --settings {Path(config).as_posix()}"
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "corners": {}}
+
+    # A summary of an earlier build would be read beside this build's Liberty if it stopped part way
+    (build / "summary.json").unlink(missing_ok=True)
     runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count)
     started = time.time()
     for spot in spots:
@@ -348,7 +351,7 @@ def main(argv=None):
                 return 1
             print("pending: every miss of the build is listed, and no listed arc of it passes")
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
-            pending.PendingError, SpiceError) as error:
+            pending.PendingError, SpiceError, WriteError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -78,7 +78,11 @@ class Kit:
 
     # PATHS
     def path(self, key, **fields):
-        text = self.settings[key].format(**fields)
+        try:
+            text = self.settings[key].format(**fields)
+        except (KeyError, IndexError, ValueError) as error:
+            raise KitError(f"kit {self.name}: {key} in kit.toml may name only {{{'}, {'.join(fields)}}}, "
+                           f"not {error}") from None
         expanded = os.path.expandvars(text)
         if "$" in expanded:
             raise KitError(f"kit {self.name}: {key} names an unset variable ({text})")
@@ -262,6 +266,8 @@ def parse_header(text, path="liberty"):
             header[key] = float(match.group(1).strip().strip('"'))
         except ValueError as error:
             raise KitError(f"{path}: {key} is '{match.group(1).strip()}', not a number") from error
+    if not header["slew_derate_from_library"] > 0:
+        raise KitError(f"{path}: slew_derate_from_library is {header['slew_derate_from_library']:g}, not above 0")
     for key in HEADER_UNITS:
         match = re.search(rf"^\s*{key}\s*:\s*\"?([0-9.]+)\s*([A-Za-z]+)\"?\s*;", head, re.M)
         if not match:

@@ -72,6 +72,9 @@ def thresholds(header):
         raise CharacterisationError("rise and fall output thresholds differ; the deck measures one level")
     if abs(share["input_threshold_pct_rise"] - share["output_threshold_pct_rise"]) > 1e-9:
         raise CharacterisationError("input and output delay thresholds differ; the deck measures one level")
+    for level in ("lower", "upper"):
+        if abs(share[f"slew_{level}_threshold_pct_rise"] - share[f"slew_{level}_threshold_pct_fall"]) > 1e-9:
+            raise CharacterisationError(f"rise and fall {level} slew thresholds differ; the deck ramps both edges alike")
     return share
 
 

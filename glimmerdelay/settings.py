@@ -33,6 +33,7 @@ class List:
     item: object
     unique: bool = False
     increasing: bool = False
+    least: int = 1
 
 
 @dataclass(frozen=True)
@@ -73,7 +74,7 @@ SCHEMAS = {
         "window_ps_per_ff": Number(ge=0),
     }, "corner"),
     "grids": {
-        "loads": List(POSITIVE, increasing=True),
+        "loads": List(POSITIVE, increasing=True, least=2),
         "slew": {
             "probe_ps": List(POSITIVE),
             "probe_window_ps": POSITIVE,
@@ -156,6 +157,8 @@ def walk(value, spec, where, path):
             fail(f"must be a list, not {shown(value)}")
         if not value:
             fail("must not be empty")
+        if len(value) < spec.least:
+            fail(f"must hold at least {spec.least} entries, not {len(value)}")
         for index, item in enumerate(value):
             walk(item, spec.item, f"{where}[{index}]", path)
         if spec.unique:

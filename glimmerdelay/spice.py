@@ -7,7 +7,7 @@ import subprocess
 import tempfile
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +19,8 @@ RETRY_WINDOW = 4.0
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#]*)\s*=\s*(\S+)")
 MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.I)
-INCLUDE = re.compile(r"^\s*\.(?:inc(?:lude)?\s+(.+?)|lib\s+(\S+)\s+\S+)\s*$", re.I | re.M)
+INCLUDE = re.compile(r"""^[ \t]*\.(?:inc\w*[ \t]+("[^"]*"|'[^']*'|[^\s;]+)|lib[ \t]+("[^"]*"|'[^']*'|[^\s;]+)[ \t]+[^\s;]+)""",
+                     re.I | re.M)
 NESTING = 8                 # deepest chain of included files followed
 ERROR_LINE = re.compile(r"^\s*(Error|\*\*\s*error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
 
@@ -107,8 +108,7 @@ class Runner:
         self.simulated = {}
         self.seconds = {}
         self.lock = threading.Lock()
-        self.digests = {}
-        self.nested = {}
+        self.scanned = {}
         self.simulator = None
 
     def check_tool(self):
@@ -128,7 +128,15 @@ class Runner:
         started = time.time()
         try:
             with ThreadPoolExecutor(self.workers) as pool:
-                return list(pool.map(lambda job: self.one(step, job), jobs))
+                futures = [pool.submit(self.one, step, job) for job in jobs]
+                try:
+                    for future in as_completed(futures):
+                        future.result()
+                except BaseException:
+                    for future in futures:
+                        future.cancel()
+                    raise
+                return [future.result() for future in futures]
         finally:
             self.seconds[step] = round(self.seconds.get(step, 0.0) + time.time() - started, 1)
 
@@ -141,44 +149,28 @@ class Runner:
             return self.attempt(step, job, RETRY_WINDOW)
 
     # CACHE KEY
-    def signature(self, path):
+    def scan(self, path):
+        """SHA-256 of a file's content and the files it includes, read again whenever its size, time or inode changes."""
+        path = Path(path)
         try:
-            stat = Path(path).stat()
+            stat = path.stat()
+            signature = (stat.st_mtime_ns, stat.st_size, stat.st_ino, stat.st_dev)
+            known = self.scanned.get(path)
+            if known is not None and known[0] == signature:
+                return known[1]
+            content = path.read_bytes()
         except OSError as error:
             raise SpiceError(f"cannot read {path}: {error.strerror}") from None
-        return (stat.st_mtime_ns, stat.st_size, stat.st_ino, stat.st_dev)
+        found = (hashlib.sha256(content).hexdigest(),
+                 [path.parent / name for name in include_names(content.decode(errors="replace"))])
+        self.scanned[path] = (signature, found)
+        return found
 
     def digest(self, path):
-        """SHA-256 of a file's content, read again whenever its size, time or inode changes."""
-        path = Path(path)
-        signature = self.signature(path)
-        known = self.digests.get(path)
-        if known is not None and known[0] == signature:
-            return known[1]
-        try:
-            value = hashlib.sha256(path.read_bytes()).hexdigest()
-        except OSError as error:
-            raise SpiceError(f"cannot read {path}: {error.strerror}") from None
-        self.digests[path] = (signature, value)
-        return value
-
-    def named(self, path):
-        """Files that a file on disk includes, as absolute paths, read again when it changes."""
-        path = Path(path)
-        signature = self.signature(path)
-        known = self.nested.get(path)
-        if known is not None and known[0] == signature:
-            return known[1]
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as error:
-            raise SpiceError(f"cannot read {path}: {error.strerror}") from None
-        names = [path.parent / name for name in include_names(text)]
-        self.nested[path] = (signature, names)
-        return names
+        return self.scan(path)[0]
 
     def identity(self):
-        """Version text and binary content of the simulator, asked once a runner."""
+        """Version text, binary and start-up script of the simulator and the variables it reads, asked once a runner."""
         with self.lock:
             if self.simulator is None:
                 binary = shutil.which(self.executable)
@@ -192,11 +184,19 @@ class Runner:
                 text = "\n".join(line for line in version.stdout.splitlines() if "ngspice" in line.lower())
                 if version.returncode != 0 or not text:
                     raise SpiceError(f"{binary} -v printed no version (exit {version.returncode})")
-                self.simulator = (text, self.digest(binary))
+                scripts = Path(os.environ.get("SPICE_LIB_DIR", Path(binary).resolve().parent.parent / "share" / "ngspice"))
+                spinit = Path(os.environ.get("SPICE_SCRIPTS", scripts / "scripts")) / "spinit"
+                variables = sorted((name, value) for name, value in os.environ.items()
+                                   if name.startswith(("SPICE", "NGSPICE")))
+                self.simulator = (text, self.digest(binary), str(spinit),
+                                  self.digest(spinit) if spinit.is_file() else "absent", variables)
             return self.simulator
 
     def includes(self, deck, files):
-        """Content digest of every file the deck includes, from the job's own files or from disk, nested ones too."""
+        """Content digest of every file the deck includes, from the job's own files or from disk, nested ones too.
+
+        Each file is taken once, because the sections of a .lib file commonly call one another.
+        """
         found = []
         pending = []
         for name in include_names(deck):
@@ -207,14 +207,18 @@ class Runner:
                 pending.append((Path(name), 0))
             else:
                 raise SpiceError(f"deck includes {name}, which is neither a file of the job nor an absolute path")
+        seen = set()
         while pending:
             path, depth = pending.pop(0)
             if not path.is_absolute():
                 raise SpiceError(f"an included file names {path}, which is not an absolute path")
+            if path in seen:
+                continue
             if depth > NESTING:
                 raise SpiceError(f"{path}: includes nest deeper than {NESTING} files")
+            seen.add(path)
             found.append((str(path), self.digest(path)))
-            pending += [(nested, depth + 1) for nested in self.named(path)]
+            pending += [(nested, depth + 1) for nested in self.scan(path)[1]]
         return found
 
     def key(self, deck, job):
@@ -236,15 +240,24 @@ class Runner:
             return None
         return values
 
+    def reread(self, folder, job):
+        """Values of a cached run parsed again from its output, so a mended parser reaches old runs too."""
+        try:
+            output = (folder / "output.txt").read_text()
+        except (OSError, UnicodeDecodeError):
+            return None
+        return parse(output, job.expected, folder)
+
     def attempt(self, step, job, scale):
         deck = job.make(scale)
         key = self.key(deck, job)
         folder = self.build / "runs" / step / key[:20]
-        values = self.cached(folder, job)
-        if values is not None:
-            if job.check is not None:
-                job.check(values)
-            return values
+        if self.cached(folder, job) is not None:
+            values = self.reread(folder, job)
+            if values is not None:
+                if job.check is not None:
+                    job.check(values)
+                return values
 
         # Each attempt runs in a folder of its own and is renamed into place only when whole, so a
         # build that is killed, or a second build of the same folder, never leaves a half result.

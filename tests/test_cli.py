@@ -75,9 +75,11 @@ def test_two_builds_on_one_folder_write_the_same_liberty(small):
 
 
 def test_replaced_model_file_is_simulated_again_and_fails(small):
-    """A model file replaced after a build must not be served from the cache."""
-    before = liberty_of(small)
-    config = build_config(small["folder"], "stale", ["INVx2_R"])
+    """A model file replaced after a build must not be served from the cache, nor its old summary read."""
+    config = build_config(small["folder"], "stale", ["INVx2_R"], build="stale")
+    done = glimmer("library", "--config", config, "--settings", small["settings"])
+    assert done.returncode == 0, done.stderr
+    before = liberty_of(small, "stale")
     model = small["models"] / "7nm_TT.pm"
     target = model.resolve()
     model.unlink()
@@ -89,7 +91,9 @@ def test_replaced_model_file_is_simulated_again_and_fails(small):
         model.symlink_to(target)
     assert failed.returncode == 2
     assert "ngspice" in failed.stderr and "Traceback" not in failed.stderr
-    assert liberty_of(small) == before
+    assert liberty_of(small, "stale") == before
+    assert not (small["folder"] / "stale" / "summary.json").exists()
+    assert glimmer("pending", "--build", small["folder"] / "stale").returncode == 2
 
 
 def test_missing_drive_is_printed_and_reported(small, tmp_path):

@@ -88,6 +88,25 @@ def test_garbled_header_value_is_an_error():
         kit_module.parse_header(text, "header_garbled.lib")
 
 
+@pytest.mark.parametrize("derate, good", [("0", False), ("-0.5", False), ("0.001", True)])
+def test_derate_must_be_above_zero(derate, good):
+    text = (ROOT / "tests" / "cases" / "header_derate.lib").read_text().replace(
+        "slew_derate_from_library : 0.5;", f"slew_derate_from_library : {derate};")
+    if good:
+        assert kit_module.parse_header(text)["slew_derate_from_library"] == float(derate)
+    else:
+        with pytest.raises(KitError, match="slew_derate_from_library"):
+            kit_module.parse_header(text)
+
+
+def test_kit_path_with_an_unknown_field_is_named(tmp_path):
+    text = (ROOT / "config" / "kit.toml").read_text().replace("7nm_{process}.pm", "7nm_{corner}.pm")
+    (tmp_path / "kit.toml").write_text(text)
+    kit = kit_module.load("asap7", tmp_path)
+    with pytest.raises(KitError, match="models in kit.toml may name only {process}"):
+        kit.models("TT")
+
+
 def test_missing_header_value_is_an_error():
     text = (ROOT / "tests" / "cases" / "header_garbled.lib").read_text()
     text = text.replace("0.7V", "0.7").replace("  nom_process : 1;\n", "")

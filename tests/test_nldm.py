@@ -122,8 +122,9 @@ def test_derate_by_hand_on_a_header_at_20_80():
     assert nldm.transition_ps(10e-12, 1.0) == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("key", ["input_threshold_pct_fall", "output_threshold_pct_rise"])
-def test_unequal_delay_thresholds_are_refused(key):
+@pytest.mark.parametrize("key", ["input_threshold_pct_fall", "output_threshold_pct_rise",
+                                 "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise"])
+def test_unequal_delay_or_slew_thresholds_are_refused(key):
     with pytest.raises(nldm.CharacterisationError):
         nldm.thresholds(header(**{key: 40.0}))
 

@@ -153,6 +153,8 @@ LIMITS = [
     ("grids", "loads", [0.72, 0.36], False),
     ("grids", "loads", [0.36, 0.72], True),
     ("grids", "loads", [0.36, 0.36], False),
+    ("grids", "loads", [5.76], False),
+    ("grids", "loads", [5.76, 11.52], True),
     ("grids", "loads", [0.36, 0.72, 0.5], False),
     ("grids", "slew.probe_ps", [5.0, 0.0], False),
     ("grids", "slew.probe_ps", [1e-3], True),

@@ -1,3 +1,4 @@
+import errno
 import json
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import spice
+from glimmerdelay import files, spice
 from glimmerdelay.spice import BudgetError, Job, MeasureMissing, Runner, SpiceError
 
 RC = (ROOT / "tests" / "cases" / "rc_step.sp").read_text()
@@ -262,3 +263,68 @@ def test_two_runners_on_one_folder_agree(kit, tmp_path):
     assert first == second
     folders = sorted(path.name for path in (tmp_path / "runs" / "unit").iterdir())
     assert len(folders) == 4 and not any("." in name for name in folders)
+
+
+# FINDINGS OF THE CACHE REVIEW
+LIBRARY = (ROOT / "tests" / "cases" / "rc_library.sp").read_text()
+
+
+def test_library_sections_that_call_one_another_are_keyed(small_runner, tmp_path):
+    library = tmp_path / "rc_sections.lib"
+    library.write_text((ROOT / "tests" / "cases" / "rc_sections.lib").read_text())
+    job = Job("rc/library", lambda scale: LIBRARY.format(label="rc", library=library), ["crossing"], retry=False)
+    first, = small_runner.run("unit", [job])
+    assert first["crossing"] == pytest.approx(1.005e-9 + 0.693e-9, rel=0.03)
+    library.write_text(library.read_text().replace(".param rvalue=1k", ".param rvalue=2k"))
+    second, = small_runner.run("unit", [job])
+    assert small_runner.simulated["unit"] == 2
+    assert second["crossing"] - 1.005e-9 == pytest.approx(2 * (first["crossing"] - 1.005e-9), rel=0.03)
+
+
+@pytest.mark.parametrize("line, name", [
+    (".include /models/a.pm", "/models/a.pm"),
+    (".incl /models/a.pm", "/models/a.pm"),
+    (".inc '/models/a.pm'", "/models/a.pm"),
+    (".include /models/a.pm ; the kit's models", "/models/a.pm"),
+    (".lib /models/a.lib tt", "/models/a.lib"),
+    (".LIB \"/models/a.lib\" ff", "/models/a.lib"),
+    (".lib tt", None),
+    ("* .include /models/a.pm", None),
+])
+def test_include_names_follow_ngspice(line, name):
+    assert spice.include_names(line + "\n") == ([name] if name else [])
+
+
+def test_simulator_variables_are_part_of_the_key(kit, tmp_path, monkeypatch):
+    job = rc_job(1000, 5)
+    plain = Runner(tmp_path, kit.osdi(), {"unit": 1}, workers=1).key(job.make(1.0), job)
+    monkeypatch.setenv("NGSPICE_MEAS_PRECISION", "2")
+    coarse = Runner(tmp_path, kit.osdi(), {"unit": 1}, workers=1).key(job.make(1.0), job)
+    assert plain != coarse
+
+
+def test_cached_output_is_parsed_again(small_runner):
+    job = rc_job(1000, 5)
+    small_runner.run("unit", [job])
+    output = result_folder(small_runner, job) / "output.txt"
+    output.write_text("doAnalyses: TRAN:  Timestep too small\n" + output.read_text())
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        small_runner.run("unit", [job])
+
+
+def test_first_failure_cancels_the_runs_not_started(kit, tmp_path):
+    """A run already started when the failure is seen may finish; none queued behind it starts."""
+    runner = Runner(tmp_path, kit.osdi(), {"unit": 9}, workers=1)
+    bad = Job("bad", lambda scale: "* bad\nxbad a b nosuch\n.op\n.end\n", ["x"], retry=False)
+    with pytest.raises(SpiceError, match="exit"):
+        runner.run("unit", [bad] + [rc_job(1000 * count, 5) for count in range(1, 9)])
+    assert runner.simulated["unit"] <= 2
+
+
+def test_failed_write_names_the_file(tmp_path, monkeypatch):
+    def full(handle):
+        raise OSError(errno.ENOSPC, "No space left on device")
+    monkeypatch.setattr(files.os, "fsync", full)
+    with pytest.raises(files.WriteError, match="values.json: No space left"):
+        files.write_whole(tmp_path / "values.json", "{}")
+    assert list(tmp_path.iterdir()) == []

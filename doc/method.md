@@ -28,9 +28,9 @@ The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (
 
 ## Run cache
 
-A run's values are cached under the SHA-256 of everything the run reads: the deck text, the job's own files (the cell netlist), the content of every file the deck includes (the kit's model file and anything it includes in turn), the content of the OSDI binary and the simulator's version lines and binary. A model file replaced in the kit therefore misses the cache and is simulated again, and a repeated build on unchanged inputs simulates nothing. The settling check of a run is applied to cached values as well.
+A run's values are cached under the SHA-256 of everything the run reads: the deck text, the job's own files (the cell netlist), the content of every file the deck includes (the kit's model file and anything it includes in turn, each file once, since the sections of a `.lib` file call one another), the content of the OSDI binary, and the simulator's version lines, binary, start-up script (`spinit`) and every `SPICE*` or `NGSPICE*` variable of the environment. A model file replaced in the kit therefore misses the cache and is simulated again, and a repeated build on unchanged inputs simulates nothing. A cache hit parses the run's saved output again with the current parser and applies the run's settling check, so it gives exactly what a fresh run of the same deck would. A kit moved to another folder reruns every deck, because the deck names the model file by its path.
 
-Each attempt runs in a folder of its own (`KEY.XXXX.part` beside the final folder) and is renamed to its final name only when its values are written whole. Every file the build writes (values, Liberty, summary, Verilog and reports) goes to a temporary name first and is renamed over the target. A build that is killed therefore leaves no half result, and two builds of one configuration on one build folder both finish with the same Liberty. A cached `values.json` that cannot be read or lacks an expected value is treated as absent and simulated again. A failed attempt keeps its `.part` folder, which the error names, and no later build reads it.
+Each attempt runs in a folder of its own (`KEY.XXXX.part` beside the final folder) and is renamed to its final name only when its values are written whole. Every file the build writes (values, Liberty, summary, Verilog and reports) goes to a temporary name first and is renamed over the target. A build that is killed therefore leaves no half result, and two builds of one configuration on one build folder both finish with the same Liberty. A cached `values.json` that cannot be read or lacks an expected value is treated as absent and simulated again. A failed attempt keeps its `.part` folder, which the error names, and no later build reads it. These folders are not pruned, because another build may still be working in one. At the first failed run of a step the runs not yet started are cancelled. A build removes the summary of the earlier build once its settings have been read, so a build that stops part way leaves no summary for `verilog`, `report` or `pending` to read beside its Liberty.
 
 ## Configuration
 
