@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import kit as kit_module
 from . import liberty, nldm, pending, settings
-from .files import WriteError, write_whole
+from .files import WriteError, read_object, write_whole
 from .settings import ConfigError
 from .spice import Runner, SpiceError
 
@@ -150,13 +150,8 @@ def corner_summary(results, slews, loads, coverage, path):
 
 def read_summary(build):
     path = ROOT / build / "summary.json"
-    try:
-        summary = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"{path} is missing; build the library first") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ConfigError(f"{path} cannot be read ({error}); build the library again") from None
-    if not isinstance(summary, dict) or not summary.get("corners"):
+    summary = read_object(path, ConfigError, "; build the library first")
+    if not summary.get("corners"):
         raise ConfigError(f"{path} holds no corner; build the library again")
     for key in ("config", "command", "runs_needed", "runs_simulated", "step_seconds", "budget", "workers",
                 "wall_seconds", "substitutions"):
@@ -216,13 +211,8 @@ def arc_errors(report, tolerance):
 
 def write_report(build, signoff_report, out, config=CONFIG):
     summary = read_summary(build)
-    try:
-        report = json.loads(Path(signoff_report).read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"{signoff_report} is missing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ConfigError(f"{signoff_report} cannot be read ({error})") from None
-    if not isinstance(report, dict) or "arcs" not in report.get("checks", {}) or "verdict" not in report:
+    report = read_object(signoff_report, ConfigError)
+    if "arcs" not in report.get("checks", {}) or "verdict" not in report:
         raise ConfigError(f"{signoff_report} has no verdict or no arcs check")
     tolerance = settings.read(ROOT / summary.get("settings", config) / "grids.toml", "grids")["arc"]
     worst = arc_errors(report, tolerance)

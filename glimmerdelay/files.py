@@ -1,3 +1,4 @@
+import json
 import os
 import tempfile
 from pathlib import Path
@@ -5,6 +6,20 @@ from pathlib import Path
 
 class WriteError(Exception):
     pass
+
+
+def read_object(path, error, hint=""):
+    """A JSON object from a file; a missing, garbled or non-object file raises error naming the file."""
+    path = Path(path)
+    try:
+        value = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path} is missing{hint}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as failure:
+        raise error(f"{path} cannot be read ({failure}){hint}") from None
+    if not isinstance(value, dict):
+        raise error(f"{path} is not a JSON object{hint}")
+    return value
 
 
 def write_whole(path, text):

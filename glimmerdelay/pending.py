@@ -1,7 +1,8 @@
-import json
 import re
 from fnmatch import fnmatchcase
 from pathlib import Path
+
+from .files import read_object
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)?$")
@@ -74,14 +75,7 @@ def arc_key(cell, pin):
 def dropped_arcs(build):
     """Cells of a build's summary.json and the arcs it left out; a summary without corners or cells raises."""
     summary_path = Path(build) / "summary.json"
-    if not summary_path.is_file():
-        raise PendingError(f"{summary_path} is missing; build the library first")
-    try:
-        summary = json.loads(summary_path.read_text())
-    except ValueError as error:
-        raise PendingError(f"{summary_path} is not valid JSON: {error}") from None
-    if not isinstance(summary, dict):
-        raise PendingError(f"{summary_path} is not a JSON object")
+    summary = read_object(summary_path, PendingError, "; build the library first")
 
     corners = summary.get("corners")
     if not isinstance(corners, dict) or not corners:
