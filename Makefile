@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORKERS ?=
 
-.PHONY: library test ci-library install bench
+.PHONY: library devices test ci-library ci-devices install bench
 
 install: $(VENV)/ready
 
@@ -13,7 +13,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-library: install
+library: devices
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
@@ -21,11 +21,18 @@ library: install
 	$(PY) -m glimmerdelay report --build build/library --signoff build/signoff/library/report.json \
 		--out reports/library_0p70v.md; exit $$status
 
+devices: install
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml \
+		--report reports/devices.md
+
 # WHAT CI RUNS
 ci-library: install
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/ci.toml
 
-test: ci-library
+ci-devices: install
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml
+
+test: ci-library ci-devices
 	$(PY) -m pytest -q tests
 	$(PY) -m glimmerdelay pending --build build/ci
 	@echo "signoff/pending:"; cat signoff/pending

@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 from . import kit as kit_module
-from . import liberty, nldm, pending, settings
+from . import devices, liberty, nldm, pending, settings, variation
+from . import report as report_module
 from .files import WriteError, read_object, write_whole
 from .settings import ConfigError
 from .spice import Runner, SpiceError
@@ -110,6 +111,53 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     summary["substitutions"] = [cell.note for cell in cells if cell.note]
     summary["commit"] = git_state()
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
+    """Device bench of a configuration: tables under its build folder, a summary, and the report where asked."""
+    bench_settings = settings.read(config_path, "devices")
+    kit = kit_module.load(bench_settings["kit"], config)
+    scheme = variation.load(Path(config) / "variation.toml")
+    build = ROOT / bench_settings["build"]
+    command = f"python3 -m glimmerdelay devices --config {Path(config_path).as_posix()}"
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    if report:
+        command += f" --report {Path(report).as_posix()}"
+
+    runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count)
+    bench = devices.Bench(bench_settings, kit, runner, scheme)
+    (build / "summary.json").unlink(missing_ok=True)
+    started = time.time()
+    tables = bench.tables(build / "tables")
+    playback = bench.playback(tables)
+    scaling = bench.scaling()
+    curves = bench.curves()
+    found = bench.thresholds(curves)
+    shifted = bench.thresholds(bench.curves(bench_settings["shift"]["mv"] * 1e-3))
+    summary = {
+        "config": shown(config_path), "settings": shown(config), "bench": bench_settings, "command": command,
+        "sigma_l_nm": scheme.sigma_l_nm,
+        "types": {kind.name: {"model": kind.model, "polarity": kind.polarity, "flavour": kind.flavour}
+                  for kind in bench.types},
+        "tables": {kind.name: shown(build / "tables" / f"{kind.model}.npz") for kind in bench.types},
+        "thresholds": found,
+        "shift_mv": {name: {method: round((shifted[name][method] - values[method]) * 1e3, 4)
+                            for method in devices.METHODS} for name, values in found.items()},
+        "playback": playback,
+        "scaling": scaling,
+        "misses": devices.misses(bench_settings, found, shifted, playback, scaling),
+        "runs_needed": runner.needed,
+        "runs_simulated": runner.simulated,
+        "step_seconds": runner.seconds,
+        "workers": runner.workers,
+        "wall_seconds": round(time.time() - started, 1),
+        "commit": git_state(),
+    }
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    if report:
+        report_module.write_devices(report, summary, curves)
     return summary
 
 
@@ -306,6 +354,11 @@ def main(argv=None):
     report.add_argument("--build", required=True)
     report.add_argument("--signoff", required=True)
     report.add_argument("--out", required=True)
+    bench_command = commands.add_parser("devices", help="device sweeps, look-up tables and thresholds")
+    bench_command.add_argument("--config", required=True)
+    bench_command.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    bench_command.add_argument("--settings", default=str(CONFIG), help="folder of kit.toml and variation.toml")
+    bench_command.add_argument("--report", help="write the device report and its plots here")
     timing = commands.add_parser("bench", help="ngspice runs and seconds of each step of a build")
     timing.add_argument("--build", required=True)
     check = commands.add_parser("pending", help="check signoff/pending against a build")
@@ -313,13 +366,21 @@ def main(argv=None):
     check.add_argument("--list", default=str(ROOT / "signoff" / "pending"))
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "library":
+        count = None
+        if arguments.command in ("library", "devices"):
             if arguments.workers is not None:
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
                 count = workers(os.environ["GLIMMER_WORKERS"], "GLIMMER_WORKERS")
-            else:
-                count = None
+        if arguments.command == "devices":
+            summary = build_devices(arguments.config, count, arguments.report, Path(arguments.settings))
+            for miss in summary["misses"]:
+                print(f"devices: {miss}")
+            print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
+                              "misses": len(summary["misses"])}))
+            if summary["misses"]:
+                return 1
+        elif arguments.command == "library":
             summary = build_library(arguments.config, count, Path(arguments.settings))
             print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
                               "wall_seconds": summary["wall_seconds"]}))
@@ -341,7 +402,7 @@ def main(argv=None):
                 return 1
             print("pending: every miss of the build is listed, and no listed arc of it passes")
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
-            pending.PendingError, SpiceError, WriteError) as error:
+            pending.PendingError, SpiceError, WriteError, devices.DeviceError, variation.VariationError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

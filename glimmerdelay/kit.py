@@ -101,6 +101,14 @@ class Kit:
     def osdi(self):
         return self.existing("osdi")[0]
 
+    def device_model(self, polarity, flavour):
+        """Model card name of the n or p device of a flavour, such as nmos_rvt."""
+        if "device" not in self.settings:
+            raise KitError(f"kit {self.name} names no device models (device in kit.toml)")
+        if flavour not in self.flavours:
+            raise KitError(f"kit {self.name} has no flavour '{flavour}' (has {', '.join(self.flavours)})")
+        return self.path("device", polarity=polarity, threshold=self.flavours[flavour].lower())
+
     def suffix(self, flavour):
         return self.settings["suffix"].format(flavour=flavour)
 

@@ -34,6 +34,7 @@ class List:
     unique: bool = False
     increasing: bool = False
     least: int = 1
+    most: int | None = None
 
 
 @dataclass(frozen=True)
@@ -52,6 +53,7 @@ TEXT = Text()
 POSITIVE = Number(gt=0)
 COUNT = Number(ge=0, whole=True)
 NAMES = List(TEXT, unique=True)
+RANGE = List(Number(), increasing=True, least=2, most=2)
 
 LIMITS = (("gt", "above", operator.gt), ("ge", "at least", operator.ge),
           ("lt", "below", operator.lt), ("le", "at most", operator.le))
@@ -96,9 +98,50 @@ SCHEMAS = {
                    "budget"),
     "kit": Each({
         **{key: TEXT for key in ("models", "osdi", "netlist", "plain_netlist", "liberty", "lef", "suffix")},
+        "device": Optional(TEXT),
         "flavours": Each(TEXT, "flavour"),
         "functions": Each(TEXT, "function"),
     }, "kit"),
+    "devices": {
+        "kit": TEXT,
+        "process": TEXT,
+        "temp": Number(gt=-273.15),
+        "flavours": NAMES,
+        "length_nm": POSITIVE,
+        "build": TEXT,
+        "table": {
+            "gate": RANGE,
+            "drain": List(Number(ge=0), increasing=True, least=2, most=2),
+            "step": POSITIVE,
+            "length_sigmas": List(Number(), increasing=True, least=4),
+        },
+        "curves": {
+            "linear": POSITIVE,
+            "saturated": POSITIVE,
+            "gate": RANGE,
+            "gate_step": POSITIVE,
+            "drain": List(Number(ge=0), increasing=True, least=2, most=2),
+            "drain_step": POSITIVE,
+            "family": List(POSITIVE, increasing=True, least=2, most=2),
+            "family_step": POSITIVE,
+        },
+        "threshold": {"current_per_fin_na": POSITIVE, "model_mv": POSITIVE},
+        "playback": {
+            "length_sigmas": List(Number(), increasing=True),
+            "reverse": POSITIVE,
+            "current_percent": POSITIVE,
+            "charge_percent": POSITIVE,
+        },
+        "scaling": {"nfin": List(Number(ge=1, whole=True), increasing=True, least=2), "step": POSITIVE,
+                    "percent": POSITIVE},
+        "shift": {"mv": POSITIVE, "tolerance_mv": POSITIVE},
+        "budget": {step: COUNT for step in ("tables", "curves", "playback", "scaling")},
+    },
+    "variation": {
+        "seed": COUNT,
+        "sigma_vth_mv_per_fin": Each(POSITIVE, "model"),
+        "length": {"sigma_nm": POSITIVE},
+    },
 }
 
 
@@ -159,6 +202,8 @@ def walk(value, spec, where, path):
             fail("must not be empty")
         if len(value) < spec.least:
             fail(f"must hold at least {spec.least} entries, not {len(value)}")
+        if spec.most is not None and len(value) > spec.most:
+            fail(f"must hold at most {spec.most} entries, not {len(value)}")
         for index, item in enumerate(value):
             walk(item, spec.item, f"{where}[{index}]", path)
         if spec.unique:

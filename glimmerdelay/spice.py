@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .files import write_whole
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -85,6 +87,36 @@ def parse(output, expected, folder):
     return values
 
 
+def read_data(folder, name, vectors, rows):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against the deck's vectors."""
+    path = Path(folder) / name
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        raise SpiceError(f"{folder}: the run wrote no readable {name}") from None
+    if not lines:
+        raise SpiceError(f"{path}: empty")
+    header = [word.lower() for word in lines[0].split()]
+    wanted = [vector.lower() for vector in vectors]
+    if header[1:] != wanted:
+        raise SpiceError(f"{path}: columns {header[1:]}, expected {wanted}")
+    table = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}: line {number} is not a row of numbers") from None
+        if len(row) != len(header):
+            raise SpiceError(f"{path}: line {number} holds {len(row)} values, expected {len(header)}")
+        table.append(row)
+    if len(table) != rows:
+        raise SpiceError(f"{path}: {len(table)} rows, expected {rows}")
+    array = numpy.array(table)
+    if not numpy.isfinite(array).all():
+        raise SpiceError(f"{path}: holds a value that is not finite")
+    return array
+
+
 @dataclass
 class Job:
     name: str                   # readable label, such as INVx2_ASAP7_75t_R/A/s3l4
@@ -93,6 +125,7 @@ class Job:
     files: dict = field(default_factory=dict)
     retry: bool = True
     check: object = None        # check(values) raises MeasureMissing where the window was too short
+    data: dict = field(default_factory=dict)    # file the deck writes with wrdata -> (vector names, rows)
 
 
 class Runner:
@@ -224,7 +257,7 @@ class Runner:
     def key(self, deck, job):
         return hashlib.sha256(json.dumps([
             deck, sorted(job.files.items()), self.includes(deck, job.files),
-            self.osdi, self.digest(self.osdi), self.identity(), job.expected,
+            self.osdi, self.digest(self.osdi), self.identity(), job.expected, sorted(job.data.items()),
         ]).encode()).hexdigest()
 
     # RUNS
@@ -246,7 +279,10 @@ class Runner:
             output = (folder / "output.txt").read_text()
         except (OSError, UnicodeDecodeError):
             return None
-        return parse(output, job.expected, folder)
+        values = parse(output, job.expected, folder)
+        for name, (vectors, rows) in job.data.items():
+            values[name] = read_data(folder, name, vectors, rows)
+        return values
 
     def attempt(self, step, job, scale):
         deck = job.make(scale)
@@ -288,6 +324,8 @@ class Runner:
         if job.check is not None:
             job.check(values)
         write_whole(work / "values.json", json.dumps(values))
+        for name, (vectors, rows) in job.data.items():
+            values[name] = read_data(work, name, vectors, rows)
         self.settle(work, folder, job)
         return values
 

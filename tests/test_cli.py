@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import cli
+from glimmerdelay import cli, devices
 from glimmerdelay.settings import ConfigError
 
 SMALL = ROOT / "tests" / "cases" / "small"
@@ -292,3 +292,132 @@ def test_verilog_holds_only_the_arcs_of_the_liberty(tmp_path):
     assert [path.name for path in written] == [f"{CELL}.v"]
     text = written[0].read_text()
     assert "(A => Y)" not in text and "assign Y = ~A;" in text
+
+
+# DEVICE BENCH
+DEVICES = ROOT / "tests" / "cases" / "devices" / "small.toml"
+REPORT_FILES = ["bench.md", "bench_idvd.png", "bench_idvg.png"]
+
+
+@pytest.fixture(scope="module")
+def device_settings(tmp_path_factory):
+    """Settings folder with the kit and the variation scheme of config/."""
+    folder = tmp_path_factory.mktemp("device_settings")
+    for name in ("kit.toml", "variation.toml"):
+        shutil.copy(ROOT / "config" / name, folder / name)
+    return folder
+
+
+def devices_config(folder, old="", new=""):
+    """Copy of the small bench configuration that builds into folder/build."""
+    text = DEVICES.read_text().replace('build = "build/devices_small"', f'build = "{folder / "build"}"')
+    assert str(folder / "build") in text and old in text
+    path = folder / "devices.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def stopped(done, message):
+    return (done.returncode == 2 and message in done.stderr and len(done.stderr.splitlines()) == 1
+            and "Traceback" not in done.stderr)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("step = 0.025", "step = 0.025 V", "not valid TOML"),
+    ('flavours = ["R"]', 'flavours = ["R"]\nflavour = ["L"]', "flavour is not a known key"),
+    ("[table]", "[table]\nstepp = 0.05", "table.stepp is not a known key"),
+])
+def test_bad_device_config_is_named_and_runs_nothing(device_settings, tmp_path, old, new, message):
+    config = devices_config(tmp_path, old, new)
+    done = glimmer("devices", "--config", config, "--settings", device_settings)
+    assert stopped(done, message), done.stderr
+    assert f"{config}: " in done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("drain = [0.0, 0.90]", "drain = [0.01, 0.90]", "table.drain must start at 0 V"),
+    ("length_sigmas = [0.5, 2.5]", "length_sigmas = [0.5, 3.5]", "lie outside the table"),
+    ("reverse = 0.45", "reverse = 0.44", "whole number"),
+])
+def test_device_settings_that_a_later_step_would_refuse_stop_before_any_run(device_settings, tmp_path, old, new,
+                                                                           message):
+    config = devices_config(tmp_path, old, new)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "summary.json").write_text("{}")
+    done = glimmer("devices", "--config", config, "--settings", device_settings)
+    assert stopped(done, message), done.stderr
+    assert not (tmp_path / "build" / "runs").exists()
+    assert (tmp_path / "build" / "summary.json").read_text() == "{}"
+
+
+def test_unknown_kit_stops_the_device_bench(device_settings, tmp_path):
+    config = devices_config(tmp_path, 'kit = "asap7"', 'kit = "nokit"')
+    done = glimmer("devices", "--config", config, "--settings", device_settings)
+    assert stopped(done, "kit 'nokit' is not on this machine"), done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_variation_file_is_named(tmp_path):
+    settings = tmp_path / "settings"
+    settings.mkdir()
+    shutil.copy(ROOT / "config" / "kit.toml", settings / "kit.toml")
+    done = glimmer("devices", "--config", devices_config(tmp_path), "--settings", settings)
+    assert stopped(done, f"{settings / 'variation.toml'}: file not found"), done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("arguments, environment", [
+    (["--workers", "0"], {}),
+    ([], {"GLIMMER_WORKERS": "0"}),
+])
+def test_no_workers_stops_the_device_bench(device_settings, tmp_path, arguments, environment):
+    done = glimmer("devices", "--config", devices_config(tmp_path), "--settings", device_settings, *arguments,
+                   environment=environment)
+    assert stopped(done, "not a whole number of at least 1"), done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.fixture(scope="module")
+def small_bench(tmp_path_factory, device_settings):
+    """One run of the small bench with its report, 12 ngspice runs."""
+    folder = tmp_path_factory.mktemp("small_bench")
+    config = devices_config(folder)
+    report = folder / REPORT_FILES[0]
+    done = glimmer("devices", "--config", config, "--settings", device_settings, "--report", report)
+    summary_path = folder / "build" / "summary.json"
+    summary = json.loads(summary_path.read_text()) if summary_path.is_file() else None
+    return {"folder": folder, "done": done, "summary": summary, "report": report}
+
+
+def test_small_bench_passes(small_bench):
+    done = small_bench["done"]
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Traceback" not in done.stderr
+    assert small_bench["summary"]["misses"] == []
+    assert json.loads(done.stdout.splitlines()[-1])["misses"] == 0
+
+
+def test_small_bench_summary(small_bench):
+    summary = small_bench["summary"]
+    assert list(summary["thresholds"]) == ["n_R", "p_R"]
+    for values in summary["thresholds"].values():
+        assert set(values) == {*devices.METHODS, "model_linear"}
+        assert all(0.1 < value < 0.5 for value in values.values())
+    assert summary["types"]["p_R"] == {"model": "pmos_rvt", "polarity": -1, "flavour": "R"}
+    assert summary["runs_needed"] == {"tables": 2, "playback": 4, "scaling": 2, "curves": 4}
+    for name in ("nmos_rvt", "pmos_rvt"):
+        assert (small_bench["folder"] / "build" / "tables" / f"{name}.npz").is_file()
+
+
+def test_small_bench_report_and_plots(small_bench):
+    folder = small_bench["folder"]
+    assert sorted(path.name for path in folder.iterdir()) == REPORT_FILES + ["build", "devices.toml"]
+    assert small_bench["summary"]["command"].endswith(f"--report {small_bench['report']}")
+    text = small_bench["report"].read_text()
+    assert "| n_R | nmos_rvt |" in text and "| p_R | pmos_rvt |" in text
+    assert "![Id-Vg](bench_idvg.png)" in text and "![Id-Vd](bench_idvd.png)" in text
+    for name in REPORT_FILES[1:]:
+        assert (folder / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    left = [path for path in (folder / "build").rglob("*") if ".part" in path.name]
+    assert left == []

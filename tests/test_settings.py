@@ -8,7 +8,8 @@ from glimmerdelay import settings
 from glimmerdelay.settings import ConfigError
 
 CASES = ROOT / "tests" / "cases" / "settings"
-KINDS = {"ci": "build", "library": "build", "corners": "corners", "grids": "grids", "budget": "budget", "kit": "kit"}
+KINDS = {"ci": "build", "library": "build", "corners": "corners", "grids": "grids", "budget": "budget", "kit": "kit",
+         "variation": "variation", "devices": "devices"}
 DROP = object()
 
 
@@ -58,6 +59,12 @@ def test_flavours_may_be_left_out():
     ("corners", "tt_0p70v.vdd_v"),
     ("budget", "ci.second_pass"),
     ("kit", "asap7.modles"),
+    ("variation", "sede"),
+    ("variation", "length.sigma"),
+    ("devices", "flavour"),
+    ("devices", "table.stepp"),
+    ("devices", "budget.tabels"),
+    ("devices", "curves.family_steps"),
 ])
 def test_unknown_key_fails(name, key):
     refused(name, edited(name, key, 1), re.escape(f"{key} is not a known key"))
@@ -65,6 +72,11 @@ def test_unknown_key_fails(name, key):
 
 def test_unknown_key_suggests_the_near_one():
     refused("ci", edited("ci", "celss", ["INVx2_R"]), r"celss is not a known key \(did you mean cells\?\)")
+
+
+def test_unknown_device_table_key_suggests_the_near_one():
+    refused("devices", edited("devices", "budget.tabels", 6),
+            r"budget\.tabels is not a known key \(did you mean tables\?\)")
 
 
 def test_unknown_top_level_table_in_grids_fails():
@@ -87,6 +99,19 @@ def test_missing_key_names_file_and_dotted_key():
     ("budget", "library.leakage"),
     ("kit", "asap7.functions"),
     ("kit", "asap7.suffix"),
+    ("variation", "seed"),
+    ("variation", "sigma_vth_mv_per_fin"),
+    ("variation", "length"),
+    ("variation", "length.sigma_nm"),
+    ("devices", "kit"),
+    ("devices", "flavours"),
+    ("devices", "threshold.model_mv"),
+    ("devices", "playback"),
+    ("devices", "table.length_sigmas"),
+    ("devices", "curves.family_step"),
+    ("devices", "scaling.nfin"),
+    ("devices", "shift.tolerance_mv"),
+    ("devices", "budget.scaling"),
 ])
 def test_missing_key_fails(name, key):
     refused(name, edited(name, key, DROP), re.escape(f"{key} is missing"))
@@ -99,6 +124,8 @@ def test_missing_key_fails(name, key):
     ("library", "flavours"),
     ("grids", "loads"),
     ("grids", "slew.probe_ps"),
+    ("devices", "flavours"),
+    ("devices", "playback.length_sigmas"),
 ])
 def test_empty_list_fails(name, key):
     refused(name, edited(name, key, []), re.escape(f"{key} must not be empty"))
@@ -114,8 +141,13 @@ def test_empty_kit_table_fails(key):
     refused("kit", edited("kit", key, {}), re.escape(f"{key} defines no"))
 
 
+def test_empty_sigma_table_fails():
+    refused("variation", edited("variation", "sigma_vth_mv_per_fin", {}), "sigma_vth_mv_per_fin defines no model")
+
+
 @pytest.mark.parametrize("name, key", [("ci", "kit"), ("ci", "build"), ("ci", "budget"), ("corners", "tt_0p70v.process"),
-                                       ("kit", "asap7.lef"), ("kit", "asap7.flavours.R")])
+                                       ("kit", "asap7.lef"), ("kit", "asap7.flavours.R"), ("devices", "kit"),
+                                       ("devices", "process"), ("devices", "build")])
 def test_empty_string_fails(name, key):
     refused(name, edited(name, key, ""), re.escape(f"{key} must not be empty"))
 
@@ -130,6 +162,7 @@ def test_empty_name_in_a_list_fails(key):
     ("ci", "cells", ["INVx2_R", "NAND2xp5_L", "INVx2_R"]),
     ("ci", "corners", ["tt_0p70v", "tt_0p70v"]),
     ("library", "flavours", ["R", "L", "R"]),
+    ("devices", "flavours", ["R", "SL", "R"]),
 ])
 def test_duplicate_entry_fails(name, key, value):
     refused(name, edited(name, key, value), f'{key} lists "{value[0]}" twice')
@@ -191,6 +224,72 @@ LIMITS = [
     ("budget", "ci.tables", 0, True),
     ("budget", "ci.tables", 2.5, False),
     ("budget", "library.second", 20.0, False),
+    ("variation", "seed", -1, False),
+    ("variation", "seed", 0, True),
+    ("variation", "seed", 1.5, False),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", 0, False),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", -1e-3, False),
+    ("variation", "sigma_vth_mv_per_fin.pmos_slvt", -25.0, False),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", 1e-3, True),
+    ("variation", "length.sigma_nm", 0, False),
+    ("variation", "length.sigma_nm", -1e-3, False),
+    ("variation", "length.sigma_nm", 1e-3, True),
+    ("devices", "temp", -273.15, False),
+    ("devices", "temp", -273.14, True),
+    ("devices", "length_nm", 0, False),
+    ("devices", "length_nm", 1e-3, True),
+    ("devices", "table.step", 0, False),
+    ("devices", "table.step", 1e-3, True),
+    ("devices", "table.gate", [0.9], False),
+    ("devices", "table.gate", [-0.2, 0.35, 0.9], False),
+    ("devices", "table.gate", [0.9, -0.2], False),
+    ("devices", "table.gate", [-0.2, -0.2], False),
+    ("devices", "table.gate", [-0.2, -0.19], True),
+    ("devices", "table.drain", [-1e-3, 0.9], False),
+    ("devices", "table.drain", [0.0, 0.9], True),
+    ("devices", "table.drain", [0.0], False),
+    ("devices", "table.drain", [0.0, 0.45, 0.9], False),
+    ("devices", "table.drain", [0.9, 0.0], False),
+    ("devices", "table.length_sigmas", [-1, 0, 1], False),
+    ("devices", "table.length_sigmas", [-1, 0, 1, 2], True),
+    ("devices", "table.length_sigmas", [-1, 0, 2, 1], False),
+    ("devices", "curves.linear", 0, False),
+    ("devices", "curves.linear", 1e-3, True),
+    ("devices", "curves.gate", [0.9], False),
+    ("devices", "curves.gate", [0.9, -0.2], False),
+    ("devices", "curves.gate_step", 0, False),
+    ("devices", "curves.gate_step", 1e-3, True),
+    ("devices", "curves.drain", [-1e-3, 0.9], False),
+    ("devices", "curves.drain", [0.0, 0.9], True),
+    ("devices", "curves.drain_step", 0, False),
+    ("devices", "curves.family", [0.0, 0.7], False),
+    ("devices", "curves.family", [1e-3, 0.7], True),
+    ("devices", "curves.family", [0.1, 0.4, 0.7], False),
+    ("devices", "curves.family_step", 0, False),
+    ("devices", "threshold.current_per_fin_na", 0, False),
+    ("devices", "threshold.current_per_fin_na", 1e-3, True),
+    ("devices", "threshold.model_mv", 0, False),
+    ("devices", "threshold.model_mv", 1e-3, True),
+    ("devices", "playback.length_sigmas", [2.5, 0.5], False),
+    ("devices", "playback.length_sigmas", [0.5], True),
+    ("devices", "playback.reverse", 0, False),
+    ("devices", "playback.current_percent", 0, False),
+    ("devices", "playback.charge_percent", 0, False),
+    ("devices", "playback.charge_percent", 1e-3, True),
+    ("devices", "scaling.nfin", [0, 2], False),
+    ("devices", "scaling.nfin", [1, 2], True),
+    ("devices", "scaling.nfin", [1.5, 2], False),
+    ("devices", "scaling.nfin", [1], False),
+    ("devices", "scaling.nfin", [2, 1], False),
+    ("devices", "scaling.nfin", [1, 1], False),
+    ("devices", "scaling.step", 0, False),
+    ("devices", "scaling.percent", 0, False),
+    ("devices", "shift.mv", 0, False),
+    ("devices", "shift.tolerance_mv", 0, False),
+    ("devices", "shift.tolerance_mv", 1e-3, True),
+    ("devices", "budget.tables", -1, False),
+    ("devices", "budget.tables", 0, True),
+    ("devices", "budget.curves", 1.5, False),
 ]
 
 
@@ -201,6 +300,20 @@ def test_limit(name, key, value, passes):
         assert settings.check(data, KINDS[name], f"{name}.toml") == data
     else:
         refused(name, data, re.escape(key))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("table.gate", [0.9], "table.gate must hold at least 2 entries, not 1"),
+    ("table.gate", [-0.2, 0.35, 0.9], "table.gate must hold at most 2 entries, not 3"),
+    ("table.gate", [0.9, -0.2], "table.gate must increase strictly, but -0.2 follows 0.9"),
+    ("table.drain", [-0.01, 0.9], "table.drain[0] must be at least 0, not -0.01"),
+    ("scaling.nfin", [0, 2], "scaling.nfin[0] must be at least 1, not 0"),
+    ("scaling.nfin", [1.5, 2], "scaling.nfin[0] must be a whole number, not 1.5"),
+])
+def test_device_range_message(key, value, message):
+    with pytest.raises(ConfigError) as caught:
+        settings.check(edited("devices", key, value), "devices", "devices.toml")
+    assert str(caught.value) == f"devices.toml: {message}"
 
 
 # WRONG TYPES
@@ -222,6 +335,31 @@ def test_limit(name, key, value, passes):
     ("ci", "kit", ["asap7"]),
     ("kit", "asap7.flavours", "RVT"),
     ("kit", "asap7.functions.INV", True),
+    ("variation", "seed", True),
+    ("variation", "seed", "1"),
+    ("variation", "seed", 1.0),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", "25 mV"),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", False),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", float("nan")),
+    ("variation", "sigma_vth_mv_per_fin.nmos_rvt", {"value": 25.0}),
+    ("variation", "sigma_vth_mv_per_fin", 25.0),
+    ("variation", "length", 0.5),
+    ("variation", "length.sigma_nm", [0.5]),
+    ("variation", "length.sigma_nm", float("inf")),
+    ("devices", "kit", 7),
+    ("devices", "flavours", "R"),
+    ("devices", "flavours", ["R", 1]),
+    ("devices", "temp", "25 C"),
+    ("devices", "temp", True),
+    ("devices", "length_nm", [20.0]),
+    ("devices", "table", 0.01),
+    ("devices", "table.gate", "-0.2 to 0.9"),
+    ("devices", "table.gate", [-0.2, "0.9"]),
+    ("devices", "table.step", float("nan")),
+    ("devices", "curves.family", 0.7),
+    ("devices", "scaling.nfin", [1, True]),
+    ("devices", "budget.tables", 6.0),
+    ("devices", "budget", 6),
 ])
 def test_wrong_type_fails(name, key, value):
     refused(name, edited(name, key, value), re.escape(key) + r".* must be")
@@ -236,6 +374,13 @@ def test_garbled_file_names_the_path():
     path = CASES / "garbled.toml"
     with pytest.raises(ConfigError, match=re.escape(f"{path}: not valid TOML")):
         settings.read(path, "corners")
+
+
+def test_garbled_variation_file_names_the_path(tmp_path):
+    path = tmp_path / "variation.toml"
+    path.write_text((CASES / "variation.toml").read_text().replace("sigma_nm = 0.5", "sigma_nm = 0.5 nm"))
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: not valid TOML")):
+        settings.read(path, "variation")
 
 
 def test_missing_file_names_the_path(tmp_path):

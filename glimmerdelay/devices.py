@@ -1,0 +1,576 @@
+import math
+import os
+import tempfile
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import variation
+from .spice import Job, render
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
+CHARGES = ("qg", "qd", "qs")
+
+
+class DeviceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DeviceType:
+    name: str           # n_R
+    model: str          # nmos_rvt
+    polarity: int       # +1 nfet, -1 pfet
+    flavour: str
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+
+
+def axis(first, last, step):
+    """Points from first to last in equal steps; the span must hold a whole number of steps."""
+    if not step > 0:
+        raise DeviceError(f"step {step} must be above 0")
+    count = (last - first) / step
+    if count < 1 or abs(count - round(count)) > 1e-6:
+        raise DeviceError(f"{first} to {last} is not a whole number of {step} steps")
+    return np.round(first + step * np.arange(round(count) + 1), 9)
+
+
+def types(kit, models_path, flavours):
+    """The n and p device types of each flavour, with their polarity from the model cards."""
+    polarity = variation.polarities(Path(models_path).read_text())
+    found = []
+    for flavour in flavours:
+        for letter, sign in (("n", 1), ("p", -1)):
+            model = kit.device_model(letter, flavour)
+            if model not in polarity:
+                raise DeviceError(f"{models_path} has no model {model} for the {letter}fet of flavour {flavour}")
+            if polarity[model] != sign:
+                raise DeviceError(f"{models_path}: {model} has type {polarity[model]}, expected {sign}")
+            found.append(DeviceType(f"{letter}_{flavour}", model, sign, flavour))
+    return found
+
+
+# C1 CUBIC WEIGHTS
+def weights(grid, x):
+    """Start of four nodes and the weights of value and slope at x of a cubic Hermite with three-point node slopes.
+
+    Each node slope is the slope of the parabola through the node and its neighbours (one-sided at the ends),
+    so neighbouring intervals share value and slope at every node and the interpolant is C1.
+    """
+    grid = np.asarray(grid, float)
+    x = np.asarray(x, float)
+    count = len(grid)
+    if count < 4:
+        raise DeviceError(f"an axis of {count} points is too short for cubic interpolation (at least 4)")
+    interval = np.clip(np.searchsorted(grid, x, side="right") - 1, 0, count - 2)
+    start = np.clip(interval - 1, 0, count - 4)
+    width = grid[interval + 1] - grid[interval]
+    t = (x - grid[interval]) / width
+
+    basis = (2 * t**3 - 3 * t**2 + 1, (t**3 - 2 * t**2 + t) * width, -2 * t**3 + 3 * t**2, (t**3 - t**2) * width)
+    slope_basis = ((6 * t**2 - 6 * t) / width, 3 * t**2 - 4 * t + 1, (6 - 6 * t) * t / width, 3 * t**2 - 2 * t)
+
+    def node(k):
+        out = np.zeros(x.shape + (4,))
+        np.put_along_axis(out, (k - start)[..., None], 1.0, axis=-1)
+        return out
+
+    def slope(k):
+        first = np.clip(k - 1, 0, count - 3)
+        a, b, c = grid[first], grid[first + 1], grid[first + 2]
+        at = grid[k]
+        out = np.zeros(x.shape + (4,))
+        for offset, coefficient in ((0, (2 * at - b - c) / ((a - b) * (a - c))),
+                                    (1, (2 * at - a - c) / ((b - a) * (b - c))),
+                                    (2, (2 * at - a - b) / ((c - a) * (c - b)))):
+            index = (first + offset - start)[..., None]
+            np.put_along_axis(out, index, np.take_along_axis(out, index, axis=-1) + coefficient[..., None], axis=-1)
+        return out
+
+    parts = (node(interval), slope(interval), node(interval + 1), slope(interval + 1))
+    value = sum(b[..., None] * p for b, p in zip(basis, parts))
+    derivative = sum(b[..., None] * p for b, p in zip(slope_basis, parts))
+    return start, value, derivative
+
+
+def interpolate(axes, values, points, slopes=()):
+    """Tensor-product C1 cubic of a table at points (one array an axis), with the slopes along the asked axes."""
+    found = [weights(grid, point) for grid, point in zip(axes, points)]
+    shape = np.broadcast_shapes(*(start.shape for start, _, _ in found))
+    rank = len(axes)
+    index = []
+    for dimension, (start, _, _) in enumerate(found):
+        offsets = np.arange(4).reshape((1,) * len(shape) + tuple(4 if k == dimension else 1 for k in range(rank)))
+        index.append(np.broadcast_to(start, shape)[(...,) + (None,) * rank] + offsets)
+    block = values[tuple(index)]
+
+    def contract(derived):
+        result = block
+        for dimension in reversed(range(rank)):
+            _, value, slope = found[dimension]
+            factor = np.broadcast_to(slope if dimension == derived else value, shape + (4,))
+            result = (result * factor.reshape(shape + (1,) * dimension + (4,))).sum(axis=-1)
+        return result
+
+    return contract(None), [contract(dimension) for dimension in slopes]
+
+
+# LOOK-UP TABLE
+@dataclass
+class Table:
+    """Channel current and terminal charges of one device type at nfin = 1, over gate, drain and length.
+
+    Voltages, current and charges are held in the nfet sense: a pfet is tabled at -Vgs and -Vds, with -Id and
+    -Q, so both polarities share one code path. Only Vds >= 0 is tabled, with the bulk tied to the source.
+    The current is held as ln(Id / (1 - exp(-Vds / vt))), which is smooth through Vds = 0, where it is
+    ln(gds vt), and keeps subthreshold points at their relative accuracy.
+    """
+    model: str
+    polarity: int
+    temp: float
+    gate: np.ndarray
+    drain: np.ndarray
+    lengths: np.ndarray           # metres
+    log_current: np.ndarray       # [length, gate, drain]
+    charges: dict                 # qg, qd, qs -> [length, gate, drain], coulomb
+
+    def axes(self):
+        return [self.lengths, self.gate, self.drain]
+
+    def inside(self, gate, drain, length):
+        outside = ((gate < self.gate[0] - 1e-9) | (gate > self.gate[-1] + 1e-9) | (drain > self.drain[-1] + 1e-9)
+                   | (length < self.lengths[0] * (1 - 1e-9)) | (length > self.lengths[-1] * (1 + 1e-9)))
+        if np.any(outside):
+            where = np.argwhere(outside)[0]
+            point = tuple(float(np.broadcast_to(a, outside.shape)[tuple(where)]) for a in (gate, drain, length))
+            raise DeviceError(f"{self.model}: {int(outside.sum())} points lie outside the table, the first at "
+                              f"Vgs {point[0]:.4f} V, Vds {point[1]:.4f} V, L {point[2] * 1e9:.3f} nm "
+                              f"(table: Vgs {self.gate[0]:g} to {self.gate[-1]:g} V, Vds 0 to {self.drain[-1]:g} V, "
+                              f"L {self.lengths[0] * 1e9:g} to {self.lengths[-1] * 1e9:g} nm)")
+
+    def forward(self, gate, drain, length):
+        """Current, charges and their slopes in Vgs and Vds for Vds >= 0 in the nfet sense."""
+        self.inside(gate, drain, length)
+        vt = thermal_voltage(self.temp)
+        log, (log_gate, log_drain) = interpolate(self.axes(), self.log_current, [length, gate, drain], slopes=(1, 2))
+        scale = np.exp(log)
+        factor = -np.expm1(-drain / vt)
+        result = {"id": scale * factor, "did_dvgs": scale * factor * log_gate,
+                  "did_dvds": scale * factor * log_drain + scale * np.exp(-drain / vt) / vt}
+        for name in CHARGES:
+            value, (by_gate, by_drain) = interpolate(self.axes(), self.charges[name], [length, gate, drain],
+                                                     slopes=(1, 2))
+            result[name], result[f"d{name}_dvgs"], result[f"d{name}_dvds"] = value, by_gate, by_drain
+        return result
+
+    def evaluate(self, vgs, vds, length):
+        """Drain current (into the drain), terminal charges and their slopes at any sign of Vds.
+
+        Negative Vds in the nfet sense exchanges source and drain: the table is read at Vgd and Vsd, the
+        current changes sign and qd and qs change places. The slopes follow by the chain rule.
+        """
+        sign = self.polarity
+        gate, drain = np.broadcast_arrays(sign * np.asarray(vgs, float), sign * np.asarray(vds, float))
+        length = np.broadcast_to(np.asarray(length, float), gate.shape)
+        reverse = drain < 0
+        table_gate = np.where(reverse, gate - drain, gate)
+        table_drain = np.abs(drain)
+        found = self.forward(table_gate, table_drain, length)
+
+        result = {}
+        result["id"] = np.where(reverse, -found["id"], found["id"])
+        result["did_dvgs"] = np.where(reverse, -found["did_dvgs"], found["did_dvgs"])
+        result["did_dvds"] = np.where(reverse, found["did_dvgs"] + found["did_dvds"], found["did_dvds"])
+        for name, exchanged in (("qg", "qg"), ("qd", "qs"), ("qs", "qd")):
+            value = np.where(reverse, found[exchanged], found[name])
+            by_gate = np.where(reverse, found[f"d{exchanged}_dvgs"], found[f"d{name}_dvgs"])
+            by_drain = np.where(reverse, -found[f"d{exchanged}_dvgs"] - found[f"d{exchanged}_dvds"],
+                                found[f"d{name}_dvds"])
+            result[name], result[f"d{name}_dvgs"], result[f"d{name}_dvds"] = value, by_gate, by_drain
+
+        # A pfet is the nfet-sense table read at -V, with current and charge negated, so the slopes keep their sign
+        if sign < 0:
+            for name in ("id",) + CHARGES:
+                result[name] = -result[name]
+        return result
+
+    def save(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".part.npz", dir=path.parent)
+        os.close(handle)
+        try:
+            np.savez(temporary, model=self.model, polarity=self.polarity, temp=self.temp, gate=self.gate,
+                     drain=self.drain, lengths=self.lengths, log_current=self.log_current,
+                     **{name: self.charges[name] for name in CHARGES})
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with np.load(path) as data:
+                return cls(str(data["model"]), int(data["polarity"]), float(data["temp"]), data["gate"],
+                           data["drain"], data["lengths"], data["log_current"],
+                           {name: data[name] for name in CHARGES})
+        except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise DeviceError(f"cannot read the device table {path}: {error}") from None
+
+
+def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps):
+    """Table from one two-dimensional sweep per length, each a dict of [gate, drain] arrays in the nfet sense."""
+    vt = thermal_voltage(temp)
+    log_current = np.empty((len(lengths), len(gate), len(drain)))
+    charges = {name: np.empty_like(log_current) for name in CHARGES}
+    if drain[0] != 0:
+        raise DeviceError(f"{device_type.model}: the drain axis must start at 0 V, not {drain[0]}")
+    for index, sweep in enumerate(sweeps):
+        current = sweep["id"]
+        if np.any(current[:, 1:] <= 0) or np.any(sweep["gds"][:, 0] <= 0):
+            bad = np.argwhere(current[:, 1:] <= 0)
+            raise DeviceError(f"{device_type.model} at L {lengths[index] * 1e9:g} nm: the channel current is not "
+                              f"positive at {len(bad)} points with Vds > 0, or gds is not positive at Vds = 0")
+        log_current[index, :, 0] = np.log(sweep["gds"][:, 0] * vt)
+        log_current[index, :, 1:] = np.log(current[:, 1:] / -np.expm1(-drain[1:] / vt))
+        for name in CHARGES:
+            charges[name][index] = sweep[name]
+    return Table(device_type.model, device_type.polarity, float(temp), np.asarray(gate, float),
+                 np.asarray(drain, float), np.asarray(lengths, float), log_current, charges)
+
+
+# DECKS
+def number(value):
+    return f"{value:.9g}"
+
+
+def sweep_text(sign, points):
+    return f"{number(sign * points[0])} {number(sign * points[-1])} {number(sign * (points[1] - points[0]))}"
+
+
+def sweep_job(device_type, models, temp, instances, gate, drain, label):
+    """Two-dimensional sweep of devices side by side, each instance (length in metres, nfin, bulk on 's' or 'd')."""
+    lines = []
+    vectors = ["v(d)"]
+    for index, (length, fins, bulk) in enumerate(instances, 1):
+        node = {"s": "0", "d": "d"}[bulk]
+        lines.append(f"n{index} d g 0 {node} {device_type.model} L={number(length)} nfin={fins}")
+        vectors += [f"@n{index}[{name}]" for name in ("ids",) + CHARGES + ("gds",)]
+    text = render("device_sweep.sp", label=label, models=models, temp=number(temp), devices="\n".join(lines),
+                  vectors=" ".join(vectors), gate=sweep_text(device_type.polarity, gate),
+                  drain=sweep_text(device_type.polarity, drain))
+    return Job(label, lambda scale: text, [], retry=False, data={"sweep.txt": (vectors, len(gate) * len(drain))})
+
+
+def sweeps(device_type, values, count, gate, drain):
+    """Arrays [gate, drain] in the nfet sense of each device of a sweep run, checked against the asked axes."""
+    sign = device_type.polarity
+    table = values["sweep.txt"].reshape(len(drain), len(gate), -1).transpose(1, 0, 2)
+    if not (np.allclose(sign * table[:, :, 0], gate[:, None], atol=1e-9)
+            and np.allclose(sign * table[:, :, 1], drain[None, :], atol=1e-9)):
+        raise DeviceError(f"{device_type.model}: the swept voltages are not the asked axes")
+    found = []
+    for index in range(count):
+        columns = table[:, :, 2 + 5 * index: 7 + 5 * index]
+        found.append({"id": sign * columns[:, :, 0], "qg": sign * columns[:, :, 1], "qd": sign * columns[:, :, 2],
+                      "qs": sign * columns[:, :, 3], "gds": columns[:, :, 4]})
+    return found
+
+
+def device_netlist(device_type, length, shift=0.0):
+    """Subcircuit dut of one single-fin device, its gate shifted by the variation scheme."""
+    text = f".subckt dut d g s b\nN1 d g s b {device_type.model} L={number(length)} nfin=1\n.ends\n"
+    if shift:
+        text = variation.apply(text, {"N1": variation.Draw(shift, 0.0)}, {device_type.model: device_type.polarity})
+    return text
+
+
+CURRENT = "@n.xdut.n1[ids]"
+THRESHOLD = "@n.xdut.n1[vth]"
+
+
+def curves_job(device_type, models, temp, length, curves, shift=0.0):
+    """Id-Vg at the linear and saturated drain voltages, the Id-Vd family and the model's own threshold."""
+    sign = device_type.polarity
+    gate = axis(*curves["gate"], curves["gate_step"])
+    drain = axis(*curves["drain"], curves["drain_step"])
+    family = axis(*curves["family"], curves["family_step"])
+    label = f"{device_type.name}/curves/{shift * 1e3:+g}mV"
+    text = render("device_curves.sp", label=label, models=models, temp=number(temp),
+                  linear=number(sign * curves["linear"]), saturated=number(sign * curves["saturated"]),
+                  gate=sweep_text(sign, gate), drain=sweep_text(sign, drain), family=sweep_text(sign, family),
+                  current=CURRENT, threshold=THRESHOLD)
+    data = {"idvg_linear.txt": ([CURRENT], len(gate)), "idvg_saturated.txt": ([CURRENT], len(gate)),
+            "idvd.txt": (["v(g)", CURRENT], len(drain) * len(family))}
+    files = {"device.sp": device_netlist(device_type, length, shift)}
+    return Job(label, lambda scale: text, [THRESHOLD], files=files, retry=False, data=data)
+
+
+@dataclass
+class Curves:
+    gate: np.ndarray
+    linear: np.ndarray            # Id at the linear drain voltage, nfet sense
+    saturated: np.ndarray
+    drain: np.ndarray
+    family: np.ndarray
+    output: np.ndarray            # [family gate, drain]
+    model_threshold: float        # BSIM-CMG vth at the linear drain voltage, nfet sense
+
+
+def read_curves(device_type, values, curves):
+    sign = device_type.polarity
+    gate = axis(*curves["gate"], curves["gate_step"])
+    drain = axis(*curves["drain"], curves["drain_step"])
+    family = axis(*curves["family"], curves["family_step"])
+    linear, saturated = values["idvg_linear.txt"], values["idvg_saturated.txt"]
+    for table in (linear, saturated):
+        if not np.allclose(sign * table[:, 0], gate, atol=1e-9):
+            raise DeviceError(f"{device_type.model}: the Id-Vg gate voltages are not the asked axis")
+    output = values["idvd.txt"].reshape(len(family), len(drain), 3)
+    if not (np.allclose(sign * output[:, :, 0], drain[None, :], atol=1e-9)
+            and np.allclose(sign * output[:, :, 1], family[:, None], atol=1e-9)):
+        raise DeviceError(f"{device_type.model}: the Id-Vd voltages are not the asked axes")
+    return Curves(gate, sign * linear[:, 1], sign * saturated[:, 1], drain, family, sign * output[:, :, 2],
+                  sign * values[THRESHOLD.lower()])
+
+
+# THRESHOLDS
+def max_gm_threshold(gate, current, drain_voltage):
+    """Linear extrapolation at the transconductance peak: Vg - Id / gm there, less half the drain voltage.
+
+    The peak is refined by a parabola through the largest numerical gm and its two neighbours. A peak at
+    either end of the sweep is refused, because the extrapolation would then rest on a clipped curve.
+    """
+    gate, current = np.asarray(gate, float), np.asarray(current, float)
+    if len(gate) < 5 or len(gate) != len(current) or not np.all(np.isfinite(current)):
+        raise DeviceError("an Id-Vg curve for the gm method needs at least 5 finite points")
+    gm = np.gradient(current, gate)
+    peak = int(np.argmax(gm))
+    if peak < 2 or peak > len(gate) - 3:
+        raise DeviceError(f"the transconductance peak lies at the end of the sweep ({gate[peak]:.3f} V)")
+    left, middle, right = gm[peak - 1: peak + 2]
+    bend = left - 2 * middle + right
+    offset = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    step = gate[peak + 1] - gate[peak]
+    at = gate[peak] + offset * step
+    gm_peak = middle - 0.25 * (left - right) * offset
+    current_peak = np.interp(at, gate, current)
+    return float(at - current_peak / gm_peak - drain_voltage / 2)
+
+
+def constant_current_threshold(gate, current, criterion):
+    """Gate voltage where Id first reaches the criterion, interpolated in ln(Id) between sweep points."""
+    gate, current = np.asarray(gate, float), np.asarray(current, float)
+    if len(gate) < 2 or len(gate) != len(current) or not np.all(np.isfinite(current)):
+        raise DeviceError("an Id-Vg curve for the constant-current method needs finite points")
+    if not criterion > 0:
+        raise DeviceError(f"the constant current must be above 0, not {criterion}")
+    above = np.nonzero(current >= criterion)[0]
+    if len(above) == 0 or above[0] == 0:
+        where = "never reaches" if len(above) == 0 else "already exceeds at the first point"
+        raise DeviceError(f"the Id-Vg curve {where} {criterion:.4g} A")
+    index = int(above[0])
+    low, high = current[index - 1], current[index]
+    if low <= 0:
+        raise DeviceError(f"the Id-Vg curve is not positive below {gate[index]:.3f} V")
+    share = math.log(criterion / low) / math.log(high / low)
+    return float(gate[index - 1] + share * (gate[index] - gate[index - 1]))
+
+
+# BENCH
+class Bench:
+    """Sweeps, tables, playback, nfin scaling and thresholds of every device type of a configuration."""
+
+    def __init__(self, config, kit, runner, scheme):
+        self.config = config
+        self.runner = runner
+        self.scheme = scheme
+        self.models = kit.models(config["process"])
+        self.temp = float(config["temp"])
+        self.types = types(kit, self.models, config["flavours"])
+        self.nominal = config["length_nm"] * 1e-9
+        self.check()
+
+    def check(self):
+        """Refuse settings that only a later step would find wrong, before any ngspice run."""
+        table, playback = self.config["table"], self.config["playback"]
+        if table["drain"][0] != 0:
+            raise DeviceError(f"table.drain must start at 0 V, not {table['drain'][0]}")
+        gate, drain = self.table_axes()
+        for name, value in (("table.gate", gate), ("table.drain", drain)):
+            if len(value) < 4:
+                raise DeviceError(f"{name} holds {len(value)} points, fewer than the 4 of a cubic")
+        first, last = min(table["length_sigmas"]), max(table["length_sigmas"])
+        outside = [sigma for sigma in playback["length_sigmas"] if not first <= sigma <= last]
+        if outside:
+            raise DeviceError(f"playback.length_sigmas {outside} lie outside the table's {first} to {last}")
+        if min(self.lengths(table["length_sigmas"])) <= 0:
+            raise DeviceError("table.length_sigmas reach a gate length at or below 0")
+        if not 0 < playback["reverse"] < table["gate"][1] - table["gate"][0]:
+            raise DeviceError(f"playback.reverse of {playback['reverse']} V leaves no reverse gate inside the table")
+        self.playback_axes()
+        curves = self.config["curves"]
+        for key in ("gate", "drain", "family"):
+            axis(*curves[key], curves[f"{key}_step"])
+        axis(*table["gate"], self.config["scaling"]["step"])
+        axis(*table["drain"], self.config["scaling"]["step"])
+
+    def lengths(self, sigmas):
+        return np.array([self.nominal + sigma * self.scheme.sigma_l_nm * 1e-9 for sigma in sigmas])
+
+    def table_axes(self):
+        table = self.config["table"]
+        return axis(*table["gate"], table["step"]), axis(*table["drain"], table["step"])
+
+    # TABLES
+    def tables(self, folder=None):
+        gate, drain = self.table_axes()
+        lengths = self.lengths(self.config["table"]["length_sigmas"])
+        jobs = [sweep_job(kind, self.models, self.temp, [(length, 1, "s") for length in lengths], gate, drain,
+                          f"{kind.name}/table") for kind in self.types]
+        found = {}
+        for kind, values in zip(self.types, self.runner.run("tables", jobs)):
+            table = table_from_sweeps(kind, self.temp, gate, drain, lengths, sweeps(kind, values, len(lengths), gate,
+                                                                                     drain))
+            if folder is not None:
+                table.save(Path(folder) / f"{kind.model}.npz")
+            found[kind.name] = table
+        return found
+
+    # PLAYBACK
+    def playback_axes(self):
+        table, playback = self.config["table"], self.config["playback"]
+        half = table["step"] / 2
+        forward = (axis(table["gate"][0] + half, table["gate"][1] - half, table["step"]),
+                   axis(table["drain"][0] + half, table["drain"][1] - half, table["step"]))
+        reverse = (axis(table["gate"][0] + half, table["gate"][1] - playback["reverse"] - half, table["step"]),
+                   -axis(half, playback["reverse"] - half, table["step"]))
+        return forward, reverse
+
+    def playback(self, tables):
+        """Largest error of each table against fresh sweeps off its grid, forward and with source and drain exchanged."""
+        (gate, drain), (reverse_gate, reverse_drain) = self.playback_axes()
+        lengths = self.lengths(self.config["playback"]["length_sigmas"])
+        jobs = []
+        for kind in self.types:
+            jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "s") for length in lengths], gate,
+                                  drain, f"{kind.name}/playback"))
+            jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "d") for length in lengths],
+                                  reverse_gate, reverse_drain, f"{kind.name}/playback_reverse"))
+        values = self.runner.run("playback", jobs)
+        errors = {}
+        for number_, kind in enumerate(self.types):
+            worst = {"current": 0.0, **{name: 0.0 for name in CHARGES}}
+            for values_, (gates, drains), flip in ((values[2 * number_], (gate, drain), 1),
+                                                   (values[2 * number_ + 1], (reverse_gate, reverse_drain), -1)):
+                for length, found in zip(lengths, sweeps(kind, values_, len(lengths), gates, drains)):
+                    for name, error in playback_errors(tables[kind.name], kind, gates, drains, length, found,
+                                                       flip).items():
+                        worst[name] = max(worst[name], error)
+            errors[kind.name] = {name: round(100 * value, 4) for name, value in worst.items()}
+        return errors
+
+    # NFIN SCALING
+    def scaling(self):
+        table, scaling = self.config["table"], self.config["scaling"]
+        gate = axis(*table["gate"], scaling["step"])
+        drain = axis(*table["drain"], scaling["step"])
+        fins = scaling["nfin"]
+        jobs = [sweep_job(kind, self.models, self.temp, [(self.nominal, count, "s") for count in fins], gate, drain,
+                          f"{kind.name}/nfin") for kind in self.types]
+        errors = {}
+        for kind, values in zip(self.types, self.runner.run("scaling", jobs)):
+            errors[kind.name] = {name: round(100 * value, 4)
+                                 for name, value in scaling_errors(sweeps(kind, values, len(fins), gate, drain),
+                                                                   fins).items()}
+        return errors
+
+    # THRESHOLDS
+    def curves(self, shift=0.0):
+        jobs = [curves_job(kind, self.models, self.temp, self.nominal, self.config["curves"], shift)
+                for kind in self.types]
+        return {kind.name: read_curves(kind, values, self.config["curves"])
+                for kind, values in zip(self.types, self.runner.run("curves", jobs))}
+
+    def thresholds(self, curves):
+        return {name: thresholds(found, self.config) for name, found in curves.items()}
+
+
+def playback_errors(table, kind, gate, drain, length, found, flip):
+    """Relative current error and charge error over the largest charge of the sweep, in the nfet sense.
+
+    With source and drain exchanged (flip -1), BSIM-CMG prints the channel current of the exchanged device,
+    so the current into the drain is its negative.
+    """
+    sign = kind.polarity
+    predicted = table.evaluate(sign * gate[:, None], sign * drain[None, :], length)
+    errors = {"current": float(np.max(np.abs(sign * predicted["id"] / (flip * found["id"]) - 1)))}
+    for name in CHARGES:
+        errors[name] = float(np.max(np.abs(sign * predicted[name] - found[name])) / np.max(np.abs(found[name])))
+    return errors
+
+
+def scaling_errors(found, fins):
+    """Largest departure of current and charges from proportion to nfin, against the first count."""
+    base, first = found[0], fins[0]
+    errors = {"current": 0.0, **{name: 0.0 for name in CHARGES}}
+    for count, sweep in zip(fins[1:], found[1:]):
+        ratio = first / count
+        current = sweep["id"][:, 1:] * ratio / base["id"][:, 1:]
+        errors["current"] = max(errors["current"], float(np.max(np.abs(current - 1))))
+        for name in CHARGES:
+            spread = np.max(np.abs(base[name]))
+            errors[name] = max(errors[name], float(np.max(np.abs(sweep[name] * ratio - base[name])) / spread))
+    return errors
+
+
+def thresholds(curves, config):
+    """Thresholds of one device in the nfet sense by each method, in volts."""
+    criterion = config["threshold"]["current_per_fin_na"] * 1e-9
+    return {
+        "max_gm_linear": max_gm_threshold(curves.gate, curves.linear, config["curves"]["linear"]),
+        "constant_current_linear": constant_current_threshold(curves.gate, curves.linear, criterion),
+        "constant_current_saturated": constant_current_threshold(curves.gate, curves.saturated, criterion),
+        "model_linear": curves.model_threshold,
+    }
+
+
+# MISSES
+METHODS = ("max_gm_linear", "constant_current_linear", "constant_current_saturated")
+
+
+def misses(config, found, shifted, playback, scaling):
+    """Every figure of the bench past its bound, as text naming the device type."""
+    problems = []
+    bounds = config["playback"]
+    for name, errors in playback.items():
+        if errors["current"] > bounds["current_percent"]:
+            problems.append(f"{name}: table current is {errors['current']:g}% off ngspice at a playback point, "
+                            f"above {bounds['current_percent']:g}%")
+        for charge in CHARGES:
+            if errors[charge] > bounds["charge_percent"]:
+                problems.append(f"{name}: table {charge} is {errors[charge]:g}% off ngspice at a playback point, "
+                                f"above {bounds['charge_percent']:g}%")
+    for name, errors in scaling.items():
+        for quantity, error in errors.items():
+            if error > config["scaling"]["percent"]:
+                problems.append(f"{name}: {quantity} departs {error:g}% from proportion to nfin, "
+                                f"above {config['scaling']['percent']:g}%")
+    for name, values in found.items():
+        for method in METHODS:
+            moved = (shifted[name][method] - values[method]) * 1e3
+            if abs(moved - config["shift"]["mv"]) > config["shift"]["tolerance_mv"]:
+                problems.append(f"{name}: a {config['shift']['mv']:g} mV shift moves the {method} threshold by "
+                                f"{moved:.2f} mV")
+        apart = (values["constant_current_linear"] - values["model_linear"]) * 1e3
+        if abs(apart) > config["threshold"]["model_mv"]:
+            problems.append(f"{name}: constant-current threshold {values['constant_current_linear']:.4f} V is "
+                            f"{apart:.1f} mV from the model's vth {values['model_linear']:.4f} V, "
+                            f"beyond {config['threshold']['model_mv']:g} mV")
+    return problems

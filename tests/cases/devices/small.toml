@@ -1,0 +1,49 @@
+kit = "asap7"
+process = "TT"
+temp = 25
+flavours = ["R"]
+length_nm = 20.0
+build = "build/devices_small"
+
+[table]
+gate = [-0.20, 0.90]
+drain = [0.0, 0.90]
+# At 0.05 V the playback current is about 3% off ngspice, over its 1% bound. The step must divide
+# both spans and playback.reverse.
+step = 0.025
+length_sigmas = [0, 1, 2, 3]
+
+[curves]
+linear = 0.05
+saturated = 0.70
+gate = [-0.20, 0.90]
+gate_step = 0.001
+drain = [0.0, 0.90]
+drain_step = 0.01
+family = [0.10, 0.70]
+family_step = 0.10
+
+[threshold]
+current_per_fin_na = 352.5
+model_mv = 80.0
+
+[playback]
+length_sigmas = [0.5, 2.5]
+reverse = 0.45
+current_percent = 1.0
+charge_percent = 1.0
+
+[scaling]
+nfin = [1, 2, 3, 6]
+step = 0.05
+percent = 1.0
+
+[shift]
+mv = 30.0
+tolerance_mv = 1.0
+
+[budget]
+tables = 2
+curves = 4
+playback = 4
+scaling = 2

@@ -1,0 +1,414 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from glimmerdelay import arcs, devices, nldm, settings, spice, variation
+from glimmerdelay.devices import DeviceError, DeviceType
+
+CONFIG = settings.read(ROOT / "config" / "devices.toml", "devices")
+NFET = DeviceType("n_X", "nmos_x", 1, "X")
+PFET = DeviceType("p_X", "pmos_x", -1, "X")
+
+
+# INTERPOLATION
+# Axes of unequal steps and a table whose corners all differ. A function of at most second order in each axis,
+# with cross terms, is reproduced exactly by the three-point slopes.
+AXES = [np.array([0.0, 1.0, 2.5, 3.0, 5.0]), np.array([-1.0, 0.0, 0.5, 2.0, 3.0]), np.array([1.0, 2.0, 4.0, 5.0])]
+
+
+def quadratic(x, y, z):
+    return 1 + 2 * x - y + 0.5 * x * y + x**2 - 0.3 * y**2 + z * x - 0.2 * z**2 + 0.1 * x * y * z
+
+
+def quadratic_slopes(x, y, z):
+    return (2 + 0.5 * y + 2 * x + z + 0.1 * y * z, -1 + 0.5 * x - 0.6 * y + 0.1 * x * z, x - 0.4 * z + 0.1 * x * y)
+
+
+VALUES = quadratic(*np.meshgrid(*AXES, indexing="ij"))
+
+
+def test_table_corners_all_differ():
+    corners = [VALUES[i, j, k] for i in (0, -1) for j in (0, -1) for k in (0, -1)]
+    assert len(set(np.round(corners, 9))) == 8
+
+
+@pytest.mark.parametrize("point", [
+    (0.3, 2.9, 4.5),       # last interval of the second and third axes
+    (4.9, -0.5, 1.5),      # last interval of the first axis
+    (2.7, 0.1, 3.0),
+    (1.1, 1.0, 2.0),       # on a node of the second and third axes only
+])
+def test_interpolation_off_the_grid_is_exact_for_a_quadratic(point):
+    x, y, z = (np.array(value) for value in point)
+    value, slopes = devices.interpolate(AXES, VALUES, [x, y, z], slopes=(0, 1, 2))
+    assert value == pytest.approx(quadratic(x, y, z), abs=1e-12)
+    for found, expected in zip(slopes, quadratic_slopes(x, y, z)):
+        assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_interpolation_by_hand_on_a_cubic_in_one_axis():
+    grid = np.array([0.0, 1.0, 2.0, 3.0])
+    values = grid**3
+    # Node slopes from parabolas: 0 -> -2, 1 -> 4, 2 -> 13, 3 -> 25. Hermite on [2, 3] at t = 0.5:
+    # (8 + 27) / 2 + (13 - 25) / 8 = 16.0
+    value, (slope,) = devices.interpolate([grid], values, [np.array(2.5)], slopes=(0,))
+    assert value == pytest.approx(16.0, abs=1e-12)
+    # slope at t = 0.5: 1.5 (27 - 8) - 0.25 (13 + 25) = 19.0
+    assert slope == pytest.approx(19.0, abs=1e-12)
+
+
+def test_slopes_are_analytic_and_continuous_across_nodes():
+    rng = np.random.default_rng(3)
+    values = rng.normal(size=tuple(len(a) for a in AXES))
+    step = 1e-6
+    for node in AXES[0][1:-1]:
+        left = devices.interpolate(AXES, values, [np.array(node - 1e-9), np.array(0.7), np.array(2.2)], slopes=(0,))
+        right = devices.interpolate(AXES, values, [np.array(node + 1e-9), np.array(0.7), np.array(2.2)], slopes=(0,))
+        assert left[0] == pytest.approx(right[0], abs=1e-6)
+        assert left[1][0] == pytest.approx(right[1][0], abs=1e-5)
+    point = [np.array(1.7), np.array(0.3), np.array(4.6)]
+    _, slopes = devices.interpolate(AXES, values, point, slopes=(0, 1, 2))
+    for dimension in range(3):
+        up = [p + (step if k == dimension else 0) for k, p in enumerate(point)]
+        down = [p - (step if k == dimension else 0) for k, p in enumerate(point)]
+        numeric = (devices.interpolate(AXES, values, up)[0] - devices.interpolate(AXES, values, down)[0]) / (2 * step)
+        assert slopes[dimension] == pytest.approx(numeric, abs=1e-6)
+
+
+def test_axis_too_short_for_a_cubic_fails():
+    with pytest.raises(DeviceError, match="too short"):
+        devices.weights(np.array([0.0, 1.0, 2.0]), np.array(0.5))
+
+
+def test_axis_needs_a_whole_number_of_steps():
+    assert list(devices.axis(-0.2, 0.9, 0.01))[-1] == 0.9
+    assert len(devices.axis(0.0, 0.9, 0.01)) == 91
+    with pytest.raises(DeviceError, match="whole number"):
+        devices.axis(0.0, 0.905, 0.01)
+    with pytest.raises(DeviceError, match="above 0"):
+        devices.axis(0.0, 0.9, 0.0)
+
+
+# TABLE
+def synthetic_sweep(gate, drain, length, temp=25.0):
+    """A smooth device: subthreshold exponential into a soft square law, scaled by length."""
+    vt = devices.thermal_voltage(temp)
+    g, d = np.meshgrid(gate, drain, indexing="ij")
+    drive = 0.1 * np.log1p(np.exp((g - 0.3) / 0.1)) * (20e-9 / length)
+    current = 1e-4 * drive**2 * -np.expm1(-d / vt) * (1 + 0.1 * d) + 1e-12 * np.exp(g / 0.07) * -np.expm1(-d / vt)
+    gds = 1e-4 * drive[:, 0]**2 / vt + 1e-12 * np.exp(gate / 0.07) / vt
+    return {"id": current, "gds": np.broadcast_to(gds[:, None], g.shape).copy(),
+            "qg": 1e-17 * (g - 0.3 * d), "qd": -1e-17 * (0.4 * g - 0.2 * d + 0.05 * g * d),
+            "qs": -1e-17 * (0.6 * g - 0.1 * d)}
+
+
+def synthetic_table(kind=NFET):
+    gate, drain = devices.axis(-0.2, 0.9, 0.01), devices.axis(0.0, 0.9, 0.01)
+    lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+    return devices.table_from_sweeps(kind, 25.0, gate, drain, lengths,
+                                     [synthetic_sweep(gate, drain, length) for length in lengths])
+
+
+@pytest.fixture(scope="module")
+def table():
+    return synthetic_table()
+
+
+def test_table_keeps_relative_accuracy_in_subthreshold(table):
+    gate, drain = np.array([-0.155, 0.105, 0.555]), np.array([0.005, 0.445, 0.895])
+    found = table.evaluate(gate[:, None], drain[None, :], 20.5e-9)
+    expected = synthetic_sweep(gate, drain, 20.5e-9)["id"]
+    assert np.max(np.abs(found["id"] / expected - 1)) < 1e-3
+
+
+def test_exchange_of_source_and_drain(table):
+    vgs, vds = np.array([0.31, 0.12]), np.array([-0.07, -0.33])
+    reverse = table.evaluate(vgs, vds, 20.5e-9)
+    forward = table.evaluate(vgs - vds, -vds, 20.5e-9)
+    assert np.all(reverse["id"] < 0)
+    assert reverse["id"] == pytest.approx(-forward["id"], rel=1e-12)
+    assert reverse["qd"] == pytest.approx(forward["qs"], rel=1e-12)
+    assert reverse["qs"] == pytest.approx(forward["qd"], rel=1e-12)
+    assert reverse["qg"] == pytest.approx(forward["qg"], rel=1e-12)
+
+
+@pytest.mark.parametrize("kind", [NFET, PFET], ids=["nfet", "pfet"])
+@pytest.mark.parametrize("vds", [0.23, -0.17])
+def test_slopes_follow_the_chain_rule(kind, vds):
+    found_table = synthetic_table(kind)
+    sign = kind.polarity
+    vgs, step = sign * 0.41, 1e-6
+    vds = sign * vds
+    found = found_table.evaluate(vgs, vds, 20.5e-9)
+    for name in ("id",) + devices.CHARGES:
+        up, down = found_table.evaluate(vgs + step, vds, 20.5e-9), found_table.evaluate(vgs - step, vds, 20.5e-9)
+        assert found[f"d{name}_dvgs"] == pytest.approx((up[name] - down[name]) / (2 * step), rel=1e-4, abs=1e-24)
+        up, down = found_table.evaluate(vgs, vds + step, 20.5e-9), found_table.evaluate(vgs, vds - step, 20.5e-9)
+        assert found[f"d{name}_dvds"] == pytest.approx((up[name] - down[name]) / (2 * step), rel=1e-4, abs=1e-24)
+
+
+def test_pfet_reads_the_table_at_negated_voltages():
+    nfet, pfet = synthetic_table(NFET), synthetic_table(PFET)
+    n = nfet.evaluate(0.4, 0.3, 20e-9)
+    p = pfet.evaluate(-0.4, -0.3, 20e-9)
+    assert p["id"] == pytest.approx(-n["id"], rel=1e-12)
+    assert p["qg"] == pytest.approx(-n["qg"], rel=1e-12)
+
+
+@pytest.mark.parametrize("vgs, vds, length", [
+    (0.905, 0.3, 20e-9), (-0.205, 0.3, 20e-9), (0.4, 0.905, 20e-9), (0.4, 0.3, 22.1e-9), (0.4, 0.3, 18.9e-9),
+    (0.6, -0.4, 20e-9),    # Vgd of 1.0 V lies past the gate axis
+])
+def test_point_outside_the_table_fails(table, vgs, vds, length):
+    with pytest.raises(DeviceError, match="outside the table"):
+        table.evaluate(vgs, vds, length)
+
+
+def test_table_round_trip(table, tmp_path):
+    table.save(tmp_path / "device.npz")
+    again = devices.Table.load(tmp_path / "device.npz")
+    assert again.evaluate(0.3, 0.2, 20.5e-9)["id"] == table.evaluate(0.3, 0.2, 20.5e-9)["id"]
+    assert [p.name for p in tmp_path.iterdir()] == ["device.npz"]
+
+
+@pytest.mark.parametrize("content", [b"", b"garbage", None])
+def test_damaged_table_file_fails(tmp_path, content):
+    path = tmp_path / "device.npz"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(DeviceError, match="cannot read the device table"):
+        devices.Table.load(path)
+
+
+def test_table_refuses_a_current_that_is_not_positive():
+    gate, drain = devices.axis(-0.2, 0.9, 0.01), devices.axis(0.0, 0.9, 0.01)
+    sweep = synthetic_sweep(gate, drain, 20e-9)
+    sweep["id"][40, 30] = -1e-12
+    lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+    with pytest.raises(DeviceError, match="not positive"):
+        devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
+
+
+# SWEEP OUTPUT
+def sweep_values(kind, gate, drain, count=1):
+    rows = []
+    for d in drain:
+        for g in gate:
+            rows.append([kind.polarity * g, kind.polarity * d] + [1.0, 2.0, 3.0, 4.0, 5.0] * count)
+    return {"sweep.txt": np.array(rows)}
+
+
+def test_sweep_rows_are_read_gate_inner():
+    gate, drain = np.array([0.0, 0.1, 0.2]), np.array([0.0, 0.5])
+    found = devices.sweeps(PFET, sweep_values(PFET, gate, drain), 1, gate, drain)[0]
+    assert found["id"].shape == (3, 2)
+    assert np.all(found["id"] == -1.0) and np.all(found["gds"] == 5.0)
+
+
+def test_sweep_with_other_axes_fails():
+    gate, drain = np.array([0.0, 0.1, 0.2]), np.array([0.0, 0.5])
+    values = sweep_values(NFET, gate, drain)
+    with pytest.raises(DeviceError, match="not the asked axes"):
+        devices.sweeps(NFET, values, 1, drain, gate)
+    with pytest.raises(DeviceError, match="not the asked axes"):
+        devices.sweeps(PFET, values, 1, gate, drain)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no readable"),
+    ("", "empty"),
+    (" v-sweep v(d) @n1[qg]\n 0 0 1\n", "columns"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0\n", "holds 2 values"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0 x\n", "not a row of numbers"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n", "1 rows, expected 2"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0 nan\n", "not finite"),
+])
+def test_garbled_data_file_fails(tmp_path, text, match):
+    if text is not None:
+        (tmp_path / "sweep.txt").write_text(text)
+    with pytest.raises(spice.SpiceError, match=match):
+        spice.read_data(tmp_path, "sweep.txt", ["v(d)", "@n1[ids]"], 2)
+
+
+# THRESHOLD METHODS
+def square_law(gate, start=0.2, peak=0.45, gain=1e-4, fall=5e-5):
+    """Zero below start, square law to the peak of gm, then gm falling linearly."""
+    current = np.where(gate < start, 0.0, gain * (gate - start)**2)
+    after = gain * (peak - start)**2 + 2 * gain * (peak - start) * (gate - peak) - fall * (gate - peak)**2
+    return np.where(gate > peak, after, current)
+
+
+def test_max_gm_threshold_by_hand():
+    gate = devices.axis(0.0, 0.9, 0.001)
+    # gm peaks at 0.45 V with Id = c (0.25)^2 and gm = 2 c 0.25, so Vg - Id / gm = 0.325 V, less Vds / 2
+    assert devices.max_gm_threshold(gate, square_law(gate), 0.05) == pytest.approx(0.30, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_max_gm_takes_the_larger_of_two_peaks(first, second):
+    gate = devices.axis(0.0, 0.9, 0.001)
+    gm = first * np.exp(-((gate - 0.25) / 0.05)**2) + second * np.exp(-((gate - 0.65) / 0.05)**2)
+    current = np.concatenate([[0.0], np.cumsum((gm[1:] + gm[:-1]) / 2 * 0.001)])
+    peak = 0.25 if first > second else 0.65
+    expected = peak - np.interp(peak, gate, current) / max(first, second)
+    assert devices.max_gm_threshold(gate, current, 0.0) == pytest.approx(expected, abs=1e-3)
+
+
+def test_max_gm_peak_at_the_end_fails():
+    gate = devices.axis(0.0, 0.9, 0.001)
+    with pytest.raises(DeviceError, match="end of the sweep"):
+        devices.max_gm_threshold(gate, gate**3, 0.05)
+
+
+@pytest.mark.parametrize("current", [np.array([1.0, 2.0]), np.full(10, np.nan)])
+def test_max_gm_refuses_a_short_or_garbled_curve(current):
+    with pytest.raises(DeviceError, match="at least 5 finite"):
+        devices.max_gm_threshold(np.arange(len(current)) * 0.1, current, 0.05)
+
+
+def test_constant_current_threshold_by_hand():
+    gate = devices.axis(0.0, 0.9, 0.01)
+    current = 1e-9 * np.exp(gate / 0.03)            # reaches 352.5 nA at 0.03 ln(352.5) = 0.17599 V
+    assert devices.constant_current_threshold(gate, current, 352.5e-9) == pytest.approx(0.03 * math.log(352.5),
+                                                                                          abs=1e-9)
+
+
+@pytest.mark.parametrize("criterion, match", [(1e5, "never reaches"), (1e-12, "already exceeds"), (0.0, "above 0")])
+def test_constant_current_outside_the_curve_fails(criterion, match):
+    gate = devices.axis(0.0, 0.9, 0.01)
+    with pytest.raises(DeviceError, match=match):
+        devices.constant_current_threshold(gate, 1e-9 * np.exp(gate / 0.03), criterion)
+
+
+# MISSES
+def clean_figures():
+    found = {"n_X": {"max_gm_linear": 0.30, "constant_current_linear": 0.31, "constant_current_saturated": 0.29,
+                     "model_linear": 0.35}}
+    shifted = {"n_X": {key: value + 0.03 for key, value in found["n_X"].items()}}
+    playback = {"n_X": {"current": 0.5, "qg": 0.5, "qd": 0.5, "qs": 0.5}}
+    scaling = {"n_X": {"current": 0.5, "qg": 0.5, "qd": 0.5, "qs": 0.5}}
+    return found, shifted, playback, scaling
+
+
+def test_clean_figures_have_no_miss():
+    assert devices.misses(CONFIG, *clean_figures()) == []
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda f, s, p, c: p["n_X"].update(current=1.0001), "table current"),
+    (lambda f, s, p, c: p["n_X"].update(qd=1.0001), "table qd"),
+    (lambda f, s, p, c: c["n_X"].update(qs=1.0001), "qs departs"),
+    (lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.031001), "max_gm_linear threshold"),
+    (lambda f, s, p, c: s["n_X"].update(constant_current_saturated=0.29 + 0.028999), "constant_current_saturated"),
+    (lambda f, s, p, c: f["n_X"].update(model_linear=0.31 + 0.08001), "from the model's vth"),
+    (lambda f, s, p, c: f["n_X"].update(model_linear=0.31 - 0.08001), "from the model's vth"),
+])
+def test_figure_just_past_its_bound_is_a_miss(edit, match):
+    figures = clean_figures()
+    edit(*figures)
+    found = devices.misses(CONFIG, *figures)
+    assert len(found) == 1 and match in found[0]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda f, s, p, c: p["n_X"].update(current=0.9999),
+    lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.030999),
+    lambda f, s, p, c: f["n_X"].update(model_linear=0.31 + 0.07999),
+])
+def test_figure_just_inside_its_bound_is_no_miss(edit):
+    figures = clean_figures()
+    edit(*figures)
+    assert devices.misses(CONFIG, *figures) == []
+
+
+# BENCH RUNS
+@pytest.fixture(scope="module")
+def summary():
+    path = ROOT / CONFIG["build"] / "summary.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run the device bench first (make test does)")
+    return json.loads(path.read_text())
+
+
+def test_playback_of_every_table_within_bounds(summary):
+    assert set(summary["playback"]) == {"n_R", "p_R", "n_L", "p_L", "n_SL", "p_SL"}
+    for name, errors in summary["playback"].items():
+        assert errors["current"] <= CONFIG["playback"]["current_percent"], name
+        for charge in devices.CHARGES:
+            assert errors[charge] <= CONFIG["playback"]["charge_percent"], (name, charge)
+
+
+def test_current_and_charge_scale_with_nfin(summary):
+    assert len(summary["scaling"]) == 6
+    for name, errors in summary["scaling"].items():
+        assert max(errors.values()) <= 1.0, name
+
+
+def test_threshold_against_the_model_vth_catches_a_factor_of_two_or_a_sign(summary):
+    bound = CONFIG["threshold"]["model_mv"] * 1e-3
+    for name, values in summary["thresholds"].items():
+        found, model = values["constant_current_linear"], values["model_linear"]
+        assert abs(found - model) <= bound, name
+        for wrong in (2 * found, found / 2, -found):
+            assert abs(wrong - model) > bound, (name, wrong)
+
+
+def test_bench_has_no_miss(summary):
+    assert summary["misses"] == []
+
+
+@pytest.fixture(scope="module")
+def bench(kit):
+    runner = spice.Runner(ROOT / CONFIG["build"], kit.osdi(), CONFIG["budget"], workers=2)
+    return devices.Bench(CONFIG, kit, runner, variation.load())
+
+
+def test_threshold_shift_of_30_mv_moves_each_extracted_threshold(bench):
+    nominal = bench.thresholds(bench.curves())
+    shifted = bench.thresholds(bench.curves(0.030))
+    for name in ("n_R", "p_R"):
+        for method in devices.METHODS:
+            moved = (shifted[name][method] - nominal[name][method]) * 1e3
+            assert moved == pytest.approx(30.0, abs=1.0), f"{name}: threshold shift of +30 mV moved {method} by {moved:.2f} mV"
+
+
+def test_reverse_current_sign_against_the_source_current(kit, tmp_path):
+    """With the drain below the source, BSIM-CMG prints the exchanged channel current, so Id into the drain is -ids."""
+    models = kit.models("TT")
+    deck = (f"* reverse current\n.include {models}\n.temp 25\nvdrain d 0 -0.2\nvgate g 0 0.5\n"
+            "n1 d g 0 d nmos_rvt L=2e-08 nfin=1\n.control\nop\nprint @n1[ids] i(vdrain)\n.endc\n.end\n")
+    runner = spice.Runner(tmp_path, kit.osdi(), {"sign": 1}, workers=1)
+    values = runner.run("sign", [spice.Job("sign", lambda scale: deck, ["@n1[ids]", "i(vdrain)"], retry=False)])[0]
+    # The source vdrain carries the current that leaves the device's drain, so Id into the drain is -i(vdrain)
+    assert values["@n1[ids]"] > 1e-6
+    assert -values["i(vdrain)"] == pytest.approx(-values["@n1[ids]"], rel=1e-3)
+
+
+def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(kit, grids):
+    cell = kit.cell("INVx2", "R")
+    scheme = variation.load()
+    corner = nldm.Corner("tt_0p35v", "TT", 0.35, 25.0, 400.0, 100.0)
+    runner = spice.Runner(ROOT / CONFIG["build"], kit.osdi(), {"inverter": 2}, workers=2)
+    characteriser = nldm.Characteriser(kit, corner, runner, grids)
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    state = arc.states[0]
+    netlist = kit.netlist(cell)
+    pull_down = [device for device in variation.devices(netlist) if device.model == "nmos_rvt"]
+    assert len(pull_down) == 2
+    device = pull_down[0]
+    shift = 3 * variation.sigma_vth(scheme, device.model, device.nfin)
+    shifted = variation.apply(netlist, {device.name: variation.Draw(shift, 0.0)},
+                              variation.polarities(open(kit.models("TT")).read()))
+    jobs = []
+    for text in (netlist, shifted):
+        job = characteriser.arc_job(cell, arc, state, 20.0, 2.88)
+        job.files = {"cell.sp": text}
+        jobs.append(job)
+    nominal, slowed = (characteriser.measured(values, cell, state, 2.88) for values in runner.run("inverter", jobs))
+    assert slowed["cell_fall"] > nominal["cell_fall"] * 1.02, \
+        f"threshold shift of +3 sigma on {device.name} gave cell_fall {slowed['cell_fall']:.2f} ps " \
+        f"against {nominal['cell_fall']:.2f} ps"
+    assert slowed["cell_rise"] == pytest.approx(nominal["cell_rise"], rel=0.02)

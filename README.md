@@ -8,8 +8,8 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
+| `make library` | Runs the device bench and writes `reports/devices.md`, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`) and the device bench, runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
 
 `make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel, a whole number of at least 1 (the default is one per core).
 
@@ -24,6 +24,12 @@ budget = "ci"                                     # a section of config/budget.t
 ```
 
 `python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed.
+
+## Device bench
+
+`python3 -m glimmerdelay devices --config config/devices.toml [--settings DIR] [--workers N] [--report FILE]` sweeps the n and p devices of each flavour at one fin, and writes their look-up tables to `BUILD/tables/MODEL.npz` and a summary to `BUILD/summary.json` (BUILD is `build/devices`). The tables hold the channel current and the charges qg, qd and qs over gate voltage, drain voltage and gate length, and are made again on every run, never committed. The bench plays each table back against fresh ngspice sweeps off its grid, checks that current and charge scale with nfin, and extracts thresholds by the maximum-transconductance and constant-current methods. A figure past its bound in `config/devices.toml` is printed and the command exits 1. `make devices` runs it with the report `reports/devices.md` and its two plots.
+
+`config/variation.toml` holds the base seed and the mismatch sigmas of the variation scheme: a threshold sigma per fin for each device model and a gate-length sigma. The kit ships no mismatch data, so these sigmas are assumptions.
 
 ## Tools the project needs
 
@@ -40,9 +46,9 @@ budget = "ci"                                     # a section of config/budget.t
 
 | Path | Content |
 |---|---|
-| `glimmerdelay/` | kit access, ngspice runs, arcs, NLDM tables, Liberty and Verilog writers, the pending-list check |
+| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, arcs, NLDM tables, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
-| `config/` | kit, corners, grids, run budgets and the two build configurations |
+| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
 | `lib/` | a small committed Liberty sample |
