@@ -74,6 +74,13 @@ def device_plots(curves, summary, stem):
     return gate_path, drain_path
 
 
+def error_table(errors):
+    lines = ["| type | Id | " + " | ".join(CHARGES) + " |", "|---|---:|" + "---:|" * len(CHARGES)]
+    for name, found in errors.items():
+        lines.append(f"| {name} | {found['current']:.4f} | " + " | ".join(f"{found[q]:.4f}" for q in CHARGES) + " |")
+    return lines
+
+
 def write_devices(path, summary, curves):
     """Device report: thresholds, shift check, playback and nfin scaling, with the command and commit."""
     path = Path(path)
@@ -128,11 +135,8 @@ def write_devices(path, summary, curves):
         "of the ngspice value, charges in percent of the largest charge of the sweep. Bounds "
         f"{playback['current_percent']:g}% and {playback['charge_percent']:g}%.",
         "",
-        "| type | Id | " + " | ".join(CHARGES) + " |",
-        "|---|---:|" + "---:|" * len(CHARGES),
     ]
-    for name, errors in summary["playback"].items():
-        lines.append(f"| {name} | {errors['current']:.4f} | " + " | ".join(f"{errors[q]:.4f}" for q in CHARGES) + " |")
+    lines += error_table(summary["playback"])
     lines += [
         "",
         "## Fin count",
@@ -140,11 +144,8 @@ def write_devices(path, summary, curves):
         f"Largest departure from proportion to nfin over nfin {', '.join(str(n) for n in config['scaling']['nfin'])} "
         f"on a {config['scaling']['step']:g} V grid, in percent (bound {config['scaling']['percent']:g}%).",
         "",
-        "| type | Id | " + " | ".join(CHARGES) + " |",
-        "|---|---:|" + "---:|" * len(CHARGES),
     ]
-    for name, errors in summary["scaling"].items():
-        lines.append(f"| {name} | {errors['current']:.4f} | " + " | ".join(f"{errors[q]:.4f}" for q in CHARGES) + " |")
+    lines += error_table(summary["scaling"])
     lines += ["", "## Runs", "", "| step | ngspice runs | simulated | seconds |", "|---|---:|---:|---:|"]
     for step, count in summary["runs_needed"].items():
         lines.append(f"| {step} | {count} | {summary['runs_simulated'][step]} | {summary['step_seconds'][step]} |")
