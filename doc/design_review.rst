@@ -322,3 +322,62 @@ The repairs above change the run cache, the slew derate and the reading of the s
      - low
      - The runs not yet started are cancelled at the first failure.
      - ``tests/test_spice.py::test_first_failure_cancels_the_runs_not_started``
+
+Review of the device bench and variation scheme
+-----------------------------------------------
+
+The device bench, its tables and the variation scheme were given, with the plan alone, to a reviewer who had no part in them. The reviewer ran its own ngspice decks and arc runs in a scratch folder, and applied the threshold-sign fault to a copy. Findings D1, D2 and D4 changed the table from the plan's ranges and coordinates (a gate axis of -0.20 to 0.90 V in Vgs, lengths to 3 sigma).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Stacked devices leave the gate range. In an arc of XOR2xp5_R at 0.70 V, NM2 saw Vgs = -0.413 V and Vds = -0.097 V, a table gate of -0.316 V after the exchange, and 62 of 496 time points lay outside the -0.20 V edge. MAJIxp5_R reached -0.204 V.
+     - high
+     - The gate axis is the midpoint gate u = Vgs - Vds / 2 from -1.10 to 1.10 V, which holds every bias of nodes within 0.10 V of the rails at 0.70 V with 0.20 V to spare for shifts.
+     - ``tests/test_devices.py::test_every_bias_of_a_cell_near_its_rails_lies_inside_the_tables``, ``test_stacked_device_bias_of_an_xor2_lies_inside_the_table``
+   * - D2
+     - Length draws are unbounded normals, but the table stopped at 3 sigma. Over 1,000 samples of INVx2_R, 4 draws passed 1.5 nm (M2/118 gave +1.718 nm) and stopped the evaluation.
+     - medium
+     - Lengths to 6 sigma, with -4.5 and +4.5 sigma added, and playback at -5.25 and +5.25 sigma in the end intervals.
+     - ``tests/test_devices.py::test_lengths_span_six_sigma_of_the_draws``; the playback table of the device report
+   * - D3
+     - The table holds the channel current ``ids``. With GIDL and gate tunnelling, the drain terminal current of nmos_rvt at Vgs = 0 V, Vds = 0.70 V is 63% above it, and 1,500 times above it at Vgs = -0.20 V. Delay is not touched (the two agree to 1e-6 from Vgs = 0.2 V).
+     - low to medium
+     - Not fixed. Leakage from table devices would come out low.
+     - ``glimmer:devices:terminal_current``; ``tests/test_devices.py::test_table_current_against_the_drain_terminal_current_at_zero_gate`` (expected to fail)
+   * - D4
+     - Charges were not C1 across Vds = 0. The one-sided slopes at the Vds = 0 column gave dqg/dVds of -1.2468e-17 F at +1e-12 V and -1.2578e-17 F at -1e-12 V for nmos_rvt at 0.25 V (0.87%), 1.03% for pmos_rvt.
+     - low
+     - The midpoint gate is the same in both orientations, so the table carries a mirrored column at w = -10 mV made from the exchange, and the slopes at Vds = 0 are central differences.
+     - ``tests/test_devices.py::test_built_tables_are_c1_across_zero_drain_voltage``, ``test_mirrored_column_keeps_the_exchange``
+   * - D5
+     - Adding the data files to the run key changed the key of every run, so all 20,722 cached runs of the library would have been simulated again for the same figures.
+     - low
+     - Data files join the key only where a job has them.
+     - ``tests/test_spice.py::test_job_without_data_keeps_the_key_it_had_before_data_files``
+   * - D6
+     - ``Table.evaluate(0.3, 0.2, lengths)`` with an array of lengths and scalar voltages raised a broadcasting error.
+     - low
+     - Voltages and lengths are broadcast together.
+     - ``tests/test_devices.py::test_lengths_in_a_batch_match_single_calls``
+   * - D7
+     - The out-of-table error named the exchanged point, not the caller's bias, and an axis error named neither the key nor the range asked.
+     - low
+     - The error names the caller's Vgs, Vds and L and the midpoint gate, and axis errors name their key.
+     - ``tests/test_devices.py::test_outside_point_is_named_by_the_callers_bias``; ``tests/test_cli.py::test_device_settings_that_a_later_step_would_refuse_stop_before_any_run``
+   * - D8
+     - x0/M4/2019 and x21/M0/14 share a CRC32 and so a draw. Among 10^7 names of 200 instances, 10 devices and 5,000 samples, 6,302 pairs collide, none within one sample index.
+     - low
+     - ``variation.distinct`` refuses a set of names with a shared CRC32, and ``variation.sample`` applies it. The Monte Carlo decks must apply it to every name of a run.
+     - ``tests/test_variation.py::test_names_that_share_a_checksum_are_refused``; ``glimmer:montecarlo:decks``
+
+With the wider gate range, the playback showed a finding of our own. Near -0.24 V gate, BSIM-CMG's channel current stops falling with a sharp kink at 0.1 to 1 fA, and the cubic overshoots it by up to 6.6%. The current bound now holds at and above 10 fA, and the error below it is reported. Around the kink the drain terminal current is 250 to 10,000 times the channel current (D3).
+
+Checked and found sound by the reviewer: the sign of the series gate source, pfet mirroring (the integral of the gate current equals the change of qg to 0.03%), the reverse current sign against ``i(vdrain)``, the exchange of qd and qs, slopes against finite differences on the built tables, the column order of ``wrdata`` and the inner gate axis, the bulk tied to the source (2e-7 at Vsb = 0.3 V), the Vds = 0 column against extrapolation (0.3%), the threshold methods, that the model's ``vth`` does not depend on Vgs, the planted fault (both shift tests fail on it), ``apply`` on all 18 cells with shifted arcs that simulate, and the re-reading of data files on a cache hit. The 80 mV threshold bound catches a factor of 2 or a wrong sign of the threshold, but not a factor of 2 in the constant current, which moves the threshold by about 20 mV.

@@ -30,13 +30,13 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
-def axis(first, last, step):
+def axis(first, last, step, name="axis"):
     """Points from first to last in equal steps; the span must hold a whole number of steps."""
     if not step > 0:
-        raise DeviceError(f"step {step} must be above 0")
+        raise DeviceError(f"{name}: step {step} must be above 0")
     count = (last - first) / step
     if count < 1 or abs(count - round(count)) > 1e-6:
-        raise DeviceError(f"{first} to {last} is not a whole number of {step} steps")
+        raise DeviceError(f"{name}: {first:g} to {last:g} V is not a whole number of {step:g} V steps")
     return np.round(first + step * np.arange(round(count) + 1), 9)
 
 
@@ -98,43 +98,69 @@ def weights(grid, x):
     return start, value, derivative
 
 
-def interpolate(axes, values, points, slopes=()):
-    """Tensor-product C1 cubic of a table at points (one array an axis), with the slopes along the asked axes."""
+@dataclass
+class Stencil:
+    """Flat table indices and per-axis weights of a set of points, shared by every table on the same axes."""
+    index: np.ndarray             # [points..., 4 ** rank] into the flattened table
+    values: list                  # per axis [points..., 4]
+    slopes: list
+
+
+def stencil(axes, points):
     found = [weights(grid, point) for grid, point in zip(axes, points)]
     shape = np.broadcast_shapes(*(start.shape for start, _, _ in found))
-    rank = len(axes)
-    index = []
-    for dimension, (start, _, _) in enumerate(found):
-        offsets = np.arange(4).reshape((1,) * len(shape) + tuple(4 if k == dimension else 1 for k in range(rank)))
-        index.append(np.broadcast_to(start, shape)[(...,) + (None,) * rank] + offsets)
-    block = values[tuple(index)]
+    sizes = [len(grid) for grid in axes]
+    strides = [int(np.prod(sizes[dimension + 1:])) for dimension in range(len(axes))]
+    index = np.zeros(shape + (1,), dtype=np.int64)
+    for (start, _, _), stride in zip(found, strides):
+        corner = np.broadcast_to(start, shape)[..., None] + np.arange(4)
+        index = (index[..., :, None] + stride * corner[..., None, :]).reshape(shape + (-1,))
+    return Stencil(index, [np.broadcast_to(value, shape + (4,)) for _, value, _ in found],
+                   [np.broadcast_to(slope, shape + (4,)) for _, _, slope in found])
+
+
+def apply(found, values, slopes=()):
+    """Value of a table at a stencil's points, and its slopes along the asked axes."""
+    block = values.ravel()[found.index]
+    rank = len(found.values)
 
     def contract(derived):
         result = block
         for dimension in reversed(range(rank)):
-            _, value, slope = found[dimension]
-            factor = np.broadcast_to(slope if dimension == derived else value, shape + (4,))
-            result = (result * factor.reshape(shape + (1,) * dimension + (4,))).sum(axis=-1)
+            factor = found.slopes[dimension] if dimension == derived else found.values[dimension]
+            rows = result.reshape(result.shape[:-1] + (-1, 4))
+            result = np.einsum("...ij,...j->...i", rows, factor)
+            if not dimension:
+                result = result[..., 0]
         return result
 
     return contract(None), [contract(dimension) for dimension in slopes]
 
 
+def interpolate(axes, values, points, slopes=()):
+    """Tensor-product C1 cubic of a table at points (one array an axis), with the slopes along the asked axes."""
+    return apply(stencil(axes, points), values, slopes)
+
+
 # LOOK-UP TABLE
 @dataclass
 class Table:
-    """Channel current and terminal charges of one device type at nfin = 1, over gate, drain and length.
+    """Channel current and terminal charges of one device type at nfin = 1, over length, gate and drain.
 
     Voltages, current and charges are held in the nfet sense: a pfet is tabled at -Vgs and -Vds, with -Id and
-    -Q, so both polarities share one code path. Only Vds >= 0 is tabled, with the bulk tied to the source.
-    The current is held as ln(Id / (1 - exp(-Vds / vt))), which is smooth through Vds = 0, where it is
-    ln(gds vt), and keeps subthreshold points at their relative accuracy.
+    -Q, so both polarities share one code path. The gate axis is the midpoint gate voltage u = Vgs - Vds / 2,
+    which exchanging source and drain leaves unchanged, and the drain axis is w = |Vds|. The table holds
+    w >= 0 and one mirrored column at w = -step, made from the exchange, so the slopes at w = 0 are central
+    differences and every quantity is C1 across Vds = 0.
+
+    The current is held as ln(Id / (1 - exp(-w / vt))), which is smooth through w = 0, where it is ln(gds vt),
+    and keeps subthreshold points at their relative accuracy.
     """
     model: str
     polarity: int
     temp: float
-    gate: np.ndarray
-    drain: np.ndarray
+    gate: np.ndarray              # midpoint gate voltage u
+    drain: np.ndarray             # w, starting with the mirrored column
     lengths: np.ndarray           # metres
     log_current: np.ndarray       # [length, gate, drain]
     charges: dict                 # qg, qd, qs -> [length, gate, drain], coulomb
@@ -142,58 +168,61 @@ class Table:
     def axes(self):
         return [self.lengths, self.gate, self.drain]
 
-    def inside(self, gate, drain, length):
+    def inside(self, gate, drain, length, vgs, vds):
         outside = ((gate < self.gate[0] - 1e-9) | (gate > self.gate[-1] + 1e-9) | (drain > self.drain[-1] + 1e-9)
                    | (length < self.lengths[0] * (1 - 1e-9)) | (length > self.lengths[-1] * (1 + 1e-9)))
         if np.any(outside):
-            where = np.argwhere(outside)[0]
-            point = tuple(float(np.broadcast_to(a, outside.shape)[tuple(where)]) for a in (gate, drain, length))
+            where = tuple(np.argwhere(outside)[0])
+            point = [float(np.broadcast_to(value, outside.shape)[where]) for value in (vgs, vds, length, gate)]
             raise DeviceError(f"{self.model}: {int(outside.sum())} points lie outside the table, the first at "
-                              f"Vgs {point[0]:.4f} V, Vds {point[1]:.4f} V, L {point[2] * 1e9:.3f} nm "
-                              f"(table: Vgs {self.gate[0]:g} to {self.gate[-1]:g} V, Vds 0 to {self.drain[-1]:g} V, "
+                              f"Vgs {point[0]:.4f} V, Vds {point[1]:.4f} V, L {point[2] * 1e9:.3f} nm, which is a "
+                              f"midpoint gate of {point[3]:.4f} V in the nfet sense (table: midpoint gate "
+                              f"{self.gate[0]:g} to {self.gate[-1]:g} V, |Vds| up to {self.drain[-1]:g} V, "
                               f"L {self.lengths[0] * 1e9:g} to {self.lengths[-1] * 1e9:g} nm)")
 
     def forward(self, gate, drain, length):
-        """Current, charges and their slopes in Vgs and Vds for Vds >= 0 in the nfet sense."""
-        self.inside(gate, drain, length)
+        """Current, charges and their slopes in u and w, at w >= 0 in the nfet sense."""
         vt = thermal_voltage(self.temp)
-        log, (log_gate, log_drain) = interpolate(self.axes(), self.log_current, [length, gate, drain], slopes=(1, 2))
+        points = stencil(self.axes(), [length, gate, drain])
+        log, (log_gate, log_drain) = apply(points, self.log_current, slopes=(1, 2))
         scale = np.exp(log)
         factor = -np.expm1(-drain / vt)
-        result = {"id": scale * factor, "did_dvgs": scale * factor * log_gate,
-                  "did_dvds": scale * factor * log_drain + scale * np.exp(-drain / vt) / vt}
+        result = {"id": scale * factor, "id_u": scale * factor * log_gate,
+                  "id_w": scale * factor * log_drain + scale * np.exp(-drain / vt) / vt}
         for name in CHARGES:
-            value, (by_gate, by_drain) = interpolate(self.axes(), self.charges[name], [length, gate, drain],
-                                                     slopes=(1, 2))
-            result[name], result[f"d{name}_dvgs"], result[f"d{name}_dvds"] = value, by_gate, by_drain
+            value, (by_gate, by_drain) = apply(points, self.charges[name], slopes=(1, 2))
+            result[name], result[f"{name}_u"], result[f"{name}_w"] = value, by_gate, by_drain
         return result
 
     def evaluate(self, vgs, vds, length):
-        """Drain current (into the drain), terminal charges and their slopes at any sign of Vds.
+        """Drain current (into the drain), terminal charges and their slopes in Vgs and Vds at any sign of Vds.
 
-        Negative Vds in the nfet sense exchanges source and drain: the table is read at Vgd and Vsd, the
-        current changes sign and qd and qs change places. The slopes follow by the chain rule.
+        With u = Vgs - Vds / 2, the slope in Vgs is the slope in u, and the slope in Vds is -1/2 of it plus the
+        slope in w. Negative Vds in the nfet sense exchanges source and drain: u stays, w = -Vds, the current
+        changes sign and qd and qs change places.
         """
         sign = self.polarity
-        gate, drain = np.broadcast_arrays(sign * np.asarray(vgs, float), sign * np.asarray(vds, float))
-        length = np.broadcast_to(np.asarray(length, float), gate.shape)
+        vgs, vds, length = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float),
+                                               np.asarray(length, float))
+        gate, drain = sign * vgs - sign * vds / 2, sign * vds
         reverse = drain < 0
-        table_gate = np.where(reverse, gate - drain, gate)
-        table_drain = np.abs(drain)
-        found = self.forward(table_gate, table_drain, length)
+        width = np.abs(drain)
+        self.inside(gate, width, length, vgs, vds)
+        found = self.forward(gate, width, length)
 
-        result = {}
-        result["id"] = np.where(reverse, -found["id"], found["id"])
-        result["did_dvgs"] = np.where(reverse, -found["did_dvgs"], found["did_dvgs"])
-        result["did_dvds"] = np.where(reverse, found["did_dvgs"] + found["did_dvds"], found["did_dvds"])
+        # Forward: d/dVgs = d/du, d/dVds = -d/du / 2 + d/dw. Reverse: w = -Vds, so d/dVds = -d/du / 2 - d/dw.
+        result = {"id": np.where(reverse, -found["id"], found["id"]),
+                  "did_dvgs": np.where(reverse, -found["id_u"], found["id_u"]),
+                  "did_dvds": np.where(reverse, 0.5 * found["id_u"] + found["id_w"],
+                                       -0.5 * found["id_u"] + found["id_w"])}
         for name, exchanged in (("qg", "qg"), ("qd", "qs"), ("qs", "qd")):
-            value = np.where(reverse, found[exchanged], found[name])
-            by_gate = np.where(reverse, found[f"d{exchanged}_dvgs"], found[f"d{name}_dvgs"])
-            by_drain = np.where(reverse, -found[f"d{exchanged}_dvgs"] - found[f"d{exchanged}_dvds"],
-                                found[f"d{name}_dvds"])
-            result[name], result[f"d{name}_dvgs"], result[f"d{name}_dvds"] = value, by_gate, by_drain
+            source = {key: np.where(reverse, found[f"{exchanged}{key}"], found[f"{name}{key}"])
+                      for key in ("", "_u", "_w")}
+            result[name] = source[""]
+            result[f"d{name}_dvgs"] = source["_u"]
+            result[f"d{name}_dvds"] = -0.5 * source["_u"] + np.where(reverse, -source["_w"], source["_w"])
 
-        # A pfet is the nfet-sense table read at -V, with current and charge negated, so the slopes keep their sign
+        # A pfet reads the nfet-sense table at -V with current and charge negated, so its slopes keep their sign
         if sign < 0:
             for name in ("id",) + CHARGES:
                 result[name] = -result[name]
@@ -209,9 +238,8 @@ class Table:
                      drain=self.drain, lengths=self.lengths, log_current=self.log_current,
                      **{name: self.charges[name] for name in CHARGES})
             os.replace(temporary, path)
-        except BaseException:
+        finally:
             Path(temporary).unlink(missing_ok=True)
-            raise
 
     @classmethod
     def load(cls, path):
@@ -225,24 +253,33 @@ class Table:
 
 
 def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps):
-    """Table from one two-dimensional sweep per length, each a dict of [gate, drain] arrays in the nfet sense."""
+    """Table from one sweep per length over the midpoint gate u and w >= 0, each a dict of [u, w] arrays.
+
+    The mirrored column at w = -step follows from the exchange of source and drain: qg stays, qd and qs change
+    places, and ln(Id / (1 - exp(-w / vt))) falls by step / vt.
+    """
     vt = thermal_voltage(temp)
-    log_current = np.empty((len(lengths), len(gate), len(drain)))
-    charges = {name: np.empty_like(log_current) for name in CHARGES}
     if drain[0] != 0:
         raise DeviceError(f"{device_type.model}: the drain axis must start at 0 V, not {drain[0]}")
+    step = drain[1] - drain[0]
+    shape = (len(lengths), len(gate), len(drain) + 1)
+    log_current = np.empty(shape)
+    charges = {name: np.empty(shape) for name in CHARGES}
     for index, sweep in enumerate(sweeps):
         current = sweep["id"]
         if np.any(current[:, 1:] <= 0) or np.any(sweep["gds"][:, 0] <= 0):
-            bad = np.argwhere(current[:, 1:] <= 0)
+            bad = int(np.sum(current[:, 1:] <= 0) + np.sum(sweep["gds"][:, 0] <= 0))
             raise DeviceError(f"{device_type.model} at L {lengths[index] * 1e9:g} nm: the channel current is not "
-                              f"positive at {len(bad)} points with Vds > 0, or gds is not positive at Vds = 0")
-        log_current[index, :, 0] = np.log(sweep["gds"][:, 0] * vt)
-        log_current[index, :, 1:] = np.log(current[:, 1:] / -np.expm1(-drain[1:] / vt))
-        for name in CHARGES:
-            charges[name][index] = sweep[name]
+                              f"positive at Vds > 0, or gds is not positive at Vds = 0, at {bad} points")
+        log_current[index, :, 1] = np.log(sweep["gds"][:, 0] * vt)
+        log_current[index, :, 2:] = np.log(current[:, 1:] / -np.expm1(-drain[1:] / vt))
+        log_current[index, :, 0] = log_current[index, :, 2] - step / vt
+        for name, mirror in (("qg", "qg"), ("qd", "qs"), ("qs", "qd")):
+            charges[name][index, :, 1:] = sweep[name]
+            charges[name][index, :, 0] = sweep[mirror][:, 1]
     return Table(device_type.model, device_type.polarity, float(temp), np.asarray(gate, float),
-                 np.asarray(drain, float), np.asarray(lengths, float), log_current, charges)
+                 np.concatenate([[-step], np.asarray(drain, float)]), np.asarray(lengths, float), log_current,
+                 charges)
 
 
 # DECKS
@@ -254,8 +291,11 @@ def sweep_text(sign, points):
     return f"{number(sign * points[0])} {number(sign * points[-1])} {number(sign * (points[1] - points[0]))}"
 
 
-def sweep_job(device_type, models, temp, instances, gate, drain, label):
-    """Two-dimensional sweep of devices side by side, each instance (length in metres, nfin, bulk on 's' or 'd')."""
+def sweep_job(device_type, models, temp, instances, gate, drain, label, share=0.5):
+    """Two-dimensional sweep of devices side by side, each instance (length in metres, nfin, bulk on 's' or 'd').
+
+    With share 0.5 the gate axis is the midpoint gate voltage of a table, and with share 0 it is Vgs.
+    """
     lines = []
     vectors = ["v(d)"]
     for index, (length, fins, bulk) in enumerate(instances, 1):
@@ -263,7 +303,7 @@ def sweep_job(device_type, models, temp, instances, gate, drain, label):
         lines.append(f"n{index} d g 0 {node} {device_type.model} L={number(length)} nfin={fins}")
         vectors += [f"@n{index}[{name}]" for name in ("ids",) + CHARGES + ("gds",)]
     text = render("device_sweep.sp", label=label, models=models, temp=number(temp), devices="\n".join(lines),
-                  vectors=" ".join(vectors), gate=sweep_text(device_type.polarity, gate),
+                  vectors=" ".join(vectors), share=number(share), gate=sweep_text(device_type.polarity, gate),
                   drain=sweep_text(device_type.polarity, drain))
     return Job(label, lambda scale: text, [], retry=False, data={"sweep.txt": (vectors, len(gate) * len(drain))})
 
@@ -401,7 +441,7 @@ class Bench:
         """Refuse settings that only a later step would find wrong, before any ngspice run."""
         table, playback = self.config["table"], self.config["playback"]
         if table["drain"][0] != 0:
-            raise DeviceError(f"table.drain must start at 0 V, not {table['drain'][0]}")
+            raise DeviceError(f"table.drain must start at 0 V, not {table['drain'][0]:g}")
         gate, drain = self.table_axes()
         for name, value in (("table.gate", gate), ("table.drain", drain)):
             if len(value) < 4:
@@ -409,24 +449,31 @@ class Bench:
         first, last = min(table["length_sigmas"]), max(table["length_sigmas"])
         outside = [sigma for sigma in playback["length_sigmas"] if not first <= sigma <= last]
         if outside:
-            raise DeviceError(f"playback.length_sigmas {outside} lie outside the table's {first} to {last}")
+            raise DeviceError(f"playback.length_sigmas {outside} lie outside the table's {first:g} to {last:g}")
         if min(self.lengths(table["length_sigmas"])) <= 0:
             raise DeviceError("table.length_sigmas reach a gate length at or below 0")
-        if not 0 < playback["reverse"] < table["gate"][1] - table["gate"][0]:
-            raise DeviceError(f"playback.reverse of {playback['reverse']} V leaves no reverse gate inside the table")
+
+        # Midpoint gate of the playback corners: Vgs - Vds / 2 forward, Vgs + |Vds| / 2 reversed
+        reach = playback["drain"]
+        if reach > table["drain"][1]:
+            raise DeviceError(f"playback.drain of {reach:g} V lies past table.drain")
+        low = min(playback["gate"][0] - reach / 2, playback["reverse_gate"][0])
+        high = max(playback["gate"][1], playback["reverse_gate"][1] + reach / 2)
+        if low < table["gate"][0] or high > table["gate"][1]:
+            raise DeviceError(f"playback points reach a midpoint gate of {low:g} to {high:g} V, outside table.gate")
         self.playback_axes()
         curves = self.config["curves"]
         for key in ("gate", "drain", "family"):
-            axis(*curves[key], curves[f"{key}_step"])
-        axis(*table["gate"], self.config["scaling"]["step"])
-        axis(*table["drain"], self.config["scaling"]["step"])
+            axis(*curves[key], curves[f"{key}_step"], f"curves.{key}")
+        axis(*table["gate"], self.config["scaling"]["step"], "scaling.step over table.gate")
+        axis(*table["drain"], self.config["scaling"]["step"], "scaling.step over table.drain")
 
     def lengths(self, sigmas):
         return np.array([self.nominal + sigma * self.scheme.sigma_l_nm * 1e-9 for sigma in sigmas])
 
     def table_axes(self):
         table = self.config["table"]
-        return axis(*table["gate"], table["step"]), axis(*table["drain"], table["step"])
+        return axis(*table["gate"], table["step"], "table.gate"), axis(*table["drain"], table["step"], "table.drain")
 
     # TABLES
     def tables(self, folder=None):
@@ -445,33 +492,38 @@ class Bench:
 
     # PLAYBACK
     def playback_axes(self):
-        table, playback = self.config["table"], self.config["playback"]
-        half = table["step"] / 2
-        forward = (axis(table["gate"][0] + half, table["gate"][1] - half, table["step"]),
-                   axis(table["drain"][0] + half, table["drain"][1] - half, table["step"]))
-        reverse = (axis(table["gate"][0] + half, table["gate"][1] - playback["reverse"] - half, table["step"]),
-                   -axis(half, playback["reverse"] - half, table["step"]))
+        """Vgs and Vds half a table step off the grid, forward and with the drain below the source."""
+        step, playback = self.config["table"]["step"], self.config["playback"]
+        half = step / 2
+        axis(0.0, playback["drain"], step, "playback.drain")
+        for key in ("gate", "reverse_gate"):
+            axis(*playback[key], step, f"playback.{key}")
+        drain = axis(half, playback["drain"] - half, step, "playback.drain")
+        forward = (axis(playback["gate"][0] + half, playback["gate"][1] - half, step, "playback.gate"), drain)
+        reverse = (axis(playback["reverse_gate"][0] + half, playback["reverse_gate"][1] - half, step,
+                        "playback.reverse_gate"), -drain)
         return forward, reverse
 
     def playback(self, tables):
-        """Largest error of each table against fresh sweeps off its grid, forward and with source and drain exchanged."""
+        """Largest error of each table against fresh sweeps in Vgs and Vds, forward and with source and drain exchanged."""
         (gate, drain), (reverse_gate, reverse_drain) = self.playback_axes()
         lengths = self.lengths(self.config["playback"]["length_sigmas"])
         jobs = []
         for kind in self.types:
             jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "s") for length in lengths], gate,
-                                  drain, f"{kind.name}/playback"))
+                                  drain, f"{kind.name}/playback", share=0.0))
             jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "d") for length in lengths],
-                                  reverse_gate, reverse_drain, f"{kind.name}/playback_reverse"))
+                                  reverse_gate, reverse_drain, f"{kind.name}/playback_reverse", share=0.0))
         values = self.runner.run("playback", jobs)
+        floor = self.config["playback"]["current_floor_fa"] * 1e-15
         errors = {}
         for number_, kind in enumerate(self.types):
-            worst = {"current": 0.0, **{name: 0.0 for name in CHARGES}}
+            worst = {"current": 0.0, "current_below_floor": 0.0, **{name: 0.0 for name in CHARGES}}
             for values_, (gates, drains), flip in ((values[2 * number_], (gate, drain), 1),
                                                    (values[2 * number_ + 1], (reverse_gate, reverse_drain), -1)):
                 for length, found in zip(lengths, sweeps(kind, values_, len(lengths), gates, drains)):
                     for name, error in playback_errors(tables[kind.name], kind, gates, drains, length, found,
-                                                       flip).items():
+                                                       flip, floor).items():
                         worst[name] = max(worst[name], error)
             errors[kind.name] = {name: round(100 * value, 4) for name, value in worst.items()}
         return errors
@@ -479,8 +531,8 @@ class Bench:
     # NFIN SCALING
     def scaling(self):
         table, scaling = self.config["table"], self.config["scaling"]
-        gate = axis(*table["gate"], scaling["step"])
-        drain = axis(*table["drain"], scaling["step"])
+        gate = axis(*table["gate"], scaling["step"], "scaling.step over table.gate")
+        drain = axis(*table["drain"], scaling["step"], "scaling.step over table.drain")
         fins = scaling["nfin"]
         jobs = [sweep_job(kind, self.models, self.temp, [(self.nominal, count, "s") for count in fins], gate, drain,
                           f"{kind.name}/nfin") for kind in self.types]
@@ -502,15 +554,20 @@ class Bench:
         return {name: thresholds(found, self.config) for name, found in curves.items()}
 
 
-def playback_errors(table, kind, gate, drain, length, found, flip):
-    """Relative current error and charge error over the largest charge of the sweep, in the nfet sense.
+def playback_errors(table, kind, gate, drain, length, found, flip, floor):
+    """Relative current error at and above the floor current, the same below it, and charge error over the
+    largest charge of the sweep, in the nfet sense.
 
     With source and drain exchanged (flip -1), BSIM-CMG prints the channel current of the exchanged device,
     so the current into the drain is its negative.
     """
     sign = kind.polarity
     predicted = table.evaluate(sign * gate[:, None], sign * drain[None, :], length)
-    errors = {"current": float(np.max(np.abs(sign * predicted["id"] / (flip * found["id"]) - 1)))}
+    expected = flip * found["id"]
+    error = np.abs(sign * predicted["id"] / expected - 1)
+    above = np.abs(expected) >= floor
+    errors = {"current": float(np.max(error[above], initial=0.0)),
+              "current_below_floor": float(np.max(error[~above], initial=0.0))}
     for name in CHARGES:
         errors[name] = float(np.max(np.abs(sign * predicted[name] - found[name])) / np.max(np.abs(found[name])))
     return errors
@@ -551,8 +608,8 @@ def misses(config, found, shifted, playback, scaling):
     bounds = config["playback"]
     for name, errors in playback.items():
         if errors["current"] > bounds["current_percent"]:
-            problems.append(f"{name}: table current is {errors['current']:g}% off ngspice at a playback point, "
-                            f"above {bounds['current_percent']:g}%")
+            problems.append(f"{name}: table current is {errors['current']:g}% off ngspice at a playback point "
+                            f"of at least {bounds['current_floor_fa']:g} fA, above {bounds['current_percent']:g}%")
         for charge in CHARGES:
             if errors[charge] > bounds["charge_percent"]:
                 problems.append(f"{name}: table {charge} is {errors[charge]:g}% off ngspice at a playback point, "

@@ -75,9 +75,12 @@ def device_plots(curves, summary, stem):
 
 
 def error_table(errors):
-    lines = ["| type | Id | " + " | ".join(CHARGES) + " |", "|---|---:|" + "---:|" * len(CHARGES)]
+    columns = ["current"] + (["current_below_floor"] if "current_below_floor" in next(iter(errors.values())) else [])
+    titles = {"current": "Id", "current_below_floor": "Id below floor"}
+    lines = ["| type | " + " | ".join([titles[c] for c in columns] + list(CHARGES)) + " |",
+             "|---|" + "---:|" * (len(columns) + len(CHARGES))]
     for name, found in errors.items():
-        lines.append(f"| {name} | {found['current']:.4f} | " + " | ".join(f"{found[q]:.4f}" for q in CHARGES) + " |")
+        lines.append(f"| {name} | " + " | ".join(f"{found[q]:.4f}" for q in columns + list(CHARGES)) + " |")
     return lines
 
 
@@ -129,11 +132,13 @@ def write_devices(path, summary, curves):
         "",
         "## Table playback",
         "",
-        f"Largest error of the table against fresh ngspice sweeps half a step off the grid in gate and drain, at "
-        f"L = {lengths} nm, "
-        f"forward and with source and drain exchanged (|Vds| up to {playback['reverse']:g} V). Current in percent "
-        "of the ngspice value, charges in percent of the largest charge of the sweep. Bounds "
-        f"{playback['current_percent']:g}% and {playback['charge_percent']:g}%.",
+        f"Largest error of the table against fresh ngspice sweeps in Vgs and Vds, half a table step off its grid, "
+        f"at L = {lengths} nm. Forward points have Vgs from {playback['gate'][0]:g} to {playback['gate'][1]:g} V "
+        f"and reversed points, with the drain below the source, {playback['reverse_gate'][0]:g} to "
+        f"{playback['reverse_gate'][1]:g} V, both with |Vds| up to {playback['drain']:g} V. The current error is "
+        f"in percent of the ngspice value, at and above {playback['current_floor_fa']:g} fA (bound "
+        f"{playback['current_percent']:g}%) and below it (reported, not bound). Charges are in percent of the "
+        f"largest charge of the sweep (bound {playback['charge_percent']:g}%).",
         "",
     ]
     lines += error_table(summary["playback"])

@@ -128,8 +128,11 @@ SCHEMAS = {
         "threshold": {"current_per_fin_na": POSITIVE, "model_mv": POSITIVE},
         "playback": {
             "length_sigmas": List(Number(), increasing=True),
-            "reverse": POSITIVE,
+            "gate": RANGE,
+            "reverse_gate": RANGE,
+            "drain": POSITIVE,
             "current_percent": POSITIVE,
+            "current_floor_fa": POSITIVE,
             "charge_percent": POSITIVE,
         },
         "scaling": {"nfin": List(Number(ge=1, whole=True), increasing=True, least=2), "step": POSITIVE,

@@ -100,21 +100,17 @@ def read_data(folder, name, vectors, rows):
     wanted = [vector.lower() for vector in vectors]
     if header[1:] != wanted:
         raise SpiceError(f"{path}: columns {header[1:]}, expected {wanted}")
-    table = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise SpiceError(f"{path}: line {number} is not a row of numbers") from None
-        if len(row) != len(header):
-            raise SpiceError(f"{path}: line {number} holds {len(row)} values, expected {len(header)}")
-        table.append(row)
+    try:
+        table = numpy.loadtxt(lines[1:], ndmin=2) if len(lines) > 1 else numpy.empty((0, len(header)))
+    except ValueError as error:
+        raise SpiceError(f"{path}: not a table of numbers ({error})") from None
+    if table.shape[1] != len(header):
+        raise SpiceError(f"{path}: rows hold {table.shape[1]} values, expected {len(header)}")
     if len(table) != rows:
         raise SpiceError(f"{path}: {len(table)} rows, expected {rows}")
-    array = numpy.array(table)
-    if not numpy.isfinite(array).all():
+    if not numpy.isfinite(table).all():
         raise SpiceError(f"{path}: holds a value that is not finite")
-    return array
+    return table
 
 
 @dataclass
@@ -255,10 +251,12 @@ class Runner:
         return found
 
     def key(self, deck, job):
-        return hashlib.sha256(json.dumps([
-            deck, sorted(job.files.items()), self.includes(deck, job.files),
-            self.osdi, self.digest(self.osdi), self.identity(), job.expected, sorted(job.data.items()),
-        ]).encode()).hexdigest()
+        # Data files join the key only where a job has them, so runs cached before they existed keep their keys
+        parts = [deck, sorted(job.files.items()), self.includes(deck, job.files),
+                 self.osdi, self.digest(self.osdi), self.identity(), job.expected]
+        if job.data:
+            parts.append(sorted(job.data.items()))
+        return hashlib.sha256(json.dumps(parts).encode()).hexdigest()
 
     # RUNS
     def cached(self, folder, job):

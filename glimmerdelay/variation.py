@@ -96,9 +96,26 @@ def draw_name(device_name, index, instance=""):
     return "/".join(parts + [device_name[1:], str(index)])
 
 
+def distinct(names):
+    """Refuse a set of draw names in which two share a CRC32 and so would share a draw.
+
+    A 32-bit checksum collides among a few times 10^5 names (x0/M4/2019 and x21/M0/14 do), so every run that
+    draws for many instances and samples checks its names here.
+    """
+    seen = {}
+    for name in names:
+        checksum = zlib.crc32(name.encode("utf-8"))
+        other = seen.setdefault(checksum, name)
+        if other != name:
+            raise VariationError(f"draw names {other} and {name} share the CRC32 {checksum:08x}, so they would "
+                                 f"share a draw")
+
+
 def sample(scheme, netlist, index, instance=""):
-    return {device.name: draw(scheme, draw_name(device.name, index, instance), device.model, device.nfin)
-            for device in devices(netlist)}
+    found = devices(netlist)
+    names = [draw_name(device.name, index, instance) for device in found]
+    distinct(names)
+    return {device.name: draw(scheme, name, device.model, device.nfin) for device, name in zip(found, names)}
 
 
 # NETLIST DEVICES

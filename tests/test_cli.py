@@ -338,7 +338,9 @@ def test_bad_device_config_is_named_and_runs_nothing(device_settings, tmp_path, 
 @pytest.mark.parametrize("old, new, message", [
     ("drain = [0.0, 0.90]", "drain = [0.01, 0.90]", "table.drain must start at 0 V"),
     ("length_sigmas = [0.5, 2.5]", "length_sigmas = [0.5, 3.5]", "lie outside the table"),
-    ("reverse = 0.45", "reverse = 0.44", "whole number"),
+    ("reverse_gate = [-0.90, 0.65]", "reverse_gate = [-0.904, 0.65]", "playback.reverse_gate: -0.904 to 0.65 V is not a whole number of 0.025 V steps"),
+    ("drain = 0.90", "drain = 0.95", "lies past table.drain"),
+    ("gate = [-0.65, 0.90]", "gate = [-0.70, 0.90]", "outside table.gate"),
 ])
 def test_device_settings_that_a_later_step_would_refuse_stop_before_any_run(device_settings, tmp_path, old, new,
                                                                            message):

@@ -93,20 +93,37 @@ def test_axis_needs_a_whole_number_of_steps():
 
 
 # TABLE
+def synthetic(vgs, vds, length, temp=25.0):
+    """A symmetric device of the charge-sheet form Id = F(Vgs) - F(Vgd), scaled by length, so that exchanging
+    source and drain holds for it as for BSIM-CMG."""
+    slope = 2 * 1.3 * devices.thermal_voltage(temp)
+    scale = 1e-6 * 20e-9 / length
+    vgd = vgs - vds
+
+    def sheet(v):
+        return scale * np.log1p(np.exp((v - 0.3) / slope))**2
+
+    def sheet_slope(v):
+        x = (v - 0.3) / slope
+        return scale * 2 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / slope
+
+    def charge(a, b):
+        return -1e-17 * (0.6 * a + 0.4 * b + 0.05 * a * b)
+
+    qs, qd = charge(vgs, vgd), charge(vgd, vgs)
+    return {"id": sheet(vgs) - sheet(vgd), "gds": sheet_slope(vgs), "qg": -(qs + qd), "qd": qd, "qs": qs}
+
+
 def synthetic_sweep(gate, drain, length, temp=25.0):
-    """A smooth device: subthreshold exponential into a soft square law, scaled by length."""
-    vt = devices.thermal_voltage(temp)
-    g, d = np.meshgrid(gate, drain, indexing="ij")
-    drive = 0.1 * np.log1p(np.exp((g - 0.3) / 0.1)) * (20e-9 / length)
-    current = 1e-4 * drive**2 * -np.expm1(-d / vt) * (1 + 0.1 * d) + 1e-12 * np.exp(g / 0.07) * -np.expm1(-d / vt)
-    gds = 1e-4 * drive[:, 0]**2 / vt + 1e-12 * np.exp(gate / 0.07) / vt
-    return {"id": current, "gds": np.broadcast_to(gds[:, None], g.shape).copy(),
-            "qg": 1e-17 * (g - 0.3 * d), "qd": -1e-17 * (0.4 * g - 0.2 * d + 0.05 * g * d),
-            "qs": -1e-17 * (0.6 * g - 0.1 * d)}
+    """The synthetic device on a table grid of midpoint gate u and drain w, as the table deck sweeps it."""
+    u, w = np.meshgrid(gate, drain, indexing="ij")
+    found = synthetic(u + w / 2, w, length, temp)
+    found["gds"] = np.broadcast_to(synthetic(gate, 0.0, length, temp)["gds"][:, None], u.shape).copy()
+    return found
 
 
 def synthetic_table(kind=NFET):
-    gate, drain = devices.axis(-0.2, 0.9, 0.01), devices.axis(0.0, 0.9, 0.01)
+    gate, drain = devices.axis(-1.1, 1.1, 0.01), devices.axis(0.0, 0.9, 0.01)
     lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
     return devices.table_from_sweeps(kind, 25.0, gate, drain, lengths,
                                      [synthetic_sweep(gate, drain, length) for length in lengths])
@@ -120,7 +137,7 @@ def table():
 def test_table_keeps_relative_accuracy_in_subthreshold(table):
     gate, drain = np.array([-0.155, 0.105, 0.555]), np.array([0.005, 0.445, 0.895])
     found = table.evaluate(gate[:, None], drain[None, :], 20.5e-9)
-    expected = synthetic_sweep(gate, drain, 20.5e-9)["id"]
+    expected = synthetic(gate[:, None], drain[None, :], 20.5e-9)["id"]
     assert np.max(np.abs(found["id"] / expected - 1)) < 1e-3
 
 
@@ -159,8 +176,8 @@ def test_pfet_reads_the_table_at_negated_voltages():
 
 
 @pytest.mark.parametrize("vgs, vds, length", [
-    (0.905, 0.3, 20e-9), (-0.205, 0.3, 20e-9), (0.4, 0.905, 20e-9), (0.4, 0.3, 22.1e-9), (0.4, 0.3, 18.9e-9),
-    (0.6, -0.4, 20e-9),    # Vgd of 1.0 V lies past the gate axis
+    (1.105, 0.0, 20e-9), (-0.95, 0.31, 20e-9), (0.4, 0.905, 20e-9), (0.4, 0.3, 22.1e-9), (0.4, 0.3, 18.9e-9),
+    (0.9, -0.42, 20e-9),   # a midpoint gate of 1.11 V with source and drain exchanged
 ])
 def test_point_outside_the_table_fails(table, vgs, vds, length):
     with pytest.raises(DeviceError, match="outside the table"):
@@ -183,8 +200,39 @@ def test_damaged_table_file_fails(tmp_path, content):
         devices.Table.load(path)
 
 
+def test_outside_point_is_named_by_the_callers_bias(table):
+    with pytest.raises(DeviceError, match=r"Vgs 0\.9000 V, Vds -0\.4200 V, L 20\.000 nm, which is a midpoint gate "
+                                          r"of 1\.1100 V"):
+        table.evaluate(np.array([0.3, 0.9]), np.array([0.1, -0.42]), 20e-9)
+
+
+def test_lengths_in_a_batch_match_single_calls(table):
+    lengths = np.array([[19.5e-9, 20.5e-9], [21.5e-9, 19.2e-9]])
+    batch = table.evaluate(0.3, -0.2, lengths)
+    for index in np.ndindex(lengths.shape):
+        single = table.evaluate(0.3, -0.2, lengths[index])
+        for name in ("id", "qd", "did_dvds"):
+            assert batch[name][index] == pytest.approx(float(single[name]), rel=1e-12)
+
+
+def test_mirrored_column_keeps_the_exchange():
+    """For a symmetric device the charges and current are C1 across Vds = 0 through the mirrored column."""
+    gate, drain = devices.axis(-1.1, 1.1, 0.01), devices.axis(0.0, 0.9, 0.01)
+    u, w = np.meshgrid(gate, drain, indexing="ij")
+    vt = devices.thermal_voltage(25.0)
+    centre = 1e-17 * (u + 0.2 * u**2)
+    sweep = {"id": 1e-6 * np.exp(u / 0.1) * 2 * np.sinh(w / (2 * vt)) * np.exp(-w / (2 * vt)),
+             "gds": np.broadcast_to(1e-6 * np.exp(gate / 0.1)[:, None] / vt, u.shape).copy(),
+             "qg": -2 * centre - 1e-18 * w**2, "qd": centre - 3e-18 * w, "qs": centre + 3e-18 * w}
+    lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+    symmetric = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
+    left, right = symmetric.evaluate(0.27, -1e-12, 20e-9), symmetric.evaluate(0.27, 1e-12, 20e-9)
+    for name in ("did_dvds", "did_dvgs", "dqg_dvds", "dqd_dvds", "dqs_dvds", "dqd_dvgs"):
+        assert left[name] == pytest.approx(right[name], rel=1e-6), name
+
+
 def test_table_refuses_a_current_that_is_not_positive():
-    gate, drain = devices.axis(-0.2, 0.9, 0.01), devices.axis(0.0, 0.9, 0.01)
+    gate, drain = devices.axis(-1.1, 1.1, 0.01), devices.axis(0.0, 0.9, 0.01)
     sweep = synthetic_sweep(gate, drain, 20e-9)
     sweep["id"][40, 30] = -1e-12
     lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
@@ -221,8 +269,9 @@ def test_sweep_with_other_axes_fails():
     (None, "no readable"),
     ("", "empty"),
     (" v-sweep v(d) @n1[qg]\n 0 0 1\n", "columns"),
-    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0\n", "holds 2 values"),
-    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0 x\n", "not a row of numbers"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0\n", "not a table of numbers"),
+    (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0 x\n", "not a table of numbers"),
+    (" v-sweep v(d) @n1[ids]\n 0 0\n 0 0\n", "rows hold 2 values"),
     (" v-sweep v(d) @n1[ids]\n 0 0 1\n", "1 rows, expected 2"),
     (" v-sweep v(d) @n1[ids]\n 0 0 1\n 0 0 nan\n", "not finite"),
 ])
@@ -412,3 +461,58 @@ def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(ki
         f"threshold shift of +3 sigma on {device.name} gave cell_fall {slowed['cell_fall']:.2f} ps " \
         f"against {nominal['cell_fall']:.2f} ps"
     assert slowed["cell_rise"] == pytest.approx(nominal["cell_rise"], rel=0.02)
+
+
+# BUILT TABLES
+@pytest.fixture(scope="module")
+def built(summary):
+    return {name: devices.Table.load(ROOT / path) for name, path in summary["tables"].items()}
+
+
+def test_every_bias_of_a_cell_near_its_rails_lies_inside_the_tables(built):
+    """Nodes within 0.10 V of the rails at 0.70 V, and a gate shifted by up to 0.20 V either way."""
+    levels = np.linspace(-0.1, 0.8, 10)
+    gate, source, drain = np.meshgrid(levels, levels, levels, indexing="ij")
+    for name, table in built.items():
+        for shift in (-0.2, 0.0, 0.2):
+            found = table.evaluate(gate - source + shift, drain - source, 20e-9)
+            assert np.all(np.isfinite(found["id"])), name
+
+
+def test_stacked_device_bias_of_an_xor2_lies_inside_the_table(built):
+    # XOR2xp5_R NM2 at 61.6 ps of the B falling edge: Vg -0.001 V, Vs 0.412 V, Vd 0.315 V
+    found = built["n_R"].evaluate(-0.413, -0.097, 20e-9)
+    assert found["id"] < 0
+
+
+def test_lengths_span_six_sigma_of_the_draws(built):
+    sigma = variation.load().sigma_l_nm * 1e-9
+    for table in built.values():
+        assert table.lengths[0] == pytest.approx(20e-9 - 6 * sigma)
+        assert table.lengths[-1] == pytest.approx(20e-9 + 6 * sigma)
+        table.evaluate(0.3, 0.2, 20e-9 + 6 * sigma)
+        with pytest.raises(DeviceError, match="outside the table"):
+            table.evaluate(0.3, 0.2, 20e-9 + 6.01 * sigma)
+
+
+@pytest.mark.parametrize("vgs", [-0.6, 0.05, 0.25, 0.6])
+def test_built_tables_are_c1_across_zero_drain_voltage(built, vgs):
+    for name, table in built.items():
+        sign = table.polarity
+        left, right = table.evaluate(sign * vgs, -sign * 1e-15, 20e-9), table.evaluate(sign * vgs, sign * 1e-15, 20e-9)
+        # gm is zero at Vds = 0 and a capacitance can pass through zero, so each is held to an absolute bound too
+        for quantity, floor in (("did_dvds", 0.0), ("did_dvgs", 1e-15), ("dqg_dvds", 1e-24), ("dqd_dvds", 1e-24),
+                                ("dqs_dvds", 1e-24), ("dqg_dvgs", 1e-24)):
+            assert left[quantity] == pytest.approx(right[quantity], rel=1e-6, abs=floor), (name, quantity)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as glimmer:devices:terminal_current")
+def test_table_current_against_the_drain_terminal_current_at_zero_gate(kit, built, tmp_path):
+    """The tables hold the channel current; GIDL and gate tunnelling reach the drain terminal as well."""
+    models = kit.models("TT")
+    deck = (f"* terminal current\n.include {models}\n.temp 25\nvdrain d 0 0.7\nvgate g 0 0\n"
+            "n1 d g 0 0 nmos_rvt L=2e-08 nfin=1\n.control\nop\nprint i(vdrain)\n.endc\n.end\n")
+    runner = spice.Runner(tmp_path, kit.osdi(), {"terminal": 1}, workers=1)
+    values = runner.run("terminal", [spice.Job("terminal", lambda scale: deck, ["i(vdrain)"], retry=False)])[0]
+    table = float(built["n_R"].evaluate(0.0, 0.7, 20e-9)["id"])
+    assert table == pytest.approx(-values["i(vdrain)"], rel=0.01)

@@ -34,7 +34,7 @@ def summary_of(names=("n_R", "p_R"), misses=()):
         "types": {name: TYPES[name] for name in names},
         "thresholds": {name: THRESHOLDS[name] for name in names},
         "shift_mv": {name: {method: 30.0 for method in METHODS} for name in names},
-        "playback": {name: dict(errors) for name in names},
+        "playback": {name: {**errors, "current_below_floor": 5.5} for name in names},
         "scaling": {name: dict(errors) for name in names},
         "misses": list(misses),
         "runs_needed": {"tables": 2, "playback": 4, "scaling": 2, "curves": 4},

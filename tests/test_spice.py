@@ -1,4 +1,5 @@
 import errno
+import hashlib
 import json
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -328,3 +329,15 @@ def test_failed_write_names_the_file(tmp_path, monkeypatch):
     with pytest.raises(files.WriteError, match="values.json: No space left"):
         files.write_whole(tmp_path / "values.json", "{}")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_job_without_data_keeps_the_key_it_had_before_data_files(small_runner):
+    job = rc_job(1e-12, 50)
+    deck = job.make(1.0)
+    before = hashlib.sha256(json.dumps([
+        deck, sorted(job.files.items()), small_runner.includes(deck, job.files), small_runner.osdi,
+        small_runner.digest(small_runner.osdi), small_runner.identity(), job.expected,
+    ]).encode()).hexdigest()
+    assert small_runner.key(deck, job) == before
+    job.data = {"sweep.txt": (["v(d)"], 3)}
+    assert small_runner.key(deck, job) != before

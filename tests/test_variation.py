@@ -361,3 +361,10 @@ def test_unknown_device_in_shifts_fails(inverter, polarity):
 def test_model_without_polarity_fails(inverter):
     with pytest.raises(VariationError, match="model nmos_rvt has no type"):
         variation.apply(inverter, {"NM0": Draw(0.01, 0.0)}, {"pmos_rvt": -1})
+
+
+def test_names_that_share_a_checksum_are_refused():
+    variation.distinct(["x0/M4/2019", "x21/M0/15", "x0/M4/2019"])
+    for names in (["x0/M4/2019", "x21/M0/14"], ["x21/M0/14", "x0/M4/2019"]):
+        with pytest.raises(VariationError, match="share the CRC32"):
+            variation.distinct(names)

@@ -6,10 +6,9 @@ length_nm = 20.0
 build = "build/devices_small"
 
 [table]
-gate = [-0.20, 0.90]
+gate = [-1.10, 1.10]
 drain = [0.0, 0.90]
-# At 0.05 V the playback current is about 3% off ngspice, over its 1% bound. The step must divide
-# both spans and playback.reverse.
+# The step must divide both spans of the table and of the playback.
 step = 0.025
 length_sigmas = [0, 1, 2, 3]
 
@@ -29,8 +28,11 @@ model_mv = 80.0
 
 [playback]
 length_sigmas = [0.5, 2.5]
-reverse = 0.45
+gate = [-0.65, 0.90]
+reverse_gate = [-0.90, 0.65]
+drain = 0.90
 current_percent = 1.0
+current_floor_fa = 10.0
 charge_percent = 1.0
 
 [scaling]

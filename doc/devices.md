@@ -6,20 +6,22 @@ The device bench sweeps one single-fin device of each type (n and p in R, L and 
 
 | Deck | Content |
 |---|---|
-| table | `.dc` over Vgs from -0.20 to 0.90 V (inner) and Vds from 0 to 0.90 V in 10 mV steps, seven devices side by side at L = 20 nm and -3 to +3 sigma of the length spread, printing `ids`, `qg`, `qd`, `qs` and `gds` |
+| table | `.dc` over the midpoint gate voltage u = Vgs - Vds / 2 from -1.10 to 1.10 V (inner) and Vds from 0 to 0.90 V in 10 mV steps, eleven devices side by side at L = 20 nm and -6, -4.5, -3, -2, -1, +1, +2, +3, +4.5 and +6 sigma of the length spread, printing `ids`, `qg`, `qd`, `qs` and `gds` |
 | curves | Id-Vg at \|Vds\| = 50 mV and 0.70 V in 1 mV steps, Id-Vd at \|Vgs\| = 0.1 to 0.7 V, and the model's `vth` at \|Vds\| = 50 mV |
-| playback | the table deck half a step off the grid in gate and drain, at lengths of +0.5 and +2.5 sigma, forward and with the drain below the source |
+| playback | Vgs and Vds half a table step off the grid, at lengths of -5.25, +0.5, +2.5 and +5.25 sigma, forward (Vgs -0.65 to 0.90 V) and with the drain below the source (Vgs -0.90 to 0.65 V), \|Vds\| up to 0.90 V |
 | nfin | nfin 1, 2, 3 and 6 side by side on a 50 mV grid |
 
-A pfet is swept at negative gate and drain voltages and is held in the nfet sense, with voltages, current and charges negated, so both polarities share one table reader. The bulk is tied to the source. `ids` is the channel current, without the gate and junction leakage that the terminal current carries.
+The table deck drives the gate from the swept source through a voltage-controlled source (`egate g m d 0 0.5`), so the gate sits at the swept value plus half the drain voltage. The playback deck sets that share to 0 and sweeps Vgs itself, so playback also tests the change of coordinates. A pfet is swept at negative voltages and is held in the nfet sense, with voltages, current and charges negated, so both polarities share one table reader. The bulk is tied to the source. A source 0.3 V above the bulk moves ids and the charges by about 2e-7 of their value. `ids` is the channel current, without the gate and junction leakage that the terminal current carries (see Bounds).
+
+The ranges follow from the cells. A device whose nodes stay within 0.10 V of the rails at 0.70 V has u between -0.90 and 0.90 V whichever way its current flows, and the table adds 0.20 V on each side for threshold shifts (8 sigma of a single fin). Stacked devices do reach such biases. In an arc run of XOR2xp5_R at 0.70 V, device NM2 saw Vgs = -0.413 V and Vds = -0.097 V, far below the -0.20 V gate of the plan's first range. Length draws are normal and unbounded, so the length axis reaches 6 sigma. A draw past it (about 2e-9 of all draws) stops the run that meets it, with the point named.
 
 ## Look-up tables
 
-The table is a tensor-product cubic Hermite over length, gate and drain voltage. Each node slope is the slope of the parabola through the node and its two neighbours (one-sided at the ends), so the interpolant is C1, reproduces any quadratic exactly, and has analytic slopes in every axis. A table needs at least four points an axis.
+The table is a tensor-product cubic Hermite over length, midpoint gate and drain voltage. Each node slope is the slope of the parabola through the node and its two neighbours (one-sided at the ends), so the interpolant is C1, reproduces any quadratic exactly, and has analytic slopes in every axis. A table needs at least four points an axis.
 
 The current is held as ln(Id / (1 - exp(-Vds / vt))), with vt = kT/q at the bench temperature. In subthreshold the channel current is close to I0 (1 - exp(-Vds / vt)) and in strong inversion at small Vds it is close to G Vds, so the ratio is smooth and positive down to Vds = 0, where its limit is gds vt. We take that column from the `gds` that BSIM-CMG prints at Vds = 0. The logarithm keeps subthreshold points at their relative accuracy. We tried asinh(Id / Iref) first, in a scratch comparison on the nmos_rvt sweep at L = 20 nm that is not kept in the project. With Iref from 1 fA to 1 nA the worst error at the half-step points was 92% to 266%, always within the first 20 mV of Vds, where Id rises from zero to most of its saturated value. Beyond 20 mV it was 0.5%. The ratio form gave 0.01% on the same points.
 
-Negative Vds exchanges source and drain: the table is read at Vgd and Vsd, the current changes sign, and qd and qs change places. The slopes follow by the chain rule. A point outside the table (including a Vgd past 0.90 V) is an error that names the point.
+Negative Vds exchanges source and drain. The midpoint gate u is the same in both orientations, so the exchanged device is read at the same u and at w = -Vds, the current changes sign, and qd and qs change places. For the slopes, d/dVgs is d/du, and d/dVds is -d/du / 2 plus d/dw forward and minus d/dw reversed. The table holds one mirrored column at w = -10 mV, made from the exchange (qg stays, qd and qs change places, and the logarithm of the current falls by w / vt), so the slopes at Vds = 0 are central differences and every quantity is C1 across Vds = 0. With Vgs as the gate axis, the one-sided slopes at Vds = 0 left a 0.9% step in dqg/dVds of nmos_rvt there. A point outside the table is an error that names the caller's bias and the midpoint gate.
 
 ## Thresholds
 
@@ -44,8 +46,12 @@ The bench shifts every type by +30 mV and requires each extracted threshold to m
 
 | Figure | Bound |
 |---|---|
-| playback current | 1% of the ngspice value at every point |
+| playback current | 1% of the ngspice value at every point of at least 10 fA |
 | playback charge | 1% of the largest magnitude of that charge in the sweep, since a charge crosses zero |
 | nfin scaling | 1% for current and charges |
 | threshold shift | 30 mV within 1 mV, by every extraction method |
 | constant-current threshold against the model's `vth` | 80 mV |
+
+Below 10 fA the current error is reported and not bound. Near -0.24 V gate, BSIM-CMG's channel current stops falling with a sharp kink at 0.1 to 1 fA, and the cubic overshoots it by up to 6.6%. There the drain terminal current, mostly gate tunnelling and GIDL, is 250 times the channel current at 5 mV and 10,000 times at 0.755 V (nmos_rvt). The tables leave that leakage out. At Vgs = 0 V and Vds = 0.70 V the drain terminal current of nmos_rvt is 63% above the channel current, so a leakage figure from table devices comes out low. This stands in `signoff/pending` as `glimmer:devices:terminal_current`, with a test that fails until the tables carry the terminal currents.
+
+A 32-bit checksum collides among a few hundred thousand names (x0/M4/2019 and x21/M0/14 share one), and two such names would share a draw. `variation.distinct` refuses a set of names with a shared CRC32. `variation.sample` applies it to the devices of one cell, and the Monte Carlo decks must apply it to every name of a run.
