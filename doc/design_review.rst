@@ -381,3 +381,40 @@ The device bench, its tables and the variation scheme were given, with the plan 
 With the wider gate range, the playback showed a finding of our own. Near -0.24 V gate, BSIM-CMG's channel current stops falling with a sharp kink at 0.1 to 1 fA, and the cubic overshoots it by up to 6.6%. The current bound now holds at and above 10 fA, and the error below it is reported. Around the kink the drain terminal current is 250 to 10,000 times the channel current (D3).
 
 Checked and found sound by the reviewer: the sign of the series gate source, pfet mirroring (the integral of the gate current equals the change of qg to 0.03%), the reverse current sign against ``i(vdrain)``, the exchange of qd and qs, slopes against finite differences on the built tables, the column order of ``wrdata`` and the inner gate axis, the bulk tied to the source (2e-7 at Vsb = 0.3 V), the Vds = 0 column against extrapolation (0.3%), the threshold methods, that the model's ``vth`` does not depend on Vgs, the planted fault (both shift tests fail on it), ``apply`` on all 18 cells with shifted arcs that simulate, and the re-reading of data files on a cache hit. The 80 mV threshold bound catches a factor of 2 or a wrong sign of the threshold, but not a factor of 2 in the constant current, which moves the threshold by about 20 mV.
+
+Second review of the device tables
+----------------------------------
+
+The tables as revised for D1, D2 and D4 were given, with the plan alone, to a second reviewer who had no part in them. The reviewer ran 123 arc runs of the six cells at 0.70 V with every node written out, and compared the tables with ngspice at points the playback does not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - Stack nodes coupled to a fast input leave the rails by far more than 0.10 V. XOR2xp5_R with A falling and B low, at 2.8581 ps and 0.18 fF, drove NM2 to Vd = -0.212 V and Vs = 0.752 V, so \|Vds\| = 0.964 V, past the 0.90 V drain axis at 45 of 536 time points. Over all runs the nodes spanned -0.28 to 1.00 V, and the midpoint gate stayed within 0.87 V.
+     - high
+     - The drain axis reaches 1.20 V, and the playback follows it to 1.20 V.
+     - ``tests/test_devices.py::test_device_biases_of_a_fast_xor2_arc_lie_inside_the_tables`` (that arc, every device, with gate shifts of -0.20, 0 and +0.20 V)
+   * - E2
+     - The ends of the gate axis at small \|Vds\| were never played back. There qg of nmos_rvt was off by 0.236% of its largest value at Vgs = -1.095 V, Vds = 2.5 mV, against 0.075% inside the checked region, from the one-sided end slopes.
+     - low
+     - A third playback set sweeps the midpoint gate over its whole axis at \|Vds\| up to 0.20 V, half a step off the grid. It is within the bounds.
+     - the playback table of the device report
+   * - E3
+     - Nothing checked the table's temperature. At 85 C the 25 C table of nmos_rvt is 45% low at Vgs = Vds = 0.305 V.
+     - low
+     - ``Table.evaluate`` takes the temperature of the caller and refuses one more than 0.01 K from the table's.
+     - ``tests/test_devices.py::test_table_refuses_another_temperature``
+   * - E4
+     - A NaN bias or length passed the range check and came back as a NaN current.
+     - low
+     - Non-finite points count as outside the table.
+     - ``tests/test_devices.py::test_non_finite_bias_is_refused``
+
+Checked and found sound by the second reviewer: the exchange identities that the mirrored column rests on, against ngspice at \|Vds\| up to 50 mV (the logarithm of the current to 1e-12, qd against qs and qg to 1e-30 C), the slope of the logarithm of the current at Vds = 0 (19.463 /V in ngspice against 1/(2 vt) = 19.461 /V), slopes against central differences at about 20,000 points a type for four types, including the ends of every axis, the gate voltage of the controlled source to 8e-16 V for a pfet, errors at quarter steps, in the first 20 mV of Vds and at the length ends (at most 0.014% in current), and the 10 fA floor, which lies three decades below the smallest current that can move delay by 1% at 0.30 V.

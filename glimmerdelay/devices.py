@@ -169,8 +169,10 @@ class Table:
         return [self.lengths, self.gate, self.drain]
 
     def inside(self, gate, drain, length, vgs, vds):
+        # A NaN fails every comparison, so non-finite points are named outside explicitly
         outside = ((gate < self.gate[0] - 1e-9) | (gate > self.gate[-1] + 1e-9) | (drain > self.drain[-1] + 1e-9)
-                   | (length < self.lengths[0] * (1 - 1e-9)) | (length > self.lengths[-1] * (1 + 1e-9)))
+                   | (length < self.lengths[0] * (1 - 1e-9)) | (length > self.lengths[-1] * (1 + 1e-9))
+                   | ~np.isfinite(gate) | ~np.isfinite(drain) | ~np.isfinite(length))
         if np.any(outside):
             where = tuple(np.argwhere(outside)[0])
             point = [float(np.broadcast_to(value, outside.shape)[where]) for value in (vgs, vds, length, gate)]
@@ -194,13 +196,15 @@ class Table:
             result[name], result[f"{name}_u"], result[f"{name}_w"] = value, by_gate, by_drain
         return result
 
-    def evaluate(self, vgs, vds, length):
+    def evaluate(self, vgs, vds, length, temp=None):
         """Drain current (into the drain), terminal charges and their slopes in Vgs and Vds at any sign of Vds.
 
         With u = Vgs - Vds / 2, the slope in Vgs is the slope in u, and the slope in Vds is -1/2 of it plus the
         slope in w. Negative Vds in the nfet sense exchanges source and drain: u stays, w = -Vds, the current
         changes sign and qd and qs change places.
         """
+        if temp is not None and abs(temp - self.temp) > 0.01:
+            raise DeviceError(f"{self.model}: the table is at {self.temp:g} C, not at the {temp:g} C asked")
         sign = self.polarity
         vgs, vds, length = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float),
                                                np.asarray(length, float))
@@ -455,8 +459,9 @@ class Bench:
 
         # Midpoint gate of the playback corners: Vgs - Vds / 2 forward, Vgs + |Vds| / 2 reversed
         reach = playback["drain"]
-        if reach > table["drain"][1]:
-            raise DeviceError(f"playback.drain of {reach:g} V lies past table.drain")
+        if reach > table["drain"][1] or playback["edge_drain"] > table["drain"][1]:
+            raise DeviceError(f"playback.drain of {reach:g} V or playback.edge_drain of {playback['edge_drain']:g} V "
+                              f"lies past table.drain")
         low = min(playback["gate"][0] - reach / 2, playback["reverse_gate"][0])
         high = max(playback["gate"][1], playback["reverse_gate"][1] + reach / 2)
         if low < table["gate"][0] or high > table["gate"][1]:
@@ -502,27 +507,31 @@ class Bench:
         forward = (axis(playback["gate"][0] + half, playback["gate"][1] - half, step, "playback.gate"), drain)
         reverse = (axis(playback["reverse_gate"][0] + half, playback["reverse_gate"][1] - half, step,
                         "playback.reverse_gate"), -drain)
-        return forward, reverse
+        axis(0.0, playback["edge_drain"], step, "playback.edge_drain")
+        gate = self.config["table"]["gate"]
+        edge = (axis(gate[0] + half, gate[1] - half, step, "table.gate"),
+                axis(half, playback["edge_drain"] - half, step, "playback.edge_drain"))
+        return forward, reverse, edge
 
     def playback(self, tables):
-        """Largest error of each table against fresh sweeps in Vgs and Vds, forward and with source and drain exchanged."""
-        (gate, drain), (reverse_gate, reverse_drain) = self.playback_axes()
+        """Largest error of each table against fresh sweeps off its grid: in Vgs and Vds forward and with source and
+        drain exchanged, and over the midpoint gate at small drain voltage across the whole gate axis."""
+        sets = self.playback_axes()
         lengths = self.lengths(self.config["playback"]["length_sigmas"])
-        jobs = []
-        for kind in self.types:
-            jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "s") for length in lengths], gate,
-                                  drain, f"{kind.name}/playback", share=0.0))
-            jobs.append(sweep_job(kind, self.models, self.temp, [(length, 1, "d") for length in lengths],
-                                  reverse_gate, reverse_drain, f"{kind.name}/playback_reverse", share=0.0))
-        values = self.runner.run("playback", jobs)
         floor = self.config["playback"]["current_floor_fa"] * 1e-15
+        shapes = (("playback", "s", 0.0, 1), ("playback_reverse", "d", 0.0, -1), ("playback_edge", "s", 0.5, 1))
+        jobs = [sweep_job(kind, self.models, self.temp, [(length, 1, bulk) for length in lengths], gate, drain,
+                          f"{kind.name}/{label}", share=share)
+                for kind in self.types for (gate, drain), (label, bulk, share, _) in zip(sets, shapes)]
+        values = iter(self.runner.run("playback", jobs))
         errors = {}
-        for number_, kind in enumerate(self.types):
+        for kind in self.types:
             worst = {"current": 0.0, "current_below_floor": 0.0, **{name: 0.0 for name in CHARGES}}
-            for values_, (gates, drains), flip in ((values[2 * number_], (gate, drain), 1),
-                                                   (values[2 * number_ + 1], (reverse_gate, reverse_drain), -1)):
-                for length, found in zip(lengths, sweeps(kind, values_, len(lengths), gates, drains)):
-                    for name, error in playback_errors(tables[kind.name], kind, gates, drains, length, found,
+            for (gate, drain), (_, _, share, flip) in zip(sets, shapes):
+                found = sweeps(kind, next(values), len(lengths), gate, drain)
+                for length, sweep in zip(lengths, found):
+                    vgs = gate[:, None] + share * drain[None, :]
+                    for name, error in playback_errors(tables[kind.name], kind, vgs, drain[None, :], length, sweep,
                                                        flip, floor).items():
                         worst[name] = max(worst[name], error)
             errors[kind.name] = {name: round(100 * value, 4) for name, value in worst.items()}
@@ -555,14 +564,15 @@ class Bench:
 
 
 def playback_errors(table, kind, gate, drain, length, found, flip, floor):
-    """Relative current error at and above the floor current, the same below it, and charge error over the
+    """At Vgs and Vds arrays of the sweep's [gate, drain] shape: relative current error at and above the floor current, the same below it, and charge error over the
     largest charge of the sweep, in the nfet sense.
 
     With source and drain exchanged (flip -1), BSIM-CMG prints the channel current of the exchanged device,
     so the current into the drain is its negative.
     """
     sign = kind.polarity
-    predicted = table.evaluate(sign * gate[:, None], sign * drain[None, :], length)
+    gate, drain = np.broadcast_arrays(gate, drain)
+    predicted = table.evaluate(sign * gate, sign * drain, length)
     expected = flip * found["id"]
     error = np.abs(sign * predicted["id"] / expected - 1)
     above = np.abs(expected) >= floor

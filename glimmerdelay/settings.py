@@ -131,6 +131,7 @@ SCHEMAS = {
             "gate": RANGE,
             "reverse_gate": RANGE,
             "drain": POSITIVE,
+            "edge_drain": POSITIVE,
             "current_percent": POSITIVE,
             "current_floor_fa": POSITIVE,
             "charge_percent": POSITIVE,

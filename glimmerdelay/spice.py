@@ -106,8 +106,8 @@ def read_data(folder, name, vectors, rows):
         raise SpiceError(f"{path}: not a table of numbers ({error})") from None
     if table.shape[1] != len(header):
         raise SpiceError(f"{path}: rows hold {table.shape[1]} values, expected {len(header)}")
-    if len(table) != rows:
-        raise SpiceError(f"{path}: {len(table)} rows, expected {rows}")
+    if (rows is None and len(table) == 0) or (rows is not None and len(table) != rows):
+        raise SpiceError(f"{path}: {len(table)} rows, expected {rows or 'at least 1'}")
     if not numpy.isfinite(table).all():
         raise SpiceError(f"{path}: holds a value that is not finite")
     return table
@@ -121,7 +121,7 @@ class Job:
     files: dict = field(default_factory=dict)
     retry: bool = True
     check: object = None        # check(values) raises MeasureMissing where the window was too short
-    data: dict = field(default_factory=dict)    # file the deck writes with wrdata -> (vector names, rows)
+    data: dict = field(default_factory=dict)    # file the deck writes with wrdata -> (vector names, rows or None)
 
 
 class Runner:

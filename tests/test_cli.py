@@ -336,11 +336,11 @@ def test_bad_device_config_is_named_and_runs_nothing(device_settings, tmp_path, 
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("drain = [0.0, 0.90]", "drain = [0.01, 0.90]", "table.drain must start at 0 V"),
+    ("drain = [0.0, 1.20]", "drain = [0.01, 1.20]", "table.drain must start at 0 V"),
     ("length_sigmas = [0.5, 2.5]", "length_sigmas = [0.5, 3.5]", "lie outside the table"),
-    ("reverse_gate = [-0.90, 0.65]", "reverse_gate = [-0.904, 0.65]", "playback.reverse_gate: -0.904 to 0.65 V is not a whole number of 0.025 V steps"),
-    ("drain = 0.90", "drain = 0.95", "lies past table.drain"),
-    ("gate = [-0.65, 0.90]", "gate = [-0.70, 0.90]", "outside table.gate"),
+    ("reverse_gate = [-0.90, 0.50]", "reverse_gate = [-0.904, 0.50]", "playback.reverse_gate: -0.904 to 0.5 V is not a whole number of 0.025 V steps"),
+    ("drain = 1.20\n", "drain = 1.25\n", "lies past table.drain"),
+    ("gate = [-0.50, 0.90]", "gate = [-0.55, 0.90]", "outside table.gate"),
 ])
 def test_device_settings_that_a_later_step_would_refuse_stop_before_any_run(device_settings, tmp_path, old, new,
                                                                            message):
@@ -407,7 +407,7 @@ def test_small_bench_summary(small_bench):
         assert set(values) == {*devices.METHODS, "model_linear"}
         assert all(0.1 < value < 0.5 for value in values.values())
     assert summary["types"]["p_R"] == {"model": "pmos_rvt", "polarity": -1, "flavour": "R"}
-    assert summary["runs_needed"] == {"tables": 2, "playback": 4, "scaling": 2, "curves": 4}
+    assert summary["runs_needed"] == {"tables": 2, "playback": 6, "scaling": 2, "curves": 4}
     for name in ("nmos_rvt", "pmos_rvt"):
         assert (small_bench["folder"] / "build" / "tables" / f"{name}.npz").is_file()
 

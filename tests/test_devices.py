@@ -516,3 +516,56 @@ def test_table_current_against_the_drain_terminal_current_at_zero_gate(kit, buil
     values = runner.run("terminal", [spice.Job("terminal", lambda scale: deck, ["i(vdrain)"], retry=False)])[0]
     table = float(built["n_R"].evaluate(0.0, 0.7, 20e-9)["id"])
     assert table == pytest.approx(-values["i(vdrain)"], rel=0.01)
+
+
+def test_device_biases_of_a_fast_xor2_arc_lie_inside_the_tables(kit, grids, built, tmp_path):
+    """XOR2xp5_R at 0.70 V, the library's first slew and the cell's first load: stack nodes leave the rails."""
+    cell = kit.cell("XOR2xp5", "R")
+    corner = nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, 60.0, 40.0)
+    runner = spice.Runner(tmp_path, kit.osdi(), {"arc": 1}, workers=1)
+    characteriser = nldm.Characteriser(kit, corner, runner, grids)
+    arc = next(arc for arc in arcs.derive(cell.function, cell.inputs) if arc.pin == "A")
+    state = next(state for state in arc.states if dict(state.values)["B"] == 0)
+    job = characteriser.arc_job(cell, arc, state, 2.8581, 0.18)
+
+    ports = {port: port.lower() for port in kit.ports(cell.name, cell.flavour)}
+    found = variation.devices(job.files["cell.sp"])
+    nodes = sorted({node for device in found for node in (device.gate, device.drain, device.source)})
+    vectors = [f"v({ports.get(node, 'xcell.' + node.lower())})" for node in nodes]
+    lines = []
+    for line in job.make(1.0).splitlines():
+        lines.append(line)
+        if line.startswith(".control"):
+            lines += ["set wr_singlescale", "set wr_vecnames"]
+        if line.startswith("tran "):
+            lines.append(f"wrdata nodes_{len([l for l in lines if l.startswith('tran ')])}.txt {' '.join(vectors)}")
+    deck = "\n".join(lines) + "\n"
+    probe = spice.Job("xor2", lambda scale: deck, job.expected, files=job.files, retry=False,
+                      data={"nodes_1.txt": (vectors, None), "nodes_2.txt": (vectors, None)})
+    values = runner.run("arc", [probe])[0]
+
+    widest = 0.0
+    for name in ("nodes_1.txt", "nodes_2.txt"):
+        table = values[name]
+        voltage = {node: table[:, index + 1] for index, node in enumerate(nodes)}
+        for device in found:
+            kind = "n_R" if device.model == "nmos_rvt" else "p_R"
+            vgs = voltage[device.gate] - voltage[device.source]
+            vds = voltage[device.drain] - voltage[device.source]
+            widest = max(widest, float(np.max(np.abs(vds))))
+            for shift in (-0.2, 0.0, 0.2):
+                built[kind].evaluate(vgs + shift, vds, 20e-9)
+    assert widest > 0.9
+
+
+@pytest.mark.parametrize("point", [(np.nan, 0.3, 20e-9), (0.3, np.nan, 20e-9), (0.3, 0.3, np.nan)])
+def test_non_finite_bias_is_refused(table, point):
+    with pytest.raises(DeviceError, match="outside the table"):
+        table.evaluate(*point)
+
+
+def test_table_refuses_another_temperature(table):
+    table.evaluate(0.3, 0.3, 20e-9, temp=25.0)
+    for temp in (25.02, 24.98, 85.0):
+        with pytest.raises(DeviceError, match="the table is at 25 C"):
+            table.evaluate(0.3, 0.3, 20e-9, temp=temp)

@@ -274,6 +274,7 @@ LIMITS = [
     ("devices", "playback.length_sigmas", [0.5], True),
     ("devices", "playback.drain", 0, False),
     ("devices", "playback.drain", 1e-3, True),
+    ("devices", "playback.edge_drain", 0, False),
     ("devices", "playback.reverse_gate", [0.65, -0.9], False),
     ("devices", "playback.current_floor_fa", 0, False),
     ("devices", "playback.current_floor_fa", 1e-3, True),

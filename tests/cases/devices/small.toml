@@ -7,7 +7,7 @@ build = "build/devices_small"
 
 [table]
 gate = [-1.10, 1.10]
-drain = [0.0, 0.90]
+drain = [0.0, 1.20]
 # The step must divide both spans of the table and of the playback.
 step = 0.025
 length_sigmas = [0, 1, 2, 3]
@@ -28,9 +28,10 @@ model_mv = 80.0
 
 [playback]
 length_sigmas = [0.5, 2.5]
-gate = [-0.65, 0.90]
-reverse_gate = [-0.90, 0.65]
-drain = 0.90
+gate = [-0.50, 0.90]
+reverse_gate = [-0.90, 0.50]
+drain = 1.20
+edge_drain = 0.20
 current_percent = 1.0
 current_floor_fa = 10.0
 charge_percent = 1.0
@@ -47,5 +48,5 @@ tolerance_mv = 1.0
 [budget]
 tables = 2
 curves = 4
-playback = 4
+playback = 6
 scaling = 2

@@ -7,7 +7,7 @@ build = "build/devices"
 
 [table]
 gate = [-1.10, 1.10]
-drain = [0.0, 0.90]
+drain = [0.0, 1.20]
 step = 0.01
 length_sigmas = [-3, -2, -1, 0, 1, 2, 3]
 
@@ -27,9 +27,10 @@ model_mv = 80.0
 
 [playback]
 length_sigmas = [0.5, 2.5]
-gate = [-0.65, 0.90]
-reverse_gate = [-0.90, 0.65]
-drain = 0.90
+gate = [-0.50, 0.90]
+reverse_gate = [-0.90, 0.50]
+drain = 1.20
+edge_drain = 0.20
 current_percent = 1.0
 current_floor_fa = 10.0
 charge_percent = 1.0

@@ -6,14 +6,14 @@ The device bench sweeps one single-fin device of each type (n and p in R, L and 
 
 | Deck | Content |
 |---|---|
-| table | `.dc` over the midpoint gate voltage u = Vgs - Vds / 2 from -1.10 to 1.10 V (inner) and Vds from 0 to 0.90 V in 10 mV steps, eleven devices side by side at L = 20 nm and -6, -4.5, -3, -2, -1, +1, +2, +3, +4.5 and +6 sigma of the length spread, printing `ids`, `qg`, `qd`, `qs` and `gds` |
+| table | `.dc` over the midpoint gate voltage u = Vgs - Vds / 2 from -1.10 to 1.10 V (inner) and Vds from 0 to 1.20 V in 10 mV steps, eleven devices side by side at L = 20 nm and -6, -4.5, -3, -2, -1, +1, +2, +3, +4.5 and +6 sigma of the length spread, printing `ids`, `qg`, `qd`, `qs` and `gds` |
 | curves | Id-Vg at \|Vds\| = 50 mV and 0.70 V in 1 mV steps, Id-Vd at \|Vgs\| = 0.1 to 0.7 V, and the model's `vth` at \|Vds\| = 50 mV |
-| playback | Vgs and Vds half a table step off the grid, at lengths of -5.25, +0.5, +2.5 and +5.25 sigma, forward (Vgs -0.65 to 0.90 V) and with the drain below the source (Vgs -0.90 to 0.65 V), \|Vds\| up to 0.90 V |
+| playback | Vgs and Vds half a table step off the grid, at lengths of -5.25, +0.5, +2.5 and +5.25 sigma, forward (Vgs -0.50 to 0.90 V) and with the drain below the source (Vgs -0.90 to 0.50 V), \|Vds\| up to 1.20 V, and the midpoint gate over its whole axis at \|Vds\| up to 0.20 V |
 | nfin | nfin 1, 2, 3 and 6 side by side on a 50 mV grid |
 
 The table deck drives the gate from the swept source through a voltage-controlled source (`egate g m d 0 0.5`), so the gate sits at the swept value plus half the drain voltage. The playback deck sets that share to 0 and sweeps Vgs itself, so playback also tests the change of coordinates. A pfet is swept at negative voltages and is held in the nfet sense, with voltages, current and charges negated, so both polarities share one table reader. The bulk is tied to the source. A source 0.3 V above the bulk moves ids and the charges by about 2e-7 of their value. `ids` is the channel current, without the gate and junction leakage that the terminal current carries (see Bounds).
 
-The ranges follow from the cells. A device whose nodes stay within 0.10 V of the rails at 0.70 V has u between -0.90 and 0.90 V whichever way its current flows, and the table adds 0.20 V on each side for threshold shifts (8 sigma of a single fin). Stacked devices do reach such biases. In an arc run of XOR2xp5_R at 0.70 V, device NM2 saw Vgs = -0.413 V and Vds = -0.097 V, far below the -0.20 V gate of the plan's first range. Length draws are normal and unbounded, so the length axis reaches 6 sigma. A draw past it (about 2e-9 of all draws) stops the run that meets it, with the point named.
+The ranges follow from arc runs of the cells. Stack nodes coupled to a fast input leave the rails. In the 123 arc runs of the six cells at 0.70 V made by the second review of the tables (finding E1 of the design review table), at the extreme slews and loads of the library, the nodes spanned -0.28 to 1.00 V. At the library's first slew (2.86 ps) and the cell's first load (0.18 fF), XOR2xp5_R drove NM2 to \|Vds\| = 0.964 V, and the midpoint gate of every device stayed within 0.87 V. The drain axis therefore reaches 1.20 V, and the gate axis keeps 0.23 V beyond 0.87 V for threshold shifts (9 sigma of a single fin). The first range of the plan, -0.20 to 0.90 V in Vgs, failed on such a stack: in the same cell NM2 saw Vgs = -0.413 V and Vds = -0.097 V. Length draws are normal and unbounded, so the length axis reaches 6 sigma. A draw past it (about 2e-9 of all draws) stops the run that meets it, with the point named. So does a point outside any other axis, a non-finite bias, or a temperature other than the table's.
 
 ## Look-up tables
 
