@@ -116,6 +116,13 @@ def write_devices(path, summary, curves):
         model = summary["types"][name]["model"]
         lines.append(f"| {name} | {model} | " + " | ".join(f"{values[m]:.4f}" for m in METHODS + ("model_linear",))
                      + " |")
+    apart = [(values["model_linear"] - values["constant_current_linear"]) * 1e3
+             for values in summary["thresholds"].values()]
+    lines += [
+        "",
+        f"The model's vth lies {min(apart):.1f} to {max(apart):.1f} mV above the constant-current threshold at "
+        f"{config['curves']['linear'] * 1e3:g} mV (bound {config['threshold']['model_mv']:g} mV either way).",
+    ]
     lines += [
         "",
         f"A {config['shift']['mv']:g} mV threshold shift from the variation scheme moves each extracted threshold "
@@ -135,7 +142,9 @@ def write_devices(path, summary, curves):
         f"Largest error of the table against fresh ngspice sweeps in Vgs and Vds, half a table step off its grid, "
         f"at L = {lengths} nm. Forward points have Vgs from {playback['gate'][0]:g} to {playback['gate'][1]:g} V "
         f"and reversed points, with the drain below the source, {playback['reverse_gate'][0]:g} to "
-        f"{playback['reverse_gate'][1]:g} V, both with |Vds| up to {playback['drain']:g} V. The current error is "
+        f"{playback['reverse_gate'][1]:g} V, both with |Vds| up to {playback['drain']:g} V. Edge points are swept "
+        f"over the midpoint gate Vgs - Vds / 2 across the table's {config['table']['gate'][0]:g} to "
+        f"{config['table']['gate'][1]:g} V at |Vds| up to {playback['edge_drain']:g} V. The current error is "
         f"in percent of the ngspice value, at and above {playback['current_floor_fa']:g} fA (bound "
         f"{playback['current_percent']:g}%) and below it (reported, not bound). Charges are in percent of the "
         f"largest charge of the sweep (bound {playback['charge_percent']:g}%).",
