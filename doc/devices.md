@@ -30,7 +30,7 @@ Negative Vds exchanges source and drain. The midpoint gate u is the same in both
 | maximum gm | at \|Vds\| = 50 mV, Vg at the transconductance peak less Id / gm there, less Vds / 2; the peak is refined by a parabola through the three largest points |
 | constant current | the gate voltage where Id reaches 352.5 nA, at \|Vds\| = 50 mV and at 0.70 V, interpolated in ln(Id) |
 
-The constant current is 100 nA times W/L, with the effective width of one fin 2 hfin + tfin = 70.5 nm from the model cards and L = 20 nm. The model's own `vth` at \|Vds\| = 50 mV is the second simulation of the threshold figure. In the bench run of the device report it lay 24 to 61 mV above the constant-current threshold at 50 mV for every type, so the bound is 80 mV. Twice, half or the negative of any of the six constant-current thresholds falls outside that bound, so the comparison catches a factor of 2 or a wrong sign.
+The constant current is 100 nA times W/L, with the effective width of one fin 2 hfin + tfin = 70.5 nm from the model cards and L = 20 nm. The model's own `vth` at \|Vds\| = 50 mV is the second simulation of the threshold figure. In the bench run of the device report it lay 24 to 60 mV above the constant-current threshold at 50 mV for every type, so the bound is 80 mV. Twice, half or the negative of any of the six constant-current thresholds falls outside that bound, so the comparison catches a factor of 2 or a wrong sign.
 
 ## Variation scheme
 
