@@ -1,6 +1,4 @@
 import math
-import os
-import tempfile
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import variation
+from .files import write_with
 from .spice import Job, render
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
@@ -233,17 +232,13 @@ class Table:
         return result
 
     def save(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".part.npz", dir=path.parent)
-        os.close(handle)
-        try:
+        def write(temporary):
             np.savez(temporary, model=self.model, polarity=self.polarity, temp=self.temp, gate=self.gate,
                      drain=self.drain, lengths=self.lengths, log_current=self.log_current,
                      **{name: self.charges[name] for name in CHARGES})
-            os.replace(temporary, path)
-        finally:
-            Path(temporary).unlink(missing_ok=True)
+
+        # The suffix ends in .npz, because numpy adds one to any other name
+        return write_with(path, write, suffix=".part.npz")
 
     @classmethod
     def load(cls, path):
@@ -339,12 +334,15 @@ CURRENT = "@n.xdut.n1[ids]"
 THRESHOLD = "@n.xdut.n1[vth]"
 
 
+def curve_axes(curves):
+    """Gate points of the Id-Vg curves, and drain points and gate voltages of the Id-Vd family."""
+    return tuple(axis(*curves[key], curves[f"{key}_step"], f"curves.{key}") for key in ("gate", "drain", "family"))
+
+
 def curves_job(device_type, models, temp, length, curves, shift=0.0):
     """Id-Vg at the linear and saturated drain voltages, the Id-Vd family and the model's own threshold."""
     sign = device_type.polarity
-    gate = axis(*curves["gate"], curves["gate_step"])
-    drain = axis(*curves["drain"], curves["drain_step"])
-    family = axis(*curves["family"], curves["family_step"])
+    gate, drain, family = curve_axes(curves)
     label = f"{device_type.name}/curves/{shift * 1e3:+g}mV"
     text = render("device_curves.sp", label=label, models=models, temp=number(temp),
                   linear=number(sign * curves["linear"]), saturated=number(sign * curves["saturated"]),
@@ -369,9 +367,7 @@ class Curves:
 
 def read_curves(device_type, values, curves):
     sign = device_type.polarity
-    gate = axis(*curves["gate"], curves["gate_step"])
-    drain = axis(*curves["drain"], curves["drain_step"])
-    family = axis(*curves["family"], curves["family_step"])
+    gate, drain, family = curve_axes(curves)
     linear, saturated = values["idvg_linear.txt"], values["idvg_saturated.txt"]
     for table in (linear, saturated):
         if not np.allclose(sign * table[:, 0], gate, atol=1e-9):
@@ -467,9 +463,7 @@ class Bench:
         if low < table["gate"][0] or high > table["gate"][1]:
             raise DeviceError(f"playback points reach a midpoint gate of {low:g} to {high:g} V, outside table.gate")
         self.playback_axes()
-        curves = self.config["curves"]
-        for key in ("gate", "drain", "family"):
-            axis(*curves[key], curves[f"{key}_step"], f"curves.{key}")
+        curve_axes(self.config["curves"])
         axis(*table["gate"], self.config["scaling"]["step"], "scaling.step over table.gate")
         axis(*table["drain"], self.config["scaling"]["step"], "scaling.step over table.drain")
 
@@ -497,20 +491,19 @@ class Bench:
 
     # PLAYBACK
     def playback_axes(self):
-        """Vgs and Vds half a table step off the grid, forward and with the drain below the source."""
+        """Vgs and Vds half a table step off the grid, forward and with the drain below the source, and the
+        midpoint gate across the table at small Vds."""
         step, playback = self.config["table"]["step"], self.config["playback"]
-        half = step / 2
-        axis(0.0, playback["drain"], step, "playback.drain")
-        for key in ("gate", "reverse_gate"):
-            axis(*playback[key], step, f"playback.{key}")
-        drain = axis(half, playback["drain"] - half, step, "playback.drain")
-        forward = (axis(playback["gate"][0] + half, playback["gate"][1] - half, step, "playback.gate"), drain)
-        reverse = (axis(playback["reverse_gate"][0] + half, playback["reverse_gate"][1] - half, step,
-                        "playback.reverse_gate"), -drain)
-        axis(0.0, playback["edge_drain"], step, "playback.edge_drain")
-        gate = self.config["table"]["gate"]
-        edge = (axis(gate[0] + half, gate[1] - half, step, "table.gate"),
-                axis(half, playback["edge_drain"] - half, step, "playback.edge_drain"))
+
+        def between(first, last, name):
+            axis(first, last, step, name)
+            return axis(first + step / 2, last - step / 2, step, name)
+
+        drain = between(0.0, playback["drain"], "playback.drain")
+        forward = (between(*playback["gate"], "playback.gate"), drain)
+        reverse = (between(*playback["reverse_gate"], "playback.reverse_gate"), -drain)
+        edge = (between(*self.config["table"]["gate"], "table.gate"),
+                between(0.0, playback["edge_drain"], "playback.edge_drain"))
         return forward, reverse, edge
 
     def playback(self, tables):

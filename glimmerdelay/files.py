@@ -22,19 +22,17 @@ def read_object(path, error, hint=""):
     return value
 
 
-def write_whole(path, text):
-    """Text written to a temporary name beside the target and renamed over it, so no reader sees half a file."""
+def write_with(path, write, suffix=".part"):
+    """A file written by write(temporary path) beside the target and renamed over it, so no reader sees half a file."""
     path = Path(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".part", dir=path.parent)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=suffix, dir=path.parent)
+        os.close(handle)
     except OSError as error:
         raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
+        write(temporary)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException as error:
@@ -43,3 +41,14 @@ def write_whole(path, text):
             raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
         raise
     return path
+
+
+def write_whole(path, text):
+    """Text written whole: to a temporary name, flushed to disk, then renamed over the target."""
+    def write(temporary):
+        with open(temporary, "w") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+
+    return write_with(path, write)

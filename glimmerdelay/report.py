@@ -1,6 +1,4 @@
 import math
-import os
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -9,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .devices import CHARGES, METHODS  # noqa: E402
-from .files import write_whole  # noqa: E402
+from .files import write_whole, write_with  # noqa: E402
 
 def method_names(config):
     linear = f"{config['curves']['linear'] * 1e3:g} mV"
@@ -23,16 +21,13 @@ def method_names(config):
 
 
 def save_figure(figure, path, command):
-    """PNG written to a temporary name beside the target and renamed over it."""
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".part.png", dir=path.parent)
-    os.close(handle)
+    """PNG written whole beside the target."""
     try:
-        figure.savefig(temporary, dpi=80, metadata={"Software": None, "Description": f"made by {command}"})
-        os.replace(temporary, path)
+        write_with(path, lambda temporary: figure.savefig(
+            temporary, dpi=80, format="png", metadata={"Software": None, "Description": f"made by {command}"}),
+            suffix=".part.png")
     finally:
         plt.close(figure)
-        Path(temporary).unlink(missing_ok=True)
 
 
 def device_plots(curves, summary, stem):
