@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 WORKERS ?=
 
-.PHONY: library devices test ci-library ci-devices install bench
+.PHONY: library devices dma test ci-library ci-devices ci-dma install bench
 
 install: $(VENV)/ready
 
@@ -13,7 +13,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-library: devices
+library: devices dma
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
@@ -25,6 +25,9 @@ devices: install
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml \
 		--report reports/devices.md
 
+dma: install
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay dma --config config/dma.toml --report reports/dma.md
+
 # WHAT CI RUNS
 ci-library: install
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/ci.toml
@@ -32,7 +35,10 @@ ci-library: install
 ci-devices: install
 	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml
 
-test: ci-library ci-devices
+ci-dma: install
+	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay dma --config config/dma.toml
+
+test: ci-library ci-devices ci-dma
 	$(PY) -m pytest -q tests
 	$(PY) -m glimmerdelay pending --build build/ci
 	@echo "signoff/pending:"; cat signoff/pending

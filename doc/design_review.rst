@@ -418,3 +418,65 @@ The tables as revised for D1, D2 and D4 were given, with the plan alone, to a se
      - ``tests/test_devices.py::test_non_finite_bias_is_refused``
 
 Checked and found sound by the second reviewer: the exchange identities that the mirrored column rests on, against ngspice at \|Vds\| up to 50 mV (the logarithm of the current to 1e-12, qd against qs and qg to 1e-30 C), the slope of the logarithm of the current at Vds = 0 (19.463 /V in ngspice against 1/(2 vt) = 19.461 /V), slopes against central differences at about 20,000 points a type for four types, including the ends of every axis, the gate voltage of the controlled source to 8e-16 V for a pfet, errors at quarter steps, in the first 20 mV of Vds and at the length ends (at most 0.014% in current), and the 10 fA floor, which lies three decades below the smallest current that can move delay by 1% at 0.30 V.
+
+Review of the device matrix array
+---------------------------------
+
+Before the matrix array was built to the plan, a first run showed the plan's connecting transistor failing. An nmos_slvt switch of 120 fins held at 1.0 V meets the plan's sizing (27 mS on, 1.85 nS off), but its gate tunnelling shunts every internal node to its gate. On the 21 x 21 n_R array the sigma estimate came out 230% high at 0.80 V, and at 0.20 V the DC gate current drove the internal nodes to 0.66 V. A pmos_slvt switch with the same magnitudes (-1.0 V on, +0.2 V off) leaks about 40 times less through its gate. The change (the pfet switch, the measurement, the DC check, the draws and the bounds) was given, with the plan alone, to a reviewer who had no part in it and who ran its own ngspice decks and exact-network draws in a scratch folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The pfet switch's gate still shunts the internal nodes. Taken from the left terminal's current alone, the sigma estimate of the 21 x 21 n_R array at 0.80 V was 7.3% below the population's with 140 fins, 13% with 280 and 27% with 560, and 16.9% for n_SL DUTs. The shunt grows with the switch, so meeting the on-state ratio with more fins makes it worse.
+     - high
+     - G is taken as (G_left + 2 G_right) / 3 from both terminal currents, which cancels a shunt along a linear profile of node voltages. With it the pfet switch moves the sigma estimate by -1.0% at 0.80 V and -1.7% at 0.20 V against ideal switches (n_R), and by -0.9% and -0.2% for n_SL DUTs. The difference of the two terminals is reported in percent of G_on - G_off. The remaining switch error stands in ``signoff/pending`` (``glimmer:dma:switch_error``).
+     - ``tests/test_dma.py::test_terminal_weighting_cancels_a_shunt_along_a_chain``, ``test_study_switch_on_the_strongest_duts_comes_within_2_percent_of_ideal``, the switch table of the matrix-array report
+   * - F2
+     - With real switches the DUTs are not at Vds = 0. At 0.20 V the centre node sits at -2.07 mV in the matrix state and +1.61 mV in the parallel state, and the population's mean gds is 5.1% above the ideal-switch run. The off-state ratio is 293 against the mean DUT but 14 against the weakest, where the plan asks for far below the weakest.
+     - medium
+     - No switch of this size can be 100 times below the weakest DUT at 0.20 V (s near 1) and 100 times above the strongest at 0.80 V. The ratio against the mean DUT is bound, and the ratios against the weakest and strongest DUTs and the centre node voltage are reported. The drift and the weakest-DUT ratio stand in ``signoff/pending`` (``glimmer:dma:switch_bias``). Temperatures other than 25 C are not run in this release.
+     - ``test_switch_figures_against_one_switch_by_hand`` (the drift against a ladder worked from the lone switch's gate current), the switch table of the report
+   * - F3
+     - A fault that reaches the estimator also reaches ``dma-bounds``, which calls it. With m and n exchanged and the bounds written afresh, the 7 x 13 bound becomes 71% and the fault passes.
+     - high
+     - The recorded bounds are checked against the planning figures, which come from the plan and not from this code: at s = 0.1 the 95th percentile of the g0 error below 0.1% (21x21) and 0.5% (7x13, 13x7), of the sigma error from 2.5 to 3.5% (21x21) and 7 to 9.5% (7x13, 13x7), and no bound above 1% for g0 or 20% for sigma.
+     - ``test_bounds_match_the_planning_figures``, ``test_recorded_bounds_are_those_of_the_command``
+   * - F4
+     - The bounds come from normal draws, but the gds of single-fin devices is skewed. At 0.50 V on 21 x 21 the 99.9th percentile of the sigma error over realisations of the real population is 5.9% against the normal bound of 4.6%, so a point misses with a probability of 2% where 0.1% was meant. The tabulated bounds do not grow with s (3.94% at s = 0.025 against 3.66% at s = 0.05 on 21 x 21), so taking the next tabulated s is not conservative.
+     - medium
+     - A bound is now the largest tabulated up to the smallest s at or above the population's own. The skew is not modelled in the bounds, and stands in ``signoff/pending`` (``glimmer:dma:bound_skew``).
+     - ``test_bound_is_the_largest_up_to_the_next_tabulated_deviation``
+   * - F5
+     - The sample deviation leaves a sampling scatter of 4.1% (21x21) and 13.7% (7x13) at the 99.9th percentile, so a variance estimator that divides by m n in place of (m - 1)(n - 1) (a shift of -4.8% and -11%) is caught in only 80% and 41 to 51% of realisations.
+     - medium
+     - Each estimate of sigma is also compared with the population's residual deviation after its row and column means, which is what the estimator sees, with its own bounds from ``dma-bounds`` (0.54% at s = 0.025 on 21 x 21). The m n fault misses that bound on 11 of the 12 estimator runs. On 21 x 21 at 0.50 V the estimate is already 2.4% high against the residual and the bound is that of s = 0.1 (3.36%), so the shifted estimate (-2.5%) passes there.
+     - ``test_residual_bound_catches_the_degrees_of_freedom_taken_as_m_n_on_most_runs``, and ``..._on_every_run`` kept as a strict expected failure and listed as ``glimmer:dma:residual_bound``
+   * - F6
+     - On a uniform array the hand values of G_on and G_off are the same number, n / (m (1/g + R)), so they say nothing of the state. At 0.20 V a resistor entered as 0.1 Ohm moves G by only 6e-5.
+     - medium
+     - The hand value is taken at 0.80 V, where 100 Ohm is 1.9% of a branch. Every run with ideal switches, drawn resistors included, must give back its G_on and G_off from the network of its printed gds and resistors within 100 ppm, and the uniform array with a 30% spread is set against its own network in each state.
+     - ``test_g_off_of_a_uniform_array_with_100_ohm_resistors_against_the_hand_value``, ``test_dc_and_network_checks_just_past_their_bounds_are_misses``
+   * - F7
+     - The deck set ``vntol`` to 1e-12 V for the DC check, with a comment that the default would leave 0.2% errors. With the central difference the default changes G by at most 3 ppm, so the claim was false. The check compared G only.
+     - low
+     - The option is removed, which we measured to change no DC result by more than 0.02 ppm. The DC check now also compares the sigma estimate from the DC conductances with the AC one (bound 0.1%).
+     - ``test_dc_check_agrees_with_ac_on_every_ideal_run`` and the DC columns of the report
+   * - F8
+     - The refusal of a point above s = 0.1 depends on the draw. 7x13 at 0.50 V is above 0.1 in 17% of realisations, and a pmos_rvt array at 0.50 V in 58 to 70%.
+     - low
+     - Not changed. The draws are fixed by the scheme's seed and the draw names, so the refusal is deterministic. A change of seed, sigma or DUT type that moves a point past 0.1 fails CI as a miss instead of passing.
+     - ``test_population_past_the_small_deviation_limit_is_a_miss``
+   * - F9
+     - The plan's sentence "m parallel groups of n DUTs in series" reads the other way from its own definitions. Taken literally it gives G_on = m g / n, the m and n exchange. The plan's study list still gives the nfet gate voltages. The draw names of DUTs and resistors had different forms.
+     - low
+     - The note on the estimators states the matrix state as m groups in series, each of n DUTs in parallel. Resistor draws are named ``dma7x13/R3_4`` beside the DUT draws ``dma7x13/3_4/0``, and the two sets of one array are checked together for a shared CRC32.
+     - ``test_conductances_by_hand_on_a_two_by_three_array``, ``test_every_dut_draw_has_its_own_name``
+
+Checked and found sound by the reviewer: the second-order expansion and both derived estimators (the exact network over the prediction is 1.0006 at s = 0.01 and 1.02 at s = 0.1), g0 as an estimate of the sample mean, the 4.8%, 15.4% and 7.1% errors of the printed equation (1) on uniform arrays, AC against the closed-form network of the printed gds with ideal switches (G within 5e-6, G_on - G_off within 7e-5), ``alterparam`` with ``reset``, 13 printed digits, the uniform resistor draw and its refusal at a spread of 1/sqrt(3), and common draws across gate voltages, switches and resistor cases. The nfet switch's failure was reproduced (+227% at 0.80 V, 0.66 V on the internal nodes at 0.20 V).

@@ -5,10 +5,11 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import kit as kit_module
-from . import devices, liberty, nldm, pending, settings, variation
+from . import devices, dma, liberty, nldm, pending, settings, variation
 from . import report as report_module
 from .files import WriteError, read_object, write_whole
 from .settings import ConfigError
@@ -159,6 +160,59 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
     if report:
         report_module.write_devices(report, summary, curves)
     return summary
+
+
+def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
+    """Matrix-array runs of a configuration: a summary under its build folder, and the report where asked."""
+    dma_settings = settings.read(config_path, "dma")
+    kit = kit_module.load(dma_settings["kit"], config)
+    scheme = variation.load(Path(config) / "variation.toml")
+    build = ROOT / dma_settings["build"]
+    command = f"python3 -m glimmerdelay dma --config {Path(config_path).as_posix()}"
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    if report:
+        command += f" --report {Path(report).as_posix()}"
+
+    runner = Runner(build, kit.osdi(), dma_settings["budget"], workers=worker_count)
+    bench = dma.Bench(dma_settings, kit, runner, scheme, shown(config_path))
+    (build / "summary.json").unlink(missing_ok=True)
+    started = time.time()
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "bench": dma_settings,
+               **bench.summary(bench.run()),
+               "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": git_state()}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    if report:
+        report_module.write_dma(report, summary)
+    return summary
+
+
+def dma_bounds(config_path, write=False):
+    """Bounds text of a matrix-array configuration, written into it where asked; True where the file holds them."""
+    # The bounds already in the file are left out of the check, so a file whose bounds are stale or of an older
+    # form can still be written afresh.
+    try:
+        text = Path(config_path).read_text()
+    except FileNotFoundError:
+        raise ConfigError(f"{config_path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{config_path}: cannot be read ({error})") from None
+    try:
+        head = dma.with_bounds(text, "")
+        dma_settings = settings.check(tomllib.loads(head), "dma", config_path)
+        command = f"python3 -m glimmerdelay dma-bounds --config {shown(config_path)} --write"
+        block = dma.bounds_text(dma_settings, command)
+        updated = head + block
+        current = tomllib.loads(text).get("bounds") == tomllib.loads(updated)["bounds"]
+    except dma.DmaError as error:
+        raise ConfigError(f"{config_path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{config_path}: not valid TOML with its bounds ({error})") from None
+    if write and updated != text:
+        settings.check(tomllib.loads(updated), "dma", config_path)
+        write_whole(config_path, updated)
+    return block, current
 
 
 def git_state():
@@ -359,6 +413,15 @@ def main(argv=None):
     bench_command.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
     bench_command.add_argument("--settings", default=str(CONFIG), help="folder of kit.toml and variation.toml")
     bench_command.add_argument("--report", help="write the device report and its plots here")
+    array = commands.add_parser("dma", help="device matrix array: estimators, switches, resistors and hand values")
+    array.add_argument("--config", required=True)
+    array.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    array.add_argument("--settings", default=str(CONFIG), help="folder of kit.toml and variation.toml")
+    array.add_argument("--report", help="write the matrix-array report here")
+    limits = commands.add_parser("dma-bounds", help="estimator error bounds of the matrix array from exact-network "
+                                                    "draws")
+    limits.add_argument("--config", required=True)
+    limits.add_argument("--write", action="store_true", help="replace the bounds in the configuration file")
     timing = commands.add_parser("bench", help="ngspice runs and seconds of each step of a build")
     timing.add_argument("--build", required=True)
     check = commands.add_parser("pending", help="check signoff/pending against a build")
@@ -367,7 +430,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         count = None
-        if arguments.command in ("library", "devices"):
+        if arguments.command in ("library", "devices", "dma"):
             if arguments.workers is not None:
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
@@ -379,6 +442,20 @@ def main(argv=None):
             print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
                               "misses": len(summary["misses"])}))
             if summary["misses"]:
+                return 1
+        elif arguments.command == "dma":
+            summary = build_dma(arguments.config, count, arguments.report, Path(arguments.settings))
+            for miss in summary["misses"]:
+                print(f"dma: {miss}")
+            print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
+                              "misses": len(summary["misses"])}))
+            if summary["misses"]:
+                return 1
+        elif arguments.command == "dma-bounds":
+            block, current = dma_bounds(arguments.config, arguments.write)
+            print(block, end="")
+            if not current and not arguments.write:
+                print(f"dma-bounds: {arguments.config} does not hold these bounds; run with --write", file=sys.stderr)
                 return 1
         elif arguments.command == "library":
             summary = build_library(arguments.config, count, Path(arguments.settings))
@@ -402,7 +479,8 @@ def main(argv=None):
                 return 1
             print("pending: every miss of the build is listed, and no listed arc of it passes")
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
-            pending.PendingError, SpiceError, WriteError, devices.DeviceError, variation.VariationError) as error:
+            pending.PendingError, SpiceError, WriteError, devices.DeviceError, variation.VariationError,
+            dma.DmaError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

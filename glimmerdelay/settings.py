@@ -49,6 +49,13 @@ class Optional:
     spec: object
 
 
+@dataclass(frozen=True)
+class Matched:
+    """Table whose lists all hold as many entries as the list under key by, read side by side."""
+    table: dict
+    by: str
+
+
 TEXT = Text()
 POSITIVE = Number(gt=0)
 COUNT = Number(ge=0, whole=True)
@@ -141,6 +148,47 @@ SCHEMAS = {
         "shift": {"mv": POSITIVE, "tolerance_mv": POSITIVE},
         "budget": {step: COUNT for step in ("tables", "curves", "playback", "scaling")},
     },
+    "dma": {
+        "kit": TEXT,
+        "process": TEXT,
+        "temp": Number(gt=-273.15),
+        "length_nm": POSITIVE,
+        "dut_nfin": Number(ge=1, whole=True),
+        "build": TEXT,
+        "measure": {
+            "frequency_hz": POSITIVE,
+            "ideal_ohm": List(POSITIVE, increasing=True, least=2, most=2),
+            "dc_mv": POSITIVE,
+            "dc_ppm": POSITIVE,
+            "dc_sigma_percent": POSITIVE,
+            "network_ppm": POSITIVE,
+        },
+        "switch": {"nfin": Number(ge=1, whole=True), "on": Number(), "off": Number(), "ratio": Number(gt=1)},
+        "estimators": {"arrays": NAMES, "dut": TEXT, "gate": List(POSITIVE, increasing=True),
+                       "relative_most": POSITIVE},
+        "switches": {"array": TEXT, "dut": TEXT, "gate": List(POSITIVE, increasing=True), "kinds": NAMES},
+        "resistors": {
+            "array": TEXT,
+            "dut": TEXT,
+            "gate": List(POSITIVE, increasing=True),
+            "mean_ohm": List(POSITIVE, increasing=True),
+            "spread_percent": List(Number(ge=0, le=100), increasing=True),
+        },
+        "hand": {"array": TEXT, "dut": TEXT, "gate": POSITIVE, "mean_ohm": POSITIVE,
+                 "spread_percent": Number(ge=0, le=100), "ppm": POSITIVE},
+        "budget": {"dma": COUNT},
+        "bounds_run": {
+            "seed": COUNT,
+            "draws": Number(ge=2, whole=True),
+            "quantile": Number(ge=50, lt=100),
+            "relative": List(Number(gt=0, lt=0.2), increasing=True),
+        },
+        "bounds": Optional(Each(Matched({
+            "relative": List(Number(gt=0, lt=0.2), increasing=True),
+            **{f"{name}_percent": List(Number(ge=0))
+               for name in ("g0", "sigma", "interaction", "g0_p95", "sigma_p95", "interaction_p95")},
+        }, "relative"), "array")),
+    },
     "variation": {
         "seed": COUNT,
         "sigma_vth_mv_per_fin": Each(POSITIVE, "model"),
@@ -190,6 +238,14 @@ def walk(value, spec, where, path):
                     continue
                 raise ConfigError(f"{path}: {joined(where, key)} is missing")
             walk(value[key], inner.spec if optional else inner, joined(where, key), path)
+
+    elif isinstance(spec, Matched):
+        walk(value, spec.table, where, path)
+        count = len(value[spec.by])
+        for key, item in value.items():
+            if len(item) != count:
+                raise ConfigError(f"{path}: {joined(where, key)} holds {len(item)} entries, but "
+                                  f"{joined(where, spec.by)} holds {count}")
 
     elif isinstance(spec, Each):
         if not isinstance(value, dict):

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,9 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import cli, devices
+from glimmerdelay import cli, devices, dma, variation
+from glimmerdelay import settings as settings_module
+from glimmerdelay.kit import KitError
 from glimmerdelay.settings import ConfigError
 
 SMALL = ROOT / "tests" / "cases" / "small"
@@ -423,3 +426,251 @@ def test_small_bench_report_and_plots(small_bench):
         assert (folder / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     left = [path for path in (folder / "build").rglob("*") if ".part" in path.name]
     assert left == []
+
+
+# MATRIX ARRAY
+DMA = ROOT / "tests" / "cases" / "dma" / "small.toml"
+DMA_BUILD = 'build = "build/test_dma_small"'
+DMA_KEYS = {"config", "settings", "command", "bench", "runs", "switches", "resistors", "printed_uniform_percent",
+            "misses", "runs_needed", "runs_simulated", "step_seconds", "workers", "wall_seconds", "commit"}
+EARLIER = '{"earlier": true}'
+
+
+def dma_config(folder, old="", new=""):
+    """Copy of the small matrix-array configuration that builds into folder/build."""
+    text = DMA.read_text().replace(DMA_BUILD, f'build = "{folder / "build"}"')
+    assert str(folder / "build") in text and old in text
+    path = folder / "dma.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def earlier_summary(folder):
+    path = folder / "build" / "summary.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(EARLIER)
+    return path
+
+
+def dma_bench(kit, path):
+    return dma.Bench(settings_module.read(path, "dma"), kit, None, variation.load())
+
+
+def test_small_dma_case_holds_its_bounds():
+    assert cli.dma_bounds(DMA)[1], f"{DMA} does not hold its bounds: run dma-bounds on it with --write"
+
+
+# Each case gives an edit, the text its message must hold, and the key the message should name
+BAD_DMA = {
+    "spaced-size": ('arrays = ["3x4", "4x3"]', 'arrays = ["7 x 13", "4x3"]',
+                    "array size '7 x 13' is not written rows x columns", "estimators.arrays"),
+    "size-without-columns": ('[switches]\narray = "3x4"', '[switches]\narray = "7x"',
+                             "array size '7x' is not written rows x columns", "switches.array"),
+    "one-row": ('[hand]\narray = "4x3"', '[hand]\narray = "1x13"',
+                "array n must be a whole number of at least 2, not 1", "hand.array"),
+    "hand-array-missing": ('[hand]\narray = "4x3"\n', "[hand]\n", "hand.array is missing", "hand.array"),
+    "resistors-array-missing": ('[resistors]\narray = "3x4"\n', "[resistors]\n", "resistors.array is missing",
+                                "resistors.array"),
+    "spread-60": ("spread_percent = [30.0]", "spread_percent = [30.0, 60.0]",
+                  "a resistor spread of 60% puts the half-width", "resistors.spread_percent"),
+    "hand-spread-57.74": ("spread_percent = 30.0", "spread_percent = 57.74",
+                          "a resistor spread of 57.74% puts the half-width", "hand.spread_percent"),
+    "unknown-flavour": ('kinds = ["p_SL"]', 'kinds = ["p_XYZ"]', "kit asap7 has no flavour 'XYZ'", "switches.kinds"),
+    "unknown-polarity": ('[estimators]\narrays = ["3x4", "4x3"]\ndut = "n_R"',
+                         '[estimators]\narrays = ["3x4", "4x3"]\ndut = "q_R"',
+                         "device type 'q_R' is not written n_ or p_ and a flavour", "estimators.dut"),
+    "array-without-bounds": ('arrays = ["3x4", "4x3"]', 'arrays = ["3x4", "4x3", "5x5"]',
+                             "no bounds for the 5x5 array", None),
+}
+
+
+@pytest.mark.parametrize("old, new, message, key", list(BAD_DMA.values()), ids=list(BAD_DMA))
+def test_bad_dma_config_stops_before_any_run_and_keeps_the_summary(tmp_path, old, new, message, key):
+    config = dma_config(tmp_path, old, new)
+    summary = earlier_summary(tmp_path)
+    done = glimmer("dma", "--config", config, "--workers", 2)
+    assert stopped(done, message), done.stderr
+    assert not (tmp_path / "build" / "runs").exists()
+    assert summary.read_text() == EARLIER
+
+
+@pytest.mark.parametrize("old, new, message, key", [
+    pytest.param(*case, id=name)
+    for name, case in BAD_DMA.items() if case[3]])
+def test_bad_dma_config_names_its_key(tmp_path, old, new, message, key):
+    with pytest.raises((ConfigError, KitError, dma.DmaError), match=re.escape(message)) as caught:
+        cli.build_dma(dma_config(tmp_path, old, new), 2)
+    assert key in str(caught.value)
+
+
+def test_dma_array_without_bounds_names_the_file_to_update(tmp_path):
+    config = dma_config(tmp_path, 'arrays = ["3x4", "4x3"]', 'arrays = ["3x4", "4x3", "5x5"]')
+    with pytest.raises(dma.DmaError, match="no bounds for the 5x5 array") as caught:
+        cli.build_dma(config, 2)
+    assert f"--config {config}" in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new", [("spread_percent = [30.0]", "spread_percent = [30.0, 57.73]"),
+                                      ("spread_percent = 30.0", "spread_percent = 57.73")])
+def test_resistor_spread_just_inside_the_positive_limit_is_taken(kit, tmp_path, old, new):
+    assert dma_bench(kit, dma_config(tmp_path, old, new)).cases()
+    with pytest.raises(dma.DmaError, match="57.74%"):
+        dma_bench(kit, dma_config(tmp_path, old, new.replace("57.73", "57.74")))
+
+
+def test_estimator_array_written_twice_is_refused(kit, tmp_path):
+    config = dma_config(tmp_path, 'arrays = ["3x4", "4x3"]', 'arrays = ["3x4", "4x3", "03x4"]')
+    with pytest.raises(dma.DmaError):
+        dma_bench(kit, config)
+
+
+def test_unknown_kit_stops_the_dma_bench(tmp_path):
+    config = dma_config(tmp_path, 'kit = "asap7"', 'kit = "nokit"')
+    done = glimmer("dma", "--config", config, "--workers", 2)
+    assert stopped(done, "kit 'nokit' is not on this machine"), done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_dma_config_is_named(tmp_path):
+    done = glimmer("dma", "--config", tmp_path / "dma.toml", "--workers", 2)
+    assert stopped(done, f"{tmp_path / 'dma.toml'}: file not found"), done.stderr
+
+
+@pytest.mark.parametrize("arguments, environment", [(["--workers", "0"], {}), ([], {"GLIMMER_WORKERS": "0"})])
+def test_no_workers_stops_the_dma_bench(tmp_path, arguments, environment):
+    done = glimmer("dma", "--config", dma_config(tmp_path), *arguments, environment=environment)
+    assert stopped(done, "not a whole number of at least 1"), done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_dma_run_past_its_budget_runs_nothing_and_drops_the_earlier_summary(tmp_path):
+    """The earlier summary is removed once the settings pass, so a run that stops later leaves none behind."""
+    config = dma_config(tmp_path, "dma = 8", "dma = 7")
+    summary = earlier_summary(tmp_path)
+    done = glimmer("dma", "--config", config, "--workers", 2)
+    assert stopped(done, "step dma needs 8 ngspice runs, over its budget of 7"), done.stderr
+    assert not summary.exists()
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_dma_misses_are_printed_and_their_summary_kept(tmp_path):
+    config = dma_config(tmp_path, "ratio = 100.0", "ratio = 1e6")
+    done = glimmer("dma", "--config", config, "--workers", 2)
+    assert done.returncode == 1 and "Traceback" not in done.stderr, done.stderr
+    misses = json.loads((tmp_path / "build" / "summary.json").read_text())["misses"]
+    assert [miss.split(": ", 1)[1].split(" ratio")[0] for miss in misses] == ["switch on", "switch off"]
+    lines = done.stdout.splitlines()
+    assert lines[:-1] == [f"dma: {miss}" for miss in misses]
+    assert json.loads(lines[-1])["misses"] == 2
+
+
+# SMALL MATRIX-ARRAY RUN
+@pytest.fixture(scope="module")
+def small_dma(tmp_path_factory):
+    """One run of the small configuration with its report, over a stand-in summary of an earlier run."""
+    folder = tmp_path_factory.mktemp("small_dma")
+    build = ROOT / settings_module.read(DMA, "dma")["build"]
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "summary.json").write_text(EARLIER)
+    report = folder / "dma.md"
+    done = glimmer("dma", "--config", DMA.relative_to(ROOT), "--workers", 2, "--report", report)
+    path = build / "summary.json"
+    return {"done": done, "build": build, "report": report, "text": path.read_text() if path.is_file() else None}
+
+
+def test_small_dma_passes(small_dma):
+    done = small_dma["done"]
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Traceback" not in done.stderr
+    figures = json.loads(done.stdout.splitlines()[-1])
+    assert figures["runs_needed"] == {"dma": 8} and figures["misses"] == 0
+
+
+def test_small_dma_summary(small_dma):
+    summary = json.loads(small_dma["text"])
+    assert set(summary) == DMA_KEYS
+    assert summary["config"] == "tests/cases/dma/small.toml" and summary["settings"] == "config"
+    assert summary["misses"] == []
+    assert summary["runs_needed"] == {"dma": 8} and summary["workers"] == 2
+    groups = [run["group"] for run in summary["runs"]]
+    assert [groups.count(name) for name in ("estimators", "switches", "resistors", "hand")] == [4, 2, 2, 2]
+    assert summary["printed_uniform_percent"] == {"3x4": 37.5, "4x3": pytest.approx(22.2222)}
+    assert [row["switch"] for row in summary["switches"]] == ["p_SL"]
+    assert [(row["mean_ohm"], row["spread_percent"]) for row in summary["resistors"]] == [(100.0, 30.0)]
+
+
+def test_small_dma_replaces_the_earlier_summary_whole(small_dma):
+    assert "earlier" not in json.loads(small_dma["text"])
+    left = [path for path in small_dma["build"].rglob("*") if ".part" in path.name]
+    assert left == []
+
+
+def test_small_dma_report_names_the_command(small_dma):
+    command = json.loads(small_dma["text"])["command"]
+    assert command == f"python3 -m glimmerdelay dma --config tests/cases/dma/small.toml --report {small_dma['report']}"
+    lines = small_dma["report"].read_text().splitlines()
+    assert lines[0] == f"<!-- Generated by {command}; do not edit. -->"
+    assert lines[-3:] == ["## Misses", "", "None."]
+
+
+# ESTIMATOR BOUNDS
+def test_dma_bounds_write_replaces_only_what_follows_the_marker(tmp_path):
+    config = dma_config(tmp_path, "draws = 2000", "draws = 1000")
+    before = config.read_text()
+    head, old = before.split("# BOUNDS\n")
+    done = glimmer("dma-bounds", "--config", config, "--write")
+    assert done.returncode == 0 and done.stderr == "", done.stderr
+    assert done.stdout.startswith(f"# BOUNDS\n# Written by python3 -m glimmerdelay dma-bounds --config {config} "
+                                  "--write.")
+    after = config.read_text()
+    assert after == head + done.stdout and after.split("# BOUNDS\n")[1] != old
+    again = glimmer("dma-bounds", "--config", config)
+    assert again.returncode == 0 and again.stderr == "", again.stderr
+    assert again.stdout == done.stdout and config.read_text() == after
+
+
+def test_dma_bounds_on_a_stale_file_exits_1_and_changes_nothing(tmp_path):
+    config = dma_config(tmp_path, "draws = 2000", "draws = 1000")
+    before = config.read_text()
+    done = glimmer("dma-bounds", "--config", config)
+    assert done.returncode == 1
+    assert done.stderr == f"dma-bounds: {config} does not hold these bounds; run with --write\n"
+    assert done.stdout.startswith("# BOUNDS\n") and config.read_text() == before
+
+
+def test_dma_bounds_of_a_copied_current_file_are_current(tmp_path):
+    done = glimmer("dma-bounds", "--config", dma_config(tmp_path))
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["--write"]])
+def test_dma_bounds_without_the_marker_is_an_error(tmp_path, arguments):
+    config = dma_config(tmp_path, "# BOUNDS\n", "")
+    before = config.read_text()
+    done = glimmer("dma-bounds", "--config", config, *arguments)
+    assert stopped(done, "have no line '# BOUNDS'"), done.stderr
+    assert config.read_text() == before
+
+
+def test_dma_bounds_without_the_marker_names_the_file(tmp_path):
+    config = dma_config(tmp_path, "# BOUNDS\n", "")
+    done = glimmer("dma-bounds", "--config", config)
+    assert done.returncode == 2 and str(config) in done.stderr, done.stderr
+
+
+def test_dma_bounds_refuses_a_bad_file_by_name(tmp_path):
+    config = dma_config(tmp_path, "quantile = 99.9", "quantile = 100")
+    done = glimmer("dma-bounds", "--config", config, "--write")
+    assert stopped(done, f"{config}: bounds_run.quantile must be below 100, not 100"), done.stderr
+
+
+def test_dma_bounds_table_above_the_marker_is_a_named_error(tmp_path):
+    text = dma_config(tmp_path).read_text()
+    head, tail = text.split("# BOUNDS\n")
+    tables = tail[tail.index("[bounds."):]
+    config = tmp_path / "dma.toml"
+    config.write_text(head + tables + "\n# BOUNDS\n")
+    before = config.read_text()
+    done = glimmer("dma-bounds", "--config", config, "--write")
+    assert stopped(done, str(config)), done.stderr
+    assert config.read_text() == before

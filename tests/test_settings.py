@@ -9,7 +9,7 @@ from glimmerdelay.settings import ConfigError
 
 CASES = ROOT / "tests" / "cases" / "settings"
 KINDS = {"ci": "build", "library": "build", "corners": "corners", "grids": "grids", "budget": "budget", "kit": "kit",
-         "variation": "variation", "devices": "devices"}
+         "variation": "variation", "devices": "devices", "dma": "dma"}
 DROP = object()
 
 
@@ -50,6 +50,11 @@ def test_flavours_may_be_left_out():
     assert settings.check(data, "build", "library.toml") == data
 
 
+def test_dma_bounds_may_be_left_out():
+    data = edited("dma", "bounds", DROP)
+    assert settings.check(data, "dma", "dma.toml") == data
+
+
 # UNKNOWN KEYS
 @pytest.mark.parametrize("name, key", [
     ("ci", "celss"),
@@ -65,6 +70,16 @@ def test_flavours_may_be_left_out():
     ("devices", "table.stepp"),
     ("devices", "budget.tabels"),
     ("devices", "curves.family_steps"),
+    ("dma", "estimator"),
+    ("dma", "nfin"),
+    ("dma", "measure.ideal_ohms"),
+    ("dma", "switch.nfins"),
+    ("dma", "estimators.array"),
+    ("dma", "resistors.spread"),
+    ("dma", "hand.ppb"),
+    ("dma", "budget.dmas"),
+    ("dma", "bounds_run.draw"),
+    ("dma", "bounds.21x21.g0"),
 ])
 def test_unknown_key_fails(name, key):
     refused(name, edited(name, key, 1), re.escape(f"{key} is not a known key"))
@@ -77,6 +92,12 @@ def test_unknown_key_suggests_the_near_one():
 def test_unknown_device_table_key_suggests_the_near_one():
     refused("devices", edited("devices", "budget.tabels", 6),
             r"budget\.tabels is not a known key \(did you mean tables\?\)")
+
+
+@pytest.mark.parametrize("key, near", [("estimator", "estimators"), ("switches.kind", "kinds"),
+                                       ("bounds_run.quantiles", "quantile")])
+def test_unknown_dma_key_suggests_the_near_one(key, near):
+    refused("dma", edited("dma", key, 1), re.escape(f"{key} is not a known key (did you mean {near}?)"))
 
 
 def test_unknown_top_level_table_in_grids_fails():
@@ -112,6 +133,26 @@ def test_missing_key_names_file_and_dotted_key():
     ("devices", "scaling.nfin"),
     ("devices", "shift.tolerance_mv"),
     ("devices", "budget.scaling"),
+    ("dma", "kit"),
+    ("dma", "dut_nfin"),
+    ("dma", "measure"),
+    ("dma", "measure.ideal_ohm"),
+    ("dma", "measure.dc_ppm"),
+    ("dma", "measure.network_ppm"),
+    ("dma", "switch.ratio"),
+    ("dma", "estimators.arrays"),
+    ("dma", "estimators.relative_most"),
+    ("dma", "switches.array"),
+    ("dma", "switches.kinds"),
+    ("dma", "resistors.array"),
+    ("dma", "resistors.spread_percent"),
+    ("dma", "hand.array"),
+    ("dma", "hand.ppm"),
+    ("dma", "budget.dma"),
+    ("dma", "bounds_run"),
+    ("dma", "bounds_run.quantile"),
+    ("dma", "bounds.7x13.sigma_p95_percent"),
+    ("dma", "bounds.13x7.interaction_percent"),
 ])
 def test_missing_key_fails(name, key):
     refused(name, edited(name, key, DROP), re.escape(f"{key} is missing"))
@@ -126,6 +167,13 @@ def test_missing_key_fails(name, key):
     ("grids", "slew.probe_ps"),
     ("devices", "flavours"),
     ("devices", "playback.length_sigmas"),
+    ("dma", "estimators.arrays"),
+    ("dma", "estimators.gate"),
+    ("dma", "switches.kinds"),
+    ("dma", "resistors.mean_ohm"),
+    ("dma", "resistors.spread_percent"),
+    ("dma", "bounds_run.relative"),
+    ("dma", "bounds.21x21.g0_percent"),
 ])
 def test_empty_list_fails(name, key):
     refused(name, edited(name, key, []), re.escape(f"{key} must not be empty"))
@@ -141,13 +189,18 @@ def test_empty_kit_table_fails(key):
     refused("kit", edited("kit", key, {}), re.escape(f"{key} defines no"))
 
 
+def test_dma_bounds_without_an_array_fail():
+    refused("dma", edited("dma", "bounds", {}), "bounds defines no array")
+
+
 def test_empty_sigma_table_fails():
     refused("variation", edited("variation", "sigma_vth_mv_per_fin", {}), "sigma_vth_mv_per_fin defines no model")
 
 
 @pytest.mark.parametrize("name, key", [("ci", "kit"), ("ci", "build"), ("ci", "budget"), ("corners", "tt_0p70v.process"),
                                        ("kit", "asap7.lef"), ("kit", "asap7.flavours.R"), ("devices", "kit"),
-                                       ("devices", "process"), ("devices", "build")])
+                                       ("devices", "process"), ("devices", "build"), ("dma", "build"),
+                                       ("dma", "estimators.dut"), ("dma", "switches.array"), ("dma", "hand.array")])
 def test_empty_string_fails(name, key):
     refused(name, edited(name, key, ""), re.escape(f"{key} must not be empty"))
 
@@ -163,6 +216,8 @@ def test_empty_name_in_a_list_fails(key):
     ("ci", "corners", ["tt_0p70v", "tt_0p70v"]),
     ("library", "flavours", ["R", "L", "R"]),
     ("devices", "flavours", ["R", "SL", "R"]),
+    ("dma", "estimators.arrays", ["7x13", "13x7", "7x13"]),
+    ("dma", "switches.kinds", ["p_SL", "p_SL"]),
 ])
 def test_duplicate_entry_fails(name, key, value):
     refused(name, edited(name, key, value), f'{key} lists "{value[0]}" twice')
@@ -295,6 +350,90 @@ LIMITS = [
     ("devices", "budget.tables", -1, False),
     ("devices", "budget.tables", 0, True),
     ("devices", "budget.curves", 1.5, False),
+    ("dma", "temp", -273.15, False),
+    ("dma", "temp", -273.14, True),
+    ("dma", "length_nm", 0, False),
+    ("dma", "length_nm", 1e-3, True),
+    ("dma", "dut_nfin", 0, False),
+    ("dma", "dut_nfin", 1, True),
+    ("dma", "dut_nfin", 1.5, False),
+    ("dma", "measure.frequency_hz", 0, False),
+    ("dma", "measure.frequency_hz", 1e-3, True),
+    ("dma", "measure.ideal_ohm", [0, 1e12], False),
+    ("dma", "measure.ideal_ohm", [1e-6, 1e12], True),
+    ("dma", "measure.ideal_ohm", [1e12, 1e-3], False),
+    ("dma", "measure.ideal_ohm", [1e-3, 1e-3], False),
+    ("dma", "measure.ideal_ohm", [1e-3, 1.001e-3], True),
+    ("dma", "measure.ideal_ohm", [1e-3], False),
+    ("dma", "measure.ideal_ohm", [1e-3, 1.0, 1e12], False),
+    ("dma", "measure.dc_mv", 0, False),
+    ("dma", "measure.dc_mv", 1e-3, True),
+    ("dma", "measure.dc_ppm", 0, False),
+    ("dma", "measure.dc_ppm", 1e-3, True),
+    ("dma", "measure.dc_sigma_percent", 0, False),
+    ("dma", "measure.dc_sigma_percent", 1e-3, True),
+    ("dma", "measure.network_ppm", 0, False),
+    ("dma", "measure.network_ppm", 1e-3, True),
+    ("dma", "switch.nfin", 0, False),
+    ("dma", "switch.nfin", 1, True),
+    ("dma", "switch.nfin", 140.0, False),
+    ("dma", "switch.ratio", 1, False),
+    ("dma", "switch.ratio", 1.001, True),
+    ("dma", "estimators.gate", [0.0, 0.5], False),
+    ("dma", "estimators.gate", [1e-3, 0.5], True),
+    ("dma", "estimators.gate", [0.6, 0.5], False),
+    ("dma", "estimators.gate", [0.5, 0.5], False),
+    ("dma", "estimators.gate", [0.5, 0.6], True),
+    ("dma", "estimators.relative_most", 0, False),
+    ("dma", "estimators.relative_most", 1e-3, True),
+    ("dma", "switches.gate", [0.8, 0.2], False),
+    ("dma", "switches.gate", [0.2, 0.8], True),
+    ("dma", "resistors.gate", [-0.8], False),
+    ("dma", "resistors.mean_ohm", [0.0, 100.0], False),
+    ("dma", "resistors.mean_ohm", [1e-3, 100.0], True),
+    ("dma", "resistors.mean_ohm", [100.0, 70.0], False),
+    ("dma", "resistors.mean_ohm", [70.0, 100.0], True),
+    ("dma", "resistors.spread_percent", [-0.1, 10.0], False),
+    ("dma", "resistors.spread_percent", [0.0, 10.0], True),
+    ("dma", "resistors.spread_percent", [10.0, 100.1], False),
+    ("dma", "resistors.spread_percent", [10.0, 100.0], True),
+    ("dma", "resistors.spread_percent", [20.0, 10.0], False),
+    ("dma", "resistors.spread_percent", [10.0, 10.0], False),
+    ("dma", "hand.gate", 0, False),
+    ("dma", "hand.gate", 1e-3, True),
+    ("dma", "hand.mean_ohm", 0, False),
+    ("dma", "hand.mean_ohm", 1e-3, True),
+    ("dma", "hand.spread_percent", -0.1, False),
+    ("dma", "hand.spread_percent", 0, True),
+    ("dma", "hand.spread_percent", 100.1, False),
+    ("dma", "hand.spread_percent", 100, True),
+    ("dma", "hand.ppm", 0, False),
+    ("dma", "hand.ppm", 1e-3, True),
+    ("dma", "budget.dma", -1, False),
+    ("dma", "budget.dma", 0, True),
+    ("dma", "budget.dma", 40.0, False),
+    ("dma", "bounds_run.seed", -1, False),
+    ("dma", "bounds_run.seed", 0, True),
+    ("dma", "bounds_run.draws", 1, False),
+    ("dma", "bounds_run.draws", 2, True),
+    ("dma", "bounds_run.draws", 10000.0, False),
+    ("dma", "bounds_run.quantile", 49.9, False),
+    ("dma", "bounds_run.quantile", 50, True),
+    ("dma", "bounds_run.quantile", 100, False),
+    ("dma", "bounds_run.quantile", 99.99, True),
+    ("dma", "bounds_run.relative", [0.0, 0.1], False),
+    ("dma", "bounds_run.relative", [1e-3, 0.1], True),
+    ("dma", "bounds_run.relative", [0.05, 0.2], False),
+    ("dma", "bounds_run.relative", [0.05, 0.1999], True),
+    ("dma", "bounds_run.relative", [0.1, 0.05], False),
+    ("dma", "bounds.21x21.relative", [0.0, 0.05, 0.1], False),
+    ("dma", "bounds.21x21.relative", [0.025, 0.05, 0.2], False),
+    ("dma", "bounds.21x21.relative", [0.025, 0.05, 0.1999], True),
+    ("dma", "bounds.21x21.relative", [0.05, 0.025, 0.1], False),
+    ("dma", "bounds.21x21.g0_percent", [-1e-4, 0.0147, 0.0573], False),
+    ("dma", "bounds.21x21.g0_percent", [0.0, 0.0147, 0.0573], True),
+    ("dma", "bounds.13x7.sigma_p95_percent", [7.188, -7.3461, 7.7609], False),
+    ("dma", "bounds.13x7.interaction_p95_percent", [-1e-4, 1.0, 2.0], False),
 ]
 
 
@@ -365,9 +504,55 @@ def test_device_range_message(key, value, message):
     ("devices", "scaling.nfin", [1, True]),
     ("devices", "budget.tables", 6.0),
     ("devices", "budget", 6),
+    ("dma", "kit", ["asap7"]),
+    ("dma", "temp", "25 C"),
+    ("dma", "dut_nfin", True),
+    ("dma", "measure", 1.0),
+    ("dma", "measure.ideal_ohm", 1e-3),
+    ("dma", "measure.ideal_ohm", [1e-3, "1e12"]),
+    ("dma", "measure.frequency_hz", float("inf")),
+    ("dma", "switch.on", "1.0 V"),
+    ("dma", "switch.off", float("nan")),
+    ("dma", "estimators.arrays", "7x13"),
+    ("dma", "estimators.arrays", ["7x13", 21]),
+    ("dma", "estimators.dut", 1),
+    ("dma", "estimators.gate", 0.8),
+    ("dma", "switches.array", ["21x21"]),
+    ("dma", "switches.kinds", "p_SL"),
+    ("dma", "resistors.spread_percent", 30.0),
+    ("dma", "resistors.mean_ohm", [70.0, "100 Ohm"]),
+    ("dma", "hand.gate", "0.8"),
+    ("dma", "hand.spread_percent", [30.0]),
+    ("dma", "budget.dma", True),
+    ("dma", "budget", 40),
+    ("dma", "bounds_run.seed", 1.0),
+    ("dma", "bounds_run.draws", True),
+    ("dma", "bounds", 1),
+    ("dma", "bounds.21x21", [0.025]),
+    ("dma", "bounds.21x21.relative", 0.025),
 ])
 def test_wrong_type_fails(name, key, value):
     refused(name, edited(name, key, value), re.escape(key) + r".* must be")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("resistors.spread_percent", [10.0, 100.1], "resistors.spread_percent[1] must be at most 100, not 100.1"),
+    ("hand.spread_percent", -0.1, "hand.spread_percent must be at least 0, not -0.1"),
+    ("measure.ideal_ohm", [1e12, 1e-3], "measure.ideal_ohm must increase strictly, but 0.001 follows 1000000000000.0"),
+    ("bounds_run.quantile", 100, "bounds_run.quantile must be below 100, not 100"),
+    ("bounds_run.relative", [0.05, 0.2], "bounds_run.relative[1] must be below 0.2, not 0.2"),
+])
+def test_dma_limit_message(key, value, message):
+    with pytest.raises(ConfigError) as caught:
+        settings.check(edited("dma", key, value), "dma", "dma.toml")
+    assert str(caught.value) == f"dma.toml: {message}"
+
+
+# A bound is read from its table by position, so a table whose lists differ in length is garbled.
+@pytest.mark.parametrize("key", ["g0_percent", "sigma_p95_percent"])
+def test_dma_bounds_lists_of_unequal_length_fail(key):
+    data = edited("dma", f"bounds.7x13.{key}", good("dma")["bounds"]["7x13"][key][:2])
+    refused("dma", data, re.escape(f"bounds.7x13.{key}"))
 
 
 def test_bool_message_says_true():

@@ -8,8 +8,8 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench and writes `reports/devices.md`, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`) and the device bench, runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
+| `make library` | Runs the device bench and the matrix array and writes `reports/devices.md` and `reports/dma.md`, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench and the matrix array, runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
 
 `make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel, a whole number of at least 1 (the default is one per core).
 
@@ -31,6 +31,10 @@ budget = "ci"                                     # a section of config/budget.t
 
 `config/variation.toml` holds the base seed and the mismatch sigmas of the variation scheme: a threshold sigma per fin for each device model and a gate-length sigma. The kit ships no mismatch data, so these sigmas are assumptions.
 
+## Device matrix array
+
+`python3 -m glimmerdelay dma --config config/dma.toml [--settings DIR] [--workers N] [--report FILE]` simulates the device matrix array of the Hiroshima DMA paper: n chains of m single-fin DUTs with the variation scheme's draws, joined by connecting transistors. It estimates the mean and standard deviation of the DUTs' conductance from G_on and G_off, and compares them with the DUTs' own gds. It also compares real connecting transistors with ideal ones, adds series resistors, and checks G against DC runs and hand values. A figure past its bound is printed and the command exits 1. `make dma` runs it with the report `reports/dma.md`. `python3 -m glimmerdelay dma-bounds --config config/dma.toml --write` draws the exact network to set the estimator bounds, and writes them at the end of that file. Without `--write` it exits 1 when the file holds other bounds. The method is in the note Device matrix array and the derivation in the note Matrix-array estimators, both under `doc/`.
+
 ## Tools the project needs
 
 | Tool | Use |
@@ -46,12 +50,12 @@ budget = "ci"                                     # a section of config/budget.t
 
 | Path | Content |
 |---|---|
-| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, arcs, NLDM tables, Liberty and Verilog writers, reports, the pending-list check |
+| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
-| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench and the variation sigmas |
+| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench, the matrix array with its bounds, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
 | `lib/` | a small committed Liberty sample |
 | `reports/` | short reports, each naming the run that made it |
-| `doc/` | method notes and the design review table |
+| `doc/` | method notes, the matrix-array derivation and the design review table |
 | `tests/` | pytest cases, with inputs we wrote in `tests/cases/` |

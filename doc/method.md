@@ -68,7 +68,7 @@ BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain 
 
 ## Planted faults
 
-Three deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. The three faults of the later parts wait in `signoff/pending` for the parts they guard.
+Five deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). The fault of the later parts waits in `signoff/pending` for the part it guards.
 
 ## Run budgets
 

@@ -1,0 +1,48 @@
+# Device matrix array
+
+The matrix array follows the Hiroshima DMA paper (sections 2 and 3). It holds n chains in parallel between a left terminal `a` and a right terminal `b`, each a series of m single-fin DUTs gated by one node `g`. Connecting transistors join the nodes of the same column boundary in adjacent rows. With them on (the matrix state) the array is m parallel groups of n DUTs in series, and with them off (the parallel state) it is n chains of m DUTs. An array is written rows x columns, so 7x13 is n = 7 chains of m = 13 DUTs. The estimators and their derivation are in the note Matrix-array estimators.
+
+## Netlist
+
+`glimmerdelay/dma.py` writes the array, and `decks/dma.sp` runs it.
+
+| Element | Name | Nodes |
+|---|---|---|
+| DUT in row i, column j | `N{i}_{j}` | drain on the left boundary (or its resistor), source on the right one, gate `g`, bulk 0 |
+| series resistor | `RD{i}_{j}` | from the left boundary to the DUT's drain |
+| ideal connecting switch | `RS{i}_{k}` | boundary k of rows i and i + 1, value `rswitch` |
+| real connecting switch | `NS{i}_{k}` | the same nodes, gate `s` |
+
+Boundary 0 is `a` and boundary m is `b` in every row. The other boundaries are `c{i}_{k}`. Each DUT carries the variation scheme's draw named `dma{n}x{m}/{i}_{j}/0`, so every gate voltage, switch and resistor case of one array size sees the same DUTs. A pfet DUT has its gate at -Vg.
+
+## Measurement
+
+Both terminals sit at 0 V DC, so every DUT is biased at Vds = 0 and Vgs = Vg. After the matrix-state operating point the run prints the gds of every DUT with 13 significant digits, which is the known population. An AC analysis at 1 Hz drives the left terminal with 1 V, and the run prints the real part of the current at each terminal, G_left and G_right. Ideal switches are resistors of 1 mOhm, changed to 1 TOhm with `alterparam` and `reset` for the parallel state. Real switches change state through their gate source.
+
+We take G = (G_left + 2 G_right) / 3 in both states. A conductance g from an internal node to AC ground, at the share V of the drive, adds g V^2 to the left current and takes g V (1 - V) from the right one, so this weighting cancels a shunt over a linear profile of V along the chains. The gate tunnelling of real switches and, far more weakly, of the DUTs is such a shunt. It is equal in the two states only where the switches are ideal.
+
+Each run with ideal switches also makes the DC check. It sets the left terminal to +0.5 mV and the right to -0.5 mV, then the reverse, and takes G as the central difference of the left current over 2 mV in both states. The central difference cancels the first-order bias effect along a chain and any offset current. The DC conductances are set against the left AC conductances, and the sigma estimated from them against the AC one.
+
+## Connecting transistors
+
+A real switch is an SLVT device of 140 fins whose own gds must be at least 100 times the DUTs' mean gds when on and at most a hundredth of it when off. Both ratios are printed from the switch's operating point and bound in every run of the study's switch. The ratios against the strongest and the weakest DUT are reported beside them. At 0.20 V no switch of this kind can be a hundredth of the weakest DUT, whose gds lies far below the mean (s near 1), and still be 100 times the strongest at 0.80 V.
+
+We use a pfet with its gate at -1.0 V when on and +0.2 V when off. The nfet held at 1.0 V and -0.2 V meets the same ratios, but its gate tunnelling is about 40 times the pfet's. On the 21 x 21 n_R array at 0.20 V its DC gate current drives the centre of the array to 670 mV, and at 0.80 V its shunt is 25 times G_on - G_off. The nfet is kept in the switch comparison so that the reason stays visible. The pfet's gate current still moves the internal nodes by about 2 mV at 0.20 V, so real switches never bias the DUTs at exactly Vds = 0. The figures are in the matrix-array report.
+
+## Series resistors
+
+A resistor on the drain side of each DUT has the mean R and a uniform spread whose standard deviation is a share p of the mean, R (1 + sqrt(3) p u) with u uniform in [-1, 1]. The draw u of each position is named `dma{n}x{m}/R{i}_{j}` and is shared by every mean and share, so the cases differ only in scale. A share must lie from 0 to 100%, and a share at or above 1/sqrt(3) (57.7%) is refused because it would give resistors at or below 0 Ohm.
+
+## Bounds
+
+| Figure | Bound |
+|---|---|
+| g0 against the population's mean, sigma against its sample deviation and against its residual deviation, with ideal switches | the largest 99.9th percentile from `dma-bounds` up to the smallest tabulated s at or above the population's own |
+| population's relative deviation at an estimator point | at most 0.1 |
+| DC check against AC, each state | 1000 ppm |
+| sigma from the DC check against sigma from AC | 0.1% |
+| G of every run with ideal switches against the network of its printed gds and resistors, each state | 100 ppm |
+| uniform 7x13 array with 100 Ohm resistors against n / (m (1/g + R)), each state | 100 ppm |
+| study switch's gds against the DUTs' mean gds | at least 100 times on, at most a hundredth off |
+
+The residual deviation is that of the gds after its row and column means are taken out, with (n - 1)(m - 1) degrees of freedom. It is what the variance estimator sees, so its bound is several times tighter than that of the sample deviation. The bounds are percentiles of normal draws, so a correct estimator misses one on about one point in a thousand, and more often where the real gds is skewed. Real-switch estimates are reported against ideal ones and are not bound.
