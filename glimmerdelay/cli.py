@@ -115,19 +115,25 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     return summary
 
 
-def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
-    """Device bench of a configuration: tables under its build folder, a summary, and the report where asked."""
-    bench_settings = settings.read(config_path, "devices")
+def bench_setup(kind, config_path, worker_count, report, config):
+    """Settings, kit, variation scheme, build folder, command line and runner of a device or matrix-array bench."""
+    bench_settings = settings.read(config_path, kind)
     kit = kit_module.load(bench_settings["kit"], config)
     scheme = variation.load(Path(config) / "variation.toml")
     build = ROOT / bench_settings["build"]
-    command = f"python3 -m glimmerdelay devices --config {Path(config_path).as_posix()}"
+    command = f"python3 -m glimmerdelay {kind} --config {Path(config_path).as_posix()}"
     if Path(config).resolve() != CONFIG:
         command += f" --settings {Path(config).as_posix()}"
     if report:
         command += f" --report {Path(report).as_posix()}"
-
     runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count)
+    return bench_settings, kit, scheme, build, command, runner
+
+
+def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
+    """Device bench of a configuration: tables under its build folder, a summary, and the report where asked."""
+    bench_settings, kit, scheme, build, command, runner = bench_setup("devices", config_path, worker_count, report,
+                                                                      config)
     bench = devices.Bench(bench_settings, kit, runner, scheme)
     (build / "summary.json").unlink(missing_ok=True)
     started = time.time()
@@ -164,17 +170,7 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
 
 def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
     """Matrix-array runs of a configuration: a summary under its build folder, and the report where asked."""
-    dma_settings = settings.read(config_path, "dma")
-    kit = kit_module.load(dma_settings["kit"], config)
-    scheme = variation.load(Path(config) / "variation.toml")
-    build = ROOT / dma_settings["build"]
-    command = f"python3 -m glimmerdelay dma --config {Path(config_path).as_posix()}"
-    if Path(config).resolve() != CONFIG:
-        command += f" --settings {Path(config).as_posix()}"
-    if report:
-        command += f" --report {Path(report).as_posix()}"
-
-    runner = Runner(build, kit.osdi(), dma_settings["budget"], workers=worker_count)
+    dma_settings, kit, scheme, build, command, runner = bench_setup("dma", config_path, worker_count, report, config)
     bench = dma.Bench(dma_settings, kit, runner, scheme, shown(config_path))
     (build / "summary.json").unlink(missing_ok=True)
     started = time.time()
@@ -435,18 +431,11 @@ def main(argv=None):
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
                 count = workers(os.environ["GLIMMER_WORKERS"], "GLIMMER_WORKERS")
-        if arguments.command == "devices":
-            summary = build_devices(arguments.config, count, arguments.report, Path(arguments.settings))
+        if arguments.command in ("devices", "dma"):
+            build = build_devices if arguments.command == "devices" else build_dma
+            summary = build(arguments.config, count, arguments.report, Path(arguments.settings))
             for miss in summary["misses"]:
-                print(f"devices: {miss}")
-            print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
-                              "misses": len(summary["misses"])}))
-            if summary["misses"]:
-                return 1
-        elif arguments.command == "dma":
-            summary = build_dma(arguments.config, count, arguments.report, Path(arguments.settings))
-            for miss in summary["misses"]:
-                print(f"dma: {miss}")
+                print(f"{arguments.command}: {miss}")
             print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
                               "misses": len(summary["misses"])}))
             if summary["misses"]:

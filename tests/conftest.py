@@ -42,3 +42,11 @@ def ci_build():
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make ci-library first")
     return json.loads(path.read_text())
+
+
+def bench_summary(build, command):
+    """Summary of a bench build that make test runs before pytest."""
+    path = ROOT / build / "summary.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run {command} first (make test does)")
+    return json.loads(path.read_text())

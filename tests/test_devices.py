@@ -1,10 +1,9 @@
-import json
 import math
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_summary
 from glimmerdelay import arcs, devices, nldm, settings, spice, variation
 from glimmerdelay.devices import DeviceError, DeviceType
 
@@ -376,10 +375,7 @@ def test_figure_just_inside_its_bound_is_no_miss(edit):
 # BENCH RUNS
 @pytest.fixture(scope="module")
 def summary():
-    path = ROOT / CONFIG["build"] / "summary.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run the device bench first (make test does)")
-    return json.loads(path.read_text())
+    return bench_summary(CONFIG["build"], "the device bench")
 
 
 def test_playback_of_every_table_within_bounds(summary):

@@ -1,10 +1,9 @@
-import json
 import math
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_summary
 from glimmerdelay import cli, dma, settings, spice, variation
 from glimmerdelay.dma import Array, DmaError
 
@@ -415,10 +414,7 @@ def test_failed_ac_run_is_an_error(kit, tmp_path):
 # BENCH RUNS
 @pytest.fixture(scope="module")
 def summary():
-    path = ROOT / CONFIG["build"] / "summary.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run the matrix-array bench first (make test does)")
-    return json.loads(path.read_text())
+    return bench_summary(CONFIG["build"], "the matrix-array bench")
 
 
 def test_bench_has_no_miss(summary):
