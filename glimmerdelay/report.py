@@ -7,6 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .devices import CHARGES, METHODS  # noqa: E402
+from .dma import bound  # noqa: E402
 from .files import write_whole, write_with  # noqa: E402
 
 def method_names(config):
@@ -79,15 +80,20 @@ def error_table(errors):
     return lines
 
 
+def committed(summary):
+    state = summary["commit"]
+    text = "outside a git checkout" if state is None else f"at commit {state['commit']}"
+    if state and state["changed"]:
+        text += f" with changes to {', '.join(state['changed'])}"
+    return text
+
+
 def write_devices(path, summary, curves):
     """Device report: thresholds, shift check, playback and nfin scaling, with the command and commit."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     gate_plot, drain_plot = (Path(f"{path.with_suffix('')}_{kind}.png") for kind in ("idvg", "idvd"))
-    state = summary["commit"]
-    commit = "outside a git checkout" if state is None else f"at commit {state['commit']}"
-    if state and state["changed"]:
-        commit += f" with changes to {', '.join(state['changed'])}"
+    commit = committed(summary)
     config = summary["bench"]
     names = method_names(config)
     lines = [
@@ -168,14 +174,6 @@ def write_devices(path, summary, curves):
 
 
 # MATRIX ARRAY
-def committed(summary):
-    state = summary["commit"]
-    text = "outside a git checkout" if state is None else f"at commit {state['commit']}"
-    if state and state["changed"]:
-        text += f" with changes to {', '.join(state['changed'])}"
-    return text
-
-
 def signed(value, digits=3):
     return "n/a" if value is None else f"{value:+.{digits}f}"
 
@@ -332,6 +330,5 @@ def write_dma(path, summary):
 
 
 def bound_text(config, run, name):
-    from .dma import bound
     limit = bound(config["bounds"], run["array"], run["population_relative"], name)
     return "none" if limit is None else f"{limit:g}"
