@@ -1,7 +1,11 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-WORKERS ?=
+export GLIMMER_WORKERS
+
+ifeq ($(origin WORKERS),command line)
+$(error WORKERS is not read; set GLIMMER_WORKERS=N, which make and python3 -m glimmerdelay both take)
+endif
 
 .PHONY: library devices dma test ci-library ci-devices ci-dma install bench
 
@@ -14,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # MAIN JOB
 library: devices dma
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/library.toml
+	$(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
 	signoff run signoff/library.toml; status=$$?; \
@@ -22,21 +26,21 @@ library: devices dma
 		--out reports/library_0p70v.md; exit $$status
 
 devices: install
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml \
+	$(PY) -m glimmerdelay devices --config config/devices.toml \
 		--report reports/devices.md
 
 dma: install
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay dma --config config/dma.toml --report reports/dma.md
+	$(PY) -m glimmerdelay dma --config config/dma.toml --report reports/dma.md
 
 # WHAT CI RUNS
 ci-library: install
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay library --config config/ci.toml
+	$(PY) -m glimmerdelay library --config config/ci.toml
 
 ci-devices: install
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay devices --config config/devices.toml
+	$(PY) -m glimmerdelay devices --config config/devices.toml
 
 ci-dma: install
-	$(if $(WORKERS),GLIMMER_WORKERS=$(WORKERS)) $(PY) -m glimmerdelay dma --config config/dma.toml
+	$(PY) -m glimmerdelay dma --config config/dma.toml
 
 test: ci-library ci-devices ci-dma
 	$(PY) -m pytest -q tests

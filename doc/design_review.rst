@@ -480,3 +480,88 @@ Before the matrix array was built to the plan, a first run showed the plan's con
      - ``test_conductances_by_hand_on_a_two_by_three_array``, ``test_every_dut_draw_has_its_own_name``
 
 Checked and found sound by the reviewer: the second-order expansion and both derived estimators (the exact network over the prediction is 1.0006 at s = 0.01 and 1.02 at s = 0.1), g0 as an estimate of the sample mean, the 4.8%, 15.4% and 7.1% errors of the printed equation (1) on uniform arrays, AC against the closed-form network of the printed gds with ideal switches (G within 5e-6, G_on - G_off within 7e-5), ``alterparam`` with ``reset``, 13 printed digits, the uniform resistor draw and its refusal at a spread of 1/sqrt(3), and common draws across gate voltages, switches and resistor cases. The nfet switch's failure was reproduced (+227% at 0.80 V, 0.66 V on the internal nodes at 0.20 V).
+
+Repair of the device and matrix-array benches
+----------------------------------------------
+
+A reading of the device bench, the variation scheme and the matrix array, with each case run in a scratch copy, found checks that passed a wrong result, and a probe of bad input found errors that lost earlier results or named no file. Each case was fixed at its cause and kept as a test. No bound was widened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - An estimator that drops G_off (``g0 = m G_on / n``), with its bounds written afresh by ``dma-bounds``, passed the bench and every matrix-array test. A uniform array has G_on = G_off and cannot tell, and the planning limits of the bounds test (0.5% for g0 of 7x13 and 13x7, sigma up to 20%) were not the plan's.
+     - high
+     - g0 and sigma worked by hand on a 2 x 3 array of unequal conductances. The mean g0 error over the bound draws must be zero within four standard errors at s = 0.025 and 0.05, where the fault is off by -s^2 (m - 1) / (n m). The planning limits are now the architecture's figures only: g0 below 0.1% and sigma about 3% for 21x21, sigma about 8.5% for 7x13, each within 10%.
+     - ``test_estimators_by_hand_on_a_two_by_three_array``, ``test_mean_g0_error_over_the_bound_draws_is_zero``, ``test_bounds_match_the_planning_figures``
+   * - R2
+     - The DC check allowed 1000 ppm in each state while G_on - G_off is 330 ppm of G_on on 21x21 at 0.80 V, and its sigma figure was made only where the DC G_on lay above the DC G_off, so the check vanished when the DC error was largest.
+     - high
+     - The DC G_on - G_off is set against the AC one on every varied run with ideal switches (0.2%, a tenth of a percent of sigma), a missing figure is a miss, and a DC G_on at or below the DC G_off is a miss of its own. On an estimator run each state must also agree within the run's g0 bound.
+     - ``test_dc_g_on_at_or_below_dc_g_off_is_a_miss``, ``test_dc_difference_missing_from_a_varied_run_is_a_miss``, ``test_dc_check_of_an_estimator_run_is_held_to_its_g0_bound``
+   * - R3
+     - ``spice.parse`` read ``nan`` as a value, ``dma.read`` checked only the gds, and every gate was written ``abs(x) > limit``, which is false for NaN. The device bench took its worst errors with ``max``, which drops a NaN.
+     - high
+     - ``parse`` refuses a value that is not finite and names the folder, ``dma.read`` refuses any such value and names the run, and every gate of both benches fails on a missing or non-finite figure.
+     - ``test_value_that_is_not_finite_fails``, ``test_read_refuses_any_value_that_is_not_finite_and_names_the_run``, ``test_nan_figure_is_a_miss`` (both benches), ``test_worse_of_two_errors_keeps_a_nan``
+   * - R4
+     - The strict expected failure of the 13x7 exact draw stopped at its sigma figure, so a variance divided by m n (residual error -10.4% against 2.36%) still failed as expected.
+     - medium
+     - Each figure of each array is its own test case, and only the 13x7 sigma figure is the listed miss.
+     - ``test_estimators_on_the_exact_network_within_the_recorded_bounds``, ``glimmer:dma:exact_draw_13x7``
+   * - R5
+     - The bench asked only that bounds exist, so with the bound run's quantile changed to 50 it exited 0 while ``dma-bounds`` called the bounds stale.
+     - medium
+     - The bench recomputes the bounds from ``bounds_run`` before any run and refuses settings that do not hold them.
+     - ``test_bad_dma_config_stops_before_any_run_and_keeps_the_summary[stale-bounds]``
+   * - R6
+     - The 3-sigma shift test asked only for a fall 2% slower, so a shift ten times too small passed.
+     - medium
+     - The expected slowdown is worked from the table current of the shifted pair, and the bound lies between it and those of half and twice the shift.
+     - ``test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v``, ``test_fall_slowdown_by_hand_of_a_subthreshold_pair``
+   * - R7
+     - The constant-current criterion was stored as 352.5 nA for L = 20 nm, and the report wrote its width and length as fixed text.
+     - low
+     - 100 nA and the fin width are stored, the criterion follows the configured length, the width is checked against 2 hfin + tfin of the model cards, and the report text comes from the settings.
+     - ``test_constant_current_is_100_na_times_fin_width_over_length``, ``test_fin_width_is_2_hfin_plus_tfin_of_every_model_card``, ``test_report_gives_the_configured_criterion``
+   * - R8
+     - Figures in the pending list and the notes came from runs not kept, and the 80 mV model-vth bound was set from the run it gates.
+     - medium
+     - The skew row is made by a test on table gds realisations, the bulk and leakage figures by tests of their own, the asinh comparison and the switch claim are removed, and the model-vth bound is a third of the model's vth, the share under which twice, half and the negative of any passing threshold fail.
+     - ``test_bounds_hold_over_realisations_of_single_fin_gds`` (``glimmer:dma:bound_skew``), ``test_source_bulk_voltage_stays_within_the_playback_bounds``, ``test_drain_terminal_current_exceeds_the_channel_current_below_the_floor``, ``test_threshold_against_the_model_vth_catches_a_factor_of_two_or_a_sign``
+   * - R9
+     - Both benches deleted their summary before the run, and a missing variation sigma or a budget below the run count stopped them after it, losing the earlier result. The budget error named no file.
+     - medium
+     - The sigma of every varied DUT model and the run count of every step are checked with the settings. A bench replaces its summary and tables only once every run has passed, and a budget error names the file and key.
+     - ``test_dma_without_the_sigma_of_its_dut_model_stops_before_any_run_and_keeps_the_summary``, ``test_bad_dma_config_stops_before_any_run_and_keeps_the_summary[budget]``, ``test_device_budget_past_its_count_stops_before_any_run_and_keeps_the_summary``
+   * - R10
+     - A matrix-array gate of 5.0 V was accepted and the run was still going after 300 s.
+     - medium
+     - Every DUT and switch gate must lie on the gate axis of the device tables named by ``devices``, and the DC span on their drain axis, before any run. The device bench's own sweep ranges have no such limit, because the kit states no safe bias, and stand in ``signoff/pending`` as ``glimmer:devices:bias_limit``.
+     - ``test_bad_dma_config_stops_before_any_run_and_keeps_the_summary[gate-5V]`` and its neighbours, ``test_dma_gate_just_inside_the_tables_is_taken``
+   * - R11
+     - A build folder that could not be written gave a PermissionError traceback and exit 1, the code of a figure past its bound.
+     - medium
+     - The runner turns a failed folder or file write into a write error naming the path, and every command exits 3 for it.
+     - ``test_file_in_place_of_a_folder_fails_to_write``, ``test_refused_run_folder_fails_to_write``, ``test_dma_build_folder_that_cannot_be_written_is_named_with_its_own_exit_code``
+   * - R12
+     - Cross-section errors of the device settings and an unknown flavour named neither file nor key.
+     - low
+     - The device bench names its settings file and key in every error, as the matrix array does.
+     - ``test_bench_settings_error_names_the_file_and_the_key``
+   * - R13
+     - ``*:dma:study`` and ``gl*:arcs2:x`` were taken as pending rows, so a pattern in NAME covered the project's own rows.
+     - medium
+     - A NAME pattern that matches the project's name is refused.
+     - ``test_own_key_with_a_star_fails``
+   * - R14
+     - A killed build left ``.part`` run folders for good, and ``WORKERS=N`` was read by make but not by the Python commands.
+     - low
+     - A ``.part`` folder carries its host and process, and the next build on that host removes it once the process has gone. ``GLIMMER_WORKERS`` is the one name, and make refuses ``WORKERS`` on its command line.
+     - ``test_part_folders_of_ended_builds_are_removed``, ``test_no_workers_stops_the_dma_bench``

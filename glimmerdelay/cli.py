@@ -18,6 +18,7 @@ from .spice import Runner, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config"
 STEPS = ("prepass", "tables", "leakage")
+WRITE_FAILED = 3        # exit code of a file or folder that cannot be written; 1 is a figure past its bound
 
 
 def requests(build_settings):
@@ -91,7 +92,8 @@ def build_library(config_path, worker_count=None, config=CONFIG):
 
     # A summary of an earlier build would be read beside this build's Liberty if it stopped part way
     (build / "summary.json").unlink(missing_ok=True)
-    runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count)
+    runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count,
+                    source=f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}")
     started = time.time()
     for spot in spots:
         characteriser = nldm.Characteriser(kit, spot, runner, grids)
@@ -126,7 +128,8 @@ def bench_setup(kind, config_path, worker_count, report, config):
         command += f" --settings {Path(config).as_posix()}"
     if report:
         command += f" --report {Path(report).as_posix()}"
-    runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count)
+    runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count,
+                    source=f"{shown(config_path)}: budget")
     return bench_settings, kit, scheme, build, command, runner
 
 
@@ -134,10 +137,9 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
     """Device bench of a configuration: tables under its build folder, a summary, and the report where asked."""
     bench_settings, kit, scheme, build, command, runner = bench_setup("devices", config_path, worker_count, report,
                                                                       config)
-    bench = devices.Bench(bench_settings, kit, runner, scheme)
-    (build / "summary.json").unlink(missing_ok=True)
+    bench = devices.Bench(bench_settings, kit, runner, scheme, shown(config_path))
     started = time.time()
-    tables = bench.tables(build / "tables")
+    tables = bench.tables()
     playback = bench.playback(tables)
     scaling = bench.scaling()
     curves = bench.curves()
@@ -162,6 +164,12 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
         "wall_seconds": round(time.time() - started, 1),
         "commit": git_state(),
     }
+
+    # Tables are written only once every run has passed, and the summary that names them goes while they are
+    # replaced, so an earlier build stays whole until this one is.
+    (build / "summary.json").unlink(missing_ok=True)
+    for kind in bench.types:
+        tables[kind.name].save(build / "tables" / f"{kind.model}.npz")
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     if report:
         report_module.write_devices(report, summary, curves)
@@ -172,7 +180,6 @@ def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
     """Matrix-array runs of a configuration: a summary under its build folder, and the report where asked."""
     dma_settings, kit, scheme, build, command, runner = bench_setup("dma", config_path, worker_count, report, config)
     bench = dma.Bench(dma_settings, kit, runner, scheme, shown(config_path))
-    (build / "summary.json").unlink(missing_ok=True)
     started = time.time()
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "bench": dma_settings,
                **bench.summary(bench.run()),
@@ -467,8 +474,11 @@ def main(argv=None):
             if problems:
                 return 1
             print("pending: every miss of the build is listed, and no listed arc of it passes")
+    except WriteError as error:
+        print(f"glimmerdelay: {error}", file=sys.stderr)
+        return WRITE_FAILED
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
-            pending.PendingError, SpiceError, WriteError, devices.DeviceError, variation.VariationError,
+            pending.PendingError, SpiceError, devices.DeviceError, variation.VariationError,
             dma.DmaError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import variation
 from .files import write_with
+from .kit import KitError
 from .spice import Job, render
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
@@ -29,13 +30,13 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
-def axis(first, last, step, name="axis"):
+def axis(first, last, step):
     """Points from first to last in equal steps; the span must hold a whole number of steps."""
     if not step > 0:
-        raise DeviceError(f"{name}: step {step} must be above 0")
+        raise DeviceError(f"step {step:g} V must be above 0")
     count = (last - first) / step
     if count < 1 or abs(count - round(count)) > 1e-6:
-        raise DeviceError(f"{name}: {first:g} to {last:g} V is not a whole number of {step:g} V steps")
+        raise DeviceError(f"{first:g} to {last:g} V is not a whole number of {step:g} V steps")
     return np.round(first + step * np.arange(round(count) + 1), 9)
 
 
@@ -336,7 +337,13 @@ THRESHOLD = "@n.xdut.n1[vth]"
 
 def curve_axes(curves):
     """Gate points of the Id-Vg curves, and drain points and gate voltages of the Id-Vd family."""
-    return tuple(axis(*curves[key], curves[f"{key}_step"], f"curves.{key}") for key in ("gate", "drain", "family"))
+    found = []
+    for key in ("gate", "drain", "family"):
+        try:
+            found.append(axis(*curves[key], curves[f"{key}_step"]))
+        except DeviceError as error:
+            raise DeviceError(f"curves.{key}: {error}") from None
+    return tuple(found)
 
 
 def curves_job(device_type, models, temp, length, curves, shift=0.0):
@@ -427,52 +434,82 @@ def constant_current_threshold(gate, current, criterion):
 class Bench:
     """Sweeps, tables, playback, nfin scaling and thresholds of every device type of a configuration."""
 
-    def __init__(self, config, kit, runner, scheme):
+    def __init__(self, config, kit, runner, scheme, path="the device settings"):
         self.config = config
         self.runner = runner
         self.scheme = scheme
-        self.models = kit.models(config["process"])
+        self.path = str(path)
+        try:
+            self.models = kit.models(config["process"])
+        except KitError as error:
+            self.fail("process", error)
         self.temp = float(config["temp"])
-        self.types = types(kit, self.models, config["flavours"])
+        self.types = []
+        for index, flavour in enumerate(config["flavours"]):
+            try:
+                self.types += types(kit, self.models, [flavour])
+            except (KitError, DeviceError) as error:
+                self.fail(f"flavours[{index}]", error)
         self.nominal = config["length_nm"] * 1e-9
         self.check()
+
+    def fail(self, key, problem):
+        raise DeviceError(f"{self.path}: {key}: {problem}") from None
+
+    def axis(self, key, first, last, step):
+        try:
+            return axis(first, last, step)
+        except DeviceError as error:
+            self.fail(key, error)
 
     def check(self):
         """Refuse settings that only a later step would find wrong, before any ngspice run."""
         table, playback = self.config["table"], self.config["playback"]
         if table["drain"][0] != 0:
-            raise DeviceError(f"table.drain must start at 0 V, not {table['drain'][0]:g}")
-        gate, drain = self.table_axes()
-        for name, value in (("table.gate", gate), ("table.drain", drain)):
+            self.fail("table.drain", f"table.drain must start at 0 V, not {table['drain'][0]:g} V")
+        for key, value in zip(("table.gate", "table.drain"), self.table_axes()):
             if len(value) < 4:
-                raise DeviceError(f"{name} holds {len(value)} points, fewer than the 4 of a cubic")
+                self.fail(key, f"holds {len(value)} points, fewer than the 4 of a cubic")
         first, last = min(table["length_sigmas"]), max(table["length_sigmas"])
         outside = [sigma for sigma in playback["length_sigmas"] if not first <= sigma <= last]
         if outside:
-            raise DeviceError(f"playback.length_sigmas {outside} lie outside the table's {first:g} to {last:g}")
+            self.fail("playback.length_sigmas", f"{outside} lie outside the table's {first:g} to {last:g}")
         if min(self.lengths(table["length_sigmas"])) <= 0:
-            raise DeviceError("table.length_sigmas reach a gate length at or below 0")
+            self.fail("table.length_sigmas", "reach a gate length at or below 0")
 
-        # Midpoint gate of the playback corners: Vgs - Vds / 2 forward, Vgs + |Vds| / 2 reversed
+        # Midpoint gate of the playback points: Vgs - Vds / 2 forward, Vgs + |Vds| / 2 reversed
         reach = playback["drain"]
-        if reach > table["drain"][1] or playback["edge_drain"] > table["drain"][1]:
-            raise DeviceError(f"playback.drain of {reach:g} V or playback.edge_drain of {playback['edge_drain']:g} V "
-                              f"lies past table.drain")
-        low = min(playback["gate"][0] - reach / 2, playback["reverse_gate"][0])
-        high = max(playback["gate"][1], playback["reverse_gate"][1] + reach / 2)
-        if low < table["gate"][0] or high > table["gate"][1]:
-            raise DeviceError(f"playback points reach a midpoint gate of {low:g} to {high:g} V, outside table.gate")
+        for key in ("drain", "edge_drain"):
+            if playback[key] > table["drain"][1]:
+                self.fail(f"playback.{key}", f"{playback[key]:g} V lies past table.drain")
+        spans = (("playback.gate", playback["gate"][0] - reach / 2, playback["gate"][1]),
+                 ("playback.reverse_gate", playback["reverse_gate"][0], playback["reverse_gate"][1] + reach / 2))
+        for key, low, high in spans:
+            if low < table["gate"][0] or high > table["gate"][1]:
+                self.fail(key, f"playback points reach a midpoint gate of {low:g} to {high:g} V, outside "
+                               f"table.gate")
         self.playback_axes()
-        curve_axes(self.config["curves"])
-        axis(*table["gate"], self.config["scaling"]["step"], "scaling.step over table.gate")
-        axis(*table["drain"], self.config["scaling"]["step"], "scaling.step over table.drain")
+        try:
+            curve_axes(self.config["curves"])
+        except DeviceError as error:
+            raise DeviceError(f"{self.path}: {error}") from None
+        self.scaling_axes()
+
+        # Runs of each step: one a type, three playback sets, and the curves with and without the shift
+        count = len(self.types)
+        needed = {"tables": count, "playback": 3 * count, "scaling": count, "curves": 2 * count}
+        for step, runs in needed.items():
+            if runs > self.config["budget"][step]:
+                self.fail(f"budget.{step}", f"is {self.config['budget'][step]}, but the bench needs {runs} ngspice "
+                                            f"runs")
 
     def lengths(self, sigmas):
         return np.array([self.nominal + sigma * self.scheme.sigma_l_nm * 1e-9 for sigma in sigmas])
 
     def table_axes(self):
         table = self.config["table"]
-        return axis(*table["gate"], table["step"], "table.gate"), axis(*table["drain"], table["step"], "table.drain")
+        return (self.axis("table.gate", *table["gate"], table["step"]),
+                self.axis("table.drain", *table["drain"], table["step"]))
 
     # TABLES
     def tables(self, folder=None):
@@ -495,15 +532,15 @@ class Bench:
         midpoint gate across the table at small Vds."""
         step, playback = self.config["table"]["step"], self.config["playback"]
 
-        def between(first, last, name):
-            axis(first, last, step, name)
-            return axis(first + step / 2, last - step / 2, step, name)
+        def between(key, first, last):
+            self.axis(key, first, last, step)
+            return self.axis(key, first + step / 2, last - step / 2, step)
 
-        drain = between(0.0, playback["drain"], "playback.drain")
-        forward = (between(*playback["gate"], "playback.gate"), drain)
-        reverse = (between(*playback["reverse_gate"], "playback.reverse_gate"), -drain)
-        edge = (between(*self.config["table"]["gate"], "table.gate"),
-                between(0.0, playback["edge_drain"], "playback.edge_drain"))
+        drain = between("playback.drain", 0.0, playback["drain"])
+        forward = (between("playback.gate", *playback["gate"]), drain)
+        reverse = (between("playback.reverse_gate", *playback["reverse_gate"]), -drain)
+        edge = (between("table.gate", *self.config["table"]["gate"]),
+                between("playback.edge_drain", 0.0, playback["edge_drain"]))
         return forward, reverse, edge
 
     def playback(self, tables):
@@ -526,16 +563,18 @@ class Bench:
                     vgs = gate[:, None] + share * drain[None, :]
                     for name, error in playback_errors(tables[kind.name], kind, vgs, drain[None, :], length, sweep,
                                                        flip, floor).items():
-                        worst[name] = max(worst[name], error)
+                        worst[name] = worse(worst[name], error)
             errors[kind.name] = {name: round(100 * value, 4) for name, value in worst.items()}
         return errors
 
     # NFIN SCALING
+    def scaling_axes(self):
+        table, step = self.config["table"], self.config["scaling"]["step"]
+        return (self.axis("scaling.step", *table["gate"], step), self.axis("scaling.step", *table["drain"], step))
+
     def scaling(self):
-        table, scaling = self.config["table"], self.config["scaling"]
-        gate = axis(*table["gate"], scaling["step"], "scaling.step over table.gate")
-        drain = axis(*table["drain"], scaling["step"], "scaling.step over table.drain")
-        fins = scaling["nfin"]
+        gate, drain = self.scaling_axes()
+        fins = self.config["scaling"]["nfin"]
         jobs = [sweep_job(kind, self.models, self.temp, [(self.nominal, count, "s") for count in fins], gate, drain,
                           f"{kind.name}/nfin") for kind in self.types]
         errors = {}
@@ -556,9 +595,14 @@ class Bench:
         return {name: thresholds(found, self.config) for name, found in curves.items()}
 
 
+def worse(first, second):
+    """The larger of two errors, NaN where either is NaN."""
+    return float(np.maximum(first, second))
+
+
 def playback_errors(table, kind, gate, drain, length, found, flip, floor):
-    """At Vgs and Vds arrays of the sweep's [gate, drain] shape: relative current error at and above the floor current, the same below it, and charge error over the
-    largest charge of the sweep, in the nfet sense.
+    """At Vgs and Vds arrays of the sweep's [gate, drain] shape: relative current error at and above the floor
+    current, the same below it, and charge error over the largest charge of the sweep, in the nfet sense.
 
     With source and drain exchanged (flip -1), BSIM-CMG prints the channel current of the exchanged device,
     so the current into the drain is its negative.
@@ -583,20 +627,26 @@ def scaling_errors(found, fins):
     for count, sweep in zip(fins[1:], found[1:]):
         ratio = first / count
         current = sweep["id"][:, 1:] * ratio / base["id"][:, 1:]
-        errors["current"] = max(errors["current"], float(np.max(np.abs(current - 1))))
+        errors["current"] = worse(errors["current"], np.max(np.abs(current - 1)))
         for name in CHARGES:
             spread = np.max(np.abs(base[name]))
-            errors[name] = max(errors[name], float(np.max(np.abs(sweep[name] * ratio - base[name])) / spread))
+            errors[name] = worse(errors[name], np.max(np.abs(sweep[name] * ratio - base[name])) / spread)
     return errors
+
+
+def criterion(config):
+    """Constant current of one fin in amperes: the current per W/L times the fin width over the gate length."""
+    threshold = config["threshold"]
+    return threshold["current_na"] * 1e-9 * threshold["fin_width_nm"] / config["length_nm"]
 
 
 def thresholds(curves, config):
     """Thresholds of one device in the nfet sense by each method, in volts."""
-    criterion = config["threshold"]["current_per_fin_na"] * 1e-9
+    current = criterion(config)
     return {
         "max_gm_linear": max_gm_threshold(curves.gate, curves.linear, config["curves"]["linear"]),
-        "constant_current_linear": constant_current_threshold(curves.gate, curves.linear, criterion),
-        "constant_current_saturated": constant_current_threshold(curves.gate, curves.saturated, criterion),
+        "constant_current_linear": constant_current_threshold(curves.gate, curves.linear, current),
+        "constant_current_saturated": constant_current_threshold(curves.gate, curves.saturated, current),
         "model_linear": curves.model_threshold,
     }
 
@@ -606,31 +656,37 @@ METHODS = ("max_gm_linear", "constant_current_linear", "constant_current_saturat
 
 
 def misses(config, found, shifted, playback, scaling):
-    """Every figure of the bench past its bound, as text naming the device type."""
+    """Every figure of the bench past its bound, as text naming the device type.
+
+    Each gate is written so that a NaN figure fails it.
+    """
     problems = []
     bounds = config["playback"]
     for name, errors in playback.items():
-        if errors["current"] > bounds["current_percent"]:
+        if not errors["current"] <= bounds["current_percent"]:
             problems.append(f"{name}: table current is {errors['current']:g}% off ngspice at a playback point "
                             f"of at least {bounds['current_floor_fa']:g} fA, above {bounds['current_percent']:g}%")
         for charge in CHARGES:
-            if errors[charge] > bounds["charge_percent"]:
+            if not errors[charge] <= bounds["charge_percent"]:
                 problems.append(f"{name}: table {charge} is {errors[charge]:g}% off ngspice at a playback point, "
                                 f"above {bounds['charge_percent']:g}%")
     for name, errors in scaling.items():
         for quantity, error in errors.items():
-            if error > config["scaling"]["percent"]:
+            if not error <= config["scaling"]["percent"]:
                 problems.append(f"{name}: {quantity} departs {error:g}% from proportion to nfin, "
                                 f"above {config['scaling']['percent']:g}%")
+    shift, divisor = config["shift"], config["threshold"]["model_divisor"]
     for name, values in found.items():
         for method in METHODS:
             moved = (shifted[name][method] - values[method]) * 1e3
-            if abs(moved - config["shift"]["mv"]) > config["shift"]["tolerance_mv"]:
-                problems.append(f"{name}: a {config['shift']['mv']:g} mV shift moves the {method} threshold by "
+            if not abs(moved - shift["mv"]) <= shift["tolerance_mv"]:
+                problems.append(f"{name}: a {shift['mv']:g} mV shift moves the {method} threshold by "
                                 f"{moved:.2f} mV")
-        apart = (values["constant_current_linear"] - values["model_linear"]) * 1e3
-        if abs(apart) > config["threshold"]["model_mv"]:
-            problems.append(f"{name}: constant-current threshold {values['constant_current_linear']:.4f} V is "
-                            f"{apart:.1f} mV from the model's vth {values['model_linear']:.4f} V, "
-                            f"beyond {config['threshold']['model_mv']:g} mV")
+
+        # Strictly inside, so that with a divisor of 3 twice, half and the negative of a passing threshold fail
+        threshold, model = values["constant_current_linear"], values["model_linear"]
+        if not abs(threshold - model) < model / divisor:
+            problems.append(f"{name}: constant-current threshold {threshold:.4f} V is "
+                            f"{(threshold - model) * 1e3:.1f} mV from the model's vth {model:.4f} V, not within "
+                            f"the model's vth over {divisor:g}")
     return problems

@@ -1,13 +1,16 @@
 import math
 import re
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import devices, variation
+from . import devices, settings, variation
 from .kit import KitError
 from .spice import Job, render
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZE = re.compile(r"([1-9]\d*)x([1-9]\d*)")
 UNIFORM_WIDTH = math.sqrt(3.0)     # half-width of a uniform distribution over its standard deviation
 
@@ -73,19 +76,21 @@ class Estimate:
     printed_g0: float       # the printed equation (1), which lacks the factor m on G_off
 
 
-def estimate(on, off, m, n):
+def estimate(on, off, array):
     """Mean and standard deviation of the branch conductances from G_on and G_off, to second order."""
+    n, m = array.n, array.m
     if not (np.all(np.isfinite(on)) and np.all(np.isfinite(off)) and np.all(off > 0)):
         raise DmaError(f"G_on {on} and G_off {off} must be finite, with G_off above 0")
     if np.any(on < off):
         raise DmaError(f"G_on {on} lies below G_off {off}, which gives no standard deviation")
     g0 = m * (n * on - off) / (n * (n - 1))
     sigma = np.sqrt(m**2 * g0 * (on - off) / ((m - 1) * (n - 1)))
-    return Estimate(g0, sigma, printed(on, off, m, n))
+    return Estimate(g0, sigma, printed(on, off, array))
 
 
-def printed(on, off, m, n):
+def printed(on, off, array):
     """g0 of the printed equation (1)."""
+    n, m = array.n, array.m
     return (m * n * on - off) / (n * (n - 1))
 
 
@@ -122,15 +127,15 @@ def errors(found, known):
 # BOUNDS
 def error_draws(array, relative, draws, seed):
     """Estimator errors on the exact network over draws of normal branch conductances g0 (1 + relative z)."""
-    if not 0 < relative < 0.2:
-        raise DmaError(f"relative deviation {relative!r} must lie above 0 and below 0.2, where no drawn branch "
-                       f"conductance reaches 0")
+    problem = settings.problem(relative, settings.DRAWN_RELATIVE)
+    if problem:
+        raise DmaError(f"relative deviation {relative!r} {problem}, where no drawn branch conductance reaches 0")
     if isinstance(draws, bool) or not isinstance(draws, int) or draws < 2:
         raise DmaError(f"draws must be a whole number of at least 2, not {draws!r}")
     source = variation.generator(seed, f"bounds/{array.name}/{relative!r}")
     g = 1.0 + relative * source.standard_normal((draws, array.n, array.m))
     on, off = conductances(g)
-    return errors(estimate(on, off, array.m, array.n), population(g))
+    return errors(estimate(on, off, array), population(g))
 
 
 BOUNDED = ("g0", "sigma", "interaction")
@@ -138,8 +143,9 @@ BOUNDED = ("g0", "sigma", "interaction")
 
 def bounds(array, relative, draws, seed, quantile):
     """Percentile of the absolute errors in percent, and their 95th percentiles."""
-    if not 50 <= quantile < 100:
-        raise DmaError(f"quantile {quantile!r} must lie from 50 to below 100 percent")
+    problem = settings.problem(quantile, settings.QUANTILE)
+    if problem:
+        raise DmaError(f"quantile {quantile!r} {problem}")
     found = {}
     for name, values in error_draws(array, relative, draws, seed).items():
         if name in BOUNDED:
@@ -156,8 +162,11 @@ def resistances(seed, array, mean, spread):
     """
     if isinstance(mean, bool) or not isinstance(mean, (int, float)) or not mean > 0 or not math.isfinite(mean):
         raise DmaError(f"resistor mean {mean!r} must be a finite number of ohms above 0")
-    if isinstance(spread, bool) or not isinstance(spread, (int, float)) or not 0 <= spread <= 1:
-        raise DmaError(f"resistor spread {spread!r} must lie from 0 to 100% of the mean")
+    if isinstance(spread, bool) or not isinstance(spread, (int, float)):
+        raise DmaError(f"resistor spread {spread!r} must be a number")
+    problem = settings.problem(100 * spread, settings.SPREAD_PERCENT)
+    if problem:
+        raise DmaError(f"resistor spread in percent of the mean {problem}")
     if UNIFORM_WIDTH * spread >= 1:
         raise DmaError(f"a resistor spread of {100 * spread:g}% puts the half-width sqrt(3) x {100 * spread:g}% "
                        f"at or past the mean, so resistors would reach 0 Ohm or below")
@@ -298,11 +307,16 @@ class Point:
     switch_off: float | None = None
 
 
-def read(values, array, span=None):
+def read(values, array, span=None, run=None):
+    """Point of one run's values; a value that is not finite, or a gds not above 0, raises naming the run."""
+    where = run or array.name
+    unread = sorted(name for name, value in values.items() if not math.isfinite(value))
+    if unread:
+        raise DmaError(f"{where}: the run gave a value that is not finite for {', '.join(unread)}")
     gds = np.array([[values[gds_name(row, column)] for column in range(1, array.m + 1)]
                     for row in range(1, array.n + 1)])
-    if not (np.isfinite(gds).all() and (gds > 0).all()):
-        raise DmaError(f"{array.name}: a DUT gds is not finite and above 0")
+    if not (gds > 0).all():
+        raise DmaError(f"{where}: a DUT gds is not above 0")
     dc_on = dc_off = None
     if span is not None:
         dc_on = (values["forward_on"] - values["reverse_on"]) / (2 * span)
@@ -344,6 +358,11 @@ class Case:
 
 def percent(value):
     return round(100 * float(value), 4)
+
+
+def significant(value, digits=4):
+    """A ratio to its leading digits, so that a small one keeps them."""
+    return float(f"{float(value):.{digits}g}")
 
 
 class Bench:
@@ -388,6 +407,9 @@ class Bench:
             if array.name not in bounds:
                 self.fail("bounds", f"no bounds for the {array.name} array: run python3 -m glimmerdelay "
                                     f"dma-bounds --config {self.path} --write")
+        if recorded(config) != bounds:
+            self.fail("bounds", f"the recorded bounds are not those of bounds_run and estimators.arrays: run "
+                                f"python3 -m glimmerdelay dma-bounds --config {self.path} --write")
         for mean in config["resistors"]["mean_ohm"]:
             for spread in config["resistors"]["spread_percent"]:
                 try:
@@ -398,6 +420,40 @@ class Bench:
             resistances(0, Array(2, 2), config["hand"]["mean_ohm"], config["hand"]["spread_percent"] / 100)
         except DmaError as error:
             self.fail("hand.spread_percent", error)
+        self.check_voltages()
+
+        # Draws and run count
+        for group in ("estimators", "switches", "resistors"):
+            try:
+                variation.sigma_vth(self.scheme, self.types[config[group]["dut"]].model, config["dut_nfin"])
+            except variation.VariationError as error:
+                self.fail(f"{group}.dut", error)
+        needed = len({case.run for case in self.cases()})
+        if needed > config["budget"]["dma"]:
+            self.fail("budget.dma", f"is {config['budget']['dma']}, but the bench needs {needed} ngspice runs")
+
+    def check_voltages(self):
+        """Every DUT and switch sits at Vds = 0, where the midpoint gate of the device tables is Vgs, so each gate
+        voltage must lie on the tables' gate axis and the DC check's span on their drain axis."""
+        config = self.config
+        path = ROOT / config["devices"]
+        try:
+            table = settings.read(path, "devices")["table"]
+        except settings.ConfigError as error:
+            self.fail("devices", error)
+        low, high = table["gate"]
+        voltages = [(f"{group}.gate[{index}]", gate) for group in ("estimators", "switches", "resistors")
+                    for index, gate in enumerate(config[group]["gate"])]
+        voltages += [("hand.gate", config["hand"]["gate"]), ("switch.on", config["switch"]["on"]),
+                     ("switch.off", config["switch"]["off"])]
+        for key, voltage in voltages:
+            if not low <= voltage <= high:
+                self.fail(key, f"{voltage:g} V lies outside the gate axis of the device tables, {low:g} to "
+                               f"{high:g} V (table.gate of {config['devices']})")
+        span = config["measure"]["dc_mv"] * 1e-3
+        if not span <= table["drain"][1]:
+            self.fail("measure.dc_mv", f"{span:g} V lies past the drain axis of the device tables, up to "
+                                       f"{table['drain'][1]:g} V (table.drain of {config['devices']})")
 
     def cases(self):
         config = self.config
@@ -451,7 +507,8 @@ class Bench:
         distinct = list({case.run: case for case in cases}.values())
         values = dict(zip((case.run for case in distinct), self.runner.run("dma", map(self.job, distinct))))
         span = self.config["measure"]["dc_mv"] * 1e-3
-        return [(case, read(values[case.run], case.array, span if case.switch is None else None)) for case in cases]
+        return [(case, read(values[case.run], case.array, span if case.switch is None else None, case.label))
+                for case in cases]
 
 
     # FIGURES
@@ -473,14 +530,15 @@ class Bench:
             found["shunt_on_percent"] = percent((point.on_left - point.on_right) / difference)
             found["shunt_off_percent"] = percent((point.off_left - point.off_right) / difference)
 
-        # DC check against the left terminal's AC conductance, in G and in the sigma it gives
+        # DC check against the left terminal's AC conductance, in G and in G_on - G_off
         if point.dc_on is not None:
             found["dc_on_ppm"] = round(1e6 * (point.dc_on / point.on_left - 1), 3)
             found["dc_off_ppm"] = round(1e6 * (point.dc_off / point.off_left - 1), 3)
-            if case.varied and point.dc_on > point.dc_off and point.on_left > point.off_left:
-                ac = estimate(point.on_left, point.off_left, case.array.m, case.array.n)
-                dc = estimate(point.dc_on, point.dc_off, case.array.m, case.array.n)
-                found["dc_sigma_percent"] = percent(dc.sigma / ac.sigma - 1)
+            if case.varied and point.on_left > point.off_left:
+                found["dc_difference_percent"] = percent((point.dc_on - point.dc_off)
+                                                         / (point.on_left - point.off_left) - 1)
+            elif case.varied:
+                found["dc_difference_percent"] = None
 
         if case.switch is None:
             on, off = conductances(branches(point.gds, resistance))
@@ -488,10 +546,10 @@ class Bench:
             found["network_off_ppm"] = round(1e6 * (point.off / off - 1), 3)
         else:
             found["switch_on"], found["switch_off"] = point.switch_on, point.switch_off
-            found["ratio_on"] = round(point.switch_on / known.mean, 3)
-            found["ratio_off"] = round(known.mean / point.switch_off, 3)
-            found["ratio_on_strongest"] = round(point.switch_on / float(point.gds.max()), 3)
-            found["ratio_off_weakest"] = round(float(point.gds.min()) / point.switch_off, 3)
+            found["ratio_on"] = significant(point.switch_on / known.mean)
+            found["ratio_off"] = significant(known.mean / point.switch_off)
+            found["ratio_on_strongest"] = significant(point.switch_on / float(point.gds.max()))
+            found["ratio_off_weakest"] = significant(float(point.gds.min()) / point.switch_off)
         if case.group == "hand" and not case.spread:
             on, off = hand_values(case.array, point.gds, case.mean_ohm)
             found["hand_on_ppm"] = round(1e6 * (point.on / on - 1), 3)
@@ -499,7 +557,7 @@ class Bench:
         if point.on < point.off:
             found["estimate"] = None
             return found
-        estimated = estimate(point.on, point.off, case.array.m, case.array.n)
+        estimated = estimate(point.on, point.off, case.array)
         found["estimate"] = {"g0": float(estimated.g0), "sigma": float(estimated.sigma),
                              "relative": float(estimated.sigma / estimated.g0),
                              "printed_g0": float(estimated.printed_g0)}
@@ -565,7 +623,7 @@ def hand_values(array, gds, ohms):
 def printed_uniform(array):
     """Error of the printed equation (1) on a uniform array, g0 (n - 1/m) / (n - 1) against g0."""
     on, off = conductances(np.ones((array.n, array.m)))
-    return printed(on, off, array.m, array.n) - 1.0
+    return printed(on, off, array) - 1.0
 
 
 def bound(bounds, array, relative, name):
@@ -580,27 +638,46 @@ def bound(bounds, array, relative, name):
     return None
 
 
+def past(value, limit):
+    """A figure outside its bound; a missing or non-finite figure is always outside."""
+    return value is None or not abs(value) <= limit
+
+
+def short(value, limit):
+    """A ratio below its least value; a missing or non-finite ratio is always below."""
+    return value is None or not value >= limit
+
+
 def misses(config, runs):
     """Every gated figure of the runs that is out of its bound, as readable lines."""
     found = []
     measure, most = config["measure"], config["estimators"]["relative_most"]
     for run in runs:
         label = run["label"]
+        ideal = run["switch"] is None
+
+        # DC check and network of every run with ideal switches
         for state in ("on", "off"):
             key = f"dc_{state}_ppm"
-            if key in run and abs(run[key]) > measure["dc_ppm"]:
-                found.append(f"{label}: DC check of G_{state} differs from AC by {run[key]:g} ppm, "
+            if ideal and past(run.get(key), measure["dc_ppm"]):
+                found.append(f"{label}: DC check of G_{state} differs from AC by {run.get(key)} ppm, "
                              f"above {measure['dc_ppm']:g} ppm")
             key = f"network_{state}_ppm"
-            if key in run and abs(run[key]) > measure["network_ppm"]:
-                found.append(f"{label}: G_{state} differs from the network of its branches by {run[key]:g} ppm, "
+            if ideal and past(run.get(key), measure["network_ppm"]):
+                found.append(f"{label}: G_{state} differs from the network of its branches by {run.get(key)} ppm, "
                              f"above {measure['network_ppm']:g} ppm")
-        if "dc_sigma_percent" in run and abs(run["dc_sigma_percent"]) > measure["dc_sigma_percent"]:
-            found.append(f"{label}: the DC check moves the sigma estimate by {run['dc_sigma_percent']:g}%, above "
-                         f"{measure['dc_sigma_percent']:g}%")
+        if ideal and run["varied"]:
+            difference = run.get("dc_difference_percent")
+            if difference is not None and not difference > -100:
+                found.append(f"{label}: the DC check puts G_on at or below G_off")
+            if past(difference, measure["dc_difference_percent"]):
+                found.append(f"{label}: G_on - G_off of the DC check differs from AC by {difference}%, above "
+                             f"{measure['dc_difference_percent']:g}%")
+
+        # Estimators against the known population
         if run["group"] == "estimators":
             relative = run["population_relative"]
-            if relative > most:
+            if not relative <= most:
                 found.append(f"{label}: population relative deviation {relative:.4f} is above the {most:g} of "
                              f"the estimator test")
             elif run["estimate"] is None:
@@ -609,21 +686,30 @@ def misses(config, runs):
                 for name in BOUNDED:
                     limit = bound(config["bounds"], run["array"], relative, name)
                     error = run["error_percent"][name]
-                    if limit is None or abs(error) > limit:
+                    if limit is None or past(error, limit):
                         found.append(f"{label}: {name} error {error:+.4f}% against the known population is "
                                      f"outside the bound of {limit}%")
-        if run["group"] == "hand":
-            limit = config["hand"]["ppm"]
+
+                # A DC check looser than the g0 bound could not back the g0 figure
+                limit = bound(config["bounds"], run["array"], relative, "g0")
+                for state in ("on", "off"):
+                    error = run.get(f"dc_{state}_ppm")
+                    if limit is not None and past(error, 1e4 * limit):
+                        found.append(f"{label}: DC check of G_{state} differs from AC by {error} ppm, above the "
+                                     f"g0 bound of {1e4 * limit:g} ppm")
+
+        # Hand values and the study switch
+        if run["group"] == "hand" and not run["spread_percent"]:
             for state in ("on", "off"):
                 error = run.get(f"hand_{state}_ppm")
-                if error is not None and abs(error) > limit:
-                    found.append(f"{label}: G_{state} differs from its hand value by {error:g} ppm, above "
-                                 f"{limit:g} ppm")
+                if past(error, config["hand"]["ppm"]):
+                    found.append(f"{label}: G_{state} differs from its hand value by {error} ppm, above "
+                                 f"{config['hand']['ppm']:g} ppm")
         if run["switch"] == config["switches"]["kinds"][0]:
             ratio = config["switch"]["ratio"]
             for state in ("on", "off"):
-                if run[f"ratio_{state}"] < ratio:
-                    found.append(f"{label}: switch {state} ratio {run[f'ratio_{state}']:g} to the mean DUT is "
+                if short(run.get(f"ratio_{state}"), ratio):
+                    found.append(f"{label}: switch {state} ratio {run.get(f'ratio_{state}')} to the mean DUT is "
                                  f"below {ratio:g}")
     return found
 
@@ -640,6 +726,11 @@ def named_types(config, path):
 
 # BOUNDS SECTION OF THE SETTINGS
 MARKER = "# BOUNDS"
+
+
+def recorded(config):
+    """Bounds as dma-bounds writes them for the settings, read back as the settings file holds them."""
+    return tomllib.loads(bounds_text(config, "dma-bounds"))["bounds"]
 
 
 def bounds_text(config, command):

@@ -29,11 +29,14 @@ def refusal(key):
 
     # SIGNOFF ROWS
     # Any other NAME can match a signoff configuration, and signoff then reports a listed failure as open
-    # and exits 0, so neither an accuracy check nor a pattern in CHECK is taken.
+    # and exits 0, so neither an accuracy check nor a pattern in CHECK is taken. A pattern in NAME that also
+    # covers the project's own name would list the project's rows without their exact keys.
     if any(fnmatchcase(accuracy, check.lower()) for accuracy in ACCURACY_CHECKS):
         return f"{key} could list signoff's accuracy check {' or '.join(ACCURACY_CHECKS)}, which may never stand on the list"
     if "*" in check:
         return f"{key} holds * in CHECK, which signoff could read as a pattern over its checks"
+    if fnmatchcase(OWN, name):
+        return f"{key} holds a pattern in NAME that covers {OWN}, but rows under {OWN}: take exact keys"
     return None
 
 

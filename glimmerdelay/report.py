@@ -6,7 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .devices import CHARGES, METHODS  # noqa: E402
+from .devices import CHARGES, METHODS, criterion  # noqa: E402
 from .dma import bound  # noqa: E402
 from .files import write_whole, write_with  # noqa: E402
 
@@ -88,6 +88,13 @@ def committed(summary):
     return text
 
 
+def criterion_text(config, source):
+    threshold = config["threshold"]
+    return (f"The constant current is {criterion(config) * 1e9:.4g} nA a fin, which is {threshold['current_na']:g} "
+            f"nA times W/L with the effective fin width 2 hfin + tfin ({threshold['fin_width_nm']:g} nm) of the "
+            f"model cards over L = {config['length_nm']:g} nm (`{source}`).")
+
+
 def write_devices(path, summary, curves):
     """Device report: thresholds, shift check, playback and nfin scaling, with the command and commit."""
     path = Path(path)
@@ -106,9 +113,7 @@ def write_devices(path, summary, curves):
         "",
         "## Thresholds",
         "",
-        f"The constant current is {config['threshold']['current_per_fin_na']:g} nA a fin, which is 100 nA times "
-        "W/L with the effective fin width 2 hfin + tfin (70.5 nm) of the model cards over L = 20 nm "
-        "(`config/devices.toml`). Magnitudes in volts.",
+        f"{criterion_text(config, summary['config'])} Magnitudes in volts.",
         "",
         "| type | model | " + " | ".join(names[m] for m in METHODS + ("model_linear",)) + " |",
         "|---|---|" + "---:|" * (len(METHODS) + 1),
@@ -122,7 +127,8 @@ def write_devices(path, summary, curves):
     lines += [
         "",
         f"The model's vth lies {min(apart):.1f} to {max(apart):.1f} mV above the constant-current threshold at "
-        f"{config['curves']['linear'] * 1e3:g} mV (bound {config['threshold']['model_mv']:g} mV either way).",
+        f"{config['curves']['linear'] * 1e3:g} mV (bound the model's vth over "
+        f"{config['threshold']['model_divisor']:g}, either way).",
     ]
     lines += [
         "",
@@ -135,7 +141,8 @@ def write_devices(path, summary, curves):
     for name, values in summary["shift_mv"].items():
         lines.append(f"| {name} | " + " | ".join(f"{values[m]:.3f}" for m in METHODS) + " |")
     playback = config["playback"]
-    lengths = ", ".join(f"{config['length_nm'] + sigma * summary['sigma_l_nm']:g}" for sigma in playback["length_sigmas"])
+    lengths = ", ".join(f"{config['length_nm'] + sigma * summary['sigma_l_nm']:g}"
+                        for sigma in playback["length_sigmas"])
     lines += [
         "",
         "## Table playback",
@@ -224,11 +231,12 @@ def write_dma(path, summary):
         "the variance estimator sees. Errors are in percent, with the bound from `dma-bounds`, the largest "
         "tabulated up to the smallest relative deviation at or above the population's own. The DC check is the "
         f"central difference of the left terminal current with {measure['dc_mv']:g} mV across the array either "
-        f"way, against AC at that terminal, in ppm (bound {measure['dc_ppm']:g}).",
+        f"way, against AC at that terminal. G_on and G_off are in ppm, bound by {measure['dc_ppm']:g} ppm and by "
+        f"the run's g0 bound, and G_on - G_off in percent, bound by {measure['dc_difference_percent']:g}%.",
         "",
         "| array | Vg (V) | sigma/g0 | g0 error | bound | sigma error | bound | against residual | bound | "
-        "DC G_on | DC G_off |",
-        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
+        "G_on - G_off (ppm of G_on) | DC G_on | DC G_off | DC G_on - G_off |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for run in runs:
         if run["group"] != "estimators":
@@ -237,8 +245,9 @@ def write_dma(path, summary):
         errors = run.get("error_percent", {})
         lines.append(f"| {run['array']} | {run['gate']:.2f} | {run['population_relative']:.4f} | "
                      f"{signed(errors.get('g0'), 4)} | {limits[0]} | {signed(errors.get('sigma'))} | {limits[1]} | "
-                     f"{signed(errors.get('interaction'))} | {limits[2]} | {run['dc_on_ppm']:+.1f} | "
-                     f"{run['dc_off_ppm']:+.1f} |")
+                     f"{signed(errors.get('interaction'))} | {limits[2]} | "
+                     f"{1e6 * (run['g_on'] - run['g_off']) / run['g_on']:.1f} | {signed(run.get('dc_on_ppm'), 1)} | "
+                     f"{signed(run.get('dc_off_ppm'), 1)} | {signed(run.get('dc_difference_percent'), 4)} |")
     lines += [
         "",
         "## Real against ideal switches",

@@ -62,6 +62,11 @@ COUNT = Number(ge=0, whole=True)
 NAMES = List(TEXT, unique=True)
 RANGE = List(Number(), increasing=True, least=2, most=2)
 
+# Matrix-array limits, shared with dma.py
+DRAWN_RELATIVE = Number(gt=0, lt=0.2)       # no drawn branch conductance reaches 0
+QUANTILE = Number(ge=50, lt=100)
+SPREAD_PERCENT = Number(ge=0, le=100)
+
 LIMITS = (("gt", "above", operator.gt), ("ge", "at least", operator.ge),
           ("lt", "below", operator.lt), ("le", "at most", operator.le))
 
@@ -132,7 +137,7 @@ SCHEMAS = {
             "family": List(POSITIVE, increasing=True, least=2, most=2),
             "family_step": POSITIVE,
         },
-        "threshold": {"current_per_fin_na": POSITIVE, "model_mv": POSITIVE},
+        "threshold": {"current_na": POSITIVE, "fin_width_nm": POSITIVE, "model_divisor": Number(ge=3)},
         "playback": {
             "length_sigmas": List(Number(), increasing=True),
             "gate": RANGE,
@@ -150,6 +155,7 @@ SCHEMAS = {
     },
     "dma": {
         "kit": TEXT,
+        "devices": TEXT,
         "process": TEXT,
         "temp": Number(gt=-273.15),
         "length_nm": POSITIVE,
@@ -160,7 +166,7 @@ SCHEMAS = {
             "ideal_ohm": List(POSITIVE, increasing=True, least=2, most=2),
             "dc_mv": POSITIVE,
             "dc_ppm": POSITIVE,
-            "dc_sigma_percent": POSITIVE,
+            "dc_difference_percent": POSITIVE,
             "network_ppm": POSITIVE,
         },
         "switch": {"nfin": Number(ge=1, whole=True), "on": Number(), "off": Number(), "ratio": Number(gt=1)},
@@ -172,19 +178,19 @@ SCHEMAS = {
             "dut": TEXT,
             "gate": List(POSITIVE, increasing=True),
             "mean_ohm": List(POSITIVE, increasing=True),
-            "spread_percent": List(Number(ge=0, le=100), increasing=True),
+            "spread_percent": List(SPREAD_PERCENT, increasing=True),
         },
         "hand": {"array": TEXT, "dut": TEXT, "gate": POSITIVE, "mean_ohm": POSITIVE,
-                 "spread_percent": Number(ge=0, le=100), "ppm": POSITIVE},
+                 "spread_percent": SPREAD_PERCENT, "ppm": POSITIVE},
         "budget": {"dma": COUNT},
         "bounds_run": {
             "seed": COUNT,
             "draws": Number(ge=2, whole=True),
-            "quantile": Number(ge=50, lt=100),
-            "relative": List(Number(gt=0, lt=0.2), increasing=True),
+            "quantile": QUANTILE,
+            "relative": List(DRAWN_RELATIVE, increasing=True),
         },
         "bounds": Optional(Each(Matched({
-            "relative": List(Number(gt=0, lt=0.2), increasing=True),
+            "relative": List(DRAWN_RELATIVE, increasing=True),
             **{f"{name}_percent": List(Number(ge=0))
                for name in ("g0", "sigma", "interaction", "g0_p95", "sigma_p95", "interaction_p95")},
         }, "relative"), "array")),
@@ -209,6 +215,15 @@ def read(path, kind):
     except ValueError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
     return check(data, kind, path)
+
+
+def problem(value, spec):
+    """Why a value fails a specification, or None where it holds."""
+    try:
+        walk(value, spec, "", "value")
+    except ConfigError as error:
+        return str(error).removeprefix("value: the file ")
+    return None
 
 
 def check(data, kind, path):

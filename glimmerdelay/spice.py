@@ -1,8 +1,11 @@
+import errno
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
+import socket
 import subprocess
 import tempfile
 import threading
@@ -13,7 +16,7 @@ from pathlib import Path
 
 import numpy
 
-from .files import write_whole
+from .files import WriteError, write_whole
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 HUNG_SECONDS = 900          # stops a hung process only; reaching it is a failure
@@ -25,6 +28,11 @@ INCLUDE = re.compile(r"""^[ \t]*\.(?:inc\w*[ \t]+("[^"]*"|'[^']*'|[^\s;]+)|lib[ 
                      re.I | re.M)
 NESTING = 8                 # deepest chain of included files followed
 ERROR_LINE = re.compile(r"^\s*(Error|\*\*\s*error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+
+# Run folders in the making are named key.host.pid.random.part after the process that owns them
+HOST = re.sub(r"[^A-Za-z0-9-]", "-", socket.gethostname()) or "host"
+PART = re.compile(r"^[0-9a-f]{20}\.([A-Za-z0-9-]+)\.(\d{1,9})\.\w+\.part$")
+IN_THE_WAY = (errno.EEXIST, errno.ENOTEMPTY, errno.ENOTDIR)
 
 
 def include_names(text):
@@ -77,9 +85,12 @@ def parse(output, expected, folder):
         if name not in expected:
             continue
         try:
-            values[name] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise SpiceError(f"{folder}: cannot read {name} from '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{folder}: {name} is {match.group(2)}, not a finite number")
+        values[name] = value
     missing = [name for name in expected if name not in values]
     if failed or missing:
         names = sorted(set(failed) | set(missing))
@@ -113,6 +124,22 @@ def read_data(folder, name, vectors, rows):
     return table
 
 
+def ended(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return True
+    except PermissionError:
+        pass
+    return False
+
+
+def vanished(function, path, failure):
+    """rmtree error handler that lets pass a file another build removed first."""
+    if not isinstance(failure[1], FileNotFoundError):
+        raise failure[1]
+
+
 @dataclass
 class Job:
     name: str                   # readable label, such as INVx2_ASAP7_75t_R/A/s3l4
@@ -127,10 +154,11 @@ class Job:
 class Runner:
     """ngspice runs in their own folders, one thread each, cached by the content of all that a run reads."""
 
-    def __init__(self, build, osdi, budget, workers=None, executable="ngspice"):
+    def __init__(self, build, osdi, budget, workers=None, executable="ngspice", source=None):
         self.build = Path(build)
         self.osdi = osdi
         self.budget = dict(budget)
+        self.source = source        # file and table of the budget, such as config/dma.toml: budget
         self.workers = workers or max(1, os.cpu_count() or 1)
         self.executable = executable
         self.needed = {}
@@ -139,6 +167,7 @@ class Runner:
         self.lock = threading.Lock()
         self.scanned = {}
         self.simulator = None
+        self.pruned = set()
 
     def check_tool(self):
         if shutil.which(self.executable) is None:
@@ -146,14 +175,19 @@ class Runner:
 
     def run(self, step, jobs):
         jobs = list(jobs)
+        where = f"{self.source}.{step}: " if self.source else ""
         if step not in self.budget:
-            raise BudgetError(f"step {step} has no run budget")
+            raise BudgetError(f"{where}step {step} has no run budget")
         with self.lock:
             self.needed[step] = self.needed.get(step, 0) + len(jobs)
             self.simulated.setdefault(step, 0)
             if self.needed[step] > self.budget[step]:
-                raise BudgetError(f"step {step} needs {self.needed[step]} ngspice runs, over its budget of {self.budget[step]}")
+                raise BudgetError(f"{where}step {step} needs {self.needed[step]} ngspice runs, over its budget of "
+                                  f"{self.budget[step]}")
         self.check_tool()
+        if step not in self.pruned:
+            self.prune(self.build / "runs" / step)
+            self.pruned.add(step)
         started = time.time()
         try:
             with ThreadPoolExecutor(self.workers) as pool:
@@ -259,6 +293,28 @@ class Runner:
         return hashlib.sha256(json.dumps(parts).encode()).hexdigest()
 
     # RUNS
+    def prune(self, folder):
+        """Remove the .part folders of this host whose owning process has ended.
+
+        A .part folder with no owner in its name was made before owners were recorded, and one
+        from another host cannot be checked from here. Both are left, because nothing shows that
+        their build has ended.
+        """
+        try:
+            names = os.listdir(folder)
+        except (FileNotFoundError, NotADirectoryError):
+            return
+        except OSError as error:
+            raise WriteError(f"cannot list {folder}: {error.strerror or error}") from None
+        for name in names:
+            owner = PART.match(name)
+            if owner is None or owner.group(1) != HOST or not ended(int(owner.group(2))):
+                continue
+            try:
+                shutil.rmtree(folder / name, onerror=vanished)
+            except OSError as error:
+                raise WriteError(f"cannot remove {folder / name}: {error.strerror or error}") from None
+
     def cached(self, folder, job):
         """Values of a finished run, or None where the folder holds no whole, readable result."""
         try:
@@ -295,8 +351,12 @@ class Runner:
 
         # Each attempt runs in a folder of its own and is renamed into place only when whole, so a
         # build that is killed, or a second build of the same folder, never leaves a half result.
-        folder.parent.mkdir(parents=True, exist_ok=True)
-        work = Path(tempfile.mkdtemp(prefix=f"{key[:20]}.", suffix=".part", dir=folder.parent))
+        try:
+            folder.parent.mkdir(parents=True, exist_ok=True)
+            work = Path(tempfile.mkdtemp(prefix=f"{folder.name}.{HOST}.{os.getpid()}.", suffix=".part",
+                                         dir=folder.parent))
+        except OSError as error:
+            raise WriteError(f"cannot make {error.filename or folder.parent}: {error.strerror or error}") from None
         write_whole(work / ".spiceinit", f"osdi {self.osdi}\nset num_threads=1\n")
         write_whole(work / "deck.sp", deck)
         write_whole(work / "job.txt", job.name + "\n")
@@ -333,14 +393,22 @@ class Runner:
             try:
                 os.rename(work, folder)
                 return
-            except OSError:
+            except OSError as error:
                 if self.cached(folder, job) is not None:
                     shutil.rmtree(work, ignore_errors=True)
                     return
-            aside = Path(tempfile.mkdtemp(prefix=f"{folder.name}.", suffix=".broken", dir=folder.parent))
+                # A refused rename (EPERM, EROFS) fails at once, because only a folder in the way can be set aside
+                reason = error.strerror or str(error)
+                if error.errno not in IN_THE_WAY:
+                    break
+            try:
+                aside = Path(tempfile.mkdtemp(prefix=f"{folder.name}.", suffix=".broken", dir=folder.parent))
+            except OSError as error:
+                raise WriteError(f"cannot set {folder} aside: {error.strerror or error}") from None
             try:
                 os.rename(folder, aside / "run")
             except OSError:
                 pass
             shutil.rmtree(aside, ignore_errors=True)
-        raise SpiceError(f"{work}: cannot rename the finished run to {folder}")
+        raise WriteError(f"cannot rename the finished run {work} to {folder}: {reason}")
+

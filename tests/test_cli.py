@@ -356,6 +356,21 @@ def test_device_settings_that_a_later_step_would_refuse_stop_before_any_run(devi
     assert (tmp_path / "build" / "summary.json").read_text() == "{}"
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("tables = 2", "tables = 1", "budget.tables: is 1, but the bench needs 2 ngspice runs"),
+    ("playback = 6", "playback = 5", "budget.playback: is 5, but the bench needs 6 ngspice runs"),
+    ("curves = 4", "curves = 3", "budget.curves: is 3, but the bench needs 4 ngspice runs"),
+])
+def test_device_budget_past_its_count_stops_before_any_run_and_keeps_the_summary(device_settings, tmp_path, old,
+                                                                                  new, message):
+    config = devices_config(tmp_path, old, new)
+    summary = earlier_summary(tmp_path)
+    done = glimmer("devices", "--config", config, "--settings", device_settings)
+    assert stopped(done, f"{config}: {message}"), done.stderr
+    assert summary.read_text() == EARLIER
+    assert not (tmp_path / "build" / "runs").exists()
+
+
 def test_unknown_kit_stops_the_device_bench(device_settings, tmp_path):
     config = devices_config(tmp_path, 'kit = "asap7"', 'kit = "nokit"')
     done = glimmer("devices", "--config", config, "--settings", device_settings)
@@ -481,6 +496,16 @@ BAD_DMA = {
                          "device type 'q_R' is not written n_ or p_ and a flavour", "estimators.dut"),
     "array-without-bounds": ('arrays = ["3x4", "4x3"]', 'arrays = ["3x4", "4x3", "5x5"]',
                              "no bounds for the 5x5 array", None),
+    "stale-bounds": ("quantile = 99.9", "quantile = 50", "the recorded bounds are not those of bounds_run",
+                     "bounds"),
+    "budget": ("dma = 8", "dma = 7", "is 7, but the bench needs 8 ngspice runs", "budget.dma"),
+    "gate-5V": ("gate = [0.70, 0.80]", "gate = [0.70, 0.80, 5.0]",
+                "5 V lies outside the gate axis of the device tables, -1.1 to 1.1 V", "estimators.gate[2]"),
+    "gate-past-the-table": ("gate = 0.80", "gate = 1.11", "1.11 V lies outside the gate axis", "hand.gate"),
+    "switch-on-2V": ("on = 1.0", "on = 2.0", "2 V lies outside the gate axis", "switch.on"),
+    "dc-span": ("dc_mv = 1.0", "dc_mv = 1201.0", "1.201 V lies past the drain axis", "measure.dc_mv"),
+    "devices-missing": ('devices = "config/devices.toml"', 'devices = "config/nodevices.toml"',
+                        "config/nodevices.toml: file not found", "devices"),
 }
 
 
@@ -513,9 +538,14 @@ def test_dma_array_without_bounds_names_the_file_to_update(tmp_path):
 @pytest.mark.parametrize("old, new", [("spread_percent = [30.0]", "spread_percent = [30.0, 57.73]"),
                                       ("spread_percent = 30.0", "spread_percent = 57.73")])
 def test_resistor_spread_just_inside_the_positive_limit_is_taken(kit, tmp_path, old, new):
-    assert dma_bench(kit, dma_config(tmp_path, old, new)).cases()
+    def config(spread):
+        path = dma_config(tmp_path, old, new.replace("57.73", spread))
+        path.write_text(path.read_text().replace("dma = 8", "dma = 9"))
+        return path
+
+    assert dma_bench(kit, config("57.73")).cases()
     with pytest.raises(dma.DmaError, match="57.74%"):
-        dma_bench(kit, dma_config(tmp_path, old, new.replace("57.73", "57.74")))
+        dma_bench(kit, config("57.74"))
 
 
 def test_estimator_array_written_twice_is_refused(kit, tmp_path):
@@ -543,13 +573,32 @@ def test_no_workers_stops_the_dma_bench(tmp_path, arguments, environment):
     assert not (tmp_path / "build").exists()
 
 
-def test_dma_run_past_its_budget_runs_nothing_and_drops_the_earlier_summary(tmp_path):
-    """The earlier summary is removed once the settings pass, so a run that stops later leaves none behind."""
-    config = dma_config(tmp_path, "dma = 8", "dma = 7")
-    summary = earlier_summary(tmp_path)
+def test_dma_build_folder_that_cannot_be_written_is_named_with_its_own_exit_code(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a file where the build folder must go\n")
+    config = dma_config(tmp_path, f'build = "{tmp_path / "build"}"', f'build = "{blocker / "build"}"')
     done = glimmer("dma", "--config", config, "--workers", 2)
-    assert stopped(done, "step dma needs 8 ngspice runs, over its budget of 7"), done.stderr
-    assert not summary.exists()
+    assert done.returncode == cli.WRITE_FAILED == 3, done.stderr
+    assert "Traceback" not in done.stderr and str(blocker) in done.stderr, done.stderr
+    assert blocker.read_text() == "a file where the build folder must go\n"
+
+
+def test_dma_gate_just_inside_the_tables_is_taken(kit, tmp_path):
+    assert dma_bench(kit, dma_config(tmp_path, "gate = 0.80", "gate = 1.10")).cases()
+
+
+def test_dma_without_the_sigma_of_its_dut_model_stops_before_any_run_and_keeps_the_summary(tmp_path):
+    folder = tmp_path / "settings"
+    folder.mkdir()
+    shutil.copy(ROOT / "config" / "kit.toml", folder / "kit.toml")
+    text = (ROOT / "config" / "variation.toml").read_text()
+    (folder / "variation.toml").write_text(text.replace("nmos_rvt = 25.0\n", ""))
+    config = dma_config(tmp_path)
+    summary = earlier_summary(tmp_path)
+    done = glimmer("dma", "--config", config, "--workers", 2, "--settings", folder)
+    assert stopped(done, "estimators.dut: ") and "nmos_rvt" in done.stderr, done.stderr
+    assert str(config) in done.stderr
+    assert summary.read_text() == EARLIER
     assert not (tmp_path / "build" / "runs").exists()
 
 

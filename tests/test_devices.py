@@ -1,10 +1,12 @@
+import copy
 import math
+import re
 
 import numpy as np
 import pytest
 
 from conftest import ROOT, bench_summary
-from glimmerdelay import arcs, devices, nldm, settings, spice, variation
+from glimmerdelay import arcs, devices, nldm, report, settings, spice, variation
 from glimmerdelay.devices import DeviceError, DeviceType
 
 CONFIG = settings.read(ROOT / "config" / "devices.toml", "devices")
@@ -345,14 +347,16 @@ def test_clean_figures_have_no_miss():
     assert devices.misses(CONFIG, *clean_figures()) == []
 
 
+# The constant-current threshold of 0.31 V lies within a third of the model's vth M for M from 0.2325 V
+# (threshold above M) to 0.465 V (threshold below M).
 @pytest.mark.parametrize("edit, match", [
     (lambda f, s, p, c: p["n_X"].update(current=1.0001), "table current"),
     (lambda f, s, p, c: p["n_X"].update(qd=1.0001), "table qd"),
     (lambda f, s, p, c: c["n_X"].update(qs=1.0001), "qs departs"),
     (lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.031001), "max_gm_linear threshold"),
     (lambda f, s, p, c: s["n_X"].update(constant_current_saturated=0.29 + 0.028999), "constant_current_saturated"),
-    (lambda f, s, p, c: f["n_X"].update(model_linear=0.31 + 0.08001), "from the model's vth"),
-    (lambda f, s, p, c: f["n_X"].update(model_linear=0.31 - 0.08001), "from the model's vth"),
+    (lambda f, s, p, c: f["n_X"].update(model_linear=0.232499), "from the model's vth"),
+    (lambda f, s, p, c: f["n_X"].update(model_linear=0.465001), "from the model's vth"),
 ])
 def test_figure_just_past_its_bound_is_a_miss(edit, match):
     figures = clean_figures()
@@ -364,12 +368,165 @@ def test_figure_just_past_its_bound_is_a_miss(edit, match):
 @pytest.mark.parametrize("edit", [
     lambda f, s, p, c: p["n_X"].update(current=0.9999),
     lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.030999),
-    lambda f, s, p, c: f["n_X"].update(model_linear=0.31 + 0.07999),
+    lambda f, s, p, c: f["n_X"].update(model_linear=0.232501),
+    lambda f, s, p, c: f["n_X"].update(model_linear=0.464999),
 ])
 def test_figure_just_inside_its_bound_is_no_miss(edit):
     figures = clean_figures()
     edit(*figures)
     assert devices.misses(CONFIG, *figures) == []
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda f, s, p, c: p["n_X"].update(current=math.nan), "table current"),
+    (lambda f, s, p, c: p["n_X"].update(qg=math.nan), "table qg"),
+    (lambda f, s, p, c: p["n_X"].update(qd=math.nan), "table qd"),
+    (lambda f, s, p, c: p["n_X"].update(qs=math.nan), "table qs"),
+    (lambda f, s, p, c: c["n_X"].update(current=math.nan), "current departs"),
+    (lambda f, s, p, c: c["n_X"].update(qg=math.nan), "qg departs"),
+    (lambda f, s, p, c: s["n_X"].update(max_gm_linear=math.nan), "max_gm_linear threshold"),
+    (lambda f, s, p, c: s["n_X"].update(constant_current_saturated=math.nan), "constant_current_saturated"),
+    (lambda f, s, p, c: f["n_X"].update(model_linear=math.nan), "from the model's vth"),
+])
+def test_nan_figure_is_a_miss(edit, match):
+    figures = clean_figures()
+    edit(*figures)
+    found = devices.misses(CONFIG, *figures)
+    assert len(found) == 1 and match in found[0]
+
+
+def test_nan_threshold_misses_its_shift_and_the_model_vth():
+    figures = clean_figures()
+    figures[0]["n_X"]["constant_current_linear"] = math.nan
+    found = devices.misses(CONFIG, *figures)
+    assert len(found) == 2
+    assert "constant_current_linear threshold" in found[0] and "from the model's vth" in found[1]
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.2, 0.7, 0.7), (0.7, 0.2, 0.7), (math.nan, 0.7, math.nan), (0.7, math.nan, math.nan),
+])
+def test_worse_of_two_errors_keeps_a_nan(first, second, expected):
+    assert devices.worse(first, second) == pytest.approx(expected, nan_ok=True)
+
+
+@pytest.mark.parametrize("broken", [1, 2])
+def test_nan_in_any_fin_count_reaches_the_scaling_error(broken):
+    gate, drain = devices.axis(-0.2, 0.9, 0.05), devices.axis(0.0, 0.9, 0.05)
+    fins = [1, 2, 3]
+    found = [{name: count * value for name, value in synthetic_sweep(gate, drain, 20e-9).items()} for count in fins]
+    found[broken]["id"][5, 5] = math.nan
+    found[3 - broken]["id"][5, 5] *= 1.5
+    errors = devices.scaling_errors(found, fins)
+    assert math.isnan(errors["current"])
+    assert errors["qg"] == pytest.approx(0.0, abs=1e-12)
+
+
+# THRESHOLD CRITERION
+def test_constant_current_is_100_na_times_fin_width_over_length():
+    # 100 nA x 70.5 nm / 20 nm
+    assert devices.criterion(CONFIG) == pytest.approx(352.5e-9, rel=1e-12)
+    longer = copy.deepcopy(CONFIG)
+    longer["length_nm"] = 40.0
+    assert devices.criterion(longer) == pytest.approx(devices.criterion(CONFIG) / 2, rel=1e-12)
+
+
+def card_parameter(models_text, model, name):
+    """Value of a parameter on the one card of a model, read from its .model line and its + lines."""
+    cards, card = [], None
+    for line in models_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".model":
+            card = [line] if words[1] == model else None
+            if card:
+                cards.append(card)
+        elif line.lstrip().startswith("+"):
+            if card is not None:
+                card.append(line.lstrip()[1:])
+        elif words and not words[0].startswith("*"):
+            card = None
+    assert len(cards) == 1, f"{len(cards)} cards of {model}"
+    text = " ".join(re.sub(r"\s\$.*$", "", part) for part in cards[0])
+    values = re.findall(rf"(?<![\w.]){name}\s*=\s*([^\s=]+)", text, re.I)
+    assert len(values) == 1, f"{model} gives {name} {len(values)} times"
+    return variation.spice_number(values[0])
+
+
+def test_fin_width_is_2_hfin_plus_tfin_of_every_model_card(kit):
+    text = open(kit.models(CONFIG["process"])).read()
+    models = [kind.model for kind in devices.types(kit, kit.models(CONFIG["process"]), CONFIG["flavours"])]
+    assert len(models) == 6
+    for model in models:
+        width = 2 * card_parameter(text, model, "hfin") + card_parameter(text, model, "tfin")
+        assert CONFIG["threshold"]["fin_width_nm"] == pytest.approx(width * 1e9, rel=1e-9), model
+
+
+@pytest.mark.parametrize("text", ["", ".model nmos_x bsimcmg_va type = 1\n+tfin = 6.5e-009\n",
+                                  ".model nmos_x bsimcmg_va type = 1\n+hfin = 3.2e-008 tfin = 6.5e-009\n"
+                                  "+hfin = 3.3e-008\n"])
+def test_card_without_one_hfin_fails(text):
+    with pytest.raises(AssertionError):
+        card_parameter(text, "nmos_x", "hfin")
+
+
+def test_card_parameter_stops_at_the_next_card():
+    text = (".model nmos_x bsimcmg_va type = 1\n+hfin = 3.2e-008 $ fin height\n* note\n+tfin = 6.5e-009\n"
+            ".model pmos_x bsimcmg_va type = -1\n+hfin = 9e-008 tfin = 7e-009\n")
+    assert card_parameter(text, "nmos_x", "hfin") == pytest.approx(32e-9)
+    assert card_parameter(text, "nmos_x", "tfin") == pytest.approx(6.5e-9)
+    assert card_parameter(text, "pmos_x", "hfin") == pytest.approx(90e-9)
+
+
+def test_report_gives_the_configured_criterion():
+    assert report.criterion_text(CONFIG, "config/devices.toml") == (
+        "The constant current is 352.5 nA a fin, which is 100 nA times W/L with the effective fin width 2 hfin + "
+        "tfin (70.5 nm) of the model cards over L = 20 nm (`config/devices.toml`).")
+    changed = copy.deepcopy(CONFIG)
+    changed["length_nm"], changed["threshold"]["fin_width_nm"] = 25.0, 60.0
+    text = report.criterion_text(changed, "other.toml")
+    assert "240 nA a fin" in text and "(60 nm)" in text and "L = 25 nm" in text and "(`other.toml`)" in text
+
+
+# SETTINGS THE BENCH REFUSES
+def edited_config(edits):
+    config = copy.deepcopy(CONFIG)
+    for key, value in edits.items():
+        *outer, last = key.split(".")
+        table = config
+        for part in outer:
+            table = table[part]
+        table[last] = value
+    return config
+
+
+@pytest.mark.parametrize("edits, named, match", [
+    ({"flavours": ["R", "XL"]}, "flavours[1]", "kit asap7 has no flavour 'XL'"),
+    ({"process": "XX"}, "process", "no file matches"),
+    ({"table.drain": [0.01, 1.20]}, "table.drain", "must start at 0 V"),
+    ({"table.drain": [0.0, 0.2], "table.step": 0.1}, "table.drain", "holds 3 points, fewer than the 4 of a cubic"),
+    ({"table.step": 0.013}, "table.gate", "not a whole number of 0.013 V steps"),
+    ({"table.length_sigmas": [-50, -1, 0, 6]}, "table.length_sigmas", "at or below 0"),
+    ({"playback.length_sigmas": [0.5, 6.5]}, "playback.length_sigmas", "[6.5] lie outside the table's -6 to 6"),
+    ({"playback.drain": 1.25}, "playback.drain", "1.25 V lies past table.drain"),
+    ({"playback.edge_drain": 1.21}, "playback.edge_drain", "1.21 V lies past table.drain"),
+    ({"playback.gate": [-0.51, 0.90]}, "playback.gate", "midpoint gate of -1.11 to 0.9 V, outside table.gate"),
+    ({"playback.reverse_gate": [-0.90, 0.51]}, "playback.reverse_gate",
+     "midpoint gate of -0.9 to 1.11 V, outside table.gate"),
+    ({"playback.reverse_gate": [-0.904, 0.50]}, "playback.reverse_gate", "not a whole number of 0.01 V steps"),
+    ({"playback.edge_drain": 0.005}, "playback.edge_drain", "not a whole number of 0.01 V steps"),
+    ({"curves.gate_step": 0.0007}, "curves.gate", "not a whole number of 0.0007 V steps"),
+    ({"scaling.step": 0.07}, "scaling.step", "-1.1 to 1.1 V is not a whole number of 0.07 V steps"),
+])
+def test_bench_settings_error_names_the_file_and_the_key(kit, edits, named, match):
+    with pytest.raises(DeviceError) as caught:
+        devices.Bench(edited_config(edits), kit, None, variation.load(), "config/devices.toml")
+    assert str(caught.value).startswith(f"config/devices.toml: {named}: ") and match in str(caught.value)
+
+
+def test_bench_settings_error_without_a_path_names_the_device_settings(kit):
+    with pytest.raises(DeviceError) as caught:
+        devices.Bench(edited_config({"flavours": ["R", "L", "M"]}), kit, None, variation.load())
+    assert str(caught.value).startswith("the device settings: flavours[2]: kit asap7 has no flavour 'M'")
 
 
 # BENCH RUNS
@@ -393,12 +550,13 @@ def test_current_and_charge_scale_with_nfin(summary):
 
 
 def test_threshold_against_the_model_vth_catches_a_factor_of_two_or_a_sign(summary):
-    bound = CONFIG["threshold"]["model_mv"] * 1e-3
+    assert set(summary["thresholds"]) == {"n_R", "p_R", "n_L", "p_L", "n_SL", "p_SL"}
     for name, values in summary["thresholds"].items():
         found, model = values["constant_current_linear"], values["model_linear"]
-        assert abs(found - model) <= bound, name
+        bound = model / CONFIG["threshold"]["model_divisor"]
+        assert abs(found - model) < bound, name
         for wrong in (2 * found, found / 2, -found):
-            assert abs(wrong - model) > bound, (name, wrong)
+            assert not abs(wrong - model) < bound, (name, wrong)
 
 
 def test_bench_has_no_miss(summary):
@@ -417,7 +575,8 @@ def test_threshold_shift_of_30_mv_moves_each_extracted_threshold(bench):
     for name in ("n_R", "p_R"):
         for method in devices.METHODS:
             moved = (shifted[name][method] - nominal[name][method]) * 1e3
-            assert moved == pytest.approx(30.0, abs=1.0), f"{name}: threshold shift of +30 mV moved {method} by {moved:.2f} mV"
+            assert moved == pytest.approx(30.0, abs=1.0), \
+                f"{name}: threshold shift of +30 mV moved {method} by {moved:.2f} mV"
 
 
 def test_reverse_current_sign_against_the_source_current(kit, tmp_path):
@@ -432,7 +591,19 @@ def test_reverse_current_sign_against_the_source_current(kit, tmp_path):
     assert -values["i(vdrain)"] == pytest.approx(-values["@n1[ids]"], rel=1e-3)
 
 
-def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(kit, grids):
+def fall_slowdown_by_hand(table, vdd, length, shift):
+    """Slowdown of an inverter fall whose pull-down is two equal devices, one of them with its threshold shifted.
+
+    With the input at VDD the fall delay is close to C times the integral of dV / Id from VDD / 2 to VDD, so the
+    slowdown is that integral with one device shifted over the integral with neither, less 1.
+    """
+    output = np.linspace(vdd / 2, vdd, 2001)
+    nominal = table.evaluate(vdd, output, length, temp=25.0)["id"]
+    shifted = table.evaluate(vdd - shift, output, length, temp=25.0)["id"]
+    return float(np.trapezoid(1 / (nominal + shifted), output) / np.trapezoid(1 / (2 * nominal), output) - 1)
+
+
+def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(kit, grids, built):
     cell = kit.cell("INVx2", "R")
     scheme = variation.load()
     corner = nldm.Corner("tt_0p35v", "TT", 0.35, 25.0, 400.0, 100.0)
@@ -443,6 +614,7 @@ def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(ki
     netlist = kit.netlist(cell)
     pull_down = [device for device in variation.devices(netlist) if device.model == "nmos_rvt"]
     assert len(pull_down) == 2
+    assert len({(device.length, device.nfin) for device in pull_down}) == 1
     device = pull_down[0]
     shift = 3 * variation.sigma_vth(scheme, device.model, device.nfin)
     shifted = variation.apply(netlist, {device.name: variation.Draw(shift, 0.0)},
@@ -453,10 +625,88 @@ def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(ki
         job.files = {"cell.sp": text}
         jobs.append(job)
     nominal, slowed = (characteriser.measured(values, cell, state, 2.88) for values in runner.run("inverter", jobs))
-    assert slowed["cell_fall"] > nominal["cell_fall"] * 1.02, \
-        f"threshold shift of +3 sigma on {device.name} gave cell_fall {slowed['cell_fall']:.2f} ps " \
-        f"against {nominal['cell_fall']:.2f} ps"
+
+    # The bound lies halfway, on a log scale, between the hand slowdown of the drawn shift and those of half and
+    # twice that shift, so a factor of 2 in the shift falls outside it.
+    by_hand = {factor: fall_slowdown_by_hand(built["n_R"], corner.vdd, device.length, factor * shift)
+               for factor in (0.5, 1, 2)}
+    low, high = math.sqrt(by_hand[0.5] * by_hand[1]), math.sqrt(by_hand[1] * by_hand[2])
+    assert by_hand[0.5] < low < by_hand[1] < high < by_hand[2]
+    slowdown = slowed["cell_fall"] / nominal["cell_fall"] - 1
+    assert low <= slowdown <= high, \
+        f"threshold shift of +3 sigma on {device.name} slowed the fall by {100 * slowdown:.1f}% " \
+        f"({nominal['cell_fall']:.2f} to {slowed['cell_fall']:.2f} ps), against {100 * by_hand[1]:.1f}% by hand " \
+        f"and a bound of {100 * low:.1f}% to {100 * high:.1f}%"
     assert slowed["cell_rise"] == pytest.approx(nominal["cell_rise"], rel=0.02)
+
+
+def test_fall_slowdown_by_hand_of_a_subthreshold_pair():
+    """Two devices of Id = I0 exp(Vgs / (n vt)) (1 - exp(-Vds / vt)): the slowdown is 2 / (1 + exp(-shift / (n vt)))
+    less 1, at any VDD."""
+    gate, drain = devices.axis(-1.1, 1.1, 0.01), devices.axis(0.0, 0.9, 0.01)
+    vt = devices.thermal_voltage(25.0)
+    u, w = np.meshgrid(gate, drain, indexing="ij")
+    sweep = {"id": 1e-9 * np.exp((u + w / 2) / (1.3 * vt)) * -np.expm1(-w / vt),
+             "gds": np.broadcast_to(1e-9 * np.exp(gate / (1.3 * vt))[:, None] / vt, u.shape).copy(),
+             **{name: np.zeros_like(u) for name in devices.CHARGES}}
+    lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+    table = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
+    shift = 0.0433
+    expected = 2 / (1 + math.exp(-shift / (1.3 * vt))) - 1
+    assert fall_slowdown_by_hand(table, 0.35, 20e-9, shift) == pytest.approx(expected, rel=1e-4)
+
+
+def test_source_bulk_voltage_stays_within_the_playback_bounds(kit, tmp_path):
+    """The tables hold devices with the bulk on the source. A stacked device has its source 0.3 V above its bulk,
+    and must still meet the playback bounds."""
+    biases = [(0.35, 0.35), (0.70, 0.05), (0.20, 0.70), (0.00, 0.70)]
+    lines, names = [], []
+    for model, sign in (("nmos_rvt", 1), ("pmos_rvt", -1)):
+        for index, (vgs, vds) in enumerate(biases):
+            for lift in (0.0, 0.3):
+                label = f"{model[0]}{index}{'s' if lift else 'b'}"
+                lines += [f"vs{label} s{label} 0 {sign * lift:g}", f"vd{label} d{label} 0 {sign * (vds + lift):g}",
+                          f"vg{label} g{label} 0 {sign * (vgs + lift):g}",
+                          f"n{label} d{label} g{label} s{label} 0 {model} L=2e-08 nfin=1"]
+                names += [f"@n{label}[{name}]" for name in ("ids",) + devices.CHARGES]
+    models = kit.models("TT")
+    deck = (f"* source above bulk\n.include {models}\n.temp 25\n" + "\n".join(lines)
+            + "\n.control\nset numdgt=15\nop\n" + "\n".join(f"print {name}" for name in names) + "\n.endc\n.end\n")
+    runner = spice.Runner(tmp_path, kit.osdi(), {"bulk": 1}, workers=1)
+    values = runner.run("bulk", [spice.Job("bulk", lambda scale: deck, names, retry=False)])[0]
+
+    bounds = CONFIG["playback"]
+    for model in ("n", "p"):
+        for name, bound in (("ids", bounds["current_percent"]), *((q, bounds["charge_percent"])
+                                                                   for q in devices.CHARGES)):
+            tied = np.array([values[f"@n{model}{index}b[{name}]"] for index in range(len(biases))])
+            lifted = np.array([values[f"@n{model}{index}s[{name}]"] for index in range(len(biases))])
+            scale = np.abs(tied) if name == "ids" else np.max(np.abs(tied))
+            assert np.all(np.abs(lifted - tied) / scale <= bound / 100), (model, name, lifted / tied - 1)
+
+
+def test_drain_terminal_current_exceeds_the_channel_current_below_the_floor(kit, tmp_path):
+    """Near -0.24 V gate the channel current of nmos_rvt stops falling, below the playback floor, and the drain
+    terminal current, which also carries the gate and junction leakage, is larger than it."""
+    points = [(vgs, vds) for vds in (0.005, 0.755) for vgs in (-0.40, -0.24)]
+    lines, names = [], []
+    for index, (vgs, vds) in enumerate(points):
+        lines += [f"vd{index} d{index} 0 {vds:g}", f"vg{index} g{index} 0 {vgs:g}",
+                  f"n{index} d{index} g{index} 0 0 nmos_rvt L=2e-08 nfin=1"]
+        names += [f"@n{index}[ids]", f"i(vd{index})"]
+    models = kit.models("TT")
+    deck = (f"* terminal against channel current\n.include {models}\n.temp 25\n" + "\n".join(lines)
+            + "\n.control\nset numdgt=15\nop\n" + "\n".join(f"print {name}" for name in names) + "\n.endc\n.end\n")
+    runner = spice.Runner(tmp_path, kit.osdi(), {"terminal": 1}, workers=1)
+    values = runner.run("terminal", [spice.Job("terminal", lambda scale: deck, names, retry=False)])[0]
+
+    channel = np.array([values[f"@n{index}[ids]"] for index in range(len(points))])
+    terminal = np.array([-values[f"i(vd{index})"] for index in range(len(points))])
+    assert np.all(channel < CONFIG["playback"]["current_floor_fa"] * 1e-15), channel
+    # Over 0.16 V any subthreshold slope below 0.5 V a decade would more than halve the current
+    for deep, near in ((0, 1), (2, 3)):
+        assert channel[deep] > channel[near] / 2, channel
+    assert np.all(terminal > channel), terminal / channel
 
 
 # BUILT TABLES

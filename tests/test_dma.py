@@ -74,7 +74,7 @@ def test_branches_put_the_resistor_in_series():
 def test_uniform_array_gives_g0_exactly_and_the_printed_form_high(n, m):
     g0 = 3e-5
     on, off = dma.conductances(np.full((n, m), g0))
-    found = dma.estimate(on, off, m, n)
+    found = dma.estimate(on, off, Array(n, m))
     assert found.g0 == pytest.approx(g0, rel=1e-12)
     assert found.sigma == pytest.approx(0.0, abs=1e-6 * g0)
     assert found.printed_g0 / g0 == pytest.approx((n - 1 / m) / (n - 1), rel=1e-12)
@@ -109,29 +109,56 @@ OUTLIER = pytest.mark.xfail(strict=True, reason="sigma error -15.9% against a bo
                                                 "go that far")
 
 
-@pytest.mark.parametrize("n, m", [(21, 21), (7, 13), pytest.param(13, 7, marks=OUTLIER)])
-def test_estimators_on_the_exact_network_within_the_recorded_bounds(n, m):
+@pytest.mark.parametrize("n, m, name", [(n, m, name) for n, m in ((21, 21), (7, 13)) for name in dma.BOUNDED]
+                         + [(13, 7, "g0"), pytest.param(13, 7, "sigma", marks=OUTLIER), (13, 7, "interaction")])
+def test_estimators_on_the_exact_network_within_the_recorded_bounds(n, m, name):
     array = Array(n, m)
     g = 2e-4 * (1 + 0.05 * variation.generator(9, f"exact/{array.name}").standard_normal((n, m)))
     on, off = dma.conductances(g)
-    found = dma.errors(dma.estimate(on, off, m, n), dma.population(g))
-    for name in dma.BOUNDED:
-        assert abs(100 * found[name]) <= dma.bound(CONFIG["bounds"], array.name, 0.05, name), name
+    found = dma.errors(dma.estimate(on, off, array), dma.population(g))
+    limit = dma.bound(CONFIG["bounds"], array.name, 0.05, name)
+    assert abs(100 * found[name]) <= limit, f"{name} error {100 * found[name]:+.3f}% against a bound of {limit}%"
+
+
+def test_estimators_by_hand_on_a_two_by_three_array():
+    """G_on = 140/69 and G_off = 2 from the conductances of the hand test of the exact network, then
+    g0 = 3 (2 G_on - G_off) / 2 = 71/23 and sigma^2 = 9 g0 (G_on - G_off) / 2 = 639/1587."""
+    g = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 6.0]])
+    on, off = dma.conductances(g)
+    assert (on, off) == (pytest.approx(140 / 69, rel=1e-12), pytest.approx(2.0, rel=1e-12))
+    found = dma.estimate(on, off, Array(2, 3))
+    assert found.g0 == pytest.approx(71 / 23, rel=1e-12)
+    assert found.sigma == pytest.approx(math.sqrt(639 / 1587), rel=1e-12)
+    # The printed equation (1): (m n G_on - G_off) / (n (n - 1)) = (840/69 - 2) / 2
+    assert found.printed_g0 == pytest.approx((840 / 69 - 2) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", CONFIG["estimators"]["arrays"])
+@pytest.mark.parametrize("relative", [0.025, 0.05])
+def test_mean_g0_error_over_the_bound_draws_is_zero(text, relative):
+    """The g0 estimator is exact to second order, so its error is odd in the deviations and its mean over normal
+    draws vanishes up to an s^4 term. At s = 0.1 that term is already seven standard errors of 10,000 draws on
+    21x21, so only the two smaller deviations are taken. An estimator that drops G_off is off by
+    -s^2 (m - 1) / (n m) on average, hundreds of standard errors here."""
+    run = CONFIG["bounds_run"]
+    errors = dma.error_draws(dma.size(text), relative, run["draws"], run["seed"])["g0"]
+    standard = errors.std(ddof=1) / math.sqrt(len(errors))
+    assert abs(errors.mean()) < 4 * standard, f"mean g0 error {errors.mean():.3e}, standard error {standard:.3e}"
 
 
 def test_exchanged_m_and_n_fail_on_a_non_square_array_only():
     g = np.full((7, 13), 1e-4)
     on, off = dma.conductances(g)
-    assert dma.estimate(on, off, 13, 7).g0 == pytest.approx(1e-4, rel=1e-12)
-    assert dma.estimate(on, off, 7, 13).g0 == pytest.approx(1e-4 * 49 / 169, rel=1e-12)
+    assert dma.estimate(on, off, Array(7, 13)).g0 == pytest.approx(1e-4, rel=1e-12)
+    assert dma.estimate(on, off, Array(13, 7)).g0 == pytest.approx(1e-4 * 49 / 169, rel=1e-12)
     square = dma.conductances(np.full((21, 21), 1e-4))
-    assert dma.estimate(*square, 21, 21).g0 == pytest.approx(1e-4, rel=1e-12)
+    assert dma.estimate(*square, Array(21, 21)).g0 == pytest.approx(1e-4, rel=1e-12)
 
 
 @pytest.mark.parametrize("on, off", [(1.0, 1.1), (math.nan, 1.0), (1.0, 0.0), (math.inf, 1.0)])
 def test_estimate_refuses_what_gives_no_deviation(on, off):
     with pytest.raises(DmaError):
-        dma.estimate(on, off, 13, 7)
+        dma.estimate(on, off, Array(7, 13))
 
 
 def test_population_uses_the_sample_deviation():
@@ -154,10 +181,10 @@ def test_estimate_sees_the_residual_and_not_a_column_gradient():
     graded = base * (1 + 0.05 * np.linspace(-1, 1, 13))[None, :]
     for g in (base, graded):
         on, off = dma.conductances(g)
-        found = dma.errors(dma.estimate(on, off, 13, 7), dma.population(g))
+        found = dma.errors(dma.estimate(on, off, Array(7, 13)), dma.population(g))
         assert abs(found["interaction"]) < 0.02
     on, off = dma.conductances(graded)
-    assert dma.errors(dma.estimate(on, off, 13, 7), dma.population(graded))["sigma"] < -0.4
+    assert dma.errors(dma.estimate(on, off, Array(7, 13)), dma.population(graded))["sigma"] < -0.4
 
 
 def test_terminal_weighting_cancels_a_shunt_along_a_chain():
@@ -183,14 +210,17 @@ def test_recorded_bounds_are_those_of_the_command():
 
 
 def test_bounds_match_the_planning_figures():
-    """The planning figures at s = 0.1 come from the plan, not from this code, so a fault that reaches both the
-    estimator and the bounds written from it still fails here."""
-    for name, g0, low, high in (("21x21", 0.1, 2.5, 3.5), ("7x13", 0.5, 7.0, 9.5), ("13x7", 0.5, 7.0, 9.5)):
+    """The planning figures at s = 0.1 and the 95th percentile come from the architecture's section on the device
+    matrix array, not from this code, so a fault that reaches both the estimator and the bounds written from it
+    still fails here. They are a g0 error below 0.1% and a sigma error of about 3% for 21x21, and about 8.5% in
+    sigma for 7x13, taken here within 10%. No planning figure is given for the g0 error of 7x13 or for 13x7."""
+    def at(name, key):
         table = CONFIG["bounds"][name]
-        index = table["relative"].index(0.1)
-        assert table["g0_p95_percent"][index] < g0, name
-        assert low < table["sigma_p95_percent"][index] < high, name
-        assert max(table["g0_percent"]) < 1.0 and max(table["sigma_percent"]) < 20.0, name
+        return table[key][table["relative"].index(0.1)]
+
+    assert at("21x21", "g0_p95_percent") < 0.1
+    assert 2.7 < at("21x21", "sigma_p95_percent") < 3.3
+    assert 7.65 < at("7x13", "sigma_p95_percent") < 9.35
 
 
 @pytest.mark.parametrize("relative, expected", [(0.01, 1.0), (0.025, 1.0), (0.0251, 3.0), (0.07, 3.0), (0.1, 3.0)])
@@ -229,15 +259,32 @@ def test_with_bounds_needs_the_marker():
 # GATES
 def estimator_run(**changes):
     run = {"label": "estimators/7x13/n_R/0.8V/ideal", "group": "estimators", "array": "7x13", "switch": None,
-           "population_relative": 0.04, "estimate": {"g0": 1.0}, "dc_on_ppm": 10.0, "dc_off_ppm": -10.0,
-           "error_percent": {"g0": 0.01, "sigma": 2.0, "interaction": 0.1}, "g_on": 1.0, "g_off": 0.9,
-           "dc_sigma_percent": 0.01, "network_on_ppm": 5.0, "network_off_ppm": -5.0}
+           "varied": True, "spread_percent": 0.0, "population_relative": 0.04, "estimate": {"g0": 1.0},
+           "dc_on_ppm": 10.0, "dc_off_ppm": -10.0, "error_percent": {"g0": 0.01, "sigma": 2.0, "interaction": 0.1},
+           "g_on": 1.0, "g_off": 0.9, "dc_difference_percent": 0.01, "network_on_ppm": 5.0, "network_off_ppm": -5.0}
     run.update(changes)
     return run
 
 
-def test_clean_run_has_no_miss():
-    assert dma.misses(CONFIG, [estimator_run()]) == []
+def switch_run(**changes):
+    ratio = CONFIG["switch"]["ratio"]
+    run = {"label": "switches/x", "group": "switches", "switch": CONFIG["switches"]["kinds"][0], "varied": True,
+           "spread_percent": 0.0, "ratio_on": ratio, "ratio_off": ratio * 10}
+    run.update(changes)
+    return run
+
+
+def hand_run(**changes):
+    limit = CONFIG["hand"]["ppm"]
+    run = {"label": "hand/x", "group": "hand", "switch": None, "varied": False, "spread_percent": 0.0,
+           "hand_on_ppm": limit, "hand_off_ppm": -limit, "network_on_ppm": 0.0, "network_off_ppm": 0.0,
+           "dc_on_ppm": 1.0, "dc_off_ppm": 1.0}
+    run.update(changes)
+    return run
+
+
+def test_clean_runs_have_no_miss():
+    assert dma.misses(CONFIG, [estimator_run(), switch_run(), hand_run()]) == []
 
 
 @pytest.mark.parametrize("name", ["g0", "sigma", "interaction"])
@@ -260,31 +307,76 @@ def test_population_past_the_small_deviation_limit_is_a_miss():
 
 
 @pytest.mark.parametrize("key, limit", [("dc_on_ppm", "dc_ppm"), ("dc_off_ppm", "dc_ppm"),
-                                        ("dc_sigma_percent", "dc_sigma_percent"),
+                                        ("dc_difference_percent", "dc_difference_percent"),
                                         ("network_on_ppm", "network_ppm"), ("network_off_ppm", "network_ppm")])
 def test_dc_and_network_checks_just_past_their_bounds_are_misses(key, limit):
     limit = CONFIG["measure"][limit]
-    assert dma.misses(CONFIG, [estimator_run(**{key: -limit})]) == []
-    assert len(dma.misses(CONFIG, [estimator_run(**{key: limit * 1.001})])) == 1
-    assert len(dma.misses(CONFIG, [estimator_run(**{key: -limit * 1.001})])) == 1
+    run = hand_run if key.startswith("dc_o") else estimator_run
+    assert dma.misses(CONFIG, [run(**{key: -limit})]) == []
+    assert len(dma.misses(CONFIG, [run(**{key: limit * 1.001})])) == 1
+    assert len(dma.misses(CONFIG, [run(**{key: -limit * 1.001})])) == 1
+
+
+@pytest.mark.parametrize("state", ["on", "off"])
+def test_dc_check_of_an_estimator_run_is_held_to_its_g0_bound(state):
+    """A DC check that agrees with AC only to the 1000 ppm of dc_ppm could not back a g0 figure bound at a few
+    tens of ppm."""
+    limit = 1e4 * dma.bound(CONFIG["bounds"], "7x13", 0.04, "g0")
+    assert limit < CONFIG["measure"]["dc_ppm"]
+    assert dma.misses(CONFIG, [estimator_run(**{f"dc_{state}_ppm": -limit * 0.999})]) == []
+    found = dma.misses(CONFIG, [estimator_run(**{f"dc_{state}_ppm": limit * 1.001})])
+    assert len(found) == 1 and "g0 bound" in found[0]
+
+
+def test_dc_g_on_at_or_below_dc_g_off_is_a_miss():
+    """21x21 at 0.80 V: G_on - G_off is about 330 ppm of G, so a DC G_on 500 ppm low puts it below G_off."""
+    found = dma.misses(CONFIG, [estimator_run(dc_difference_percent=-100 * 500 / 330)])
+    assert any("at or below G_off" in line for line in found)
+    assert any("G_on - G_off of the DC check" in line for line in found)
+    assert any("at or below G_off" in line for line in dma.misses(CONFIG, [estimator_run(dc_difference_percent=-100)]))
+
+
+def test_dc_difference_missing_from_a_varied_run_is_a_miss():
+    assert len(dma.misses(CONFIG, [estimator_run(dc_difference_percent=None)])) == 1
+    assert len(dma.misses(CONFIG, [{key: value for key, value in estimator_run().items()
+                                    if key != "dc_difference_percent"}])) == 1
+
+
+def test_dc_difference_does_not_gate_a_uniform_run():
+    assert dma.misses(CONFIG, [hand_run()]) == []
+
+
+@pytest.mark.parametrize("run, key", [
+    (estimator_run, "dc_on_ppm"), (estimator_run, "dc_off_ppm"), (estimator_run, "dc_difference_percent"),
+    (estimator_run, "network_on_ppm"), (estimator_run, "network_off_ppm"), (estimator_run, "population_relative"),
+    (hand_run, "hand_on_ppm"), (hand_run, "hand_off_ppm"), (hand_run, "dc_on_ppm"), (hand_run, "network_off_ppm"),
+    (switch_run, "ratio_on"), (switch_run, "ratio_off"),
+])
+def test_nan_figure_is_a_miss(run, key):
+    assert dma.misses(CONFIG, [run(**{key: math.nan})])
+
+
+@pytest.mark.parametrize("name", ["g0", "sigma", "interaction"])
+def test_nan_error_is_a_miss(name):
+    errors = {"g0": 0.0, "sigma": 0.0, "interaction": 0.0, name: math.nan}
+    assert dma.misses(CONFIG, [estimator_run(error_percent=errors)])
 
 
 def test_switch_ratio_just_below_its_bound_is_a_miss():
     ratio = CONFIG["switch"]["ratio"]
-    study = CONFIG["switches"]["kinds"][0]
-    run = {"label": "switches/x", "group": "switches", "switch": study, "ratio_on": ratio, "ratio_off": ratio * 10}
-    assert dma.misses(CONFIG, [run]) == []
+    assert dma.misses(CONFIG, [switch_run()]) == []
     for state in ("on", "off"):
-        short = dict(run, **{f"ratio_{state}": ratio * 0.999})
-        assert len(dma.misses(CONFIG, [short])) == 1
+        assert len(dma.misses(CONFIG, [switch_run(**{f"ratio_{state}": ratio * 0.999})])) == 1
 
 
 def test_hand_value_just_past_its_bound_is_a_miss():
     limit = CONFIG["hand"]["ppm"]
-    run = {"label": "hand/x", "group": "hand", "switch": None, "hand_on_ppm": limit, "hand_off_ppm": -limit,
-           "network_on_ppm": 0.0, "network_off_ppm": 0.0}
-    assert dma.misses(CONFIG, [run]) == []
-    assert len(dma.misses(CONFIG, [dict(run, hand_off_ppm=-limit * 1.001)])) == 1
+    assert len(dma.misses(CONFIG, [hand_run(hand_off_ppm=-limit * 1.001)])) == 1
+    assert len(dma.misses(CONFIG, [hand_run(hand_on_ppm=limit * 1.001)])) == 1
+
+
+def test_hand_value_missing_from_the_uniform_run_is_a_miss():
+    assert len(dma.misses(CONFIG, [hand_run(hand_on_ppm=None)])) == 1
 
 
 # RESISTORS
@@ -402,6 +494,16 @@ def test_read_refuses_a_gds_that_is_not_positive(value):
         dma.read(values(array, **{dma.gds_name(2, 1): value}), array)
 
 
+@pytest.mark.parametrize("name", ["g_on", "g_off_right", "centre_on", "forward_off", "switch_on"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_read_refuses_any_value_that_is_not_finite_and_names_the_run(name, value):
+    array = Array(2, 2)
+    found = values(array, forward_on=1e-3, reverse_on=-1e-3, forward_off=1e-3, reverse_off=-1e-3, switch_on=1.0)
+    dma.read(found, array, 1e-3, "estimators/2x2")
+    with pytest.raises(DmaError, match=f"estimators/2x2: .*not finite for {name}"):
+        dma.read(dict(found, **{name: value}), array, 1e-3, "estimators/2x2")
+
+
 def test_failed_ac_run_is_an_error(kit, tmp_path):
     array = Array(2, 2)
     text = dma.netlist(array, "nmos_nokit", 1, 2e-8)
@@ -435,7 +537,7 @@ def test_g0_of_an_array_against_the_known_population(summary, array):
     runs = [run for run in summary["runs"] if run["group"] == "estimators" and run["array"] == array]
     assert runs
     for run in runs:
-        found = dma.estimate(run["g_on"], run["g_off"], shape.m, shape.n)
+        found = dma.estimate(run["g_on"], run["g_off"], shape)
         error = 100 * (found.g0 / run["population_mean"] - 1)
         limit = dma.bound(CONFIG["bounds"], array, run["population_relative"], "g0")
         assert abs(error) <= limit, f"{run['label']}: g0 error {error:+.4f}% against the known population, " \
@@ -520,8 +622,8 @@ def test_study_switch_on_the_strongest_duts_comes_within_2_percent_of_ideal(kit)
              for switch in (None, study)]
     found = [dma.read(values, case.array) for case, values in zip(cases, runner.run("dma", map(bench.job, cases)))]
     for ideal, real in (found[:2], found[2:]):
-        reference = dma.estimate(ideal.on, ideal.off, 21, 21).sigma
-        assert dma.estimate(real.on, real.off, 21, 21).sigma == pytest.approx(reference, rel=0.02)
+        reference = dma.estimate(ideal.on, ideal.off, Array(21, 21)).sigma
+        assert dma.estimate(real.on, real.off, Array(21, 21)).sigma == pytest.approx(reference, rel=0.02)
 
 
 def degrees_of_freedom_taken_as_m_n(run):

@@ -64,7 +64,8 @@ def test_accuracy_gate_may_not_be_listed(tmp_path, key):
         pending.read(write(tmp_path, f"{key} the median is over its bound\n"))
 
 
-@pytest.mark.parametrize("key", ["glimmer:arcs:*", "glimmer:*:x", "glimmer:arcs:XOR2xp5_ASAP7_75t_SL/*"])
+@pytest.mark.parametrize("key", ["glimmer:arcs:*", "glimmer:*:x", "glimmer:arcs:XOR2xp5_ASAP7_75t_SL/*", "*:dma:study",
+                                 "gl*:arcs2:x", "*mer:dma:study", "glimme*:dma:study"])
 def test_own_key_with_a_star_fails(tmp_path, key):
     with pytest.raises(PendingError, match="exact"):
         pending.read(write(tmp_path, f"{key} the arc misses by 6% at a centre\n"))
@@ -79,6 +80,7 @@ def test_refusal_names_the_line(tmp_path):
 @pytest.mark.parametrize("key", [
     "ci:liberty:X/tt_0p70v/present",
     "c*:liberty:X/tt_0p70v/present",
+    "ci*:logic:X",
     "glimmer:arcs:XOR2xp5_ASAP7_75t_SL/A",
     "ci:logic:X",
     "ci:arc:x",

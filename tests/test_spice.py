@@ -1,6 +1,10 @@
 import errno
 import hashlib
 import json
+import os
+import re
+import shutil
+import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -341,3 +345,107 @@ def test_job_without_data_keeps_the_key_it_had_before_data_files(small_runner):
     assert small_runner.key(deck, job) == before
     job.data = {"sweep.txt": (["v(d)"], 3)}
     assert small_runner.key(deck, job) != before
+
+
+# VALUES THAT ARE NOT FINITE
+@pytest.mark.parametrize("printed", ["nan", "inf", "-inf", "1e999"])
+def test_value_that_is_not_finite_fails(printed):
+    with pytest.raises(SpiceError, match=rf"^runs/dma/abc: g_on is {re.escape(printed)}, not a finite number"):
+        spice.parse(f"g_on = {printed}\n", ["g_on"], "runs/dma/abc")
+
+
+def test_large_finite_value_is_read():
+    assert spice.parse("g_on = 1e300\n", ["g_on"], "run") == {"g_on": 1e300}
+
+
+def test_cached_value_that_is_not_finite_fails(small_runner):
+    job = rc_job(1000, 5)
+    small_runner.run("unit", [job])
+    output = result_folder(small_runner, job) / "output.txt"
+    output.write_text(re.sub(r"crossing\s*=\s*\S+", "crossing = nan", output.read_text()))
+    with pytest.raises(SpiceError, match="crossing is nan"):
+        small_runner.run("unit", [job])
+
+
+# FOLDERS THAT CANNOT BE WRITTEN
+@pytest.mark.parametrize("blocked, reason", [("build", "Not a directory"), ("build/runs/unit", "File exists")])
+def test_file_in_place_of_a_folder_fails_to_write(kit, tmp_path, blocked, reason):
+    (tmp_path / blocked).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / blocked).write_text("")
+    runner = Runner(tmp_path / "build", kit.osdi(), {"unit": 1}, workers=1)
+    with pytest.raises(files.WriteError, match=f"{re.escape(str(tmp_path))}/build/runs/unit: {reason}"):
+        runner.run("unit", [rc_job(1000, 5)])
+
+
+def test_refused_run_folder_fails_to_write(small_runner, monkeypatch):
+    def refused(**options):
+        raise PermissionError(errno.EPERM, "Operation not permitted", options["dir"])
+    monkeypatch.setattr(spice.tempfile, "mkdtemp", refused)
+    with pytest.raises(files.WriteError, match="cannot make .*/runs/unit: Operation not permitted"):
+        small_runner.run("unit", [rc_job(1000, 5)])
+
+
+def test_refused_rename_into_place_fails_to_write(small_runner, monkeypatch):
+    def refused(source, target):
+        raise PermissionError(errno.EPERM, "Operation not permitted", str(source), str(target))
+    monkeypatch.setattr(spice.os, "rename", refused)
+    with pytest.raises(files.WriteError, match=r"\.part to .*/runs/unit/[0-9a-f]{20}: Operation not permitted"):
+        small_runner.run("unit", [rc_job(1000, 5)])
+
+
+# FOLDERS LEFT BY KILLED BUILDS
+def ended_pid():
+    process = subprocess.Popen(["true"])
+    process.wait()
+    return process.pid
+
+
+def ended_part(runner):
+    folder = runner.build / "runs" / "unit" / f"{'0' * 20}.{spice.HOST}.{ended_pid()}.k2j3h4g5.part"
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text("* deck\n")
+    return folder
+
+
+def test_part_folders_of_ended_builds_are_removed(kit, tmp_path):
+    step = tmp_path / "runs" / "unit"
+    bad = Job("bad", lambda scale: "* bad\nxbad a b nosuch\n.op\n.end\n", ["x"], retry=False)
+    first = Runner(tmp_path, kit.osdi(), {"unit": 2}, workers=1)
+    first.run("unit", [rc_job(1000, 5)])
+    with pytest.raises(SpiceError, match="exit"):
+        first.run("unit", [bad])
+    own, = step.glob("*.part")
+    assert spice.PART.match(own.name).groups() == (spice.HOST, str(os.getpid()))
+
+    second = Runner(tmp_path, kit.osdi(), {"unit": 1}, workers=1)
+    ended = ended_part(second)
+    kept = [own, step / f"{'0' * 20}.not-{spice.HOST}.{ended_pid()}.e5f6g7h8.part", step / f"{'0' * 20}.x1y2z3w4.part"]
+    for folder in kept[1:]:
+        folder.mkdir()
+    (step / "notes.txt").write_text("kept\n")
+    second.run("unit", [rc_job(2000, 5)])
+    assert not ended.exists()
+    assert all(folder.is_dir() for folder in kept) and (step / "notes.txt").is_file()
+    assert len([folder for folder in step.iterdir() if "." not in folder.name]) == 2
+
+
+def test_part_folder_that_cannot_be_removed_fails(small_runner, monkeypatch):
+    ended = ended_part(small_runner)
+
+    def refused(path, **options):
+        raise PermissionError(errno.EPERM, "Operation not permitted", str(path))
+    monkeypatch.setattr(spice.shutil, "rmtree", refused)
+    with pytest.raises(files.WriteError, match=f"cannot remove {re.escape(str(ended))}: Operation not permitted"):
+        small_runner.run("unit", [rc_job(1000, 5)])
+
+
+def test_part_folder_removed_meanwhile_by_another_build_is_no_failure(small_runner, monkeypatch):
+    ended = ended_part(small_runner)
+    remove = shutil.rmtree
+
+    def raced(path, **options):
+        remove(path)
+        remove(path, **options)
+    monkeypatch.setattr(spice.shutil, "rmtree", raced)
+    value, = small_runner.run("unit", [rc_job(1000, 5)])
+    assert value["crossing"] > 1e-9 and not ended.exists()

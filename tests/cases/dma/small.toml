@@ -1,4 +1,5 @@
 kit = "asap7"
+devices = "config/devices.toml"
 process = "TT"
 temp = 25
 length_nm = 20.0
@@ -10,7 +11,7 @@ frequency_hz = 1.0
 ideal_ohm = [1e-3, 1e12]
 dc_mv = 1.0
 dc_ppm = 1000.0
-dc_sigma_percent = 0.1
+dc_difference_percent = 0.2
 network_ppm = 100.0
 
 [switch]

@@ -22,8 +22,9 @@ family = [0.10, 0.70]
 family_step = 0.10
 
 [threshold]
-current_per_fin_na = 352.5
-model_mv = 80.0
+current_na = 100.0
+fin_width_nm = 70.5
+model_divisor = 3
 
 [playback]
 length_sigmas = [0.5, 2.5]

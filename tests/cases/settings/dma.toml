@@ -1,6 +1,7 @@
 # Device matrix array: the estimators against the known population, real against ideal switches, series
 # resistors, and hand values. Gate voltages are magnitudes, applied with the sign of the DUT type.
 kit = "asap7"
+devices = "config/devices.toml"
 process = "TT"
 temp = 25
 length_nm = 20.0
@@ -16,7 +17,7 @@ frequency_hz = 1.0
 ideal_ohm = [1e-3, 1e12]
 dc_mv = 1.0
 dc_ppm = 1000.0
-dc_sigma_percent = 0.1
+dc_difference_percent = 0.2
 network_ppm = 100.0
 
 # Real connecting transistors. Gate voltages are in the nfet sense and are negated for a pfet. When on, the

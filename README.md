@@ -11,7 +11,7 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 | `make library` | Runs the device bench and the matrix array and writes `reports/devices.md` and `reports/dma.md`, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
 | `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench and the matrix array, runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
 
-`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `WORKERS=N` sets the number of ngspice runs in parallel, a whole number of at least 1 (the default is one per core).
+`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
 
 A build configuration names its kit, cells, corners, build folder and run budget:
 
@@ -23,7 +23,9 @@ build = "build/ci"
 budget = "ci"                                     # a section of config/budget.toml
 ```
 
-`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed.
+`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone.
+
+Every command exits with 0 when it has passed, 1 when a figure of a bench is past its bound, 2 for bad input or a failed run, and 3 when a file or folder cannot be written, with the path named. A bench checks its settings whole before it runs, and replaces its summary and tables only once every run has passed, so a settings error or a failed run leaves the earlier summary and tables as they were.
 
 ## Device bench
 

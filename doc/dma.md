@@ -21,11 +21,13 @@ Both terminals sit at 0 V DC, so every DUT is biased at Vds = 0 and Vgs = Vg. Af
 
 We take G = (G_left + 2 G_right) / 3 in both states. A conductance g from an internal node to AC ground, at the share V of the drive, adds g V^2 to the left current and takes g V (1 - V) from the right one, so this weighting cancels a shunt over a linear profile of V along the chains. The gate tunnelling of real switches and, far more weakly, of the DUTs is such a shunt. It is equal in the two states only where the switches are ideal.
 
-Each run with ideal switches also makes the DC check. It sets the left terminal to +0.5 mV and the right to -0.5 mV, then the reverse, and takes G as the central difference of the left current over 2 mV in both states. The central difference cancels the first-order bias effect along a chain and any offset current. The DC conductances are set against the left AC conductances, and the sigma estimated from them against the AC one.
+Each run with ideal switches also makes the DC check. It sets the left terminal to +0.5 mV and the right to -0.5 mV, then the reverse, and takes G as the central difference of the left current over 2 mV in both states. The central difference cancels the first-order bias effect along a chain and any offset current. The DC conductances are set against the left AC conductances in each state, and the DC G_on - G_off against the AC one. The difference is what the sigma estimate is made from, and at 0.80 V on 21 x 21 it is only 330 ppm of G_on in the run of the matrix-array report, so a check of each state alone cannot back it. A varied run whose DC G_on is not above its DC G_off is a miss.
+
+Every gate voltage of the bench, of DUTs and switches alike, must lie on the gate axis of the device tables named by `devices` in the settings, and the DC span on their drain axis. Every device sits at Vds = 0, where the midpoint gate of the tables equals Vgs. A voltage outside them is refused before any run.
 
 ## Connecting transistors
 
-A real switch is an SLVT device of 140 fins whose own gds must be at least 100 times the DUTs' mean gds when on and at most a hundredth of it when off. Both ratios are printed from the switch's operating point and bound in every run of the study's switch. The ratios against the strongest and the weakest DUT are reported beside them. At 0.20 V no switch of this kind can be a hundredth of the weakest DUT, whose gds lies far below the mean (s near 1), and still be 100 times the strongest at 0.80 V.
+A real switch is an SLVT device of 140 fins whose own gds must be at least 100 times the DUTs' mean gds when on and at most a hundredth of it when off. Both ratios are printed from the switch's operating point and bound in every run of the study's switch. The ratios against the strongest and the weakest DUT are reported beside them and are not bound. At 0.20 V the weakest DUT lies far below the mean (s near 1), and the report shows its ratio.
 
 We use a pfet with its gate at -1.0 V when on and +0.2 V when off. The nfet held at 1.0 V and -0.2 V meets the same ratios, but its gate tunnelling is about 40 times the pfet's. On the 21 x 21 n_R array at 0.20 V its DC gate current drives the centre of the array to 670 mV, and at 0.80 V its shunt is 25 times G_on - G_off. The nfet is kept in the switch comparison so that the reason stays visible. The pfet's gate current still moves the internal nodes by about 2 mV at 0.20 V, so real switches never bias the DUTs at exactly Vds = 0. The figures are in the matrix-array report.
 
@@ -39,10 +41,14 @@ A resistor on the drain side of each DUT has the mean R and a uniform spread who
 |---|---|
 | g0 against the population's mean, sigma against its sample deviation and against its residual deviation, with ideal switches | the largest 99.9th percentile from `dma-bounds` up to the smallest tabulated s at or above the population's own |
 | population's relative deviation at an estimator point | at most 0.1 |
-| DC check against AC, each state | 1000 ppm |
-| sigma from the DC check against sigma from AC | 0.1% |
+| DC check against AC, each state | 1000 ppm, and on an estimator run its g0 bound |
+| DC G_on - G_off against AC, every varied run | 0.2% |
 | G of every run with ideal switches against the network of its printed gds and resistors, each state | 100 ppm |
 | uniform 7x13 array with 100 Ohm resistors against n / (m (1/g + R)), each state | 100 ppm |
 | study switch's gds against the DUTs' mean gds | at least 100 times on, at most a hundredth off |
 
-The residual deviation is that of the gds after its row and column means are taken out, with (n - 1)(m - 1) degrees of freedom. It is what the variance estimator sees, so its bound is several times tighter than that of the sample deviation. The bounds are percentiles of normal draws, so a correct estimator misses one on about one point in a thousand, and more often where the real gds is skewed. Real-switch estimates are reported against ideal ones and are not bound.
+The residual deviation is that of the gds after its row and column means are taken out, with (n - 1)(m - 1) degrees of freedom. It is what the variance estimator sees, so its bound is several times tighter than that of the sample deviation. The bounds are percentiles of normal draws, so a correct estimator misses one on about one point in a thousand where the gds is normal. The single-fin gds is skewed, and `tests/test_dma_skew.py` measures the misses over realisations drawn from the device table. Real-switch estimates are reported against ideal ones and are not bound.
+
+The bench recomputes the bounds from `bounds_run` before any run and refuses settings whose recorded bounds differ, so a changed seed, draw count, quantile or array list needs `dma-bounds --write` first. The 0.2% of the DC difference is 0.1% of sigma, a fifth of the tightest sigma bound. A DC error of 1000 ppm in each state would still catch a factor of 2 or a wrong sign in G, but on an estimator run each state must also agree within that run's g0 bound, since a common error in G moves g0 by the same share.
+
+Any figure of a run that is missing or not finite fails its gate, and a value that ngspice prints as not finite stops the run with its folder named.
