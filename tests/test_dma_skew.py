@@ -89,8 +89,8 @@ def percentiles(found):
 
 # AGAINST NGSPICE
 def test_table_gds_of_the_bench_draws_against_the_printed_population(table, bench):
-    """The bench's own DUT draws looked up in the table give back the population of its printed gds. A threshold
-    shift of the wrong sign moves the mean by 0.3% and the relative deviation by 1.5%."""
+    """The bench's own DUT draws looked up in the table give back the population of its printed gds, and the same
+    draws with the threshold shift of the wrong sign do not."""
     found = dma.draws(variation.load(), ARRAY, table.model, CONFIG["dut_nfin"])
     shifts = [[found[dma.dut_name(row, column)] for column in range(1, ARRAY.m + 1)]
               for row in range(1, ARRAY.n + 1)]
@@ -101,6 +101,11 @@ def test_table_gds_of_the_bench_draws_against_the_printed_population(table, benc
     known = dma.population(slope)
     assert known.mean == pytest.approx(bench["population_mean"], rel=5e-4)
     assert known.relative == pytest.approx(bench["population_relative"], rel=5e-4)
+
+    # Wrong sign of the shift
+    flipped = dma.population(gds(table, 2 * GATE - gate, length))
+    assert flipped.mean != pytest.approx(bench["population_mean"], rel=5e-4)
+    assert flipped.relative != pytest.approx(bench["population_relative"], rel=5e-4)
 
 
 def test_bench_population_lies_among_the_realisations(realisations, bench):
