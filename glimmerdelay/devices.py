@@ -466,7 +466,7 @@ class Bench:
         """Refuse settings that only a later step would find wrong, before any ngspice run."""
         table, playback = self.config["table"], self.config["playback"]
         if table["drain"][0] != 0:
-            self.fail("table.drain", f"table.drain must start at 0 V, not {table['drain'][0]:g} V")
+            self.fail("table.drain", f"must start at 0 V, not {table['drain'][0]:g} V")
         for key, value in zip(("table.gate", "table.drain"), self.table_axes()):
             if len(value) < 4:
                 self.fail(key, f"holds {len(value)} points, fewer than the 4 of a cubic")
@@ -512,7 +512,7 @@ class Bench:
                 self.axis("table.drain", *table["drain"], table["step"]))
 
     # TABLES
-    def tables(self, folder=None):
+    def tables(self):
         gate, drain = self.table_axes()
         lengths = self.lengths(self.config["table"]["length_sigmas"])
         jobs = [sweep_job(kind, self.models, self.temp, [(length, 1, "s") for length in lengths], gate, drain,
@@ -521,8 +521,6 @@ class Bench:
         for kind, values in zip(self.types, self.runner.run("tables", jobs)):
             table = table_from_sweeps(kind, self.temp, gate, drain, lengths, sweeps(kind, values, len(lengths), gate,
                                                                                      drain))
-            if folder is not None:
-                table.save(Path(folder) / f"{kind.model}.npz")
             found[kind.name] = table
         return found
 

@@ -339,7 +339,7 @@ def test_bad_device_config_is_named_and_runs_nothing(device_settings, tmp_path, 
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("drain = [0.0, 1.20]", "drain = [0.01, 1.20]", "table.drain must start at 0 V"),
+    ("drain = [0.0, 1.20]", "drain = [0.01, 1.20]", "table.drain: must start at 0 V"),
     ("length_sigmas = [0.5, 2.5]", "length_sigmas = [0.5, 3.5]", "lie outside the table"),
     ("reverse_gate = [-0.90, 0.50]", "reverse_gate = [-0.904, 0.50]", "playback.reverse_gate: -0.904 to 0.5 V is not a whole number of 0.025 V steps"),
     ("drain = 1.20\n", "drain = 1.25\n", "lies past table.drain"),
