@@ -7,7 +7,7 @@ ifeq ($(origin WORKERS),command line)
 $(error WORKERS is not read; set GLIMMER_WORKERS=N, which make and python3 -m glimmerdelay both take)
 endif
 
-.PHONY: library devices dma test ci-library ci-devices ci-dma install bench
+.PHONY: library devices dma study test ci-library ci-devices ci-dma ci-study install bench
 
 install: $(VENV)/ready
 
@@ -17,7 +17,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-library: devices dma
+library: devices dma study
 	$(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
@@ -32,6 +32,11 @@ devices: install
 dma: install
 	$(PY) -m glimmerdelay dma --config config/dma.toml --report reports/dma.md
 
+# The study reads the device tables
+study: devices
+	$(PY) -m glimmerdelay dma-study --config config/dma_study.toml
+	$(PY) -m glimmerdelay report --study build/dma_study --out reports/dma_study.md
+
 # WHAT CI RUNS
 ci-library: install
 	$(PY) -m glimmerdelay library --config config/ci.toml
@@ -42,7 +47,11 @@ ci-devices: install
 ci-dma: install
 	$(PY) -m glimmerdelay dma --config config/dma.toml
 
-test: ci-library ci-devices ci-dma
+ci-study: ci-devices
+	$(PY) -m glimmerdelay dma-study --config config/dma_study_ci.toml
+	$(PY) -m glimmerdelay report --study build/ci_study --out build/ci_study/report/dma_study.md
+
+test: ci-library ci-devices ci-dma ci-study
 	$(PY) -m pytest -q tests
 	$(PY) -m glimmerdelay pending --build build/ci
 	@echo "signoff/pending:"; cat signoff/pending

@@ -117,15 +117,21 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     return summary
 
 
+def command_line(kind, config_path, config):
+    """The command of a bench, with its settings folder where that is not config/."""
+    command = f"python3 -m glimmerdelay {kind} --config {Path(config_path).as_posix()}"
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    return command
+
+
 def bench_setup(kind, config_path, worker_count, report, config):
     """Settings, kit, variation scheme, build folder, command line and runner of a device or matrix-array bench."""
     bench_settings = settings.read(config_path, kind)
     kit = kit_module.load(bench_settings["kit"], config)
     scheme = variation.load(Path(config) / "variation.toml")
     build = ROOT / bench_settings["build"]
-    command = f"python3 -m glimmerdelay {kind} --config {Path(config_path).as_posix()}"
-    if Path(config).resolve() != CONFIG:
-        command += f" --settings {Path(config).as_posix()}"
+    command = command_line(kind, config_path, config)
     if report:
         command += f" --report {Path(report).as_posix()}"
     runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count,
@@ -189,6 +195,49 @@ def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
     if report:
         report_module.write_dma(report, summary)
     return summary
+
+
+def build_study(config_path, worker_count=None, config=CONFIG):
+    """Gate-voltage study of the matrix array: a summary under its build folder, for glimmerdelay report."""
+    study_settings = settings.read(config_path, "study")
+    bench_path = ROOT / study_settings["bench"]
+    bench_settings = settings.read(bench_path, "dma")
+    kit = kit_module.load(bench_settings["kit"], config)
+    scheme = variation.load(Path(config) / "variation.toml")
+    build = ROOT / study_settings["build"]
+    command = command_line("dma-study", config_path, config)
+    runner = Runner(build, kit.osdi(), study_settings["budget"], workers=worker_count,
+                    source=f"{shown(config_path)}: budget")
+    others = [(f"duts[{index}]", name) for index, name in enumerate(study_settings["duts"])]
+    others += [(f"switches[{index}]", name) for index, name in enumerate(study_settings["switches"])]
+    bench = dma.Bench(bench_settings, kit, runner, scheme, shown(bench_path), others)
+    study = dma.Study(study_settings, bench, shown(config_path))
+    table = study_table(bench_settings, study_settings["table_check"]["dut"])
+
+    # A summary of an earlier study would be read by the report if this one stopped part way
+    (build / "summary.json").unlink(missing_ok=True)
+    started = time.time()
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "study": study_settings,
+               "bench": bench_settings, "bench_config": shown(bench_path),
+               "types": {name: {"model": kind.model, "polarity": kind.polarity, "flavour": kind.flavour}
+                         for name, kind in bench.types.items()},
+               **study.summary(study.run(), table),
+               "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": git_state()}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+def study_table(bench_settings, name):
+    """Device table of one type from the device bench that the matrix-array settings name."""
+    devices_path = ROOT / bench_settings["devices"]
+    build = ROOT / settings.read(devices_path, "devices")["build"]
+    summary = read_object(build / "summary.json", ConfigError, f"; run python3 -m glimmerdelay devices --config "
+                                                               f"{shown(devices_path)} first")
+    path = summary.get("tables", {}).get(name)
+    if not isinstance(path, str):
+        raise ConfigError(f"{build / 'summary.json'} names no device table of {name}")
+    return devices.Table.load(ROOT / path)
 
 
 def dma_bounds(config_path, write=False):
@@ -382,6 +431,26 @@ def write_report(build, signoff_report, out, config=CONFIG):
     write_whole(out, "\n".join(lines) + "\n")
 
 
+STUDY_KEYS = ("command", "study", "bench", "types", "runs", "switches", "resistors", "table_check", "hand", "misses",
+              "runs_needed", "runs_simulated", "step_seconds", "workers", "wall_seconds", "commit")
+
+
+def write_study_report(build, out):
+    """Study report and its plots from the summary of a dma-study build."""
+    path = Path(build) / "summary.json"
+    summary = read_object(path, ConfigError, "; run python3 -m glimmerdelay dma-study first")
+    missing = [key for key in STUDY_KEYS if key not in summary]
+    if missing:
+        raise ConfigError(f"{path} has no {', '.join(missing)}; run python3 -m glimmerdelay dma-study again")
+    summary["report_command"] = (f"python3 -m glimmerdelay report --study {Path(build).as_posix()} "
+                                 f"--out {Path(out).as_posix()}")
+    try:
+        return report_module.write_study(out, summary)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path} does not hold a whole study ({type(error).__name__}: {error}); run "
+                          f"python3 -m glimmerdelay dma-study again") from None
+
+
 def bench(build):
     """Runs and seconds of each step of a build; the steps whose count is over their budget."""
     summary = read_summary(build)
@@ -407,9 +476,11 @@ def main(argv=None):
     models = commands.add_parser("verilog", help="write the Verilog model of every cell of a build")
     models.add_argument("--build", required=True)
     models.add_argument("--corner", default="tt_0p70v")
-    report = commands.add_parser("report", help="short report of a library and its signoff run")
-    report.add_argument("--build", required=True)
-    report.add_argument("--signoff", required=True)
+    report = commands.add_parser("report", help="short report of a library and its signoff run, or of the "
+                                                "matrix-array study with its plots")
+    report.add_argument("--build", help="library build, with --signoff")
+    report.add_argument("--signoff", help="signoff report.json of that build")
+    report.add_argument("--study", help="build folder of dma-study")
     report.add_argument("--out", required=True)
     bench_command = commands.add_parser("devices", help="device sweeps, look-up tables and thresholds")
     bench_command.add_argument("--config", required=True)
@@ -421,6 +492,11 @@ def main(argv=None):
     array.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
     array.add_argument("--settings", default=str(CONFIG), help="folder of kit.toml and variation.toml")
     array.add_argument("--report", help="write the matrix-array report here")
+    study = commands.add_parser("dma-study", help="matrix-array relative deviation against gate voltage, with and "
+                                                  "without resistors, for glimmerdelay report --study")
+    study.add_argument("--config", required=True)
+    study.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    study.add_argument("--settings", default=str(CONFIG), help="folder of kit.toml and variation.toml")
     limits = commands.add_parser("dma-bounds", help="estimator error bounds of the matrix array from exact-network "
                                                     "draws")
     limits.add_argument("--config", required=True)
@@ -433,7 +509,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         count = None
-        if arguments.command in ("library", "devices", "dma"):
+        if arguments.command in ("library", "devices", "dma", "dma-study"):
             if arguments.workers is not None:
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
@@ -445,6 +521,14 @@ def main(argv=None):
                 print(f"{arguments.command}: {miss}")
             print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
                               "misses": len(summary["misses"])}))
+            if summary["misses"]:
+                return 1
+        elif arguments.command == "dma-study":
+            summary = build_study(arguments.config, count, Path(arguments.settings))
+            for miss in summary["misses"]:
+                print(f"dma-study: {miss}")
+            print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
+                              "wall_seconds": summary["wall_seconds"], "misses": len(summary["misses"])}))
             if summary["misses"]:
                 return 1
         elif arguments.command == "dma-bounds":
@@ -461,7 +545,16 @@ def main(argv=None):
             for path in write_verilog(arguments.build, arguments.corner):
                 print(shown(path))
         elif arguments.command == "report":
-            write_report(arguments.build, arguments.signoff, arguments.out)
+            if arguments.study is not None:
+                if arguments.build is not None or arguments.signoff is not None:
+                    raise ConfigError("report takes either --study or --build with --signoff, not both")
+                for path in write_study_report(arguments.study, arguments.out):
+                    print(shown(path))
+            elif arguments.build is None or arguments.signoff is None:
+                raise ConfigError("report needs --build with --signoff for a library, or --study for the "
+                                  "matrix-array study")
+            else:
+                write_report(arguments.build, arguments.signoff, arguments.out)
         elif arguments.command == "bench":
             over = bench(arguments.build)
             if over:

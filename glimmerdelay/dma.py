@@ -368,7 +368,8 @@ def significant(value, digits=4):
 class Bench:
     """Runs of the matrix array: estimators against the known population, switches, resistors and hand values."""
 
-    def __init__(self, config, kit, runner, scheme, path="the matrix-array settings"):
+    def __init__(self, config, kit, runner, scheme, path="the matrix-array settings", others=()):
+        """others holds (key, device type) pairs of a study beside the bench's own, such as ("duts[1]", "n_L")."""
         self.config = config
         self.runner = runner
         self.scheme = scheme
@@ -376,12 +377,13 @@ class Bench:
         self.models = kit.models(config["process"])
         self.temp = float(config["temp"])
         self.length = config["length_nm"] * 1e-9
-        for key, name in named_types(config, self.path):
+        named = named_types(config, self.path) + checked_types(others, self.path)
+        for key, name in named:
             try:
                 kit.device_model(name[0], name[2:])
             except KitError as error:
                 raise DmaError(f"{self.path}: {key} {name}: {error}") from None
-        flavours = sorted({name[2:] for _, name in named_types(config, self.path)})
+        flavours = sorted({name[2:] for _, name in named})
         self.types = {kind.name: kind for kind in devices.types(kit, self.models, flavours)}
         self.check()
 
@@ -436,11 +438,7 @@ class Bench:
         """Every DUT and switch sits at Vds = 0, where the midpoint gate of the device tables is Vgs, so each gate
         voltage must lie on the tables' gate axis and the DC check's span on their drain axis."""
         config = self.config
-        path = ROOT / config["devices"]
-        try:
-            table = settings.read(path, "devices")["table"]
-        except settings.ConfigError as error:
-            self.fail("devices", error)
+        table = self.device_table()
         low, high = table["gate"]
         voltages = [(f"{group}.gate[{index}]", gate) for group in ("estimators", "switches", "resistors")
                     for index, gate in enumerate(config[group]["gate"])]
@@ -454,6 +452,13 @@ class Bench:
         if not span <= table["drain"][1]:
             self.fail("measure.dc_mv", f"{span:g} V lies past the drain axis of the device tables, up to "
                                        f"{table['drain'][1]:g} V (table.drain of {config['devices']})")
+
+    def device_table(self):
+        """Table settings of the device bench that the settings name under devices."""
+        try:
+            return settings.read(ROOT / self.config["devices"], "devices")["table"]
+        except settings.ConfigError as error:
+            self.fail("devices", error)
 
     def cases(self):
         config = self.config
@@ -594,7 +599,7 @@ def compare(run, reference):
              "g_on_percent": percent(run["g_on"] / reference["g_on"] - 1),
              "g_off_percent": percent(run["g_off"] / reference["g_off"] - 1),
              "population_mean_percent": percent(run["population_mean"] / reference["population_mean"] - 1)}
-    for key in ("switch", "mean_ohm", "spread_percent", "gate", "ratio_on", "ratio_off", "ratio_on_strongest",
+    for key in ("dut", "switch", "mean_ohm", "spread_percent", "gate", "ratio_on", "ratio_off", "ratio_on_strongest",
                 "ratio_off_weakest", "centre_on_mv", "centre_off_mv", "shunt_on_percent", "branch_relative",
                 "population_relative"):
         if key in run:
@@ -718,6 +723,11 @@ def named_types(config, path):
     """Key and name of every device type of the settings, each written n_ or p_ and a flavour."""
     found = [(f"{group}.dut", config[group]["dut"]) for group in ("estimators", "switches", "resistors", "hand")]
     found += [(f"switches.kinds[{index}]", kind) for index, kind in enumerate(config["switches"]["kinds"])]
+    return checked_types(found, path)
+
+
+def checked_types(found, path):
+    found = list(found)
     for key, name in found:
         if not re.fullmatch(r"[np]_\w+", name):
             raise DmaError(f"{path}: {key}: device type {name!r} is not written n_ or p_ and a flavour, such as n_R")
@@ -755,3 +765,183 @@ def with_bounds(text, block):
         if line.rstrip() == MARKER:
             return "".join(lines[:index]) + block
     raise DmaError(f"the settings have no line '{MARKER}' after which the bounds are written")
+
+
+# GATE-VOLTAGE STUDY
+class Study:
+    """Relative deviation against gate voltage on one array for several DUT types, with ideal and real switches,
+    without and with drain-side resistors, beside the known population of every run."""
+
+    def __init__(self, config, bench, path="the study settings"):
+        self.config = config
+        self.bench = bench
+        self.path = str(path)
+        self.check()
+
+    def fail(self, key, error):
+        raise DmaError(f"{self.path}: {key}: {error}") from None
+
+    def check(self):
+        """Refuse settings that only a later step would find wrong, before any ngspice run."""
+        config = self.config
+        try:
+            self.array = size(config["array"])
+        except DmaError as error:
+            self.fail("array", error)
+        for index, name in enumerate(config["duts"]):
+            try:
+                variation.sigma_vth(self.bench.scheme, self.bench.types[name].model, self.bench.config["dut_nfin"])
+            except variation.VariationError as error:
+                self.fail(f"duts[{index}]", error)
+        for mean in config["mean_ohm"]:
+            for spread in config["spread_percent"]:
+                try:
+                    resistances(0, Array(2, 2), mean, spread / 100)
+                except DmaError as error:
+                    self.fail("spread_percent", error)
+        table = self.bench.device_table()
+        low, high = table["gate"]
+        for index, gate in enumerate(config["gate"]):
+            if not low <= gate <= high:
+                self.fail(f"gate[{index}]", f"{gate:g} V lies outside the gate axis of the device tables, {low:g} "
+                                            f"to {high:g} V (table.gate of {self.bench.config['devices']})")
+
+        # Both checked points must be runs of the study
+        for group in ("table_check", "hand"):
+            point = config[group]
+            if point["dut"] not in config["duts"]:
+                self.fail(f"{group}.dut", f"{point['dut']} is not one of duts")
+            if point["gate"] not in config["gate"]:
+                self.fail(f"{group}.gate", f"{point['gate']:g} V is not one of gate")
+        hand = config["hand"]
+        if hand["mean_ohm"] not in config["mean_ohm"] or hand["spread_percent"] not in config["spread_percent"]:
+            self.fail("hand", f"{hand['mean_ohm']:g} Ohm at {hand['spread_percent']:g}% is not a resistor case "
+                              f"of the study")
+        if self.array.name not in self.bench.config.get("bounds", {}):
+            self.fail("array", f"the hand point is bound by the residual bound of the {self.array.name} array, "
+                               f"which {self.bench.path} does not hold")
+
+        needed = len({case.run for case in self.cases()})
+        if needed > config["budget"]["study"]:
+            self.fail("budget.study", f"is {config['budget']['study']}, but the study needs {needed} ngspice runs")
+
+    def resistor_cases(self):
+        """(mean ohms, spread) of each case, the first without resistors."""
+        return [(0.0, 0.0)] + [(mean, spread / 100) for mean in self.config["mean_ohm"]
+                               for spread in self.config["spread_percent"]]
+
+    def cases(self):
+        return [Case("study", self.array, dut, gate, switch, mean, spread)
+                for dut in self.config["duts"] for gate in self.config["gate"]
+                for switch in [None] + self.config["switches"] for mean, spread in self.resistor_cases()]
+
+    def run(self):
+        """Every case with its point; runs with ideal switches make the DC check."""
+        cases = self.cases()
+        span = self.bench.config["measure"]["dc_mv"] * 1e-3
+        values = self.bench.runner.run("study", map(self.bench.job, cases))
+        return [(case, read(found, case.array, span if case.switch is None else None, case.label))
+                for case, found in zip(cases, values)]
+
+    # FIGURES
+    def summary(self, results, table):
+        """Figures of every run, the switch and resistor changes, the two checked points and the misses."""
+        runs = [self.bench.figures(case, point) for case, point in results]
+        for run in runs:
+            run["g0_r"] = significant(run["population_mean"] * run["mean_ohm"]) if run["mean_ohm"] else 0.0
+        plain = {(run["dut"], run["gate"], run["switch"]): run for run in runs if not run["mean_ohm"]}
+        switches = [compare(run, plain[(run["dut"], run["gate"], None)]) for run in runs
+                    if run["switch"] is not None and not run["mean_ohm"]]
+        resistors = [compare(run, plain[(run["dut"], run["gate"], run["switch"])]) for run in runs
+                     if run["mean_ohm"]]
+        points = {case.run: point for case, point in results}
+        checked = self.table_point(points, table)
+        hand = self.hand_point(runs, points)
+        return {"runs": runs, "switches": switches, "resistors": resistors, "table_check": checked, "hand": hand,
+                "misses": misses(self.bench.config, runs) + study_misses(self.config, checked, hand)}
+
+    def table_point(self, points, table):
+        """Population of the checked point from the device table at each DUT's own draw, against the run's."""
+        point = self.config["table_check"]
+        case = Case("study", self.array, point["dut"], point["gate"], None)
+        kind = self.bench.types[case.dut]
+        if table.model != kind.model:
+            raise DmaError(f"{self.path}: table_check: the device table holds {table.model}, not {kind.model}")
+        found = draws(self.bench.scheme, self.array, kind.model, self.bench.config["dut_nfin"])
+        shift = np.array([[found[dut_name(row, column)].dvth for column in range(1, self.array.m + 1)]
+                          for row in range(1, self.array.n + 1)])
+        change = np.array([[found[dut_name(row, column)].dl for column in range(1, self.array.m + 1)]
+                           for row in range(1, self.array.n + 1)])
+        return table_figures(table, kind.polarity, case.gate, shift, self.bench.length + change,
+                             points[case.run].gds, case.label)
+
+    def hand_point(self, runs, points):
+        """Change of the estimated relative deviation by the resistors of the hand point, against the first-order
+        change of the residual deviation that the estimator sees."""
+        point = self.config["hand"]
+        spread = point["spread_percent"] / 100
+        plain = Case("study", self.array, point["dut"], point["gate"], None)
+        loaded = Case("study", self.array, point["dut"], point["gate"], None, point["mean_ohm"], spread)
+        found = {run["label"]: run for run in runs}
+        before, after = found[plain.label], found[loaded.label]
+        if before["estimate"] is None or after["estimate"] is None:
+            raise DmaError(f"{after['label']}: the hand point has no estimate")
+        limit = bound(self.bench.config["bounds"], self.array.name, before["population_relative"], "interaction")
+        return {**hand_change(points[loaded.run].gds, self.bench.resistance(loaded), point["mean_ohm"],
+                              before["estimate"]["relative"], after["estimate"]["relative"]),
+                "label": after["label"], "reference": before["label"], "dut_relative": before["population_relative"],
+                "bound_points": None if limit is None else round(2 * limit, 4)}
+
+
+def residual(values):
+    """Values of a two-way layout [n, m] less their row and column means, plus the grand mean."""
+    values = np.asarray(values, float)
+    return values - values.mean(axis=-1, keepdims=True) - values.mean(axis=-2, keepdims=True) + values.mean()
+
+
+def hand_change(gds, resistance, ohms, before, after):
+    """First order: a branch g / (1 + g R) with g = g0 (1 + d) and R = R0 (1 + e) deviates from its mean by
+    (d - x e) / (1 + x) with x = g0 R0, so the resistors change the residual deviation by
+    sqrt(1 + (x^2 var(e) - 2 x cov(d, e)) / var(d)) / (1 + x) - 1, all over the residuals of rows and columns.
+    The estimate changes from before to after."""
+    gds = np.asarray(gds, float)
+    mean = float(gds.mean())
+    deviation, share = residual(gds / mean - 1), residual(np.asarray(resistance, float) / ohms - 1)
+    product = mean * ohms
+    spread, cross = float((deviation**2).sum()), float((deviation * share).sum())
+    expected = math.sqrt(1 + (product**2 * float((share**2).sum()) - 2 * product * cross) / spread) / (1 + product)
+    measured = after / before
+    return {"g0_r": significant(product), "hand_percent": percent(expected - 1),
+            "measured_percent": percent(measured - 1), "difference_points": round(100 * (measured - expected), 4)}
+
+
+def table_figures(table, polarity, gate, shift, length, gds, label):
+    """Mean and relative deviation of the gds at Vds = 0 from the table, at Vgs = Vg - dVth in the DUT's sense
+    and its drawn length, against those of the printed gds."""
+    found = table.evaluate(polarity * (gate - np.asarray(shift)), 0.0, length)["did_dvds"]
+    tabled, printed_population = population(found), population(gds)
+    each = (np.asarray(gds) / found - 1).ravel()
+    return {"label": label, "dut_model": table.model, "gate": gate,
+            "largest_percent": percent(each[np.argmax(np.abs(each))]),
+            "table_mean": float(tabled.mean), "run_mean": float(printed_population.mean),
+            "table_relative": float(tabled.relative), "run_relative": float(printed_population.relative),
+            "mean_percent": percent(printed_population.mean / tabled.mean - 1),
+            "relative_percent": percent(printed_population.relative / tabled.relative - 1)}
+
+
+def study_misses(config, checked, hand):
+    found = []
+    limit = config["table_check"]["percent"]
+    for name, text in (("mean", "the population mean of"), ("relative", "the population relative deviation of"),
+                       ("largest", "the DUT furthest from the device table in")):
+        value = checked.get(f"{name}_percent")
+        if past(value, limit):
+            found.append(f"{checked['label']}: {text} the printed gds differs from the device table by {value}%, "
+                         f"above {limit:g}%")
+    limit = hand.get("bound_points")
+    value = hand.get("difference_points")
+    if limit is None or past(value, limit):
+        found.append(f"{hand['label']}: the resistors change the estimated relative deviation by "
+                     f"{hand.get('measured_percent')}% against {hand.get('hand_percent')}% by hand, "
+                     f"{value} points apart, outside the bound of {limit} points")
+    return found

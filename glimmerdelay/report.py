@@ -341,3 +341,326 @@ def write_dma(path, summary):
 def bound_text(config, run, name):
     limit = bound(config["bounds"], run["array"], run["population_relative"], name)
     return "none" if limit is None else f"{limit:g}"
+
+
+# MATRIX-ARRAY STUDY
+def resistor_text(mean, spread):
+    return "none" if not mean else f"{mean:g} Ohm {spread:g}%"
+
+
+def study_index(summary):
+    """Run figures keyed by DUT type, gate, switch and resistor case."""
+    return {(run["dut"], run["gate"], run["switch"], run["mean_ohm"], run["spread_percent"]): run
+            for run in summary["runs"]}
+
+
+def relative(run):
+    return None if run is None or run["estimate"] is None else run["estimate"]["relative"]
+
+
+def study_plots(summary, stem):
+    """One small PNG a flavour, a row a DUT type: sigma/g0 against Vg on the left, and on the right the change of
+    the estimate by each resistor case beside the change by real switches."""
+    study = summary["study"]
+    found = study_index(summary)
+    gates = study["gate"]
+    cases = [(mean, spread) for mean in study["mean_ohm"] for spread in study["spread_percent"]]
+    most = summary["bench"]["estimators"]["relative_most"]
+    flavours = {}
+    for name in study["duts"]:
+        flavours.setdefault(summary["types"][name]["flavour"], []).append(name)
+
+    def series(name, switch, mean=0.0, spread=0.0):
+        return [nan_for_none(relative(found.get((name, gate, switch, mean, spread)))) for gate in gates]
+
+    def change(values, reference):
+        return [100 * (value / base - 1) for value, base in zip(values, reference)]
+
+    paths = {}
+    for flavour, names in flavours.items():
+        figure, axes = plt.subplots(len(names), 2, figsize=(8, 3 * len(names)), sharex=True, squeeze=False)
+        for (left, right), name in zip(axes, names):
+            plain = series(name, None)
+            left.semilogy(gates, plain, color="black", linewidth=1.5, label="estimate, no resistors")
+            left.semilogy(gates, series(name, None, *cases[-1]), color="tab:orange", linewidth=1,
+                          label=f"estimate, {resistor_text(*cases[-1])}")
+            for kind in study["switches"]:
+                left.semilogy(gates, series(name, kind), color="tab:blue", linewidth=1, linestyle="--",
+                              label=f"estimate, {kind} switches")
+            known = [found[(name, gate, None, 0.0, 0.0)]["population_relative"] for gate in gates]
+            left.semilogy(gates, known, linestyle="none", marker="o", markersize=4, markerfacecolor="none",
+                          color="red", label="known population")
+            left.axhline(most, color="grey", linewidth=0.8, linestyle=":")
+            left.set_title(f"{name}: sigma/g0, ideal switches unless named", fontsize=9)
+            left.set_ylabel("sigma/g0", fontsize=8)
+
+            for index, case in enumerate(cases):
+                right.plot(gates, change(series(name, None, *case), plain), linewidth=1,
+                           color=plt.cm.viridis(index / max(1, len(cases) - 1)),
+                           linestyle="--" if case[0] == study["mean_ohm"][0] else "-", label=resistor_text(*case))
+            for kind in study["switches"]:
+                right.plot(gates, change(series(name, kind), plain), color="black", linewidth=1.5, linestyle=":",
+                           label=f"{kind} switches, no resistors")
+            right.axhline(0, color="grey", linewidth=0.8)
+            right.set_title(f"{name}: change of the estimate (%)", fontsize=9)
+            for axis in (left, right):
+                axis.tick_params(labelsize=7)
+                axis.grid(True, which="both", linewidth=0.3)
+        for axis in axes[-1]:
+            axis.set_xlabel("Vg (V)", fontsize=8)
+        axes[0][0].legend(fontsize=6)
+        axes[0][1].legend(fontsize=6, title="resistors with ideal switches", title_fontsize=6)
+        figure.tight_layout()
+        paths[flavour] = Path(f"{stem}_{flavour}.png")
+        save_figure(figure, paths[flavour], summary["report_command"])
+    return paths
+
+
+def nan_for_none(value):
+    return math.nan if value is None else value
+
+
+def lowest(values):
+    """Index of the least value, the first where two are equal."""
+    return min(range(len(values)), key=lambda index: values[index])
+
+
+def trend_lines(summary):
+    """Sentences of the trend of each DUT type, made from the figures."""
+    study = summary["study"]
+    found = study_index(summary)
+    gates = study["gate"]
+    largest = (study["mean_ohm"][-1], study["spread_percent"][-1])
+    lines = []
+    for name in study["duts"]:
+        plain = [relative(found.get((name, gate, None, 0.0, 0.0))) for gate in gates]
+        loaded = [relative(found.get((name, gate, None) + largest)) for gate in gates]
+        if None in plain or None in loaded:
+            lines.append(f"- {name}: some runs gave no estimate, so no trend is stated.")
+            continue
+        rises = [f"{gates[index - 1]:.2f} to {gates[index]:.2f} V" for index in range(1, len(gates))
+                 if plain[index] > plain[index - 1]]
+        shape = "falls at every step" if not rises else f"rises from {', '.join(rises)}"
+        least = lowest(loaded)
+        tail = ("is lowest at the top of the sweep" if least == len(gates) - 1 else
+                f"is lowest at {gates[least]:.2f} V ({loaded[least]:.4f}) and rises to {loaded[-1]:.4f} at "
+                f"{gates[-1]:.2f} V")
+        first = loaded[0] / plain[0] - 1
+        last = loaded[-1] / plain[-1] - 1
+        lines.append(f"- {name}: without resistors the estimate {shape}, from {plain[0]:.4f} at {gates[0]:.2f} V "
+                     f"to {plain[-1]:.4f} at {gates[-1]:.2f} V. With {resistor_text(*largest)} the estimate "
+                     f"{tail}. These resistors change the estimate by {100 * first:+.2f}% at {gates[0]:.2f} V and "
+                     f"by {100 * last:+.2f}% at {gates[-1]:.2f} V, where g0 R is "
+                     f"{found[(name, gates[-1], None) + largest]['g0_r']:.4f}.")
+    return lines
+
+
+def comparison_lines(summary):
+    """Where the study agrees with the paper's finding and where it does not, from the figures."""
+    study = summary["study"]
+    found = study_index(summary)
+    top = study["gate"][-1]
+    largest = (study["mean_ohm"][-1], study["spread_percent"][-1])
+    raised, lowered, floors = [], [], []
+    for name in study["duts"]:
+        plain, loaded = found.get((name, top, None, 0.0, 0.0)), found.get((name, top, None) + largest)
+        if relative(plain) is None or relative(loaded) is None:
+            continue
+        (raised if relative(loaded) > relative(plain) else lowered).append(name)
+        floors.append((loaded["g0_r"] * largest[1] / 100, plain["population_relative"], name))
+    rising = []
+    for name in study["duts"]:
+        values = [relative(found.get((name, gate, None) + largest)) for gate in study["gate"]]
+        if None not in values and lowest(values) < len(values) - 1:
+            rising.append(name)
+    lines = [f"- At {top:.2f} V, {resistor_text(*largest)} raises the estimate of "
+             f"{', '.join(raised) or 'no DUT type'} and lowers that of {', '.join(lowered) or 'no DUT type'}."]
+    if rising:
+        lines.append(f"- With these resistors the estimate rises towards the top of the sweep for {', '.join(rising)}, "
+                     "as the paper finds.")
+    else:
+        lines.append("- With these resistors no DUT type's estimate rises towards the top of the sweep, so the paper's "
+                     "rise at high Vg is not reproduced here.")
+    if floors:
+        floor, relative_least, name = max(floors)
+        lines.append(f"- The largest floor x p at {top:.2f} V is {floor:.4f} ({name}), against a DUT s of "
+                     f"{relative_least:.4f} there. " + ("The floor is below s, so it does not set the trend of the "
+                                                         "estimate." if floor < relative_least else
+                                                         "The floor is at or above s there."))
+    return lines
+
+
+def write_study(path, summary):
+    """Study report with one plot a flavour: trend, estimator error, switch error beside the resistor effect, the
+    two checked points and the runs, with the command and commit."""
+    path = Path(path)
+    study, config = summary["study"], summary["bench"]
+    found = study_index(summary)
+    gates = study["gate"]
+    cases = [(mean, spread) for mean in study["mean_ohm"] for spread in study["spread_percent"]]
+    most = config["estimators"]["relative_most"]
+    plots = study_plots(summary, path.with_suffix(""))
+    needed, simulated = sum(summary["runs_needed"].values()), sum(summary["runs_simulated"].values())
+    cached = needed - simulated
+    origin = (f"all {needed} ngspice runs were simulated by that command" if not cached else
+              f"{simulated} of its {needed} ngspice runs were simulated by that command and {cached} were read "
+              f"from the run cache, whose runs do not record the commit that made them")
+    switch = config["switch"]
+    lines = [
+        f"<!-- Generated by {summary['report_command']}; do not edit. -->",
+        "# Matrix-array study of relative deviation against gate voltage",
+        "",
+        f"The runs were made by `{summary['command']}` {committed(summary)}, on {summary['workers']} workers in "
+        f"{summary['wall_seconds']} s, and {origin}. This report and its plots are written from that build's "
+        f"summary by `{summary['report_command']}`.",
+        "",
+        f"The array is {study['array']} with DUTs of {config['dut_nfin']} fin at L = {config['length_nm']:g} nm, "
+        f"{config['process']} models at {config['temp']:g} C. Every run of one array size has the same threshold "
+        "and length draws, so the cases of one DUT type differ only in gate voltage, switches and resistors. "
+        f"Ideal switches are {config['measure']['ideal_ohm'][0]:g} and {config['measure']['ideal_ohm'][1]:g} Ohm. "
+        f"Real switches are {', '.join(study['switches'])} of {switch['nfin']} fins with the gate at "
+        f"{switch['on']:g} V on and {switch['off']:g} V off in the nfet sense. The resistors are on the drain side "
+        "of every DUT, uniform with the standard deviation given as a share of the mean. The estimate is "
+        "sigma/g0 from the derived estimators, and the known population is the relative deviation of the DUTs' own "
+        "operating-point gds in the same run.",
+        "",
+        "## Trend",
+        "",
+        *trend_lines(summary),
+        "",
+        "The Hiroshima DMA paper (sections 3 and 4) finds that without resistors the relative deviation does not "
+        "rise at high Vg, that with them it does, and that a larger resistance or spread gives a larger relative "
+        "deviation. To first order a branch of a DUT g0 (1 + d) and a resistor R0 (1 + e) has the relative "
+        "deviation sqrt(s^2 + (x p)^2) / (1 + x), with x = g0 R0, s the DUTs' relative deviation and p the "
+        "resistors'. The resistors lower the relative deviation by the factor 1 / (1 + x) where s is large, and "
+        "they set a floor near x p, which grows with g0 and so with Vg, while s falls. The estimate with resistors "
+        "can only rise with Vg once x p approaches s. The paper states no DUT conductance, so its own x cannot be "
+        "compared with ours.",
+        "",
+        *comparison_lines(summary),
+        "",
+    ]
+    for flavour, plot in plots.items():
+        lines += [f"![Relative deviation of the {flavour} flavour against Vg]({plot.name})", ""]
+    lines += [
+        f"Lines are estimates, one a resistor case, and circles the known population of the runs without "
+        f"resistors. The dotted line is s = {most:g}, above which the small-deviation assumption of the estimators "
+        "is not held.",
+        "",
+        "## Estimates with ideal switches",
+        "",
+        f"The estimate without resistors and with each resistor case, and g0 R at {study['mean_ohm'][-1]:g} Ohm. "
+        f"A row whose known s is above {most:g} is marked with an asterisk.",
+        "",
+    ]
+    for name in study["duts"]:
+        head = ["Vg (V)", "known s", "none"] + [resistor_text(mean, spread) for mean, spread in cases] + ["g0 R"]
+        lines += [f"### {name}", "", "| " + " | ".join(head) + " |", "|---|" + "---:|" * (len(head) - 1)]
+        for gate in gates:
+            plain = found[(name, gate, None, 0.0, 0.0)]
+            mark = " *" if plain["population_relative"] > most else ""
+            cells = [f"{gate:.2f}{mark}", plain_value(plain["population_relative"]), plain_value(relative(plain))]
+            cells += [plain_value(relative(found.get((name, gate, None, mean, spread)))) for mean, spread in cases]
+            cells.append(f"{found[(name, gate, None, study['mean_ohm'][-1], cases[-1][1])]['g0_r']:.4f}")
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    lines += [
+        "## Estimator error against the known population",
+        "",
+        "Errors in percent of the estimate against the known population, with ideal switches and no resistors: g0 "
+        "against the mean, sigma against the sample deviation and against the residual deviation after row and "
+        "column means. These errors are reported and not gated, because the estimator bounds of the matrix-array "
+        f"bench are tabulated only up to s = {config['bounds_run']['relative'][-1]:g}.",
+        "",
+    ]
+    head = ["Vg (V)"] + [f"{name} {figure}" for name in study["duts"] for figure in ("g0", "sigma", "residual")]
+    lines += ["| " + " | ".join(head) + " |", "|---|" + "---:|" * (len(head) - 1)]
+    for gate in gates:
+        cells = [f"{gate:.2f}"]
+        for name in study["duts"]:
+            errors = found[(name, gate, None, 0.0, 0.0)].get("error_percent") or {}
+            cells += [signed(errors.get(key), 2) for key in ("g0", "sigma", "interaction")]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "## Switch error beside the resistor effect",
+        "",
+        "Changes of the estimated sigma/g0 in percent. The switch column is real against ideal switches without "
+        "resistors. The resistor columns are each resistor case against no resistors with the same switches. The "
+        "ratios are the switch's own gds against the DUTs' mean gds, on and off.",
+        "",
+    ]
+    changes = {(entry["dut"], entry["gate"], entry.get("switch"), entry["mean_ohm"], entry["spread_percent"]): entry
+               for entry in summary["resistors"]}
+    swaps = {(entry["dut"], entry["gate"], entry["switch"]): entry for entry in summary["switches"]}
+    shown_cases = [cases[0], cases[-1]]
+    for kind in study["switches"]:
+        head = ["DUT", "Vg (V)", f"{kind} switches"]
+        head += [f"{resistor_text(*case)}, ideal" for case in shown_cases]
+        head += [f"{resistor_text(*cases[-1])}, {kind}", "ratio on", "ratio off"]
+        lines += [f"### {kind}", "", "| " + " | ".join(head) + " |", "|---|---|" + "---:|" * (len(head) - 2)]
+        for name in study["duts"]:
+            for gate in gates:
+                swap = swaps.get((name, gate, kind), {})
+                cells = [name, f"{gate:.2f}", signed(swap.get("relative_percent"), 2)]
+                cells += [signed(changes.get((name, gate, None) + case, {}).get("relative_percent"), 2)
+                          for case in shown_cases]
+                cells.append(signed(changes.get((name, gate, kind) + cases[-1], {}).get("relative_percent"), 2))
+                cells += [ratio_text(swap.get("ratio_on")), ratio_text(swap.get("ratio_off"))]
+                lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    checked, hand = summary["table_check"], summary["hand"]
+    lines += [
+        "## Second simulation and hand value",
+        "",
+        f"The known population at a low gate voltage is new in this study. At {checked['label']} it is set against "
+        f"the gds at Vds = 0 of the {checked['dut_model']} device table of the device bench, read at each DUT's own "
+        f"threshold shift and length. The bound is {study['table_check']['percent']:g}%.",
+        "",
+        "| figure | printed gds | device table | difference (%) |",
+        "|---|---:|---:|---:|",
+        f"| mean gds (S) | {checked['run_mean']:.6e} | {checked['table_mean']:.6e} | {checked['mean_percent']:+.4f} |",
+        f"| relative deviation | {checked['run_relative']:.6f} | {checked['table_relative']:.6f} | "
+        f"{checked['relative_percent']:+.4f} |",
+        f"| DUT furthest from the table | | | {checked['largest_percent']:+.4f} |",
+        "",
+        f"The resistor effect across Vg is new as well. At {hand['label']} the change of the estimate from "
+        f"{hand['reference']} is set against the first-order change of the residual deviation of the branches "
+        "that the estimator sees, sqrt(1 + (x^2 var(e) - 2 x cov(d, e)) / var(d)) / (1 + x) - 1, with d and e the "
+        "residuals of the DUTs' printed gds and of the drawn resistors after row and column means. Here g0 R = "
+        f"{hand['g0_r']:g} and the DUTs' s = {hand['dut_relative']:.5f}. The bound is twice the bench's residual "
+        f"bound at that s, {plain_value(hand['bound_points'])} points, since the change is a ratio of two "
+        "estimates.",
+        "",
+        "| hand (%) | measured (%) | difference (points) |",
+        "|---:|---:|---:|",
+        f"| {hand['hand_percent']:+.4f} | {hand['measured_percent']:+.4f} | {hand['difference_points']:+.4f} |",
+        "",
+        "Every run with ideal switches is also held to the matrix-array bench's DC check and its network check "
+        "against the printed gds and resistors, and every run of the bench's first switch kind to its switch "
+        f"ratios of {switch['ratio']:g}.",
+        "",
+        "## Misses",
+        "",
+    ]
+    lines += [f"- {miss}" for miss in summary["misses"]] or ["No run of the study missed a gate."]
+    lines += [
+        "",
+        "## Runs",
+        "",
+        "| step | runs needed | simulated | budget | seconds |",
+        "|---|---:|---:|---:|---:|",
+    ]
+    for step, count in summary["runs_needed"].items():
+        lines.append(f"| {step} | {count} | {summary['runs_simulated'][step]} | {study['budget'][step]} | "
+                     f"{summary['step_seconds'][step]} |")
+    write_whole(path, "\n".join(lines) + "\n")
+    return [path] + list(plots.values())
+
+
+def plain_value(value):
+    return "n/a" if value is None else f"{value:.4f}"
+
+
+def ratio_text(value):
+    return "n/a" if value is None else f"{value:.4g}"

@@ -7,6 +7,7 @@ import re
 import shutil
 import socket
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -21,6 +22,7 @@ from .files import WriteError, write_whole
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 HUNG_SECONDS = 900          # stops a hung process only; reaching it is a failure
 RETRY_WINDOW = 4.0
+PROGRESS = 10             # progress lines a call prints, one at each tenth of its runs
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#]*)\s*=\s*(\S+)")
 MEASURE_FAILED = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.I)
@@ -193,8 +195,9 @@ class Runner:
             with ThreadPoolExecutor(self.workers) as pool:
                 futures = [pool.submit(self.one, step, job) for job in jobs]
                 try:
-                    for future in as_completed(futures):
+                    for done, future in enumerate(as_completed(futures), 1):
                         future.result()
+                        self.report(step, done, len(futures))
                 except BaseException:
                     for future in futures:
                         future.cancel()
@@ -202,6 +205,11 @@ class Runner:
                 return [future.result() for future in futures]
         finally:
             self.seconds[step] = round(self.seconds.get(step, 0.0) + time.time() - started, 1)
+
+    def report(self, step, done, count):
+        """Progress to standard error at every tenth of a call's runs and at its last."""
+        if done == count or done * PROGRESS // count > (done - 1) * PROGRESS // count:
+            print(f"glimmerdelay: {step}: {done} of {count} runs", file=sys.stderr, flush=True)
 
     def one(self, step, job):
         try:

@@ -451,13 +451,18 @@ DMA_KEYS = {"config", "settings", "command", "bench", "runs", "switches", "resis
 EARLIER = '{"earlier": true}'
 
 
-def dma_config(folder, old="", new=""):
-    """Copy of the small matrix-array configuration that builds into folder/build."""
-    text = DMA.read_text().replace(DMA_BUILD, f'build = "{folder / "build"}"')
+def config_copy(source, line, folder, name, old="", new=""):
+    """Copy of a bench configuration as folder/name, with its build line replaced by folder/build and one edit."""
+    text = source.read_text().replace(line, f'build = "{folder / "build"}"')
     assert str(folder / "build") in text and old in text
-    path = folder / "dma.toml"
+    path = folder / name
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+def dma_config(folder, old="", new=""):
+    """Copy of the small matrix-array configuration that builds into folder/build."""
+    return config_copy(DMA, DMA_BUILD, folder, "dma.toml", old, new)
 
 
 def earlier_summary(folder):
@@ -509,14 +514,18 @@ BAD_DMA = {
 }
 
 
+def stops_before_any_run(folder, command, config, message):
+    """A bench over an earlier summary in folder/build that stops with message, runs nothing and keeps it."""
+    summary = earlier_summary(folder)
+    done = glimmer(command, "--config", config, "--workers", 2)
+    assert stopped(done, message), done.stderr
+    assert not (folder / "build" / "runs").exists()
+    assert summary.read_text() == EARLIER
+
+
 @pytest.mark.parametrize("old, new, message, key", list(BAD_DMA.values()), ids=list(BAD_DMA))
 def test_bad_dma_config_stops_before_any_run_and_keeps_the_summary(tmp_path, old, new, message, key):
-    config = dma_config(tmp_path, old, new)
-    summary = earlier_summary(tmp_path)
-    done = glimmer("dma", "--config", config, "--workers", 2)
-    assert stopped(done, message), done.stderr
-    assert not (tmp_path / "build" / "runs").exists()
-    assert summary.read_text() == EARLIER
+    stops_before_any_run(tmp_path, "dma", dma_config(tmp_path, old, new), message)
 
 
 @pytest.mark.parametrize("old, new, message, key", [

@@ -8,8 +8,8 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench and the matrix array and writes `reports/devices.md` and `reports/dma.md`, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench and the matrix array, runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench, the matrix array and a reduced study (`config/dma_study_ci.toml`), runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
 
 `make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
 
@@ -23,7 +23,7 @@ build = "build/ci"
 budget = "ci"                                     # a section of config/budget.toml
 ```
 
-`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone.
+`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone. Every command that runs ngspice prints its progress to standard error, the runs done of the runs needed, at each tenth of a step.
 
 Every command exits with 0 when it has passed, 1 when a figure of a bench is past its bound, 2 for bad input or a failed run, and 3 when a file or folder cannot be written, with the path named. A bench checks its settings whole before it runs, and replaces its summary and tables only once every run has passed, so a settings error or a failed run leaves the earlier summary and tables as they were.
 
@@ -36,6 +36,8 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 ## Device matrix array
 
 `python3 -m glimmerdelay dma --config config/dma.toml [--settings DIR] [--workers N] [--report FILE]` simulates the device matrix array of the Hiroshima DMA paper: n chains of m single-fin DUTs with the variation scheme's draws, joined by connecting transistors. It estimates the mean and standard deviation of the DUTs' conductance from G_on and G_off, and compares them with the DUTs' own gds. It also compares real connecting transistors with ideal ones, adds series resistors, and checks G against DC runs and hand values. A figure past its bound is printed and the command exits 1. `make dma` runs it with the report `reports/dma.md`. `python3 -m glimmerdelay dma-bounds --config config/dma.toml --write` draws the exact network to set the estimator bounds, and writes them at the end of that file. Without `--write` it exits 1 when the file holds other bounds. The method is in the note Device matrix array and the derivation in the note Matrix-array estimators, both under `doc/`.
+
+`python3 -m glimmerdelay dma-study --config config/dma_study.toml [--settings DIR] [--workers N]` runs the gate-voltage study of the paper's sections 3 and 4 on the 21 x 21 array: sigma/g0 from 0.20 to 0.80 V for n_R, n_L, n_SL and p_R DUTs, with ideal and real switches, without resistors and with 70 and 100 Ohm at 10, 20 and 30% spread. It needs the device tables of the device bench, and writes `build/dma_study/summary.json`. `python3 -m glimmerdelay report --study build/dma_study --out reports/dma_study.md` writes the report and one plot a flavour beside it. A run past a gate of the bench, a known population that differs from the device table, or a resistor change that differs from its hand value is printed and the command exits 1. `make study` runs both.
 
 ## Tools the project needs
 
@@ -54,7 +56,7 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 |---|---|
 | `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
-| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench, the matrix array with its bounds, and the variation sigmas |
+| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
 | `lib/` | a small committed Liberty sample |

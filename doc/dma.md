@@ -52,3 +52,21 @@ The residual deviation is that of the gds after its row and column means are tak
 The bench recomputes the bounds from `bounds_run` before any run and refuses settings whose recorded bounds differ, so a changed seed, draw count, quantile or array list needs `dma-bounds --write` first. The 0.2% of the DC difference is 0.1% of sigma, a fifth of the tightest sigma bound. A DC error of 1000 ppm in each state would still catch a factor of 2 or a wrong sign in G, but on an estimator run each state must also agree within that run's g0 bound, since a common error in G moves g0 by the same share.
 
 Any figure of a run that is missing or not finite fails its gate, and a value that ngspice prints as not finite stops the run with its folder named.
+
+## Gate-voltage study
+
+The study runs the 21 x 21 array for n_R, n_L, n_SL and p_R DUTs at gate voltages from 0.20 to 0.80 V in steps of 50 mV. Each point is run with ideal switches and with p_SL switches, and each of those without resistors and with the six resistor cases, 728 runs in all. Runs with ideal switches make the bench's DC check, and all of them are held to the bench's gates above. The estimator errors are reported and not gated, since the known population is well above s = 0.1 at low Vg.
+
+Two figures of the study are new, and each is checked at one point.
+
+| Figure | Check | Bound |
+|---|---|---|
+| known population at low Vg (p_R at 0.20 V) | gds at Vds = 0 from the device table at each DUT's own threshold shift and length, mean, relative deviation and the DUT furthest off | 2% |
+| change of the estimate by resistors (n_SL at 0.80 V, 100 Ohm at 30%) | first-order change of the residual deviation of the branches, from the printed gds and the drawn resistors | twice the bench's residual bound at the DUTs' s |
+
+A branch of a DUT g0 (1 + d) with a resistor R0 (1 + e) deviates from its mean by (d - x e) / (1 + x), where x = g0 R0. So the resistors change the residual deviation by the factor sqrt(1 + (x^2 var(e) - 2 x cov(d, e)) / var(d)) / (1 + x), taken over the residuals after row and column means. The sample covariance of d and e must be kept. Its correlation has a standard error of 1/20 over the 400 residual degrees of freedom of 21 x 21, which moves the change by about 2.4 points at the checked point, more than the bound. In the run of the study report the correlation is -0.0067 and the covariance term is 0.32 points. The change is a ratio of two estimates, so its bound is twice the residual bound.
+
+The table check reads the table at the threshold shift in the DUT's own sense, Vgs = Vg - dVth for an nfet and -(Vg - dVth) for a pfet. A threshold shift of the wrong sense gives a population of much the same spread, so the check also takes the DUT furthest from the table, which a wrong sense moves by more than 100%.
+
+`config/dma_study_ci.toml` is the reduced study of CI: every DUT type at five gate voltages, with 100 Ohm at 10 and 30%, 120 runs.
+
