@@ -358,7 +358,19 @@ def relative(run):
     return None if run is None or run["estimate"] is None else run["estimate"]["relative"]
 
 
-def study_plots(summary, stem):
+def flavours_of(summary):
+    """DUT types of the study under their flavours, in the order of the settings."""
+    found = {}
+    for name in summary["study"]["duts"]:
+        found.setdefault(summary["types"][name]["flavour"], []).append(name)
+    return found
+
+
+def plot_paths(summary, stem):
+    return {flavour: Path(f"{stem}_{flavour}.png") for flavour in flavours_of(summary)}
+
+
+def study_plots(summary, paths):
     """One small PNG a flavour, a row a DUT type: sigma/g0 against Vg on the left, and on the right the change of
     the estimate by each resistor case beside the change by real switches."""
     study = summary["study"]
@@ -366,9 +378,7 @@ def study_plots(summary, stem):
     gates = study["gate"]
     cases = [(mean, spread) for mean in study["mean_ohm"] for spread in study["spread_percent"]]
     most = summary["bench"]["estimators"]["relative_most"]
-    flavours = {}
-    for name in study["duts"]:
-        flavours.setdefault(summary["types"][name]["flavour"], []).append(name)
+    flavours = flavours_of(summary)
 
     def series(name, switch, mean=0.0, spread=0.0):
         return [nan_for_none(relative(found.get((name, gate, switch, mean, spread)))) for gate in gates]
@@ -376,7 +386,6 @@ def study_plots(summary, stem):
     def change(values, reference):
         return [100 * (value / base - 1) for value, base in zip(values, reference)]
 
-    paths = {}
     for flavour, names in flavours.items():
         figure, axes = plt.subplots(len(names), 2, figsize=(8, 3 * len(names)), sharex=True, squeeze=False)
         for (left, right), name in zip(axes, names):
@@ -411,9 +420,7 @@ def study_plots(summary, stem):
         axes[0][0].legend(fontsize=6)
         axes[0][1].legend(fontsize=6, title="resistors with ideal switches", title_fontsize=6)
         figure.tight_layout()
-        paths[flavour] = Path(f"{stem}_{flavour}.png")
         save_figure(figure, paths[flavour], summary["report_command"])
-    return paths
 
 
 def nan_for_none(value):
@@ -499,7 +506,7 @@ def write_study(path, summary):
     gates = study["gate"]
     cases = [(mean, spread) for mean in study["mean_ohm"] for spread in study["spread_percent"]]
     most = config["estimators"]["relative_most"]
-    plots = study_plots(summary, path.with_suffix(""))
+    plots = plot_paths(summary, path.with_suffix(""))
     needed, simulated = sum(summary["runs_needed"].values()), sum(summary["runs_simulated"].values())
     cached = needed - simulated
     origin = (f"all {needed} ngspice runs were simulated by that command" if not cached else
@@ -654,6 +661,9 @@ def write_study(path, summary):
     for step, count in summary["runs_needed"].items():
         lines.append(f"| {step} | {count} | {summary['runs_simulated'][step]} | {study['budget'][step]} | "
                      f"{summary['step_seconds'][step]} |")
+
+    # The text is made whole before any file is written, so a summary that cannot be reported changes nothing
+    study_plots(summary, plots)
     write_whole(path, "\n".join(lines) + "\n")
     return [path] + list(plots.values())
 

@@ -164,6 +164,7 @@ class Runner:
         self.workers = workers or max(1, os.cpu_count() or 1)
         self.executable = executable
         self.needed = {}
+        self.done = {}
         self.simulated = {}
         self.seconds = {}
         self.lock = threading.Lock()
@@ -207,9 +208,13 @@ class Runner:
             self.seconds[step] = round(self.seconds.get(step, 0.0) + time.time() - started, 1)
 
     def report(self, step, done, count):
-        """Progress to standard error at every tenth of a call's runs and at its last."""
-        if done == count or done * PROGRESS // count > (done - 1) * PROGRESS // count:
-            print(f"glimmerdelay: {step}: {done} of {count} runs", file=sys.stderr, flush=True)
+        """Progress to standard error at every tenth of a call's runs and at its last, as the runs of the step done
+        so far of those asked so far, since a step can take several calls."""
+        with self.lock:
+            self.done[step] = self.done.get(step, 0) + 1
+            if done == count or done * PROGRESS // count > (done - 1) * PROGRESS // count:
+                print(f"glimmerdelay: {step}: {self.done[step]} of {self.needed[step]} runs", file=sys.stderr,
+                      flush=True)
 
     def one(self, step, job):
         try:

@@ -237,11 +237,24 @@ def test_comparison_takes_the_largest_floor_in_either_order(order):
 @pytest.mark.parametrize("count, shown", [(25, [3, 5, 8, 10, 13, 15, 18, 20, 23, 25]), (3, [1, 2, 3]), (1, [1])])
 def test_progress_is_printed_at_each_tenth_and_at_the_last_run(tmp_path, count, shown):
     runner = spice.Runner(tmp_path, "osdi", {"study": 10})
+    runner.needed["study"] = count
     stream = io.StringIO()
     with redirect_stderr(stream):
         for done in range(1, count + 1):
             runner.report("study", done, count)
     assert stream.getvalue().splitlines() == [f"glimmerdelay: study: {done} of {count} runs" for done in shown]
+
+
+def test_progress_of_a_second_call_counts_on_from_the_first(tmp_path):
+    runner = spice.Runner(tmp_path, "osdi", {"tables": 100})
+    stream = io.StringIO()
+    with redirect_stderr(stream):
+        for count in (2, 3):
+            runner.needed["tables"] = runner.needed.get("tables", 0) + count
+            for done in range(1, count + 1):
+                runner.report("tables", done, count)
+    assert stream.getvalue().splitlines() == [f"glimmerdelay: tables: {done} of {needed} runs"
+                                              for done, needed in ((1, 2), (2, 2), (3, 5), (4, 5), (5, 5))]
 
 
 # BAD SETTINGS
@@ -364,3 +377,17 @@ def test_small_study_marks_the_rows_above_the_estimator_limit(small_study):
     low = [line for line in text.splitlines() if line.startswith("| 0.20 *")]
     high = [line for line in text.splitlines() if re.match(r"\| 0\.80 \|", line)]
     assert len(low) == 2 and len(high) >= 2
+
+
+def test_report_of_a_study_short_of_a_run_changes_no_file(small_study, tmp_path):
+    summary = dict(small_study["summary"])
+    summary["runs"] = summary["runs"][1:]
+    (tmp_path / "summary.json").write_text(json.dumps(summary))
+    out = tmp_path / "report"
+    out.mkdir()
+    for name in ("dma_study.md", "dma_study_R.png"):
+        (out / name).write_text("earlier")
+    done = glimmer("report", "--study", tmp_path, "--out", out / "dma_study.md")
+    assert stopped(done, "does not hold a whole study (KeyError"), done.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["dma_study.md", "dma_study_R.png"]
+    assert all(path.read_text() == "earlier" for path in out.iterdir())
