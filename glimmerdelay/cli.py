@@ -94,7 +94,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     (build / "summary.json").unlink(missing_ok=True)
     runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count,
                     source=f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}")
-    started = time.time()
+    started, state = time.time(), git_state()
     for spot in spots:
         characteriser = nldm.Characteriser(kit, spot, runner, grids)
         results, slews, coverage = characteriser.tables(cells)
@@ -112,7 +112,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     summary["workers"] = runner.workers
     summary["wall_seconds"] = round(time.time() - started, 1)
     summary["substitutions"] = [cell.note for cell in cells if cell.note]
-    summary["commit"] = git_state()
+    summary["commit"] = state
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     return summary
 
@@ -144,7 +144,7 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
     bench_settings, kit, scheme, build, command, runner = bench_setup("devices", config_path, worker_count, report,
                                                                       config)
     bench = devices.Bench(bench_settings, kit, runner, scheme, shown(config_path))
-    started = time.time()
+    started, state = time.time(), git_state()
     tables = bench.tables()
     playback = bench.playback(tables)
     scaling = bench.scaling()
@@ -168,7 +168,7 @@ def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
         "step_seconds": runner.seconds,
         "workers": runner.workers,
         "wall_seconds": round(time.time() - started, 1),
-        "commit": git_state(),
+        "commit": state,
     }
 
     # Tables are written only once every run has passed, and the summary that names them goes while they are
@@ -186,11 +186,11 @@ def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
     """Matrix-array runs of a configuration: a summary under its build folder, and the report where asked."""
     dma_settings, kit, scheme, build, command, runner = bench_setup("dma", config_path, worker_count, report, config)
     bench = dma.Bench(dma_settings, kit, runner, scheme, shown(config_path))
-    started = time.time()
+    started, state = time.time(), git_state()
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "bench": dma_settings,
                **bench.summary(bench.run()),
                "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
-               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": git_state()}
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": state}
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     if report:
         report_module.write_dma(report, summary)
@@ -216,14 +216,14 @@ def build_study(config_path, worker_count=None, config=CONFIG):
 
     # A summary of an earlier study would be read by the report if this one stopped part way
     (build / "summary.json").unlink(missing_ok=True)
-    started = time.time()
+    started, state = time.time(), git_state()
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "study": study_settings,
                "bench": bench_settings, "bench_config": shown(bench_path),
                "types": {name: {"model": kind.model, "polarity": kind.polarity, "flavour": kind.flavour}
                          for name, kind in bench.types.items()},
                **study.summary(study.run(), table),
                "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
-               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": git_state()}
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": state}
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     return summary
 
@@ -268,7 +268,8 @@ def dma_bounds(config_path, write=False):
 
 
 def git_state():
-    """Commit of the working tree and the paths that differ from it, or None outside a checkout."""
+    """Commit of the working tree and the paths that differ from it, or None outside a checkout. Builds take it
+    as they start, because the code that a build runs is the code it started with."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
