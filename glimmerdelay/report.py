@@ -488,6 +488,24 @@ def comparison_lines(summary):
     else:
         lines.append("- With these resistors no DUT type's estimate rises towards the top of the sweep, so the paper's "
                      "rise at high Vg is not reproduced here.")
+    spread_order, mean_order = [], []
+    for name in study["duts"]:
+        table = [[relative(found.get((name, top, None, mean, spread))) for spread in study["spread_percent"]]
+                 for mean in study["mean_ohm"]]
+        if any(None in row for row in table):
+            continue
+        if all(row[index] < row[index + 1] for row in table for index in range(len(row) - 1)):
+            spread_order.append(name)
+        if all(table[index][column] < table[index + 1][column] for index in range(len(table) - 1)
+               for column in range(len(table[0]))):
+            mean_order.append(name)
+    orders = [f"with the {word} at every {other} for {', '.join(names) or 'no DUT type'}"
+              for word, other, names, count in (("spread", "mean", spread_order, len(study["spread_percent"])),
+                                                ("mean", "spread", mean_order, len(study["mean_ohm"])))
+              if count > 1]
+    if orders:
+        lines.append(f"- At {top:.2f} V the estimate grows {', and '.join(orders)}. The paper finds a larger "
+                     "relative deviation for a larger resistance or spread.")
     if floors:
         floor, relative_least, name = max(floors)
         lines.append(f"- The largest floor x p at {top:.2f} V is {floor:.4f} ({name}), against a DUT s of "

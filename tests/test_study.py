@@ -227,10 +227,30 @@ def test_comparison_takes_the_largest_floor_in_either_order(order):
         for run in summary["runs"]:
             if run["mean_ohm"]:
                 run["g0_r"] = {"n_R": 0.01, "p_R": 0.0187}[run["dut"]]
-    last = report.comparison_lines(summary)[2]
+    last = report.comparison_lines(summary)[-1]
     name = "p_R" if order else "n_R"
     assert last.startswith(f"- The largest floor x p at 0.80 V is 0.0056 ({name}), against a DUT s of 0.0020")
     assert last.endswith("The floor is at or above s there.")
+
+
+def spread_summary(low, high):
+    """n_R at 0.80 V with 100 Ohm at 10 and 30% giving the estimates low and high."""
+    summary = trend_summary([0.8, 0.1, 0.02], [0.8, 0.1, high])
+    summary["study"]["spread_percent"] = [10.0, 30.0]
+    summary["runs"].append({**summary["runs"][-1], "spread_percent": 10.0, "estimate": {"relative": low}})
+    return summary
+
+
+@pytest.mark.parametrize("low, high, names", [(0.019, 0.021, "n_R"), (0.021, 0.019, "no DUT type"),
+                                              (0.02, 0.02, "no DUT type")])
+def test_comparison_orders_the_spreads_in_either_order(low, high, names):
+    lines = report.comparison_lines(spread_summary(low, high))
+    assert f"- At 0.80 V the estimate grows with the spread at every mean for {names}. The paper" in lines[2]
+
+
+def test_comparison_of_one_spread_and_one_mean_states_no_order():
+    lines = report.comparison_lines(trend_summary([0.8, 0.1, 0.02], [0.8, 0.1, 0.021]))
+    assert len(lines) == 3 and not any("grows with" in line for line in lines)
 
 
 # PROGRESS

@@ -16,6 +16,7 @@ The Hiroshima DMA paper (sections 3 and 4) finds that without resistors the rela
 
 - At 0.80 V, 100 Ohm 30% raises the estimate of n_R, n_L, n_SL and lowers that of p_R.
 - With these resistors no DUT type's estimate rises towards the top of the sweep, so the paper's rise at high Vg is not reproduced here.
+- At 0.80 V the estimate grows with the spread at every mean for n_R, n_L, n_SL, p_R, and with the mean at every spread for n_SL. The paper finds a larger relative deviation for a larger resistance or spread.
 - The largest floor x p at 0.80 V is 0.0064 (n_SL), against a DUT s of 0.0114 there. The floor is below s, so it does not set the trend of the estimate.
 
 ![Relative deviation of the R flavour against Vg](dma_study_R.png)
