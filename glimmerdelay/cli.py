@@ -213,6 +213,7 @@ def build_study(config_path, worker_count=None, config=CONFIG):
     bench = dma.Bench(bench_settings, kit, runner, scheme, shown(bench_path), others)
     study = dma.Study(study_settings, bench, shown(config_path))
     table = study_table(bench_settings, study_settings["table_check"]["dut"])
+    study.check_table(table)
     started, state = time.time(), git_state()
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "study": study_settings,
                "bench": bench_settings, "bench_config": shown(bench_path),

@@ -110,10 +110,15 @@ def population(g):
     g = np.asarray(g, float)
     n, m = g.shape[-2:]
     flat = g.reshape(g.shape[:-2] + (-1,))
-    residual = (g - g.mean(axis=-1, keepdims=True) - g.mean(axis=-2, keepdims=True)
-                + g.mean(axis=(-2, -1), keepdims=True))
-    interaction = np.sqrt((residual**2).sum(axis=(-2, -1)) / ((n - 1) * (m - 1)))
+    interaction = np.sqrt((residual(g)**2).sum(axis=(-2, -1)) / ((n - 1) * (m - 1)))
     return Population(flat.mean(axis=-1), flat.std(axis=-1, ddof=1), interaction)
+
+
+def residual(values):
+    """Values of two-way layouts [..., n, m] less their row and column means, plus their grand mean."""
+    values = np.asarray(values, float)
+    return (values - values.mean(axis=-1, keepdims=True) - values.mean(axis=-2, keepdims=True)
+            + values.mean(axis=(-2, -1), keepdims=True))
 
 
 def errors(found, known):
@@ -860,20 +865,23 @@ class Study:
         return {"runs": runs, "switches": switches, "resistors": resistors, "table_check": checked, "hand": hand,
                 "misses": misses(self.bench.config, runs) + study_misses(self.config, checked, hand)}
 
+    def check_table(self, table):
+        """Refuse a device table of another model than the checked point's DUT, before any run."""
+        model = self.bench.types[self.config["table_check"]["dut"]].model
+        if table.model != model:
+            self.fail("table_check", f"the device table holds {table.model}, not {model}")
+
     def table_point(self, points, table):
         """Population of the checked point from the device table at each DUT's own draw, against the run's."""
         point = self.config["table_check"]
         case = Case("study", self.array, point["dut"], point["gate"], None)
         kind = self.bench.types[case.dut]
-        if table.model != kind.model:
-            raise DmaError(f"{self.path}: table_check: the device table holds {table.model}, not {kind.model}")
         found = draws(self.bench.scheme, self.array, kind.model, self.bench.config["dut_nfin"])
-        shift = np.array([[found[dut_name(row, column)].dvth for column in range(1, self.array.m + 1)]
-                          for row in range(1, self.array.n + 1)])
-        change = np.array([[found[dut_name(row, column)].dl for column in range(1, self.array.m + 1)]
-                           for row in range(1, self.array.n + 1)])
-        return table_figures(table, kind.polarity, case.gate, shift, self.bench.length + change,
-                             points[case.run].gds, case.label)
+        grid = [[found[dut_name(row, column)] for column in range(1, self.array.m + 1)]
+                for row in range(1, self.array.n + 1)]
+        shift = np.array([[draw.dvth for draw in row] for row in grid])
+        length = self.bench.length + np.array([[draw.dl for draw in row] for row in grid])
+        return table_figures(table, kind.polarity, case.gate, shift, length, points[case.run].gds, case.label)
 
     def hand_point(self, runs, points):
         """Change of the estimated relative deviation by the resistors of the hand point, against the first-order
@@ -891,12 +899,6 @@ class Study:
                               before["estimate"]["relative"], after["estimate"]["relative"]),
                 "label": after["label"], "reference": before["label"], "dut_relative": before["population_relative"],
                 "bound_points": None if limit is None else round(2 * limit, 4)}
-
-
-def residual(values):
-    """Values of a two-way layout [n, m] less their row and column means, plus the grand mean."""
-    values = np.asarray(values, float)
-    return values - values.mean(axis=-1, keepdims=True) - values.mean(axis=-2, keepdims=True) + values.mean()
 
 
 def hand_change(gds, resistance, ohms, before, after):

@@ -411,3 +411,13 @@ def test_report_of_a_study_short_of_a_run_changes_no_file(small_study, tmp_path)
     assert stopped(done, "does not hold a whole study (KeyError"), done.stderr
     assert sorted(path.name for path in out.iterdir()) == ["dma_study.md", "dma_study_R.png"]
     assert all(path.read_text() == "earlier" for path in out.iterdir())
+
+
+def test_device_table_of_another_model_is_refused_before_any_run(kit):
+    bench = dma.Bench(settings.read(ROOT / CONFIG["bench"], "dma"), kit, None, variation.load(),
+                      "tests/cases/dma/small.toml", [("duts[1]", "p_R")])
+    study = dma.Study(CONFIG, bench, "tests/cases/dma/study.toml")
+    summary = bench_summary(DEVICES["build"], "the device bench")
+    study.check_table(devices.Table.load(ROOT / summary["tables"]["p_R"]))
+    with pytest.raises(dma.DmaError, match="study.toml: table_check: the device table holds nmos_rvt, not pmos_rvt"):
+        study.check_table(devices.Table.load(ROOT / summary["tables"]["n_R"]))
