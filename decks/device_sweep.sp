@@ -7,6 +7,13 @@
 vdrain d 0 0
 vgate m 0 0
 egate g m d 0 {share}
+
+* Every device n<k> reaches its nodes through zero-volt sources vd<k>, vg<k>, vs<k> and vb<k>, whose currents
+* are the currents into its four terminals. The deck saves them beside the model's own terminal currents ideff,
+* igtot, iseff and isub, which equal them at an operating point solved from scratch. In a sweep the sources'
+* currents are only as good as the solver's current tolerance (1 pA), and a current read through the model's
+* 1 mOhm drain or source resistance at a node near 1 V is rounded to about 1e-13 A, so the tables take the
+* model's terminal currents (doc/devices.md gives the figures).
 {devices}
 
 * The gate sweep is inner, so each row of sweep.txt is one gate voltage at the drain voltage v(d).

@@ -1,3 +1,4 @@
+import functools
 import math
 import zipfile
 from dataclasses import dataclass
@@ -12,6 +13,13 @@ from .spice import Job, render
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5     # V/K
 CHARGES = ("qg", "qd", "qs")
+
+# Terminal currents, each the current into that terminal, with the share of the channel current it carries
+TERMINALS = ("d", "g", "s", "b")
+TERMINAL_CURRENTS = tuple(f"i_{name}" for name in TERMINALS)
+CHANNEL_SHARE = {"d": 1.0, "g": 0.0, "s": -1.0, "b": 0.0}
+EXCHANGED = {"d": "s", "g": "g", "s": "d", "b": "b"}
+REFERENCE_CURRENT = 1e-13       # A, below which the rest of a terminal current is held linearly
 
 
 class DeviceError(Exception):
@@ -56,6 +64,40 @@ def types(kit, models_path, flavours):
 
 
 # C1 CUBIC WEIGHTS
+HERMITE = {}                    # grid bytes -> first node and 4 x 4 basis matrix of each interval
+
+
+def hermite(grid):
+    """First of the four nodes of each interval, and the matrix that takes the cubic Hermite basis at t to the
+    weights of those nodes, with the node slopes of the three-point parabolas scaled by the interval width."""
+    key = grid.tobytes()
+    if key in HERMITE:
+        return HERMITE[key]
+    count = len(grid)
+    starts = np.clip(np.arange(count - 1) - 1, 0, count - 4)
+    matrices = np.zeros((count - 1, 4, 4))
+
+    def slope(k, start):
+        first = min(max(k - 1, 0), count - 3)
+        a, b, c = grid[first], grid[first + 1], grid[first + 2]
+        at = grid[k]
+        row = np.zeros(4)
+        for offset, coefficient in ((0, (2 * at - b - c) / ((a - b) * (a - c))),
+                                    (1, (2 * at - a - c) / ((b - a) * (b - c))),
+                                    (2, (2 * at - a - b) / ((c - a) * (c - b)))):
+            row[first + offset - start] += coefficient
+        return row
+
+    for interval, start in enumerate(starts):
+        width = grid[interval + 1] - grid[interval]
+        matrices[interval, 0, interval - start] = 1.0
+        matrices[interval, 1] = width * slope(interval, start)
+        matrices[interval, 2, interval + 1 - start] = 1.0
+        matrices[interval, 3] = width * slope(interval + 1, start)
+    HERMITE[key] = (starts, matrices)
+    return starts, matrices
+
+
 def weights(grid, x):
     """Start of four nodes and the weights of value and slope at x of a cubic Hermite with three-point node slopes.
 
@@ -68,34 +110,16 @@ def weights(grid, x):
     if count < 4:
         raise DeviceError(f"an axis of {count} points is too short for cubic interpolation (at least 4)")
     interval = np.clip(np.searchsorted(grid, x, side="right") - 1, 0, count - 2)
-    start = np.clip(interval - 1, 0, count - 4)
+    starts, matrices = hermite(grid)
     width = grid[interval + 1] - grid[interval]
     t = (x - grid[interval]) / width
-
-    basis = (2 * t**3 - 3 * t**2 + 1, (t**3 - 2 * t**2 + t) * width, -2 * t**3 + 3 * t**2, (t**3 - t**2) * width)
-    slope_basis = ((6 * t**2 - 6 * t) / width, 3 * t**2 - 4 * t + 1, (6 - 6 * t) * t / width, 3 * t**2 - 2 * t)
-
-    def node(k):
-        out = np.zeros(x.shape + (4,))
-        np.put_along_axis(out, (k - start)[..., None], 1.0, axis=-1)
-        return out
-
-    def slope(k):
-        first = np.clip(k - 1, 0, count - 3)
-        a, b, c = grid[first], grid[first + 1], grid[first + 2]
-        at = grid[k]
-        out = np.zeros(x.shape + (4,))
-        for offset, coefficient in ((0, (2 * at - b - c) / ((a - b) * (a - c))),
-                                    (1, (2 * at - a - c) / ((b - a) * (b - c))),
-                                    (2, (2 * at - a - b) / ((c - a) * (c - b)))):
-            index = (first + offset - start)[..., None]
-            np.put_along_axis(out, index, np.take_along_axis(out, index, axis=-1) + coefficient[..., None], axis=-1)
-        return out
-
-    parts = (node(interval), slope(interval), node(interval + 1), slope(interval + 1))
-    value = sum(b[..., None] * p for b, p in zip(basis, parts))
-    derivative = sum(b[..., None] * p for b, p in zip(slope_basis, parts))
-    return start, value, derivative
+    square, cube = t * t, t * t * t
+    basis = np.stack((2 * cube - 3 * square + 1, cube - 2 * square + t, -2 * cube + 3 * square, cube - square), -1)
+    slope = np.stack((6 * square - 6 * t, 3 * square - 4 * t + 1, 6 * t - 6 * square, 3 * square - 2 * t), -1)
+    matrix = matrices[interval]
+    value = np.einsum("...k,...kj->...j", basis, matrix)
+    derivative = np.einsum("...k,...kj->...j", slope, matrix) / width[..., None]
+    return starts[interval], value, derivative
 
 
 @dataclass
@@ -107,10 +131,13 @@ class Stencil:
 
 
 def stencil(axes, points):
-    found = [weights(grid, point) for grid, point in zip(axes, points)]
+    return combine([weights(grid, point) for grid, point in zip(axes, points)], [len(grid) for grid in axes])
+
+
+def combine(found, sizes):
+    """Stencil of the per-axis weights of a set of points on a table of those sizes."""
     shape = np.broadcast_shapes(*(start.shape for start, _, _ in found))
-    sizes = [len(grid) for grid in axes]
-    strides = [int(np.prod(sizes[dimension + 1:])) for dimension in range(len(axes))]
+    strides = [int(np.prod(sizes[dimension + 1:])) for dimension in range(len(sizes))]
     index = np.zeros(shape + (1,), dtype=np.int64)
     for (start, _, _), stride in zip(found, strides):
         corner = np.broadcast_to(start, shape)[..., None] + np.arange(4)
@@ -137,6 +164,28 @@ def apply(found, values, slopes=()):
     return contract(None), [contract(dimension) for dimension in slopes]
 
 
+def apply_stack(found, stack, slopes=()):
+    """Values of tables stacked along a last axis, [..., quantity], at a stencil's points, with their slopes.
+
+    The weights of the 4 ** rank nodes are formed whole for the value and each slope, so that one batched
+    matrix product serves every quantity.
+    """
+    block = stack.reshape(-1, stack.shape[-1])[found.index]
+    rank = len(found.values)
+    shape = found.index.shape[:-1]
+
+    def tensor(derived):
+        result = np.ones(shape + (1,))
+        for dimension in range(rank):
+            factor = found.slopes[dimension] if dimension == derived else found.values[dimension]
+            result = (result[..., :, None] * factor[..., None, :]).reshape(shape + (-1,))
+        return result
+
+    forms = np.stack([tensor(None)] + [tensor(dimension) for dimension in slopes], axis=-2)
+    found_values = np.matmul(forms, block)
+    return found_values[..., 0, :], [found_values[..., k, :] for k in range(1, 1 + len(slopes))]
+
+
 def interpolate(axes, values, points, slopes=()):
     """Tensor-product C1 cubic of a table at points (one array an axis), with the slopes along the asked axes."""
     return apply(stencil(axes, points), values, slopes)
@@ -145,16 +194,25 @@ def interpolate(axes, values, points, slopes=()):
 # LOOK-UP TABLE
 @dataclass
 class Table:
-    """Channel current and terminal charges of one device type at nfin = 1, over length, gate and drain.
+    """Channel current, terminal currents and terminal charges of one device type at nfin = 1, over length,
+    gate and drain, with the bulk on the lower of source and drain.
 
-    Voltages, current and charges are held in the nfet sense: a pfet is tabled at -Vgs and -Vds, with -Id and
+    Voltages, currents and charges are held in the nfet sense: a pfet is tabled at -Vgs and -Vds, with -I and
     -Q, so both polarities share one code path. The gate axis is the midpoint gate voltage u = Vgs - Vds / 2,
     which exchanging source and drain leaves unchanged, and the drain axis is w = |Vds|. The table holds
     w >= 0 and one mirrored column at w = -step, made from the exchange, so the slopes at w = 0 are central
     differences and every quantity is C1 across Vds = 0.
 
-    The current is held as ln(Id / (1 - exp(-w / vt))), which is smooth through w = 0, where it is ln(gds vt),
-    and keeps subthreshold points at their relative accuracy.
+    The channel current Id (BSIM-CMG's ids) is held as ln(Id / (1 - exp(-w / vt))), which is smooth through
+    w = 0, where it is ln(gds vt), and keeps subthreshold points at their relative accuracy.
+
+    Each terminal current I_x (x = d, g, s, b: BSIM-CMG's ideff, igtot, iseff and isub, the current into that
+    terminal) is held as r_x = asinh((I_x - c_x Id) / reference), with c_x = +1, 0, -1, 0 and reference 1e-13 A.
+    I_x - c_x Id is the rest of the terminal current beyond its share of the channel current: gate tunnelling,
+    GIDL and junction current. Where the rest is far above the reference, r_x is close to a signed logarithm, so
+    it keeps its relative accuracy over the nine decades up to the largest currents; below the reference r_x is
+    linear in it, so it passes smoothly through zero, where a logarithm would need a step. The mirrored column
+    takes r_d from r_s and r_s from r_d, like qd and qs, and r_g and r_b from the first drain step.
     """
     model: str
     polarity: int
@@ -164,6 +222,8 @@ class Table:
     lengths: np.ndarray           # metres
     log_current: np.ndarray       # [length, gate, drain]
     charges: dict                 # qg, qd, qs -> [length, gate, drain], coulomb
+    terminal: dict                # d, g, s, b -> r_x [length, gate, drain]
+    reference: float = REFERENCE_CURRENT    # A
 
     def axes(self):
         return [self.lengths, self.gate, self.drain]
@@ -182,26 +242,45 @@ class Table:
                               f"{self.gate[0]:g} to {self.gate[-1]:g} V, |Vds| up to {self.drain[-1]:g} V, "
                               f"L {self.lengths[0] * 1e9:g} to {self.lengths[-1] * 1e9:g} nm)")
 
+    @functools.cached_property
+    def stacked(self):
+        """Every held quantity side by side, [length, gate, drain, quantity], so that one gather serves all."""
+        return np.stack([self.log_current] + [self.charges[name] for name in CHARGES]
+                        + [self.terminal[name] for name in TERMINALS], axis=-1)
+
     def forward(self, gate, drain, length):
         """Current, charges and their slopes in u and w, at w >= 0 in the nfet sense."""
         vt = thermal_voltage(self.temp)
-        points = stencil(self.axes(), [length, gate, drain])
-        log, (log_gate, log_drain) = apply(points, self.log_current, slopes=(1, 2))
+        found = [weights(grid, point) for grid, point in zip(self.axes(), (length, gate, drain))]
+        values, (by_gate, by_drain) = apply_stack(combine(found, [len(grid) for grid in self.axes()]), self.stacked,
+                                                  slopes=(1, 2))
+        log, log_gate, log_drain = values[..., 0], by_gate[..., 0], by_drain[..., 0]
         scale = np.exp(log)
         factor = -np.expm1(-drain / vt)
-        result = {"id": scale * factor, "id_u": scale * factor * log_gate,
-                  "id_w": scale * factor * log_drain + scale * np.exp(-drain / vt) / vt}
-        for name in CHARGES:
-            value, (by_gate, by_drain) = apply(points, self.charges[name], slopes=(1, 2))
-            result[name], result[f"{name}_u"], result[f"{name}_w"] = value, by_gate, by_drain
+        current = scale * factor
+        result = {"id": current, "id_u": current * log_gate,
+                  "id_w": current * log_drain + scale * np.exp(-drain / vt) / vt}
+        for k, name in enumerate(CHARGES, 1):
+            result[name], result[f"{name}_u"], result[f"{name}_w"] = values[..., k], by_gate[..., k], by_drain[..., k]
+
+        # I_x = c_x Id + reference sinh(r_x)
+        for k, name in enumerate(TERMINALS, 1 + len(CHARGES)):
+            held, held_gate, held_drain = values[..., k], by_gate[..., k], by_drain[..., k]
+            share, bend = CHANNEL_SHARE[name], self.reference * np.cosh(held)
+            result[f"i_{name}"] = share * current + self.reference * np.sinh(held)
+            result[f"i_{name}_u"] = share * result["id_u"] + bend * held_gate
+            result[f"i_{name}_w"] = share * result["id_w"] + bend * held_drain
         return result
 
     def evaluate(self, vgs, vds, length, temp=None):
-        """Drain current (into the drain), terminal charges and their slopes in Vgs and Vds at any sign of Vds.
+        """Currents, terminal charges and their slopes in Vgs and Vds at any sign of Vds, in real polarity.
 
-        With u = Vgs - Vds / 2, the slope in Vgs is the slope in u, and the slope in Vds is -1/2 of it plus the
-        slope in w. Negative Vds in the nfet sense exchanges source and drain: u stays, w = -Vds, the current
-        changes sign and qd and qs change places.
+        Keys: "id" the channel current into the drain, "i_d", "i_g", "i_s", "i_b" the current into each terminal
+        (amperes), "qg", "qd", "qs" (coulomb), and for each of them "d<key>_dvgs" and "d<key>_dvds", such as
+        "did_dvds" or "di_b_dvgs": the analytic slopes of the interpolant. With u = Vgs - Vds / 2, the slope in
+        Vgs is the slope in u, and the slope in Vds is -1/2 of it plus the slope in w. Negative Vds in the nfet
+        sense exchanges source and drain: u stays, w = -Vds, the channel current changes sign, and qd and qs,
+        and i_d and i_s, change places.
         """
         if temp is not None and abs(temp - self.temp) > 0.01:
             raise DeviceError(f"{self.model}: the table is at {self.temp:g} C, not at the {temp:g} C asked")
@@ -219,16 +298,18 @@ class Table:
                   "did_dvgs": np.where(reverse, -found["id_u"], found["id_u"]),
                   "did_dvds": np.where(reverse, 0.5 * found["id_u"] + found["id_w"],
                                        -0.5 * found["id_u"] + found["id_w"])}
-        for name, exchanged in (("qg", "qg"), ("qd", "qs"), ("qs", "qd")):
+        pairs = [("qg", "qg"), ("qd", "qs"), ("qs", "qd")]
+        pairs += [(f"i_{name}", f"i_{EXCHANGED[name]}") for name in TERMINALS]
+        for name, exchanged in pairs:
             source = {key: np.where(reverse, found[f"{exchanged}{key}"], found[f"{name}{key}"])
                       for key in ("", "_u", "_w")}
             result[name] = source[""]
             result[f"d{name}_dvgs"] = source["_u"]
             result[f"d{name}_dvds"] = -0.5 * source["_u"] + np.where(reverse, -source["_w"], source["_w"])
 
-        # A pfet reads the nfet-sense table at -V with current and charge negated, so its slopes keep their sign
+        # A pfet reads the nfet-sense table at -V with currents and charges negated, so its slopes keep their sign
         if sign < 0:
-            for name in ("id",) + CHARGES:
+            for name in ("id",) + CHARGES + tuple(f"i_{name}" for name in TERMINALS):
                 result[name] = -result[name]
         return result
 
@@ -236,7 +317,9 @@ class Table:
         def write(temporary):
             np.savez(temporary, model=self.model, polarity=self.polarity, temp=self.temp, gate=self.gate,
                      drain=self.drain, lengths=self.lengths, log_current=self.log_current,
-                     **{name: self.charges[name] for name in CHARGES})
+                     reference=self.reference,
+                     **{name: self.charges[name] for name in CHARGES},
+                     **{f"r_{name}": self.terminal[name] for name in TERMINALS})
 
         # The suffix ends in .npz, because numpy adds one to any other name
         return write_with(path, write, suffix=".part.npz")
@@ -245,18 +328,23 @@ class Table:
     def load(cls, path):
         try:
             with np.load(path) as data:
+                terminal = [f"r_{name}" for name in TERMINALS] + ["reference"]
+                if "log_current" in data.files and not set(terminal) <= set(data.files):
+                    raise DeviceError(f"the device table {path} holds no terminal currents, an older form: build "
+                                      f"the device tables again (python3 -m glimmerdelay devices)")
                 return cls(str(data["model"]), int(data["polarity"]), float(data["temp"]), data["gate"],
                            data["drain"], data["lengths"], data["log_current"],
-                           {name: data[name] for name in CHARGES})
+                           {name: data[name] for name in CHARGES},
+                           {name: data[f"r_{name}"] for name in TERMINALS}, float(data["reference"]))
         except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise DeviceError(f"cannot read the device table {path}: {error}") from None
 
 
-def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps):
+def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps, reference=REFERENCE_CURRENT):
     """Table from one sweep per length over the midpoint gate u and w >= 0, each a dict of [u, w] arrays.
 
-    The mirrored column at w = -step follows from the exchange of source and drain: qg stays, qd and qs change
-    places, and ln(Id / (1 - exp(-w / vt))) falls by step / vt.
+    The mirrored column at w = -step follows from the exchange of source and drain: qg, r_g and r_b stay, qd
+    and qs change places, r_d and r_s change places, and ln(Id / (1 - exp(-w / vt))) falls by step / vt.
     """
     vt = thermal_voltage(temp)
     if drain[0] != 0:
@@ -265,6 +353,7 @@ def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps):
     shape = (len(lengths), len(gate), len(drain) + 1)
     log_current = np.empty(shape)
     charges = {name: np.empty(shape) for name in CHARGES}
+    terminal = {name: np.empty(shape) for name in TERMINALS}
     for index, sweep in enumerate(sweeps):
         current = sweep["id"]
         if np.any(current[:, 1:] <= 0) or np.any(sweep["gds"][:, 0] <= 0):
@@ -277,9 +366,18 @@ def table_from_sweeps(device_type, temp, gate, drain, lengths, sweeps):
         for name, mirror in (("qg", "qg"), ("qd", "qs"), ("qs", "qd")):
             charges[name][index, :, 1:] = sweep[name]
             charges[name][index, :, 0] = sweep[mirror][:, 1]
+
+        # The channel current as the table gives it at its nodes (ids at w > 0, 0 at w = 0), so that the nodes
+        # give back the swept terminal currents
+        channel = np.exp(log_current[index, :, 1:]) * -np.expm1(-drain / vt)
+        for name in TERMINALS:
+            rest = sweep[f"i_{name}"] - CHANNEL_SHARE[name] * channel
+            terminal[name][index, :, 1:] = np.arcsinh(rest / reference)
+        for name in TERMINALS:
+            terminal[name][index, :, 0] = terminal[EXCHANGED[name]][index, :, 2]
     return Table(device_type.model, device_type.polarity, float(temp), np.asarray(gate, float),
                  np.concatenate([[-step], np.asarray(drain, float)]), np.asarray(lengths, float), log_current,
-                 charges)
+                 charges, terminal, float(reference))
 
 
 # DECKS
@@ -291,17 +389,26 @@ def sweep_text(sign, points):
     return f"{number(sign * points[0])} {number(sign * points[-1])} {number(sign * (points[1] - points[0]))}"
 
 
+SWEPT = ("ids",) + CHARGES + ("gds",)
+TERMINAL_VECTORS = {"d": "ideff", "g": "igtot", "s": "iseff", "b": "isub"}      # BSIM-CMG's terminal currents
+
+
 def sweep_job(device_type, models, temp, instances, gate, drain, label, share=0.5):
     """Two-dimensional sweep of devices side by side, each instance (length in metres, nfin, bulk on 's' or 'd').
 
-    With share 0.5 the gate axis is the midpoint gate voltage of a table, and with share 0 it is Vgs.
+    With share 0.5 the gate axis is the midpoint gate voltage of a table, and with share 0 it is Vgs. Each device
+    n<k> reaches its drain, gate, source and bulk through zero-volt sources vd<k>, vg<k>, vs<k> and vb<k>, and
+    the deck saves their currents and the model's own terminal currents ideff, igtot, iseff and isub (see
+    decks/device_sweep.sp for why the tables take the latter).
     """
     lines = []
     vectors = ["v(d)"]
     for index, (length, fins, bulk) in enumerate(instances, 1):
-        node = {"s": "0", "d": "d"}[bulk]
-        lines.append(f"n{index} d g 0 {node} {device_type.model} L={number(length)} nfin={fins}")
-        vectors += [f"@n{index}[{name}]" for name in ("ids",) + CHARGES + ("gds",)]
+        lines += [f"vd{index} d d{index} 0", f"vg{index} g g{index} 0", f"vs{index} 0 s{index} 0",
+                  f"vb{index} {dict(s='0', d='d')[bulk]} b{index} 0",
+                  f"n{index} d{index} g{index} s{index} b{index} {device_type.model} L={number(length)} nfin={fins}"]
+        vectors += [f"@n{index}[{name}]" for name in SWEPT + tuple(TERMINAL_VECTORS[name] for name in TERMINALS)]
+        vectors += [f"i(v{name}{index})" for name in TERMINALS]
     text = render("device_sweep.sp", label=label, models=models, temp=number(temp), devices="\n".join(lines),
                   vectors=" ".join(vectors), share=number(share), gate=sweep_text(device_type.polarity, gate),
                   drain=sweep_text(device_type.polarity, drain))
@@ -309,17 +416,24 @@ def sweep_job(device_type, models, temp, instances, gate, drain, label, share=0.
 
 
 def sweeps(device_type, values, count, gate, drain):
-    """Arrays [gate, drain] in the nfet sense of each device of a sweep run, checked against the asked axes."""
+    """Arrays [gate, drain] in the nfet sense of each device of a sweep run, checked against the asked axes.
+
+    Keys: id (BSIM-CMG's ids), qg, qd, qs, gds; i_d, i_g, i_s, i_b, the current into each terminal as the model
+    gives it (ideff, igtot, iseff, isub); and meter_d, meter_g, meter_s, meter_b, the same currents read by the
+    zero-volt sources on the terminals.
+    """
     sign = device_type.polarity
     table = values["sweep.txt"].reshape(len(drain), len(gate), -1).transpose(1, 0, 2)
     if not (np.allclose(sign * table[:, :, 0], gate[:, None], atol=1e-9)
             and np.allclose(sign * table[:, :, 1], drain[None, :], atol=1e-9)):
         raise DeviceError(f"{device_type.model}: the swept voltages are not the asked axes")
+    names = (("id",) + CHARGES + ("gds",) + tuple(f"i_{name}" for name in TERMINALS)
+             + tuple(f"meter_{name}" for name in TERMINALS))
     found = []
     for index in range(count):
-        columns = table[:, :, 2 + 5 * index: 7 + 5 * index]
-        found.append({"id": sign * columns[:, :, 0], "qg": sign * columns[:, :, 1], "qd": sign * columns[:, :, 2],
-                      "qs": sign * columns[:, :, 3], "gds": columns[:, :, 4]})
+        columns = table[:, :, 2 + len(names) * index: 2 + len(names) * (index + 1)]
+        found.append({name: (columns[:, :, k] if name == "gds" else sign * columns[:, :, k])
+                      for k, name in enumerate(names)})
     return found
 
 
@@ -554,15 +668,21 @@ class Bench:
         values = iter(self.runner.run("playback", jobs))
         errors = {}
         for kind in self.types:
-            worst = {"current": 0.0, "current_below_floor": 0.0, **{name: 0.0 for name in CHARGES}}
+            worst, points = {}, {}
             for (gate, drain), (_, _, share, flip) in zip(sets, shapes):
                 found = sweeps(kind, next(values), len(lengths), gate, drain)
                 for length, sweep in zip(lengths, found):
                     vgs = gate[:, None] + share * drain[None, :]
+                    at = {}
                     for name, error in playback_errors(tables[kind.name], kind, vgs, drain[None, :], length, sweep,
-                                                       flip, floor).items():
-                        worst[name] = worse(worst[name], error)
-            errors[kind.name] = {name: round(100 * value, 4) for name, value in worst.items()}
+                                                       flip, floor, at).items():
+                        if name not in worst or not error <= worst[name]:
+                            points[name] = at.get(name)
+                        worst[name] = worse(worst.get(name, 0.0), error)
+            # Errors in percent, but the absolute errors below the floor in fA
+            errors[kind.name] = {name: round(value if name.endswith("_fa") else 100 * value, 4)
+                                 for name, value in worst.items()}
+            errors[kind.name]["points"] = {name: point for name, point in points.items() if point}
         return errors
 
     # NFIN SCALING
@@ -598,23 +718,51 @@ def worse(first, second):
     return float(np.maximum(first, second))
 
 
-def playback_errors(table, kind, gate, drain, length, found, flip, floor):
-    """At Vgs and Vds arrays of the sweep's [gate, drain] shape: relative current error at and above the floor
-    current, the same below it, and charge error over the largest charge of the sweep, in the nfet sense.
+def playback_errors(table, kind, gate, drain, length, found, flip, floor, points=None):
+    """At Vgs and Vds arrays of the sweep's [gate, drain] shape, in the nfet sense: relative error of the channel
+    current at and above the floor current and the same below it; of each terminal current i_d, i_g, i_s, i_b
+    the relative error at and above the floor and the absolute error in fA below it (key <name>_below_floor_fa,
+    since a terminal current passes through zero, where a relative error means nothing); charge error over the
+    largest charge of the sweep; and, where the sweep has them, the largest relative gap at and above the floor
+    between the zero-volt sources' readings and the model's terminal currents (meter_gap, reported only).
 
     With source and drain exchanged (flip -1), BSIM-CMG prints the channel current of the exchanged device,
-    so the current into the drain is its negative.
+    so the current into the drain is its negative. The terminal currents are read at the terminals and need
+    no flip. Where points is a dict, it receives for each current the point of its largest error at and above
+    the floor, in real polarity.
     """
     sign = kind.polarity
     gate, drain = np.broadcast_arrays(gate, drain)
     predicted = table.evaluate(sign * gate, sign * drain, length)
-    expected = flip * found["id"]
-    error = np.abs(sign * predicted["id"] / expected - 1)
-    above = np.abs(expected) >= floor
-    errors = {"current": float(np.max(error[above], initial=0.0)),
-              "current_below_floor": float(np.max(error[~above], initial=0.0))}
+    errors = {}
+    for name, key, expected in (("current", "id", flip * found["id"]),
+                                *((name, name, found[name]) for name in TERMINAL_CURRENTS)):
+        value = sign * predicted[key]
+        above = np.abs(expected) >= floor
+        with np.errstate(divide="ignore", invalid="ignore"):
+            error = np.abs(value - expected) / np.abs(expected)
+        errors[name] = float(np.max(error[above], initial=0.0))
+        if name == "current":
+            errors["current_below_floor"] = float(np.max(error[~above], initial=0.0))
+        else:
+            errors[f"{name}_below_floor_fa"] = float(np.max(np.abs(value - expected)[~above], initial=0.0)) * 1e15
+        if points is not None and np.any(above):
+            where = np.unravel_index(np.argmax(np.where(above, np.nan_to_num(error, nan=np.inf), -1.0)),
+                                     error.shape)
+            points[name] = {"vgs": round(float(sign * gate[where]), 6), "vds": round(float(sign * drain[where]), 6),
+                            "length_nm": round(float(np.broadcast_to(length, error.shape)[where]) * 1e9, 4),
+                            "table": float(sign * value[where]), "ngspice": float(sign * expected[where])}
     for name in CHARGES:
         errors[name] = float(np.max(np.abs(sign * predicted[name] - found[name])) / np.max(np.abs(found[name])))
+
+    # How far the zero-volt sources' readings lie from the model's terminal currents that the table holds
+    if all(f"meter_{name}" in found for name in TERMINALS):
+        gap = 0.0
+        for name in TERMINALS:
+            model, meter = found[f"i_{name}"], found[f"meter_{name}"]
+            above = np.abs(model) >= floor
+            gap = worse(gap, np.max(np.abs(meter[above] - model[above]) / np.abs(model[above]), initial=0.0))
+        errors["meter_gap"] = gap
     return errors
 
 
@@ -664,6 +812,14 @@ def misses(config, found, shifted, playback, scaling):
         if not errors["current"] <= bounds["current_percent"]:
             problems.append(f"{name}: table current is {errors['current']:g}% off ngspice at a playback point "
                             f"of at least {bounds['current_floor_fa']:g} fA, above {bounds['current_percent']:g}%")
+        for current in TERMINAL_CURRENTS:
+            if not errors[current] <= bounds["current_percent"]:
+                point = errors.get("points", {}).get(current)
+                at = (f" (Vgs {point['vgs']:g} V, Vds {point['vds']:g} V, L {point['length_nm']:g} nm: "
+                      f"{point['table']:.4g} A against {point['ngspice']:.4g} A)") if point else ""
+                problems.append(f"{name}: table terminal current {current} is {errors[current]:g}% off ngspice at "
+                                f"a playback point of at least {bounds['current_floor_fa']:g} fA{at}, above "
+                                f"{bounds['current_percent']:g}%")
         for charge in CHARGES:
             if not errors[charge] <= bounds["charge_percent"]:
                 problems.append(f"{name}: table {charge} is {errors[charge]:g}% off ngspice at a playback point, "

@@ -6,7 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .devices import CHARGES, METHODS, criterion  # noqa: E402
+from .devices import CHARGES, METHODS, TERMINAL_CURRENTS, criterion  # noqa: E402
 from .dma import bound  # noqa: E402
 from .files import write_whole, write_with  # noqa: E402
 
@@ -77,6 +77,43 @@ def error_table(errors):
              "|---|" + "---:|" * (len(columns) + len(CHARGES))]
     for name, found in errors.items():
         lines.append(f"| {name} | " + " | ".join(f"{found[q]:.4f}" for q in columns + list(CHARGES)) + " |")
+    return lines
+
+
+def terminal_lines(summary):
+    """Playback of the terminal currents, where the summary holds it: the table's error at and above the floor in
+    percent, the largest absolute error below it in fA, and the point of each largest error."""
+    playback = summary["playback"]
+    if not all(current in errors for errors in playback.values() for current in TERMINAL_CURRENTS):
+        return []
+    config = summary["bench"]["playback"]
+    lines = [
+        "",
+        f"Terminal currents, each the current into that terminal: the error in percent of the ngspice value at and "
+        f"above {config['current_floor_fa']:g} fA (bound {config['current_percent']:g}%), and the largest "
+        f"absolute error in fA below it (reported, not bound), since a terminal current passes through zero. The "
+        f"currents are BSIM-CMG's own (ideff, igtot, iseff, isub); the last column gives how far the readings of "
+        f"the zero-volt sources on the terminals lie from them, in percent (reported, not bound; see "
+        f"doc/devices.md).",
+        "",
+        "| type | " + " | ".join(TERMINAL_CURRENTS) + " | "
+        + " | ".join(f"{current} below floor (fA)" for current in TERMINAL_CURRENTS) + " | source readings |",
+        "|---|" + "---:|" * (2 * len(TERMINAL_CURRENTS) + 1),
+    ]
+    for name, errors in playback.items():
+        gap = f"{errors['meter_gap']:.4f}" if "meter_gap" in errors else "n/a"
+        lines.append(f"| {name} | " + " | ".join(f"{errors[current]:.4f}" for current in TERMINAL_CURRENTS) + " | "
+                     + " | ".join(f"{errors[f'{current}_below_floor_fa']:.4f}" for current in TERMINAL_CURRENTS)
+                     + f" | {gap} |")
+    lines += ["", "Point of the largest error at and above the floor, in real polarity:", "",
+              "| type | current | Vgs (V) | Vds (V) | L (nm) | table (A) | ngspice (A) | error (%) |",
+              "|---|---|---:|---:|---:|---:|---:|---:|"]
+    for name, errors in playback.items():
+        for current in TERMINAL_CURRENTS:
+            point = errors.get("points", {}).get(current)
+            if point:
+                lines.append(f"| {name} | {current} | {point['vgs']:g} | {point['vds']:g} | {point['length_nm']:g} | "
+                             f"{point['table']:.4e} | {point['ngspice']:.4e} | {errors[current]:.4f} |")
     return lines
 
 
@@ -159,6 +196,7 @@ def write_devices(path, summary, curves):
         "",
     ]
     lines += error_table(summary["playback"])
+    lines += terminal_lines(summary)
     lines += [
         "",
         "## Fin count",

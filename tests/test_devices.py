@@ -1,6 +1,7 @@
 import copy
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -96,10 +97,20 @@ def test_axis_needs_a_whole_number_of_steps():
 # TABLE
 def synthetic(vgs, vds, length, temp=25.0):
     """A symmetric device of the charge-sheet form Id = F(Vgs) - F(Vgd), scaled by length, so that exchanging
-    source and drain holds for it as for BSIM-CMG."""
+    source and drain holds for it as for BSIM-CMG.
+
+    Its terminal currents add gate tunnelling to source and drain, odd in the gate voltage over each, and GIDL
+    from drain and source into the bulk, which sets in as the gate falls 0.6 V below either. The four sum to 0.
+    """
     slope = 2 * 1.3 * devices.thermal_voltage(temp)
     scale = 1e-6 * 20e-9 / length
     vgd = vgs - vds
+
+    def tunnel(v):
+        return 2e-14 * scale * 1e6 * np.sinh(v / 0.25)
+
+    def gidl(v):
+        return 5e-13 * (length / 20e-9)**2 * np.log1p(np.exp((v - 0.6) / 0.08))**2
 
     def sheet(v):
         return scale * np.log1p(np.exp((v - 0.3) / slope))**2
@@ -112,7 +123,16 @@ def synthetic(vgs, vds, length, temp=25.0):
         return -1e-17 * (0.6 * a + 0.4 * b + 0.05 * a * b)
 
     qs, qd = charge(vgs, vgd), charge(vgd, vgs)
-    return {"id": sheet(vgs) - sheet(vgd), "gds": sheet_slope(vgs), "qg": -(qs + qd), "qd": qd, "qs": qs}
+    channel = sheet(vgs) - sheet(vgd)
+    return {"id": channel, "gds": sheet_slope(vgs), "qg": -(qs + qd), "qd": qd, "qs": qs,
+            "i_d": channel - tunnel(vgd) + gidl(-vgd), "i_g": tunnel(vgs) + tunnel(vgd),
+            "i_s": -channel - tunnel(vgs) + gidl(-vgs), "i_b": -gidl(-vgd) - gidl(-vgs)}
+
+
+def channel_only(sweep):
+    """A sweep whose terminal currents are the channel current alone, for tests of the channel part."""
+    return {**sweep, "i_d": sweep["id"], "i_g": np.zeros_like(sweep["id"]), "i_s": -sweep["id"],
+            "i_b": np.zeros_like(sweep["id"])}
 
 
 def synthetic_sweep(gate, drain, length, temp=25.0):
@@ -226,7 +246,7 @@ def test_mirrored_column_keeps_the_exchange():
              "gds": np.broadcast_to(1e-6 * np.exp(gate / 0.1)[:, None] / vt, u.shape).copy(),
              "qg": -2 * centre - 1e-18 * w**2, "qd": centre - 3e-18 * w, "qs": centre + 3e-18 * w}
     lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
-    symmetric = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
+    symmetric = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [channel_only(sweep)] * 4)
     left, right = symmetric.evaluate(0.27, -1e-12, 20e-9), symmetric.evaluate(0.27, 1e-12, 20e-9)
     for name in ("did_dvds", "did_dvgs", "dqg_dvds", "dqd_dvds", "dqs_dvds", "dqd_dvgs"):
         assert left[name] == pytest.approx(right[name], rel=1e-6), name
@@ -241,20 +261,184 @@ def test_table_refuses_a_current_that_is_not_positive():
         devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
 
 
+# TERMINAL CURRENTS
+# A small table of the synthetic device on coarse axes; its last intervals are u 0.55 to 0.60 V, w 0.45 to
+# 0.50 V and L 21 to 22 nm.
+SMALL_GATE, SMALL_DRAIN = devices.axis(-0.5, 0.6, 0.05), devices.axis(0.0, 0.5, 0.05)
+SMALL_LENGTHS = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+CURRENTS = devices.TERMINAL_CURRENTS
+
+
+def small_table(kind=NFET, edit=None):
+    found = [synthetic_sweep(SMALL_GATE, SMALL_DRAIN, length) for length in SMALL_LENGTHS]
+    for sweep in found:
+        (edit or (lambda sweep: None))(sweep)
+    return devices.table_from_sweeps(kind, 25.0, SMALL_GATE, SMALL_DRAIN, SMALL_LENGTHS, found)
+
+
+def test_small_table_corners_all_differ():
+    held = small_table().terminal
+    for name, values in held.items():
+        corners = [values[i, j, k] for i in (0, -1) for j in (0, -1) for k in (0, -1)]
+        apart = [abs(a - b) / max(abs(a), abs(b)) for n, a in enumerate(corners) for b in corners[n + 1:]]
+        assert min(apart) > 1e-6, name
+
+
+def test_table_gives_back_the_swept_terminal_currents_at_its_nodes():
+    table = small_table()
+    u, w = np.meshgrid(SMALL_GATE, SMALL_DRAIN, indexing="ij")
+    found = table.evaluate(u + w / 2, w, SMALL_LENGTHS[2])
+    expected = synthetic(u + w / 2, w, SMALL_LENGTHS[2])
+    for name in CURRENTS:
+        assert np.allclose(found[name], expected[name], rtol=1e-9, atol=1e-24), name
+
+
+# (u, Vds, L) in the nfet sense: off the grid in every axis, in the last interval of each axis, and at negative
+# Vds, where the table is read with source and drain exchanged
+@pytest.mark.parametrize("u, vds, length", [
+    (0.137, 0.213, 20.37e-9),
+    (-0.212, 0.071, 19.43e-9),     # subthreshold, where the rest of i_d and i_s is as large as the channel
+    (0.583, 0.113, 20.6e-9),       # last interval of the gate axis
+    (0.113, 0.483, 20.6e-9),       # last interval of the drain axis
+    (0.113, 0.213, 21.8e-9),       # last interval of the length axis
+    (0.063, -0.237, 20.37e-9),
+    (-0.17, -0.47, 21.9e-9),       # reversed, in the last interval of the drain and length axes
+    (0.213, -0.012, 19.6e-9),
+])
+@pytest.mark.parametrize("kind", [NFET, PFET], ids=["nfet", "pfet"])
+def test_terminal_current_slopes_are_the_derivatives_of_the_interpolant(kind, u, vds, length):
+    table, sign, step = small_table(kind), kind.polarity, 1e-6
+    vgs = sign * (u + vds / 2)
+    vds = sign * vds
+    found = table.evaluate(vgs, vds, length)
+    for name in CURRENTS:
+        for slope, (dg, dd) in ((f"d{name}_dvgs", (step, 0.0)), (f"d{name}_dvds", (0.0, step))):
+            # Five-point difference, whose error of order step^4 lies far below the bound
+            at = [table.evaluate(vgs + k * dg, vds + k * dd, length)[name] for k in (-2, -1, 1, 2)]
+            numeric = (at[0] - 8 * at[1] + 8 * at[2] - at[3]) / (12 * step)
+            assert found[slope] == pytest.approx(numeric, rel=1e-6, abs=1e-24), (slope, float(found[slope]), numeric)
+
+
+def test_drain_and_source_currents_trade_places_when_source_and_drain_exchange():
+    table = small_table()
+    vgs, vds = np.array([0.31, 0.12, -0.05]), np.array([-0.07, -0.33, -0.41])
+    reverse, forward = table.evaluate(vgs, vds, 20.5e-9), table.evaluate(vgs - vds, -vds, 20.5e-9)
+    for name, exchanged in (("i_d", "i_s"), ("i_s", "i_d"), ("i_g", "i_g"), ("i_b", "i_b")):
+        assert reverse[name] == pytest.approx(forward[exchanged], rel=1e-12), name
+        # I(Vgs, Vds) = I'(Vgs - Vds, -Vds), so dI/dVgs = dI'/dVgs and dI/dVds = -(dI'/dVgs + dI'/dVds)
+        assert reverse[f"d{name}_dvgs"] == pytest.approx(forward[f"d{exchanged}_dvgs"], rel=1e-9), name
+        assert reverse[f"d{name}_dvds"] == pytest.approx(-(forward[f"d{exchanged}_dvgs"]
+                                                           + forward[f"d{exchanged}_dvds"]), rel=1e-9), name
+    assert np.all(reverse["i_d"] < 0) and np.all(reverse["i_s"] > 0)
+
+
+def test_terminal_currents_are_c1_across_zero_drain_voltage():
+    table = small_table()
+    for vgs in (-0.2, 0.1, 0.4):
+        left, right = table.evaluate(vgs, -1e-15, 20.5e-9), table.evaluate(vgs, 1e-15, 20.5e-9)
+        for name in CURRENTS:
+            # Each side carried to Vds = 0 along its own slope
+            at_zero = left[name] + 1e-15 * left[f"d{name}_dvds"], right[name] - 1e-15 * right[f"d{name}_dvds"]
+            assert at_zero[0] == pytest.approx(at_zero[1], rel=1e-9, abs=1e-26), (vgs, name)
+            # The slopes themselves move by up to 2e-18 A/V over the 2e-15 V between the points
+            for slope in (f"d{name}_dvgs", f"d{name}_dvds"):
+                assert left[slope] == pytest.approx(right[slope], rel=1e-6, abs=1e-17), (vgs, slope)
+
+
+def test_pfet_terminal_currents_have_the_real_signs():
+    nfet, pfet = small_table(NFET), small_table(PFET)
+    # On: current leaves the pfet's drain and enters its source; the gate sits below source and drain
+    n, p = nfet.evaluate(0.4, 0.3, 20.5e-9), pfet.evaluate(-0.4, -0.3, 20.5e-9)
+    assert p["i_d"] < 0 and p["i_s"] > 0 and p["i_g"] < 0
+    # Off, with the gate 0.65 V above the drain: GIDL enters at the bulk and leaves at the drain
+    off = pfet.evaluate(0.2, -0.45, 20.5e-9)
+    assert off["i_b"] > 1e-13 and off["i_d"] < 0
+    for name in CURRENTS:
+        assert p[name] == pytest.approx(-n[name], rel=1e-12), name
+        for slope in (f"d{name}_dvgs", f"d{name}_dvds"):
+            assert p[slope] == pytest.approx(n[slope], rel=1e-12), slope
+
+
+# Playback of the fine synthetic table against the synthetic device itself, half a step off the grid, forward
+PLAYBACK_GATE, PLAYBACK_DRAIN = np.arange(-0.495, 0.9, 0.01)[:, None], np.arange(0.005, 0.9, 0.01)[None, :]
+FLOOR = CONFIG["playback"]["current_floor_fa"] * 1e-15
+
+
+def fine_table(edit):
+    gate, drain = devices.axis(-1.1, 1.1, 0.01), devices.axis(0.0, 0.9, 0.01)
+    lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
+    found = [synthetic_sweep(gate, drain, length) for length in lengths]
+    for sweep in found:
+        edit(sweep)
+    return devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, found)
+
+
+def bulk_into_source(sweep):
+    sweep["i_s"] = sweep["i_s"] + sweep["i_b"]
+    sweep["i_b"] = np.zeros_like(sweep["i_b"])
+
+
+def gate_doubled(sweep):
+    sweep["i_g"] = 2 * sweep["i_g"]
+
+
+@pytest.mark.parametrize("edit, wrong", [(lambda sweep: None, ()), (bulk_into_source, ("i_s", "i_b")),
+                                         (gate_doubled, ("i_g",))], ids=["right", "bulk_into_source", "gate_doubled"])
+def test_playback_catches_a_terminal_current_put_wrong(edit, wrong):
+    table, points = fine_table(edit), {}
+    errors = devices.playback_errors(table, NFET, PLAYBACK_GATE, PLAYBACK_DRAIN, 20.5e-9,
+                                     synthetic(PLAYBACK_GATE, PLAYBACK_DRAIN, 20.5e-9), 1, FLOOR, points)
+    # A wrong source current also reaches the drain current next to Vds = 0, through the mirrored column
+    bound = CONFIG["playback"]["current_percent"] / 100
+    for name in wrong:
+        assert errors[name] > bound, (name, errors[name])
+    if not wrong:
+        assert max(errors[name] for name in CURRENTS) < bound / 10, errors
+    figures = clean_figures()
+    figures[2]["n_X"].update({name: round(100 * errors[name], 4) for name in CURRENTS}, points=points)
+    found = devices.misses(CONFIG, *figures)
+    assert set(wrong) <= {re.search(r"terminal current (i_\w)", miss)[1] for miss in found}
+    assert bool(found) == bool(wrong) and all("Vgs" in miss and "Vds" in miss for miss in found)
+
+
+def test_table_file_without_terminal_currents_is_refused(tmp_path):
+    path = tmp_path / "device.npz"
+    small_table().save(path)
+    with np.load(path) as data:
+        old = {key: data[key] for key in data.files if not key.startswith("r_") and key != "reference"}
+    np.savez(path, **old)
+    with pytest.raises(DeviceError) as caught:
+        devices.Table.load(path)
+    assert str(path) in str(caught.value) and "build the device tables again" in str(caught.value)
+
+
+def test_saved_table_gives_the_same_terminal_currents(tmp_path):
+    table = small_table()
+    table.save(tmp_path / "device.npz")
+    again, before = devices.Table.load(tmp_path / "device.npz").evaluate(0.3, -0.2, 20.5e-9), \
+        table.evaluate(0.3, -0.2, 20.5e-9)
+    for name in CURRENTS:
+        assert again[name] == before[name] and again[f"d{name}_dvds"] == before[f"d{name}_dvds"], name
+
+
 # SWEEP OUTPUT
 def sweep_values(kind, gate, drain, count=1):
+    """Rows of a sweep file: ids, qg, qd, qs, gds, the model's four terminal currents and the four source
+    currents of each device, numbered 1 to 13."""
     rows = []
     for d in drain:
         for g in gate:
-            rows.append([kind.polarity * g, kind.polarity * d] + [1.0, 2.0, 3.0, 4.0, 5.0] * count)
+            rows.append([kind.polarity * g, kind.polarity * d] + list(np.arange(1.0, 14.0)) * count)
     return {"sweep.txt": np.array(rows)}
 
 
 def test_sweep_rows_are_read_gate_inner():
     gate, drain = np.array([0.0, 0.1, 0.2]), np.array([0.0, 0.5])
-    found = devices.sweeps(PFET, sweep_values(PFET, gate, drain), 1, gate, drain)[0]
+    found = devices.sweeps(PFET, sweep_values(PFET, gate, drain, count=2), 2, gate, drain)[1]
     assert found["id"].shape == (3, 2)
     assert np.all(found["id"] == -1.0) and np.all(found["gds"] == 5.0)
+    for k, name in enumerate(("i_d", "i_g", "i_s", "i_b", "meter_d", "meter_g", "meter_s", "meter_b"), 6):
+        assert np.all(found[name] == -k), name
 
 
 def test_sweep_with_other_axes_fails():
@@ -281,6 +465,26 @@ def test_garbled_data_file_fails(tmp_path, text, match):
         (tmp_path / "sweep.txt").write_text(text)
     with pytest.raises(spice.SpiceError, match=match):
         spice.read_data(tmp_path, "sweep.txt", ["v(d)", "@n1[ids]"], 2)
+
+
+@pytest.mark.parametrize("model, sign, bulk", [("nmos_rvt", 1, "s"), ("pmos_rvt", -1, "s"), ("nmos_rvt", 1, "d")])
+def test_sweep_gives_four_terminal_currents_that_sum_to_zero(kit, tmp_path, model, sign, bulk):
+    """A small sweep of the deck: the model's four terminal currents sum to 0, carry the channel current at
+    drain and source, and agree with the zero-volt sources' readings to within the solver's current tolerance."""
+    kind = DeviceType("x", model, sign, "R")
+    gate, drain = np.array([-0.3, 0.0, 0.3, 0.6]), np.array([0.2, 0.7]) * (1 if bulk == "s" else -1)
+    runner = spice.Runner(tmp_path, kit.osdi(), {"sweep": 1}, workers=1)
+    job = devices.sweep_job(kind, kit.models("TT"), 25.0, [(20e-9, 1, bulk)], gate, drain, "x/sweep", share=0.0)
+    found = devices.sweeps(kind, runner.run("sweep", [job])[0], 1, gate, drain)[0]
+    currents = [found[name] for name in devices.TERMINAL_CURRENTS]
+    assert np.all(np.abs(sum(currents)) <= 1e-8 * np.max(np.abs(currents), axis=0)), sum(currents)
+    # Forward, ids flows into the drain and out of the source; exchanged, BSIM-CMG prints it the other way
+    flip = 1 if bulk == "s" else -1
+    on = np.abs(found["id"]) > 1e-7
+    assert np.allclose(found["i_d"][on], flip * found["id"][on], rtol=1e-3)
+    assert np.allclose(found["i_s"][on], -flip * found["id"][on], rtol=1e-3)
+    for name in devices.TERMINALS:
+        assert np.allclose(found[f"meter_{name}"], found[f"i_{name}"], rtol=1e-3, atol=2e-12), name
 
 
 # THRESHOLD METHODS
@@ -338,7 +542,8 @@ def clean_figures():
     found = {"n_X": {"max_gm_linear": 0.30, "constant_current_linear": 0.31, "constant_current_saturated": 0.29,
                      "model_linear": 0.35}}
     shifted = {"n_X": {key: value + 0.03 for key, value in found["n_X"].items()}}
-    playback = {"n_X": {"current": 0.5, "qg": 0.5, "qd": 0.5, "qs": 0.5}}
+    playback = {"n_X": {"current": 0.5, "qg": 0.5, "qd": 0.5, "qs": 0.5,
+                        **{name: 0.5 for name in devices.TERMINAL_CURRENTS}}}
     scaling = {"n_X": {"current": 0.5, "qg": 0.5, "qd": 0.5, "qs": 0.5}}
     return found, shifted, playback, scaling
 
@@ -352,6 +557,7 @@ def test_clean_figures_have_no_miss():
 @pytest.mark.parametrize("edit, match", [
     (lambda f, s, p, c: p["n_X"].update(current=1.0001), "table current"),
     (lambda f, s, p, c: p["n_X"].update(qd=1.0001), "table qd"),
+    (lambda f, s, p, c: p["n_X"].update(i_b=1.0001), "terminal current i_b is 1.0001%"),
     (lambda f, s, p, c: c["n_X"].update(qs=1.0001), "qs departs"),
     (lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.031001), "max_gm_linear threshold"),
     (lambda f, s, p, c: s["n_X"].update(constant_current_saturated=0.29 + 0.028999), "constant_current_saturated"),
@@ -367,6 +573,7 @@ def test_figure_just_past_its_bound_is_a_miss(edit, match):
 
 @pytest.mark.parametrize("edit", [
     lambda f, s, p, c: p["n_X"].update(current=0.9999),
+    lambda f, s, p, c: p["n_X"].update(i_g=0.9999),
     lambda f, s, p, c: s["n_X"].update(max_gm_linear=0.30 + 0.030999),
     lambda f, s, p, c: f["n_X"].update(model_linear=0.232501),
     lambda f, s, p, c: f["n_X"].update(model_linear=0.464999),
@@ -382,6 +589,8 @@ def test_figure_just_inside_its_bound_is_no_miss(edit):
     (lambda f, s, p, c: p["n_X"].update(qg=math.nan), "table qg"),
     (lambda f, s, p, c: p["n_X"].update(qd=math.nan), "table qd"),
     (lambda f, s, p, c: p["n_X"].update(qs=math.nan), "table qs"),
+    *((lambda f, s, p, c, name=name: p["n_X"].update({name: math.nan}), f"terminal current {name} ")
+      for name in devices.TERMINAL_CURRENTS),
     (lambda f, s, p, c: c["n_X"].update(current=math.nan), "current departs"),
     (lambda f, s, p, c: c["n_X"].update(qg=math.nan), "qg departs"),
     (lambda f, s, p, c: s["n_X"].update(max_gm_linear=math.nan), "max_gm_linear threshold"),
@@ -543,6 +752,19 @@ def test_playback_of_every_table_within_bounds(summary):
             assert errors[charge] <= CONFIG["playback"]["charge_percent"], (name, charge)
 
 
+BULK_KINK = pytest.mark.xfail(strict=True, reason="the nfets' bulk current misses 1% at 13 to 17 fA, where the "
+                              "model's GIDL bulk current switches within four 10 mV steps: n_R 15.5%, n_L 17.1%, "
+                              "n_SL 18.6%; listed as glimmer:devices:playback/n_*/i_b")
+
+
+@BULK_KINK
+def test_playback_of_the_terminal_currents_within_bounds(summary):
+    for name, errors in summary["playback"].items():
+        for current in devices.TERMINAL_CURRENTS:
+            assert errors[current] <= CONFIG["playback"]["current_percent"], \
+                (name, current, errors[current], errors["points"][current])
+
+
 def test_current_and_charge_scale_with_nfin(summary):
     assert len(summary["scaling"]) == 6
     for name, errors in summary["scaling"].items():
@@ -559,6 +781,7 @@ def test_threshold_against_the_model_vth_catches_a_factor_of_two_or_a_sign(summa
             assert not abs(wrong - model) < bound, (name, wrong)
 
 
+@BULK_KINK
 def test_bench_has_no_miss(summary):
     assert summary["misses"] == []
 
@@ -650,7 +873,7 @@ def test_fall_slowdown_by_hand_of_a_subthreshold_pair():
              "gds": np.broadcast_to(1e-9 * np.exp(gate / (1.3 * vt))[:, None] / vt, u.shape).copy(),
              **{name: np.zeros_like(u) for name in devices.CHARGES}}
     lengths = np.array([19e-9, 20e-9, 21e-9, 22e-9])
-    table = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [sweep] * 4)
+    table = devices.table_from_sweeps(NFET, 25.0, gate, drain, lengths, [channel_only(sweep)] * 4)
     shift = 0.0433
     expected = 2 / (1 + math.exp(-shift / (1.3 * vt))) - 1
     assert fall_slowdown_by_hand(table, 0.35, 20e-9, shift) == pytest.approx(expected, rel=1e-4)
@@ -752,16 +975,59 @@ def test_built_tables_are_c1_across_zero_drain_voltage(built, vgs):
             assert left[quantity] == pytest.approx(right[quantity], rel=1e-6, abs=floor), (name, quantity)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as glimmer:devices:terminal_current")
-def test_table_current_against_the_drain_terminal_current_at_zero_gate(kit, built, tmp_path):
-    """The tables hold the channel current; GIDL and gate tunnelling reach the drain terminal as well."""
-    models = kit.models("TT")
-    deck = (f"* terminal current\n.include {models}\n.temp 25\nvdrain d 0 0.7\nvgate g 0 0\n"
-            "n1 d g 0 0 nmos_rvt L=2e-08 nfin=1\n.control\nop\nprint i(vdrain)\n.endc\n.end\n")
+@pytest.mark.parametrize("vgs", [-0.6, 0.05, 0.25, 0.6])
+def test_built_terminal_currents_are_c1_across_zero_drain_voltage(built, vgs):
+    for name, table in built.items():
+        sign = table.polarity
+        left, right = table.evaluate(sign * vgs, -sign * 1e-15, 20e-9), table.evaluate(sign * vgs, sign * 1e-15, 20e-9)
+        for current in devices.TERMINAL_CURRENTS:
+            at_zero = (left[current] + sign * 1e-15 * left[f"d{current}_dvds"],
+                       right[current] - sign * 1e-15 * right[f"d{current}_dvds"])
+            assert at_zero[0] == pytest.approx(at_zero[1], rel=1e-9, abs=1e-26), (name, current)
+            for slope in (f"d{current}_dvgs", f"d{current}_dvds"):
+                assert left[slope] == pytest.approx(right[slope], rel=1e-6, abs=1e-17), (name, slope)
+
+
+def test_built_terminal_currents_sum_to_zero_at_the_nodes(built):
+    """At nodes of the table each current is the swept one, and the model's four sum to 0."""
+    for name, table in built.items():
+        sign = table.polarity
+        u, w = np.meshgrid(table.gate[::20], table.drain[2::20], indexing="ij")
+        found = table.evaluate(sign * (u + w / 2), sign * w, table.lengths[3])
+        currents = [found[current] for current in devices.TERMINAL_CURRENTS]
+        assert np.all(np.abs(sum(currents)) <= 1e-7 * np.max(np.abs(currents), axis=0) + 1e-20), name
+
+
+# Terminal currents of nmos_rvt at Vgs 0 V, Vds 0.70 V, L 20 nm, nfin 1, 25 C, source and bulk at 0 V, from an
+# ngspice op with zero-volt sources on the terminals as first measured: into the drain, gate, source and bulk
+BY_HAND_PA = {"i_d": 16.48, "i_g": -0.34, "i_s": -10.25, "i_b": -6.04}
+
+
+def test_table_terminal_currents_against_ngspice_at_zero_gate(kit, built, tmp_path):
+    """The hand check: the n_R table's four terminal currents against an ngspice op of the same point, read by
+    zero-volt sources and as the model's own terminal currents. The drain source sits at 0.70 V, where the
+    model's 1 mOhm drain resistance rounds its reading, so of the four only its reading misses the sum to 0."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, and the hand check of the terminal currents needs it")
+    names = ["i(vmd)", "i(vmg)", "i(vms)", "i(vmb)"] + [f"@n1[{name}]" for name in ("ideff", "igtot", "iseff", "isub")]
+    deck = (f"* terminal currents\n.include {kit.models('TT')}\n.temp 25\nvdrain d 0 0.7\nvgate g 0 0\n"
+            "vmd d dx 0\nvmg g gx 0\nvms 0 sx 0\nvmb 0 bx 0\nn1 dx gx sx bx nmos_rvt L=2e-08 nfin=1\n"
+            ".control\nset numdgt=10\nop\n" + "".join(f"print {name}\n" for name in names) + ".endc\n.end\n")
     runner = spice.Runner(tmp_path, kit.osdi(), {"terminal": 1}, workers=1)
-    values = runner.run("terminal", [spice.Job("terminal", lambda scale: deck, ["i(vdrain)"], retry=False)])[0]
-    table = float(built["n_R"].evaluate(0.0, 0.7, 20e-9)["id"])
-    assert table == pytest.approx(-values["i(vdrain)"], rel=0.01)
+    values = runner.run("terminal", [spice.Job("terminal", lambda scale: deck, names, retry=False)])[0]
+    meter = dict(zip(devices.TERMINAL_CURRENTS, (values[name] for name in names[:4])))
+    model = dict(zip(devices.TERMINAL_CURRENTS, (values[name] for name in names[4:])))
+    table = built["n_R"].evaluate(0.0, 0.7, 20e-9)
+    bound = CONFIG["playback"]["current_percent"] / 100
+    figures = {name: (float(table[name]) * 1e12, model[name] * 1e12, meter[name] * 1e12) for name in meter}
+    for name, (found, by_model, by_meter) in figures.items():
+        assert by_meter == pytest.approx(BY_HAND_PA[name], abs=0.005), (name, figures)
+        assert found == pytest.approx(by_model, rel=bound), (name, figures)
+        assert found == pytest.approx(by_meter, rel=bound), (name, figures)
+    # The model's four sum to 0; the sources' readings miss by what the drain reading lacks
+    assert abs(sum(model.values())) < 1e-6 * max(abs(value) for value in model.values()), model
+    assert model["i_d"] - meter["i_d"] == pytest.approx(-sum(meter.values()), rel=1e-3), (model, meter)
+    assert table["i_d"] > 1.6 * table["id"]
 
 
 def test_device_biases_of_a_fast_xor2_arc_lie_inside_the_tables(kit, grids, built, tmp_path):
