@@ -565,3 +565,45 @@ A reading of the device bench, the variation scheme and the matrix array, with e
      - low
      - A ``.part`` folder carries its host and process, and the next build on that host removes it once the process has gone. ``GLIMMER_WORKERS`` is the one name, and make refuses ``WORKERS`` on its command line.
      - ``test_part_folders_of_ended_builds_are_removed``, ``test_no_workers_stops_the_dma_bench``
+
+Review of the solver, input edge and corner configurations
+----------------------------------------------------------
+
+The plan's second round changed three parts: the own solver became a second backend of the characteriser, checked by signoff on a solver-built library at 0.50 V, every arc deck gained a driver waveform per corner, and each corner gained its own signoff configuration. A reviewer with no part in the change got the requirements and the whole plan, and reported five faults from reading, arithmetic and short ngspice runs. The plan took all five, and none eased a requirement. The rows keep the plan's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 9
+     - A driver waveform taken from one INVx2_L stage driven by a ramp at the middle of the slew index. At 0.70 V a 120 ps or 300 ps ramp gives a 50% point 0.52 or 0.57 slews after the 10% point, later than a ramp's 0.50, while stages inside a chain give 0.33 to 0.41 from 0.30 to 0.70 V. The tables would fall back to the ramp case that put paths 4.0 to 9.9% off.
+     - high
+     - The shape is the input edge of the fifth stage of an INVx2_L fanout-of-four chain, independent of the slew index. Not built yet: the arc decks still drive a straight ramp.
+     - ``glimmer:waveform:driver``
+   * - 10
+     - ``ci_low.toml`` holds 0.40, 0.35 and 0.30 V, but ``[models] waveform`` is one list a configuration, so two corners would be re-simulated with another corner's edge. At the largest slew and smallest load a shift of 0.001 slews is 10% of the delay.
+     - medium
+     - One CI configuration a low corner (``ci_0p40v``, ``ci_0p35v``, ``ci_0p30v``). Not built yet.
+     - ``glimmer:signoff:ci_low``
+   * - 11
+     - CI budget. The 0.70 V step was planned at 750 runs and needs 1,853, low corners need about 800 runs an arc, the solver batch at one point a cell needs 600 ngspice runs, and three more signoff configurations follow. At 0.5 s a run the total came to 59 minutes before the solver runs.
+     - high
+     - Monte Carlo in CI cut to 12 points at 200 samples, and the solver batch against ngspice Monte Carlo on INVx2_R alone in CI. The solver's CI step has its measured run counts in ``config/budget.toml`` (section ``ci_solver``). The Monte Carlo counts are not built yet.
+     - ``glimmer:budget:ci_solver``, ``glimmer:transient:throughput``
+   * - 12
+     - The unseen supplies (0.325, 0.375, 0.425, 0.50, 0.62 V) were the midpoints of the corner intervals, which the supply refinement runs and may turn into corners, so the gate would test fit points.
+     - medium
+     - Unseen supplies a third of the way into each interval (0.317, 0.367, 0.417, 0.483, 0.60 V), moved if a corner or midpoint reaches them, with a test that the unseen set is disjoint from every fit and refinement point. Not built yet.
+     - ``glimmer:review:unseen_supplies``
+   * - 13
+     - A solver retry with a window four times longer kept the step count, so the step grew fourfold. For an RC edge, backward Euler errs r / ln(1 + r) - 1 in the 50% time (1.5% at r = 0.03, 5.9% at r = 0.12), and in a batch the fastest sample is about twice as fast as the nominal.
+     - medium
+     - Built. The step bound is the stop time of the first window over ``steps_per_window``, so a retry keeps the step and takes more of them, and each step is also held to a local truncation-error bound at every node that no source drives.
+     - ``tests/test_solver.py``: ``test_a_retry_keeps_the_step_of_its_first_window``, ``test_a_deck_that_needs_a_retry_against_ngspice``, ``test_rc_step_against_its_closed_form``
+
+The reviewer also confirmed that the kit's BSIM-CMG shows no body effect (Id unchanged to six digits for Vsb from 0 to 0.2 V), so tables over Vgs, Vds and L serve stacked devices, and warned that GIDL flows into the bulk (6.0 of 16.5 pA at 0.70 V). The solver stamps the bulk current into the bulk node, which ``test_terminal_currents_of_a_device_against_ngspice`` checks against ngspice.

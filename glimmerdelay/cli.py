@@ -2,14 +2,18 @@ import argparse
 import json
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import tomllib
 from pathlib import Path
 
 from . import kit as kit_module
-from . import devices, dma, liberty, nldm, pending, settings, variation
+from . import arcs as arcs_module
+from . import devices, dma, liberty, netlist, nldm, pending, settings, solver, spice, variation
 from . import report as report_module
 from .files import WriteError, read_object, write_whole
 from .settings import ConfigError
@@ -92,11 +96,17 @@ def build_library(config_path, worker_count=None, config=CONFIG):
 
     # A summary of an earlier build would be read beside this build's Liberty if it stopped part way
     (build / "summary.json").unlink(missing_ok=True)
-    runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count,
-                    source=f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}")
+    source = f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}"
+    plain = "solver" in build_settings
+    if plain:
+        runner = solver_runner(ROOT / build_settings["solver"], build, spots, budgets[build_settings["budget"]],
+                               worker_count, source)
+        summary["solver"] = shown(ROOT / build_settings["solver"])
+    else:
+        runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count, source=source)
     started, state = time.time(), git_state()
     for spot in spots:
-        characteriser = nldm.Characteriser(kit, spot, runner, grids)
+        characteriser = nldm.Characteriser(kit, spot, runner, grids, plain=plain)
         results, slews, coverage = characteriser.tables(cells)
         characteriser.leakage(results)
         name = f"glimmerdelay_{spot.name}"
@@ -115,6 +125,131 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     summary["commit"] = state
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     return summary
+
+
+def solver_setup(path, spots):
+    """Limits, batch size, tables and table files of the device build that the solver settings name.
+
+    The tables must be those of the process and temperature of every corner.
+    """
+    solver_settings = settings.read(path, "solver")
+    devices_path = ROOT / solver_settings["devices"]
+    device_settings = settings.read(devices_path, "devices")
+    device_build = ROOT / device_settings["build"]
+    found = read_object(device_build / "summary.json", ConfigError,
+                        f"; run python3 -m glimmerdelay devices --config {shown(devices_path)} first")
+    for spot in spots:
+        if spot.process != device_settings["process"] or abs(spot.temp - device_settings["temp"]) > 0.01:
+            raise ConfigError(f"{shown(path)}: corner {spot.name} is {spot.process} at {spot.temp:g} C, but the "
+                              f"device tables of {shown(devices_path)} are {device_settings['process']} at "
+                              f"{device_settings['temp']:g} C")
+    paths = {}
+    tables = {}
+    for table_path in found.get("tables", {}).values():
+        table = devices.Table.load(ROOT / table_path)
+        paths[table.model] = ROOT / table_path
+        tables[table.model] = table
+    if not tables:
+        raise ConfigError(f"{device_build / 'summary.json'} names no device table")
+    return solver.Limits.from_settings(solver_settings["limits"]), solver_settings["batch"], tables, paths
+
+
+def solver_runner(path, build, spots, budget, worker_count, source):
+    limits, batch, tables, paths = solver_setup(path, spots)
+    return solver.SolverRunner(build, tables, paths, limits, batch, budget, workers=worker_count, source=source)
+
+
+def corner_of(corners, name, source):
+    if name not in corners:
+        raise ConfigError(f"{source}: corner {name} is not in corners.toml (has {', '.join(corners)})")
+    entry = corners[name]
+    return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), float(entry["window_ps"]),
+                       float(entry["window_ps_per_ff"]))
+
+
+def throughput(config_path, config=CONFIG):
+    """Seconds per arc point of the solver against ngspice over the same points of one arc, one core each.
+
+    ngspice runs every point in a fresh run folder one after another. The solver takes the nominal points one
+    run at a time and the batch points as one batch, in this process.
+    """
+    speed = settings.read(config_path, "throughput")
+    corners = settings.read(Path(config) / "corners.toml", "corners")
+    grids = settings.read(Path(config) / "grids.toml", "grids")
+    spot = corner_of(corners, speed["corner"], shown(config_path))
+    limits, _, tables, _ = solver_setup(ROOT / speed["solver"], [spot])
+    kit = kit_module.load(speed["kit"], config)
+    (request, flavour), = requests({"cells": [speed["cell"]]})
+    cell = kit.cell(request, flavour)
+    arc = arcs_module.derive(cell.function, cell.inputs)[0]
+    state = arc.states[0]
+    characteriser = nldm.Characteriser(kit, spot, None, grids, plain=True)
+
+    def points(key):
+        slews = nldm.geometric(*speed[key]["slew_ps"], speed[key]["slew_ratio"])
+        loads = nldm.geometric(*speed[key]["load_ff"], speed[key]["load_ratio"])
+        return [(slew, load) for slew in slews for load in loads]
+
+    build = ROOT / speed["build"]
+    build.mkdir(parents=True, exist_ok=True)
+    state_before = git_state()
+    figures = {}
+    for key in ("nominal", "batch"):
+        chosen = points(key)
+        jobs = [characteriser.arc_job(cell, arc, state, slew, load) for slew, load in chosen]
+        folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=build))
+        try:
+            runner = Runner(folder, kit.osdi(), {"tables": len(jobs)}, workers=1)
+            started = time.perf_counter()
+            expected = runner.run("tables", jobs)
+            spice_seconds = time.perf_counter() - started
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+        decks = [netlist.read(job.make(1.0), "deck.sp", job.files) for job in jobs]
+        labels = [job.name for job in jobs]
+        started = time.perf_counter()
+        if key == "nominal":
+            outputs = [solver.solve([deck], tables, limits, [label])[0] for deck, label in zip(decks, labels)]
+        else:
+            outputs = solver.solve(decks, tables, limits, labels)
+        solver_seconds = time.perf_counter() - started
+        worst = 0.0
+        for job, output, reference in zip(jobs, outputs, expected):
+            found = spice.parse(output, job.expected, job.name)
+            for name in ("delay_a", "delay_b", "slew_a", "slew_b"):
+                worst = max(worst, abs(found[name] / reference[name] - 1))
+        figures[key] = {"points": len(jobs), "ngspice_seconds": round(spice_seconds, 2),
+                        "solver_seconds": round(solver_seconds, 2),
+                        "ngspice_per_point": spice_seconds / len(jobs), "solver_per_point": solver_seconds / len(jobs),
+                        "ratio": spice_seconds / solver_seconds, "worst_percent": round(100 * worst, 3)}
+    summary = {"config": shown(config_path), "command": command_line("throughput", config_path, config),
+               "cell": cell.name, "arc": f"{arc.pin} to {cell.output}", "corner": spot.name, "figures": figures,
+               "commit": state_before}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+TERMINAL_MISS = re.compile(r"^(\w+): table terminal current (i_[dgsb]) is ")
+
+
+def listed_misses(misses, path=ROOT / "signoff" / "pending", stale=True):
+    """Terminal-current playback misses of the device bench that stand in the pending list by their own key,
+    glimmer:devices:playback/TYPE/CURRENT. Every other miss of the bench fails it. With stale, so does such a
+    row whose miss is gone, because the row must then be removed; only the project's own bench settings say
+    that, since another settings file makes other tables."""
+    keys = {key for key, _ in pending.read(path) if key.startswith("glimmer:devices:playback/")}
+    found, seen = [], set()
+    for miss in misses:
+        match = TERMINAL_MISS.match(miss)
+        key = match and f"glimmer:devices:playback/{match.group(1)}/{match.group(2)}"
+        if key in keys:
+            found.append(miss)
+            seen.add(key)
+    gone = sorted(keys - seen)
+    if stale and gone:
+        raise ConfigError(f"{shown(path)} lists {', '.join(gone)}, which the device bench no longer misses; "
+                          f"remove the rows")
+    return found
 
 
 def command_line(kind, config_path, config):
@@ -325,6 +460,8 @@ def write_verilog(build, corner_name, folder=ROOT / "verilog"):
     build_settings = settings.read(ROOT / summary["config"], "build")
     kit = kit_module.load(build_settings["kit"], config)
     command = f"python3 -m glimmerdelay verilog --build {build.as_posix()} --corner {corner_name}"
+    if Path(folder).resolve() != (ROOT / "verilog").resolve():
+        command += f" --out {shown(folder)}"
     written = []
     for request, flavour in requests(build_settings):
         cell = kit.cell(request, flavour)
@@ -362,7 +499,31 @@ def arc_errors(report, tolerance):
     return worst
 
 
-def write_report(build, signoff_report, out, config=CONFIG):
+def throughput_lines(path):
+    """The solver's seconds per arc point against ngspice's, from a throughput summary."""
+    speed = read_object(path, ConfigError, "; run python3 -m glimmerdelay throughput first")
+    try:
+        figures = speed["figures"]
+        state = speed["commit"]
+        lines = ["", "## Solver throughput", "",
+                 f"Measured by `{speed['command']}` {'at commit ' + state['commit'] if state else 'outside git'}"
+                 f"{' with changes to ' + ', '.join(state['changed']) if state and state['changed'] else ''}, on "
+                 f"{speed['cell']} {speed['arc']} at {speed['corner']}. ngspice ran each point in a fresh run folder "
+                 "one after another, and the solver took the nominal points one run at a time and the batch points "
+                 "as one batch, each on one core. The worst error is that of the solver's delays and slews against "
+                 "those ngspice runs. Throughput is a figure, not a gate.", "",
+                 "| Points | Solved as | ngspice s per point | Solver s per point | ngspice over solver | "
+                 "Worst error (%) |", "|---|---|---|---|---|---|"]
+        for key, shape in (("nominal", "one run at a time"), ("batch", "one batch")):
+            entry = figures[key]
+            lines.append(f"| {entry['points']} | {shape} | {entry['ngspice_per_point']:.3f} | "
+                         f"{entry['solver_per_point']:.3f} | {entry['ratio']:.2f} | {entry['worst_percent']:.2f} |")
+    except (KeyError, TypeError) as error:
+        raise ConfigError(f"{path}: not a throughput summary ({error})") from None
+    return lines
+
+
+def write_report(build, signoff_report, out, config=CONFIG, speed=None):
     summary = read_summary(build)
     report = read_object(signoff_report, ConfigError)
     if "arcs" not in report.get("checks", {}) or "verdict" not in report:
@@ -404,7 +565,8 @@ def write_report(build, signoff_report, out, config=CONFIG):
             lines.append(f"| {cell} | {errors['items']} | {states} | {errors['delay']:+.2f} | "
                          f"{errors['slew']:+.2f} | {errors['share']:.0f} | {len(entry['slews'])} | "
                          f"{len(entry['loads'])} |")
-    lines += ["", "| Step | ngspice runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
+    noun = "Solver" if "solver" in summary else "ngspice"
+    lines += ["", f"| Step | {noun} runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
     for step in STEPS:
         figures = [summary[key].get(step) for key in ("runs_needed", "runs_simulated", "budget", "step_seconds")]
         if any(figure is None for figure in figures):
@@ -427,6 +589,8 @@ def write_report(build, signoff_report, out, config=CONFIG):
         lines += [f"- {cell}: {miss}" for cell, miss in misses]
     else:
         lines.append(f"No arc missed {bound} at any cell centre, so none was left out.")
+    if speed is not None:
+        lines += throughput_lines(speed)
     write_whole(out, "\n".join(lines) + "\n")
 
 
@@ -475,10 +639,12 @@ def main(argv=None):
     models = commands.add_parser("verilog", help="write the Verilog model of every cell of a build")
     models.add_argument("--build", required=True)
     models.add_argument("--corner", default="tt_0p70v")
+    models.add_argument("--out", default=str(ROOT / "verilog"), help="folder of the Verilog models (verilog/)")
     report = commands.add_parser("report", help="short report of a library and its signoff run, or of the "
                                                 "matrix-array study with its plots")
     report.add_argument("--build", help="library build, with --signoff")
     report.add_argument("--signoff", help="signoff report.json of that build")
+    report.add_argument("--throughput", help="throughput summary of the solver, for a solver-built library")
     report.add_argument("--study", help="build folder of dma-study")
     report.add_argument("--out", required=True)
     bench_command = commands.add_parser("devices", help="device sweeps, look-up tables and thresholds")
@@ -500,6 +666,8 @@ def main(argv=None):
                                                     "draws")
     limits.add_argument("--config", required=True)
     limits.add_argument("--write", action="store_true", help="replace the bounds in the configuration file")
+    speed = commands.add_parser("throughput", help="solver seconds per arc point against ngspice, one core each")
+    speed.add_argument("--config", required=True)
     timing = commands.add_parser("bench", help="ngspice runs and seconds of each step of a build")
     timing.add_argument("--build", required=True)
     check = commands.add_parser("pending", help="check signoff/pending against a build")
@@ -516,11 +684,13 @@ def main(argv=None):
         if arguments.command in ("devices", "dma"):
             build = build_devices if arguments.command == "devices" else build_dma
             summary = build(arguments.config, count, arguments.report, Path(arguments.settings))
+            own = Path(arguments.config).resolve() == (CONFIG / "devices.toml").resolve()
+            listed = listed_misses(summary["misses"], stale=own) if arguments.command == "devices" else []
             for miss in summary["misses"]:
-                print(f"{arguments.command}: {miss}")
+                print(f"{arguments.command}: {'listed in signoff/pending: ' if miss in listed else ''}{miss}")
             print(json.dumps({"runs_needed": summary["runs_needed"], "wall_seconds": summary["wall_seconds"],
-                              "misses": len(summary["misses"])}))
-            if summary["misses"]:
+                              "misses": len(summary["misses"]), "listed": len(listed)}))
+            if len(listed) < len(summary["misses"]):
                 return 1
         elif arguments.command == "dma-study":
             summary = build_study(arguments.config, count, Path(arguments.settings))
@@ -540,8 +710,11 @@ def main(argv=None):
             summary = build_library(arguments.config, count, Path(arguments.settings))
             print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
                               "wall_seconds": summary["wall_seconds"]}))
+        elif arguments.command == "throughput":
+            summary = throughput(arguments.config)
+            print(json.dumps(summary["figures"]))
         elif arguments.command == "verilog":
-            for path in write_verilog(arguments.build, arguments.corner):
+            for path in write_verilog(arguments.build, arguments.corner, arguments.out):
                 print(shown(path))
         elif arguments.command == "report":
             if arguments.study is not None:
@@ -553,7 +726,7 @@ def main(argv=None):
                 raise ConfigError("report needs --build with --signoff for a library, or --study for the "
                                   "matrix-array study")
             else:
-                write_report(arguments.build, arguments.signoff, arguments.out)
+                write_report(arguments.build, arguments.signoff, arguments.out, speed=arguments.throughput)
         elif arguments.command == "bench":
             over = bench(arguments.build)
             if over:
@@ -571,7 +744,7 @@ def main(argv=None):
         return WRITE_FAILED
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
             pending.PendingError, SpiceError, devices.DeviceError, variation.VariationError,
-            dma.DmaError) as error:
+            dma.DmaError, netlist.NetlistError, solver.SolverError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -162,8 +162,9 @@ class Kit:
         return Cell(name, function_name, chosen, flavour, function, inputs, "Y", request, note)
 
     # NETLISTS
-    def ports(self, name, flavour):
-        blocks = subckt_blocks(read_text(self.existing("netlist", flavour=flavour)[0]))
+    def ports(self, name, flavour, plain=False):
+        key = "plain_netlist" if plain else "netlist"
+        blocks = subckt_blocks(read_text(self.existing(key, flavour=flavour)[0]))
         if name not in blocks:
             raise KitError(f"{name} is not in the netlist of flavour {flavour}")
         return blocks[name].split("\n", 1)[0].split()[2:]

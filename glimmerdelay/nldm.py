@@ -97,8 +97,9 @@ def window_ps(corner, slew_ramp, load):
 
 
 class Characteriser:
-    def __init__(self, kit, corner, runner, grids):
+    def __init__(self, kit, corner, runner, grids, plain=False):
         self.kit = kit
+        self.plain = plain          # the .cdl netlists, which the own solver reads
         self.corner = corner
         self.runner = runner
         self.grids = grids
@@ -110,7 +111,7 @@ class Characteriser:
         return self.kit.header(cell.flavour)["slew_derate_from_library"]
 
     def ports(self, cell):
-        return " ".join(port.lower() for port in self.kit.ports(cell.name, cell.flavour))
+        return " ".join(port.lower() for port in self.kit.ports(cell.name, cell.flavour, self.plain))
 
     def arc_job(self, cell, arc, state, slew, load):
         header = self.kit.header(cell.flavour)
@@ -149,7 +150,7 @@ class Characteriser:
         expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "idle", "cross", "window")
                     for edge in "ab"]
         expected += ["level_start", "level_a", "level_b_start", "level_b", "start"]
-        return Job(label, make, expected, {"cell.sp": self.kit.netlist(cell)}, check=check)
+        return Job(label, make, expected, {"cell.sp": self.kit.netlist(cell, self.plain)}, check=check)
 
     def leakage_job(self, cell, inputs, prints=()):
         vdd = self.corner.vdd
@@ -159,7 +160,7 @@ class Characteriser:
                       inputs=sources, cell=cell.name, ports=self.ports(cell),
                       prints="\n".join(f"print {name}" for name in prints))
         expected = ["i(vdd)"] + [name.lower() for name in prints]
-        return Job(label, lambda scale: text, expected, {"cell.sp": self.kit.netlist(cell)}, retry=False)
+        return Job(label, lambda scale: text, expected, {"cell.sp": self.kit.netlist(cell, self.plain)}, retry=False)
 
     # PRE-PASS
     def prepass(self, cells):

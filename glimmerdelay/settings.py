@@ -79,6 +79,32 @@ SCHEMAS = {
         "corners": NAMES,
         "build": TEXT,
         "budget": TEXT,
+        "solver": Optional(TEXT),
+    },
+    "solver": {
+        "devices": TEXT,
+        "batch": Number(ge=1, whole=True),
+        "limits": {
+            "steps_per_window": Number(ge=1, whole=True),
+            "steps_per_edge": Number(ge=1, whole=True),
+            "newton": Number(ge=1, whole=True),
+            "halvings": COUNT,
+            "lte_mv": POSITIVE,
+            "rejections": COUNT,
+            "vntol_uv": POSITIVE,
+            "reltol": POSITIVE,
+            "limit_volts": POSITIVE,
+            "source_steps": Number(ge=1, whole=True),
+        },
+    },
+    "throughput": {
+        "kit": TEXT,
+        "solver": TEXT,
+        "cell": TEXT,
+        "corner": TEXT,
+        "build": TEXT,
+        **{key: {"slew_ps": RANGE, "slew_ratio": Number(gt=1), "load_ff": RANGE, "load_ratio": Number(gt=1)}
+           for key in ("nominal", "batch")},
     },
     "corners": Each({
         "process": TEXT,

@@ -156,6 +156,8 @@ class Job:
 class Runner:
     """ngspice runs in their own folders, one thread each, cached by the content of all that a run reads."""
 
+    noun = "ngspice"
+
     def __init__(self, build, osdi, budget, workers=None, executable="ngspice", source=None):
         self.build = Path(build)
         self.osdi = osdi
@@ -176,8 +178,8 @@ class Runner:
         if shutil.which(self.executable) is None:
             raise SpiceError(f"{self.executable} is not on PATH")
 
-    def run(self, step, jobs):
-        jobs = list(jobs)
+    def admit(self, step, jobs):
+        """Count a call's runs against the step's budget and clear the step's abandoned run folders."""
         where = f"{self.source}.{step}: " if self.source else ""
         if step not in self.budget:
             raise BudgetError(f"{where}step {step} has no run budget")
@@ -185,12 +187,16 @@ class Runner:
             self.needed[step] = self.needed.get(step, 0) + len(jobs)
             self.simulated.setdefault(step, 0)
             if self.needed[step] > self.budget[step]:
-                raise BudgetError(f"{where}step {step} needs {self.needed[step]} ngspice runs, over its budget of "
+                raise BudgetError(f"{where}step {step} needs {self.needed[step]} {self.noun} runs, over its budget of "
                                   f"{self.budget[step]}")
         self.check_tool()
         if step not in self.pruned:
             self.prune(self.build / "runs" / step)
             self.pruned.add(step)
+
+    def run(self, step, jobs):
+        jobs = list(jobs)
+        self.admit(step, jobs)
         started = time.time()
         try:
             with ThreadPoolExecutor(self.workers) as pool:

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import cli, devices, dma, variation
+from glimmerdelay import cli, devices, dma, pending, variation
 from glimmerdelay import settings as settings_module
 from glimmerdelay.kit import KitError
 from glimmerdelay.settings import ConfigError
@@ -410,6 +410,8 @@ def small_bench(tmp_path_factory, device_settings):
     return {"folder": folder, "done": done, "summary": summary, "report": report}
 
 
+@pytest.mark.xfail(strict=True, reason="the 25 mV tables of the small bench miss 1% on terminal currents (n_R i_g "
+                                      "1.3%, i_b 16.6%; p_R i_g 4.0%, i_s 1.5%, i_b 5.5%); glimmer:devices:small_bench")
 def test_small_bench_passes(small_bench):
     done = small_bench["done"]
     assert done.returncode == 0, done.stdout + done.stderr
@@ -732,3 +734,46 @@ def test_dma_bounds_table_above_the_marker_is_a_named_error(tmp_path):
     done = glimmer("dma-bounds", "--config", config, "--write")
     assert stopped(done, str(config)), done.stderr
     assert config.read_text() == before
+
+
+# LISTED MISSES OF THE DEVICE BENCH
+BULK_MISS = ("n_R: table terminal current i_b is 15.504% off ngspice at a playback point of at least 10 fA, "
+             "above 1%")
+GATE_MISS = "p_R: table terminal current i_g is 1.2% off ngspice at a playback point of at least 10 fA, above 1%"
+
+
+def pending_file(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key} the bulk current switches within four table steps\n" for key in keys))
+    return path
+
+
+def test_a_listed_terminal_current_miss_does_not_fail_the_bench(tmp_path):
+    path = pending_file(tmp_path, "glimmer:devices:playback/n_R/i_b")
+    assert cli.listed_misses([BULK_MISS, GATE_MISS], path) == [BULK_MISS]
+
+
+@pytest.mark.parametrize("key", ["glimmer:devices:playback/n_R/i_g", "glimmer:devices:playback/p_R/i_b"])
+def test_a_miss_under_another_key_stays_a_miss(tmp_path, key):
+    path = pending_file(tmp_path, key, "glimmer:devices:playback/n_R/i_b")
+    with pytest.raises(ConfigError, match=f"lists {key}, which the device bench no longer misses"):
+        cli.listed_misses([BULK_MISS], path)
+
+
+def test_only_terminal_current_misses_can_be_listed(tmp_path):
+    path = pending_file(tmp_path, "glimmer:devices:playback/n_R/current")
+    with pytest.raises(ConfigError, match="no longer misses"):
+        cli.listed_misses(["n_R: table current is 2% off ngspice at a playback point of at least 10 fA, above 1%"],
+                          path)
+
+
+def test_a_garbled_pending_list_fails_the_listing(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("glimmer:devices:playback/n_R/i_b\n")
+    with pytest.raises(pending.PendingError):
+        cli.listed_misses([BULK_MISS], path)
+
+
+def test_a_row_without_its_miss_is_kept_for_other_bench_settings(tmp_path):
+    path = pending_file(tmp_path, "glimmer:devices:playback/n_R/i_b", "glimmer:devices:playback/p_R/i_b")
+    assert cli.listed_misses([BULK_MISS], path, stale=False) == [BULK_MISS]

@@ -1,0 +1,266 @@
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from glimmerdelay import netlist, settings, solver, spice
+from glimmerdelay.solver import SolverError
+
+LIMITS = solver.Limits.from_settings(settings.read(ROOT / "config" / "solver.toml", "solver")["limits"])
+RESISTANCE = 1e3
+CAPACITANCE = 2e-15
+TAU = RESISTANCE * CAPACITANCE
+
+
+def rc_deck(capacitance=CAPACITANCE, node="y", ramp_ps=0.01, stop_ps=20.0, largest="", swing=1.0):
+    return f"""* rc step
+vin a 0 pwl(0 0 1p 0 {1 + ramp_ps}p {swing})
+r1 a y {RESISTANCE}
+c1 {node} 0 {capacitance}
+.control
+tran 0.01p {stop_ps}p{f" 0 {largest}" if largest else ""}
+meas tran half when v(y)={swing / 2} rise=1
+meas tran charge integ i(vin) from=0 to={stop_ps}p
+meas tran final find v(y) at={stop_ps}p
+.endc
+.end
+"""
+
+
+def values(text):
+    """Printed values by name; a failed measure is None."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("Error: measure"):
+            found[line.split()[2]] = None
+        elif line:
+            name, number = line.split("=")
+            found[name.strip()] = float(number)
+    return found
+
+
+def solve(*texts, limits=LIMITS, tables=None):
+    decks = [netlist.read(text) for text in texts]
+    return [values(output) for output in solver.solve(decks, tables or {}, limits, [f"run{k}" for k in
+                                                                                   range(len(decks))])]
+
+
+def rc_error(found):
+    """Relative error of the 50% time of an RC step, from the middle of its 10 fs edge, against tau ln 2."""
+    return (found["half"] - 1.005e-12) / (TAU * math.log(2)) - 1
+
+
+# LINEAR CIRCUITS
+def test_rc_step_against_its_closed_form():
+    found = solve(rc_deck())[0]
+    assert abs(rc_error(found)) < 0.01
+    assert found["final"] == pytest.approx(1 - math.exp(-(20e-12 - 1.005e-12) / TAU), abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [rc_deck(capacitance=2 * CAPACITANCE), rc_deck(node="a")])
+def test_rc_step_check_catches_a_doubled_capacitor_and_a_swapped_node(text):
+    found = solve(text)[0]
+    assert abs(rc_error(found)) > 0.2
+
+
+def test_charge_drawn_from_the_source_is_c_v():
+    # The source current is counted into its positive terminal, so the charge it gives is negative
+    found = solve(rc_deck(stop_ps=40.0, swing=0.5))[0]
+    assert -found["charge"] == pytest.approx(CAPACITANCE * 0.5, rel=2e-3)
+
+
+def test_a_batch_gives_each_run_what_it_gives_alone():
+    texts = [rc_deck(), rc_deck(capacitance=3 * CAPACITANCE, stop_ps=40.0)]
+    together = solve(*texts)
+    alone = [solve(text)[0] for text in texts]
+    for batch, single in zip(together, alone):
+        for name in batch:
+            assert batch[name] == pytest.approx(single[name], rel=1e-9, abs=1e-21)
+
+
+def test_a_retry_keeps_the_step_of_its_first_window():
+    deck = netlist.read(rc_deck(stop_ps=80.0))
+    circuit = solver.Circuit([deck], {})
+    traces, steps = solver.transient(circuit, LIMITS, np.array([80e-12]), str, scale=4.0)
+    assert np.diff(traces[0].times).max() <= 20e-12 / LIMITS.steps_per_window * (1 + 1e-9)
+    assert steps[0] >= 4 * LIMITS.steps_per_window
+
+
+def test_decks_of_another_topology_are_not_batched():
+    with pytest.raises(SolverError, match="differ in topology"):
+        solve(rc_deck(), rc_deck(node="a"))
+
+
+# COUNTS
+def limited(halvings):
+    """Limits under which Newton converges only where the input moves at most limit_volts in a step."""
+    return solver.Limits(steps_per_window=1, steps_per_edge=2, newton=2, halvings=halvings, lte_volts=1.0,
+                         rejections=12, vntol=1e-6, reltol=1e-5, limit_volts=0.01, source_steps=1)
+
+
+def step_deck():
+    # The step grows while the input is flat, and on the ramp it is held to half its 10-90% time of 160 ps.
+    # An 80 ps step moves the input 0.48 V, which six halvings bring to 7.5 mV, below limit_volts, and five
+    # leave at 15 mV.
+    return """* ramp into rc
+vin a 0 pwl(0 0 100p 0 300p 1.2)
+r1 a y 1k
+c1 y 0 1f
+.control
+tran 1p 300p
+.endc
+.end
+"""
+
+
+def test_a_step_that_needs_every_halving_passes():
+    solve(step_deck(), limits=limited(6))
+
+
+def test_a_step_one_halving_past_the_limit_fails_with_its_time():
+    with pytest.raises(SolverError, match=r"^run0: Newton does not converge at 100 ps after 5 halvings"):
+        solve(step_deck(), limits=limited(5))
+
+
+# COMMANDS
+@pytest.mark.parametrize("line, message", [
+    ("ac lin 1 1 1", "the solver does not take the command ac"),
+    ("tran 1p 20p 5p", "the solver takes tran from 0 only"),
+    ("print v(y)", "the solver prints vectors of an op analysis only"),
+    ("alter r1 = 2k", "the solver takes alter only as alter @source"),
+])
+def test_a_command_the_solver_cannot_take_names_its_line(line, message):
+    text = rc_deck().replace(".control\n", f".control\ntran 0.01p 20p\n{line}\n")
+    with pytest.raises(SolverError, match=f"^deck.sp:\\d+: {message}"):
+        solve(text)
+
+
+# TABLE DEVICES
+@pytest.fixture(scope="module")
+def tables():
+    from conftest import bench_summary
+    from glimmerdelay import devices
+    summary = bench_summary("build/devices", "make devices")
+    found = {}
+    for path in summary["tables"].values():
+        table = devices.Table.load(ROOT / path)
+        found[table.model] = table
+    return found
+
+
+def cell_deck(kit, request, flavour, level="0.5"):
+    cell = kit.cell(request, flavour)
+    ports = " ".join(port.lower() for port in kit.ports(cell.name, flavour, plain=True))
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {level}" for pin in cell.inputs)
+    text = (f"* {cell.name}\n.include {kit.models('TT')}\n.include cell.sp\n.temp 25\nvdd vdd 0 0.5\nvss vss 0 0\n"
+            f"{sources}\nxcell {ports} {cell.name}\ncload y 0 1f\n.control\nop\n.endc\n.end\n")
+    return netlist.read(text, files={"cell.sp": kit.netlist(cell, plain=True)})
+
+
+def test_jacobian_is_the_slope_of_the_residual(kit, tables):
+    deck = cell_deck(kit, "XOR2xp5", "SL")
+    circuit = solver.Circuit([deck], tables)
+    rng = np.random.default_rng(5)
+    x = np.concatenate([rng.uniform(0.05, 0.45, len(circuit.nodes)), rng.uniform(-1e-6, 1e-6, len(circuit.sources))])
+    x = x[None, :]
+    previous = (x + rng.uniform(-0.02, 0.02, x.shape), rng.uniform(-1e-16, 1e-16, (1, len(circuit.nodes) + 1)))
+    levels = np.array([[0.5, 0.0, 0.5, 0.0]])
+    step = np.array([1e-12])
+    for held, stepping in ((None, None), (previous, step)):
+        _, jacobian, _ = circuit.system(x, np.array([0]), levels, held, stepping)
+        for k in range(circuit.size):
+            delta = 1e-6 if k < len(circuit.nodes) else 1e-9
+            shifted = [x.copy(), x.copy()]
+            shifted[0][0, k] += delta
+            shifted[1][0, k] -= delta
+            upper, lower = (circuit.system(point, np.array([0]), levels, held, stepping)[0] for point in shifted)
+            numeric = (upper - lower)[0] / (2 * delta)
+            scale = np.abs(jacobian[0]).max(axis=1) + 1e-15
+            names = circuit.nodes + circuit.sources
+            assert np.all(np.abs(numeric - jacobian[0][:, k]) <= 1e-4 * scale), f"column {names[k]}"
+
+
+def ngspice_values(kit, text, folder):
+    """Printed values of one ngspice run of a deck in its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=":
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                pass
+    return found
+
+
+def test_terminal_currents_of_a_device_against_ngspice(kit, tables, tmp_path):
+    # GIDL leaves by the bulk: a solver that put the bulk current into the source would give i(vs) the
+    # whole 16 pA and i(vb) nothing.
+    text = (f"* one nfet off\n.include {kit.models('TT')}\n.temp 25\nvd d 0 0.7\nvg g 0 0\nvs s 0 0\nvb b 0 0\n"
+            f"n1 d g s b nmos_rvt l=20n nfin=1\n.control\nop\nprint i(vd) i(vg) i(vs) i(vb)\n.endc\n.end\n")
+    expected = ngspice_values(kit, text, tmp_path / "ngspice")
+    found = solve(text, tables=tables)[0]
+    for name in ("i(vd)", "i(vs)", "i(vb)"):
+        assert found[name] == pytest.approx(expected[name], rel=0.02), name
+    assert abs(expected["i(vb)"]) > 0.2 * abs(expected["i(vd)"])
+
+
+# SECOND SIMULATION
+def arc_figures(kit, grids, runner, corner, slew, load):
+    from glimmerdelay import arcs, nldm
+    characteriser = nldm.Characteriser(kit, corner, runner, grids, plain=True)
+    cell = kit.cell("INVx2", "R")
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    state = arc.states[0]
+    value = runner.run("tables", [characteriser.arc_job(cell, arc, state, slew, load)])[0]
+    return characteriser.measured(value, cell, state, load)
+
+
+def runners(kit, tables, folder, budget=None):
+    budget = budget or {"tables": 4}
+    paths = {model: folder / f"{model}.npz" for model in tables}
+    for model, table in tables.items():
+        table.save(paths[model])
+    return (solver.SolverRunner(folder / "solver", tables, paths, LIMITS, 8, budget, workers=1),
+            spice.Runner(folder / "ngspice", kit.osdi(), budget, workers=1))
+
+
+def test_solver_against_ngspice_on_one_inverter_point_at_0p50v(kit, grids, tables, tmp_path):
+    from glimmerdelay import nldm
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    own, reference = runners(kit, tables, tmp_path)
+    found = arc_figures(kit, grids, own, corner, 40.0, 5.76)
+    expected = arc_figures(kit, grids, reference, corner, 40.0, 5.76)
+    tolerance = grids["arc"]
+
+    def bound(value):
+        return max(tolerance["percent"] / 100 * value, tolerance["ps"])
+
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert abs(found[name] - expected[name]) <= bound(expected[name]), name
+
+    # At this point the bound is narrower than half of every figure and than the rise and fall apart, so a
+    # factor of 2 or a swapped edge would fail it
+    assert all(bound(expected[name]) < expected[name] / 2 for name in expected if "energy" not in name)
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        assert abs(expected[rise] - expected[fall]) > bound(min(expected[rise], expected[fall]))
+
+
+def test_a_deck_that_needs_a_retry_against_ngspice(kit, grids, tables, tmp_path):
+    from glimmerdelay import nldm
+    # A window of 314 ps ends before the output of 46 fF has settled, so both backends retry with four times
+    # the window; the solver keeps the step of the first window and takes four times as many.
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 30.0, 4.0)
+    own, reference = runners(kit, tables, tmp_path)
+    found = arc_figures(kit, grids, own, corner, 40.0, 46.08)
+    expected = arc_figures(kit, grids, reference, corner, 40.0, 46.08)
+    assert own.simulated["tables"] == 2 and reference.simulated["tables"] == 2
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert found[name] == pytest.approx(expected[name], rel=grids["arc"]["percent"] / 100), name

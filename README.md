@@ -8,8 +8,8 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots, then characterises all 18 cells at every corner of `config/library.toml`, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench, the matrix array and a reduced study (`config/dma_study_ci.toml`), runs pytest, checks `signoff/pending` against the build, prints it and runs `signoff run signoff/ci.toml` |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`. Last it characterises all 18 cells at every corner of `config/library.toml` with ngspice, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against both libraries, prints it and runs `signoff run signoff/solver.toml` and `signoff run signoff/ci.toml` |
 
 `make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
 
@@ -39,6 +39,10 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 `python3 -m glimmerdelay dma-study --config config/dma_study.toml [--settings DIR] [--workers N]` runs the gate-voltage study of the paper's sections 3 and 4 on the 21 x 21 array: sigma/g0 from 0.20 to 0.80 V for n_R, n_L, n_SL and p_R DUTs, with ideal and real switches, without resistors and with 70 and 100 Ohm at 10, 20 and 30% spread. It needs the device tables of the device bench, and writes `build/dma_study/summary.json`. `python3 -m glimmerdelay report --study build/dma_study --out reports/dma_study.md` writes the report and one plot a flavour beside it. A run past a gate of the bench, a known population that differs from the device table, or a resistor change that differs from its hand value is printed and the command exits 1. `make study` runs both.
 
+## Own solver
+
+A build configuration with the key `solver = "config/solver.toml"` is built by the own solver instead of ngspice. The solver reads each rendered deck of the cell's plain `.cdl` netlist and solves it with backward Euler and Newton on the device tables of the device bench, so `make devices` (or `make ci-devices`) must have run first. Its limits are counts, in `config/solver.toml`. The measurement, retry, cache and Liberty writer are those of the ngspice backend, and signoff judges the library against its own ngspice runs of the same `.cdl` netlists. `python3 -m glimmerdelay throughput --config config/throughput.toml` times the solver against ngspice over the same arc points on one core each, and `python3 -m glimmerdelay report --build BUILD --signoff REPORT --throughput build/throughput/summary.json --out FILE` adds that figure to the library report. The method is in the note Own solver under `doc/`.
+
 ## Tools the project needs
 
 | Tool | Use |
@@ -54,12 +58,12 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 | Path | Content |
 |---|---|
-| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, Liberty and Verilog writers, reports, the pending-list check |
+| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, the own solver with its netlist reader and measurements, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
-| `config/` | kit, corners, grids, run budgets, the two build configurations, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
+| `config/` | kit, corners, grids, run budgets, the build configurations of ngspice and of the solver, the solver's limits and throughput points, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
 | `lib/` | a small committed Liberty sample |
 | `reports/` | short reports, each naming the run that made it |
-| `doc/` | method notes, the matrix-array derivation and the design review table |
+| `doc/` | method notes, the own solver, the matrix-array derivation and the design review table |
 | `tests/` | pytest cases, with inputs we wrote in `tests/cases/` |

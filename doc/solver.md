@@ -1,0 +1,35 @@
+# Own solver
+
+The solver is a second backend of the characteriser. It reads the rendered arc, leakage and operating-point decks of a cell's plain `.cdl` subcircuit, solves them with backward Euler and Newton on the device tables of the device bench, and prints the same `name = value` lines as ngspice. The characteriser's measurement, parsing, retry and Liberty writer are therefore shared, and a solver-built library differs from an ngspice-built one only in the simulation. A build whose settings name `solver = "config/solver.toml"` is solved here. Nothing in its Liberty comes from an ngspice run.
+
+## Netlist
+
+`glimmerdelay/netlist.py` reads the deck and its includes (the job's own `cell.sp` by name, the kit's model file by path). It takes:
+
+| Line | Taken as |
+|---|---|
+| `R`, `C` | two nodes and a value above 0 |
+| `V` | a DC value, or `pwl(...)` with times from 0 and increasing |
+| `N` | drain, gate, source, bulk, model, `l` and `nfin` (an OSDI BSIM-CMG device) |
+| `X` | a subcircuit call, flattened with the instance path before every internal node and element |
+| `.include`, `.subckt`, `.ends`, `.model`, `.temp`, `.control`, `.endc`, `.end` | as ngspice |
+
+Any other element, card or parameter, and any line it cannot parse, is an error that names the file and line. The `.model` cards only tell which models exist. Each device takes the table of its model, scaled by nfin, and the tables must be of the corner's process and temperature.
+
+The control block takes `tran`, `op`, `meas tran`, `alter @source[pwl] = [...]`, `echo` and `print` of op vectors. Anything else is an error with its line. `glimmerdelay/measure.py` evaluates the `meas` lines by ngspice's own rules (crossing count, `last`, the shared `from` of trig and targ, Simpson's rule in `integ`), checked against ngspice on the same samples.
+
+## Method
+
+Unknowns are the node voltages and the branch current of each voltage source, counted into its positive terminal as ngspice's `i(v)`. Every device contributes its four terminal currents and its charges qg, qd and qs, with qb the negative of their sum. The capacitive current is the charge difference over the step, so the charge given to a node over a run is the difference of its end charges. The Jacobian comes from the slopes of the table interpolant, which is C1 in every axis. The bulk current is stamped into the bulk node (VSS or VDD), never into the source. The tables have no bulk axis, which the kit's BSIM-CMG allows (no body effect).
+
+The operating point ramps the sources up from 0 V in `source_steps` stages, each halved at most `halvings` times. Newton limits a node's change in one iteration to `limit_volts`, and converges when no node moves more than `vntol + reltol |v|`.
+
+All limits are counts, in `config/solver.toml`:
+- The step is at most the stop time of the first window over `steps_per_window`. A retry whose window is four times longer keeps that step and takes four times as many.
+- While a source moves, the step is at most its 10-90% time over `steps_per_edge`, and steps land on every PWL corner.
+- A step whose local truncation error at any node that no source drives is above `lte_mv` is refused and shortened, at most `rejections` times in a row. The estimate is h^2 / (h + h_previous) times the change of slope, because backward Euler's error in a 50% time grows as r / ln(1 + r) - 1 with r the step over the time constant.
+- A step where Newton has not converged after `newton` iterations is halved, at most `halvings` times, and then the run fails with its deck and time.
+
+## Batches
+
+Runs of one topology (the same elements, nodes, models and command sequence, with any values) are solved together, with arrays of shape runs x nodes. Each run keeps its own time, step and window. In a characteriser build the grid points of one arc and side state form a batch, split into batches of at most `batch` runs. Each run keeps its folder, output and cache entry as an ngspice run does. The cache key holds the deck, its files and includes, the solver's source, its limits and the device tables.
