@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "mil": 25.4e-6}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?([a-z]*)$", re.I)
+         "a": 1e-18, "mil": 25.4e-6}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)
 
 
 class NetlistError(Exception):
@@ -220,7 +220,7 @@ def element(deck, line, where, prefix, ports, subcircuits, depth):
 
     def node(word):
         word = word.lower()
-        if word == GROUND:
+        if word in (GROUND, "gnd"):
             return GROUND
         return ports.get(word, prefix + word)
 

@@ -1,3 +1,4 @@
+import copy
 import hashlib
 import json
 import math
@@ -19,6 +20,7 @@ from .devices import DeviceError
 from .netlist import GROUND, NetlistError
 
 TERMINALS = ("d", "g", "s", "b")
+SHORTEST = 40               # halvings of the window step below which a run fails, whatever shortened it
 
 
 class SolverError(Exception):
@@ -40,10 +42,17 @@ class Limits:
 
     @classmethod
     def from_settings(cls, values):
-        return cls(int(values["steps_per_window"]), int(values["steps_per_edge"]), int(values["newton"]),
-                   int(values["halvings"]), values["lte_mv"] * 1e-3, int(values["rejections"]),
-                   values["vntol_uv"] * 1e-6, float(values["reltol"]), float(values["limit_volts"]),
-                   int(values["source_steps"]))
+        """Limits of the solver settings. Newton's tolerance at 1 V must lie a decade below the truncation-error
+        bound, because the error estimate reads the difference of successive solutions, and a looser Newton
+        turns it into noise that shortens the step without end."""
+        found = cls(int(values["steps_per_window"]), int(values["steps_per_edge"]), int(values["newton"]),
+                    int(values["halvings"]), values["lte_mv"] * 1e-3, int(values["rejections"]),
+                    values["vntol_uv"] * 1e-6, float(values["reltol"]), float(values["limit_volts"]),
+                    int(values["source_steps"]))
+        if not found.vntol + found.reltol * 1.0 <= found.lte_volts / 10:
+            raise SolverError(f"limits: vntol_uv + reltol at 1 V is {(found.vntol + found.reltol) * 1e3:.4g} mV, "
+                              f"above a tenth of lte_mv ({found.lte_volts * 1e3:g} mV)")
+        return found
 
 
 # CIRCUIT
@@ -91,6 +100,14 @@ class Circuit:
             self.incidence[self.index[item.negative], k] -= 1.0
         self.driven = sorted({self.index[item.positive] for item in first.sources if item.negative == GROUND}
                              | {self.index[item.negative] for item in first.sources if item.positive == GROUND})
+
+        # Node row that each source alone drives against ground, with the sign of its current there
+        rows = [(self.index[item.positive], 1.0) if item.negative == GROUND else
+                (self.index[item.negative], -1.0) if item.positive == GROUND else (None, 0.0) for item in first.sources]
+        used = [row for row, _ in rows]
+        self.source_rows = None
+        if None not in used and len(set(used)) == len(used) and not set(used) & {self.ground}:
+            self.source_rows = (np.array(used, int), np.array([sign for _, sign in rows]))
         self.free = [k for k in range(len(self.nodes)) if k not in self.driven]
 
         # Devices, one group a model
@@ -121,7 +138,8 @@ class Circuit:
         return total
 
     def system(self, x, runs, levels, previous, step):
-        """Residual, Jacobian and device charge per node at x for the runs asked; with step None the DC system."""
+        """Residual, Jacobian, device charge per node and its slopes at x for the runs asked; with step None the
+        DC system, without charges."""
         count = len(runs)
         nodes = len(self.nodes) + 1
         voltages = self.voltages(x)
@@ -129,7 +147,9 @@ class Circuit:
         residual_nodes = np.einsum("rij,rj->ri", self.conductance[runs], voltages) + branches @ self.incidence.T
         jacobian_nodes = self.conductance[runs].copy()
         charge_nodes = np.zeros_like(voltages)
+        charge_slopes = None
         if step is not None:
+            charge_slopes = np.zeros_like(jacobian_nodes)
             stored, charge_previous = previous
             residual_nodes += np.einsum("rij,rj->ri", self.capacitance[runs],
                                         voltages - self.voltages(stored)) / step[:, None]
@@ -142,6 +162,7 @@ class Circuit:
             if step is not None:
                 charge, charge_slope = group.stamp(voltages, runs, static=False)
                 charge_nodes += charge
+                charge_slopes += charge_slope
                 residual_nodes += charge / step[:, None]
                 jacobian_nodes += charge_slope / step[:, None, None]
 
@@ -153,7 +174,7 @@ class Circuit:
         jacobian[:, :keep, :keep] = jacobian_nodes[:, :keep, :keep]
         jacobian[:, :keep, keep:] = self.incidence[:keep]
         jacobian[:, keep:, :keep] = self.incidence[:keep].T
-        return residual, jacobian, charge_nodes
+        return residual, jacobian, charge_nodes, charge_slopes
 
 
 class Group:
@@ -263,8 +284,10 @@ def edges(source):
 def newton(circuit, limits, x, runs, levels, previous, step):
     """Newton on the runs asked from x; the solution, a mask of the runs that converged, and their device charges.
 
-    The charges are those of the last iterate the residual was taken at, so that the next step starts from
-    exactly the charge this step ended with and the sum of the steps' charge differences telescopes.
+    The charges handed on are those of the last residual carried to the updated voltages by their slopes, so
+    that voltages and charges belong to one point to second order in the last update. Without that, each step
+    would carry the last update into the next as a charge step, and the truncation-error estimate would read
+    it as error at any step length.
     """
     x = x.copy()
     charges = np.zeros((len(runs), len(circuit.nodes) + 1))
@@ -286,15 +309,18 @@ def newton(circuit, limits, x, runs, levels, previous, step):
             subset = runs[active]
         stepping = None if step is None else step[active]
         held = None if previous is None else (previous[0][active], previous[1][active])
-        residual, jacobian, charge = circuit.system(x[active], subset, levels[active], held, stepping)
-        charges[active] = charge
+        residual, jacobian, charge, charge_slope = circuit.system(x[active], subset, levels[active], held, stepping)
         try:
             change = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
         except np.linalg.LinAlgError:
             change = np.stack([singular_solve(j, -r) for j, r in zip(jacobian, residual)])
         moved = np.abs(change[:, :nodes]).max(axis=1) if nodes else np.zeros(len(active))
         scale = np.minimum(1.0, limits.limit_volts / np.maximum(moved, 1e-300))
-        x[active] += change * scale[:, None]
+        applied = change * scale[:, None]
+        x[active] += applied
+        if charge_slope is not None:
+            voltages = np.concatenate([applied[:, :nodes], np.zeros((len(active), 1))], axis=1)
+            charges[active] = charge + np.einsum("rij,rj->ri", charge_slope, voltages)
         size = np.abs(x[active, :nodes]).max(axis=1) if nodes else np.zeros(len(active))
         done = (scale == 1.0) & (moved <= limits.vntol + limits.reltol * size) & np.isfinite(moved)
         converged[active[done]] = True
@@ -344,7 +370,29 @@ class Trace:
     points: list
 
 
-def transient(circuit, limits, stops, label, scale=1.0):
+def measure_times(commands):
+    """Window edges, delays and find times of the meas lines that follow a tran, up to the next analysis.
+
+    The steps land on them, because ngspice's avg takes no point between samples and a window of fewer than
+    two samples fails it.
+    """
+    times = set()
+    for command in commands:
+        if command.words[0] in ("tran", "op"):
+            break
+        if command.words[0] != "meas":
+            continue
+        try:
+            found = measure.parse(command.text, command.where)
+        except measure.MeasureError as error:
+            raise SolverError(str(error)) from None
+        times |= {found.at, found.start, found.stop}
+        for crossing in found.crossings:
+            times |= {crossing.start, crossing.stop, crossing.delay}
+    return sorted(time for time in times if time)
+
+
+def transient(circuit, limits, stops, label, scale=1.0, marks=None):
     """Backward Euler on every run from its operating point at 0 to its stop time.
 
     The step of a run is at most its stop time over steps_per_window, taken at the first window: a retry
@@ -357,8 +405,10 @@ def transient(circuit, limits, stops, label, scale=1.0):
     traces = [Trace([0.0], [x[run].copy()]) for run in range(runs)]
     charge = circuit.charges(x, np.arange(runs))
     largest = stops / (scale * limits.steps_per_window)
+    marks = marks or [[] for _ in decks]
     breakpoints = [sorted({time for source in deck.sources if source.pwl for time, _ in source.pwl
-                           if 0 < time < stops[run]} | {stops[run]}) for run, deck in enumerate(decks)]
+                           if 0 < time < stops[run]} | {time for time in marks[run] if 0 < time < stops[run]}
+                          | {stops[run]}) for run, deck in enumerate(decks)]
     moving = [[edge for source in deck.sources for edge in edges(source)] for deck in decks]
     time = np.zeros(runs)
     step = largest / 16
@@ -383,6 +433,9 @@ def transient(circuit, limits, stops, label, scale=1.0):
             trial[k] = min(step[run], gap)
             if trial[k] < gap < 1.5 * trial[k]:
                 trial[k] = gap / 2
+            if trial[k] < largest[run] * 2.0 ** -SHORTEST and gap > trial[k]:
+                raise SolverError(f"{label(run)}: the step fell to {trial[k]:.3g} s at {time[run] * 1e12:.4g} ps, "
+                                  f"{SHORTEST} halvings below the window step")
         at = time[live] + trial
         levels = np.stack([[level(source, at[k]) for source in decks[run].sources]
                            for k, run in enumerate(live)]).astype(float)
@@ -494,6 +547,9 @@ def solve(decks, tables, limits, labels, scale=1.0):
     """
     if len({signature(deck) for deck in decks}) != 1:
         raise SolverError("the decks of one batch differ in topology or commands")
+
+    # alter changes the sources, so the caller's decks are left as they came
+    decks = copy.deepcopy(decks)
     circuit = Circuit(decks, tables)
     outputs = [[] for _ in decks]
     analysis = None
@@ -515,7 +571,8 @@ def solve(decks, tables, limits, labels, scale=1.0):
                 stops.append(netlist.value(words[2], where))
                 if not 0 < stops[-1]:
                     raise SolverError(f"{where}: tran needs a stop time above 0")
-            traces, _ = transient(circuit, limits, np.array(stops), label, scale)
+            marks = [measure_times(deck.commands[index + 1:]) for deck in decks]
+            traces, _ = transient(circuit, limits, np.array(stops), label, scale, marks)
             results = [waveform(circuit, trace) for trace in traces]
             analysis = "tran"
         elif name == "op":
@@ -598,7 +655,7 @@ class SolverRunner(spice.Runner):
                 folder = Path(__file__).resolve().parent
                 self.solver_identity = ([(name, self.digest(folder / name)) for name in SOURCES]
                                         + [(model, self.digest(path)) for model, path in sorted(self.table_paths.items())]
-                                        + [repr(self.limits), self.batch])
+                                        + [repr(self.limits)])
             return self.solver_identity
 
     def key(self, deck, job):

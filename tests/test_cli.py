@@ -777,3 +777,35 @@ def test_a_garbled_pending_list_fails_the_listing(tmp_path):
 def test_a_row_without_its_miss_is_kept_for_other_bench_settings(tmp_path):
     path = pending_file(tmp_path, "glimmer:devices:playback/n_R/i_b", "glimmer:devices:playback/p_R/i_b")
     assert cli.listed_misses([BULK_MISS], path, stale=False) == [BULK_MISS]
+
+
+# SOLVER REPORT
+THROUGHPUT = {"command": "python3 -m glimmerdelay throughput --config config/throughput.toml",
+              "cell": "INVx2_ASAP7_75t_R", "arc": "A to Y", "corner": "tt_0p50v",
+              "commit": {"commit": "abc1234", "changed": []},
+              "figures": {"nominal": {"points": 20, "ngspice_per_point": 0.5, "solver_per_point": 2.0, "ratio": 0.25,
+                                      "worst_percent": 0.4},
+                          "batch": {"points": 200, "ngspice_per_point": 0.6, "solver_per_point": 0.2, "ratio": 3.0,
+                                    "worst_percent": 0.9}}}
+
+
+def test_solver_report_gives_seconds_per_point_and_their_ratio(tmp_path):
+    speed = tmp_path / "speed.json"
+    speed.write_text(json.dumps(THROUGHPUT))
+    out = tmp_path / "report.md"
+    build = report_build(tmp_path, lambda summary: summary.update(solver="config/solver.toml"))
+    cli.write_report(build, signoff_report(tmp_path, [CELL]), out, speed=speed)
+    text = out.read_text()
+    assert "| 200 | one batch | 0.600 | 0.200 | 3.00 | 0.90 |" in text
+    assert "| 20 | one run at a time | 0.500 | 2.000 | 0.25 | 0.40 |" in text
+    assert "Solver runs needed" in text and "at commit abc1234" in text
+
+
+@pytest.mark.parametrize("drop", ["figures", "commit", "command"])
+def test_a_garbled_throughput_summary_writes_no_report(tmp_path, drop):
+    speed = tmp_path / "speed.json"
+    speed.write_text(json.dumps({key: value for key, value in THROUGHPUT.items() if key != drop}))
+    out = tmp_path / "report.md"
+    with pytest.raises(ConfigError, match="not a throughput summary"):
+        cli.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out, speed=speed)
+    assert not out.exists()

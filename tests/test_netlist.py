@@ -114,3 +114,9 @@ def test_the_kit_netlist_of_every_requested_cell_is_read(kit):
             deck = netlist.read(text, files={"cell.sp": kit.netlist(cell, plain=True)})
             assert deck.devices and all(device.model in deck.models for device in deck.devices)
             assert {device.bulk for device in deck.devices} <= {"vdd", "vss"}
+
+
+def test_atto_and_gnd_are_read_as_spice_reads_them():
+    assert netlist.value("2a", "here") == pytest.approx(2e-18)
+    deck = read("vdd vdd 0 0.5", "r1 vdd b 1k", "r2 b gnd 1k")
+    assert deck.passives[1].nodes == ("b", "0")

@@ -169,7 +169,7 @@ def test_jacobian_is_the_slope_of_the_residual(kit, tables):
     levels = np.array([[0.5, 0.0, 0.5, 0.0]])
     step = np.array([1e-12])
     for held, stepping in ((None, None), (previous, step)):
-        _, jacobian, _ = circuit.system(x, np.array([0]), levels, held, stepping)
+        _, jacobian, _, _ = circuit.system(x, np.array([0]), levels, held, stepping)
         for k in range(circuit.size):
             delta = 1e-6 if k < len(circuit.nodes) else 1e-9
             shifted = [x.copy(), x.copy()]
@@ -200,14 +200,29 @@ def ngspice_values(kit, text, folder):
     return found
 
 
-def test_terminal_currents_of_a_device_against_ngspice(kit, tables, tmp_path):
+@pytest.fixture(scope="module")
+def small_table(kit, tmp_path_factory):
+    """An nmos_rvt table of 50 mV steps from one ngspice sweep, whose nodes hold Vgs 0 V and Vds 0.70 V."""
+    from glimmerdelay import devices
+    kind = devices.DeviceType("n_R", "nmos_rvt", 1, "R")
+    gate, drain = devices.axis(-0.5, 0.2, 0.05), devices.axis(0.0, 0.8, 0.05)
+    lengths = np.array([17e-9, 19e-9, 20e-9, 21e-9, 23e-9])
+    runner = spice.Runner(tmp_path_factory.mktemp("table"), kit.osdi(), {"tables": 1}, workers=1)
+    job = devices.sweep_job(kind, kit.models("TT"), 25.0, [(length, 1, "s") for length in lengths], gate, drain,
+                            "n_R/small")
+    values = runner.run("tables", [job])[0]
+    return {"nmos_rvt": devices.table_from_sweeps(kind, 25.0, gate, drain, lengths,
+                                                  devices.sweeps(kind, values, len(lengths), gate, drain))}
+
+
+def test_terminal_currents_of_a_device_against_ngspice(kit, small_table, tmp_path):
     # GIDL leaves by the bulk: a solver that put the bulk current into the source would give i(vs) the
     # whole 16 pA and i(vb) nothing.
     text = (f"* one nfet off\n.include {kit.models('TT')}\n.temp 25\nvd d 0 0.7\nvg g 0 0\nvs s 0 0\nvb b 0 0\n"
             f"n1 d g s b nmos_rvt l=20n nfin=1\n.control\nop\nprint i(vd) i(vg) i(vs) i(vb)\n.endc\n.end\n")
     expected = ngspice_values(kit, text, tmp_path / "ngspice")
-    found = solve(text, tables=tables)[0]
-    for name in ("i(vd)", "i(vs)", "i(vb)"):
+    found = solve(text, tables=small_table)[0]
+    for name in ("i(vd)", "i(vs)", "i(vb)", "i(vg)"):
         assert found[name] == pytest.approx(expected[name], rel=0.02), name
     assert abs(expected["i(vb)"]) > 0.2 * abs(expected["i(vd)"])
 
@@ -264,3 +279,144 @@ def test_a_deck_that_needs_a_retry_against_ngspice(kit, grids, tables, tmp_path)
     assert own.simulated["tables"] == 2 and reference.simulated["tables"] == 2
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert found[name] == pytest.approx(expected[name], rel=grids["arc"]["percent"] / 100), name
+
+
+@pytest.mark.parametrize("reltol, passes", [(4e-6, True), (5e-6, False)])
+def test_newton_tolerance_must_lie_a_decade_below_the_truncation_bound(reltol, passes):
+    values = dict(settings.read(ROOT / "config" / "solver.toml", "solver")["limits"], lte_mv=0.05, vntol_uv=1.0,
+                  reltol=reltol)
+    if passes:
+        solver.Limits.from_settings(values)
+    else:
+        with pytest.raises(SolverError, match="above a tenth of lte_mv"):
+            solver.Limits.from_settings(values)
+
+
+def test_steps_land_on_the_windows_of_the_measures():
+    # With a 10 ns stop the step may reach 100 ps, which would leave the 10 ps window of avg without the two
+    # samples ngspice's avg needs
+    text = """* divider
+vin a 0 pwl(0 1 5n 1 5.01n 0)
+r1 a y 1k
+r2 y 0 1k
+c1 y 0 1f
+.control
+tran 1p 10n
+meas tran idle avg i(vin) from=10p to=20p
+meas tran drawn integ i(vin) from=13p to=17p
+.endc
+.end
+"""
+    found = solve(text)[0]
+    assert found["idle"] == pytest.approx(-0.5e-3, rel=1e-6)
+    assert found["drawn"] == pytest.approx(-0.5e-3 * 4e-12, rel=1e-6)
+
+
+# RUNNER
+def rc_job(name, capacitance=CAPACITANCE, retry=True, check=None):
+    def make(scale):
+        return rc_deck(capacitance=capacitance, stop_ps=20.0 * scale)
+    return spice.Job(name, make, ["half", "charge", "final"], retry=retry, check=check)
+
+
+def test_runner_caches_a_run_by_its_content(tmp_path):
+    runner = solver.SolverRunner(tmp_path, {}, {}, LIMITS, 4, {"tables": 4}, workers=1)
+    first = runner.run("tables", [rc_job("a"), rc_job("b", 3 * CAPACITANCE)])
+    again = runner.run("tables", [rc_job("a"), rc_job("b", 3 * CAPACITANCE)])
+    assert runner.simulated["tables"] == 2
+    assert first == again
+    assert first[1]["half"] > first[0]["half"]
+
+
+def test_runner_retries_a_run_whose_measure_missed_with_a_longer_window(tmp_path):
+    # Three times the capacitance puts the 50% point past 2.5 ps, so a 2.5 ps window misses it
+    def make(scale):
+        return rc_deck(capacitance=3 * CAPACITANCE, stop_ps=2.5 * scale)
+    job = spice.Job("slow", make, ["half", "final"], retry=True)
+    runner = solver.SolverRunner(tmp_path, {}, {}, LIMITS, 4, {"tables": 1}, workers=1)
+    found = runner.run("tables", [job])[0]
+    assert runner.simulated["tables"] == 2
+    assert found["half"] == pytest.approx(1.005e-12 + 3 * TAU * math.log(2), rel=0.01)
+
+
+def test_runner_names_the_folder_of_a_batch_that_fails(tmp_path):
+    job = spice.Job("broken", lambda scale: rc_deck().replace("c1 y 0", "l1 y 0"), ["half"])
+    runner = solver.SolverRunner(tmp_path, {}, {}, LIMITS, 4, {"tables": 1}, workers=1)
+    with pytest.raises(spice.SpiceError, match=r"runs/tables/.*\.part: deck.sp:\d+: the solver does not take the "
+                                                r"element l1"):
+        runner.run("tables", [job])
+
+
+def test_runner_counts_its_runs_against_the_budget(tmp_path):
+    runner = solver.SolverRunner(tmp_path, {}, {}, LIMITS, 4, {"tables": 1}, workers=1)
+    with pytest.raises(spice.BudgetError, match="2 solver runs, over its budget of 1"):
+        runner.run("tables", [rc_job("a"), rc_job("b")])
+
+
+# LEAKAGE
+LEAKAGE_PERCENT = 2.0   # twice the tables' 1% playback bound on each terminal current
+
+
+@pytest.mark.parametrize("request_name, flavour", [("INVx2", "R"), ("NAND2xp5", "L"), ("XOR2xp5", "SL")])
+def test_leakage_of_every_input_state_against_ngspice(kit, grids, tables, tmp_path, request_name, flavour):
+    from glimmerdelay import arcs, nldm
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    own, reference = runners(kit, tables, tmp_path, budget={"leakage": 8})
+    characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
+    cell = kit.cell(request_name, flavour)
+    jobs = [characteriser.leakage_job(cell, inputs) for inputs in arcs.input_states(cell.inputs)]
+    found = own.run("leakage", jobs)
+    expected = reference.run("leakage", jobs)
+    errors = [100 * (mine["i(vdd)"] / theirs["i(vdd)"] - 1) for mine, theirs in zip(found, expected)]
+    assert max(abs(error) for error in errors) <= LEAKAGE_PERCENT, errors
+
+
+def test_a_stacked_cell_against_ngspice_within_a_count_of_steps(kit, grids, tables, tmp_path, monkeypatch):
+    # The internal node of the nfet stack is where a charge handed on from another point than the voltages
+    # stalled the step; the run must finish within the window count and the edge counts of its two edges
+    from glimmerdelay import arcs, nldm
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    own, reference = runners(kit, tables, tmp_path)
+    counts = []
+    transient = solver.transient
+
+    def counted(*arguments, **keywords):
+        traces, steps = transient(*arguments, **keywords)
+        counts.append(int(steps[0]))
+        return traces, steps
+
+    monkeypatch.setattr(solver, "transient", counted)
+    characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
+    cell = kit.cell("NAND2xp5", "L")
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    job = characteriser.arc_job(cell, arc, arc.states[0], 10.0, 0.72)
+    found = spice.parse(solver.solve([netlist.read(job.make(1.0), "deck.sp", job.files)], tables, LIMITS,
+                                     [job.name])[0], job.expected, job.name)
+    expected = reference.run("tables", [job])[0]
+    for name in ("delay_a", "delay_b", "slew_a", "slew_b"):
+        assert found[name] == pytest.approx(expected[name], rel=grids["arc"]["percent"] / 100), name
+    assert len(counts) == 2 and max(counts) < 4 * (LIMITS.steps_per_window + 2 * LIMITS.steps_per_edge)
+
+
+def test_solving_twice_gives_the_same_result():
+    text = rc_deck().replace(".control\n", ".control\ntran 0.01p 20p\nmeas tran first find v(y) at=10p\n"
+                                            "alter @vin[pwl] = [ 0 0 1p 0 1.01p 0.5 ]\n")
+    decks = [netlist.read(text)]
+    first = solver.solve(decks, {}, LIMITS, ["run0"])
+    assert solver.solve(decks, {}, LIMITS, ["run0"]) == first
+
+
+def test_a_batch_of_cell_decks_gives_each_what_it_gives_alone(kit, grids, tables):
+    from glimmerdelay import arcs, nldm
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
+    cell = kit.cell("NAND2xp5", "L")
+    arc = arcs.derive(cell.function, cell.inputs)[1]
+    jobs = [characteriser.arc_job(cell, arc, arc.states[0], slew, load) for slew, load in ((10.0, 0.72), (80.0, 2.88))]
+    decks = [netlist.read(job.make(1.0), "deck.sp", job.files) for job in jobs]
+    together = solver.solve(decks, tables, LIMITS, [job.name for job in jobs])
+    alone = [solver.solve([deck], tables, LIMITS, [job.name])[0] for deck, job in zip(decks, jobs)]
+    for batch, single, job in zip(together, alone, jobs):
+        found, expected = spice.parse(batch, job.expected, job.name), spice.parse(single, job.expected, job.name)
+        for name in found:
+            assert found[name] == pytest.approx(expected[name], rel=1e-9, abs=1e-24), name
