@@ -607,3 +607,50 @@ The plan's second round changed three parts: the own solver became a second back
      - ``tests/test_solver.py``: ``test_a_retry_keeps_the_step_of_its_first_window``, ``test_a_deck_that_needs_a_retry_against_ngspice``, ``test_rc_step_against_its_closed_form``
 
 The reviewer also confirmed that the kit's BSIM-CMG shows no body effect (Id unchanged to six digits for Vsb from 0 to 0.2 V), so tables over Vgs, Vds and L serve stacked devices, and warned that GIDL flows into the bulk (6.0 of 16.5 pA at 0.70 V). The solver stamps the bulk current into the bulk node, which ``test_terminal_currents_of_a_device_against_ngspice`` checks against ngspice.
+
+Review of the own solver
+------------------------
+
+The solver as first committed was given, with the plan alone, to a reviewer who had no part in it and who ran its own decks against ngspice in a scratch copy. Every finding was fixed at its cause. The last paragraph gives what the reviewer found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - 14 of 15 arc points of NAND2xp5_L and XOR2xp5_SL never finished: at about 25 ps the step of NAND2xp5_L A with B = 1 at 10 ps and 0.72 fF fell to 1e-160 s. Newton stopped within vntol + reltol |v| (0.54 mV with the reltol of 1e-3 then set), and handed the next step the charge of the iterate before its last update. Each step then moved the stack node by that update, which the truncation-error estimate (0.05 mV) read as error at any step length.
+     - high
+     - The charges handed on are carried to the updated voltages by their slopes, Newton's tolerance at 1 V must lie a decade below ``lte_mv`` (checked with the settings), and a step more than 40 halvings below the window step fails the run with its deck and time.
+     - ``test_a_stacked_cell_against_ngspice_within_a_count_of_steps``, ``test_newton_tolerance_must_lie_a_decade_below_the_truncation_bound``
+   * - V2
+     - INVx2_R at 5 ps and 46.08 fF lost ``idle_a`` and ``idle_b``: the solver's first samples were 0, 3, 9 and 20 ps, so ngspice's ``avg`` over 10 to 20 ps had one sample and failed, also on the retry. At 300 ps the window held two samples and ``idle_a`` was 7.8% off ngspice.
+     - high
+     - The steps land on every ``from``, ``to``, ``at`` and ``td`` time of the measures that follow a ``tran``.
+     - ``test_steps_land_on_the_windows_of_the_measures``
+   * - V3
+     - A supply of 1.3 V (past the tables' 1.2 V) failed as an operating point that does not converge at 84.6%, and a floating node or two parallel sources as one at 0.391%, where ngspice names the node of the singular matrix.
+     - medium
+     - The failure now says whether a device bias left its table or the matrix was singular. It does not name the device or the node, as ngspice does.
+     - ``test_an_operating_point_that_fails_says_why``
+   * - V4
+     - ``gnd`` was taken as a node of its own (a divider gave 1.000 V where ngspice gives 0.500 V), and ``2a`` as 2 F.
+     - low
+     - ``gnd`` is ground and ``a`` is atto, as in ngspice.
+     - ``test_atto_and_gnd_are_read_as_spice_reads_them``
+   * - V5
+     - ``alter`` changed the caller's decks, so a second solve of the same decks started from the falling edge.
+     - low
+     - ``solve`` works on copies.
+     - ``test_solving_twice_gives_the_same_result``
+   * - V6
+     - Checks that could not fail: only INVx2 was compared with ngspice, the batch test used RC decks alone, and the terminal-current test left out the gate.
+     - medium
+     - A NAND2xp5_L arc is compared with ngspice, a batch of NAND2xp5_L decks with the same decks alone, and i(vg) with ngspice.
+     - ``test_a_stacked_cell_against_ngspice_within_a_count_of_steps``, ``test_a_batch_of_cell_decks_gives_each_what_it_gives_alone``, ``test_terminal_currents_of_a_device_against_ngspice``
+
+The reviewer found sound: the largest step (exactly the stop time over the scale and ``steps_per_window``), the edge bound (the 10-90% time over 50), a retry's step (finer, never coarser), charge (the sum of h i over the sources equals the load's C dV to 5e-25 C), batches bit-identical to single runs, INVx2_R against ngspice (delay within 0.36%, slew within 0.70%), leakage of the three CI cells in all ten input states (within 0.53%), ``measure.py`` on new cases, the Jacobian test and the netlist errors. In an on device the table's i_d + i_s is 0 while i_g is not (5.6e-14 A a fin at Vgs = Vds = 0.5 V), which leaves charge balanced to 1e-24 C over a run.

@@ -3,10 +3,8 @@ import hashlib
 import json
 import math
 import multiprocessing
-import os
 import shutil
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -15,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist, spice
-from .files import write_whole, WriteError
+from .files import write_whole
 from .devices import DeviceError
 from .netlist import GROUND, NetlistError
 
@@ -292,6 +290,7 @@ def newton(circuit, limits, x, runs, levels, previous, step):
     x = x.copy()
     charges = np.zeros((len(runs), len(circuit.nodes) + 1))
     converged = np.zeros(len(runs), bool)
+    reasons = [""] * len(runs)
     active = np.arange(len(runs))
     nodes = len(circuit.nodes)
     for _ in range(limits.newton):
@@ -303,6 +302,8 @@ def newton(circuit, limits, x, runs, levels, previous, step):
             reached |= group.outside(circuit.voltages(x[active]))
         if reached.any():
             # A point past the table fails the step of that run alone
+            for run in active[reached]:
+                reasons[run] = ", with a device bias outside its table"
             active = active[~reached]
             if not len(active):
                 break
@@ -324,8 +325,10 @@ def newton(circuit, limits, x, runs, levels, previous, step):
         size = np.abs(x[active, :nodes]).max(axis=1) if nodes else np.zeros(len(active))
         done = (scale == 1.0) & (moved <= limits.vntol + limits.reltol * size) & np.isfinite(moved)
         converged[active[done]] = True
+        for run in active[~np.isfinite(moved)]:
+            reasons[run] = ", with a singular matrix (a floating node or a loop of sources)"
         active = active[~done & np.isfinite(moved)]
-    return x, converged, charges
+    return x, converged, charges, reasons
 
 
 def singular_solve(jacobian, residual):
@@ -348,8 +351,8 @@ def operating_point(circuit, limits, time, label):
     while (share < 1.0).any():
         pending = np.nonzero(share < 1.0)[0]
         trial = np.minimum(1.0, share[pending] + stride[pending])
-        solved, converged, _ = newton(circuit, limits, x[pending], runs[pending],
-                                      target[pending] * trial[:, None], None, None)
+        solved, converged, _, reasons = newton(circuit, limits, x[pending], runs[pending],
+                                               target[pending] * trial[:, None], None, None)
         for k, run in enumerate(pending):
             if converged[k]:
                 x[run], share[run] = solved[k], trial[k]
@@ -359,7 +362,8 @@ def operating_point(circuit, limits, time, label):
                 stride[run] /= 2
                 if halvings[run] > limits.halvings:
                     raise SolverError(f"{label(run)}: the operating point does not converge with the sources at "
-                                      f"{100 * trial[k]:.3g}% after {limits.halvings} halvings of the ramp")
+                                      f"{100 * trial[k]:.3g}% after {limits.halvings} halvings of the ramp"
+                                      f"{reasons[k]}")
     return x
 
 
@@ -447,7 +451,8 @@ def transient(circuit, limits, stops, label, scale=1.0, marks=None):
             moved = np.abs(ahead - guess[known])[:, :len(circuit.nodes)].max(axis=1, initial=0.0)
             near = moved <= limits.limit_volts
             guess[np.nonzero(known)[0][near]] = ahead[near]
-        solved, converged, reached = newton(circuit, limits, guess, live, levels, (x[live], charge[live]), trial)
+        solved, converged, reached, reasons = newton(circuit, limits, guess, live, levels, (x[live], charge[live]),
+                                                     trial)
 
         # Newton failures halve their step
         for k in np.nonzero(~converged)[0]:
@@ -455,7 +460,8 @@ def transient(circuit, limits, stops, label, scale=1.0, marks=None):
             halvings[run] += 1
             if halvings[run] > limits.halvings:
                 raise SolverError(f"{label(run)}: Newton does not converge at {time[run] * 1e12:.4g} ps after "
-                                  f"{limits.halvings} halvings of the step (last {trial[k] * 1e12:.4g} ps)")
+                                  f"{limits.halvings} halvings of the step (last {trial[k] * 1e12:.4g} ps)"
+                                  f"{reasons[k]}")
             step[run] = trial[k] / 2
 
         # Truncation error of the converged steps, at the nodes no source drives
@@ -707,7 +713,7 @@ class SolverRunner(spice.Runner):
         groups = {}
         for index, deck, folder in wanted:
             job = jobs[index]
-            work = self.folder(folder, deck, job)
+            work = self.workspace(folder, deck, job)
             try:
                 parsed = netlist.read(deck, "deck.sp", job.files, work)
             except NetlistError as error:
@@ -755,19 +761,6 @@ class SolverRunner(spice.Runner):
     def tick(self, step):
         self.call[0] += 1
         self.report(step, self.call[0], self.call[1])
-
-    def folder(self, folder, deck, job):
-        try:
-            folder.parent.mkdir(parents=True, exist_ok=True)
-            work = Path(tempfile.mkdtemp(prefix=f"{folder.name}.{spice.HOST}.{os.getpid()}.", suffix=".part",
-                                         dir=folder.parent))
-        except OSError as error:
-            raise WriteError(f"cannot make {error.filename or folder.parent}: {error.strerror or error}") from None
-        write_whole(work / "deck.sp", deck)
-        write_whole(work / "job.txt", job.name + "\n")
-        for name, text in job.files.items():
-            write_whole(work / name, text)
-        return work
 
 
 def install(tables):

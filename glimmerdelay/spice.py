@@ -368,19 +368,8 @@ class Runner:
                     job.check(values)
                 return values
 
-        # Each attempt runs in a folder of its own and is renamed into place only when whole, so a
-        # build that is killed, or a second build of the same folder, never leaves a half result.
-        try:
-            folder.parent.mkdir(parents=True, exist_ok=True)
-            work = Path(tempfile.mkdtemp(prefix=f"{folder.name}.{HOST}.{os.getpid()}.", suffix=".part",
-                                         dir=folder.parent))
-        except OSError as error:
-            raise WriteError(f"cannot make {error.filename or folder.parent}: {error.strerror or error}") from None
+        work = self.workspace(folder, deck, job)
         write_whole(work / ".spiceinit", f"osdi {self.osdi}\nset num_threads=1\n")
-        write_whole(work / "deck.sp", deck)
-        write_whole(work / "job.txt", job.name + "\n")
-        for name, text in job.files.items():
-            write_whole(work / name, text)
         try:
             process = subprocess.run(
                 [self.executable, "-b", "deck.sp"], cwd=work, capture_output=True, stdin=subprocess.DEVNULL,
@@ -405,6 +394,24 @@ class Runner:
             values[name] = read_data(work, name, vectors, rows)
         self.settle(work, folder, job)
         return values
+
+    def workspace(self, folder, deck, job):
+        """A fresh .part folder beside the run's folder, holding the deck, its files and the job's name.
+
+        Each attempt runs in a folder of its own and is renamed into place only when whole, so a build that
+        is killed, or a second build of the same folder, never leaves a half result.
+        """
+        try:
+            folder.parent.mkdir(parents=True, exist_ok=True)
+            work = Path(tempfile.mkdtemp(prefix=f"{folder.name}.{HOST}.{os.getpid()}.", suffix=".part",
+                                         dir=folder.parent))
+        except OSError as error:
+            raise WriteError(f"cannot make {error.filename or folder.parent}: {error.strerror or error}") from None
+        write_whole(work / "deck.sp", deck)
+        write_whole(work / "job.txt", job.name + "\n")
+        for name, text in job.files.items():
+            write_whole(work / name, text)
+        return work
 
     def settle(self, work, folder, job):
         """Rename a finished run into place; a whole result already there wins, a broken one is set aside."""

@@ -420,3 +420,15 @@ def test_a_batch_of_cell_decks_gives_each_what_it_gives_alone(kit, grids, tables
         found, expected = spice.parse(batch, job.expected, job.name), spice.parse(single, job.expected, job.name)
         for name in found:
             assert found[name] == pytest.approx(expected[name], rel=1e-9, abs=1e-24), name
+
+
+@pytest.mark.parametrize("lines, reason", [
+    ("vdd vdd 0 1.3\n", "with a device bias outside its table"),
+    ("vdd vdd 0 0.5\nc1 y float 1f\n", "with a singular matrix"),
+])
+def test_an_operating_point_that_fails_says_why(small_table, lines, reason):
+    text = (f"* nfet under a resistor\n.temp 25\n{lines}vss vss 0 0\nva a 0 0\nr1 vdd y 1meg\n"
+            f"n1 y a vss vss nmos_rvt l=20n nfin=1\n.model nmos_rvt bsimcmg_va type=1\n.control\nop\n"
+            f"print i(vdd)\n.endc\n.end\n")
+    with pytest.raises(SolverError, match=f"operating point does not converge .*{reason}"):
+        solve(text, tables=small_table)
