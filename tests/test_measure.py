@@ -29,10 +29,10 @@ class WaveformKit:
     def models(self, process):
         return self.kit.models(process)
 
-    def ports(self, name, flavour):
+    def ports(self, name, flavour, plain=False):
         return ["VSS", "VDD", "A", "Y"]
 
-    def netlist(self, cell):
+    def netlist(self, cell, plain=False):
         points = " ".join(f"{time:.6g}p {level:.6g}" for time, level in self.glitch)
         return (
             ".subckt FAKE VSS VDD A Y\n"
@@ -85,7 +85,7 @@ def test_derated_slews_by_hand(kit, corner, grids, runner):
 
 
 class StuckKit(WaveformKit):
-    def netlist(self, cell):
+    def netlist(self, cell, plain=False):
         return ".subckt FAKE VSS VDD A Y\nrpull y vdd 1k\nrin a vss 1meg\n.ends\n"
 
 

@@ -29,7 +29,7 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 ## Device bench
 
-`python3 -m glimmerdelay devices --config config/devices.toml [--settings DIR] [--workers N] [--report FILE]` sweeps the n and p devices of each flavour at one fin, and writes their look-up tables to `BUILD/tables/MODEL.npz` and a summary to `BUILD/summary.json` (BUILD is `build/devices`). The tables hold the channel current and the charges qg, qd and qs over gate voltage, drain voltage and gate length, and are made again on every run, never committed. The bench plays each table back against fresh ngspice sweeps off its grid, checks that current and charge scale with nfin, and extracts thresholds by the maximum-transconductance and constant-current methods. A figure past its bound in `config/devices.toml` is printed and the command exits 1. `make devices` runs it with the report `reports/devices.md` and its two plots.
+`python3 -m glimmerdelay devices --config config/devices.toml [--settings DIR] [--workers N] [--report FILE]` sweeps the n and p devices of each flavour at one fin, and writes their look-up tables to `BUILD/tables/MODEL.npz` and a summary to `BUILD/summary.json` (BUILD is `build/devices`). The tables hold the channel current, the four terminal currents (gate tunnelling and GIDL included) and the charges qg, qd and qs over gate voltage, drain voltage and gate length, and are made again on every run, never committed. The bench plays each table back against fresh ngspice sweeps off its grid, checks that current and charge scale with nfin, and extracts thresholds by the maximum-transconductance and constant-current methods. A figure past its bound in `config/devices.toml` is printed and the command exits 1, unless it is a terminal-current playback miss that `signoff/pending` lists under its own key (`glimmer:devices:playback/TYPE/CURRENT`). `make devices` runs it with the report `reports/devices.md` and its two plots.
 
 `config/variation.toml` holds the base seed and the mismatch sigmas of the variation scheme: a threshold sigma per fin for each device model and a gate-length sigma. The kit ships no mismatch data, so these sigmas are assumptions.
 
