@@ -547,6 +547,9 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None):
         f"Verdict of signoff: **{report['verdict']}**.",
         "",
     ]
+    if "solver" in summary:
+        lines[4:4] = [f"Built by the own solver with the settings `{summary['solver']}`, on the device tables and "
+                      "the plain netlists, so no figure of this Liberty comes from an ngspice run.", ""]
     for name, value in sorted(report.get("figures", {}).items()):
         lines.append(f"- {name}: {value:.3f}")
     lines += ["", f"Errors are of the table against signoff's own ngspice runs. The bound is {bound}, whichever is "

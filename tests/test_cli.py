@@ -799,6 +799,7 @@ def test_solver_report_gives_seconds_per_point_and_their_ratio(tmp_path):
     assert "| 200 | one batch | 0.600 | 0.200 | 3.00 | 0.90 |" in text
     assert "| 20 | one run at a time | 0.500 | 2.000 | 0.25 | 0.40 |" in text
     assert "Solver runs needed" in text and "at commit abc1234" in text
+    assert "Built by the own solver with the settings `config/solver.toml`" in text
 
 
 @pytest.mark.parametrize("drop", ["figures", "commit", "command"])

@@ -33,3 +33,11 @@ All limits are counts, in `config/solver.toml`:
 ## Batches
 
 Runs of one topology (the same elements, nodes, models and command sequence, with any values) are solved together, with arrays of shape runs x nodes. Each run keeps its own time, step and window. In a characteriser build the grid points of one arc and side state form a batch, split into batches of at most `batch` runs. Each run keeps its folder, output and cache entry as an ngspice run does. The cache key holds the deck, its files and includes, the solver's source, its limits and the device tables.
+
+## Results
+
+The CI sample (INVx2_R, NAND2xp5_L, XOR2xp5_SL) at 0.50 V, built by `python3 -m glimmerdelay library --config config/ci_solver.toml` at e776870 on 2 workers, needed 2,747 table runs and 770 s. `signoff run signoff/solver.toml` on it gave SIGNOFF PASS: 89 of 89 arcs items, with the worst errors against signoff's ngspice runs of the `.cdl` netlists -0.77% (INVx2_R), -1.54% (NAND2xp5_L) and -1.43% (XOR2xp5_SL). The kit ships no tables at 0.50 V, so signoff's reference check had nothing to compare.
+
+Leakage of every input state of the three cells at 0.50 V lies within 0.52% of ngspice on the same decks (one run of a scratch script on the working tree between 97e85a5 and e776870, which the test `test_leakage_of_every_input_state_against_ngspice` repeats with a bound of 2%). With the channel current alone in place of the terminal currents, INVx2_R with A = 0 came out 22.7% low and NAND2xp5_L 5.5% low.
+
+Over 36 arc points of XOR2xp5_SL A with B = 0 at 0.50 V (slews 3 to 600 ps, the eight loads of the grid), the solver's delay lay within 0.23% and its slew within 1.25% of ngspice at `lte_mv` = 0.1 (0.16% and 0.88% at 0.05 mV, 0.31% and 1.77% at 0.2 mV), with 22 s for the batch on one core. That run was made by a scratch script on the working tree between 97e85a5 and e776870, with `reltol` 4e-6 as in `config/solver.toml`, and is not kept in the project.
