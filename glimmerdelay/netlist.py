@@ -2,8 +2,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18, "mil": 25.4e-6}
+from . import variation
+from .variation import SCALES, VariationError
+
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)
 
 
@@ -19,7 +20,7 @@ def value(text, where):
         raise NetlistError(f"{where}: '{text}' is not a number")
     number = float(match.group(1))
     suffix = (match.group(2) or "").lower()
-    return number * SCALE.get(suffix, 1.0)
+    return number * SCALES.get(suffix, 1.0)
 
 
 # ELEMENTS
@@ -234,21 +235,16 @@ def element(deck, line, where, prefix, ports, subcircuits, depth):
     elif kind == "v":
         deck.sources.append(source(words, name, node, where))
     elif kind == "n":
-        if len(words) < 6:
-            raise NetlistError(f"{where}: {words[0]} needs drain, gate, source, bulk and a model")
-        parameters = {}
         for word in words[6:]:
-            key, equals, text = word.partition("=")
+            key, equals, _ = word.partition("=")
             if not equals or key.lower() not in DEVICE_KEYS:
                 raise NetlistError(f"{where}: {words[0]} has the parameter '{word}'; the solver takes l and nfin")
-            parameters[key.lower()] = value(text, where)
-        if set(parameters) != DEVICE_KEYS:
-            raise NetlistError(f"{where}: {words[0]} needs both l and nfin")
-        fins = parameters["nfin"]
-        if fins != round(fins) or fins < 1:
-            raise NetlistError(f"{where}: {words[0]} has nfin {fins:g}, not a whole number of at least 1")
-        deck.devices.append(Device(name, *(node(word) for word in words[1:5]), words[5].lower(), parameters["l"],
-                                   int(round(fins)), where))
+        try:
+            found, _ = variation.parse_device(line)
+        except VariationError as error:
+            raise NetlistError(f"{where}: {error}") from None
+        nodes = (node(word) for word in (found.drain, found.gate, found.source, found.bulk))
+        deck.devices.append(Device(name, *nodes, found.model.lower(), found.length, found.nfin, where))
     elif kind == "x":
         if depth >= 8:
             raise NetlistError(f"{where}: subcircuits nest deeper than 8 levels")

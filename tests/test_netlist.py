@@ -77,7 +77,9 @@ def test_control_lines_are_kept_in_order_with_their_line():
     ("x1 a vdd vss inv", "deck.sp:5: x1 connects 3 nodes to the 4 ports of inv"),
     ("x1 a vdd vss y nand", "deck.sp:5: subcircuit nand is not defined"),
     ("n1 y a 0 0 nmos_rvt l=20n nfin=1 w=27n", "deck.sp:5: n1 has the parameter 'w=27n'"),
-    ("n1 y a 0 0 nmos_rvt l=20n nfin=1.5", "deck.sp:5: n1 has nfin 1.5"),
+    ("n1 y a 0 0 nmos_rvt l=20n nfin=1.5", "deck.sp:5: device line 'n1 y a 0 0 nmos_rvt l=20n nfin=1.5': nfin must be a "
+                                               "whole number"),
+    ("n1 y a 0 0 nmos_rvt l=20n", "deck.sp:5: device line 'n1 y a 0 0 nmos_rvt l=20n' has no nfin"),
     ("n1 y a 0 0 nmos_hvt l=20n nfin=1", "deck.sp:5: model nmos_hvt is not defined"),
 ])
 def test_a_line_the_solver_cannot_take_is_an_error_naming_the_line(line, message):
