@@ -17,7 +17,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-library: devices dma study solver-library
+library: devices dma study
 	$(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
 	$(PY) -m glimmerdelay pending --build build/library
@@ -37,6 +37,7 @@ study: devices
 	$(PY) -m glimmerdelay dma-study --config config/dma_study.toml
 	$(PY) -m glimmerdelay report --study build/dma_study --out reports/dma_study.md
 
+# VALIDATION BUILDS
 # The solver reads the device tables, and nothing it writes comes from an ngspice run
 solver-library: devices
 	$(PY) -m glimmerdelay library --config config/library_solver.toml
@@ -73,5 +74,6 @@ test: ci-library ci-devices ci-dma ci-study ci-solver
 	signoff run signoff/solver.toml
 	signoff run signoff/ci.toml
 
-bench: ci-library
+bench: ci-library ci-solver
 	$(PY) -m glimmerdelay bench --build build/ci
+	$(PY) -m glimmerdelay bench --build build/ci_solver

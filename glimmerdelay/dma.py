@@ -373,8 +373,9 @@ def significant(value, digits=4):
 class Bench:
     """Runs of the matrix array: estimators against the known population, switches, resistors and hand values."""
 
-    def __init__(self, config, kit, runner, scheme, path="the matrix-array settings", others=()):
-        """others holds (key, device type) pairs of a study beside the bench's own, such as ("duts[1]", "n_L")."""
+    def __init__(self, config, kit, runner, scheme, path="the matrix-array settings", others=(), others_path=None):
+        """others holds (key, device type) pairs of a study beside the bench's own, such as ("duts[1]", "n_L"),
+        and others_path the file they come from."""
         self.config = config
         self.runner = runner
         self.scheme = scheme
@@ -382,12 +383,14 @@ class Bench:
         self.models = kit.models(config["process"])
         self.temp = float(config["temp"])
         self.length = config["length_nm"] * 1e-9
-        named = named_types(config, self.path) + checked_types(others, self.path)
-        for key, name in named:
+        others_path = str(others_path or path)
+        named = named_types(config, self.path) + checked_types(others, others_path)
+        sources = [self.path] * (len(named) - len(others)) + [others_path] * len(others)
+        for (key, name), source in zip(named, sources):
             try:
                 kit.device_model(name[0], name[2:])
             except KitError as error:
-                raise DmaError(f"{self.path}: {key} {name}: {error}") from None
+                raise DmaError(f"{source}: {key} {name}: {error}") from None
         flavours = sorted({name[2:] for _, name in named})
         self.types = {kind.name: kind for kind in devices.types(kit, self.models, flavours)}
         self.check()

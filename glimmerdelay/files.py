@@ -22,6 +22,14 @@ def read_object(path, error, hint=""):
     return value
 
 
+def remove(path):
+    """A file removed where it exists; a refusal is a WriteError that names it."""
+    try:
+        Path(path).unlink(missing_ok=True)
+    except OSError as error:
+        raise WriteError(f"cannot remove {path}: {error.strerror or error}") from None
+
+
 def write_with(path, write, suffix=".part"):
     """A file written by write(temporary path) beside the target and renamed over it, so no reader sees half a file."""
     path = Path(path)

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import netlist as netlist_module
 from . import settings
 
 CONFIG = Path(__file__).resolve().parent.parent / "config"
@@ -72,7 +73,7 @@ class Kit:
     settings: dict
     functions: dict
     flavours: dict
-    _cells: dict = field(default_factory=dict)
+    _sources: dict = field(default_factory=dict)
     _headers: dict = field(default_factory=dict)
     _netlists: dict = field(default_factory=dict)
 
@@ -113,48 +114,57 @@ class Kit:
         return self.settings["suffix"].format(flavour=flavour)
 
     # CELL NAMES
-    def names(self, flavour):
-        """Base names found in the netlists, the plain netlists, the shipped Liberty and the LEF."""
-        if flavour in self._cells:
-            return self._cells[flavour]
+    def sources(self, flavour):
+        """(files, base names) of the netlist, the plain netlist, the shipped Liberty and the LEF of a flavour."""
+        if flavour in self._sources:
+            return self._sources[flavour]
         if flavour not in self.flavours:
             raise KitError(f"kit {self.name} has no flavour '{flavour}' (has {', '.join(self.flavours)})")
         suffix = self.suffix(flavour)
-        sources = {
-            "netlist": subckt_names(read_text(self.existing("netlist", flavour=flavour)[0])),
-            "plain netlist": subckt_names(read_text(self.existing("plain_netlist", flavour=flavour)[0])),
-            "liberty": set(),
-            "lef": set(),
-        }
-        for path in self.existing("liberty", threshold=self.flavours[flavour]):
-            sources["liberty"] |= set(re.findall(r"^\s*cell\s*\(\s*\"?(\S+?)\"?\s*\)", read_text(path), re.M))
-        for path in self.existing("lef", flavour=flavour):
-            sources["lef"] |= set(re.findall(r"^MACRO\s+(\S+)", read_text(path), re.M))
-        common = set.intersection(*sources.values())
-        bases = {name[: -len(suffix)] for name in common if name.endswith(suffix)}
-        self._cells[flavour] = bases
-        return bases
+        netlist = self.existing("netlist", flavour=flavour)[:1]
+        plain = self.existing("plain_netlist", flavour=flavour)[:1]
+        liberty = self.existing("liberty", threshold=self.flavours[flavour])
+        lef = self.existing("lef", flavour=flavour)
+        found = [
+            (netlist, subckt_names(read_text(netlist[0]))),
+            (plain, subckt_names(read_text(plain[0]))),
+            (liberty, set().union(*(re.findall(r"^\s*cell\s*\(\s*\"?(\S+?)\"?\s*\)", read_text(path), re.M)
+                                    for path in liberty))),
+            (lef, set().union(*(re.findall(r"^MACRO\s+(\S+)", read_text(path), re.M) for path in lef))),
+        ]
+        sources = [(files, {name[: -len(suffix)] for name in names if name.endswith(suffix)}) for files, names in found]
+        self._sources[flavour] = sources
+        return sources
 
     def cell(self, request, flavour):
-        """The kit cell for a request such as NAND2xp5, with the nearest drive where that one is missing."""
+        """The kit cell for a request such as NAND2xp5, with the nearest drive where no source of the kit has that one.
+
+        A cell that some of the sources have and others lack is an error naming the files that lack it, because
+        the backend would otherwise read a drive other than the one asked for.
+        """
         function_name, drive = split_name(request)
         if function_name not in self.functions:
             raise KitError(f"function {function_name} has no logic in the kit configuration")
-        drives = []
-        for base in self.names(flavour):
+        sources = self.sources(flavour)
+        drives = set()
+        for base in set().union(*(names for _, names in sources)):
             try:
                 other_function, other_drive = split_name(base)
             except KitError:
                 continue
             if other_function == function_name:
-                drives.append(other_drive)
+                drives.add(other_drive)
         if not drives:
             raise KitError(f"kit {self.name} has no {function_name} cell in flavour {flavour}")
-        chosen = drive if drive in drives else nearest_drive(drive, drives)
+        chosen = drive if drive in drives else nearest_drive(drive, sorted(drives))
         note = "" if chosen == drive else f"{request} is not in the kit; the nearest drive {function_name}{chosen} stands in"
+        name = f"{function_name}{chosen}{self.suffix(flavour)}"
+        lacking = [path for files, names in sources if f"{function_name}{chosen}" not in names for path in files]
+        if lacking:
+            stand_in = "" if chosen == drive else f", the nearest drive to {request},"
+            raise KitError(f"{name}{stand_in} is in kit {self.name} but not in {', '.join(lacking)}")
         function = self.functions[function_name]
         inputs = pins_of(function)
-        name = f"{function_name}{chosen}{self.suffix(flavour)}"
         ports = self.ports(name, flavour)
         missing = [pin for pin in inputs + ["Y"] if pin not in ports]
         if missing:
@@ -167,18 +177,24 @@ class Kit:
         blocks = subckt_blocks(read_text(self.existing(key, flavour=flavour)[0]))
         if name not in blocks:
             raise KitError(f"{name} is not in the netlist of flavour {flavour}")
-        return blocks[name].split("\n", 1)[0].split()[2:]
+        return blocks[name][0].split("\n", 1)[0].split()[2:]
 
     def netlist(self, cell, plain=False):
-        """Subcircuit text of the cell for ngspice, with OSDI device names and no fin width."""
+        """Subcircuit text of the cell for ngspice, with OSDI device names and no fin width.
+
+        The text keeps the kit file and the kit line of each of its lines, so the solver's netlist reader names them.
+        """
         if (cell.name, plain) in self._netlists:
             return self._netlists[(cell.name, plain)]
         key = "plain_netlist" if plain else "netlist"
-        blocks = subckt_blocks(read_text(self.existing(key, flavour=cell.flavour)[0]))
+        path = self.existing(key, flavour=cell.flavour)[0]
+        blocks = subckt_blocks(read_text(path))
         wanted = [cell.name] if plain else [cell.name] + [n for n in blocks if n.startswith(f"PM_{cell.name}%")]
         if cell.name not in blocks:
             raise KitError(f"{cell.name} is not in {self.settings[key]}")
-        text = "\n".join(osdi_devices(blocks[name]) for name in wanted) + "\n"
+        lines = [found for name in wanted for found in osdi_devices(*blocks[name])]
+        text = netlist_module.Rewritten("\n".join(line for line, _ in lines) + "\n", path,
+                                        [number for _, number in lines])
         self._netlists[(cell.name, plain)] = text
         return text
 
@@ -237,22 +253,31 @@ def subckt_names(text):
 
 @functools.lru_cache(maxsize=8)
 def subckt_blocks(text):
+    """Text and first line number of each subcircuit, by name."""
     blocks = {}
+    number = 1
+    counted = 0
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.I | re.S):
-        blocks[match.group(1)] = match.group(0)
+        number += text.count("\n", counted, match.start())
+        counted = match.start()
+        blocks[match.group(1)] = (match.group(0), number)
     return blocks
 
 
-def osdi_devices(block):
-    """Continuation lines joined, inline comments dropped, M lines renamed N and stripped of W."""
-    joined = re.sub(r"\n\+", " ", block)
+def osdi_devices(block, first=1):
+    """(line, number) of a subcircuit with continuation lines joined, inline comments dropped and M lines renamed N
+    and stripped of W. The number is the line of the block, counted from first, on which the line starts."""
     lines = []
-    for line in joined.splitlines():
-        line = re.sub(r"\s\$.*$", "", line).rstrip()
-        if re.match(r"^[Mm]", line):
-            line = "N" + re.sub(r"\s+[Ww]=\S+", "", line)
-        lines.append(line)
-    return "\n".join(lines)
+    number = first
+    for segment in re.split(r"\n(?!\+)", block):
+        joined = " ".join(segment.split("\n+"))
+        for line in joined.splitlines() or [""]:
+            line = re.sub(r"\s\$.*$", "", line).rstrip()
+            if re.match(r"^[Mm]", line):
+                line = "N" + re.sub(r"\s+[Ww]=\S+", "", line)
+            lines.append((line, number))
+        number += segment.count("\n") + 1
+    return lines
 
 
 def pins_of(function):

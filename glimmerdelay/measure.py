@@ -191,7 +191,9 @@ def time_value(text, where):
 
 # EVALUATION
 
-def evaluate(measure, waveform):
+def evaluate(measure, waveform, steps=False):
+    """The measure's value on a waveform, or None where it does not trigger. With steps, integ takes each sample as
+    the mean over the step that ends at it, which is what backward Euler's source currents are."""
     time = numpy.asarray(waveform.time, dtype=float)
     if measure.kind in ("trig", "when"):
         found = [crossing(item, time, series(measure, waveform, item.vector)) for item in measure.crossings]
@@ -202,6 +204,8 @@ def evaluate(measure, waveform):
     values = series(measure, waveform, measure.vector)
     if measure.kind == "find":
         result = sample(time, values, measure.at)
+    elif measure.kind == "integ" and steps:
+        result = step_integral(time, values, measure.start, measure.stop)
     elif measure.kind == "integ":
         result = integral(time, values, measure.start, measure.stop)
     else:
@@ -325,6 +329,12 @@ def integral(time, values, start, stop):
             trapezoids += width * (ys[index] + ys[index + 1]) / 2
             index += 1
     return eighths + thirds + trapezoids
+
+
+def step_integral(time, values, start, stop):
+    # Each step adds its closing sample times the part of it that lies inside the window
+    edges = numpy.clip(time, start, time[-1] if stop is None else stop)
+    return float(numpy.sum(values[1:] * numpy.diff(edges)))
 
 
 def average(time, values, start, stop):

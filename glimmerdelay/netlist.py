@@ -92,9 +92,33 @@ GROUND = "0"
 DEVICE_KEYS = {"l", "nfin"}
 
 
+class Rewritten(str):
+    """Text of a job's file rewritten from a file of the kit, holding the kit file and the line of it on which each
+    of its own lines starts. Any edit of the text gives a plain str, which is named by its own lines again."""
+
+    def __new__(cls, text, source, numbers):
+        made = super().__new__(cls, text)
+        made.source = str(source)
+        made.numbers = tuple(numbers)
+        if len(made.numbers) != len(made.splitlines()):
+            raise ValueError(f"{len(made.numbers)} line numbers of {source} for {len(made.splitlines())} lines")
+        return made
+
+    def __getnewargs__(self):
+        return str(self), self.source, self.numbers
+
+
 # READING
 def logical_lines(text, name, first=1):
-    """(text, where) of each line with + continuations joined, comments and blank lines dropped."""
+    """(text, where) of each line with + continuations joined, comments and blank lines dropped.
+
+    The lines of a Rewritten text are named by its kit file and the kit line on which each starts.
+    """
+    def place(number):
+        if isinstance(text, Rewritten):
+            return f"{text.source}:{text.numbers[number - first]}"
+        return f"{name}:{number}"
+
     found = []
     for number, raw in enumerate(text.splitlines(), first):
         line = raw.rstrip()
@@ -103,11 +127,11 @@ def logical_lines(text, name, first=1):
             continue
         if stripped.startswith("+"):
             if not found:
-                raise NetlistError(f"{name}:{number}: a continuation line with nothing before it")
+                raise NetlistError(f"{place(number)}: a continuation line with nothing before it")
             previous, where = found[-1]
             found[-1] = (previous + " " + stripped[1:].strip(), where)
             continue
-        found.append((stripped, f"{name}:{number}"))
+        found.append((stripped, place(number)))
     return found
 
 

@@ -128,7 +128,10 @@ class Characteriser:
             t_start = self.timing["settle_ps"]
             t_end = t_start + ramp
             t_last = t_end + window
-            step = min(ramp / self.timing["steps_per_ramp"], window / self.timing["steps_per_window"])
+            # A retry keeps the step of its first window, because ngspice takes exactly this largest step on these
+            # decks, and a longer one leaves a fast output edge after a slow input with too few points
+            first = window_ps(self.corner, ramp, load)
+            step = min(ramp / self.timing["steps_per_ramp"], first / self.timing["steps_per_window"])
             return render(
                 "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
                 sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,

@@ -1,9 +1,12 @@
 import copy
+import ctypes
 import hashlib
 import json
 import math
 import multiprocessing
+import os
 import shutil
+import signal
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -18,6 +21,7 @@ from .devices import DeviceError
 from .netlist import GROUND, NetlistError
 
 TERMINALS = ("d", "g", "s", "b")
+PR_SET_PDEATHSIG = 1        # prctl option of linux/prctl.h
 SHORTEST = 40               # halvings of the window step below which a run fails, whatever shortened it
 
 
@@ -111,9 +115,9 @@ class Circuit:
         # Devices, one group a model
         self.groups = []
         for model in dict.fromkeys(item.model for item in first.devices):
-            if model not in tables:
-                raise SolverError(f"{first.devices[0].where}: no device table of model {model}")
             members = [k for k, item in enumerate(first.devices) if item.model == model]
+            if model not in tables:
+                raise SolverError(f"{first.devices[members[0]].where}: no device table of model {model}")
             terminals = np.array([[self.index[getattr(first.devices[k], name)]
                                    for name in ("drain", "gate", "source", "bulk")] for k in members])
             fins = np.array([first.devices[k].fins for k in members], float)
@@ -593,7 +597,7 @@ def solve(decks, tables, limits, labels, scale=1.0):
             for run, deck in enumerate(decks):
                 try:
                     found = measure.parse(deck.commands[index].text, deck.commands[index].where)
-                    amount = measure.evaluate(found, results[run])
+                    amount = measure.evaluate(found, results[run], steps=True)
                 except measure.MeasureError as error:
                     raise SolverError(str(error)) from None
                 outputs[run].append(failure(found.name) if amount is None
@@ -717,6 +721,11 @@ class SolverRunner(spice.Runner):
             try:
                 parsed = netlist.read(deck, "deck.sp", job.files, work)
             except NetlistError as error:
+                # An error in a file rewritten from the kit names the kit file, so the run folder follows it
+                kit_files = tuple(f"{text.source}:" for text in job.files.values()
+                                  if isinstance(text, netlist.Rewritten))
+                if str(error).startswith(kit_files):
+                    raise spice.SpiceError(f"{error} (run folder {work})") from None
                 raise spice.SpiceError(f"{work}: {error}") from None
             groups.setdefault(signature(parsed), []).append((index, parsed, folder, work))
         batches = []
@@ -725,37 +734,39 @@ class SolverRunner(spice.Runner):
             size = math.ceil(len(members) / count)
             batches += [members[k:k + size] for k in range(0, len(members), size)]
         with ProcessPoolExecutor(self.workers, mp_context=multiprocessing.get_context("fork"),
-                                 initializer=install, initargs=(self.tables,)) as pool:
-            futures = {pool.submit(solve_batch, [parsed for _, parsed, _, _ in batch],
-                                   [jobs[index].name for index, _, _, _ in batch], self.limits, scale): batch
-                       for batch in batches}
-            for future in as_completed(futures):
-                batch = futures[future]
-                outputs, problem = future.result()
-                if problem is not None:
-                    for future_left in futures:
-                        future_left.cancel()
-                    raise spice.SpiceError(f"{batch[0][3].parent}: solver batch of {len(batch)} runs from "
-                                           f"{jobs[batch[0][0]].name} failed: {problem}")
-                for (index, _, folder, work), output in zip(batch, outputs):
-                    job = jobs[index]
-                    write_whole(work / "output.txt", output)
-                    with self.lock:
-                        self.simulated[step] = self.simulated.get(step, 0) + 1
-                    try:
-                        values = spice.parse(output, job.expected, work)
-                        if job.check is not None:
-                            job.check(values)
-                    except spice.MeasureMissing:
-                        if job.retry and scale == 1.0:
-                            retry.append(index)
-                            shutil.rmtree(work, ignore_errors=True)
-                            continue
-                        raise
-                    write_whole(work / "values.json", json.dumps(values))
-                    self.settle(work, folder, job)
-                    results[index] = values
-                    self.tick(step)
+                                 initializer=install, initargs=(self.tables, os.getpid())) as pool:
+            try:
+                futures = {pool.submit(solve_batch, [parsed for _, parsed, _, _ in batch],
+                                       [jobs[index].name for index, _, _, _ in batch], self.limits, scale): batch
+                           for batch in batches}
+                for future in as_completed(futures):
+                    batch = futures[future]
+                    outputs, problem = future.result()
+                    if problem is not None:
+                        raise spice.SpiceError(f"{batch[0][3].parent}: solver batch of {len(batch)} runs from "
+                                               f"{jobs[batch[0][0]].name} failed: {problem}")
+                    for (index, _, folder, work), output in zip(batch, outputs):
+                        job = jobs[index]
+                        write_whole(work / "output.txt", output)
+                        with self.lock:
+                            self.simulated[step] = self.simulated.get(step, 0) + 1
+                        try:
+                            values = spice.parse(output, job.expected, work)
+                            if job.check is not None:
+                                job.check(values)
+                        except spice.MeasureMissing:
+                            if job.retry and scale == 1.0:
+                                retry.append(index)
+                                shutil.rmtree(work, ignore_errors=True)
+                                continue
+                            raise
+                        write_whole(work / "values.json", json.dumps(values))
+                        self.settle(work, folder, job)
+                        results[index] = values
+                        self.tick(step)
+            except BaseException:
+                stop(pool)
+                raise
         return retry
 
     def tick(self, step):
@@ -763,6 +774,20 @@ class SolverRunner(spice.Runner):
         self.report(step, self.call[0], self.call[1])
 
 
-def install(tables):
+def install(tables, parent):
+    """Worker start: the tables, no SIGINT of its own, and an end with the process that started it."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    if sys.platform.startswith("linux"):
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+    # The parent may have ended before the signal was asked for
+    if os.getppid() != parent:
+        os._exit(1)
     TABLES.clear()
     TABLES.update(tables)
+
+
+def stop(pool):
+    """Cancel the batches that wait and end the workers at once, because a running batch can take minutes."""
+    pool.shutdown(wait=False, cancel_futures=True)
+    for child in multiprocessing.active_children():
+        child.terminate()

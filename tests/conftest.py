@@ -50,3 +50,15 @@ def bench_summary(build, command):
     if not path.is_file():
         pytest.fail(f"{path} is missing: run {command} first (make test does)")
     return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """Device tables of make devices by model."""
+    from glimmerdelay import devices
+    summary = bench_summary("build/devices", "make devices")
+    found = {}
+    for path in summary["tables"].values():
+        table = devices.Table.load(ROOT / path)
+        found[table.model] = table
+    return found

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import cli, devices, dma, pending, variation
+from glimmerdelay import cli, devices, dma, flow, pending, variation
 from glimmerdelay import settings as settings_module
 from glimmerdelay.kit import KitError
 from glimmerdelay.settings import ConfigError
@@ -107,7 +107,7 @@ def test_missing_drive_is_printed_and_reported(small, tmp_path):
     summary = json.loads((small["folder"] / "build" / "summary.json").read_text())
     assert summary["substitutions"] == ["INVx2p5 is not in the kit; the nearest drive INVx2 stands in"]
     out = tmp_path / "report.md"
-    cli.write_report(small["folder"] / "build", signoff_report(tmp_path, [CELL]), out)
+    flow.write_report(small["folder"] / "build", signoff_report(tmp_path, [CELL]), out)
     text = out.read_text()
     assert "- INVx2p5 is not in the kit; the nearest drive INVx2 stands in" in text
 
@@ -191,7 +191,7 @@ def summary_with(tmp_path, needed, budget=100):
 
 @pytest.mark.parametrize("needed, over", [(100, []), (101, ["tables"])])
 def test_bench_names_a_step_just_past_its_budget(tmp_path, needed, over):
-    assert cli.bench(summary_with(tmp_path, needed)) == over
+    assert flow.bench(summary_with(tmp_path, needed)) == over
 
 
 @pytest.mark.parametrize("key", ["runs_simulated", "step_seconds", "budget"])
@@ -201,7 +201,7 @@ def test_bench_refuses_a_step_without_its_figures(tmp_path, key):
     del summary[key]["tables"]
     (build / "summary.json").write_text(json.dumps(summary))
     with pytest.raises(ConfigError, match="step tables"):
-        cli.bench(build)
+        flow.bench(build)
 
 
 def test_runner_refuses_a_step_just_past_its_budget(kit, tmp_path):
@@ -240,7 +240,7 @@ def report_build(tmp_path, change=None):
 
 def test_report_errors_are_distance_to_the_range_of_runs(tmp_path):
     out = tmp_path / "report.md"
-    cli.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out)
+    flow.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out)
     row = next(line for line in out.read_text().splitlines() if line.startswith(f"| {CELL}"))
     cells = [cell.strip() for cell in row.split("|")[1:-1]]
     assert cells[1] == "2" and cells[2] == "1"
@@ -258,13 +258,13 @@ def test_report_bound_follows_the_grids(tmp_path):
     grids.write_text(grids.read_text().replace("[arc]\npercent = 5.0\nps = 2.0", "[arc]\npercent = 4.0\nps = 1.5"))
     out = tmp_path / "report.md"
     build = report_build(tmp_path, lambda summary: summary.update(settings=str(settings)))
-    cli.write_report(build, signoff_report(tmp_path, [CELL]), out)
+    flow.write_report(build, signoff_report(tmp_path, [CELL]), out)
     assert "The bound is 4% or 1.5 ps" in out.read_text()
 
 
 def test_report_refuses_a_cell_that_signoff_did_not_report(tmp_path):
     with pytest.raises(ConfigError, match=f"no arcs item of {CELL}"):
-        cli.write_report(report_build(tmp_path), signoff_report(tmp_path, ["NAND2xp5_ASAP7_75t_L"]),
+        flow.write_report(report_build(tmp_path), signoff_report(tmp_path, ["NAND2xp5_ASAP7_75t_L"]),
                          tmp_path / "report.md")
     assert not (tmp_path / "report.md").exists()
 
@@ -273,7 +273,7 @@ def test_report_refuses_a_cell_that_signoff_did_not_report(tmp_path):
 def test_report_refuses_a_missing_run_count_or_time(tmp_path, key):
     build = report_build(tmp_path, lambda summary: summary[key].pop("tables"))
     with pytest.raises(ConfigError, match="step tables"):
-        cli.write_report(build, signoff_report(tmp_path, [CELL]), tmp_path / "report.md")
+        flow.write_report(build, signoff_report(tmp_path, [CELL]), tmp_path / "report.md")
 
 
 @pytest.mark.parametrize("text", ["", "{\"name\": ", "[]"])
@@ -281,7 +281,7 @@ def test_report_refuses_a_garbled_signoff_report(tmp_path, text):
     path = tmp_path / "report.json"
     path.write_text(text)
     with pytest.raises(ConfigError):
-        cli.write_report(report_build(tmp_path), path, tmp_path / "report.md")
+        flow.write_report(report_build(tmp_path), path, tmp_path / "report.md")
 
 
 # VERILOG
@@ -291,7 +291,7 @@ def test_verilog_holds_only_the_arcs_of_the_liberty(tmp_path):
         entry["dropped"] = ["A"]
         entry["specify"]["delays"] = {}
     build = report_build(tmp_path, drop)
-    written = cli.write_verilog(build, "tt_0p70v", tmp_path / "verilog")
+    written = flow.write_verilog(build, "tt_0p70v", tmp_path / "verilog")
     assert [path.name for path in written] == [f"{CELL}.v"]
     text = written[0].read_text()
     assert "(A => Y)" not in text and "assign Y = ~A;" in text
@@ -479,7 +479,7 @@ def dma_bench(kit, path):
 
 
 def test_small_dma_case_holds_its_bounds():
-    assert cli.dma_bounds(DMA)[1], f"{DMA} does not hold its bounds: run dma-bounds on it with --write"
+    assert flow.dma_bounds(DMA)[1], f"{DMA} does not hold its bounds: run dma-bounds on it with --write"
 
 
 # Each case gives an edit, the text its message must hold, and the key the message should name
@@ -535,14 +535,14 @@ def test_bad_dma_config_stops_before_any_run_and_keeps_the_summary(tmp_path, old
     for name, case in BAD_DMA.items() if case[3]])
 def test_bad_dma_config_names_its_key(tmp_path, old, new, message, key):
     with pytest.raises((ConfigError, KitError, dma.DmaError), match=re.escape(message)) as caught:
-        cli.build_dma(dma_config(tmp_path, old, new), 2)
+        flow.build_dma(dma_config(tmp_path, old, new), 2)
     assert key in str(caught.value)
 
 
 def test_dma_array_without_bounds_names_the_file_to_update(tmp_path):
     config = dma_config(tmp_path, 'arrays = ["3x4", "4x3"]', 'arrays = ["3x4", "4x3", "5x5"]')
     with pytest.raises(dma.DmaError, match="no bounds for the 5x5 array") as caught:
-        cli.build_dma(config, 2)
+        flow.build_dma(config, 2)
     assert f"--config {config}" in str(caught.value)
 
 
@@ -750,20 +750,20 @@ def pending_file(tmp_path, *keys):
 
 def test_a_listed_terminal_current_miss_does_not_fail_the_bench(tmp_path):
     path = pending_file(tmp_path, "glimmer:devices:playback/n_R/i_b")
-    assert cli.listed_misses([BULK_MISS, GATE_MISS], path) == [BULK_MISS]
+    assert flow.listed_misses([BULK_MISS, GATE_MISS], path) == [BULK_MISS]
 
 
 @pytest.mark.parametrize("key", ["glimmer:devices:playback/n_R/i_g", "glimmer:devices:playback/p_R/i_b"])
 def test_a_miss_under_another_key_stays_a_miss(tmp_path, key):
     path = pending_file(tmp_path, key, "glimmer:devices:playback/n_R/i_b")
     with pytest.raises(ConfigError, match=f"lists {key}, which the device bench no longer misses"):
-        cli.listed_misses([BULK_MISS], path)
+        flow.listed_misses([BULK_MISS], path)
 
 
 def test_only_terminal_current_misses_can_be_listed(tmp_path):
     path = pending_file(tmp_path, "glimmer:devices:playback/n_R/current")
     with pytest.raises(ConfigError, match="no longer misses"):
-        cli.listed_misses(["n_R: table current is 2% off ngspice at a playback point of at least 10 fA, above 1%"],
+        flow.listed_misses(["n_R: table current is 2% off ngspice at a playback point of at least 10 fA, above 1%"],
                           path)
 
 
@@ -771,12 +771,12 @@ def test_a_garbled_pending_list_fails_the_listing(tmp_path):
     path = tmp_path / "pending"
     path.write_text("glimmer:devices:playback/n_R/i_b\n")
     with pytest.raises(pending.PendingError):
-        cli.listed_misses([BULK_MISS], path)
+        flow.listed_misses([BULK_MISS], path)
 
 
 def test_a_row_without_its_miss_is_kept_for_other_bench_settings(tmp_path):
     path = pending_file(tmp_path, "glimmer:devices:playback/n_R/i_b", "glimmer:devices:playback/p_R/i_b")
-    assert cli.listed_misses([BULK_MISS], path, stale=False) == [BULK_MISS]
+    assert flow.listed_misses([BULK_MISS], path, stale=False) == [BULK_MISS]
 
 
 # SOLVER REPORT
@@ -794,7 +794,7 @@ def test_solver_report_gives_seconds_per_point_and_their_ratio(tmp_path):
     speed.write_text(json.dumps(THROUGHPUT))
     out = tmp_path / "report.md"
     build = report_build(tmp_path, lambda summary: summary.update(solver="config/solver.toml"))
-    cli.write_report(build, signoff_report(tmp_path, [CELL]), out, speed=speed)
+    flow.write_report(build, signoff_report(tmp_path, [CELL]), out, speed=speed)
     text = out.read_text()
     assert "| 200 | one batch | 0.600 | 0.200 | 3.00 | 0.90 |" in text
     assert "| 20 | one run at a time | 0.500 | 2.000 | 0.25 | 0.40 |" in text
@@ -808,5 +808,5 @@ def test_a_garbled_throughput_summary_writes_no_report(tmp_path, drop):
     speed.write_text(json.dumps({key: value for key, value in THROUGHPUT.items() if key != drop}))
     out = tmp_path / "report.md"
     with pytest.raises(ConfigError, match="not a throughput summary"):
-        cli.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out, speed=speed)
+        flow.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out, speed=speed)
     assert not out.exists()

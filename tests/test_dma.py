@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, bench_summary
-from glimmerdelay import cli, dma, settings, spice, variation
+from glimmerdelay import dma, flow, settings, spice, variation
 from glimmerdelay.dma import Array, DmaError
 
 CONFIG = settings.read(ROOT / "config" / "dma.toml", "dma")
@@ -205,7 +205,7 @@ def test_terminal_weighting_cancels_a_shunt_along_a_chain():
 
 # BOUNDS
 def test_recorded_bounds_are_those_of_the_command():
-    _, current = cli.dma_bounds(ROOT / "config" / "dma.toml")
+    _, current = flow.dma_bounds(ROOT / "config" / "dma.toml")
     assert current, "config/dma.toml does not hold the bounds that dma-bounds computes; run it with --write"
 
 

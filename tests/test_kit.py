@@ -1,3 +1,6 @@
+import re
+import shutil
+
 import pytest
 
 from conftest import ROOT
@@ -6,6 +9,26 @@ from glimmerdelay.kit import KitError
 from glimmerdelay.settings import ConfigError
 
 CELLS = ["INVx2", "NAND2xp5", "NOR3xp33", "AOI21xp5", "XOR2xp5", "MAJIxp5"]
+STANDIN = ROOT / "tests" / "cases" / "kit_standin"
+ENTRIES = {                     # a cell's entry in each file of the stand-in kit, CELL standing for its name
+    "standin_R.sp": r"^\.subckt CELL .*?^\.ends\n",
+    "standin_R.cdl": r"^\.SUBCKT CELL .*?^\.ENDS\n",
+    "standin_RVT_TT.lib": r"^  cell \(CELL\) \{\n.*?^  \}\n",
+    "standin_R.lef": r"^MACRO CELL\n.*?^END CELL\n",
+}
+
+
+def standin_kit(folder, monkeypatch, removed=()):
+    """The stand-in kit of three inverters read from a copy in folder, without each (file, base name) of removed."""
+    shutil.copytree(STANDIN, folder, dirs_exist_ok=True)
+    for file, base in removed:
+        path = folder / file
+        pattern = ENTRIES[file].replace("CELL", re.escape(f"{base}_ASAP7_75t_R"))
+        text, count = re.subn(pattern, "", path.read_text(), flags=re.M | re.S)
+        assert count == 1, f"{base} is not in {file} once"
+        path.write_text(text)
+    monkeypatch.setenv("STANDIN_KIT", str(folder))
+    return kit_module.load("nokit", folder)
 
 
 def test_unknown_kit_is_refused():
@@ -37,6 +60,40 @@ def test_missing_drive_takes_the_nearest(kit):
     cell = kit.cell("NAND2xp4", "R")
     assert cell.name == "NAND2xp33_ASAP7_75t_R"
     assert "NAND2xp33" in cell.note
+
+
+# STAND-IN KIT
+def test_standin_kit_has_each_of_its_drives(tmp_path, monkeypatch):
+    kit = standin_kit(tmp_path, monkeypatch)
+    for request in ("INVx1", "INVx2", "INVx3"):
+        cell = kit.cell(request, "R")
+        assert (cell.name, cell.note) == (f"{request}_ASAP7_75t_R", "")
+
+
+@pytest.mark.parametrize("file", ENTRIES)
+def test_a_cell_missing_from_one_kit_file_is_an_error_naming_that_file(tmp_path, monkeypatch, file):
+    kit = standin_kit(tmp_path, monkeypatch, [(file, "INVx2")])
+    with pytest.raises(KitError) as error:
+        kit.cell("INVx2", "R")
+    message = str(error.value)
+    assert message.startswith("INVx2_ASAP7_75t_R is in kit nokit but not in ")
+    assert str(tmp_path / file) in message
+    assert [name for name in ENTRIES if name in message] == [file]
+
+
+def test_a_drive_missing_from_every_kit_file_takes_the_nearest(tmp_path, monkeypatch):
+    kit = standin_kit(tmp_path, monkeypatch, [(file, "INVx2") for file in ENTRIES])
+    cell = kit.cell("INVx2", "R")
+    assert cell.name == "INVx1_ASAP7_75t_R"
+    assert cell.note == "INVx2 is not in the kit; the nearest drive INVx1 stands in"
+
+
+def test_a_nearest_drive_missing_from_one_kit_file_is_an_error(tmp_path, monkeypatch):
+    kit = standin_kit(tmp_path, monkeypatch, [(file, "INVx2") for file in ENTRIES] + [("standin_R.cdl", "INVx1")])
+    with pytest.raises(KitError) as error:
+        kit.cell("INVx2", "R")
+    assert str(error.value) == (f"INVx1_ASAP7_75t_R, the nearest drive to INVx2, is in kit nokit but not in "
+                                f"{tmp_path / 'standin_R.cdl'}")
 
 
 @pytest.mark.parametrize("drives", [["xp33", "xp67"], ["xp67", "xp33"]])

@@ -1,7 +1,11 @@
+import re
+import shutil
+
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import netlist
+from glimmerdelay import kit as kit_module
+from glimmerdelay import netlist, nldm, settings, solver, spice
 from glimmerdelay.netlist import NetlistError
 
 CELL = """.subckt inv a vdd vss y
@@ -122,3 +126,77 @@ def test_atto_and_gnd_are_read_as_spice_reads_them():
     assert netlist.value("2a", "here") == pytest.approx(2e-18)
     deck = read("vdd vdd 0 0.5", "r1 vdd b 1k", "r2 b gnd 1k")
     assert deck.passives[1].nodes == ("b", "0")
+
+
+# KIT LINES
+STANDIN = ROOT / "tests" / "cases" / "kit_standin"
+PULL_DOWN = "MM0 Y A VSS VSS nmos_rvt w=162.00n l=20n nfin=6\n"
+PULL_UP = "MM1 Y A VDD VDD pmos_rvt w=162.00n l=20n\n+ nfin=6\n"
+
+
+def standin_cell(folder, monkeypatch, old=None, new=None):
+    """INVx2 of the stand-in kit copied to folder, with one text of its plain netlist replaced where old is given."""
+    shutil.copytree(STANDIN, folder, dirs_exist_ok=True)
+    if old is not None:
+        path = folder / "standin_R.cdl"
+        text = path.read_text()
+        assert text.count(old) == 1
+        path.write_text(text.replace(old, new))
+    monkeypatch.setenv("STANDIN_KIT", str(folder))
+    kit = kit_module.load("nokit", folder)
+    return kit, kit.cell("INVx2", "R")
+
+
+def kit_line(path, start):
+    """Line number of the one line of a kit file that starts with start."""
+    numbers = [number for number, line in enumerate(path.read_text().splitlines(), 1) if line.startswith(start)]
+    assert len(numbers) == 1
+    return numbers[0]
+
+
+def read_kit_cell(kit, cell, plain):
+    ports = " ".join(port.lower() for port in kit.ports(cell.name, cell.flavour, plain))
+    text = f"* {cell.name}\n.include models.pm\n.include cell.sp\nxcell {ports} {cell.name}\n.end\n"
+    return netlist.read(text, files={"cell.sp": kit.netlist(cell, plain), "models.pm": MODELS})
+
+
+def test_the_elements_of_a_kit_netlist_are_named_by_their_kit_lines(tmp_path, monkeypatch):
+    kit, cell = standin_cell(tmp_path, monkeypatch)
+    extracted = tmp_path / "standin_R.sp"
+    deck = read_kit_cell(kit, cell, plain=False)
+    places = {item.name: item.where for item in deck.devices + deck.passives}
+    assert places == {
+        "xcell.nm0": f"{extracted}:{kit_line(extracted, 'M0 Y N_M0_g')}",
+        "xcell.nm1": f"{extracted}:{kit_line(extracted, 'M1 Y N_M1_g')}",
+        "xcell.cc_1": f"{extracted}:{kit_line(extracted, 'cc_1 ')}",
+        "xcell.x_pm_invx2_asap7_75t_r%a.r1": f"{extracted}:{kit_line(extracted, 'r1 ')}",
+        "xcell.x_pm_invx2_asap7_75t_r%a.c1": f"{extracted}:{kit_line(extracted, 'c1 ')}",
+        "xcell.x_pm_invx2_asap7_75t_r%a.r2": f"{extracted}:{kit_line(extracted, 'r2 ')}",
+    }
+
+
+@pytest.mark.parametrize("old, new, start, message", [
+    (PULL_UP, PULL_UP.replace("VDD VDD", "VDD"), "MM1 Y A VDD pmos_rvt",
+     "device line 'NMM1 Y A VDD pmos_rvt l=20n  nfin=6' must give a name, four nodes and a model"),
+    (PULL_DOWN, PULL_DOWN + "LL0 Y VSS 1n\n", "LL0 ", "the solver does not take the element LL0"),
+], ids=["garbled", "inductor"])
+def test_an_error_in_a_kit_netlist_names_the_kit_file_and_line(tmp_path, monkeypatch, old, new, start, message):
+    kit, cell = standin_cell(tmp_path, monkeypatch, old, new)
+    plain = tmp_path / "standin_R.cdl"
+    with pytest.raises(NetlistError) as error:
+        read_kit_cell(kit, cell, plain=True)
+    assert str(error.value).startswith(f"{plain}:{kit_line(plain, start)}: {message}"), str(error.value)
+
+
+def test_the_solver_runner_names_the_kit_line_of_an_element_it_does_not_take(tmp_path, monkeypatch, corner, grids):
+    kit, cell = standin_cell(tmp_path / "kit", monkeypatch, PULL_DOWN, PULL_DOWN + "LL0 Y VSS 1n\n")
+    plain = tmp_path / "kit" / "standin_R.cdl"
+    limits = solver.Limits.from_settings(settings.read(ROOT / "config" / "solver.toml", "solver")["limits"])
+    runner = solver.SolverRunner(tmp_path / "build", {}, {}, limits, 4, {"leakage": 1}, workers=1)
+    job = nldm.Characteriser(kit, corner, runner, grids, plain=True).leakage_job(cell, {"A": 0})
+    with pytest.raises(spice.SpiceError) as error:
+        runner.run("leakage", [job])
+    found = re.fullmatch(r"(.*?): the solver does not take the element LL0 .*\(run folder (.*)\)", str(error.value))
+    assert found, str(error.value)
+    assert found.group(1) == f"{plain}:{kit_line(plain, 'LL0 ')}"
+    assert re.fullmatch(rf"{re.escape(str(tmp_path / 'build' / 'runs' / 'leakage'))}/\w+\..*\.part", found.group(2))

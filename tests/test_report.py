@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import cli, dma, report, settings
+from glimmerdelay import dma, flow, report, settings
 from glimmerdelay.devices import CHARGES, METHODS, Curves
 
 CONFIG = ROOT / "tests" / "cases" / "settings" / "devices.toml"
@@ -160,7 +160,7 @@ DMA_MISSES = [
 @pytest.fixture(scope="module")
 def dma_summary():
     """Summary of the small matrix-array configuration, from ten ngspice runs or their cache."""
-    return cli.build_dma(DMA, 2)
+    return flow.build_dma(DMA, 2)
 
 
 def dma_summary_with(dma_summary, **changes):

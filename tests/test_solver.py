@@ -1,11 +1,12 @@
 import math
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import netlist, settings, solver, spice
+from glimmerdelay import measure, netlist, settings, solver, spice
 from glimmerdelay.solver import SolverError
 
 LIMITS = solver.Limits.from_settings(settings.read(ROOT / "config" / "solver.toml", "solver")["limits"])
@@ -138,18 +139,6 @@ def test_a_command_the_solver_cannot_take_names_its_line(line, message):
 
 
 # TABLE DEVICES
-@pytest.fixture(scope="module")
-def tables():
-    from conftest import bench_summary
-    from glimmerdelay import devices
-    summary = bench_summary("build/devices", "make devices")
-    found = {}
-    for path in summary["tables"].values():
-        table = devices.Table.load(ROOT / path)
-        found[table.model] = table
-    return found
-
-
 def cell_deck(kit, request, flavour, level="0.5"):
     cell = kit.cell(request, flavour)
     ports = " ".join(port.lower() for port in kit.ports(cell.name, flavour, plain=True))
@@ -228,14 +217,24 @@ def test_terminal_currents_of_a_device_against_ngspice(kit, small_table, tmp_pat
 
 
 # SECOND SIMULATION
-def arc_figures(kit, grids, runner, corner, slew, load):
+def arc_figures(kit, grids, runner, corner, slew, load, request="INVx2", flavour="R", pin="A"):
+    """Figures of every side state of one arc at one point, by state label, with the pin capacitance of each
+    input edge and the supply charge of each output edge in fC."""
     from glimmerdelay import arcs, nldm
     characteriser = nldm.Characteriser(kit, corner, runner, grids, plain=True)
-    cell = kit.cell("INVx2", "R")
-    arc = arcs.derive(cell.function, cell.inputs)[0]
-    state = arc.states[0]
-    value = runner.run("tables", [characteriser.arc_job(cell, arc, state, slew, load)])[0]
-    return characteriser.measured(value, cell, state, load)
+    cell = kit.cell(request, flavour)
+    arc = next(item for item in arcs.derive(cell.function, cell.inputs) if item.pin == pin)
+    values = runner.run("tables", [characteriser.arc_job(cell, arc, state, slew, load) for state in arc.states])
+    found = {}
+    for state, value in zip(arc.states, values):
+        figures = characteriser.measured(value, cell, state, load)
+        rise, fall = ("a", "b") if state.positive else ("b", "a")
+        figures["rise_capacitance"] = nldm.input_capacitance_ff(value["charge_in_a"], corner.vdd)
+        figures["fall_capacitance"] = nldm.input_capacitance_ff(value["charge_in_b"], corner.vdd)
+        figures["rise_supply_charge"] = -value[f"charge_vdd_{rise}"] * 1e15
+        figures["fall_supply_charge"] = -value[f"charge_vdd_{fall}"] * 1e15
+        found[state.label()] = figures
+    return found
 
 
 def runners(kit, tables, folder, budget=None):
@@ -247,25 +246,81 @@ def runners(kit, tables, folder, budget=None):
             spice.Runner(folder / "ngspice", kit.osdi(), budget, workers=1))
 
 
-def test_solver_against_ngspice_on_one_inverter_point_at_0p50v(kit, grids, tables, tmp_path):
+# Figures of one arc point against ngspice, within the arc tolerance of grids.toml. Pin capacitance, supply
+# charge and internal energy come from the charge integrals of the run alone and take the tolerance's percent
+# without its floor, which is in ps.
+TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHARGES = ("rise_capacitance", "fall_capacitance", "rise_supply_charge", "fall_supply_charge", "fall_energy")
+POINTS = {"INVx2_R": ("INVx2", "R", "A"), "XOR2xp5_SL": ("XOR2xp5", "SL", "B")}
+
+
+def arc_bound(tolerance, name, value):
+    return max(tolerance["percent"] / 100 * abs(value), tolerance["ps"] if name in TIMES else 0.0)
+
+
+def arc_misses(found, expected, tolerance, names):
+    """Every figure of every side state outside its bound, one line each."""
+    misses = []
+    for label, figures in expected.items():
+        for name in names:
+            error = found[label][name] - figures[name]
+            if abs(error) > arc_bound(tolerance, name, figures[name]):
+                misses.append(f"{label} {name}: solver {found[label][name]:.5g}, ngspice {figures[name]:.5g} "
+                              f"({100 * error / abs(figures[name]):+.1f}%)")
+    return misses
+
+
+@pytest.fixture(scope="module")
+def arc_points(kit, grids, tables, tmp_path_factory):
+    """Solver and ngspice figures of a point of POINTS at 40 ps and 5.76 fF at 0.50 V, run once a module."""
     from glimmerdelay import nldm
     corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
-    own, reference = runners(kit, tables, tmp_path)
-    found = arc_figures(kit, grids, own, corner, 40.0, 5.76)
-    expected = arc_figures(kit, grids, reference, corner, 40.0, 5.76)
-    tolerance = grids["arc"]
+    own, reference = runners(kit, tables, tmp_path_factory.mktemp("points"))
+    found = {}
 
-    def bound(value):
-        return max(tolerance["percent"] / 100 * value, tolerance["ps"])
+    def figures(point):
+        if point not in found:
+            found[point] = [arc_figures(kit, grids, runner, corner, 40.0, 5.76, *POINTS[point])
+                            for runner in (own, reference)]
+        return found[point]
 
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert abs(found[name] - expected[name]) <= bound(expected[name]), name
+    return figures
+
+
+def check_point(found, expected, tolerance):
+    misses = arc_misses(found, expected, tolerance, TIMES + CHARGES)
+    assert not misses, "\n".join(misses)
 
     # At this point the bound is narrower than half of every figure and than the rise and fall apart, so a
     # factor of 2 or a swapped edge would fail it
-    assert all(bound(expected[name]) < expected[name] / 2 for name in expected if "energy" not in name)
-    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-        assert abs(expected[rise] - expected[fall]) > bound(min(expected[rise], expected[fall]))
+    for figures in expected.values():
+        assert all(arc_bound(tolerance, name, figures[name]) < abs(figures[name]) / 2 for name in TIMES + CHARGES)
+        for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+            assert abs(figures[rise] - figures[fall]) > arc_bound(tolerance, rise, min(figures[rise], figures[fall]))
+
+
+def test_solver_against_ngspice_on_one_inverter_point_at_0p50v(grids, arc_points):
+    check_point(*arc_points("INVx2_R"), grids["arc"])
+
+
+def test_solver_against_ngspice_on_one_xor_point_at_0p50v(grids, arc_points):
+    # With A at 0 the B edge reaches Y through the NOR2 stage at net036, so a charge error of that stage moves
+    # the delay
+    check_point(*arc_points("XOR2xp5_SL"), grids["arc"])
+
+
+# The internal energy of a rising output is its supply energy less C V^2 of the load, a thirteenth to a
+# fortieth of it at this point, so an error of 1% in the supply charge is 10% to 46% of the energy. Simpson's
+# rule over backward Euler's step currents put the supply charge 0.65% to 1.14% high and the energy 9.7% to
+# 45.7%, which the step sum of integ removes.
+@pytest.mark.parametrize("point", POINTS)
+def test_internal_energy_of_a_rising_output_against_ngspice(grids, arc_points, point):
+    found, expected = arc_points(point)
+    tolerance = grids["arc"]
+    assert all(arc_bound(tolerance, "rise_energy", figures["rise_energy"]) < figures["rise_energy"] / 2
+               for figures in expected.values())
+    misses = arc_misses(found, expected, tolerance, ("rise_energy",))
+    assert not misses, "\n".join(misses)
 
 
 def test_a_deck_that_needs_a_retry_against_ngspice(kit, grids, tables, tmp_path):
@@ -274,8 +329,8 @@ def test_a_deck_that_needs_a_retry_against_ngspice(kit, grids, tables, tmp_path)
     # the window; the solver keeps the step of the first window and takes four times as many.
     corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 30.0, 4.0)
     own, reference = runners(kit, tables, tmp_path)
-    found = arc_figures(kit, grids, own, corner, 40.0, 46.08)
-    expected = arc_figures(kit, grids, reference, corner, 40.0, 46.08)
+    found, = arc_figures(kit, grids, own, corner, 40.0, 46.08).values()
+    expected, = arc_figures(kit, grids, reference, corner, 40.0, 46.08).values()
     assert own.simulated["tables"] == 2 and reference.simulated["tables"] == 2
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert found[name] == pytest.approx(expected[name], rel=grids["arc"]["percent"] / 100), name
@@ -432,3 +487,40 @@ def test_an_operating_point_that_fails_says_why(small_table, lines, reason):
             f"print i(vdd)\n.endc\n.end\n")
     with pytest.raises(SolverError, match=f"operating point does not converge .*{reason}"):
         solve(text, tables=small_table)
+
+
+# A deck without .temp is at 27 C, as in ngspice, and the check allows 0.01 C
+@pytest.mark.parametrize("line, deck_temp", [("", "27"), (".temp 27\n", "27"), (".temp 25.02\n", "25.02"),
+                                             (".temp 24.98\n", "24.98"), (".temp 25.005\n", None)],
+                         ids=["none", "27", "25.02", "24.98", "25.005"])
+def test_a_deck_at_another_temperature_than_its_tables_fails(small_table, line, deck_temp):
+    text = (f"* nfet under a resistor\n{line}vdd vdd 0 0.5\nvss vss 0 0\nva a 0 0\nr1 vdd y 1meg\n"
+            f"n1 y a vss vss nmos_rvt l=20n nfin=1\n.model nmos_rvt bsimcmg_va type=1\n.control\nop\n"
+            f"print i(vdd)\n.endc\n.end\n")
+    if deck_temp is None:
+        assert solve(text, tables=small_table)[0]["i(vdd)"] < 0
+        return
+    message = f"the deck is at {deck_temp} C and the device tables at 25 C"
+    with pytest.raises(SolverError, match=f"^{re.escape(message)}$"):
+        solve(text, tables=small_table)
+
+
+def test_a_model_without_a_table_names_its_first_device(small_table):
+    text = ("* inverter with one table\n.temp 25\nvdd vdd 0 0.5\nvss vss 0 0\nva a 0 0\n"
+            "n1 y a vss vss nmos_rvt l=20n nfin=1\nn2 y a vdd vdd pmos_rvt l=20n nfin=1\n"
+            ".model nmos_rvt bsimcmg_va type=1\n.model pmos_rvt bsimcmg_va type=0\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SolverError, match=r"^deck.sp:7: no device table of model pmos_rvt$"):
+        solve(text, tables=small_table)
+
+
+# STEP INTEGRAL
+@pytest.mark.parametrize("start, stop, expected", [
+    (0.0, None, 1.0 + 2.0 + 3.0),
+    (0.5, 2.5, 1.0 * 0.5 + 2.0 + 3.0 * 0.5),
+    (1.0, 2.0, 2.0),
+    (2.5, 3.0, 3.0 * 0.5),
+])
+def test_step_integral_takes_each_sample_over_the_step_it_closes(start, stop, expected):
+    # The first sample closes no step, so its 9 is never counted
+    time, values = np.array([0.0, 1.0, 2.0, 3.0]), np.array([9.0, 1.0, 2.0, 3.0])
+    assert measure.step_integral(time, values, start, stop) == pytest.approx(expected, rel=1e-12)

@@ -1,0 +1,676 @@
+import hashlib
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from pathlib import Path
+
+from . import kit as kit_module
+from . import arcs as arcs_module
+from . import devices, dma, liberty, netlist, nldm, pending, settings, solver, spice, variation
+from . import report as report_module
+from .files import WriteError, read_object, remove, write_whole
+from .settings import ConfigError
+from .spice import Runner
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config"
+STEPS = ("prepass", "tables", "leakage")
+
+
+# COMMON
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def requests(build_settings):
+    """(request, flavour) pairs from either cells with flavours, or cells named REQUEST_FLAVOUR."""
+    if "flavours" in build_settings:
+        return [(cell, flavour) for flavour in build_settings["flavours"] for cell in build_settings["cells"]]
+    pairs = []
+    for entry in build_settings["cells"]:
+        request, _, flavour = entry.rpartition("_")
+        if not request or not flavour:
+            raise ConfigError(f"cell '{entry}' must be written REQUEST_FLAVOUR, such as INVx2_R")
+        pairs.append((request, flavour))
+    return pairs
+
+
+def command_line(kind, config_path, config):
+    """The command of a bench, with its settings folder where that is not config/."""
+    command = f"python3 -m glimmerdelay {kind} --config {Path(config_path).as_posix()}"
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    return command
+
+
+def git_state():
+    """Commit of the working tree and the paths that differ from it, or None outside a checkout. Builds take it
+    as they start, because the code that a build runs is the code it started with."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return {"commit": commit, "changed": sorted(line[3:] for line in changed)}
+
+
+# DEVICE BENCH
+def bench_setup(kind, config_path, worker_count, report, config):
+    """Settings, kit, variation scheme, build folder, command line and runner of a device or matrix-array bench."""
+    bench_settings = settings.read(config_path, kind)
+    kit = kit_module.load(bench_settings["kit"], config)
+    scheme = variation.load(Path(config) / "variation.toml")
+    build = ROOT / bench_settings["build"]
+    command = command_line(kind, config_path, config)
+    if report:
+        command += f" --report {Path(report).as_posix()}"
+    runner = Runner(build, kit.osdi(), bench_settings["budget"], workers=worker_count,
+                    source=f"{shown(config_path)}: budget")
+    return bench_settings, kit, scheme, build, command, runner
+
+
+def build_devices(config_path, worker_count=None, report=None, config=CONFIG):
+    """Device bench of a configuration: tables under its build folder, a summary, and the report where asked."""
+    bench_settings, kit, scheme, build, command, runner = bench_setup("devices", config_path, worker_count, report,
+                                                                      config)
+    bench = devices.Bench(bench_settings, kit, runner, scheme, shown(config_path))
+    sources = kit_sources(kit, bench_settings["process"])
+    started, state = time.time(), git_state()
+    tables = bench.tables()
+    playback = bench.playback(tables)
+    scaling = bench.scaling()
+    curves = bench.curves()
+    found = bench.thresholds(curves)
+    shifted = bench.thresholds(bench.curves(bench_settings["shift"]["mv"] * 1e-3))
+    summary = {
+        "config": shown(config_path), "settings": shown(config), "bench": bench_settings, "command": command,
+        "sigma_l_nm": scheme.sigma_l_nm,
+        "types": {kind.name: {"model": kind.model, "polarity": kind.polarity, "flavour": kind.flavour}
+                  for kind in bench.types},
+        "tables": {kind.name: shown(build / "tables" / f"{kind.model}.npz") for kind in bench.types},
+        "sources": sources,
+        "thresholds": found,
+        "shift_mv": {name: {method: round((shifted[name][method] - values[method]) * 1e3, 4)
+                            for method in devices.METHODS} for name, values in found.items()},
+        "playback": playback,
+        "scaling": scaling,
+        "misses": devices.misses(bench_settings, found, shifted, playback, scaling),
+        "runs_needed": runner.needed,
+        "runs_simulated": runner.simulated,
+        "step_seconds": runner.seconds,
+        "workers": runner.workers,
+        "wall_seconds": round(time.time() - started, 1),
+        "commit": state,
+    }
+
+    # Tables are written only once every run has passed, and the summary that names them goes while they are
+    # replaced, so an earlier build stays whole until this one is.
+    remove(build / "summary.json")
+    for kind in bench.types:
+        tables[kind.name].save(build / "tables" / f"{kind.model}.npz")
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    if report:
+        report_module.write_devices(report, summary, curves)
+    return summary
+
+
+def file_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise ConfigError(f"cannot read {path}: {error.strerror or error}") from None
+
+
+def kit_sources(kit, process):
+    """Path and content digest of the model file and the OSDI binary that the device sweeps read."""
+    return {key: {"path": path, "sha256": file_digest(path)}
+            for key, path in (("models", kit.models(process)), ("osdi", kit.osdi()))}
+
+
+def device_tables(devices_path, config=CONFIG):
+    """Settings, type models, tables and table files of the device build of a device settings file.
+
+    The tables are refused where the model file or the OSDI binary they were swept with is no longer the kit's,
+    and where a table file holds another model than the type the summary names it for.
+    """
+    device_settings = settings.read(devices_path, "devices")
+    summary_path = ROOT / device_settings["build"] / "summary.json"
+    again = f"python3 -m glimmerdelay devices --config {shown(devices_path)}"
+    found = read_object(summary_path, ConfigError, f"; run {again} first")
+    kit = kit_module.load(device_settings["kit"], config)
+    recorded = found.get("sources")
+    if not isinstance(recorded, dict):
+        raise ConfigError(f"{shown(summary_path)} records no digest of the model file and OSDI binary that its "
+                          f"tables were swept with; run {again} to make new tables")
+    for key, noun, path in (("models", "model file", kit.models(device_settings["process"])),
+                            ("osdi", "OSDI binary", kit.osdi())):
+        entry = recorded.get(key)
+        then = entry.get("sha256") if isinstance(entry, dict) else None
+        now = file_digest(path)
+        if then != now:
+            swept = entry.get("path") if isinstance(entry, dict) else "an unrecorded file"
+            raise ConfigError(f"the device tables of {shown(summary_path)} were swept with the {noun} {swept} "
+                              f"(sha256 {str(then)[:12]}), and the kit's {noun} {path} now differs from it "
+                              f"(sha256 {now[:12]}); run {again} to make new tables")
+    types, named = found.get("types"), found.get("tables")
+    if not isinstance(types, dict) or not isinstance(named, dict) or not named:
+        raise ConfigError(f"{shown(summary_path)} names no device table; run {again}")
+    models, tables, paths = {}, {}, {}
+    for name, table_path in named.items():
+        model = types.get(name, {}).get("model") if isinstance(types.get(name), dict) else None
+        table = devices.Table.load(ROOT / table_path)
+        if table.model != model:
+            raise ConfigError(f"{table_path} holds the device table of {table.model}, but {shown(summary_path)} "
+                              f"names it the table of {name} ({model}); run {again}")
+        models[name], tables[model], paths[model] = model, table, ROOT / table_path
+    return device_settings, models, tables, paths
+
+
+TERMINAL_MISS = re.compile(r"^(\w+): table terminal current (i_[dgsb]) is ")
+
+
+def listed_misses(misses, path=ROOT / "signoff" / "pending", stale=True):
+    """Terminal-current playback misses of the device bench that stand in the pending list by their own key,
+    glimmer:devices:playback/TYPE/CURRENT. Every other miss of the bench fails it. With stale, so does such a
+    row whose miss is gone, because the row must then be removed; only the project's own bench settings say
+    that, since another settings file makes other tables."""
+    keys = {key for key, _ in pending.read(path) if key.startswith("glimmer:devices:playback/")}
+    found, seen = [], set()
+    for miss in misses:
+        match = TERMINAL_MISS.match(miss)
+        key = match and f"glimmer:devices:playback/{match.group(1)}/{match.group(2)}"
+        if key in keys:
+            found.append(miss)
+            seen.add(key)
+    gone = sorted(keys - seen)
+    if stale and gone:
+        raise ConfigError(f"{shown(path)} lists {', '.join(gone)}, which the device bench no longer misses; "
+                          f"remove the rows")
+    return found
+
+
+# MATRIX ARRAY
+def build_dma(config_path, worker_count=None, report=None, config=CONFIG):
+    """Matrix-array runs of a configuration: a summary under its build folder, and the report where asked."""
+    dma_settings, kit, scheme, build, command, runner = bench_setup("dma", config_path, worker_count, report, config)
+    bench = dma.Bench(dma_settings, kit, runner, scheme, shown(config_path))
+    started, state = time.time(), git_state()
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "bench": dma_settings,
+               **bench.summary(bench.run()),
+               "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": state}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    if report:
+        report_module.write_dma(report, summary)
+    return summary
+
+
+def dma_bounds(config_path, write=False):
+    """Bounds text of a matrix-array configuration, written into it where asked; True where the file holds them."""
+    # The bounds already in the file are left out of the check, so a file whose bounds are stale or of an older
+    # form can still be written afresh.
+    try:
+        text = Path(config_path).read_text()
+    except FileNotFoundError:
+        raise ConfigError(f"{config_path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{config_path}: cannot be read ({error})") from None
+    try:
+        head = dma.with_bounds(text, "")
+        dma_settings = settings.check(tomllib.loads(head), "dma", config_path)
+        command = f"python3 -m glimmerdelay dma-bounds --config {shown(config_path)} --write"
+        block = dma.bounds_text(dma_settings, command)
+        updated = head + block
+        current = tomllib.loads(text).get("bounds") == tomllib.loads(updated)["bounds"]
+    except dma.DmaError as error:
+        raise ConfigError(f"{config_path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{config_path}: not valid TOML with its bounds ({error})") from None
+    if write and updated != text:
+        settings.check(tomllib.loads(updated), "dma", config_path)
+        write_whole(config_path, updated)
+    return block, current
+
+
+def study_table(bench_settings, name, config=CONFIG):
+    """Device table of one type from the device bench that the matrix-array settings name."""
+    devices_path = ROOT / bench_settings["devices"]
+    _, models, tables, _ = device_tables(devices_path, config)
+    if name not in models:
+        raise ConfigError(f"the device build of {shown(devices_path)} has no table of {name}")
+    return tables[models[name]]
+
+
+def build_study(config_path, worker_count=None, config=CONFIG):
+    """Gate-voltage study of the matrix array: a summary under its build folder, for glimmerdelay report."""
+    study_settings = settings.read(config_path, "study")
+    bench_path = ROOT / study_settings["bench"]
+    bench_settings = settings.read(bench_path, "dma")
+    kit = kit_module.load(bench_settings["kit"], config)
+    scheme = variation.load(Path(config) / "variation.toml")
+    build = ROOT / study_settings["build"]
+    command = command_line("dma-study", config_path, config)
+    runner = Runner(build, kit.osdi(), study_settings["budget"], workers=worker_count,
+                    source=f"{shown(config_path)}: budget")
+    others = [(f"duts[{index}]", name) for index, name in enumerate(study_settings["duts"])]
+    others += [(f"switches[{index}]", name) for index, name in enumerate(study_settings["switches"])]
+    bench = dma.Bench(bench_settings, kit, runner, scheme, shown(bench_path), others, shown(config_path))
+    study = dma.Study(study_settings, bench, shown(config_path))
+    table = study_table(bench_settings, study_settings["table_check"]["dut"], config)
+    study.check_table(table)
+    started, state = time.time(), git_state()
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "study": study_settings,
+               "bench": bench_settings, "bench_config": shown(bench_path),
+               "types": {name: {"model": kind.model, "polarity": kind.polarity, "flavour": kind.flavour}
+                         for name, kind in bench.types.items()},
+               **study.summary(study.run(), table),
+               "runs_needed": runner.needed, "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
+               "workers": runner.workers, "wall_seconds": round(time.time() - started, 1), "commit": state}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+# LIBRARY
+def corner_of(corners, name, source, corners_path="corners.toml"):
+    if name not in corners:
+        raise ConfigError(f"{source}: corner {name} is not in {corners_path} (has {', '.join(corners)})")
+    entry = corners[name]
+    return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), float(entry["window_ps"]),
+                       float(entry["window_ps_per_ff"]))
+
+
+def solver_setup(path, spots, config=CONFIG):
+    """Limits, batch size, tables and table files of the device build that the solver settings name.
+
+    The tables must be those of the process and temperature of every corner, swept from the kit's present model
+    file and OSDI binary, and must reach every corner's supply on their gate and drain axes.
+    """
+    solver_settings = settings.read(path, "solver")
+    try:
+        limits = solver.Limits.from_settings(solver_settings["limits"])
+    except solver.SolverError as error:
+        raise ConfigError(f"{shown(path)}: {error}") from None
+    devices_path = ROOT / solver_settings["devices"]
+    device_settings, _, tables, paths = device_tables(devices_path, config)
+    for spot in spots:
+        if spot.process != device_settings["process"] or abs(spot.temp - device_settings["temp"]) > 0.01:
+            raise ConfigError(f"{shown(path)}: corner {spot.name} is {spot.process} at {spot.temp:g} C, but the "
+                              f"device tables of {shown(devices_path)} are {device_settings['process']} at "
+                              f"{device_settings['temp']:g} C")
+        for model, table in tables.items():
+            if spot.vdd > min(table.gate[-1], table.drain[-1]):
+                raise ConfigError(f"corner {spot.name} at {spot.vdd:g} V lies past the device table "
+                                  f"{shown(paths[model])}, whose midpoint gate reaches {table.gate[-1]:g} V and "
+                                  f"|Vds| {table.drain[-1]:g} V; widen [table] of {shown(devices_path)}")
+    return limits, solver_settings["batch"], tables, paths
+
+
+def build_library(config_path, worker_count=None, config=CONFIG):
+    build_settings = settings.read(config_path, "build")
+    grids = settings.read(Path(config) / "grids.toml", "grids")
+    budgets = settings.read(Path(config) / "budget.toml", "budget")
+    corners = settings.read(Path(config) / "corners.toml", "corners")
+    if build_settings["budget"] not in budgets:
+        raise ConfigError(f"{config_path}: budget {build_settings['budget']} is not in {Path(config) / 'budget.toml'} "
+                          f"(has {', '.join(budgets)})")
+    spots = [corner_of(corners, name, config_path, Path(config) / "corners.toml") for name in build_settings["corners"]]
+
+    kit = kit_module.load(build_settings["kit"], config)
+    cells = [kit.cell(request, flavour) for request, flavour in requests(build_settings)]
+    for cell in cells:
+        if cell.note:
+            print(f"glimmerdelay: {cell.note}", file=sys.stderr)
+    names = [cell.name for cell in cells]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise ConfigError(f"{config_path}: {', '.join(doubled)} would be built twice")
+    headers = {cell.flavour: kit.header(cell.flavour) for cell in cells}
+    first = next(iter(headers.values()))
+    for flavour, values in headers.items():
+        if values != first:
+            raise kit_module.KitError(f"shipped Liberty header of flavour {flavour} differs from the others")
+
+    build = ROOT / build_settings["build"]
+    command = f"python3 -m glimmerdelay library --config {Path(config_path).as_posix()}"
+    if Path(config).resolve() != CONFIG:
+        command += f" --settings {Path(config).as_posix()}"
+    summary = {"config": shown(config_path), "settings": shown(config), "command": command, "corners": {}}
+
+    source = f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}"
+    plain = "solver" in build_settings
+    if plain:
+        solver_path = ROOT / build_settings["solver"]
+        limits, batch, tables, paths = solver_setup(solver_path, spots, config)
+        runner = solver.SolverRunner(build, tables, paths, limits, batch, budgets[build_settings["budget"]],
+                                     workers=worker_count, source=source)
+        summary["solver"] = shown(solver_path)
+        origin = (f"by its own transient solver ({shown(solver_path)}) on the device tables "
+                  f"{', '.join(shown(path) for _, path in sorted(paths.items()))}")
+    else:
+        runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count, source=source)
+        origin = "from its own ngspice runs"
+
+    # A summary of an earlier build would be read beside this build's Liberty if it stopped part way. It goes
+    # only once settings, tables and runner are ready, so bad input leaves an earlier build whole.
+    remove(build / "summary.json")
+    started, state = time.time(), git_state()
+    for spot in spots:
+        characteriser = nldm.Characteriser(kit, spot, runner, grids, plain=plain)
+        results, slews, coverage = characteriser.tables(cells)
+        characteriser.leakage(results)
+        name = f"glimmerdelay_{spot.name}"
+        path = build / "lib" / spot.name / f"{name}.lib"
+        areas = {cell.name: kit.area(cell) for cell in cells}
+        liberty.write(path, name, spot, first, results, areas, command, origin)
+        summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path)
+    summary["runs_needed"] = runner.needed
+    summary["runs_simulated"] = runner.simulated
+    summary["step_seconds"] = runner.seconds
+    summary["budget_name"] = build_settings["budget"]
+    summary["budget"] = budgets[build_settings["budget"]]
+    summary["workers"] = runner.workers
+    summary["wall_seconds"] = round(time.time() - started, 1)
+    summary["substitutions"] = [cell.note for cell in cells if cell.note]
+    summary["commit"] = state
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+def corner_summary(results, slews, loads, coverage, path):
+    cells = {}
+    for result in results:
+        worst = {}
+        for tables in result.tables.values():
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                worst[kind] = max(worst.get(kind, 0.0), float(getattr(tables, kind).max()))
+        cells[result.cell.name] = {
+            "requested": result.cell.requested,
+            "slews": result.slews,
+            "loads": result.loads,
+            "arcs": [{"pin": arc.pin, "sense": arc.sense, "states": [s.label() for s in arc.states]} for arc in result.arcs],
+            "capacitance": result.capacitance,
+            "leakage": result.leakage,
+            "misses": [miss["text"] for miss in result.misses],
+            "dropped": result.dropped,
+            "refinement_left": [miss["text"] for miss in result.refinement],
+            "largest": worst,
+            "specify": nldm.specify_delays(result),
+        }
+    return {"liberty": shown(path), "slews": slews, "loads": loads, "coverage": coverage, "cells": cells}
+
+
+def read_summary(build):
+    path = ROOT / build / "summary.json"
+    summary = read_object(path, ConfigError, "; build the library first")
+    if not summary.get("corners"):
+        raise ConfigError(f"{path} holds no corner; build the library again")
+    for key in ("config", "command", "runs_needed", "runs_simulated", "step_seconds", "budget", "workers",
+                "wall_seconds", "substitutions"):
+        if key not in summary:
+            raise ConfigError(f"{path} has no {key}; build the library again")
+    return summary
+
+
+# SOLVER THROUGHPUT
+def throughput(config_path, config=CONFIG):
+    """Seconds per arc point of the solver against ngspice over the same points of one arc, one core each.
+
+    ngspice runs every point in a fresh run folder one after another. The solver takes the nominal points one
+    run at a time and the batch points as one batch, in this process.
+    """
+    speed = settings.read(config_path, "throughput")
+    corners = settings.read(Path(config) / "corners.toml", "corners")
+    grids = settings.read(Path(config) / "grids.toml", "grids")
+    spot = corner_of(corners, speed["corner"], shown(config_path), Path(config) / "corners.toml")
+    limits, _, tables, _ = solver_setup(ROOT / speed["solver"], [spot], config)
+    kit = kit_module.load(speed["kit"], config)
+    (request, flavour), = requests({"cells": [speed["cell"]]})
+    cell = kit.cell(request, flavour)
+    if cell.note:
+        print(f"glimmerdelay: {cell.note}", file=sys.stderr)
+    arc = arcs_module.derive(cell.function, cell.inputs)[0]
+    state = arc.states[0]
+    characteriser = nldm.Characteriser(kit, spot, None, grids, plain=True)
+
+    def points(key):
+        slews = nldm.geometric(*speed[key]["slew_ps"], speed[key]["slew_ratio"])
+        loads = nldm.geometric(*speed[key]["load_ff"], speed[key]["load_ratio"])
+        return [(slew, load) for slew in slews for load in loads]
+
+    build = ROOT / speed["build"]
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise WriteError(f"cannot make {build}: {error.strerror or error}") from None
+    state_before = git_state()
+    figures = {}
+    for key in ("nominal", "batch"):
+        chosen = points(key)
+        jobs = [characteriser.arc_job(cell, arc, state, slew, load) for slew, load in chosen]
+        folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=build))
+        try:
+            runner = Runner(folder, kit.osdi(), {"tables": len(jobs)}, workers=1)
+            started = time.perf_counter()
+            expected = runner.run("tables", jobs)
+            spice_seconds = time.perf_counter() - started
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+        decks = [netlist.read(job.make(1.0), "deck.sp", job.files) for job in jobs]
+        labels = [job.name for job in jobs]
+        started = time.perf_counter()
+        if key == "nominal":
+            outputs = [solver.solve([deck], tables, limits, [label])[0] for deck, label in zip(decks, labels)]
+        else:
+            outputs = solver.solve(decks, tables, limits, labels)
+        solver_seconds = time.perf_counter() - started
+        worst = 0.0
+        for job, output, reference in zip(jobs, outputs, expected):
+            found = spice.parse(output, job.expected, job.name)
+            for name in ("delay_a", "delay_b", "slew_a", "slew_b"):
+                worst = max(worst, abs(found[name] / reference[name] - 1))
+        figures[key] = {"points": len(jobs), "ngspice_seconds": round(spice_seconds, 2),
+                        "solver_seconds": round(solver_seconds, 2),
+                        "ngspice_per_point": spice_seconds / len(jobs), "solver_per_point": solver_seconds / len(jobs),
+                        "ratio": spice_seconds / solver_seconds, "worst_percent": round(100 * worst, 3)}
+    summary = {"config": shown(config_path), "command": command_line("throughput", config_path, config),
+               "cell": cell.name, "requested": speed["cell"], "substitution": cell.note, "arc": f"{arc.pin} to {cell.output}",
+               "corner": spot.name, "figures": figures,
+               "commit": state_before}
+    write_whole(build / "summary.json", json.dumps(summary, indent=1))
+    return summary
+
+
+# VERILOG
+def write_verilog(build, corner_name, folder=ROOT / "verilog"):
+    """Verilog of every cell in a build, with specify delays from its tables at one corner."""
+    build = Path(build)
+    summary = read_summary(build)
+    summary_path = ROOT / build / "summary.json"
+    if corner_name not in summary["corners"]:
+        raise ConfigError(f"{summary_path} has no corner {corner_name}")
+    config = ROOT / summary.get("settings", str(CONFIG))
+    build_settings = settings.read(ROOT / summary["config"], "build")
+    kit = kit_module.load(build_settings["kit"], config)
+    command = f"python3 -m glimmerdelay verilog --build {build.as_posix()} --corner {corner_name}"
+    if Path(folder).resolve() != (ROOT / "verilog").resolve():
+        command += f" --out {shown(folder)}"
+    written = []
+    for request, flavour in requests(build_settings):
+        cell = kit.cell(request, flavour)
+        entry = summary["corners"][corner_name]["cells"].get(cell.name)
+        if entry is None:
+            raise ConfigError(f"{cell.name} is not in {summary_path}")
+        path = Path(folder) / f"{cell.name}.v"
+        write_whole(path, liberty.verilog(cell, entry["specify"]["delays"], command))
+        written.append(path)
+    return written
+
+
+# REPORTS
+def arc_errors(report, tolerance):
+    """Worst delay and slew error of each cell from signoff's arcs items, in percent of ngspice.
+
+    An item carries the range of signoff's runs over the side states its group allows, and its error
+    is the distance from the table to that range.
+    """
+    worst = {}
+    for item in report["checks"]["arcs"]["items"]:
+        if "table_ps" not in item:
+            continue
+        cell, _, kind = item["name"].split("/")[:3]
+        low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        table = item["table_ps"]
+        nearest = min(max(table, low), high)
+        error = 100.0 * (table - nearest) / nearest if nearest else math.inf
+        share = 100.0 * abs(table - nearest) / max(tolerance["percent"] / 100 * abs(nearest), tolerance["ps"])
+        entry = worst.setdefault(cell, {"delay": 0.0, "slew": 0.0, "items": 0, "share": 0.0})
+        entry["items"] += 1
+        entry["share"] = max(entry["share"], share)
+        if abs(error) > abs(entry[kind]):
+            entry[kind] = error
+    return worst
+
+
+def throughput_lines(path):
+    """The solver's seconds per arc point against ngspice's, from a throughput summary."""
+    speed = read_object(path, ConfigError, "; run python3 -m glimmerdelay throughput first")
+    try:
+        figures = speed["figures"]
+        state = speed["commit"]
+        lines = ["", "## Solver throughput", "",
+                 f"Measured by `{speed['command']}` {'at commit ' + state['commit'] if state else 'outside git'}"
+                 f"{' with changes to ' + ', '.join(state['changed']) if state and state['changed'] else ''}, on "
+                 f"{speed['cell']} {speed['arc']} at {speed['corner']}"
+                 f"{' (' + speed['substitution'] + ')' if speed.get('substitution') else ''}. ngspice ran each point "
+                 "in a fresh run folder "
+                 "one after another, and the solver took the nominal points one run at a time and the batch points "
+                 "as one batch, each on one core. The worst error is that of the solver's delays and slews against "
+                 "those ngspice runs. Throughput is a figure, not a gate.", "",
+                 "| Points | Solved as | ngspice s per point | Solver s per point | ngspice over solver | "
+                 "Worst error (%) |", "|---|---|---|---|---|---|"]
+        for key, shape in (("nominal", "one run at a time"), ("batch", "one batch")):
+            entry = figures[key]
+            lines.append(f"| {entry['points']} | {shape} | {entry['ngspice_per_point']:.3f} | "
+                         f"{entry['solver_per_point']:.3f} | {entry['ratio']:.2f} | {entry['worst_percent']:.2f} |")
+    except (KeyError, TypeError) as error:
+        raise ConfigError(f"{path}: not a throughput summary ({error})") from None
+    return lines
+
+
+def write_report(build, signoff_report, out, config=CONFIG, speed=None):
+    summary = read_summary(build)
+    report = read_object(signoff_report, ConfigError)
+    if "arcs" not in report.get("checks", {}) or "verdict" not in report:
+        raise ConfigError(f"{signoff_report} has no verdict or no arcs check")
+    tolerance = settings.read(ROOT / summary.get("settings", config) / "grids.toml", "grids")["arc"]
+    worst = arc_errors(report, tolerance)
+    state = summary.get("commit")
+    if state is None:
+        built = "The commit of the build was not recorded."
+    elif state["changed"]:
+        built = f"Built at commit {state['commit']}, with uncommitted changes in {', '.join(state['changed'])}."
+    else:
+        built = f"Built at commit {state['commit']}."
+    bound = f"{tolerance['percent']:g}% or {tolerance['ps']:g} ps"
+    lines = [
+        f"# Library at {', '.join(summary['corners'])}",
+        "",
+        f"Made by `{summary['command']}` and `signoff run {report.get('name')}`. {built}",
+        "This file is written by `python3 -m glimmerdelay report`.",
+        "",
+        f"Verdict of signoff: **{report['verdict']}**.",
+        "",
+    ]
+    if "solver" in summary:
+        lines[4:4] = [f"Built by the own solver with the settings `{summary['solver']}`, on the device tables and "
+                      "the plain netlists, so no figure of this Liberty comes from an ngspice run.", ""]
+    for name, value in sorted(report.get("figures", {}).items()):
+        lines.append(f"- {name}: {value:.3f}")
+    lines += ["", f"Errors are of the table against signoff's own ngspice runs. The bound is {bound}, whichever is "
+              "larger, so a small delay can be more than the percentage off and pass. The last error column gives "
+              "the largest share of that bound used by any item of the cell. A group that allows several side "
+              "states is run by signoff in each of them, and its error is the distance from the table to the range "
+              "of those runs, which is zero inside it. The States column gives the most side states of any arc of the cell.",
+              "", "| Cell | Items | States | Worst delay error (%) | Worst slew error (%) | "
+              "Largest share of the bound (%) | Slew points | Load points |", "|---|---|---|---|---|---|---|---|"]
+    for corner in summary["corners"].values():
+        for cell, entry in corner["cells"].items():
+            if cell not in worst:
+                raise ConfigError(f"{signoff_report} has no arcs item of {cell}")
+            errors = worst[cell]
+            states = max(len(arc["states"]) for arc in entry["arcs"])
+            lines.append(f"| {cell} | {errors['items']} | {states} | {errors['delay']:+.2f} | "
+                         f"{errors['slew']:+.2f} | {errors['share']:.0f} | {len(entry['slews'])} | "
+                         f"{len(entry['loads'])} |")
+    noun = "Solver" if "solver" in summary else "ngspice"
+    lines += ["", f"| Step | {noun} runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
+    for step in STEPS:
+        figures = [summary[key].get(step) for key in ("runs_needed", "runs_simulated", "budget", "step_seconds")]
+        if any(figure is None for figure in figures):
+            raise ConfigError(f"{ROOT / build / 'summary.json'} has no run count, budget or time of step {step}")
+        lines.append("| " + " | ".join([step] + [str(figure) for figure in figures]) + " |")
+    lines += ["", "A run that was needed but not simulated was read from the deck cache, filled by an earlier build or by "
+              "a centre that refinement later made a grid point.",
+              "", f"Wall time of the characterisation: {summary['wall_seconds']} s on {summary['workers']} workers."]
+    lines.append("")
+    if summary["substitutions"]:
+        lines.append("Requested drives that the kit lacks, and the cells built in their place:")
+        lines += [f"- {note}" for note in summary["substitutions"]]
+    else:
+        lines.append("Every requested drive is in the kit, so no cell stands in for another.")
+    misses = [(cell, miss) for corner in summary["corners"].values() for cell, entry in corner["cells"].items()
+              for miss in entry["misses"]]
+    lines.append("")
+    if misses:
+        lines.append(f"Arcs left out of the Liberty (centre misses over {bound}):")
+        lines += [f"- {cell}: {miss}" for cell, miss in misses]
+    else:
+        lines.append(f"No arc missed {bound} at any cell centre, so none was left out.")
+    if speed is not None:
+        lines += throughput_lines(speed)
+    write_whole(out, "\n".join(lines) + "\n")
+
+
+STUDY_KEYS = ("command", "study", "bench", "types", "runs", "switches", "resistors", "table_check", "hand", "misses",
+              "runs_needed", "runs_simulated", "step_seconds", "workers", "wall_seconds", "commit")
+
+
+def write_study_report(build, out):
+    """Study report and its plots from the summary of a dma-study build."""
+    path = Path(build) / "summary.json"
+    summary = read_object(path, ConfigError, "; run python3 -m glimmerdelay dma-study first")
+    missing = [key for key in STUDY_KEYS if key not in summary]
+    if missing:
+        raise ConfigError(f"{path} has no {', '.join(missing)}; run python3 -m glimmerdelay dma-study again")
+    summary["report_command"] = (f"python3 -m glimmerdelay report --study {Path(build).as_posix()} "
+                                 f"--out {Path(out).as_posix()}")
+    try:
+        return report_module.write_study(out, summary)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path} does not hold a whole study ({type(error).__name__}: {error}); run "
+                          f"python3 -m glimmerdelay dma-study again") from None
+
+
+def bench(build):
+    """Runs and seconds of each step of a build; the steps whose count is over their budget."""
+    summary = read_summary(build)
+    print(f"{'step':12} {'needed':>8} {'simulated':>10} {'budget':>8} {'seconds':>9}")
+    over = []
+    for step, count in summary["runs_needed"].items():
+        if step not in summary["budget"] or step not in summary["runs_simulated"] or step not in summary["step_seconds"]:
+            raise ConfigError(f"{ROOT / build / 'summary.json'} has no budget, simulated count or time of step {step}")
+        print(f"{step:12} {count:8d} {summary['runs_simulated'][step]:10d} {summary['budget'][step]:8d} "
+              f"{summary['step_seconds'][step]:9.1f}")
+        if count > summary["budget"][step]:
+            over.append(step)
+    return over

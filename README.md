@@ -8,10 +8,12 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`. Last it characterises all 18 cells at every corner of `config/library.toml` with ngspice, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at every corner of `config/library.toml` with ngspice, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
 | `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against both libraries, prints it and runs `signoff run signoff/solver.toml` and `signoff run signoff/ci.toml` |
 
-`make bench` prints the ngspice runs and seconds of each step of the CI sample against its budget in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
+Validation builds have make targets of their own and stay outside the main job. `make solver-library` builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`.
+
+`make bench` prints the runs and seconds of each step of the CI sample and of the solver's CI sample against their budgets in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
 
 A build configuration names its kit, cells, corners, build folder and run budget:
 
@@ -25,7 +27,7 @@ budget = "ci"                                     # a section of config/budget.t
 
 `python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone. Every command that runs ngspice prints its progress to standard error, the runs done of the runs needed, at each tenth of a step.
 
-Every command exits with 0 when it has passed, 1 when a figure of a bench is past its bound, 2 for bad input or a failed run, and 3 when a file or folder cannot be written, with the path named. A bench checks its settings whole before it runs, and replaces its summary and tables only once every run has passed, so a settings error or a failed run leaves the earlier summary and tables as they were.
+Every command exits with 0 when it has passed, 1 when a figure of a bench is past its bound, 2 for bad input or a failed run, 3 when a file or folder cannot be written, with the path named, and 130 when interrupted by SIGINT, which keeps every finished run in the cache. Solver workers end with the command that started them. A bench checks its settings whole before it runs, and replaces its summary and tables only once every run has passed, so a settings error or a failed run leaves the earlier summary and tables as they were.
 
 ## Device bench
 
@@ -41,7 +43,7 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 ## Own solver
 
-A build configuration with the key `solver = "config/solver.toml"` is built by the own solver instead of ngspice. The solver reads each rendered deck of the cell's plain `.cdl` netlist and solves it with backward Euler and Newton on the device tables of the device bench, so `make devices` (or `make ci-devices`) must have run first. Its limits are counts, in `config/solver.toml`. The measurement, retry, cache and Liberty writer are those of the ngspice backend, and signoff judges the library against its own ngspice runs of the same `.cdl` netlists. `python3 -m glimmerdelay throughput --config config/throughput.toml` times the solver against ngspice over the same arc points on one core each, and `python3 -m glimmerdelay report --build BUILD --signoff REPORT --throughput build/throughput/summary.json --out FILE` adds that figure to the library report. The method is in the note Own solver under `doc/`.
+A build configuration with the key `solver = "config/solver.toml"` is built by the own solver instead of ngspice. The solver reads each rendered deck of the cell's plain `.cdl` netlist and solves it with backward Euler and Newton on the device tables of the device bench, so `make devices` (or `make ci-devices`) must have run first. The device bench records the content digests of the model file and the OSDI binary that it swept, and the solver refuses tables whose digests differ from the kit's files, or that do not reach a corner's supply, before any run. Its limits are counts, in `config/solver.toml`, and each worker solves on one thread, as an ngspice run does. The measurement, retry, cache and Liberty writer are those of the ngspice backend, and signoff judges the library against its own ngspice runs of the same `.cdl` netlists. `python3 -m glimmerdelay throughput --config config/throughput.toml` times the solver against ngspice over the same arc points on one core each, and `python3 -m glimmerdelay report --build BUILD --signoff REPORT --throughput build/throughput/summary.json --out FILE` adds that figure to the library report. The method is in the note Own solver under `doc/`.
 
 ## Tools the project needs
 

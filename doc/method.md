@@ -24,7 +24,7 @@ The last crossings are taken because a fast input edge couples through to the ou
 
 Liberty's `slew_derate_from_library` scales a library transition to the time between the slew thresholds. An index slew therefore becomes an input edge whose threshold-to-threshold time is the slew times the derate, and a measured output time is divided by the derate before it is written or used to set the input index. OpenSTA applies the derate the same way, dividing a threshold-to-threshold wire slew by it. The kit's derate is 1, and `tests/test_measure.py` checks both directions on an ideal delay line with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`).
 
-The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer, and then it fails with the folder named.
+The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the first window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer and the same step, and then it fails with the folder named. ngspice takes exactly this largest step on these decks, so a retry whose step grew with its window resolved a fast output edge after a slow input with too few points. XOR2xp5_SL at 0.30 V, A falling at 600 ps into 2.88 fF with B low, gave a fall slew of 70.8 ps at a 24 ps step against 61.1 ps at 0.25 and 0.5 ps (`tests/test_solver_low.py`).
 
 ## Run cache
 

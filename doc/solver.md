@@ -14,9 +14,9 @@ The solver is a second backend of the characteriser. It reads the rendered arc, 
 | `X` | a subcircuit call, flattened with the instance path before every internal node and element |
 | `.include`, `.subckt`, `.ends`, `.model`, `.temp`, `.control`, `.endc`, `.end` | as ngspice |
 
-Any other element, card or parameter, and any line it cannot parse, is an error that names the file and line. The `.model` cards only tell which models exist. Each device takes the table of its model, scaled by nfin, and the tables must be of the corner's process and temperature.
+Any other element, card or parameter, and any line it cannot parse, is an error that names the file and line. A line of the cell's own netlist is named by the kit file and the kit line on which its element starts, with the run folder after it, because the job's `cell.sp` is a rewrite of that file (continuations joined, `M` renamed `N`, `W` dropped). The `.model` cards only tell which models exist. Each device takes the table of its model, scaled by nfin, and the tables must be of the corner's process and temperature.
 
-The control block takes `tran`, `op`, `meas tran`, `alter @source[pwl] = [...]`, `echo` and `print` of op vectors. Anything else is an error with its line. `glimmerdelay/measure.py` evaluates the `meas` lines by ngspice's own rules (crossing count, `last`, the shared `from` of trig and targ, Simpson's rule in `integ`), checked against ngspice on the same samples.
+The control block takes `tran`, `op`, `meas tran`, `alter @source[pwl] = [...]`, `echo` and `print` of op vectors. Anything else is an error with its line. `glimmerdelay/measure.py` evaluates the `meas` lines by ngspice's own rules (crossing count, `last`, the shared `from` of trig and targ, Simpson's rule in `integ`), checked against ngspice on the same samples. On the solver's waveforms `integ` is the sum of each step's closing sample times the part of the step inside the window instead, because a backward Euler source current is the mean current over the step that ends at it, and that sum is the charge the source gave. Simpson's rule over the same samples put the supply charge of a rising output 0.65 to 1.14% high at 40 ps and 5.76 fF, 0.50 V (INVx2_R A, XOR2xp5_SL B), which is 9.7 to 45.7% of its internal energy, since C V^2 of the load is 13 to 40 times that energy.
 
 ## Method
 
@@ -29,6 +29,12 @@ All limits are counts, in `config/solver.toml`:
 - While a source moves, the step is at most its 10-90% time over `steps_per_edge`, and steps land on every PWL corner.
 - A step whose local truncation error at any node that no source drives is above `lte_mv` is refused and shortened, at most `rejections` times in a row. The estimate is h^2 / (h + h_previous) times the change of slope, because backward Euler's error in a 50% time grows as r / ln(1 + r) - 1 with r the step over the time constant.
 - A step where Newton has not converged after `newton` iterations is halved, at most `halvings` times, and then the run fails with its deck and time.
+
+## Tables and workers
+
+The device bench records in its summary the path and SHA-256 of the model file and the OSDI binary it swept. Before any run the solver refuses tables whose digests differ from the kit's files now, a table file that holds another model than the type it is named for, and a corner whose supply lies past the tables' midpoint gate or drain axis. Each message names the files and the command that makes new tables.
+
+Each worker of the pool solves on one thread. The package sets OpenBLAS, OpenMP and MKL to one thread before numpy loads, and a BLAS library that was loaded earlier is set by its own call. With six workers each holding a BLAS pool of every core, the 18-cell library had needed over an hour on eight cores before it ran out of its budget. A worker ignores SIGINT and ends when the process that started it ends, and an interrupted build stops its workers at once and keeps every finished run in the cache.
 
 ## Batches
 
