@@ -594,7 +594,7 @@ The plan's second round changed three parts: the own solver became a second back
      - CI budget. The 0.70 V step was planned at 750 runs and needs 1,853, low corners need about 800 runs an arc, the solver batch at one point a cell needs 600 ngspice runs, and three more signoff configurations follow. At 0.5 s a run the total came to 59 minutes before the solver runs.
      - high
      - Monte Carlo in CI cut to 12 points at 200 samples, and the solver batch against ngspice Monte Carlo on INVx2_R alone in CI. The solver's CI step has its measured run counts in ``config/budget.toml`` (section ``ci_solver``). The Monte Carlo counts are not built yet.
-     - ``glimmer:budget:ci_solver``, ``glimmer:transient:throughput``
+     - ``make bench`` (the solver's CI sample, 85 s of characterisation on two cores in the clean-clone CI of ddd5c5d); ``glimmer:transient:throughput``
    * - 12
      - The unseen supplies (0.325, 0.375, 0.425, 0.50, 0.62 V) were the midpoints of the corner intervals, which the supply refinement runs and may turn into corners, so the gate would test fit points.
      - medium

@@ -167,7 +167,8 @@ def device_tables(devices_path, config=CONFIG):
         raise ConfigError(f"{shown(summary_path)} names no device table; run {again}")
     models, tables, paths = {}, {}, {}
     for name, table_path in named.items():
-        model = types.get(name, {}).get("model") if isinstance(types.get(name), dict) else None
+        entry = types.get(name)
+        model = entry.get("model") if isinstance(entry, dict) else None
         table = devices.Table.load(ROOT / table_path)
         if table.model != model:
             raise ConfigError(f"{table_path} holds the device table of {table.model}, but {shown(summary_path)} "
@@ -307,11 +308,13 @@ def solver_setup(path, spots, config=CONFIG):
             raise ConfigError(f"{shown(path)}: corner {spot.name} is {spot.process} at {spot.temp:g} C, but the "
                               f"device tables of {shown(devices_path)} are {device_settings['process']} at "
                               f"{device_settings['temp']:g} C")
+        # Nodes between the rails give a midpoint gate within +-VDD and |Vds| up to VDD
         for model, table in tables.items():
-            if spot.vdd > min(table.gate[-1], table.drain[-1]):
+            if spot.vdd > min(table.gate[-1], -table.gate[0], table.drain[-1]):
                 raise ConfigError(f"corner {spot.name} at {spot.vdd:g} V lies past the device table "
-                                  f"{shown(paths[model])}, whose midpoint gate reaches {table.gate[-1]:g} V and "
-                                  f"|Vds| {table.drain[-1]:g} V; widen [table] of {shown(devices_path)}")
+                                  f"{shown(paths[model])}, whose midpoint gate spans {table.gate[0]:g} to "
+                                  f"{table.gate[-1]:g} V and |Vds| reaches {table.drain[-1]:g} V; widen [table] of "
+                                  f"{shown(devices_path)}")
     return limits, solver_settings["batch"], tables, paths
 
 

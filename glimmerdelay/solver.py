@@ -124,9 +124,10 @@ class Circuit:
             lengths = np.array([[deck.devices[k].length for k in members] for deck in decks])
             self.groups.append(Group(model, tables[model], terminals, fins, lengths, nodes))
         for deck in decks:
-            if any(abs(deck.temp - group.table.temp) > 0.01 for group in self.groups):
-                raise SolverError(f"the deck is at {deck.temp:g} C and the device tables at "
-                                  f"{self.groups[0].table.temp:g} C")
+            for group in self.groups:
+                if abs(deck.temp - group.table.temp) > 0.01:
+                    raise SolverError(f"the deck is at {deck.temp:g} C and the device tables at "
+                                      f"{group.table.temp:g} C")
 
     def voltages(self, x):
         return np.concatenate([x[:, :len(self.nodes)], np.zeros((len(x), 1))], axis=1)

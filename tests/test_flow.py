@@ -155,7 +155,7 @@ def test_a_supply_past_the_tables_fails_before_any_run(case, vdd, passes):
         assert "over its budget of 0" in done.stderr
     else:
         assert f"corner tt_high at {vdd:g} V lies past the device table" in done.stderr
-        assert "midpoint gate reaches 1.1 V" in done.stderr
+        assert "midpoint gate spans -1.1 to 1.1 V" in done.stderr
 
 
 # EARLIER SUMMARY

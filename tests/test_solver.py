@@ -524,3 +524,14 @@ def test_step_integral_takes_each_sample_over_the_step_it_closes(start, stop, ex
     # The first sample closes no step, so its 9 is never counted
     time, values = np.array([0.0, 1.0, 2.0, 3.0]), np.array([9.0, 1.0, 2.0, 3.0])
     assert measure.step_integral(time, values, start, stop) == pytest.approx(expected, rel=1e-12)
+
+
+def test_a_table_at_another_temperature_is_the_one_named(small_table):
+    import dataclasses
+    tables = {"nmos_rvt": small_table["nmos_rvt"],
+              "pmos_rvt": dataclasses.replace(small_table["nmos_rvt"], model="pmos_rvt", polarity=-1, temp=27.0)}
+    text = ("* inverter\n.temp 25\nvdd vdd 0 0.5\nvss vss 0 0\nva a 0 0\n"
+            "n1 y a vss vss nmos_rvt l=20n nfin=1\nn2 y a vdd vdd pmos_rvt l=20n nfin=1\n"
+            ".model nmos_rvt bsimcmg_va type=1\n.model pmos_rvt bsimcmg_va type=0\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SolverError, match=r"^the deck is at 25 C and the device tables at 27 C$"):
+        solve(text, tables=tables)

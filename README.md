@@ -60,7 +60,7 @@ A build configuration with the key `solver = "config/solver.toml"` is built by t
 
 | Path | Content |
 |---|---|
-| `glimmerdelay/` | kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, the own solver with its netlist reader and measurements, Liberty and Verilog writers, reports, the pending-list check |
+| `glimmerdelay/` | the command line (`cli.py`) and the build steps it calls (`flow.py`), kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, the own solver with its netlist reader and measurements, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
 | `config/` | kit, corners, grids, run budgets, the build configurations of ngspice and of the solver, the solver's limits and throughput points, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |

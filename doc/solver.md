@@ -42,8 +42,12 @@ Runs of one topology (the same elements, nodes, models and command sequence, wit
 
 ## Results
 
-The CI sample (INVx2_R, NAND2xp5_L, XOR2xp5_SL) at 0.50 V, built by `python3 -m glimmerdelay library --config config/ci_solver.toml` at e776870 on 2 workers, needed 2,747 table runs and 770 s. `signoff run signoff/solver.toml` on it gave SIGNOFF PASS: 89 of 89 arcs items, with the worst errors against signoff's ngspice runs of the `.cdl` netlists -0.77% (INVx2_R), -1.54% (NAND2xp5_L) and -1.43% (XOR2xp5_SL). The kit ships no tables at 0.50 V, so signoff's reference check had nothing to compare.
+The CI sample (INVx2_R, NAND2xp5_L, XOR2xp5_SL) at 0.50 V, built by `python3 -m glimmerdelay library --config config/ci_solver.toml` at e776870 on 2 workers, needed 2,747 table runs and 770 s. `signoff run signoff/solver.toml` on it gave SIGNOFF PASS: 89 of 89 arcs items, with the worst errors against signoff's ngspice runs of the `.cdl` netlists -0.77% (INVx2_R), -1.54% (NAND2xp5_L) and -1.43% (XOR2xp5_SL). The kit ships no tables at 0.50 V, so signoff's reference check had nothing to compare. With one thread a worker, the same build needed the same 2,747 table runs and 85.4 s of characterisation on two cores in the clean-clone CI of ddd5c5d (`.ci/run` held to two cores by `taskset`), and `signoff run signoff/solver.toml` again gave SIGNOFF PASS with 89 of 89 arcs items.
+
+All 18 cells at 0.50 V, built by `make solver-library` on a clean clone of ddd5c5d with five workers, needed 315 pre-pass, 54,341 table and 102 leakage runs in 691 s of characterisation. `signoff run signoff/library_solver.toml` gave SIGNOFF PASS with 772 of 772 arcs items, and no cell is left out. The worst delay error of any cell is -2.40% (NAND2xp5_SL) and the worst slew error -1.90% (AOI21xp5_R), at most 48% of the bound. The figures of every cell and the throughput are in `reports/solver_0p50v.md`. The build of e776870, whose six workers each ran a BLAS pool of every core, had needed 26,841 table runs after an hour and stopped at its budget of 30,000 after 1 h 23 min.
 
 Leakage of every input state of the three cells at 0.50 V lies within 0.52% of ngspice on the same decks (one run of a scratch script on the working tree between 97e85a5 and e776870, which the test `test_leakage_of_every_input_state_against_ngspice` repeats with a bound of 2%). With the channel current alone in place of the terminal currents, INVx2_R with A = 0 came out 22.7% low and NAND2xp5_L 5.5% low.
+
+At 40 ps and 5.76 fF, 0.50 V, INVx2_R A and XOR2xp5_SL B in both side states lie within 0.61% of ngspice in delay, 1.16% in transition, 0.05% in pin capacitance, 1.51% in internal energy and 0.31% in supply charge, except the supply charge of XOR2xp5_SL's falling input with A high, a 0.03 fC charge that is 1.94% low. These figures are one run of a scratch script on the working tree just before ddd5c5d, which is not kept. `test_solver_against_ngspice_on_one_inverter_point_at_0p50v`, `test_solver_against_ngspice_on_one_xor_point_at_0p50v` and `test_internal_energy_of_a_rising_output_against_ngspice` hold the same figures to the arc bound of 5% (with the 2 ps floor for times). With the gate charge and its two slopes doubled in the solver, the capacitance comes out about 100% high and the XOR's fall delay 14.9% high, and the tests fail.
 
 Over 36 arc points of XOR2xp5_SL A with B = 0 at 0.50 V (slews 3 to 600 ps, the eight loads of the grid), the solver's delay lay within 0.23% and its slew within 1.25% of ngspice at `lte_mv` = 0.1 (0.16% and 0.88% at 0.05 mV, 0.31% and 1.77% at 0.2 mV), with 22 s for the batch on one core. That run was made by a scratch script on the working tree between 97e85a5 and e776870, with `reltol` 4e-6 as in `config/solver.toml`, and is not kept in the project.
