@@ -7,7 +7,8 @@ ifeq ($(origin WORKERS),command line)
 $(error WORKERS is not read; set GLIMMER_WORKERS=N, which make and python3 -m glimmerdelay both take)
 endif
 
-.PHONY: library devices dma study solver-library test ci-library ci-devices ci-dma ci-study ci-solver install bench
+.PHONY: library devices dma study solver-library test ci-library ci-low ci-devices ci-dma ci-study ci-solver install bench \
+	waveforms transient-study
 
 install: $(VENV)/ready
 
@@ -16,14 +17,34 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+CORNERS := 0p70v 0p55v 0p45v 0p40v 0p35v 0p30v
+LOW := 0p40v 0p35v 0p30v
+
 # MAIN JOB
+# Every corner is signed off and reported, and the job fails afterwards if any corner failed
 library: devices dma study
 	$(PY) -m glimmerdelay library --config config/library.toml
 	$(PY) -m glimmerdelay verilog --build build/library --corner tt_0p70v
+	for corner in $(filter-out 0p70v,$(CORNERS)); do \
+		$(PY) -m glimmerdelay verilog --build build/library --corner tt_$$corner \
+			--out build/library/verilog/tt_$$corner || exit 1; \
+	done
 	$(PY) -m glimmerdelay pending --build build/library
-	signoff run signoff/library.toml; status=$$?; \
-	$(PY) -m glimmerdelay report --build build/library --signoff build/signoff/library/report.json \
-		--out reports/library_0p70v.md; exit $$status
+	status=0; for corner in $(CORNERS); do \
+		signoff run signoff/library_$$corner.toml || status=1; \
+		$(PY) -m glimmerdelay report --build build/library --corner tt_$$corner \
+			--signoff build/signoff/library_$$corner/report.json --out reports/library_$$corner.md || status=1; \
+	done; exit $$status
+
+# Driver waveforms of every corner, into config/waveforms.toml and the signoff configuration of each corner
+waveforms: install
+	for corner in $(CORNERS) 0p50v; do $(PY) -m glimmerdelay waveform --corner tt_$$corner || exit 1; done
+
+# Transient step and abstol of every corner against a reference run, for config/corners.toml
+transient-study: install
+	for corner in $(CORNERS); do \
+		$(PY) -m glimmerdelay transient-study --config config/transient_study.toml --corner tt_$$corner; \
+	done
 
 devices: install
 	$(PY) -m glimmerdelay devices --config config/devices.toml \
@@ -52,6 +73,13 @@ solver-library: devices
 ci-library: install
 	$(PY) -m glimmerdelay library --config config/ci.toml
 
+ci-low: install
+	$(PY) -m glimmerdelay library --config config/ci_low.toml
+	for corner in $(LOW); do \
+		$(PY) -m glimmerdelay verilog --build build/ci_low --corner tt_$$corner --out build/ci_low/verilog/tt_$$corner \
+			|| exit 1; \
+	done
+
 ci-devices: install
 	$(PY) -m glimmerdelay devices --config config/devices.toml
 
@@ -66,14 +94,17 @@ ci-solver: ci-devices
 	$(PY) -m glimmerdelay library --config config/ci_solver.toml
 	$(PY) -m glimmerdelay verilog --build build/ci_solver --corner tt_0p50v --out build/ci_solver/verilog
 
-test: ci-library ci-devices ci-dma ci-study ci-solver
+test: ci-library ci-low ci-devices ci-dma ci-study ci-solver
 	$(PY) -m pytest -q tests
 	$(PY) -m glimmerdelay pending --build build/ci
+	$(PY) -m glimmerdelay pending --build build/ci_low
 	$(PY) -m glimmerdelay pending --build build/ci_solver
 	@echo "signoff/pending:"; cat signoff/pending
 	signoff run signoff/solver.toml
+	for corner in $(LOW); do signoff run signoff/ci_$$corner.toml || exit 1; done
 	signoff run signoff/ci.toml
 
-bench: ci-library ci-solver
+bench: ci-library ci-low ci-solver
 	$(PY) -m glimmerdelay bench --build build/ci
+	$(PY) -m glimmerdelay bench --build build/ci_low
 	$(PY) -m glimmerdelay bench --build build/ci_solver

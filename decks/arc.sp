@@ -2,14 +2,16 @@
 .include {models}
 .include cell.sp
 .temp {temp}
+{options}
 
 * SUPPLY AND SIDE INPUTS
 vdd vdd 0 {vdd}
 vss vss 0 0
 {sides}
 
-* INPUT RAMP
-vin {pin} 0 pwl(0 0 {t_start}p 0 {t_end}p {vdd})
+* INPUT EDGE
+* The corner's driver waveform, scaled to the index slew, leaves its rail at the start.
+vin {pin} 0 pwl({rise_pwl})
 
 xcell {ports} {cell}
 cload y 0 {load}f
@@ -31,7 +33,7 @@ meas tran level_start find v(y) at={t_start}p
 meas tran level_a find v(y) at={t_last}p
 
 * FALLING INPUT
-alter @vin[pwl] = [ 0 {vdd} {t_start_s} {vdd} {t_end_s} 0 ]
+alter @vin[pwl] = [ {fall_pwl} ]
 tran {step}p {t_stop}p 0 {step}p
 meas tran delay_b trig v({pin}) val={v_mid} fall=1 targ v(y) val={v_mid} {edge_b}=last from={t_start}p to={t_last}p
 meas tran slew_b trig v(y) val={v_b_from} {edge_b}=last from={t_start}p to={t_last}p targ v(y) val={v_b_to} {edge_b}=last from={t_start}p to={t_last}p

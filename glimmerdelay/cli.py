@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import devices, dma, flow, liberty, netlist, nldm, pending, solver, variation
+from . import devices, dma, flow, liberty, netlist, nldm, pending, solver, variation, waveform
 from . import kit as kit_module
 from .files import WriteError
 from .flow import CONFIG, ROOT
@@ -37,12 +37,24 @@ def main(argv=None):
     models.add_argument("--build", required=True)
     models.add_argument("--corner", default="tt_0p70v")
     models.add_argument("--out", default=str(ROOT / "verilog"), help="folder of the Verilog models (verilog/)")
+    edge = commands.add_parser("waveform", help="driver waveform of a corner from an INVx2_L chain, into "
+                                                "config/waveforms.toml")
+    edge.add_argument("--corner", required=True)
+    edge.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    edge.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners, grids and waveforms (config/)")
+    study_steps = commands.add_parser("transient-study", help="arc errors at candidate steps and abstol of a corner "
+                                                             "against a reference run")
+    study_steps.add_argument("--config", required=True)
+    study_steps.add_argument("--corner", required=True)
+    study_steps.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    study_steps.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners, grids and waveforms")
     report = commands.add_parser("report", help="short report of a library and its signoff run, or of the "
                                                 "matrix-array study with its plots")
     report.add_argument("--build", help="library build, with --signoff")
     report.add_argument("--signoff", help="signoff report.json of that build")
     report.add_argument("--throughput", help="throughput summary of the solver, for a solver-built library")
     report.add_argument("--study", help="build folder of dma-study")
+    report.add_argument("--corner", help="corner of a build that holds several")
     report.add_argument("--out", required=True)
     bench_command = commands.add_parser("devices", help="device sweeps, look-up tables and thresholds")
     bench_command.add_argument("--config", required=True)
@@ -73,7 +85,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         count = None
-        if arguments.command in ("library", "devices", "dma", "dma-study"):
+        if arguments.command in ("library", "devices", "dma", "dma-study", "waveform", "transient-study"):
             if arguments.workers is not None:
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
@@ -107,6 +119,22 @@ def main(argv=None):
             summary = flow.build_library(arguments.config, count, Path(arguments.settings))
             print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
                               "wall_seconds": summary["wall_seconds"]}))
+        elif arguments.command == "waveform":
+            entry = flow.build_waveform(arguments.corner, count, Path(arguments.settings))
+            print(json.dumps({"corner": arguments.corner, "stage_ps": entry["stage_ps"], "slew_ps": entry["slew_ps"],
+                              "departure": entry["departure"]}))
+        elif arguments.command == "transient-study":
+            summary = flow.transient_study(arguments.config, arguments.corner, count, Path(arguments.settings))
+            for name, figures in summary["figures"].items():
+                worst = figures.get("worst_share")
+                failed = sum("failed" in outcome for outcome in figures["runs"])
+                print(f"transient-study: {name}: {figures['steps_per_window']:g} steps a window, abstol "
+                      f"{figures['abstol']:g}, {figures['seconds']} s, "
+                      + ("reference" if name == "reference" else f"{failed} failed" if worst is None
+                         else f"worst {100 * worst:.1f}% of the bound"))
+            print(f"transient-study: chosen {summary['chosen']}")
+            if summary["chosen"] is None:
+                return 1
         elif arguments.command == "throughput":
             summary = flow.throughput(arguments.config)
             print(json.dumps(summary["figures"]))
@@ -123,7 +151,8 @@ def main(argv=None):
                 raise ConfigError("report needs --build with --signoff for a library, or --study for the "
                                   "matrix-array study")
             else:
-                flow.write_report(arguments.build, arguments.signoff, arguments.out, speed=arguments.throughput)
+                flow.write_report(arguments.build, arguments.signoff, arguments.out, speed=arguments.throughput,
+                                  corner_name=arguments.corner)
         elif arguments.command == "bench":
             over = flow.bench(arguments.build)
             if over:
@@ -145,7 +174,7 @@ def main(argv=None):
         return WRITE_FAILED
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
             pending.PendingError, SpiceError, devices.DeviceError, variation.VariationError,
-            dma.DmaError, netlist.NetlistError, solver.SolverError) as error:
+            dma.DmaError, netlist.NetlistError, solver.SolverError, waveform.WaveformError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,3 +1,5 @@
+import concurrent.futures
+import dataclasses
 import hashlib
 import json
 import math
@@ -14,6 +16,7 @@ from . import kit as kit_module
 from . import arcs as arcs_module
 from . import devices, dma, liberty, netlist, nldm, pending, settings, solver, spice, variation
 from . import report as report_module
+from . import waveform as waveform_module
 from .files import WriteError, read_object, remove, write_whole
 from .settings import ConfigError
 from .spice import Runner
@@ -282,12 +285,57 @@ def build_study(config_path, worker_count=None, config=CONFIG):
 
 
 # LIBRARY
-def corner_of(corners, name, source, corners_path="corners.toml"):
+def corner_of(corners, name, source, corners_path="corners.toml", waveforms_path=None):
+    """A corner with its windows and driver waveform.
+
+    A corner gives its transient window itself, or is scaled_from another corner that does: each flavour's
+    window is then that corner's times the ratio of the flavour's stage delays at the two corners, from the
+    waveform file. Without waveforms_path the corner keeps a straight ramp and needs a window of its own.
+    """
     if name not in corners:
         raise ConfigError(f"{source}: corner {name} is not in {corners_path} (has {', '.join(corners)})")
     entry = corners[name]
-    return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), float(entry["window_ps"]),
-                       float(entry["window_ps_per_ff"]))
+    own = [key for key in ("window_ps", "window_ps_per_ff") if key in entry]
+    if "scaled_from" in entry and own:
+        raise ConfigError(f"{corners_path}: corner {name} has both scaled_from and {own[0]}")
+    if "scaled_from" not in entry and len(own) != 2:
+        raise ConfigError(f"{corners_path}: corner {name} needs window_ps and window_ps_per_ff, or scaled_from")
+    found = read_waveforms(waveforms_path) if waveforms_path is not None else None
+    if "scaled_from" in entry:
+        reference = entry["scaled_from"]
+        if reference not in corners or "window_ps" not in corners[reference]:
+            raise ConfigError(f"{corners_path}: corner {name} is scaled_from {reference}, which is not a corner with "
+                              f"a window of its own")
+        if found is None:
+            raise ConfigError(f"{corners_path}: corner {name} is scaled by stage delays, which need the waveform file")
+        stages = {}
+        for corner in (name, reference):
+            stages[corner] = waveform_entry(found, corner, waveforms_path)["stage_ps"]
+        flavours = [flavour for flavour in stages[name] if flavour in stages[reference]]
+        if not flavours:
+            raise ConfigError(f"{shown(waveforms_path)}: corners {name} and {reference} share no flavour")
+        windows = {flavour: (corners[reference]["window_ps"] * stages[name][flavour] / stages[reference][flavour],
+                             corners[reference]["window_ps_per_ff"] * stages[name][flavour] / stages[reference][flavour])
+                   for flavour in flavours}
+    else:
+        windows = {"*": (float(entry["window_ps"]), float(entry["window_ps_per_ff"]))}
+    points = waveform_entry(found, name, waveforms_path)["points"] if found is not None else nldm.RAMP
+    return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), windows,
+                       [list(point) for point in points], entry.get("abstol"), entry.get("steps_per_window"))
+
+
+def read_waveforms(path):
+    try:
+        return waveform_module.read(path)
+    except waveform_module.WaveformError as error:
+        raise ConfigError(str(error)) from None
+
+
+def waveform_entry(found, name, path):
+    if name not in found:
+        raise ConfigError(f"{shown(path)} has no driver waveform of corner {name}; run python3 -m glimmerdelay "
+                          f"waveform --corner {name}")
+    return found[name]
 
 
 def solver_setup(path, spots, config=CONFIG):
@@ -326,7 +374,8 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     if build_settings["budget"] not in budgets:
         raise ConfigError(f"{config_path}: budget {build_settings['budget']} is not in {Path(config) / 'budget.toml'} "
                           f"(has {', '.join(budgets)})")
-    spots = [corner_of(corners, name, config_path, Path(config) / "corners.toml") for name in build_settings["corners"]]
+    spots = [corner_of(corners, name, config_path, Path(config) / "corners.toml", Path(config) / "waveforms.toml")
+             for name in build_settings["corners"]]
 
     kit = kit_module.load(build_settings["kit"], config)
     cells = [kit.cell(request, flavour) for request, flavour in requests(build_settings)]
@@ -350,17 +399,20 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     summary = {"config": shown(config_path), "settings": shown(config), "command": command, "corners": {}}
 
     source = f"{shown(Path(config) / 'budget.toml')}: {build_settings['budget']}"
+    # Each step's budget holds at every corner by itself
+    budget = {f"{step}/{spot.name}": count for step, count in budgets[build_settings["budget"]].items()
+              for spot in spots}
     plain = "solver" in build_settings
     if plain:
         solver_path = ROOT / build_settings["solver"]
         limits, batch, tables, paths = solver_setup(solver_path, spots, config)
-        runner = solver.SolverRunner(build, tables, paths, limits, batch, budgets[build_settings["budget"]],
-                                     workers=worker_count, source=source)
+        runner = solver.SolverRunner(build, tables, paths, limits, batch, budget, workers=worker_count,
+                                     source=source)
         summary["solver"] = shown(solver_path)
         origin = (f"by its own transient solver ({shown(solver_path)}) on the device tables "
                   f"{', '.join(shown(path) for _, path in sorted(paths.items()))}")
     else:
-        runner = Runner(build, kit.osdi(), budgets[build_settings["budget"]], workers=worker_count, source=source)
+        runner = Runner(build, kit.osdi(), budget, workers=worker_count, source=source)
         origin = "from its own ngspice runs"
 
     # A summary of an earlier build would be read beside this build's Liberty if it stopped part way. It goes
@@ -375,12 +427,12 @@ def build_library(config_path, worker_count=None, config=CONFIG):
         path = build / "lib" / spot.name / f"{name}.lib"
         areas = {cell.name: kit.area(cell) for cell in cells}
         liberty.write(path, name, spot, first, results, areas, command, origin)
-        summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path)
+        summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path, spot)
     summary["runs_needed"] = runner.needed
     summary["runs_simulated"] = runner.simulated
     summary["step_seconds"] = runner.seconds
     summary["budget_name"] = build_settings["budget"]
-    summary["budget"] = budgets[build_settings["budget"]]
+    summary["budget"] = budget
     summary["workers"] = runner.workers
     summary["wall_seconds"] = round(time.time() - started, 1)
     summary["substitutions"] = [cell.note for cell in cells if cell.note]
@@ -389,7 +441,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     return summary
 
 
-def corner_summary(results, slews, loads, coverage, path):
+def corner_summary(results, slews, loads, coverage, path, spot):
     cells = {}
     for result in results:
         worst = {}
@@ -409,7 +461,9 @@ def corner_summary(results, slews, loads, coverage, path):
             "largest": worst,
             "specify": nldm.specify_delays(result),
         }
-    return {"liberty": shown(path), "slews": slews, "loads": loads, "coverage": coverage, "cells": cells}
+    return {"liberty": shown(path), "slews": slews, "loads": loads, "coverage": coverage, "cells": cells,
+            "vdd": spot.vdd, "windows": {flavour: list(pair) for flavour, pair in spot.windows.items()},
+            "waveform": spot.waveform, "abstol": spot.abstol, "steps_per_window": spot.steps_per_window}
 
 
 def read_summary(build):
@@ -424,6 +478,176 @@ def read_summary(build):
     return summary
 
 
+# DRIVER WAVEFORM
+def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder=ROOT / "signoff"):
+    """Driver waveform and stage delays of a corner, written into the corner's entry of the waveform file.
+
+    A coarse run of each flavour's chain on a guessed stage delay sizes a fine run on the measured one. The
+    waveform is the input edge of the fifth stage of the chain of the waveform's flavour.
+    """
+    config = Path(config)
+    corners = settings.read(config / "corners.toml", "corners")
+    grids = settings.read(config / "grids.toml", "grids")
+    if "waveform" not in grids:
+        raise ConfigError(f"{shown(config / 'grids.toml')} has no [waveform] table of chain settings")
+    rule = grids["waveform"]
+    spot = corner_of(corners, corner_name, "--corner", config / "corners.toml", None) \
+        if "scaled_from" not in corners.get(corner_name, {}) else None
+    if spot is None:
+        entry = corners[corner_name]
+        spot = nldm.Corner(corner_name, entry["process"], float(entry["vdd"]), float(entry["temp"]), {})
+    kit = kit_module.load(rule["kit"], config)
+    flavours = list(rule["flavours"])
+    if rule["flavour"] not in flavours:
+        raise ConfigError(f"{shown(config / 'grids.toml')}: waveform flavour {rule['flavour']} is not in its flavours")
+    path = config / "waveforms.toml"
+    if path.exists():
+        read_waveforms(path)
+    build = ROOT / rule["build"]
+    runner = Runner(build, kit.osdi(), {f"{step}/{spot.name}": 2 * len(flavours) for step in ("coarse", "fine")},
+                    workers=worker_count, source=f"{shown(config / 'grids.toml')}: waveform")
+    started, state = time.time(), git_state()
+
+    def jobs(stages, steps, start):
+        return [waveform_module.chain_job(kit, spot, flavour, stages[flavour], start * stages[flavour], steps,
+                                          rule["stages_per_edge"], rule["abstol"]) for flavour in flavours]
+
+    guess = {flavour: rule["guess_stage_ps"] for flavour in flavours}
+    coarse = runner.run(f"coarse/{spot.name}", [job for job, _ in jobs(guess, rule["coarse_steps_per_stage"],
+                                                                        rule["start_stages"])])
+    stages = {flavour: (values["stage_rise"] + values["stage_fall"]) / 2 * 1e12
+              for flavour, values in zip(flavours, coarse)}
+    chosen = jobs(stages, rule["steps_per_stage"], rule["start_stages"])
+    fine = runner.run(f"fine/{spot.name}", [job for job, _ in chosen])
+    edges = {}
+    for flavour, (job, t_rise), values in zip(flavours, chosen, fine):
+        times, volts = values["edge.txt"][:, 0], values["edge.txt"][:, 1]
+        half = (times[-1] + times[0]) / 2
+        try:
+            rise = waveform_module.edge_times(times[times < half], volts[times < half], spot.vdd, True)
+            fall = waveform_module.edge_times(times[times >= half], volts[times >= half], spot.vdd, False)
+        except waveform_module.WaveformError as error:
+            raise waveform_module.WaveformError(f"{job.name}: {error}") from None
+        edges[flavour] = (rise, fall)
+    rise, fall = edges[rule["flavour"]]
+    points, departure = waveform_module.shape(rise, fall)
+    lower, upper = waveform_module.LEVELS.index(0.1), waveform_module.LEVELS.index(0.9)
+    slew = ((rise[upper] - rise[lower]) + (fall[upper] - fall[lower])) / 2 * 1e12
+    command = f"python3 -m glimmerdelay waveform --corner {corner_name}"
+    if config.resolve() != CONFIG:
+        command += f" --settings {config.as_posix()}"
+    entry = {
+        "command": command,
+        "commit": state["commit"] + (" with changes" if state["changed"] else "") if state else "outside git",
+        "stage_ps": {flavour: round((values["stage_rise"] + values["stage_fall"]) / 2 * 1e12, 3)
+                     for flavour, values in zip(flavours, fine)},
+        "slew_ps": round(slew, 3),
+        "departure": departure,
+        "points": points,
+    }
+    waveform_module.write(path, corner_name, entry)
+    declared = waveform_module.declare(signoff_folder, corner_name, points, command)
+    summary = {"corner": corner_name, "entry": entry, "declared": [shown(path) for path in declared],
+               "runs_needed": runner.needed,
+               "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
+               "wall_seconds": round(time.time() - started, 1),
+               "edges": {flavour: {"rise": rise_times, "fall": fall_times}
+                         for flavour, (rise_times, fall_times) in edges.items()}}
+    write_whole(build / f"{corner_name}.json", json.dumps(summary, indent=1))
+    return entry
+
+
+# TRANSIENT SETTINGS
+def transient_study(config_path, corner_name, worker_count=None, config=CONFIG):
+    """Delay and slew of hard arc points at each candidate step and abstol against a reference run of the corner.
+
+    A candidate's error is its worst distance from the reference as a share of the arc bound. A run that stalls
+    past the study's hung limit or fails marks its candidate failed and is kept in the study, not retried.
+    """
+    config = Path(config)
+    study = settings.read(config_path, "transient_study")
+    corners = settings.read(config / "corners.toml", "corners")
+    grids = settings.read(config / "grids.toml", "grids")
+    spot = corner_of(corners, corner_name, "--corner", config / "corners.toml", config / "waveforms.toml")
+    stages = waveform_entry(read_waveforms(config / "waveforms.toml"), corner_name,
+                            config / "waveforms.toml")["stage_ps"]
+    kit = kit_module.load(study["kit"], config)
+    settings_list = [("reference", study["reference"])] + [(f"candidate{index}", entry) for index, entry
+                                                            in enumerate(study["candidates"], 1)]
+    build = ROOT / study["build"]
+    points = []
+    for point in study["point"]:
+        (request, flavour), = requests({"cells": [point["cell"]]})
+        cell = kit.cell(request, flavour)
+        if flavour not in stages:
+            raise ConfigError(f"{shown(config_path)}: the waveform file has no stage delay of flavour {flavour}")
+        arcs = [arc for arc in arcs_module.derive(cell.function, cell.inputs) if arc.pin == point["pin"]]
+        if not arcs:
+            raise ConfigError(f"{shown(config_path)}: {cell.name} has no arc from pin {point['pin']}")
+        for state in arcs[0].states:
+            points.append((cell, arcs[0], state, point["stages"] * stages[flavour], point["load_ff"]))
+    runner = Runner(build, kit.osdi(), {f"{name}/{corner_name}": len(points) for name, _ in settings_list},
+                    workers=worker_count, source=shown(config_path), hung_seconds=study["hung_seconds"])
+    started, state = time.time(), git_state()
+    figures = {}
+    for name, entry in settings_list:
+        corner = dataclasses.replace(spot, abstol=entry["abstol"], steps_per_window=entry["steps_per_window"])
+        characteriser = nldm.Characteriser(kit, corner, runner, grids)
+        jobs = [characteriser.arc_job(cell, arc, side, slew, load) for cell, arc, side, slew, load in points]
+        step = f"{name}/{corner_name}"
+        runner.admit(step, jobs)
+        begun = time.time()
+        outcomes = []
+        with concurrent.futures.ThreadPoolExecutor(runner.workers) as pool:
+            for job, future in zip(jobs, [pool.submit(runner.one, step, job) for job in jobs]):
+                try:
+                    values = future.result()
+                except spice.SpiceError as error:
+                    outcomes.append({"job": job.name, "failed": str(error)})
+                    continue
+                outcomes.append({"job": job.name, **{key: values[key] * 1e12 for key in
+                                                     ("delay_a", "delay_b", "slew_a", "slew_b")}})
+                runner.report(step, len(outcomes), len(jobs))
+        figures[name] = {**entry, "seconds": round(time.time() - begun, 1), "runs": outcomes}
+    chosen = choose_transient(figures, [name for name, _ in settings_list[1:]], grids["arc"], study["share"])
+    summary = {"command": f"python3 -m glimmerdelay transient-study --config {Path(config_path).as_posix()} "
+                          f"--corner {corner_name}",
+               "corner": corner_name, "share": study["share"], "figures": figures,
+               "chosen": chosen, "commit": state,
+               "wall_seconds": round(time.time() - started, 1)}
+    write_whole(build / f"{corner_name}.json", json.dumps(summary, indent=1))
+    return summary
+
+
+def choose_transient(figures, names, tolerance, share):
+    """The first candidate whose worst error against the reference is within share of the arc bound.
+
+    Each candidate gains worst_share, or None where one of its runs failed. A failed reference run is an error.
+    """
+    reference = figures["reference"]["runs"]
+    failed = [outcome for outcome in reference if "failed" in outcome]
+    if failed:
+        raise ConfigError(f"the reference run of {failed[0]['job']} failed: {failed[0]['failed']}")
+    chosen = None
+    for name in names:
+        runs = figures[name]["runs"]
+        if len(runs) != len(reference) or any(a["job"].split("/", 1)[1] != b["job"].split("/", 1)[1]
+                                              for a, b in zip(runs, reference)):
+            raise ConfigError(f"candidate {name} did not run the reference's points")
+        worst = 0.0
+        for outcome, expected in zip(runs, reference):
+            if "failed" in outcome:
+                worst = None
+                break
+            for key in ("delay_a", "delay_b", "slew_a", "slew_b"):
+                bound = max(tolerance["percent"] / 100 * abs(expected[key]), tolerance["ps"])
+                worst = max(worst, abs(outcome[key] - expected[key]) / bound)
+        figures[name]["worst_share"] = worst
+        if chosen is None and worst is not None and worst <= share:
+            chosen = name
+    return chosen
+
+
 # SOLVER THROUGHPUT
 def throughput(config_path, config=CONFIG):
     """Seconds per arc point of the solver against ngspice over the same points of one arc, one core each.
@@ -434,7 +658,8 @@ def throughput(config_path, config=CONFIG):
     speed = settings.read(config_path, "throughput")
     corners = settings.read(Path(config) / "corners.toml", "corners")
     grids = settings.read(Path(config) / "grids.toml", "grids")
-    spot = corner_of(corners, speed["corner"], shown(config_path), Path(config) / "corners.toml")
+    spot = corner_of(corners, speed["corner"], shown(config_path), Path(config) / "corners.toml",
+                     Path(config) / "waveforms.toml")
     limits, _, tables, _ = solver_setup(ROOT / speed["solver"], [spot], config)
     kit = kit_module.load(speed["kit"], config)
     (request, flavour), = requests({"cells": [speed["cell"]]})
@@ -570,8 +795,17 @@ def throughput_lines(path):
     return lines
 
 
-def write_report(build, signoff_report, out, config=CONFIG, speed=None):
+def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_name=None):
+    """Short report of one corner of a build against its signoff run; the only corner where corner_name is None."""
     summary = read_summary(build)
+    if corner_name is None:
+        if len(summary["corners"]) != 1:
+            raise ConfigError(f"{ROOT / build / 'summary.json'} holds corners {', '.join(summary['corners'])}; "
+                              f"name one with --corner")
+        corner_name = next(iter(summary["corners"]))
+    if corner_name not in summary["corners"]:
+        raise ConfigError(f"{ROOT / build / 'summary.json'} has no corner {corner_name} (has "
+                          f"{', '.join(summary['corners'])})")
     report = read_object(signoff_report, ConfigError)
     if "arcs" not in report.get("checks", {}) or "verdict" not in report:
         raise ConfigError(f"{signoff_report} has no verdict or no arcs check")
@@ -586,7 +820,7 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None):
         built = f"Built at commit {state['commit']}."
     bound = f"{tolerance['percent']:g}% or {tolerance['ps']:g} ps"
     lines = [
-        f"# Library at {', '.join(summary['corners'])}",
+        f"# Library at {corner_name}",
         "",
         f"Made by `{summary['command']}` and `signoff run {report.get('name')}`. {built}",
         "This file is written by `python3 -m glimmerdelay report`.",
@@ -606,7 +840,7 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None):
               "of those runs, which is zero inside it. The States column gives the most side states of any arc of the cell.",
               "", "| Cell | Items | States | Worst delay error (%) | Worst slew error (%) | "
               "Largest share of the bound (%) | Slew points | Load points |", "|---|---|---|---|---|---|---|---|"]
-    for corner in summary["corners"].values():
+    for corner in [summary["corners"][corner_name]]:
         for cell, entry in corner["cells"].items():
             if cell not in worst:
                 raise ConfigError(f"{signoff_report} has no arcs item of {cell}")
@@ -617,7 +851,7 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None):
                          f"{len(entry['loads'])} |")
     noun = "Solver" if "solver" in summary else "ngspice"
     lines += ["", f"| Step | {noun} runs needed | Simulated | Budget | Wall seconds |", "|---|---|---|---|---|"]
-    for step in STEPS:
+    for step in (f"{kind}/{corner_name}" for kind in STEPS):
         figures = [summary[key].get(step) for key in ("runs_needed", "runs_simulated", "budget", "step_seconds")]
         if any(figure is None for figure in figures):
             raise ConfigError(f"{ROOT / build / 'summary.json'} has no run count, budget or time of step {step}")
@@ -631,7 +865,7 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None):
         lines += [f"- {note}" for note in summary["substitutions"]]
     else:
         lines.append("Every requested drive is in the kit, so no cell stands in for another.")
-    misses = [(cell, miss) for corner in summary["corners"].values() for cell, entry in corner["cells"].items()
+    misses = [(cell, miss) for cell, entry in summary["corners"][corner_name]["cells"].items()
               for miss in entry["misses"]]
     lines.append("")
     if misses:

@@ -5,9 +5,17 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import kit as kit_module
+from . import waveform as waveform_module
 from .spice import Job, MeasureMissing, render
 
 class CharacterisationError(Exception):
+    pass
+
+
+RAMP = [[0.0, 0.0], [1.0, 1.0]]
+
+
+class FunctionalFailure(CharacterisationError):
     pass
 
 
@@ -17,8 +25,19 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    window_ps: float
-    window_ps_per_ff: float
+    windows: dict                       # flavour -> (window_ps, window_ps_per_ff)
+    waveform: list = field(default_factory=lambda: [list(point) for point in RAMP])
+    abstol: float | None = None         # ngspice's default where None
+    steps_per_window: float | None = None
+
+    def window(self, flavour):
+        """Window and window per fF of a flavour; a window under "*" serves every flavour."""
+        if flavour not in self.windows and "*" in self.windows:
+            return self.windows["*"]
+        if flavour not in self.windows:
+            raise CharacterisationError(f"corner {self.name} has no transient window for flavour {flavour} "
+                                        f"(has {', '.join(self.windows)})")
+        return self.windows[flavour]
 
 
 @dataclass
@@ -92,8 +111,9 @@ def transition_ps(seconds, derate):
     return ps(seconds) / derate
 
 
-def window_ps(corner, slew_ramp, load):
-    return 2.0 * slew_ramp + corner.window_ps + corner.window_ps_per_ff * load
+def window_ps(corner, flavour, slew_ramp, load):
+    base, per_ff = corner.window(flavour)
+    return 2.0 * slew_ramp + base + per_ff * load
 
 
 class Characteriser:
@@ -117,27 +137,33 @@ class Characteriser:
         header = self.kit.header(cell.flavour)
         share = thresholds(header)
         vdd = self.corner.vdd
+        lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
         ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
-        low, high = share["slew_lower_threshold_pct_rise"] * vdd, share["slew_upper_threshold_pct_rise"] * vdd
+        edge = waveform_module.scaled(self.corner.waveform, slew * header["slew_derate_from_library"], lower, upper)
+        low, high = lower * vdd, upper * vdd
         edge_a, edge_b = ("rise", "fall") if state.positive else ("fall", "rise")
         sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in state.values)
-        label = f"{cell.name}/{arc.pin}/{state.label()}/{slew:g}ps/{load:g}fF"
+        label = f"{self.corner.name}/{cell.name}/{arc.pin}/{state.label()}/{slew:g}ps/{load:g}fF"
+        steps = self.corner.steps_per_window or self.timing["steps_per_window"]
+        options = f".options abstol={self.corner.abstol:g}" if self.corner.abstol else ""
 
         def make(scale):
-            window = window_ps(self.corner, ramp, load) * scale
+            window = window_ps(self.corner, cell.flavour, ramp, load) * scale
             t_start = self.timing["settle_ps"]
-            t_end = t_start + ramp
+            t_end = t_start + edge[-1][0]
             t_last = t_end + window
             # A retry keeps the step of its first window, because ngspice takes exactly this largest step on these
             # decks, and a longer one leaves a fast output edge after a slow input with too few points
-            first = window_ps(self.corner, ramp, load)
-            step = min(ramp / self.timing["steps_per_ramp"], first / self.timing["steps_per_window"])
+            first = window_ps(self.corner, cell.flavour, ramp, load)
+            step = min(ramp / self.timing["steps_per_ramp"], first / steps)
             return render(
-                "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd,
+                "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd, options=options,
                 sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
-                t_start=fmt(t_start), t_end=fmt(t_end), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0),
+                rise_pwl=pwl_text(waveform_module.pwl(edge, vdd, t_start, True)),
+                fall_pwl=pwl_text(waveform_module.pwl(edge, vdd, t_start, False)),
+                t_start=fmt(t_start), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0),
                 t_idle=fmt(t_start / 2), step=fmt(step),
-                t_start_s=fmt(t_start * 1e-12), t_end_s=fmt(t_end * 1e-12), window_s=fmt((t_last - t_start) * 1e-12),
+                t_start_s=fmt(t_start * 1e-12), window_s=fmt((t_last - t_start) * 1e-12),
                 v_mid=fmt(share["input_threshold_pct_rise"] * vdd), edge_a=edge_a, edge_b=edge_b,
                 v_a_from=fmt(low if edge_a == "rise" else high), v_a_to=fmt(high if edge_a == "rise" else low),
                 v_b_from=fmt(low if edge_b == "rise" else high), v_b_to=fmt(high if edge_b == "rise" else low),
@@ -148,7 +174,8 @@ class Characteriser:
             for name, rail in (("level_start", vdd - rail_a), ("level_a", rail_a), ("level_b_start", rail_a),
                                ("level_b", vdd - rail_a)):
                 if abs(values[name] - rail) > self.timing["rail_share"] * vdd:
-                    raise MeasureMissing(f"{label}: {name} is {values[name]:.4f} V, not settled at {rail} V")
+                    raise MeasureMissing(f"{label}: the output is {values[name]:.4f} V at {name}, short of the rail at "
+                                         f"{rail:g} V")
 
         expected = [f"{kind}_{edge}" for kind in ("delay", "slew", "charge_vdd", "charge_in", "idle", "cross", "window")
                     for edge in "ab"]
@@ -166,31 +193,42 @@ class Characteriser:
         return Job(label, lambda scale: text, expected, {"cell.sp": self.kit.netlist(cell, self.plain)}, retry=False)
 
     # PRE-PASS
+    def step(self, kind):
+        """Runner step of a kind of run at this corner, so budgets, progress and run folders go by corner."""
+        return f"{kind}/{self.corner.name}"
+
     def prepass(self, cells):
-        """Output slews at each cell's smallest and largest load, at two probe slews and at the candidate last index."""
+        """Smallest and largest output slew of each flavour at its cells' smallest and largest load.
+
+        Each flavour is probed at two slews scaled by its own window, and once more at its candidate last index.
+        """
         rule = self.grids["slew"]
-        probes = [p * self.corner.window_ps / rule["probe_window_ps"] for p in rule["probe_ps"]]
         arcs = [(cell, arc, state) for cell in cells for arc in arcs_module.derive(cell.function, cell.inputs)
                 for state in arc.states]
         jobs = []
         for cell, arc, state in arcs:
             loads = self.loads(cell)
-            for slew in probes:
+            base = self.corner.window(cell.flavour)[0]
+            for slew in (probe * base / rule["probe_window_ps"] for probe in rule["probe_ps"]):
                 for load in (loads[0], loads[-1]):
                     jobs.append((load == loads[0], cell, self.arc_job(cell, arc, state, slew, load)))
-        results = self.runner.run("prepass", [job for _, _, job in jobs])
-        slews = [(first, transition_ps(v[k], self.derate(cell))) for (first, cell, _), v in zip(jobs, results)
-                 for k in ("slew_a", "slew_b")]
-        smallest = min(slew for first, slew in slews if first)
-        largest = max(slew for first, slew in slews if not first)
+        results = self.runner.run(self.step("prepass"), [job for _, _, job in jobs])
+        found = {}
+        for (first, cell, _), values in zip(jobs, results):
+            for key in ("slew_a", "slew_b"):
+                found.setdefault(cell.flavour, []).append((first, transition_ps(values[key], self.derate(cell))))
+        ends = {flavour: (min(slew for first, slew in slews if first), max(slew for first, slew in slews if not first))
+                for flavour, slews in found.items()}
 
         # Output slew at the largest load still grows with the input slew, so probe once more at the last index
-        last = self.slew_index(smallest, largest)[-1]
-        again = [self.arc_job(cell, arc, state, last, self.loads(cell)[-1]) for cell, arc, state in arcs]
-        results = self.runner.run("prepass", again)
-        largest = max([largest] + [transition_ps(v[k], self.derate(cell)) for (cell, _, _), v in zip(arcs, results)
-                                   for k in ("slew_a", "slew_b")])
-        return smallest, largest
+        again = [self.arc_job(cell, arc, state, self.slew_index(*ends[cell.flavour])[-1], self.loads(cell)[-1])
+                 for cell, arc, state in arcs]
+        results = self.runner.run(self.step("prepass"), again)
+        for (cell, _, _), values in zip(arcs, results):
+            smallest, largest = ends[cell.flavour]
+            largest = max([largest] + [transition_ps(values[key], self.derate(cell)) for key in ("slew_a", "slew_b")])
+            ends[cell.flavour] = (smallest, largest)
+        return ends
 
     def slew_index(self, smallest, largest):
         rule = self.grids["slew"]
@@ -199,9 +237,10 @@ class Characteriser:
         return geometric(first, last, rule["ratio"])
 
     # TABLES
-    def characterise(self, cells, slews):
-        results = [CellResult(cell, arcs_module.derive(cell.function, cell.inputs), list(slews), self.loads(cell),
-                              self.loads(cell)) for cell in cells]
+    def characterise(self, cells, indices):
+        """Tables of the cells, each starting from the input index of its flavour and refined at cell centres."""
+        results = [CellResult(cell, arcs_module.derive(cell.function, cell.inputs), list(indices[cell.flavour]),
+                              self.loads(cell), self.loads(cell)) for cell in cells]
         runs = {}
         rounds = self.grids["refine"]["rounds"]
         for round_index in range(rounds + 1):
@@ -234,26 +273,35 @@ class Characteriser:
         return results
 
     def tables(self, cells):
-        """Tables of every cell on an input index that spans every output slew of the corner's Liberty.
+        """Tables of every cell on an input index of its flavour that spans every output slew of that flavour.
 
-        The index is set from the pre-pass and widened to the tables' own output slews at most
+        Each flavour's index is set from the pre-pass and widened to its tables' own output slews at most
         widen_rounds times, after which an output slew outside it is an error.
         """
-        smallest, largest = self.prepass(cells)
-        slews = self.slew_index(smallest, largest)
-        results = self.characterise(cells, slews)
-        coverage = index_coverage(results)
+        ends = self.prepass(cells)
+        indices = {flavour: self.slew_index(*pair) for flavour, pair in ends.items()}
+        results = self.characterise(cells, indices)
+        coverage = flavour_coverage(results)
         for _ in range(self.grids["slew"]["widen_rounds"]):
-            if coverage["inside"]:
+            outside = [flavour for flavour, figures in coverage.items() if not figures["inside"]]
+            if not outside:
                 break
-            slews = self.slew_index(min(smallest, coverage["smallest"]), max(largest, coverage["largest"]))
-            results = self.characterise(cells, slews)
-            coverage = index_coverage(results)
-        if not coverage["inside"]:
-            raise CharacterisationError(
-                f"{self.corner.name}: output slews {coverage['smallest']:.3g} to {coverage['largest']:.3g} ps "
-                f"lie outside an input index of {coverage['first']:.3g} to {coverage['last']:.3g} ps")
-        return results, slews, coverage
+            for flavour in outside:
+                smallest, largest = ends[flavour]
+                indices[flavour] = self.slew_index(min(smallest, coverage[flavour]["smallest"]),
+                                                   max(largest, coverage[flavour]["largest"]))
+            kept = [result for result in results if result.cell.flavour not in outside]
+            again = self.characterise([cell for cell in cells if cell.flavour in outside], indices)
+            order = {cell.name: index for index, cell in enumerate(cells)}
+            results = sorted(kept + again, key=lambda result: order[result.cell.name])
+            coverage = flavour_coverage(results)
+        for flavour, figures in coverage.items():
+            if not figures["inside"]:
+                raise CharacterisationError(
+                    f"{self.corner.name}: output slews of flavour {flavour} {figures['smallest']:.3g} to "
+                    f"{figures['largest']:.3g} ps lie outside its input index of {figures['first']:.3g} to "
+                    f"{figures['last']:.3g} ps")
+        return results, indices, coverage
 
     def loads(self, cell):
         """The x1 load index, halved for drives below x1 and doubled for each doubling above."""
@@ -276,7 +324,7 @@ class Characteriser:
                         key = run_key(result, arc, state, slew, load)
                         if key not in runs:
                             wanted.append((key, self.arc_job(result.cell, arc, state, slew, load)))
-        values = self.runner.run("tables", [job for _, job in wanted])
+        values = self.runner.run(self.step("tables"), [job for _, job in wanted])
         for (key, _), value in zip(wanted, values):
             runs[key] = value
 
@@ -353,10 +401,18 @@ class Characteriser:
         for result in results:
             for inputs in arcs_module.input_states(result.cell.inputs):
                 wanted.append((result, inputs, self.leakage_job(result.cell, inputs)))
-        values = self.runner.run("leakage", [job for _, _, job in wanted])
+        values = self.runner.run(self.step("leakage"), [job for _, _, job in wanted])
         for (result, inputs, _), value in zip(wanted, values):
             when = " & ".join((pin if level else f"!{pin}") for pin, level in inputs.items())
             result.leakage[when] = leakage_pw(value["i(vdd)"], self.corner.vdd)
+
+
+def flavour_coverage(results):
+    """Index coverage of each flavour's cells, by flavour."""
+    flavours = {}
+    for result in results:
+        flavours.setdefault(result.cell.flavour, []).append(result)
+    return {flavour: index_coverage(members) for flavour, members in flavours.items()}
 
 
 def index_coverage(results):
@@ -397,6 +453,10 @@ def ps(seconds):
 
 def fmt(number):
     return f"{number:.6g}"
+
+
+def pwl_text(pairs):
+    return " ".join(f"{fmt(time)} {fmt(volts)}" for time, volts in pairs)
 
 
 def supply_energy_fj(value, edge, vdd):

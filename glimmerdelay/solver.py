@@ -707,10 +707,12 @@ class SolverRunner(spice.Runner):
                         results[index] = values
                         self.tick(step)
                         continue
-                except spice.MeasureMissing:
+                except spice.MeasureMissing as error:
                     if job.retry and scale == 1.0:
                         retry.append(index)
                         continue
+                    if job.retry:
+                        raise spice.extended(job, error) from None
                     raise
             wanted.append((index, deck, folder))
 
@@ -755,11 +757,13 @@ class SolverRunner(spice.Runner):
                             values = spice.parse(output, job.expected, work)
                             if job.check is not None:
                                 job.check(values)
-                        except spice.MeasureMissing:
+                        except spice.MeasureMissing as error:
                             if job.retry and scale == 1.0:
                                 retry.append(index)
                                 shutil.rmtree(work, ignore_errors=True)
                                 continue
+                            if job.retry:
+                                raise spice.extended(job, error) from None
                             raise
                         write_whole(work / "values.json", json.dumps(values))
                         self.settle(work, folder, job)

@@ -53,6 +53,11 @@ class BudgetError(SpiceError):
     pass
 
 
+def extended(job, error):
+    """The failure of a run whose retry in the longer window missed too, naming the job's label."""
+    return MeasureMissing(f"{job.name}: no result in a window {RETRY_WINDOW:g} times longer either ({error})")
+
+
 def render(template, **fields):
     """Deck text from a template in decks/; every {field} must be given and used."""
     path = DECKS / template
@@ -158,8 +163,10 @@ class Runner:
 
     noun = "ngspice"
 
-    def __init__(self, build, osdi, budget, workers=None, executable="ngspice", source=None):
+    def __init__(self, build, osdi, budget, workers=None, executable="ngspice", source=None,
+                 hung_seconds=HUNG_SECONDS):
         self.build = Path(build)
+        self.hung_seconds = hung_seconds
         self.osdi = osdi
         self.budget = dict(budget)
         self.source = source        # file and table of the budget, such as config/dma.toml: budget
@@ -228,7 +235,10 @@ class Runner:
         except MeasureMissing:
             if not job.retry:
                 raise
+        try:
             return self.attempt(step, job, RETRY_WINDOW)
+        except MeasureMissing as error:
+            raise extended(job, error) from None
 
     # CACHE KEY
     def scan(self, path):
@@ -373,10 +383,10 @@ class Runner:
         try:
             process = subprocess.run(
                 [self.executable, "-b", "deck.sp"], cwd=work, capture_output=True, stdin=subprocess.DEVNULL,
-                text=True, timeout=HUNG_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"},
+                text=True, timeout=self.hung_seconds, env={**os.environ, "OMP_NUM_THREADS": "1"},
             )
         except subprocess.TimeoutExpired:
-            raise SpiceError(f"{work}: ngspice hung past {HUNG_SECONDS} s") from None
+            raise SpiceError(f"{work}: ngspice hung past {self.hung_seconds:g} s") from None
         except FileNotFoundError:
             raise SpiceError(f"{self.executable} is not on PATH") from None
         output = process.stdout + process.stderr

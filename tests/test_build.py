@@ -12,19 +12,20 @@ def built_liberty(ci_build):
 
 
 def test_every_output_slew_lies_inside_every_input_index(ci_build):
-    """A cell driven by any cell of its own Liberty is read inside its table."""
+    """A cell driven by any cell of its own flavour is read inside its table."""
     for corner in ci_build["corners"].values():
-        coverage = corner["coverage"]
-        assert coverage["inside"]
         for name, cell in corner["cells"].items():
+            coverage = corner["coverage"][name.rsplit("_", 1)[1]]
+            assert coverage["inside"]
             assert cell["slews"][0] <= coverage["smallest"], name
             assert cell["slews"][-1] >= coverage["largest"], name
 
 
 def test_first_index_lies_below_the_smallest_output_slew(ci_build):
     for corner in ci_build["corners"].values():
-        assert corner["slews"][0] < corner["coverage"]["smallest"]
-        assert corner["slews"][-1] > corner["coverage"]["largest"]
+        for flavour, slews in corner["slews"].items():
+            assert slews[0] < corner["coverage"][flavour]["smallest"]
+            assert slews[-1] > corner["coverage"][flavour]["largest"]
 
 
 def test_header_matches_the_kit(ci_build, kit):
