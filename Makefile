@@ -34,7 +34,10 @@ library: devices dma study
 		signoff run signoff/library_$$corner.toml || status=1; \
 		$(PY) -m glimmerdelay report --build build/library --corner tt_$$corner \
 			--signoff build/signoff/library_$$corner/report.json --out reports/library_$$corner.md || status=1; \
-	done; exit $$status
+	done; \
+	$(PY) -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' \
+		--before reports/library_0p70v_ramp.md --out reports/library_low.md || status=1; \
+	exit $$status
 
 # Driver waveforms of every corner, into config/waveforms.toml and the signoff configuration of each corner
 waveforms: install

@@ -583,13 +583,13 @@ The plan's second round changed three parts: the own solver became a second back
    * - 9
      - A driver waveform taken from one INVx2_L stage driven by a ramp at the middle of the slew index. At 0.70 V a 120 ps or 300 ps ramp gives a 50% point 0.52 or 0.57 slews after the 10% point, later than a ramp's 0.50, while stages inside a chain give 0.33 to 0.41 from 0.30 to 0.70 V. The tables would fall back to the ramp case that put paths 4.0 to 9.9% off.
      - high
-     - The shape is the input edge of the fifth stage of an INVx2_L fanout-of-four chain, independent of the slew index. Not built yet: the arc decks still drive a straight ramp.
-     - ``glimmer:waveform:driver``
+     - Built. The shape is the input edge of the fifth stage of an INVx2_L fanout-of-four chain, independent of the slew index, written by ``glimmerdelay waveform`` into ``config/waveforms.toml`` and driven by every arc deck. At 0.30 V its 10%, 50% and 90% times from start ramps of half a stage delay and of six differ by 0.04%. The timed-path bench that measures what it does to paths is not built yet.
+     - ``tests/test_waveform.py``: ``test_chain_edge_does_not_depend_on_the_ramp_that_starts_it``, ``test_deck_drives_the_declared_list_scaled_to_one_slew``; ``glimmer:paths:sta``
    * - 10
      - ``ci_low.toml`` holds 0.40, 0.35 and 0.30 V, but ``[models] waveform`` is one list a configuration, so two corners would be re-simulated with another corner's edge. At the largest slew and smallest load a shift of 0.001 slews is 10% of the delay.
      - medium
-     - One CI configuration a low corner (``ci_0p40v``, ``ci_0p35v``, ``ci_0p30v``). Not built yet.
-     - ``glimmer:signoff:ci_low``
+     - Built. One CI configuration a low corner (``ci_0p40v``, ``ci_0p35v``, ``ci_0p30v``), each declaring its own corner's waveform, which ``glimmerdelay waveform`` writes into every configuration of that one corner. Their LVF groups wait for the LVF writer.
+     - ``make test`` runs the three configurations; ``test_every_signoff_configuration_declares_its_corners_waveform``; ``glimmer:liberty:lvf``
    * - 11
      - CI budget. The 0.70 V step was planned at 750 runs and needs 1,853, low corners need about 800 runs an arc, the solver batch at one point a cell needs 600 ngspice runs, and three more signoff configurations follow. At 0.5 s a run the total came to 59 minutes before the solver runs.
      - high

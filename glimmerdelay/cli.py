@@ -55,6 +55,9 @@ def main(argv=None):
     report.add_argument("--throughput", help="throughput summary of the solver, for a solver-built library")
     report.add_argument("--study", help="build folder of dma-study")
     report.add_argument("--corner", help="corner of a build that holds several")
+    report.add_argument("--corners", help="library build whose every corner is reported, with --signoff as a pattern "
+                                          "with {supply} and --before")
+    report.add_argument("--before", help="library report of 0.70 V built with a straight ramp")
     report.add_argument("--out", required=True)
     bench_command = commands.add_parser("devices", help="device sweeps, look-up tables and thresholds")
     bench_command.add_argument("--config", required=True)
@@ -142,7 +145,13 @@ def main(argv=None):
             for path in flow.write_verilog(arguments.build, arguments.corner, arguments.out):
                 print(flow.shown(path))
         elif arguments.command == "report":
-            if arguments.study is not None:
+            if arguments.corners is not None:
+                if arguments.signoff is None or arguments.before is None or arguments.build is not None:
+                    raise ConfigError("report --corners needs --signoff with {supply} and --before, and no --build")
+                for path in flow.write_corners_report(arguments.corners, arguments.signoff, arguments.before,
+                                                      arguments.out):
+                    print(flow.shown(path))
+            elif arguments.study is not None:
                 if arguments.build is not None or arguments.signoff is not None:
                     raise ConfigError("report takes either --study or --build with --signoff, not both")
                 for path in flow.write_study_report(arguments.study, arguments.out):

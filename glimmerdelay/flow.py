@@ -878,6 +878,121 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
     write_whole(out, "\n".join(lines) + "\n")
 
 
+def ramp_figures(path):
+    """Kit median and the largest share of the bound of a library report, with the commit it names."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ConfigError(f"cannot read the earlier report {path}: {error.strerror or error}") from None
+    median = re.search(r"^- kit_median_error_\w+_pct: ([-\d.]+)$", text, re.M)
+    commit = re.search(r"Built at commit (\w+)", text)
+    shares = []
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0].endswith(("_R", "_L", "_SL")):
+            try:
+                shares.append(float(cells[5]))
+            except ValueError:
+                raise ConfigError(f"{path}: cannot read the share of the bound in '{line.strip()}'") from None
+    if median is None or commit is None or not shares:
+        raise ConfigError(f"{path} holds no kit median, commit or cell row of a library report")
+    return {"median": float(median.group(1)), "share": max(shares), "commit": commit.group(1), "cells": len(shares)}
+
+
+def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
+    """Every corner of a build against its own signoff run, the kit median at 0.70 V before and after the driver
+    waveform, and the waveforms with a plot beside the report.
+
+    signoff_pattern names each corner's report.json with {supply} for the part of the corner's name after its
+    process, such as 0p35v.
+    """
+    summary = read_summary(build)
+    tolerance = settings.read(ROOT / summary.get("settings", config) / "grids.toml", "grids")["arc"]
+    waveforms = read_waveforms(ROOT / summary.get("settings", config) / "waveforms.toml")
+    ramp = ramp_figures(before)
+    reports = {}
+    for corner in summary["corners"]:
+        path = Path(signoff_pattern.format(supply=corner.split("_", 1)[1]))
+        report = read_object(path, ConfigError, f"; run signoff for corner {corner}")
+        if "arcs" not in report.get("checks", {}) or "verdict" not in report:
+            raise ConfigError(f"{path} has no verdict or no arcs check")
+        reports[corner] = (path, report, arc_errors(report, tolerance))
+    state = summary.get("commit")
+    built = (f"Built at commit {state['commit']}" + (f", with uncommitted changes in {', '.join(state['changed'])}"
+                                                      if state["changed"] else "") + "." if state
+             else "The commit of the build was not recorded.")
+    out = Path(out)
+    plot = out.with_name(f"{out.stem}_waveforms.png")
+    command = (f"python3 -m glimmerdelay report --corners {Path(build).as_posix()} --signoff '{signoff_pattern}' "
+               f"--before {Path(before).as_posix()} --out {out.as_posix()}")
+    bound = f"{tolerance['percent']:g}% or {tolerance['ps']:g} ps"
+    lines = [f"# Library at every corner", "",
+             f"Made by `{summary['command']}` and one `signoff run` a corner, on {summary['workers']} workers. {built} "
+             f"This file is written by `{command}`.", "",
+             "| Corner | Verdict of signoff | Cells | Largest share of the bound (%) | Table runs needed | "
+             "Simulated | Seconds of all steps |", "|---|---|---|---|---|---|---|"]
+    for corner, (path, report, worst) in reports.items():
+        steps = [f"{kind}/{corner}" for kind in STEPS]
+        needed = summary["runs_needed"].get(f"tables/{corner}")
+        simulated = summary["runs_simulated"].get(f"tables/{corner}")
+        seconds = sum(summary["step_seconds"].get(step, 0.0) for step in steps)
+        largest = max((entry["share"] for entry in worst.values()), default=math.nan)
+        lines.append(f"| {corner} | {report['verdict']} | {len(summary['corners'][corner]['cells'])} | "
+                     f"{largest:.0f} | {needed} | {simulated} | {seconds:.0f} |")
+    lines += ["", f"The share of the bound is the table's distance from signoff's own ngspice runs over the bound of "
+              f"{bound}, whichever is larger, as in each corner's own report. Each cell's largest share at each "
+              "corner follows, with the pins left out of a corner's Liberty where any were.", "",
+              "| Cell | " + " | ".join(reports) + " |", "|---|" + "---|" * len(reports)]
+    cells = list(next(iter(summary["corners"].values()))["cells"])
+    for cell in cells:
+        row = []
+        for corner, (_, _, worst) in reports.items():
+            entry = summary["corners"][corner]["cells"].get(cell)
+            if entry is None:
+                row.append("not built")
+            elif cell not in worst:
+                row.append("not judged")
+            else:
+                dropped = f", {', '.join(entry['dropped'])} left out" if entry["dropped"] else ""
+                row.append(f"{worst[cell]['share']:.0f}{dropped}")
+        lines.append(f"| {cell} | " + " | ".join(row) + " |")
+    after = reports.get("tt_0p70v")
+    if after is not None:
+        median = after[1].get("figures", {}).get("kit_median_error_tt_0p70v_plain_pct")
+        largest = max(entry["share"] for entry in after[2].values())
+        lines += ["", "## Kit median at 0.70 V", "",
+                  "| Input edge | Build | Kit median error (%) | Largest share of the bound (%) |", "|---|---|---|---|",
+                  f"| straight ramp | {ramp['commit']}, from {shown(before)} | {ramp['median']:.3f} | "
+                  f"{ramp['share']:.0f} |",
+                  f"| driver waveform | {state['commit'] if state else 'not recorded'} | "
+                  f"{'not reported' if median is None else f'{median:.3f}'} | {largest:.0f} |"]
+    lines += ["", "## Driver waveforms", "",
+              f"![driver waveforms]({plot.name})", "",
+              "The waveform of each corner is the input edge of the fifth stage of an INVx2_L fanout-of-four chain, "
+              "from `config/waveforms.toml`. The 50% point and the 1% point are given from the 10% point in 10-90% "
+              "times (a straight ramp has 0.5 and -0.11). The departure is each edge's largest distance from the "
+              "average in share of swing.", "",
+              "| Corner | 10-90% time (ps) | 50% point | 1% point | Departure of rise, fall | Stage delay R, L, SL "
+              "(ps) | Window at 0 fF R, L, SL (ps) | Steps a window | abstol |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in summary["corners"]:
+        entry = waveforms.get(corner)
+        if entry is None:
+            raise ConfigError(f"the waveform file has no corner {corner}")
+        start = waveform_module.crossing(entry["points"], 0.1)
+        middle = waveform_module.crossing(entry["points"], 0.5) - start
+        early = waveform_module.crossing(entry["points"], 0.01) - start
+        stages = ", ".join(f"{entry['stage_ps'][flavour]:g}" for flavour in ("R", "L", "SL"))
+        windows = summary["corners"][corner]["windows"]
+        window = ", ".join(f"{(windows.get(flavour) or windows['*'])[0]:.0f}" for flavour in ("R", "L", "SL"))
+        figures = summary["corners"][corner]
+        lines.append(f"| {corner} | {entry['slew_ps']:g} | {middle:.3f} | {early:.3f} | "
+                     f"{entry['departure']['rise']:.3f}, {entry['departure']['fall']:.3f} | {stages} | {window} | "
+                     f"{figures['steps_per_window'] or 'grids default'} | {figures['abstol'] or 'ngspice default'} |")
+    report_module.waveform_plot({corner: waveforms[corner] for corner in summary["corners"]}, plot, command)
+    write_whole(out, "\n".join(lines) + "\n")
+    return [out, plot]
+
+
 STUDY_KEYS = ("command", "study", "bench", "types", "runs", "switches", "resistors", "table_check", "hand", "misses",
               "runs_needed", "runs_simulated", "step_seconds", "workers", "wall_seconds", "commit")
 

@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -730,3 +732,20 @@ def plain_value(value):
 
 def ratio_text(value):
     return "n/a" if value is None else f"{value:.4g}"
+
+
+# DRIVER WAVEFORMS
+def waveform_plot(waveforms, path, command):
+    """Each corner's driver waveform beside a straight ramp, with time from the 10% point in 10-90% times."""
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for name, entry in waveforms.items():
+        times, shares = zip(*entry["points"])
+        start = float(np.interp(0.1, shares, times))
+        axis.plot([time - start for time in times], shares, label=f"{name} ({entry['slew_ps']:g} ps)")
+    axis.plot([-0.125, 1.125], [0.0, 1.0], "k--", label="straight ramp")
+    axis.set_xlabel("time from the 10% point (10-90% times)")
+    axis.set_ylabel("share of swing")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    save_figure(figure, path, command)

@@ -25,7 +25,7 @@ def grids():
 
 @pytest.fixture(scope="session")
 def corner():
-    return nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, 60.0, 40.0)
+    return nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, {"*": (60.0, 40.0)})
 
 
 @pytest.fixture(scope="session")

@@ -60,7 +60,7 @@ def liberty_of(small, build="build"):
 
 def test_budget_is_found_for_any_configuration_name(small):
     summary = json.loads((small["folder"] / "build" / "summary.json").read_text())
-    assert summary["budget_name"] == "small" and summary["budget"]["tables"] == 40
+    assert summary["budget_name"] == "small" and summary["budget"]["tables/tt_0p70v"] == 40
     assert list(summary["corners"]["tt_0p70v"]["cells"]) == [CELL]
 
 
@@ -183,13 +183,13 @@ def summary_with(tmp_path, needed, budget=100):
     build = tmp_path / "build"
     build.mkdir(exist_ok=True)
     summary = json.loads((ROOT / "tests" / "cases" / "summary.json").read_text())
-    summary["runs_needed"]["tables"] = needed
-    summary["budget"]["tables"] = budget
+    summary["runs_needed"]["tables/tt_0p70v"] = needed
+    summary["budget"]["tables/tt_0p70v"] = budget
     (build / "summary.json").write_text(json.dumps(summary))
     return build
 
 
-@pytest.mark.parametrize("needed, over", [(100, []), (101, ["tables"])])
+@pytest.mark.parametrize("needed, over", [(100, []), (101, ["tables/tt_0p70v"])])
 def test_bench_names_a_step_just_past_its_budget(tmp_path, needed, over):
     assert flow.bench(summary_with(tmp_path, needed)) == over
 
@@ -198,9 +198,9 @@ def test_bench_names_a_step_just_past_its_budget(tmp_path, needed, over):
 def test_bench_refuses_a_step_without_its_figures(tmp_path, key):
     build = summary_with(tmp_path, 10)
     summary = json.loads((build / "summary.json").read_text())
-    del summary[key]["tables"]
+    del summary[key]["tables/tt_0p70v"]
     (build / "summary.json").write_text(json.dumps(summary))
-    with pytest.raises(ConfigError, match="step tables"):
+    with pytest.raises(ConfigError, match="step tables/tt_0p70v"):
         flow.bench(build)
 
 
@@ -271,8 +271,8 @@ def test_report_refuses_a_cell_that_signoff_did_not_report(tmp_path):
 
 @pytest.mark.parametrize("key", ["runs_needed", "runs_simulated", "step_seconds", "budget"])
 def test_report_refuses_a_missing_run_count_or_time(tmp_path, key):
-    build = report_build(tmp_path, lambda summary: summary[key].pop("tables"))
-    with pytest.raises(ConfigError, match="step tables"):
+    build = report_build(tmp_path, lambda summary: summary[key].pop("tables/tt_0p70v"))
+    with pytest.raises(ConfigError, match="step tables/tt_0p70v"):
         flow.write_report(build, signoff_report(tmp_path, [CELL]), tmp_path / "report.md")
 
 
@@ -810,3 +810,26 @@ def test_a_garbled_throughput_summary_writes_no_report(tmp_path, drop):
     with pytest.raises(ConfigError, match="not a throughput summary"):
         flow.write_report(report_build(tmp_path), signoff_report(tmp_path, [CELL]), out, speed=speed)
     assert not out.exists()
+
+
+# SLEW INDEX OF EACH FLAVOUR
+def test_each_flavour_at_0p30v_has_an_index_over_its_own_output_slews(small, tmp_path):
+    """SL's output slews at 0.30 V lie far below R's, so one index for both would start below SL's and spend R's
+    points where no R cell drives; each flavour gets its own index, which covers that flavour's slews."""
+    settings = tmp_path / "settings"
+    shutil.copytree(small["settings"], settings)
+    shutil.copy(ROOT / "config" / "waveforms.toml", settings / "waveforms.toml")
+    with open(settings / "corners.toml", "a") as handle:
+        handle.write('\n[tt_0p30v]\nprocess = "TT"\nvdd = 0.30\ntemp = 25\nscaled_from = "tt_0p70v"\n'
+                     'steps_per_window = 800.0\nabstol = 1e-10\n')
+    config = build_config(tmp_path, "low", ["INVx2_R", "INVx2_SL"], build="low")
+    config.write_text(config.read_text().replace('"tt_0p70v"', '"tt_0p30v"'))
+    done = glimmer("library", "--config", config, "--settings", settings)
+    assert done.returncode == 0, done.stderr
+    corner = json.loads((tmp_path / "low" / "summary.json").read_text())["corners"]["tt_0p30v"]
+    for flavour, name in (("R", CELL), ("SL", "INVx2_ASAP7_75t_SL")):
+        coverage = corner["coverage"][flavour]
+        slews = corner["cells"][name]["slews"]
+        assert coverage["inside"] and slews[0] <= coverage["smallest"] and slews[-1] >= coverage["largest"]
+    assert corner["slews"]["SL"][0] < corner["slews"]["R"][0] / 2
+    assert corner["slews"]["SL"][-1] < corner["slews"]["R"][-1] / 2

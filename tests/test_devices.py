@@ -829,7 +829,7 @@ def fall_slowdown_by_hand(table, vdd, length, shift):
 def test_threshold_shift_of_3_sigma_on_one_pull_down_slows_the_fall_at_0p35_v(kit, grids, built):
     cell = kit.cell("INVx2", "R")
     scheme = variation.load()
-    corner = nldm.Corner("tt_0p35v", "TT", 0.35, 25.0, 400.0, 100.0)
+    corner = nldm.Corner("tt_0p35v", "TT", 0.35, 25.0, {"*": (400.0, 100.0)})
     runner = spice.Runner(ROOT / CONFIG["build"], kit.osdi(), {"inverter": 2}, workers=2)
     characteriser = nldm.Characteriser(kit, corner, runner, grids)
     arc = arcs.derive(cell.function, cell.inputs)[0]
@@ -1033,7 +1033,7 @@ def test_table_terminal_currents_against_ngspice_at_zero_gate(kit, built, tmp_pa
 def test_device_biases_of_a_fast_xor2_arc_lie_inside_the_tables(kit, grids, built, tmp_path):
     """XOR2xp5_R at 0.70 V, the library's first slew and the cell's first load: stack nodes leave the rails."""
     cell = kit.cell("XOR2xp5", "R")
-    corner = nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, 60.0, 40.0)
+    corner = nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, {"*": (60.0, 40.0)})
     runner = spice.Runner(tmp_path, kit.osdi(), {"arc": 1}, workers=1)
     characteriser = nldm.Characteriser(kit, corner, runner, grids)
     arc = next(arc for arc in arcs.derive(cell.function, cell.inputs) if arc.pin == "A")

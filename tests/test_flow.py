@@ -37,7 +37,7 @@ def case(tmp_path, kit):
     bench_summary("build/devices", "make devices")
     settings = tmp_path / "settings"
     settings.mkdir()
-    for name in ("kit.toml", "corners.toml", "grids.toml", "budget.toml"):
+    for name in ("kit.toml", "corners.toml", "waveforms.toml", "grids.toml", "budget.toml"):
         shutil.copy(ROOT / "config" / name, settings / name)
     with open(settings / "budget.toml", "a") as handle:
         handle.write("\n[probe]\nprepass = 0\ntables = 0\ncapacitance = 0\nleakage = 0\nsecond = 0\n")
@@ -82,7 +82,7 @@ def library(case):
 
 def test_a_solver_build_whose_set_up_passes_stops_at_its_budget(case):
     done = library(case)
-    assert one_error(done) and "step prepass needs" in done.stderr and "over its budget of 0" in done.stderr, \
+    assert one_error(done) and "step prepass/tt_0p50v needs" in done.stderr and "over its budget of 0" in done.stderr, \
         done.stderr
 
 
@@ -148,6 +148,9 @@ def test_a_supply_past_the_tables_fails_before_any_run(case, vdd, passes):
     # The gate axis of config/devices.toml ends at 1.10 V and the drain axis at 1.20 V
     with open(case["settings"] / "corners.toml", "a") as handle:
         handle.write(f'\n[tt_high]\nprocess = "TT"\nvdd = {vdd}\ntemp = 25\nwindow_ps = 60.0\nwindow_ps_per_ff = 40.0\n')
+    with open(case["settings"] / "waveforms.toml", "a") as handle:
+        handle.write('\n[tt_high]\ncommand = "test"\ncommit = "none"\nstage_ps = { R = 1.0 }\nslew_ps = 1.0\n'
+                     'departure = { rise = 0.0, fall = 0.0 }\npoints = [[0.0, 0.0], [1.25, 1.0]]\n')
     case["config"].write_text(case["config"].read_text().replace('"tt_0p50v"', '"tt_high"'))
     done = library(case)
     assert one_error(done), done.stderr

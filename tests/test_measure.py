@@ -89,6 +89,24 @@ class StuckKit(WaveformKit):
         return ".subckt FAKE VSS VDD A Y\nrpull y vdd 1k\nrin a vss 1meg\n.ends\n"
 
 
+class ShortKit(WaveformKit):
+    def netlist(self, cell, plain=False):
+        return ".subckt FAKE VSS VDD A Y\ne1 y vdd vss a 0.95\nrin a vss 1meg\n.ends\n"
+
+
+def test_output_short_of_the_far_rail_names_the_corner_cell_and_point(kit, corner, grids, runner):
+    """An output that falls from VDD to a twentieth of it passes 10% but never reaches its rail."""
+    cell = Cell("FAKE", "INV", "x1", "R", "!A", ["A"], "Y")
+    arc = arcs.derive("!A", ["A"])[0]
+    characteriser = nldm.Characteriser(ShortKit(kit, []), corner, runner, grids)
+    job = characteriser.arc_job(cell, arc, arc.states[0], SLEW, LOAD)
+    with pytest.raises(MeasureMissing) as raised:
+        runner.run("second", [job])
+    text = str(raised.value)
+    assert text.startswith(f"tt_0p70v/FAKE/A/none/{SLEW:g}ps/{LOAD:g}fF: no result in a window 4 times longer")
+    assert "short of the rail at 0 V" in text
+
+
 def test_output_that_never_switches_fails_after_one_retry(kit, corner, grids, runner):
     cell = Cell("FAKE", "INV", "x1", "R", "!A", ["A"], "Y")
     arc = arcs.derive("!A", ["A"])[0]

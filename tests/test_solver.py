@@ -274,7 +274,7 @@ def arc_misses(found, expected, tolerance, names):
 def arc_points(kit, grids, tables, tmp_path_factory):
     """Solver and ngspice figures of a point of POINTS at 40 ps and 5.76 fF at 0.50 V, run once a module."""
     from glimmerdelay import nldm
-    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, {"*": (150.0, 100.0)})
     own, reference = runners(kit, tables, tmp_path_factory.mktemp("points"))
     found = {}
 
@@ -327,7 +327,7 @@ def test_a_deck_that_needs_a_retry_against_ngspice(kit, grids, tables, tmp_path)
     from glimmerdelay import nldm
     # A window of 314 ps ends before the output of 46 fF has settled, so both backends retry with four times
     # the window; the solver keeps the step of the first window and takes four times as many.
-    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 30.0, 4.0)
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, {"*": (30.0, 4.0)})
     own, reference = runners(kit, tables, tmp_path)
     found, = arc_figures(kit, grids, own, corner, 40.0, 46.08).values()
     expected, = arc_figures(kit, grids, reference, corner, 40.0, 46.08).values()
@@ -415,7 +415,7 @@ LEAKAGE_PERCENT = 2.0   # twice the tables' 1% playback bound on each terminal c
 @pytest.mark.parametrize("request_name, flavour", [("INVx2", "R"), ("NAND2xp5", "L"), ("XOR2xp5", "SL")])
 def test_leakage_of_every_input_state_against_ngspice(kit, grids, tables, tmp_path, request_name, flavour):
     from glimmerdelay import arcs, nldm
-    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, {"*": (150.0, 100.0)})
     own, reference = runners(kit, tables, tmp_path, budget={"leakage": 8})
     characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
     cell = kit.cell(request_name, flavour)
@@ -430,7 +430,7 @@ def test_a_stacked_cell_against_ngspice_within_a_count_of_steps(kit, grids, tabl
     # The internal node of the nfet stack is where a charge handed on from another point than the voltages
     # stalled the step; the run must finish within the window count and the edge counts of its two edges
     from glimmerdelay import arcs, nldm
-    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, {"*": (150.0, 100.0)})
     own, reference = runners(kit, tables, tmp_path)
     counts = []
     transient = solver.transient
@@ -463,7 +463,7 @@ def test_solving_twice_gives_the_same_result():
 
 def test_a_batch_of_cell_decks_gives_each_what_it_gives_alone(kit, grids, tables):
     from glimmerdelay import arcs, nldm
-    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, 150.0, 100.0)
+    corner = nldm.Corner("tt_0p50v", "TT", 0.50, 25.0, {"*": (150.0, 100.0)})
     characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
     cell = kit.cell("NAND2xp5", "L")
     arc = arcs.derive(cell.function, cell.inputs)[1]

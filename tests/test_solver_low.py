@@ -13,7 +13,7 @@ FINE_STEP_PS = 0.5          # within 0.01% of a 0.25 ps run on every figure of t
 @pytest.fixture(scope="module")
 def xor_job(kit, grids):
     """XOR2xp5_SL, A with B = 0, 600 ps into 2.88 fF at 0.30 V, with the windows of tt_0p50v."""
-    corner = nldm.Corner("tt_0p30v", "TT", 0.30, 25.0, 150.0, 100.0)
+    corner = nldm.Corner("tt_0p30v", "TT", 0.30, 25.0, {"*": (150.0, 100.0)})
     characteriser = nldm.Characteriser(kit, corner, None, grids, plain=True)
     cell = kit.cell("XOR2xp5", "SL")
     arc = next(arc for arc in arcs.derive(cell.function, cell.inputs) if arc.pin == "A")

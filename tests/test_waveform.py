@@ -1,11 +1,13 @@
+import dataclasses
 import math
+import re
 import tomllib
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from glimmerdelay import flow, nldm, settings, waveform
+from glimmerdelay import arcs, flow, nldm, settings, waveform
 from glimmerdelay.waveform import LEVELS, WaveformError
 
 SHAPE = [[0.0, 0.0], [0.5, 0.1], [1.0, 0.5], [1.5, 0.9], [3.0, 1.0]]
@@ -44,6 +46,20 @@ def test_pwl_of_one_slew_by_hand():
     falling = np.array(waveform.pwl(edge, 0.4, 20.0, False))
     assert falling == pytest.approx(np.array([[0.0, 0.4], [20e-12, 0.4], [40e-12, 0.36], [60e-12, 0.2],
                                               [80e-12, 0.04], [140e-12, 0.0]]))
+
+
+def test_deck_drives_the_declared_list_scaled_to_one_slew(kit, corner, grids):
+    """The 0.70 V deck at 40 ps: SHAPE's unit is 40 ps, the edge leaves its rail at the 20 ps settle time."""
+    spot = dataclasses.replace(corner, waveform=SHAPE)
+    cell = kit.cell("INVx2", "R")
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    deck = nldm.Characteriser(kit, spot, None, grids).arc_job(cell, arc, arc.states[0], 40.0, 1.0).make(1.0)
+    rising = re.search(r"^vin a 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    falling = re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.M)[0].split()
+    assert [float(word) for word in rising] == pytest.approx(
+        [0, 0, 20e-12, 0, 40e-12, 0.07, 60e-12, 0.35, 80e-12, 0.63, 140e-12, 0.7])
+    assert [float(word) for word in falling] == pytest.approx(
+        [0, 0.7, 20e-12, 0.7, 40e-12, 0.63, 60e-12, 0.35, 80e-12, 0.07, 140e-12, 0.0])
 
 
 def test_straight_ramp_is_the_old_deck():
@@ -206,17 +222,15 @@ def test_corner_without_a_waveform_names_the_command(tmp_path):
 
 # CHAIN
 def test_chain_edge_does_not_depend_on_the_ramp_that_starts_it(kit, tmp_path):
-    """The fifth stage's input at 0.30 V from a start ramp of half a stage and of six stages.
-
-    The runs take half the steps a stage and half the edge length of config/grids.toml, to keep the test short.
-    """
+    """The fifth stage's input at 0.30 V from a start ramp of half a stage and of six stages, with the settings of
+    config/grids.toml."""
     config = ROOT / "config"
     corners = settings.read(config / "corners.toml", "corners")
     grids = settings.read(config / "grids.toml", "grids")["waveform"]
     spot = flow.corner_of(corners, "tt_0p30v", "test", config / "corners.toml", config / "waveforms.toml")
     stage = waveform.read(config / "waveforms.toml")["tt_0p30v"]["stage_ps"]["L"]
-    jobs = [waveform.chain_job(kit, spot, "L", stage, start * stage, grids["steps_per_stage"] / 2,
-                               grids["stages_per_edge"] / 2, grids["abstol"])[0] for start in (0.5, 6.0)]
+    jobs = [waveform.chain_job(kit, spot, "L", stage, start * stage, grids["steps_per_stage"],
+                               grids["stages_per_edge"], grids["abstol"])[0] for start in (0.5, 6.0)]
     runner = flow.Runner(tmp_path, kit.osdi(), {"fine/tt_0p30v": 2}, workers=2)
     shapes = []
     for values in runner.run("fine/tt_0p30v", jobs):

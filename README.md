@@ -8,12 +8,12 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at every corner of `config/library.toml` with ngspice, writes `build/library/lib/CORNER/*.lib` and `verilog/*.v`, runs `signoff run signoff/library.toml` and writes `reports/library_0p70v.md` |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against both libraries, prints it and runs `signoff run signoff/solver.toml` and `signoff run signoff/ci.toml` |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at the six corners of `config/library.toml` (0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V) with ngspice, writes `build/library/lib/CORNER/*.lib` with the Verilog models (`verilog/*.v` at 0.70 V, `build/library/verilog/CORNER/` at the others), runs `signoff run signoff/library_0pXXv.toml` for each corner and writes `reports/library_0pXXv.md` for each, and `reports/library_low.md` with every corner side by side, the kit median at 0.70 V against the straight-ramp build of `reports/library_0p70v_ramp.md`, and the driver waveforms with their plot. Every corner is signed off and reported before the job fails on any of them |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), INVx2_R at 0.40, 0.35 and 0.30 V (`config/ci_low.toml`), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against the libraries, prints it and runs `signoff run` on `signoff/solver.toml`, `signoff/ci_0p40v.toml`, `ci_0p35v.toml`, `ci_0p30v.toml` and `signoff/ci.toml` |
 
 Validation builds have make targets of their own and stay outside the main job. `make solver-library` builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`.
 
-`make bench` prints the runs and seconds of each step of the CI sample and of the solver's CI sample against their budgets in `config/budget.toml`. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
+`make waveforms` makes the driver waveform of every corner again, and `make transient-study` measures the transient step and abstol of every corner (both below). `make bench` prints the runs and seconds of each step and corner of the CI sample, of its low corners and of the solver's CI sample against their budgets in `config/budget.toml`, which hold at each corner by itself. `GLIMMER_WORKERS=N`, in the environment or on the make command line, sets the number of ngspice runs in parallel for make and for every `python3 -m glimmerdelay` command, a whole number of at least 1 (the default is one per core). `--workers N` of a command overrides it.
 
 A build configuration names its kit, cells, corners, build folder and run budget:
 
@@ -25,9 +25,19 @@ build = "build/ci"
 budget = "ci"                                     # a section of config/budget.toml
 ```
 
-`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone. Every command that runs ngspice prints its progress to standard error, the runs done of the runs needed, at each tenth of a step.
+`python3 -m glimmerdelay library --config FILE [--settings DIR] [--workers N]` builds it. The settings folder (`config/` by default) holds `kit.toml`, `corners.toml`, `waveforms.toml`, `grids.toml` and `budget.toml`. Every file is checked on reading, and an unknown or missing key, an empty list or a value out of range stops the build before any ngspice run. A requested drive that the kit lacks is replaced by the nearest one, which is printed and named in the report. Results are cached under `BUILD/runs/` by the content of all that each run reads, so a repeated build simulates only what changed. A run folder left by a killed build is removed by the next build once its process has gone. Every command that runs ngspice prints its progress to standard error, the runs done of the runs needed, at each tenth of a step, with steps named by corner (`tables/tt_0p30v`).
 
 Every command exits with 0 when it has passed, 1 when a figure of a bench is past its bound, 2 for bad input or a failed run, 3 when a file or folder cannot be written, with the path named, and 130 when interrupted by SIGINT, which keeps every finished run in the cache. Solver workers end with the command that started them. A bench checks its settings whole before it runs, and replaces its summary and tables only once every run has passed, so a settings error or a failed run leaves the earlier summary and tables as they were.
+
+## Corners and the driver waveform
+
+Each corner of `config/corners.toml` gives its process, supply and temperature, the transient window of its arc decks and, where the transient study chose them, `steps_per_window` and ngspice's `abstol`. A corner with `scaled_from = "tt_0p70v"` takes the window of that corner scaled for each flavour by the ratio of the flavour's fanout-of-four stage delays at the two corners. The slew index is set for each flavour and corner from that flavour's own output slews, and each corner's run budgets hold by themselves.
+
+Every arc deck drives its input with the corner's driver waveform, scaled so that its 10-90% time is the index slew. `python3 -m glimmerdelay waveform --corner NAME [--settings DIR] [--workers N]` simulates a chain of INVx2 cells of each flavour at the corner, each stage driving the next and three copies of itself. The input edge of the fifth stage of the L chain, in units of its 10-90% time and in share of swing with rise and fall averaged, goes into `config/waveforms.toml` with the command and commit that made it, beside the stage delay of each flavour and each edge's largest departure from the average. The same list is written as `[models] waveform` into every signoff configuration of that one corner, so signoff drives each cell as the tables were made. A garbled or non-monotone list is an error.
+
+`python3 -m glimmerdelay transient-study --config config/transient_study.toml --corner NAME` runs hard arc points at candidate steps and values of `abstol` against a reference run of four times the steps at an `abstol` of 1e-14, and chooses the cheapest candidate whose worst delay or slew error is within a tenth of the arc bound. It exits 1 where none is. Its summary goes to `build/transient_study/NAME.json`, and the choice is copied into `config/corners.toml` by hand.
+
+A run whose output does not reach the far rail within a window four times the first is an error that names the corner, cell, pin, side state, slew and load, never a default or a dropped point.
 
 ## Device bench
 
@@ -43,7 +53,7 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 ## Own solver
 
-A build configuration with the key `solver = "config/solver.toml"` is built by the own solver instead of ngspice. The solver reads each rendered deck of the cell's plain `.cdl` netlist and solves it with backward Euler and Newton on the device tables of the device bench, so `make devices` (or `make ci-devices`) must have run first. The device bench records the content digests of the model file and the OSDI binary that it swept, and the solver refuses tables whose digests differ from the kit's files, or that do not reach a corner's supply, before any run. Its limits are counts, in `config/solver.toml`, and each worker solves on one thread, as an ngspice run does. The measurement, retry, cache and Liberty writer are those of the ngspice backend, and signoff judges the library against its own ngspice runs of the same `.cdl` netlists. `python3 -m glimmerdelay throughput --config config/throughput.toml` times the solver against ngspice over the same arc points on one core each, and `python3 -m glimmerdelay report --build BUILD --signoff REPORT --throughput build/throughput/summary.json --out FILE` adds that figure to the library report. The method is in the note Own solver under `doc/`.
+A build configuration with the key `solver = "config/solver.toml"` is built by the own solver instead of ngspice. The solver reads each rendered deck of the cell's plain `.cdl` netlist and solves it with backward Euler and Newton on the device tables of the device bench, so `make devices` (or `make ci-devices`) must have run first. The device bench records the content digests of the model file and the OSDI binary that it swept, and the solver refuses tables whose digests differ from the kit's files, or that do not reach a corner's supply, before any run. Its limits are counts, in `config/solver.toml`, and each worker solves on one thread, as an ngspice run does. The measurement, retry, cache and Liberty writer are those of the ngspice backend, and signoff judges the library against its own ngspice runs of the same `.cdl` netlists. `python3 -m glimmerdelay throughput --config config/throughput.toml` times the solver against ngspice over the same arc points on one core each, and `python3 -m glimmerdelay report --build BUILD [--corner NAME] --signoff REPORT --throughput build/throughput/summary.json --out FILE` adds that figure to the library report. The method is in the note Own solver under `doc/`.
 
 ## Tools the project needs
 
@@ -62,7 +72,7 @@ A build configuration with the key `solver = "config/solver.toml"` is built by t
 |---|---|
 | `glimmerdelay/` | the command line (`cli.py`) and the build steps it calls (`flow.py`), kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, the own solver with its netlist reader and measurements, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
-| `config/` | kit, corners, grids, run budgets, the build configurations of ngspice and of the solver, the solver's limits and throughput points, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
+| `config/` | kit, corners, driver waveforms, grids, run budgets, the transient study, the build configurations of ngspice and of the solver, the solver's limits and throughput points, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |
 | `lib/` | a small committed Liberty sample |

@@ -10,13 +10,13 @@ From the shipped Liberty we read only header values: the delay and slew threshol
 
 ## One run, both edges
 
-Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs/`, with a `.spiceinit` that loads the OSDI model and sets one thread. One ngspice run holds two transient analyses of an arc at one slew and load. In the first the input rises as a straight ramp, and in the second the source is altered to fall. Each analysis starts from its own DC operating point, as signoff's runs do. Internal nodes of a stack keep the charge that an earlier edge left them for longer than any window, so a falling edge that follows a rising one in the same transient sees another cell. In the second library build of this release, MAJIxp5_R with A low and C high, B falling at a 182 ps input into 0.54 fF, gave 35.72 ps after the rising edge in one transient. The same deck with the falling edge alone gave 36.92 ps, and signoff's run gave 36.76 ps. Side inputs are held by DC sources at the side state's levels.
+Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs/`, with a `.spiceinit` that loads the OSDI model and sets one thread. One ngspice run holds two transient analyses of an arc at one slew and load. In the first the input rises along the corner's driver waveform, and in the second the source is altered to fall along the same shape. Each analysis starts from its own DC operating point, as signoff's runs do. Internal nodes of a stack keep the charge that an earlier edge left them for longer than any window, so a falling edge that follows a rising one in the same transient sees another cell. In the second library build of this release, MAJIxp5_R with A low and C high, B falling at a 182 ps input into 0.54 fF, gave 35.72 ps after the rising edge in one transient. The same deck with the falling edge alone gave 36.92 ps, and signoff's run gave 36.76 ps. Side inputs are held by DC sources at the side state's levels.
 
 | Figure | Measurement |
 |---|---|
-| delay | input 50% to the last output 50% crossing of the edge's window, which starts with the ramp, so a negative delay is kept |
+| delay | input 50% to the last output 50% crossing of the edge's window, which starts with the input edge, so a negative delay is kept |
 | transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window, divided by the derate |
-| ramp | the full 0 to 100% ramp is the index slew times the derate, divided by the span of the slew thresholds (0.8) |
+| input edge | the corner's driver waveform, scaled so that its time between the slew thresholds is the index slew times the derate |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
 | pin capacitance | input source charge over the edge's window divided by VDD |
 
@@ -24,7 +24,15 @@ The last crossings are taken because a fast input edge couples through to the ou
 
 Liberty's `slew_derate_from_library` scales a library transition to the time between the slew thresholds. An index slew therefore becomes an input edge whose threshold-to-threshold time is the slew times the derate, and a measured output time is divided by the derate before it is written or used to set the input index. OpenSTA applies the derate the same way, dividing a threshold-to-threshold wire slew by it. The kit's derate is 1, and `tests/test_measure.py` checks both directions on an ideal delay line with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`).
 
-The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp` (`config/corners.toml`). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the first window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer and the same step, and then it fails with the folder named. ngspice takes exactly this largest step on these decks, so a retry whose step grew with its window resolved a fast output edge after a slow input with too few points. XOR2xp5_SL at 0.30 V, A falling at 600 ps into 2.88 fF with B low, gave a fall slew of 70.8 ps at a 24 ps step against 61.1 ps at 0.25 and 0.5 ps (`tests/test_solver_low.py`).
+The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp`, where the ramp is the straight ramp of the same slew (the slew times the derate over 0.8). The 0.70 V corner gives its window in `config/corners.toml`, and a lower corner with `scaled_from` takes it scaled for each flavour by the ratio of that flavour's fanout-of-four stage delays at the two corners (`config/waveforms.toml`), so R at 0.30 V has a window 25.6 times that of 0.70 V and SL 3.5 times (stage delays of 19.7 against 504 ps and 14.0 against 48.5 ps). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the first window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer and the same step, and then it fails with an error that names the corner, cell, pin, side state, slew and load. No failed point gets a default or is dropped. ngspice takes exactly this largest step on these decks, so a retry whose step grew with its window resolved a fast output edge after a slow input with too few points. XOR2xp5_SL at 0.30 V, A falling at 600 ps into 2.88 fF with B low, gave a fall slew of 70.8 ps at a 24 ps step against 61.1 ps at 0.25 and 0.5 ps (`tests/test_solver_low.py`).
+
+## Step and abstol of a corner
+
+`steps_per_window` and ngspice's `abstol` of each corner are chosen by measured error. `python3 -m glimmerdelay transient-study` runs ten arc points (NOR3xp33_SL A and C with the other inputs low, XOR2xp5_SL B at 16 stage delays into 0.36 fF, INVx2_R into 46 fF, MAJIxp5_R B and AOI21xp5_L A1 in every side state) at each candidate and at a reference of 1,600 steps a window and an `abstol` of 1e-14. The cheapest candidate whose worst delay or slew error is within a tenth of the arc bound is taken. In the study of fc32d73 at 400 steps the worst error grew from 9.3% of the bound at 0.70 V to 11.3, 18.4, 16.7, 27.0 and 29.7% at 0.55, 0.45, 0.40, 0.35 and 0.30 V, and at 800 steps it was 1.5 to 5.7%. `abstol` moved no figure of these points by more than 0.2% of the bound between 1e-10 and 1e-13, so every corner takes 1e-10. The chain of the driver waveform did need it: at ngspice's 1e-12 the INVx2_R chain at 0.35 V stalled in steps of 0.35 ps before its first edge, and at 1e-14 it took minutes where 1e-10 took 12 s with the same stage delays to 0.1 ps. The leakage deck is an operating point and keeps ngspice's default.
+
+## Input edge
+
+A real stage's output passes 50% after about a third of its 10-90% time and has long tails, which a straight ramp lacks, so tables made with a ramp make chains slow in a timing tool. Every arc deck therefore drives its input with the corner's driver waveform, the input edge of the fifth stage of a chain of INVx2_L cells, each driving the next and three copies of itself. `glimmerdelay waveform` first runs each flavour's chain on a guessed stage delay of 500 ps to measure it, then runs it again with the window and step scaled from the measured delay (200 steps a stage delay, 40 stage delays an edge). The edge is read at 31 levels of its swing, from 0.2% to 99.8%, taking the running greatest share so that the Miller dip before the edge and the kick of the next stage are passed over. Times are counted in the edge's own 10-90% time from its 10% point, the rising and falling edges are averaged, and the first and last levels stand for 0 and 1. The largest share of swing between either edge and the average was 0.029 at 0.70 V and 0.034 to 0.041 at the lower corners. From 0.70 to 0.30 V the 50% point lies 0.393 to 0.356 of the 10-90% time after the 10% point, against 0.5 for a ramp, and the 1% point lies 0.187 to 0.224 before it, against 0.11 (the waveforms of fc32d73). A start ramp of half a stage delay and one of six stage delays give the same shape at 0.30 V to 0.04% (`tests/test_waveform.py`). The list is written into `config/waveforms.toml` and, as `[models] waveform`, into every signoff configuration of that one corner, so signoff drives each cell exactly as the tables were made.
 
 ## Run cache
 
@@ -40,7 +48,7 @@ Every TOML file of the settings folder (`config/` unless `--settings` names anot
 
 The load index is the kit's x1 set (0.72 to 46.08 fF) with 0.36 fF added below, halved for drives below x1 and doubled for each doubling above it. INVx2 therefore runs from 0.72 to 92.16 fF, and NAND2xp5 from 0.18 to 23.04 fF. `max_capacitance` is the last load.
 
-Every Liberty holds several flavours, and a cell of one flavour can drive a cell of another. The first input index of every cell at a corner is therefore set below the smallest output slew of any cell of that Liberty at its smallest load, and the last above the largest output slew of any cell at its largest load. A pre-pass runs every arc at both loads at two probe slews, and once more at the candidate last index because the output slew into a heavy load still grows with the input slew. Points are spread geometrically with a ratio of at most 2. After the tables are run, a coverage check reads every output slew of every table; if one lies outside the index, the index is widened and the tables are rerun once, and then the build fails.
+The input index is set for each flavour and corner from that flavour's own output slews. Its first point lies below the smallest output slew of any cell of the flavour at its smallest load, and its last above the largest output slew of any cell of the flavour at its largest load, so a cell driven by a cell of its own flavour is never read by extrapolation. At 0.30 V in a test build, INVx2_SL's output slews span 14.5 to 206 ps and INVx2_R's 165 to 1,457 ps, so one index for both would spend half its points where no cell of one flavour drives. A pre-pass runs every arc at both loads at two probe slews, scaled by the flavour's window, and once more at the candidate last index because the output slew into a heavy load still grows with the input slew. Points are spread geometrically with a ratio of at most 2. After the tables are run, a coverage check reads every output slew of every table of each flavour; where one lies outside its flavour's index, that index is widened and the flavour's tables are rerun once, and then the build fails.
 
 ## Refinement
 
@@ -72,4 +80,4 @@ Five deliberate test bugs under `tests/faults/` are planted by `signoff run sign
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need, in one section per budget that a build configuration names. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,853 table runs and 10 leakage runs (the CI build of this landing), about 2.5 times the first estimate of 750 table runs, because the input index spans 3.1 to 577 ps and refinement adds points. The whole of `.ci/run` on a fresh clone, held to two cores with `taskset -c 0,1`, took 444 s, of which the sample build took 330 s. The full library at 0.70 V needs 315 pre-pass runs, 20,326 table runs and 102 leakage runs.
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,015 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of fc32d73).
