@@ -1,7 +1,10 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+# An undefined variable would be exported empty, which the commands refuse
+ifdef GLIMMER_WORKERS
 export GLIMMER_WORKERS
+endif
 
 ifeq ($(origin WORKERS),command line)
 $(error WORKERS is not read; set GLIMMER_WORKERS=N, which make and python3 -m glimmerdelay both take)
@@ -45,9 +48,9 @@ waveforms: install
 
 # Transient step and abstol of every corner against a reference run, for config/corners.toml
 transient-study: install
-	for corner in $(CORNERS); do \
-		$(PY) -m glimmerdelay transient-study --config config/transient_study.toml --corner tt_$$corner; \
-	done
+	status=0; for corner in $(CORNERS); do \
+		$(PY) -m glimmerdelay transient-study --config config/transient_study.toml --corner tt_$$corner || status=1; \
+	done; exit $$status
 
 devices: install
 	$(PY) -m glimmerdelay devices --config config/devices.toml \

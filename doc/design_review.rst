@@ -654,3 +654,68 @@ The solver as first committed was given, with the plan alone, to a reviewer who 
      - ``test_a_stacked_cell_against_ngspice_within_a_count_of_steps``, ``test_a_batch_of_cell_decks_gives_each_what_it_gives_alone``, ``test_terminal_currents_of_a_device_against_ngspice``
 
 The reviewer found sound: the largest step (exactly the stop time over the scale and ``steps_per_window``), the edge bound (the 10-90% time over 50), a retry's step (finer, never coarser), charge (the sum of h i over the sources equals the load's C dV to 5e-25 C), batches bit-identical to single runs, INVx2_R against ngspice (delay within 0.36%, slew within 0.70%), leakage of the three CI cells in all ten input states (within 0.53%), ``measure.py`` on new cases, the Jacobian test and the netlist errors. In an on device the table's i_d + i_s is 0 while i_g is not (5.6e-14 A a fin at Vgs = Vds = 0.5 V), which leaves charge balanced to 1e-24 C over a run.
+
+Review of the driver waveform and the low corners
+-------------------------------------------------
+
+The change that added the driver waveform, the low corners and the transient study was given to a reviewer who had no part in it, with the code alone. The reviewer read the diff and ran short Python cases against it, but no library build. Every finding below was fixed, except the last part of W10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W1
+     - The waveform file was written first and read back after, and the command was put between quotes unescaped. A ``--settings`` path with a quote left a file that no command could read, with every other corner lost.
+     - high
+     - Every corner is written again from its values with escaped strings, and the new text must read back with its points before it replaces the file.
+     - ``test_a_command_with_quotes_and_backslashes_reads_back``, ``test_points_that_cannot_be_written_leave_the_file_unchanged``
+   * - W2
+     - The declaration in a signoff configuration left the rows of a waveform over several lines behind, missed a ``[models]`` header with a comment, and was checked only after the file was written.
+     - medium
+     - The waveform key is removed with all its lines, the header is matched with a comment, and the new text must read back with the new list and every other value unchanged before it is written. A garbled configuration is an error that leaves it as it was.
+     - ``test_a_waveform_over_several_lines_is_replaced_whole``, ``test_a_garbled_configuration_is_an_error_and_left_as_it_was``
+   * - W3
+     - ``waveform --settings`` with another folder rewrote the project's signoff configurations with that folder's waveform.
+     - medium
+     - Only the default settings declare into ``signoff/``. Another folder declares where ``--signoff`` names.
+     - ``test_the_command_writes_the_corner_and_declares_it_in_the_folder_it_is_given``
+   * - W4
+     - The falling input was scaled between the rising input's shares, so with 20% and 70% slew thresholds a 100 ps slew measured 147.3 ps on the falling input. The kit's 10% and 90% hide it.
+     - medium
+     - The falling input is scaled between 1 - upper and 1 - lower.
+     - ``test_both_input_edges_meet_uneven_thresholds_and_the_derate``
+   * - W5
+     - ``make transient-study`` passed when a corner other than the last chose no candidate.
+     - medium
+     - The target fails once every corner has run.
+     - none (a make target)
+   * - W6
+     - A corner with ``abstol`` put an ``.options`` card into every deck, which the own solver refuses, so a solver build at 0.70 V or a low corner failed on its first deck.
+     - medium
+     - Decks of the plain netlists carry no ``.options`` card, because ``abstol`` is ngspice's.
+     - none (no solver build runs at such a corner yet)
+   * - W7
+     - A reference corner with ``window_ps`` and no ``window_ps_per_ff`` crashed ``corner_of`` with a ``KeyError``.
+     - low
+     - It is a configuration error that names the corner.
+     - ``test_badly_scaled_corner_is_an_error``
+   * - W8
+     - The all-corner report read the present waveform file, not what the build used, and printed ``None`` or 0 s for a step missing from the summary.
+     - low
+     - The build records each corner's waveform entry in its summary, which the report reads, and a missing step count or time is an error.
+     - ``test_corners_report_refuses_a_build_that_recorded_no_waveform``
+   * - W9
+     - The study's docstring said failed runs are not retried, though every arc run gets one retry in a longer window, and a failed run printed no progress.
+     - low
+     - The docstring says so, and every run prints its progress.
+     - none
+   * - W10
+     - Tests: the order test of the study ran one input twice, the deck test ran only at a derate of 1 with 10% and 90%, the shape test did not compare the two departures, and no test ran ``build_waveform``, ``transient_study`` or the failure paths of the two writers.
+     - low
+     - The order tests give unequal figures in both orders, the deck is tested at a derate of 0.5 with 20% and 70%, the departures are compared, and the command and both writers are tested. ``transient_study`` itself is run by ``make transient-study`` alone.
+     - ``tests/test_transient_study.py``, ``tests/test_waveform.py``

@@ -42,6 +42,8 @@ def main(argv=None):
     edge.add_argument("--corner", required=True)
     edge.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
     edge.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners, grids and waveforms (config/)")
+    edge.add_argument("--signoff", help="folder of the signoff configurations that declare the waveform (signoff/ "
+                                        "with the default settings, else none)")
     study_steps = commands.add_parser("transient-study", help="arc errors at candidate steps and abstol of a corner "
                                                              "against a reference run")
     study_steps.add_argument("--config", required=True)
@@ -123,7 +125,8 @@ def main(argv=None):
             print(json.dumps({"runs_needed": summary["runs_needed"], "runs_simulated": summary["runs_simulated"],
                               "wall_seconds": summary["wall_seconds"]}))
         elif arguments.command == "waveform":
-            entry = flow.build_waveform(arguments.corner, count, Path(arguments.settings))
+            entry = flow.build_waveform(arguments.corner, count, Path(arguments.settings),
+                                        Path(arguments.signoff) if arguments.signoff else None)
             print(json.dumps({"corner": arguments.corner, "stage_ps": entry["stage_ps"], "slew_ps": entry["slew_ps"],
                               "departure": entry["departure"]}))
         elif arguments.command == "transient-study":

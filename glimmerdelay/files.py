@@ -8,14 +8,14 @@ class WriteError(Exception):
     pass
 
 
-def read_object(path, error, hint=""):
-    """A JSON object from a file; a missing, garbled or non-object file raises error naming the file."""
+def read_object(path, error, hint="", parse=json.loads):
+    """A JSON object (or what parse reads) from a file; a missing, garbled or non-object file raises error naming it."""
     path = Path(path)
     try:
-        value = json.loads(path.read_text())
+        value = parse(path.read_text())
     except FileNotFoundError:
         raise error(f"{path} is missing{hint}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as failure:
+    except (OSError, UnicodeDecodeError, ValueError) as failure:
         raise error(f"{path} cannot be read ({failure}){hint}") from None
     if not isinstance(value, dict):
         raise error(f"{path} is not a JSON object{hint}")

@@ -303,7 +303,7 @@ def corner_of(corners, name, source, corners_path="corners.toml", waveforms_path
     found = read_waveforms(waveforms_path) if waveforms_path is not None else None
     if "scaled_from" in entry:
         reference = entry["scaled_from"]
-        if reference not in corners or "window_ps" not in corners[reference]:
+        if reference not in corners or any(key not in corners[reference] for key in ("window_ps", "window_ps_per_ff")):
             raise ConfigError(f"{corners_path}: corner {name} is scaled_from {reference}, which is not a corner with "
                               f"a window of its own")
         if found is None:
@@ -376,6 +376,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
                           f"(has {', '.join(budgets)})")
     spots = [corner_of(corners, name, config_path, Path(config) / "corners.toml", Path(config) / "waveforms.toml")
              for name in build_settings["corners"]]
+    edges = read_waveforms(Path(config) / "waveforms.toml")
 
     kit = kit_module.load(build_settings["kit"], config)
     cells = [kit.cell(request, flavour) for request, flavour in requests(build_settings)]
@@ -428,6 +429,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
         areas = {cell.name: kit.area(cell) for cell in cells}
         liberty.write(path, name, spot, first, results, areas, command, origin)
         summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path, spot)
+        summary["corners"][spot.name]["driver"] = edges[spot.name]
     summary["runs_needed"] = runner.needed
     summary["runs_simulated"] = runner.simulated
     summary["step_seconds"] = runner.seconds
@@ -479,7 +481,7 @@ def read_summary(build):
 
 
 # DRIVER WAVEFORM
-def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder=ROOT / "signoff"):
+def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder=None):
     """Driver waveform and stage delays of a corner, written into the corner's entry of the waveform file.
 
     A coarse run of each flavour's chain on a guessed stage delay sizes a fine run on the measured one. The
@@ -546,7 +548,10 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
         "points": points,
     }
     waveform_module.write(path, corner_name, entry)
-    declared = waveform_module.declare(signoff_folder, corner_name, points, command)
+    # Another settings folder declares nowhere unless it names its signoff folder, so it never rewrites the project's
+    if signoff_folder is None and config.resolve() == CONFIG:
+        signoff_folder = ROOT / "signoff"
+    declared = waveform_module.declare(signoff_folder, corner_name, points, command) if signoff_folder else []
     summary = {"corner": corner_name, "entry": entry, "declared": [shown(path) for path in declared],
                "runs_needed": runner.needed,
                "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
@@ -562,7 +567,8 @@ def transient_study(config_path, corner_name, worker_count=None, config=CONFIG):
     """Delay and slew of hard arc points at each candidate step and abstol against a reference run of the corner.
 
     A candidate's error is its worst distance from the reference as a share of the arc bound. A run that stalls
-    past the study's hung limit or fails marks its candidate failed and is kept in the study, not retried.
+    past the study's hung limit, or fails after the one retry in a longer window that every arc run has, marks its
+    candidate failed, and the study goes on.
     """
     config = Path(config)
     study = settings.read(config_path, "transient_study")
@@ -604,9 +610,9 @@ def transient_study(config_path, corner_name, worker_count=None, config=CONFIG):
                     values = future.result()
                 except spice.SpiceError as error:
                     outcomes.append({"job": job.name, "failed": str(error)})
-                    continue
-                outcomes.append({"job": job.name, **{key: values[key] * 1e12 for key in
-                                                     ("delay_a", "delay_b", "slew_a", "slew_b")}})
+                else:
+                    outcomes.append({"job": job.name, **{key: values[key] * 1e12 for key in
+                                                         ("delay_a", "delay_b", "slew_a", "slew_b")}})
                 runner.report(step, len(outcomes), len(jobs))
         figures[name] = {**entry, "seconds": round(time.time() - begun, 1), "runs": outcomes}
     chosen = choose_transient(figures, [name for name, _ in settings_list[1:]], grids["arc"], study["share"])
@@ -908,8 +914,13 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
     """
     summary = read_summary(build)
     tolerance = settings.read(ROOT / summary.get("settings", config) / "grids.toml", "grids")["arc"]
-    waveforms = read_waveforms(ROOT / summary.get("settings", config) / "waveforms.toml")
     ramp = ramp_figures(before)
+    waveforms = {}
+    for corner, entry in summary["corners"].items():
+        if "driver" not in entry or "windows" not in entry:
+            raise ConfigError(f"{ROOT / build / 'summary.json'}: corner {corner} records no driver waveform or "
+                              f"window; build the library again")
+        waveforms[corner] = entry["driver"]
     reports = {}
     for corner in summary["corners"]:
         path = Path(signoff_pattern.format(supply=corner.split("_", 1)[1]))
@@ -933,9 +944,11 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
              "Simulated | Seconds of all steps |", "|---|---|---|---|---|---|---|"]
     for corner, (path, report, worst) in reports.items():
         steps = [f"{kind}/{corner}" for kind in STEPS]
-        needed = summary["runs_needed"].get(f"tables/{corner}")
-        simulated = summary["runs_simulated"].get(f"tables/{corner}")
-        seconds = sum(summary["step_seconds"].get(step, 0.0) for step in steps)
+        if any(step not in summary[key] for step in steps for key in ("runs_needed", "runs_simulated", "step_seconds")):
+            raise ConfigError(f"{ROOT / build / 'summary.json'} has no run count or time of a step of {corner}")
+        needed = summary["runs_needed"][f"tables/{corner}"]
+        simulated = summary["runs_simulated"][f"tables/{corner}"]
+        seconds = sum(summary["step_seconds"][step] for step in steps)
         largest = max((entry["share"] for entry in worst.values()), default=math.nan)
         lines.append(f"| {corner} | {report['verdict']} | {len(summary['corners'][corner]['cells'])} | "
                      f"{largest:.0f} | {needed} | {simulated} | {seconds:.0f} |")
@@ -975,20 +988,19 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
               "| Corner | 10-90% time (ps) | 50% point | 1% point | Departure of rise, fall | Stage delay R, L, SL "
               "(ps) | Window at 0 fF R, L, SL (ps) | Steps a window | abstol |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in summary["corners"]:
-        entry = waveforms.get(corner)
-        if entry is None:
-            raise ConfigError(f"the waveform file has no corner {corner}")
+        entry = waveforms[corner]
         start = waveform_module.crossing(entry["points"], 0.1)
         middle = waveform_module.crossing(entry["points"], 0.5) - start
         early = waveform_module.crossing(entry["points"], 0.01) - start
         stages = ", ".join(f"{entry['stage_ps'][flavour]:g}" for flavour in ("R", "L", "SL"))
         windows = summary["corners"][corner]["windows"]
-        window = ", ".join(f"{(windows.get(flavour) or windows['*'])[0]:.0f}" for flavour in ("R", "L", "SL"))
+        window = ", ".join(f"{windows[flavour][0]:.0f}" if flavour in windows else
+                           f"{windows['*'][0]:.0f}" if "*" in windows else "none" for flavour in ("R", "L", "SL"))
         figures = summary["corners"][corner]
         lines.append(f"| {corner} | {entry['slew_ps']:g} | {middle:.3f} | {early:.3f} | "
                      f"{entry['departure']['rise']:.3f}, {entry['departure']['fall']:.3f} | {stages} | {window} | "
                      f"{figures['steps_per_window'] or 'grids default'} | {figures['abstol'] or 'ngspice default'} |")
-    report_module.waveform_plot({corner: waveforms[corner] for corner in summary["corners"]}, plot, command)
+    report_module.waveform_plot(waveforms, plot, command)
     write_whole(out, "\n".join(lines) + "\n")
     return [out, plot]
 

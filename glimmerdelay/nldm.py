@@ -139,18 +139,22 @@ class Characteriser:
         vdd = self.corner.vdd
         lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
         ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
-        edge = waveform_module.scaled(self.corner.waveform, slew * header["slew_derate_from_library"], lower, upper)
+        # A falling input covers the shares from 1 - upper to 1 - lower between its slew thresholds
+        length = slew * header["slew_derate_from_library"]
+        rising = waveform_module.scaled(self.corner.waveform, length, lower, upper)
+        falling = waveform_module.scaled(self.corner.waveform, length, 1.0 - upper, 1.0 - lower)
         low, high = lower * vdd, upper * vdd
         edge_a, edge_b = ("rise", "fall") if state.positive else ("fall", "rise")
         sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in state.values)
         label = f"{self.corner.name}/{cell.name}/{arc.pin}/{state.label()}/{slew:g}ps/{load:g}fF"
         steps = self.corner.steps_per_window or self.timing["steps_per_window"]
-        options = f".options abstol={self.corner.abstol:g}" if self.corner.abstol else ""
+        # abstol is ngspice's, and the own solver refuses an .options card
+        options = f".options abstol={self.corner.abstol:g}" if self.corner.abstol and not self.plain else ""
 
         def make(scale):
             window = window_ps(self.corner, cell.flavour, ramp, load) * scale
             t_start = self.timing["settle_ps"]
-            t_end = t_start + edge[-1][0]
+            t_end = t_start + max(rising[-1][0], falling[-1][0])
             t_last = t_end + window
             # A retry keeps the step of its first window, because ngspice takes exactly this largest step on these
             # decks, and a longer one leaves a fast output edge after a slow input with too few points
@@ -159,8 +163,8 @@ class Characteriser:
             return render(
                 "arc.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd, options=options,
                 sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
-                rise_pwl=pwl_text(waveform_module.pwl(edge, vdd, t_start, True)),
-                fall_pwl=pwl_text(waveform_module.pwl(edge, vdd, t_start, False)),
+                rise_pwl=pwl_text(waveform_module.pwl(rising, vdd, t_start, True)),
+                fall_pwl=pwl_text(waveform_module.pwl(falling, vdd, t_start, False)),
                 t_start=fmt(t_start), t_last=fmt(t_last), t_stop=fmt(t_last + 1.0),
                 t_idle=fmt(t_start / 2), step=fmt(step),
                 t_start_s=fmt(t_start * 1e-12), window_s=fmt((t_last - t_start) * 1e-12),

@@ -1,4 +1,5 @@
 import fcntl
+import json
 import math
 import re
 import tomllib
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .files import write_whole
+from .files import read_object, write_whole
 from .spice import Job, MeasureMissing, render
 
 STAGES = 6                  # the fifth stage's input is taken, so the fifth stage has its own load after it
@@ -171,12 +172,11 @@ def pwl(points, vdd, start_ps, rising):
 def read(path):
     """Corners of the waveform file, each with its points checked."""
     path = Path(path)
-    try:
-        found = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise WaveformError(f"{path} is missing; run python3 -m glimmerdelay waveform --corner NAME") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise WaveformError(f"{path} cannot be read ({error})") from None
+    found = read_object(path, WaveformError, "; run python3 -m glimmerdelay waveform --corner NAME", tomllib.loads)
+    return checked(found, path)
+
+
+def checked(found, path):
     for name, entry in found.items():
         if not isinstance(entry, dict):
             raise WaveformError(f"{path}: {name} is not a table of a corner")
@@ -197,8 +197,8 @@ def corner_text(name, entry):
     departure = ", ".join(f"{edge} = {value}" for edge, value in entry["departure"].items())
     rows = ",\n".join(f"  [{time}, {share}]" for time, share in entry["points"])
     return (f"[{name}]\n"
-            f"command = \"{entry['command']}\"\n"
-            f"commit = \"{entry['commit']}\"\n"
+            f"command = {json.dumps(entry['command'])}\n"
+            f"commit = {json.dumps(entry.get('commit', 'not recorded'))}\n"
             f"stage_ps = {{ {stages} }}       # fanout-of-four stage delay of each flavour's INVx2\n"
             f"slew_ps = {entry['slew_ps']}                # 10-90% time of the fifth stage's input, rise and fall mean\n"
             f"departure = {{ {departure} }}   # largest share of swing between an edge and the average\n"
@@ -217,23 +217,21 @@ def write(path, name, entry):
 
 
 def replace(path, name, entry):
-    known = read(path) if path.exists() else {}
-    texts = {}
-    if path.exists():
-        for block in re.split(r"(?m)^(?=\[)", path.read_text()):
-            match = re.match(r"\[(\w+)\]", block)
-            if match:
-                texts[match.group(1)] = block.rstrip("\n") + "\n"
-    texts[name] = corner_text(name, entry)
-    missing = [corner for corner in known if corner not in texts]
-    if missing:
-        raise WaveformError(f"{path}: cannot find the text of corner {missing[0]}")
-    body = "\n".join(texts[corner] for corner in sorted(texts, key=lambda corner: -float_of(corner)))
+    """Every corner written again from its values, and the text checked before it replaces the file."""
+    corners = read(path) if path.exists() else {}
+    corners[name] = entry
+    body = "\n".join(corner_text(corner, corners[corner]) for corner in sorted(corners, key=lambda c: -float_of(c)))
     head = ("# Driver waveforms, one a corner: the input edge of the fifth stage of an INVx2_L chain of fanout four,\n"
             "# time in units of its 10-90% time and share of swing, rise and fall averaged. Written by\n"
             "# python3 -m glimmerdelay waveform; each corner names the command and commit that wrote it.\n\n")
-    write_whole(path, head + body)
-    read(path)
+    text = head + body
+    try:
+        again = checked(tomllib.loads(text), path)
+    except tomllib.TOMLDecodeError as error:
+        raise WaveformError(f"{path}: the corner {name} would not read back ({error}); the file is unchanged") from None
+    if again[name]["points"] != [list(point) for point in entry["points"]]:
+        raise WaveformError(f"{path}: the points of corner {name} would not read back; the file is unchanged")
+    write_whole(path, text)
 
 
 def float_of(corner):
@@ -242,28 +240,64 @@ def float_of(corner):
 
 
 # SIGNOFF CONFIGURATIONS
+HEADER = re.compile(r"^\s*\[\[?\s*[A-Za-z_][\w.\-]*\s*\]\]?\s*(#.*)?$")
+MODELS = re.compile(r"^\s*\[\s*models\s*\]\s*(#.*)?$")
+WAVEFORM = re.compile(r"^\s*waveform\s*=")
+NOTE = "# Written by "
+
+
 def declare(folder, name, points, command):
-    """The waveform declared in each signoff configuration whose one corner is this corner; the paths written."""
+    """The waveform declared in each signoff configuration whose one corner is this corner; the paths written.
+
+    Each file's new text must read back with the new list and every other value as it was before it is written.
+    """
     written = []
-    line = f"waveform = {[[time, share] for time, share in points]}"
+    points = [list(point) for point in points]
     for path in sorted(Path(folder).glob("*.toml")):
         try:
-            found = tomllib.loads(path.read_text())
+            text = path.read_text()
+            found = tomllib.loads(text)
         except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
             raise WaveformError(f"{path} cannot be read ({error})") from None
         if [corner.get("name") for corner in found.get("corner", [])] != [name]:
             continue
-        lines = path.read_text().splitlines()
-        note = f"# Written by {command}, from its corner in the waveform file"
-        if "[models]" not in lines:
-            lines += ["", "[models]", note, line]
-        else:
-            start = lines.index("[models]") + 1
-            end = next((index for index in range(start, len(lines)) if lines[index].startswith("[")), len(lines))
-            kept = [text for text in lines[start:end] if not text.startswith(("waveform =", "# Written by"))]
-            lines[start:end] = [note, line] + kept
-        write_whole(path, "\n".join(lines) + "\n")
-        if tomllib.loads(path.read_text()).get("models", {}).get("waveform") != [list(point) for point in points]:
-            raise WaveformError(f"{path}: the waveform written does not read back")
+        new = declared(text, points, f"{NOTE}{command}, from its corner in the waveform file")
+        try:
+            again = tomllib.loads(new)
+        except tomllib.TOMLDecodeError as error:
+            raise WaveformError(f"{path}: the waveform would not read back ({error}); the file is unchanged") from None
+        before = {**found, "models": {key: value for key, value in found.get("models", {}).items()
+                                      if key != "waveform"}}
+        after = {**again, "models": {key: value for key, value in again.get("models", {}).items()
+                                     if key != "waveform"}}
+        if again.get("models", {}).get("waveform") != points or before != after:
+            raise WaveformError(f"{path}: the waveform would not read back alone; the file is unchanged")
+        write_whole(path, new)
         written.append(path)
     return written
+
+
+def declared(text, points, note):
+    """Configuration text with its [models] waveform, and the note above it, replaced or added."""
+    lines = text.splitlines()
+    line = f"waveform = {points}"
+    start = next((index for index, text in enumerate(lines) if MODELS.match(text)), None)
+    if start is None:
+        return "\n".join(lines + ["", "[models]", note, line]) + "\n"
+    end = next((index for index in range(start + 1, len(lines)) if HEADER.match(lines[index])), len(lines))
+    kept = []
+    index = start + 1
+    while index < end:
+        if lines[index].startswith(NOTE):
+            index += 1
+            continue
+        if WAVEFORM.match(lines[index]):
+            depth = lines[index].count("[") - lines[index].count("]")
+            index += 1
+            while depth > 0 and index < end:
+                depth += lines[index].count("[") - lines[index].count("]")
+                index += 1
+            continue
+        kept.append(lines[index])
+        index += 1
+    return "\n".join(lines[:start + 1] + [note, line] + kept + lines[end:]) + "\n"

@@ -833,3 +833,68 @@ def test_each_flavour_at_0p30v_has_an_index_over_its_own_output_slews(small, tmp
         assert coverage["inside"] and slews[0] <= coverage["smallest"] and slews[-1] >= coverage["largest"]
     assert corner["slews"]["SL"][0] < corner["slews"]["R"][0] / 2
     assert corner["slews"]["SL"][-1] < corner["slews"]["R"][-1] / 2
+
+
+# ALL-CORNER REPORT
+def corners_build(tmp_path, change=None):
+    def add(summary):
+        corner = summary["corners"]["tt_0p70v"]
+        corner["windows"] = {"*": [60.0, 40.0]}
+        corner["steps_per_window"], corner["abstol"] = 400.0, 1e-10
+        corner["driver"] = {"command": "c", "commit": "x", "stage_ps": {"R": 19.7, "L": 16.1, "SL": 14.0},
+                            "slew_ps": 22.1, "departure": {"rise": 0.03, "fall": 0.02},
+                            "points": [[0.0, 0.0], [0.5, 0.1], [1.0, 0.5], [1.5, 0.9], [3.0, 1.0]]}
+        summary["commit"] = {"commit": "abc1234", "changed": []}
+        if change:
+            change(summary)
+    return report_build(tmp_path, add)
+
+
+def test_corners_report_sets_the_waveform_build_beside_the_ramp_build(tmp_path):
+    (tmp_path / "tt_0p70v").mkdir()
+    signoff_report(tmp_path / "tt_0p70v", [CELL])
+    out = tmp_path / "low.md"
+    flow.write_corners_report(corners_build(tmp_path), str(tmp_path / "tt_{supply}" / "report.json"),
+                              ROOT / "reports" / "library_0p70v_ramp.md", out)
+    text = out.read_text()
+    assert "| straight ramp | 48fb1fd, from reports/library_0p70v_ramp.md | 2.155 | 37 |" in text
+    assert "| tt_0p70v | 22.1 | 0.500 | -0.450 | 0.030, 0.020 | 19.7, 16.1, 14 | 60, 60, 60 | 400.0 | 1e-10 |" in text
+    assert out.with_name("low_waveforms.png").is_file()
+
+
+@pytest.mark.parametrize("drop", ["driver", "windows"])
+def test_corners_report_refuses_a_build_that_recorded_no_waveform(tmp_path, drop):
+    (tmp_path / "tt_0p70v").mkdir()
+    signoff_report(tmp_path / "tt_0p70v", [CELL])
+    build = corners_build(tmp_path, lambda summary: summary["corners"]["tt_0p70v"].pop(drop))
+    with pytest.raises(ConfigError, match="records no driver waveform"):
+        flow.write_corners_report(build, str(tmp_path / "tt_{supply}" / "report.json"),
+                                  ROOT / "reports" / "library_0p70v_ramp.md", tmp_path / "low.md")
+    assert not (tmp_path / "low.md").exists()
+
+
+def test_corners_report_refuses_a_missing_signoff_report(tmp_path):
+    with pytest.raises(ConfigError, match="run signoff for corner tt_0p70v"):
+        flow.write_corners_report(corners_build(tmp_path), str(tmp_path / "tt_{supply}" / "report.json"),
+                                  ROOT / "reports" / "library_0p70v_ramp.md", tmp_path / "low.md")
+
+
+@pytest.mark.parametrize("text, says", [
+    ("# Library\n\nBuilt at commit 48fb1fd.\n", "no kit median"),
+    ("- kit_median_error_tt_0p70v_plain_pct: 2.155\nBuilt at commit 48fb1fd.\n| INVx2_ASAP7_75t_R | 8 | 1 | -0.41 | "
+     "-1.24 | many | 14 | 14 |\n", "cannot read the share"),
+])
+def test_a_garbled_ramp_report_is_an_error(tmp_path, text, says):
+    path = tmp_path / "ramp.md"
+    path.write_text(text)
+    with pytest.raises(ConfigError, match=says):
+        flow.ramp_figures(path)
+
+
+def test_ramp_figures_take_the_largest_share_in_either_order(tmp_path):
+    rows = ["| INVx2_ASAP7_75t_R | 8 | 1 | -0.41 | -1.24 | 25 | 14 | 14 |",
+            "| NAND2xp5_ASAP7_75t_SL | 8 | 1 | -0.41 | -1.24 | 31 | 14 | 14 |"]
+    for order in (rows, rows[::-1]):
+        path = tmp_path / "ramp.md"
+        path.write_text("- kit_median_error_tt_0p70v_plain_pct: 2.155\nBuilt at commit 48fb1fd.\n" + "\n".join(order))
+        assert flow.ramp_figures(path) == {"median": 2.155, "share": 31.0, "commit": "48fb1fd", "cells": 2}

@@ -39,12 +39,25 @@ def test_the_floor_of_the_bound_holds_for_a_small_slew():
     assert found["candidate1"]["worst_share"] == pytest.approx(0.095)
 
 
-@pytest.mark.parametrize("first, second", [({"delay_a": 100.0}, {"slew_b": 402.4}),
-                                           ({"slew_b": 402.4}, {"delay_a": 100.0})])
-def test_the_worst_figure_of_a_run_counts_in_either_order(first, second):
-    found = figures({**first, **second})
+@pytest.mark.parametrize("delay_a, slew_b, share", [(100.75, 402.0, 0.15), (100.25, 403.0, 0.15),
+                                                      (100.0, 400.0, 0.0)])
+def test_the_worst_figure_of_a_run_counts_whichever_it_is(delay_a, slew_b, share):
+    """The bound is 5 ps of delay_a and 20 ps of slew_b: the larger share counts, whichever figure holds it."""
+    found = figures({"delay_a": delay_a, "slew_b": slew_b})
+    choose(found)
+    assert found["candidate1"]["worst_share"] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("first, second", [({"delay_a": 100.75}, {"slew_b": 401.0}),
+                                           ({"slew_b": 401.0}, {"delay_a": 100.75})])
+def test_the_worst_run_of_a_candidate_counts_in_either_order(first, second):
+    """Two runs of one candidate: 0.15 of the bound in the run with delay_a off, 0.05 in the other."""
+    found = figures({})
+    found["reference"]["runs"].append({**REFERENCE, "job": REFERENCE["job"].replace("1fF", "2fF")})
+    found["candidate1"]["runs"] = [{**REFERENCE, **first},
+                                   {**REFERENCE, **second, "job": REFERENCE["job"].replace("1fF", "2fF")}]
     assert choose(found) is None
-    assert found["candidate1"]["worst_share"] == pytest.approx(0.12)
+    assert found["candidate1"]["worst_share"] == pytest.approx(0.15)
 
 
 def test_the_first_passing_candidate_wins_over_a_closer_later_one():

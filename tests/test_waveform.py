@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import re
+import shutil
 import tomllib
 
 import numpy as np
@@ -62,6 +63,48 @@ def test_deck_drives_the_declared_list_scaled_to_one_slew(kit, corner, grids):
         [0, 0.7, 20e-12, 0.7, 40e-12, 0.63, 60e-12, 0.35, 80e-12, 0.07, 140e-12, 0.0])
 
 
+class HeaderKit:
+    """The kit with a header of 20% and 70% slew thresholds and a derate of 0.5."""
+
+    def __init__(self, kit):
+        self.kit = kit
+
+    def header(self, flavour):
+        header = dict(self.kit.header(flavour))
+        for edge in ("rise", "fall"):
+            header[f"slew_lower_threshold_pct_{edge}"] = 20.0
+            header[f"slew_upper_threshold_pct_{edge}"] = 70.0
+        header["slew_derate_from_library"] = 0.5
+        return header
+
+    def __getattr__(self, name):
+        return getattr(self.kit, name)
+
+
+def threshold_time(pairs, low, high):
+    times, volts = zip(*pairs)
+    order = np.argsort(volts)
+    volts, times = np.array(volts)[order], np.array(times)[order]
+    return abs(float(np.interp(high, volts, times) - np.interp(low, volts, times)))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_both_input_edges_meet_uneven_thresholds_and_the_derate(kit, corner, grids, edge):
+    """A 40 ps slew with a derate of 0.5 is 20 ps from 20% to 70% on the rising and on the falling input, of a
+    shape whose 20-70% and 30-80% times differ (1.0 and 0.875)."""
+    shape = [[0.0, 0.0], [1.0, 0.1], [2.0, 0.5], [2.5, 0.9], [3.0, 1.0]]
+    spot = dataclasses.replace(corner, waveform=shape)
+    cell = kit.cell("INVx2", "R")
+    arc = arcs.derive(cell.function, cell.inputs)[0]
+    deck = nldm.Characteriser(HeaderKit(kit), spot, None, grids).arc_job(cell, arc, arc.states[0], 40.0,
+                                                                          1.0).make(1.0)
+    text = re.search(r"^vin a 0 pwl\((.*)\)$", deck, re.M).group(1) if edge == "rise" else \
+        re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.M)[0]
+    words = [float(word) for word in text.split()]
+    pairs = [(time, volts) for time, volts in zip(words[2::2], words[3::2])]
+    assert threshold_time(pairs, 0.2 * 0.7, 0.7 * 0.7) == pytest.approx(20e-12, rel=1e-4)
+
+
 def test_straight_ramp_is_the_old_deck():
     """A ramp's 10-90% time is 0.8 of its length, so a 40 ps slew ramps over 50 ps."""
     assert waveform.scaled(nldm.RAMP, 40.0, 0.1, 0.9) == [(0.0, 0.0), (50.0, 1.0)]
@@ -115,6 +158,7 @@ def test_shape_averages_and_departs_by_the_difference():
     lower, upper = waveform.crossing(points, 0.1), waveform.crossing(points, 0.9)
     assert upper - lower == pytest.approx(1.0, abs=2e-4)
     assert departure["rise"] > 0.005 and departure["fall"] > 0.005
+    assert departure["rise"] == pytest.approx(departure["fall"], rel=0.25)
     same, none = waveform.shape(rise, rise)
     assert none == {"rise": 0.0, "fall": 0.0}
 
@@ -202,9 +246,11 @@ def test_scaled_corner_takes_each_flavours_stage_ratio(tmp_path):
 @pytest.mark.parametrize("change, says", [
     ({"window_ps": 1.0}, "both scaled_from and window_ps"),
     ({"scaled_from": "tt_0p50v"}, "not a corner with a window"),
+    ({"scaled_from": "tt_0p60v"}, "not a corner with a window"),
 ])
 def test_badly_scaled_corner_is_an_error(tmp_path, change, says):
     corners = {"tt_0p70v": {"process": "TT", "vdd": 0.7, "temp": 25, "window_ps": 60.0, "window_ps_per_ff": 40.0},
+               "tt_0p60v": {"process": "TT", "vdd": 0.6, "temp": 25, "window_ps": 60.0},
                "tt_0p40v": {"process": "TT", "vdd": 0.4, "temp": 25, "scaled_from": "tt_0p70v", **change}}
     path = tmp_path / "waveforms.toml"
     waveform.write(path, "tt_0p40v", entry())
@@ -242,3 +288,61 @@ def test_chain_edge_does_not_depend_on_the_ramp_that_starts_it(kit, tmp_path):
     for share in (0.1, 0.5, 0.9):
         first, second = (waveform.crossing(points, share) for points in shapes)
         assert second == pytest.approx(first, rel=0.01), share
+
+
+def test_a_command_with_quotes_and_backslashes_reads_back(tmp_path):
+    path = tmp_path / "waveforms.toml"
+    waveform.write(path, "tt_0p70v", entry())
+    odd = {**entry(), "command": 'python3 -m glimmerdelay waveform --corner tt_0p40v --settings /tmp/a"b\\c'}
+    waveform.write(path, "tt_0p40v", odd)
+    found = waveform.read(path)
+    assert found["tt_0p40v"]["command"] == odd["command"] and list(found) == ["tt_0p70v", "tt_0p40v"]
+
+
+def test_points_that_cannot_be_written_leave_the_file_unchanged(tmp_path):
+    path = tmp_path / "waveforms.toml"
+    waveform.write(path, "tt_0p70v", entry())
+    before = path.read_text()
+    with pytest.raises(WaveformError, match="does not rise"):
+        waveform.write(path, "tt_0p40v", entry([[0.0, 0.0], [1.0, 0.6], [0.5, 1.0]]))
+    assert path.read_text() == before
+
+
+def test_a_waveform_over_several_lines_is_replaced_whole(tmp_path):
+    path = tmp_path / "low.toml"
+    path.write_text('[[corner]]\nname = "tt_0p40v"\n\n[models]  # the input edge\nwaveform = [\n  [0, 0],\n'
+                    '  [1, 1],\n]\ndiffers = {hold = "x"}\n\n[library]\ncells = ["A"]\n')
+    assert waveform.declare(tmp_path, "tt_0p40v", SHAPE, "a command") == [path]
+    found = tomllib.loads(path.read_text())
+    assert found["models"] == {"waveform": SHAPE, "differs": {"hold": "x"}} and found["library"] == {"cells": ["A"]}
+    assert path.read_text().count("[models]") == 1
+
+
+def test_a_garbled_configuration_is_an_error_and_left_as_it_was(tmp_path):
+    path = tmp_path / "low.toml"
+    path.write_text('[[corner]]\nname = "tt_0p40v"\n[models\n')
+    with pytest.raises(WaveformError, match="cannot be read"):
+        waveform.declare(tmp_path, "tt_0p40v", SHAPE, "a command")
+    assert path.read_text() == '[[corner]]\nname = "tt_0p40v"\n[models\n'
+
+
+def test_the_command_writes_the_corner_and_declares_it_in_the_folder_it_is_given(tmp_path):
+    """The L chain alone at 0.70 V, in a copy of the settings with its own signoff folder."""
+    settings = tmp_path / "settings"
+    shutil.copytree(ROOT / "config", settings)
+    grids = settings / "grids.toml"
+    grids.write_text(grids.read_text().replace('flavours = ["R", "L", "SL"]', 'flavours = ["L"]')
+                     .replace('build = "build/waveform"', f'build = "{tmp_path / "build"}"'))
+    (settings / "waveforms.toml").unlink()
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "fast.toml").write_text('[[corner]]\nname = "tt_0p70v"\n')
+    project = {path: path.read_text() for path in (ROOT / "signoff").glob("*.toml")}
+    found = flow.build_waveform("tt_0p70v", 2, settings, folder)
+    assert list(found["stage_ps"]) == ["L"] and 10.0 < found["stage_ps"]["L"] < 25.0
+    assert 15.0 < found["slew_ps"] < 35.0
+    assert waveform.read(settings / "waveforms.toml")["tt_0p70v"]["points"] == found["points"]
+    assert tomllib.loads((folder / "fast.toml").read_text())["models"]["waveform"] == found["points"]
+    assert {path: path.read_text() for path in (ROOT / "signoff").glob("*.toml")} == project
+    flow.build_waveform("tt_0p70v", 2, settings)
+    assert {path: path.read_text() for path in (ROOT / "signoff").glob("*.toml")} == project
