@@ -28,7 +28,7 @@ The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp`, 
 
 ## Step and abstol of a corner
 
-`steps_per_window` and ngspice's `abstol` of each corner are chosen by measured error. `python3 -m glimmerdelay transient-study` runs ten arc points (NOR3xp33_SL A and C with the other inputs low, XOR2xp5_SL B at 16 stage delays into 0.36 fF, INVx2_R into 46 fF, MAJIxp5_R B and AOI21xp5_L A1 in every side state) at each candidate and at a reference of 1,600 steps a window and an `abstol` of 1e-14. The cheapest candidate whose worst delay or slew error is within a tenth of the arc bound is taken. In the study of fc32d73 at 400 steps the worst error grew from 9.3% of the bound at 0.70 V to 11.3, 18.4, 16.7, 27.0 and 29.7% at 0.55, 0.45, 0.40, 0.35 and 0.30 V, and at 800 steps it was 1.5 to 5.7%. `abstol` moved no figure of these points by more than 0.2% of the bound between 1e-10 and 1e-13, so every corner takes 1e-10. The chain of the driver waveform did need it: at ngspice's 1e-12 the INVx2_R chain at 0.35 V stalled in steps of 0.35 ps before its first edge, and at 1e-14 it took minutes where 1e-10 took 12 s with the same stage delays to 0.1 ps. The leakage deck is an operating point and keeps ngspice's default.
+`steps_per_window` and ngspice's `abstol` of each corner are chosen by measured error. `python3 -m glimmerdelay transient-study` runs eight arc points (NOR3xp33_SL A and C with the other inputs low, XOR2xp5_SL B in both side states at 16 stage delays into 0.36 fF, INVx2_R into 46 fF, MAJIxp5_R B in both side states and AOI21xp5_L A1) at each candidate and at a reference of 1,600 steps a window and an `abstol` of 1e-14. The cheapest candidate whose worst delay or slew error is within a tenth of the arc bound is taken. In `make transient-study` on a clean clone of 9b5b362, at 400 steps the worst error grew from 9.3% of the bound at 0.70 V to 11.3, 18.4, 16.7, 27.0 and 29.7% at 0.55, 0.45, 0.40, 0.35 and 0.30 V, and at 800 steps it was 1.5 to 5.7%. `abstol` moved no figure of these points by more than 0.6% of the bound between 1e-10 and 1e-13 at one step count, so every corner takes 1e-10. The chain of the driver waveform did need it: at ngspice's 1e-12 the INVx2_R chain at 0.35 V stalled in steps of 0.35 ps before its first edge, and at 1e-14 it took minutes where 1e-10 took 12 s with the same stage delays to 0.1 ps. The leakage deck is an operating point and keeps ngspice's default.
 
 ## Input edge
 
