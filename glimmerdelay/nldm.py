@@ -142,7 +142,7 @@ class Characteriser:
         # A falling input covers the shares from 1 - upper to 1 - lower between its slew thresholds
         length = slew * header["slew_derate_from_library"]
         rising = waveform_module.scaled(self.corner.waveform, length, lower, upper)
-        falling = waveform_module.scaled(self.corner.waveform, length, 1.0 - upper, 1.0 - lower)
+        falling = waveform_module.scaled(self.corner.waveform, length, round(1.0 - upper, 9), round(1.0 - lower, 9))
         low, high = lower * vdd, upper * vdd
         edge_a, edge_b = ("rise", "fall") if state.positive else ("fall", "rise")
         sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in state.values)

@@ -80,4 +80,4 @@ Five deliberate test bugs under `tests/faults/` are planted by `signoff run sign
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,015 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of fc32d73).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73).
