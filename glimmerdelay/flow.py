@@ -952,7 +952,9 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
         largest = max((entry["share"] for entry in worst.values()), default=math.nan)
         lines.append(f"| {corner} | {report['verdict']} | {len(summary['corners'][corner]['cells'])} | "
                      f"{largest:.0f} | {needed} | {simulated} | {seconds:.0f} |")
-    lines += ["", f"The share of the bound is the table's distance from signoff's own ngspice runs over the bound of "
+    lines += ["", "Simulated counts the table runs that this build ran, and the seconds are this build's own. A run that "
+              "was needed but not simulated was read from the run cache, filled by an earlier build.",
+              "", f"The share of the bound is the table's distance from signoff's own ngspice runs over the bound of "
               f"{bound}, whichever is larger, as in each corner's own report. Each cell's largest share at each "
               "corner follows, with the pins left out of a corner's Liberty where any were.", "",
               "| Cell | " + " | ".join(reports) + " |", "|---|" + "---|" * len(reports)]

@@ -32,7 +32,7 @@ The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp`, 
 
 ## Input edge
 
-A real stage's output passes 50% after about a third of its 10-90% time and has long tails, which a straight ramp lacks, so tables made with a ramp make chains slow in a timing tool. Every arc deck therefore drives its input with the corner's driver waveform, the input edge of the fifth stage of a chain of INVx2_L cells, each driving the next and three copies of itself. `glimmerdelay waveform` first runs each flavour's chain on a guessed stage delay of 500 ps to measure it, then runs it again with the window and step scaled from the measured delay (200 steps a stage delay, 40 stage delays an edge). The edge is read at 31 levels of its swing, from 0.2% to 99.8%, taking the running greatest share so that the Miller dip before the edge and the kick of the next stage are passed over. Times are counted in the edge's own 10-90% time from its 10% point, the rising and falling edges are averaged, and the first and last levels stand for 0 and 1. The largest share of swing between either edge and the average was 0.029 at 0.70 V and 0.034 to 0.041 at the lower corners. From 0.70 to 0.30 V the 50% point lies 0.393 to 0.356 of the 10-90% time after the 10% point, against 0.5 for a ramp, and the 1% point lies 0.187 to 0.224 before it, against 0.11 (the waveforms of fc32d73). A start ramp of half a stage delay and one of six stage delays give the same shape at 0.30 V to 0.04% (`tests/test_waveform.py`). The list is written into `config/waveforms.toml` and, as `[models] waveform`, into every signoff configuration of that one corner, so signoff drives each cell exactly as the tables were made.
+A real stage's output passes 50% after about a third of its 10-90% time and has long tails, which a straight ramp lacks, so tables made with a ramp make chains slow in a timing tool. Every arc deck therefore drives its input with the corner's driver waveform, the input edge of the fifth stage of a chain of INVx2_L cells, each driving the next and three copies of itself. `glimmerdelay waveform` first runs each flavour's chain on a guessed stage delay of 500 ps to measure it, then runs it again with the window and step scaled from the measured delay (200 steps a stage delay, 40 stage delays an edge). The edge is read at 31 levels of its swing, from 0.2% to 99.8%, taking the running greatest share so that the Miller dip before the edge and the kick of the next stage are passed over. Times are counted in the edge's own 10-90% time from its 10% point, the rising and falling edges are averaged, and the first and last levels stand for 0 and 1. The largest share of swing between either edge and the average was 0.029 at 0.70 V and 0.034 to 0.041 at the lower corners. From 0.70 to 0.30 V the 50% point lies 0.393 to 0.356 of the 10-90% time after the 10% point, against 0.5 for a ramp, and the 1% point lies 0.187 to 0.224 before it, against 0.11 (the waveforms of fc32d73). A start ramp of half a stage delay and one of six stage delays give the same shape at 0.30 V to 0.04% (`tests/test_waveform.py`). The list is written into `config/waveforms.toml` and, as `[models] waveform`, into every signoff configuration of that one corner, so signoff drives each cell exactly as the tables were made. With the waveform, the median error of our 0.70 V tables against the kit's rose from 2.155% (a straight ramp, the build of 48fb1fd) to 4.639% (`make library` of fc32d73), still inside signoff's 25%. The shipped Liberty does not say with what input edge the kit's tables were made, so we read the rise as the difference between a ramp and a stage's own edge, not as an error of either build.
 
 ## Run cache
 
@@ -80,4 +80,4 @@ Five deliberate test bugs under `tests/faults/` are planted by `signoff run sign
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).
