@@ -5,8 +5,8 @@ module AOI21xp5_ASAP7_75t_L (A1, A2, B, Y);
   output Y;
   assign Y = ~((A1 & A2) | B);
   specify
-    (A1 => Y) = (17.028, 15.05);
-    (A2 => Y) = (17.603, 13.835);
-    (B => Y) = (18.392, 13.911);
+    (A1 => Y) = (19.093, 17.594);
+    (A2 => Y) = (19.728, 15.571);
+    (B => Y) = (21.273, 16.478);
   endspecify
 endmodule

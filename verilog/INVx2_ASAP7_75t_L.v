@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_L (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (16.37, 14.462);
+    (A => Y) = (19.382, 17.086);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (19.286, 15.853);
-    (B => Y) = (21.21, 17.411);
-    (C => Y) = (19.883, 15.767);
+    (A => Y) = (22.228, 18.476);
+    (B => Y) = (24.199, 20.121);
+    (C => Y) = (22.06, 17.538);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (23.787, 19.617);
-    (B => Y) = (26.251, 21.568);
-    (C => Y) = (25.161, 20.267);
+    (A => Y) = (26.535, 22.216);
+    (B => Y) = (29.075, 24.24);
+    (C => Y) = (27.328, 22.152);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (16.361, 13.518);
-    (B => Y) = (17.94, 14.863);
-    (C => Y) = (16.173, 12.797);
+    (A => Y) = (18.553, 15.328);
+    (B => Y) = (20.193, 16.776);
+    (C => Y) = (17.744, 14.004);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_L (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (15.765, 13.147);
-    (B => Y) = (15.107, 14.081);
+    (A => Y) = (18.744, 14.787);
+    (B => Y) = (17.983, 16.462);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (18.88, 17.045);
-    (B => Y) = (18.141, 17.525);
+    (A => Y) = (21.708, 18.822);
+    (B => Y) = (20.923, 19.983);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_SL (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (13.622, 10.532);
-    (B => Y) = (13.044, 11.901);
+    (A => Y) = (15.744, 11.654);
+    (B => Y) = (15.042, 13.445);
   endspecify
 endmodule

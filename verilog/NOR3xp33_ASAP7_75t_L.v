@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (23.06, 13.918);
-    (B => Y) = (23.738, 14.465);
-    (C => Y) = (23.86, 14.957);
+    (A => Y) = (25.953, 16.46);
+    (B => Y) = (25.93, 17.104);
+    (C => Y) = (25.534, 17.677);
   endspecify
 endmodule

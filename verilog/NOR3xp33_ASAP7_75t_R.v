@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (29.12, 16.819);
-    (B => Y) = (30.432, 17.458);
-    (C => Y) = (30.93, 18.041);
+    (A => Y) = (31.778, 19.419);
+    (B => Y) = (32.51, 20.11);
+    (C => Y) = (32.725, 20.744);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (19.295, 11.974);
-    (B => Y) = (19.356, 12.448);
-    (C => Y) = (19.063, 12.872);
+    (A => Y) = (21.527, 13.644);
+    (B => Y) = (21.067, 14.224);
+    (C => Y) = (20.344, 14.733);
   endspecify
 endmodule

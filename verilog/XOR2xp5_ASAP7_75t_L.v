@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_L (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (25.581, 20.467);
-    (B => Y) = (25.019, 20.696);
+    (A => Y) = (27.66, 22.254);
+    (B => Y) = (26.869, 22.888);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (32.018, 26.312);
-    (B => Y) = (31.612, 25.909);
+    (A => Y) = (34.191, 28.178);
+    (B => Y) = (33.606, 28.154);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_SL (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (21.409, 16.727);
-    (B => Y) = (20.733, 17.416);
+    (A => Y) = (22.874, 18.016);
+    (B => Y) = (22.017, 18.989);
   endspecify
 endmodule

@@ -1,0 +1,59 @@
+# Library at every corner
+
+Made by `python3 -m glimmerdelay library --config config/library.toml` and one `signoff run` a corner, on 6 workers. Built at commit 62b32f4, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md, reports/library_0p30v.md, reports/library_0p35v.md, reports/library_0p40v.md, reports/library_0p45v.md, reports/library_0p55v.md. This file is written by `python3 -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' --before reports/library_0p70v_ramp.md --out reports/library_low.md`.
+
+| Corner | Verdict of signoff | Cells | Largest share of the bound (%) | Table runs needed | Simulated | Seconds of all steps |
+|---|---|---|---|---|---|---|
+| tt_0p70v | PASS | 18 | 28 | 19810 | 0 | 16 |
+| tt_0p55v | PASS | 18 | 44 | 23086 | 0 | 19 |
+| tt_0p45v | PASS | 18 | 30 | 24288 | 0 | 19 |
+| tt_0p40v | PASS | 18 | 37 | 24675 | 0 | 20 |
+| tt_0p35v | PASS | 18 | 52 | 24929 | 0 | 20 |
+| tt_0p30v | PASS | 18 | 39 | 36042 | 0 | 31 |
+
+Simulated counts the table runs that this build ran, and the seconds are this build's own. A run that was needed but not simulated was read from the run cache, filled by an earlier build.
+
+The share of the bound is the table's distance from signoff's own ngspice runs over the bound of 5% or 2 ps, whichever is larger, as in each corner's own report. Each cell's largest share at each corner follows, with the pins left out of a corner's Liberty where any were.
+
+| Cell | tt_0p70v | tt_0p55v | tt_0p45v | tt_0p40v | tt_0p35v | tt_0p30v |
+|---|---|---|---|---|---|---|
+| INVx2_ASAP7_75t_R | 17 | 44 | 30 | 19 | 30 | 16 |
+| NAND2xp5_ASAP7_75t_R | 23 | 29 | 17 | 24 | 25 | 19 |
+| NOR3xp33_ASAP7_75t_R | 20 | 34 | 29 | 27 | 27 | 16 |
+| AOI21xp5_ASAP7_75t_R | 28 | 22 | 26 | 28 | 32 | 30 |
+| XOR2xp5_ASAP7_75t_R | 19 | 22 | 25 | 32 | 23 | 32 |
+| MAJIxp5_ASAP7_75t_R | 23 | 31 | 27 | 22 | 32 | 36 |
+| INVx2_ASAP7_75t_L | 22 | 32 | 13 | 18 | 19 | 22 |
+| NAND2xp5_ASAP7_75t_L | 19 | 26 | 24 | 22 | 21 | 23 |
+| NOR3xp33_ASAP7_75t_L | 17 | 24 | 29 | 25 | 32 | 39 |
+| AOI21xp5_ASAP7_75t_L | 15 | 28 | 30 | 34 | 26 | 37 |
+| XOR2xp5_ASAP7_75t_L | 19 | 18 | 21 | 37 | 52 | 21 |
+| MAJIxp5_ASAP7_75t_L | 15 | 22 | 22 | 21 | 32 | 32 |
+| INVx2_ASAP7_75t_SL | 8 | 21 | 19 | 18 | 13 | 7 |
+| NAND2xp5_ASAP7_75t_SL | 17 | 24 | 18 | 18 | 26 | 21 |
+| NOR3xp33_ASAP7_75t_SL | 15 | 25 | 25 | 22 | 24 | 20 |
+| AOI21xp5_ASAP7_75t_SL | 25 | 24 | 25 | 27 | 28 | 20 |
+| XOR2xp5_ASAP7_75t_SL | 13 | 18 | 25 | 19 | 26 | 32 |
+| MAJIxp5_ASAP7_75t_SL | 25 | 18 | 26 | 25 | 27 | 36 |
+
+## Kit median at 0.70 V
+
+| Input edge | Build | Kit median error (%) | Largest share of the bound (%) |
+|---|---|---|---|
+| straight ramp | 48fb1fd, from reports/library_0p70v_ramp.md | 2.155 | 37 |
+| driver waveform | 62b32f4 | 4.639 | 28 |
+
+## Driver waveforms
+
+![driver waveforms](library_low_waveforms.png)
+
+The waveform of each corner is the input edge of the fifth stage of an INVx2_L fanout-of-four chain, from `config/waveforms.toml`. The 50% point and the 1% point are given from the 10% point in 10-90% times (a straight ramp has 0.5 and -0.11). The departure is each edge's largest distance from the average in share of swing.
+
+| Corner | 10-90% time (ps) | 50% point | 1% point | Departure of rise, fall | Stage delay R, L, SL (ps) | Window at 0 fF R, L, SL (ps) | Steps a window | abstol |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v | 22.103 | 0.393 | -0.187 | 0.029, 0.029 | 19.702, 16.092, 13.981 | 60, 60, 60 | 400.0 | 1e-10 |
+| tt_0p55v | 27.247 | 0.374 | -0.198 | 0.035, 0.034 | 30.788, 21.767, 17.17 | 94, 81, 74 | 800.0 | 1e-10 |
+| tt_0p45v | 36.894 | 0.365 | -0.208 | 0.040, 0.040 | 55.19, 31.776, 22.029 | 168, 118, 95 | 800.0 | 1e-10 |
+| tt_0p40v | 47.361 | 0.362 | -0.214 | 0.041, 0.041 | 88.569, 42.554, 26.516 | 270, 159, 114 | 800.0 | 1e-10 |
+| tt_0p35v | 68.345 | 0.359 | -0.221 | 0.040, 0.040 | 177.569, 64.137, 34.088 | 541, 239, 146 | 800.0 | 1e-10 |
+| tt_0p30v | 120.089 | 0.356 | -0.224 | 0.035, 0.035 | 503.597, 116.972, 48.502 | 1534, 436, 208 | 800.0 | 1e-10 |
