@@ -540,7 +540,9 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
         command += f" --settings {config.as_posix()}"
     entry = {
         "command": command,
-        "commit": state["commit"] + (" with changes" if state["changed"] else "") if state else "outside git",
+        # The file that this command writes is no change to the code that made it
+        "commit": state["commit"] + (" with changes" if set(state["changed"]) - {shown(path)} else "")
+        if state else "outside git",
         "stage_ps": {flavour: round((values["stage_rise"] + values["stage_fall"]) / 2 * 1e12, 3)
                      for flavour, values in zip(flavours, fine)},
         "slew_ps": round(slew, 3),
