@@ -465,7 +465,7 @@ def corner_summary(results, slews, loads, coverage, path, spot):
         }
     return {"liberty": shown(path), "slews": slews, "loads": loads, "coverage": coverage, "cells": cells,
             "vdd": spot.vdd, "windows": {flavour: list(pair) for flavour, pair in spot.windows.items()},
-            "waveform": spot.waveform, "abstol": spot.abstol, "steps_per_window": spot.steps_per_window}
+            "abstol": spot.abstol, "steps_per_window": spot.steps_per_window}
 
 
 def read_summary(build):
@@ -493,11 +493,12 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
     if "waveform" not in grids:
         raise ConfigError(f"{shown(config / 'grids.toml')} has no [waveform] table of chain settings")
     rule = grids["waveform"]
-    spot = corner_of(corners, corner_name, "--corner", config / "corners.toml", None) \
-        if "scaled_from" not in corners.get(corner_name, {}) else None
-    if spot is None:
-        entry = corners[corner_name]
-        spot = nldm.Corner(corner_name, entry["process"], float(entry["vdd"]), float(entry["temp"]), {})
+    # The chain needs no arc window, so a corner scaled by these very stage delays is read without one
+    if corner_name not in corners:
+        raise ConfigError(f"--corner: corner {corner_name} is not in {config / 'corners.toml'} (has "
+                          f"{', '.join(corners)})")
+    entry = corners[corner_name]
+    spot = nldm.Corner(corner_name, entry["process"], float(entry["vdd"]), float(entry["temp"]), {})
     kit = kit_module.load(rule["kit"], config)
     flavours = list(rule["flavours"])
     if rule["flavour"] not in flavours:
@@ -506,7 +507,7 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
     if path.exists():
         read_waveforms(path)
     build = ROOT / rule["build"]
-    runner = Runner(build, kit.osdi(), {f"{step}/{spot.name}": 2 * len(flavours) for step in ("coarse", "fine")},
+    runner = Runner(build, kit.osdi(), {f"{step}/{spot.name}": len(flavours) for step in ("coarse", "fine")},
                     workers=worker_count, source=f"{shown(config / 'grids.toml')}: waveform")
     started, state = time.time(), git_state()
 
@@ -515,14 +516,13 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
                                           rule["stages_per_edge"], rule["abstol"]) for flavour in flavours]
 
     guess = {flavour: rule["guess_stage_ps"] for flavour in flavours}
-    coarse = runner.run(f"coarse/{spot.name}", [job for job, _ in jobs(guess, rule["coarse_steps_per_stage"],
-                                                                        rule["start_stages"])])
+    coarse = runner.run(f"coarse/{spot.name}", jobs(guess, rule["coarse_steps_per_stage"], rule["start_stages"]))
     stages = {flavour: (values["stage_rise"] + values["stage_fall"]) / 2 * 1e12
               for flavour, values in zip(flavours, coarse)}
     chosen = jobs(stages, rule["steps_per_stage"], rule["start_stages"])
-    fine = runner.run(f"fine/{spot.name}", [job for job, _ in chosen])
+    fine = runner.run(f"fine/{spot.name}", chosen)
     edges = {}
-    for flavour, (job, t_rise), values in zip(flavours, chosen, fine):
+    for flavour, job, values in zip(flavours, chosen, fine):
         times, volts = values["edge.txt"][:, 0], values["edge.txt"][:, 1]
         half = (times[-1] + times[0]) / 2
         try:
@@ -648,8 +648,7 @@ def choose_transient(figures, names, tolerance, share):
                 worst = None
                 break
             for key in ("delay_a", "delay_b", "slew_a", "slew_b"):
-                bound = max(tolerance["percent"] / 100 * abs(expected[key]), tolerance["ps"])
-                worst = max(worst, abs(outcome[key] - expected[key]) / bound)
+                worst = max(worst, abs(outcome[key] - expected[key]) / nldm.bound(expected[key], tolerance))
         figures[name]["worst_share"] = worst
         if chosen is None and worst is not None and worst <= share:
             chosen = name
@@ -768,7 +767,7 @@ def arc_errors(report, tolerance):
         table = item["table_ps"]
         nearest = min(max(table, low), high)
         error = 100.0 * (table - nearest) / nearest if nearest else math.inf
-        share = 100.0 * abs(table - nearest) / max(tolerance["percent"] / 100 * abs(nearest), tolerance["ps"])
+        share = 100.0 * abs(table - nearest) / nldm.bound(nearest, tolerance)
         entry = worst.setdefault(cell, {"delay": 0.0, "slew": 0.0, "items": 0, "share": 0.0})
         entry["items"] += 1
         entry["share"] = max(entry["share"], share)

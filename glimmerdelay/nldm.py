@@ -379,7 +379,7 @@ class Characteriser:
                             bilinear = interpolate(table, result.slews, result.loads, slew, load)
                             run = max(figures[name] for figures in centre)
                             error = bilinear - run
-                            if abs(error) > max(tolerance["percent"] / 100 * abs(run), tolerance["ps"]):
+                            if abs(error) > bound(run, tolerance):
                                 misses.append({
                                     "pin": arc.pin, "name": name, "i": i, "j": j, "table": table,
                                     "text": f"{arc.pin} {label} {name} at {slew:.4g} ps, {load:.4g} fF: table "
@@ -447,6 +447,11 @@ def specify_delays(result, slew=20.0, load_index=3):
 
 
 # FIGURES
+def bound(value, tolerance):
+    """Arc bound at a value: its percentage or the floor in ps, whichever is larger."""
+    return max(tolerance["percent"] / 100 * abs(value), tolerance["ps"])
+
+
 def run_key(result, arc, state, slew, load):
     return (result.cell.name, arc.pin, state.label(), round(slew, 6), round(load, 6))
 

@@ -66,7 +66,7 @@ def chain_job(kit, corner, flavour, stage_ps, start_ps, steps_per_stage, stages_
 
     expected = ["stage_rise", "stage_fall", "level_rise", "level_fall"]
     return Job(label, make, expected, {"cell.sp": kit.netlist(cell)}, check=check,
-               data={"edge.txt": ([f"v(n{PROBE})"], None)}), t_rise
+               data={"edge.txt": ([f"v(n{PROBE})"], None)})
 
 
 def fmt(number):

@@ -276,7 +276,7 @@ def test_chain_edge_does_not_depend_on_the_ramp_that_starts_it(kit, tmp_path):
     spot = flow.corner_of(corners, "tt_0p30v", "test", config / "corners.toml", config / "waveforms.toml")
     stage = waveform.read(config / "waveforms.toml")["tt_0p30v"]["stage_ps"]["L"]
     jobs = [waveform.chain_job(kit, spot, "L", stage, start * stage, grids["steps_per_stage"],
-                               grids["stages_per_edge"], grids["abstol"])[0] for start in (0.5, 6.0)]
+                               grids["stages_per_edge"], grids["abstol"]) for start in (0.5, 6.0)]
     runner = flow.Runner(tmp_path, kit.osdi(), {"fine/tt_0p30v": 2}, workers=2)
     shapes = []
     for values in runner.run("fine/tt_0p30v", jobs):
