@@ -10,8 +10,8 @@ ifeq ($(origin WORKERS),command line)
 $(error WORKERS is not read; set GLIMMER_WORKERS=N, which make and python3 -m glimmerdelay both take)
 endif
 
-.PHONY: library devices dma study solver-library test ci-library ci-low ci-devices ci-dma ci-study ci-solver install bench \
-	waveforms transient-study
+.PHONY: library devices dma study solver-library test ci-library ci-low ci-paths ci-devices ci-dma ci-study ci-solver \
+	install bench waveforms transient-study
 
 install: $(VENV)/ready
 
@@ -33,7 +33,9 @@ library: devices dma study
 			--out build/library/verilog/tt_$$corner || exit 1; \
 	done
 	$(PY) -m glimmerdelay pending --build build/library
-	status=0; for corner in $(CORNERS); do \
+	status=0; $(PY) -m glimmerdelay paths --config config/paths.toml --build build/library --report reports/paths.md \
+		|| status=1; \
+	for corner in $(CORNERS); do \
 		signoff run signoff/library_$$corner.toml || status=1; \
 		$(PY) -m glimmerdelay report --build build/library --corner tt_$$corner \
 			--signoff build/signoff/library_$$corner/report.json --out reports/library_$$corner.md || status=1; \
@@ -86,6 +88,12 @@ ci-low: install
 			|| exit 1; \
 	done
 
+# Timed paths of the CI sample at 0.70 V and of the 0.35 V corner, whose extra cells let the design map
+ci-paths: ci-library ci-low
+	$(PY) -m glimmerdelay paths --config config/paths.toml --build build/ci --report build/ci/paths/report.md
+	$(PY) -m glimmerdelay paths --config config/paths.toml --build build/ci_low --corner tt_0p35v \
+		--report build/ci_low/paths/report.md
+
 ci-devices: install
 	$(PY) -m glimmerdelay devices --config config/devices.toml
 
@@ -100,7 +108,7 @@ ci-solver: ci-devices
 	$(PY) -m glimmerdelay library --config config/ci_solver.toml
 	$(PY) -m glimmerdelay verilog --build build/ci_solver --corner tt_0p50v --out build/ci_solver/verilog
 
-test: ci-library ci-low ci-devices ci-dma ci-study ci-solver
+test: ci-library ci-low ci-paths ci-devices ci-dma ci-study ci-solver
 	$(PY) -m pytest -q tests
 	$(PY) -m glimmerdelay pending --build build/ci
 	$(PY) -m glimmerdelay pending --build build/ci_low

@@ -719,3 +719,23 @@ The change that added the driver waveform, the low corners and the transient stu
      - low
      - The order tests give unequal figures in both orders, the deck is tested at a derate of 0.5 with 20% and 70%, the departures are compared, and the command and both writers are tested. ``transient_study`` itself is run by ``make transient-study`` alone.
      - ``tests/test_transient_study.py``, ``tests/test_waveform.py``
+
+Review of the timed paths
+-------------------------
+
+The third round of the plan's review specified the timed-path bench and found that OpenSTA's case analysis does not give a sensitised path its slews. The finding is built as the plan fixed it. Rows 15 to 18 of that round concern the normal-mode Liberty, the path Monte Carlo and the CI budget, and join this table with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 14
+     - Case analysis gives the sensitised path the right delays but not its slews. OpenSTA 3.1 takes a driver pin's slew over every timing group of the input pin, including groups whose ``when`` is false and the default group, and ``set_disable_timing`` cannot remove a group of the path's own pin. XOR2xp5_SL A to Y falling into 4 fF at 0.70 V is 25.5 ps with B low and 44.5 ps with B high, which puts the next INVx2_SL stage 26% slow.
+     - medium
+     - Built. The gated arrival comes from a copy of the library in which each path instance has a cell of its own, named by pin and side state, that keeps only the timing group its vector makes true. OpenSTA's arrival on the library as written, under the same case analysis, is reported beside it as an upper bound.
+     - ``tests/test_libread.py`` (the copy keeps exactly the true group of a cell whose groups all differ); ``make ci-paths`` at 0.70 and 0.35 V

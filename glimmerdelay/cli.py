@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import devices, dma, flow, liberty, netlist, nldm, pending, solver, variation, waveform
+from . import devices, dma, flow, liberty, logic, netlist, nldm, paths, pending, solver, variation, waveform
 from . import kit as kit_module
 from .files import WriteError
 from .flow import CONFIG, ROOT
@@ -50,6 +50,14 @@ def main(argv=None):
     study_steps.add_argument("--corner", required=True)
     study_steps.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
     study_steps.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners, grids and waveforms")
+    timed = commands.add_parser("paths", help="timed paths of a library build through OpenSTA, against ngspice on the "
+                                              "whole mapped netlist")
+    timed.add_argument("--config", required=True)
+    timed.add_argument("--build", required=True)
+    timed.add_argument("--corner", action="append", help="a corner of the build (default every corner); repeatable")
+    timed.add_argument("--workers", help="parallel ngspice runs (default GLIMMER_WORKERS, else one per core)")
+    timed.add_argument("--settings", default=str(CONFIG), help="folder of kit, corners and waveforms (config/)")
+    timed.add_argument("--report", help="write the path report here")
     report = commands.add_parser("report", help="short report of a library and its signoff run, or of the "
                                                 "matrix-array study with its plots")
     report.add_argument("--build", help="library build, with --signoff")
@@ -90,7 +98,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         count = None
-        if arguments.command in ("library", "devices", "dma", "dma-study", "waveform", "transient-study"):
+        if arguments.command in ("library", "devices", "dma", "dma-study", "waveform", "transient-study", "paths"):
             if arguments.workers is not None:
                 count = workers(arguments.workers, "--workers")
             elif "GLIMMER_WORKERS" in os.environ:
@@ -141,6 +149,18 @@ def main(argv=None):
             print(f"transient-study: chosen {summary['chosen']}")
             if summary["chosen"] is None:
                 return 1
+        elif arguments.command == "paths":
+            result = paths.bench(arguments.config, arguments.build, arguments.corner, count, Path(arguments.settings))
+            if arguments.report:
+                print(flow.shown(paths.write_report(result, arguments.report)))
+            for name, figures in result["corners"].items():
+                gate = figures["gate"]
+                print(f"paths: {name}: worst {100 * gate['worst']:+.2f}% ({gate['case']}) against the bound of "
+                      f"{100 * gate['bound']:g}%: {'pass' if gate['pass'] else 'miss'}")
+            for aside in result["set_aside"]:
+                print(f"paths: set aside {aside}, whose paths miss; the corner stays out of the written libraries")
+            if result["set_aside"]:
+                return 1
         elif arguments.command == "throughput":
             summary = flow.throughput(arguments.config)
             print(json.dumps(summary["figures"]))
@@ -186,7 +206,8 @@ def main(argv=None):
         return WRITE_FAILED
     except (ConfigError, kit_module.KitError, nldm.CharacterisationError, liberty.LibertyError,
             pending.PendingError, SpiceError, devices.DeviceError, variation.VariationError,
-            dma.DmaError, netlist.NetlistError, solver.SolverError, waveform.WaveformError) as error:
+            dma.DmaError, netlist.NetlistError, solver.SolverError, waveform.WaveformError, paths.PathError,
+            logic.NetlistError) as error:
         print(f"glimmerdelay: {error}", file=sys.stderr)
         return 2
     return 0

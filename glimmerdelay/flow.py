@@ -380,14 +380,24 @@ def build_library(config_path, worker_count=None, config=CONFIG):
 
     kit = kit_module.load(build_settings["kit"], config)
     cells = [kit.cell(request, flavour) for request, flavour in requests(build_settings)]
-    for cell in cells:
+    added = build_settings.get("added", {})
+    strange = [name for name in added if name not in build_settings["corners"]]
+    if strange:
+        raise ConfigError(f"{config_path}: added cells of {strange[0]}, which is not one of its corners")
+    # Cells added at one corner come after the common ones, so every corner's Liberty begins alike
+    corner_cells = {spot.name: cells + [kit.cell(request, flavour)
+                                        for request, flavour in requests({"cells": added.get(spot.name, [])})]
+                    for spot in spots}
+    every = {cell.name: cell for group in corner_cells.values() for cell in group}
+    for cell in every.values():
         if cell.note:
             print(f"glimmerdelay: {cell.note}", file=sys.stderr)
-    names = [cell.name for cell in cells]
-    doubled = sorted({name for name in names if names.count(name) > 1})
-    if doubled:
-        raise ConfigError(f"{config_path}: {', '.join(doubled)} would be built twice")
-    headers = {cell.flavour: kit.header(cell.flavour) for cell in cells}
+    for spot in spots:
+        names = [cell.name for cell in corner_cells[spot.name]]
+        doubled = sorted({name for name in names if names.count(name) > 1})
+        if doubled:
+            raise ConfigError(f"{config_path}: {', '.join(doubled)} would be built twice at {spot.name}")
+    headers = {cell.flavour: kit.header(cell.flavour) for cell in every.values()}
     first = next(iter(headers.values()))
     for flavour, values in headers.items():
         if values != first:
@@ -422,11 +432,11 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     started, state = time.time(), git_state()
     for spot in spots:
         characteriser = nldm.Characteriser(kit, spot, runner, grids, plain=plain)
-        results, slews, coverage = characteriser.tables(cells)
+        results, slews, coverage = characteriser.tables(corner_cells[spot.name])
         characteriser.leakage(results)
         name = f"glimmerdelay_{spot.name}"
         path = build / "lib" / spot.name / f"{name}.lib"
-        areas = {cell.name: kit.area(cell) for cell in cells}
+        areas = {cell.name: kit.area(cell) for cell in corner_cells[spot.name]}
         liberty.write(path, name, spot, first, results, areas, command, origin)
         summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path, spot)
         summary["corners"][spot.name]["driver"] = edges[spot.name]
@@ -437,7 +447,7 @@ def build_library(config_path, worker_count=None, config=CONFIG):
     summary["budget"] = budget
     summary["workers"] = runner.workers
     summary["wall_seconds"] = round(time.time() - started, 1)
-    summary["substitutions"] = [cell.note for cell in cells if cell.note]
+    summary["substitutions"] = [cell.note for cell in every.values() if cell.note]
     summary["commit"] = state
     write_whole(build / "summary.json", json.dumps(summary, indent=1))
     return summary
@@ -456,6 +466,7 @@ def corner_summary(results, slews, loads, coverage, path, spot):
             "loads": result.loads,
             "arcs": [{"pin": arc.pin, "sense": arc.sense, "states": [s.label() for s in arc.states]} for arc in result.arcs],
             "capacitance": result.capacitance,
+            "swing_capacitance": result.swing_capacitance,
             "leakage": result.leakage,
             "misses": [miss["text"] for miss in result.misses],
             "dropped": result.dropped,
@@ -740,7 +751,8 @@ def write_verilog(build, corner_name, folder=ROOT / "verilog"):
     if Path(folder).resolve() != (ROOT / "verilog").resolve():
         command += f" --out {shown(folder)}"
     written = []
-    for request, flavour in requests(build_settings):
+    added = requests({"cells": build_settings.get("added", {}).get(corner_name, [])})
+    for request, flavour in requests(build_settings) + added:
         cell = kit.cell(request, flavour)
         entry = summary["corners"][corner_name]["cells"].get(cell.name)
         if entry is None:

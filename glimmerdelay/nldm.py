@@ -59,7 +59,8 @@ class CellResult:
     loads: list
     loads_start: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)          # (pin, state label) -> ArcTables
-    capacitance: dict = field(default_factory=dict)     # pin -> (rise, fall) in fF
+    capacitance: dict = field(default_factory=dict)     # pin -> (rise, fall) in fF, to the delay threshold
+    swing_capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in fF, over the whole swing
     leakage: dict = field(default_factory=dict)         # when -> pW
     misses: list = field(default_factory=list)          # (pin, quantity, slew, load, error text)
     refinement: list = field(default_factory=list)      # half-tolerance misses left after the last round
@@ -273,7 +274,7 @@ class Characteriser:
         for result in results:
             result.misses = self.centre_misses(result, runs, self.grids["arc"])
             result.dropped = sorted({miss["pin"] for miss in result.misses})
-            self.capacitance(result, runs)
+            self.swing_capacitance(result, runs)
         return results
 
     def tables(self, cells):
@@ -305,6 +306,7 @@ class Characteriser:
                     f"{self.corner.name}: output slews of flavour {flavour} {figures['smallest']:.3g} to "
                     f"{figures['largest']:.3g} ps lie outside its input index of {figures['first']:.3g} to "
                     f"{figures['last']:.3g} ps")
+        self.capacitance(results)
         return results, indices, coverage
 
     def loads(self, cell):
@@ -388,8 +390,11 @@ class Characteriser:
         return misses
 
     # PIN CAPACITANCE
-    def capacitance(self, result, runs):
-        """Charge over swing at the second slew and the first load, averaged over side states."""
+    def swing_capacitance(self, result, runs):
+        """Charge over the whole swing at the second slew and the first load, averaged over side states.
+
+        It is reported beside the written capacitance, and is what signoff compares.
+        """
         slew, load = result.slews[min(1, len(result.slews) - 1)], result.loads[0]
         for arc in result.arcs:
             rises, falls = [], []
@@ -397,7 +402,62 @@ class Characteriser:
                 value = runs[run_key(result, arc, state, slew, load)]
                 rises.append(input_capacitance_ff(value["charge_in_a"], self.corner.vdd))
                 falls.append(input_capacitance_ff(value["charge_in_b"], self.corner.vdd))
-            result.capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
+            result.swing_capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
+
+    def capacitance(self, results):
+        """Charge up to the input's delay threshold over the threshold voltage, at the second slew and the first
+        load, averaged over side states. A driving cell's delay sees this charge, not the Miller charge after it."""
+        wanted = []
+        for result in results:
+            slew, load = result.slews[min(1, len(result.slews) - 1)], result.loads[0]
+            for arc in result.arcs:
+                for state in arc.states:
+                    wanted.append((result, arc, self.capacitance_job(result.cell, arc, state, slew, load)))
+        values = self.runner.run(self.step("capacitance"), [job for _, _, job in wanted])
+        found = {}
+        for (result, arc, _), value in zip(wanted, values):
+            found.setdefault((result.cell.name, arc.pin), []).append(value)
+        for result in results:
+            share = thresholds(self.kit.header(result.cell.flavour))["input_threshold_pct_rise"]
+            for arc in result.arcs:
+                states = found[(result.cell.name, arc.pin)]
+                rise = [threshold_capacitance_ff(value["charge_a"], self.corner.vdd, share) for value in states]
+                fall = [threshold_capacitance_ff(value["charge_b"], self.corner.vdd, share) for value in states]
+                result.capacitance[arc.pin] = (float(np.mean(rise)), float(np.mean(fall)))
+
+    def capacitance_job(self, cell, arc, state, slew, load):
+        header = self.kit.header(cell.flavour)
+        share = thresholds(header)
+        vdd = self.corner.vdd
+        lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
+        length = slew * header["slew_derate_from_library"]
+        ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
+        rising = waveform_module.scaled(self.corner.waveform, length, lower, upper)
+        falling = waveform_module.scaled(self.corner.waveform, length, round(1.0 - upper, 9), round(1.0 - lower, 9))
+        # Both edges reach the threshold at one time when it lies midway, as the deck takes
+        middle = share["input_threshold_pct_rise"]
+        if abs(middle - 0.5) > 1e-9 or abs(share["input_threshold_pct_fall"] - 0.5) > 1e-9:
+            raise CharacterisationError(f"{cell.name}: input thresholds of {100 * middle:g}% are not midway; the pin "
+                                        f"capacitance deck takes both edges to one time")
+        t_start = self.timing["settle_ps"]
+        t_half = t_start + waveform_module.crossing(rising, middle)
+        t_fall = t_start + waveform_module.crossing(falling, middle)
+        if abs(t_half - t_fall) > 1e-6 * max(t_half, 1.0):
+            raise CharacterisationError(f"{cell.name}: rising and falling inputs reach {100 * middle:g}% at "
+                                        f"{t_half:.4g} and {t_fall:.4g} ps")
+        sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in state.values)
+        label = f"{self.corner.name}/{cell.name}/{arc.pin}/{state.label()}/{slew:g}ps/{load:g}fF"
+        options = f".options abstol={self.corner.abstol:g}" if self.corner.abstol and not self.plain else ""
+        step = ramp / self.timing["steps_per_ramp"]
+        text = render(
+            "pin_capacitance.sp", label=label, models=self.models, temp=self.corner.temp, vdd=vdd, options=options,
+            sides=sides, pin=arc.pin.lower(), cell=cell.name, ports=self.ports(cell), load=load,
+            rise_pwl=pwl_text(waveform_module.pwl(rising, vdd, t_start, True)),
+            fall_pwl=pwl_text(waveform_module.pwl(falling, vdd, t_start, False)),
+            t_start=fmt(t_start), t_half=fmt(t_half), t_stop=fmt(t_half + 4 * step), step=fmt(step),
+        )
+        return Job(label, lambda scale: text, ["charge_a", "charge_b"], {"cell.sp": self.kit.netlist(cell, self.plain)},
+                   retry=False)
 
     # LEAKAGE
     def leakage(self, results):
@@ -486,6 +546,11 @@ def supply_energy_fj(value, edge, vdd):
 
 def input_capacitance_ff(charge, vdd):
     return abs(charge) / vdd * 1e15
+
+
+def threshold_capacitance_ff(charge, vdd, share):
+    """Capacitance that draws this charge by the time its node reaches share of VDD."""
+    return abs(charge) / (share * vdd) * 1e15
 
 
 def leakage_pw(current, vdd):

@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, bench_summary
-from glimmerdelay import liberty
+from glimmerdelay import flow, liberty
+from glimmerdelay.settings import ConfigError
 from glimmerdelay import kit as kit_module
 
 DEVICES = ROOT / "build" / "devices"
@@ -310,3 +311,17 @@ def test_workers_end_when_their_parent_is_killed(running):
     process.kill()
     process.wait()
     assert wait_for(lambda: not any(alive(pid) for pid in workers)), [pid for pid in workers if alive(pid)]
+
+
+# CELLS ADDED AT ONE CORNER
+@pytest.mark.parametrize("added, message", [
+    ('tt_0p55v = ["NAND2xp5_R"]', "added cells of tt_0p55v, which is not one of its corners"),
+    ('tt_0p70v = ["INVx2_R"]', "INVx2_ASAP7_75t_R would be built twice at tt_0p70v"),
+], ids=["other corner", "twice"])
+def test_added_cells_are_checked_before_any_run(tmp_path, added, message):
+    path = tmp_path / "build.toml"
+    path.write_text(f'kit = "asap7"\ncells = ["INVx2_R"]\ncorners = ["tt_0p70v"]\nbuild = "build/nokit_added"\n'
+                    f'budget = "ci"\n\n[added]\n{added}\n')
+    with pytest.raises(ConfigError, match=message):
+        flow.build_library(path)
+    assert not (ROOT / "build" / "nokit_added").exists()

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from glimmerdelay import arcs, nldm
+from glimmerdelay import arcs, nldm, spice
+from glimmerdelay import waveform as waveform_module
 from glimmerdelay.spice import Job, render
 
 VDD = 0.70
@@ -37,6 +39,72 @@ def test_charge_over_swing_matches_small_signal_capacitance(kit, grids, corner, 
     reference = small_signal["swing_capacitance"] * 1e15
     assert rise == pytest.approx(reference, rel=0.15)
     assert fall == pytest.approx(reference, rel=0.15)
+
+
+# DELAY-MATCHED PIN CAPACITANCE
+MATCHED_DECK = """* glimmerdelay delay-matched load {label}
+.include {models}
+.include cells.sp
+.temp 25
+.options abstol=1e-10
+vdd vdd 0 {vdd}
+vss vss 0 0
+{sides}
+vin a 0 pwl({pwl})
+xdriver {driver} INVx2_ASAP7_75t_R
+{load}
+.control
+tran {step}p {t_stop}p 0 {step}p
+meas tran delay trig v(a) val={v_mid} {input_edge}=1 targ v(n) val={v_mid} {output_edge}=1
+.endc
+.end
+"""
+SHARES = (0.5, 0.7, 0.85, 1.0, 1.15, 1.3, 1.6)       # capacitors tried, as shares of the written value
+
+
+def matched_job(kit, corner, label, load, sides, rising_output, files):
+    """INVx2_R driving node n from the corner's waveform at 10 ps, into a receiving pin or a capacitor."""
+    driver = kit.cell("INVx2", "R")
+    nodes = {"vss": "vss", "vdd": "vdd", "a": "a", "y": "n"}
+    points = waveform_module.scaled(corner.waveform, 10.0, 0.1, 0.9)
+    text = MATCHED_DECK.format(
+        label=label, models=kit.models("TT"), vdd=VDD, sides=sides, load=load, v_mid=VDD / 2,
+        driver=" ".join(nodes[port.lower()] for port in kit.ports(driver.name, driver.flavour)),
+        pwl=nldm.pwl_text(waveform_module.pwl(points, VDD, 20.0, not rising_output)), step=0.02, t_stop=300,
+        input_edge="fall" if rising_output else "rise", output_edge="rise" if rising_output else "fall")
+    return Job(label, lambda scale: text, ["delay"], files, retry=False)
+
+
+@pytest.mark.parametrize("request_name, flavour, pin", [("NAND2xp5", "L", "B"), ("XOR2xp5", "SL", "A")])
+def test_written_capacitance_matches_the_delay_of_a_real_receiver(kit, corner, ci_build, tmp_path, request_name,
+                                                                  flavour, pin):
+    """The capacitor that gives an INVx2_R driver the delay it has into the real receiving pin, found between
+    capacitors of set shares of the written value, lies within 15% of the written rise or fall capacitance."""
+    receiver = kit.cell(request_name, flavour)
+    arc = next(arc for arc in arcs.derive(receiver.function, receiver.inputs) if arc.pin == pin)
+    state = arc.states[0]
+    written = ci_build["corners"]["tt_0p70v"]["cells"][receiver.name]["capacitance"][pin]
+    first_load = ci_build["corners"]["tt_0p70v"]["cells"][receiver.name]["loads"][0]
+    nodes = {"vss": "vss", "vdd": "vdd", pin.lower(): "n", "y": "y"}
+    nodes.update({side.lower(): f"side_{side.lower()}" for side, _ in state.values})
+    sides = "\n".join(f"vside_{side.lower()} side_{side.lower()} 0 {level * VDD}" for side, level in state.values)
+    real = (f"xreceiver {' '.join(nodes[port.lower()] for port in kit.ports(receiver.name, receiver.flavour))} "
+            f"{receiver.name}\ncload y 0 {first_load}f")
+    files = {"cells.sp": kit.netlist(kit.cell("INVx2", "R")) + "\n" + kit.netlist(receiver)}
+    runner = spice.Runner(tmp_path, kit.osdi(), {"matched": 2 * (1 + len(SHARES))}, workers=2)
+    jobs = []
+    for rising, value in zip((True, False), written):
+        jobs.append(matched_job(kit, corner, f"{receiver.name}/{pin}/real", real, sides, rising, files))
+        jobs += [matched_job(kit, corner, f"{receiver.name}/{pin}/{share}", f"cload n 0 {share * value}f", "",
+                             rising, files) for share in SHARES]
+    values = [value["delay"] for value in runner.run("matched", jobs)]
+    for edge, value in enumerate(written):
+        delays = values[edge * (1 + len(SHARES)):(edge + 1) * (1 + len(SHARES))]
+        target, sweep = delays[0], delays[1:]
+        assert all(later > earlier for earlier, later in zip(sweep, sweep[1:])), "delay must grow with the load"
+        assert sweep[0] < target < sweep[-1], "the real receiver's delay lies outside the capacitors tried"
+        matched = float(np.interp(target, sweep, [share * value for share in SHARES]))
+        assert value == pytest.approx(matched, rel=0.15), f"{'rise' if edge == 0 else 'fall'} capacitance"
 
 
 # LEAKAGE

@@ -2,6 +2,6 @@
 [small]
 prepass = 10
 tables = 40
-capacitance = 0
+capacitance = 2
 leakage = 4
 second = 0

@@ -1,0 +1,403 @@
+import json
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, bench_summary
+from glimmerdelay import libread, logic, nldm, paths
+from glimmerdelay.paths import PathError, Timed
+from glimmerdelay.settings import ConfigError
+from glimmerdelay.spice import MeasureMissing
+
+CASES = ROOT / "tests" / "cases" / "paths"
+NETLIST = ROOT / "tests" / "cases" / "logic" / "sensor_logic.v"    # the netlist Yosys maps in make ci-paths
+MAP = ROOT / "synth" / "map.tcl"
+SENSOR = ["vote[1]", "u1/A", "u1/Y", "u3/A", "u3/Y", "u4/B", "u4/Y", "u5/B", "u5/Y", "u21/B", "u21/Y",
+          "u22/A", "u22/Y", "u23/B", "u23/Y", "u24/A", "u24/Y", "alarm"]
+STAGE_INSTANCES = ["u1", "u3", "u4", "u5", "u21", "u22", "u23", "u24"]
+
+
+@pytest.fixture(scope="module")
+def liberty(ci_build):
+    return ROOT / ci_build["corners"]["tt_0p70v"]["liberty"]
+
+
+@pytest.fixture(scope="module")
+def sensor(liberty):
+    cells = paths.library_cells(libread.read(liberty.read_text(), liberty.name))
+    netlist = logic.read_verilog(NETLIST.read_text(), cells, NETLIST.name)
+    return netlist, logic.sensitise(netlist, SENSOR)
+
+
+def report(tmp_path, change):
+    found = json.loads((CASES / "report.json").read_text())
+    change(found)
+    path = tmp_path / "worst.json"
+    path.write_text(json.dumps(found))
+    return path
+
+
+def step(found, number, **fields):
+    found["checks"][0]["source_path"][number].update(fields)
+
+
+# REPORTS
+def test_read_report_gives_pins_and_arrivals_in_ps():
+    timed = paths.read_report(CASES / "report.json")
+    assert [(path.start, path.end) for path in timed] == [("a", "y"), ("b", "y")]
+    assert timed[0].pins == ["a", "u1/A", "u1/Y", "u2/B", "u2/Y", "y"]
+    assert timed[0].arrivals == pytest.approx([0.0, 0.0, 12.5, 12.5, 30.0, 30.0])
+    assert timed[1].arrivals == pytest.approx([0.0, 0.0, 15.0, 15.0])
+
+
+def test_read_report_of_opensta_sample():
+    timed, = paths.read_report(CASES / "state_rise.json")
+    assert timed.pins == SENSOR
+    assert timed.arrivals[-1] == pytest.approx(83.85)
+    assert sum(paths.stage_delays(timed)) == pytest.approx(timed.arrivals[-1])
+
+
+def test_read_report_missing_file(tmp_path):
+    with pytest.raises(PathError, match="worst.json is missing; OpenSTA wrote no report"):
+        paths.read_report(tmp_path / "worst.json")
+
+
+def test_read_report_not_json(tmp_path):
+    path = tmp_path / "worst.json"
+    path.write_text('{"checks": [')
+    with pytest.raises(PathError, match="worst.json cannot be read"):
+        paths.read_report(path)
+
+
+def test_read_report_not_json_does_not_claim_no_report(tmp_path):
+    path = tmp_path / "worst.json"
+    path.write_text('{"checks": [')
+    with pytest.raises(PathError) as failure:
+        paths.read_report(path)
+    assert "wrote no report" not in str(failure.value)
+
+
+def test_read_report_refuses_no_paths(tmp_path):
+    with pytest.raises(PathError):
+        paths.read_report(report(tmp_path, lambda found: found.update(checks=[])))
+
+
+def no_pin(found):
+    del found["checks"][0]["source_path"][2]["pin"]
+
+
+def rename_start(found):
+    found["checks"][0]["startpoint"] = "b"
+
+
+def rename_end(found):
+    found["checks"][1]["endpoint"] = "u2/Y"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found.pop("checks"), "no list of checks"),
+    (lambda found: found.update(checks={"startpoint": "a"}), "no list of checks"),
+    (lambda found: found["checks"][1].update(source_path=found["checks"][1]["source_path"][:1]),
+     "path 2 has no source_path of two pins or more"),
+    (no_pin, "path 1: step 3 has no pin name"),
+    (lambda found: step(found, 2, arrival="1.25e-11"), "pin u1/Y has arrival '1.25e-11', not a number"),
+    (lambda found: step(found, 2, arrival=float("nan")), "pin u1/Y has arrival nan, not a number"),
+    (lambda found: step(found, 2, arrival=True), "pin u1/Y has arrival True, not a number"),
+    (rename_start, "path 1: startpoint 'b' is not its first pin a"),
+    (rename_end, "path 2: endpoint 'u2/Y' is not its last pin y"),
+    (lambda found: step(found, 0, arrival=2e-18), "arrival at a is 2e-06 ps, not 0"),
+    (lambda found: step(found, 3, arrival=1.25e-11 - 2e-18), "path 1: arrival falls at u2/B"),
+], ids=["no checks", "checks not a list", "one pin", "no pin", "string arrival", "nan arrival", "bool arrival",
+        "startpoint", "endpoint", "first arrival", "falling arrival"])
+def test_read_report_refuses(tmp_path, change, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.read_report(report(tmp_path, change))
+
+
+@pytest.mark.parametrize("change", [
+    lambda found: step(found, 0, arrival=5e-19),
+    lambda found: step(found, 3, arrival=1.25e-11 - 5e-19),
+], ids=["first arrival", "falling arrival"])
+def test_read_report_takes_rounding_within_tolerance(tmp_path, change):
+    timed = paths.read_report(report(tmp_path, change))
+    assert timed[0].arrivals[-1] == pytest.approx(30.0)
+
+
+# STAGE DELAYS
+def test_stage_delays_sum_to_the_arrival():
+    timed = Timed("a", "y", ["a", "u1/A", "u1/Y", "u2/B", "u2/Y", "y"], [0.0, 0.0, 12.5, 12.5, 30.0, 30.0])
+    delays = paths.stage_delays(timed)
+    assert delays == pytest.approx([12.5, 17.5])
+    assert sum(delays) == pytest.approx(timed.arrivals[-1])
+
+
+def test_stage_delays_refuse_a_net_that_adds_delay():
+    timed = Timed("a", "y", ["a", "u1/A", "u1/Y", "u2/B", "u2/Y", "y"], [0.0, 1.0, 11.0, 12.0, 30.0, 30.5])
+    with pytest.raises(PathError, match="the net from a to u1/A adds 1 ps"):
+        paths.stage_delays(timed)
+
+
+@pytest.mark.parametrize("pins, message", [
+    (["a", "u1/A", "u1/Y", "u2/B", "y"], "path a to y has 3 instance pins, not pairs"),
+    (["a", "u1/A", "u2/Y", "y"], "u1/A and u2/Y are not one instance"),
+    (["a", "A", "Y", "y"], "A and Y are not one instance"),
+], ids=["odd count", "two instances", "no instance"])
+def test_stage_delays_refuses(pins, message):
+    with pytest.raises(PathError, match=message):
+        paths.stage_delays(Timed("a", "y", pins, [0.0] * len(pins)))
+
+
+# GATE
+def cases(*errors):
+    return [{"name": f"case {number}", "error": error} for number, error in enumerate(errors)]
+
+
+def test_judge_passes_within_the_bound():
+    gate = paths.judge(cases(0.0999, -0.0999, 0.1, -0.1, 0.02), 0.1)
+    assert gate["pass"] and gate["bound"] == 0.1
+
+
+@pytest.mark.parametrize("error", [0.1 + 1e-9, -0.1 - 1e-9])
+def test_judge_fails_just_past_the_bound(error):
+    gate = paths.judge(cases(0.01, error), 0.1)
+    assert not gate["pass"]
+    assert gate["worst"] == error and gate["case"] == "case 1"
+
+
+@pytest.mark.parametrize("errors, case", [((-0.08, 0.05), "case 0"), ((0.05, -0.08), "case 1")])
+def test_judge_worst_is_largest_magnitude(errors, case):
+    gate = paths.judge(cases(*errors), 0.1)
+    assert gate["worst"] == -0.08 and gate["case"] == case and gate["pass"]
+
+
+def test_judge_without_cases():
+    with pytest.raises(PathError, match="no timed path to judge"):
+        paths.judge([], 0.1)
+
+
+def test_judge_refuses_nan_error():
+    with pytest.raises(PathError):
+        paths.judge(cases(0.01, math.nan), 0.1)
+
+
+# INDEX POINTS
+@pytest.mark.parametrize("factor", [1.019, 0.981])
+def test_off_index_refuses_a_value_near_a_point(factor):
+    with pytest.raises(ConfigError, match="tt_0p70v: input transition .* within 2% of the index point 23.5903"):
+        paths.off_index([30.0, 23.5903 * factor], [12.2859, 23.5903, 45.2957], 0.02, "input transition", "tt_0p70v")
+
+
+@pytest.mark.parametrize("factor", [1.021, 0.979])
+def test_off_index_takes_a_value_just_clear_of_a_point(factor):
+    paths.off_index([23.5903 * factor], [12.2859, 23.5903, 45.2957], 0.02, "input transition", "tt_0p70v")
+
+
+def test_index_values_of_every_table():
+    text = """
+    lu_table_template (delay_template) {
+      variable_1 : input_net_transition;
+      variable_2 : total_output_net_capacitance;
+      index_1 ("1, 2");
+      index_2 ("1, 2");
+    }
+    cell_rise (delay_template) {
+      index_1 ("3.3324, 6.3986, 12.2859");
+      index_2 ("0.72, 1.44");
+      values ("1, 2", "3, 4", "5, 6");
+    }
+    rise_transition (delay_template) {
+      index_1 ( "6.3986,23.5903" );
+      index_2 ("0.72, 2.88");
+      values ("1, 2", "3, 4");
+    }
+    """
+    assert paths.index_values(text) == ([1.0, 2.0, 3.3324, 6.3986, 12.2859, 23.5903], [0.72, 1.0, 1.44, 2.0, 2.88])
+
+
+def test_index_values_refuses_a_garbled_number():
+    with pytest.raises(PathError, match=r"cannot read index_2 \('0.72, 1..44'\)"):
+        paths.index_values('index_1 ("1, 2");\nindex_2 ("0.72, 1..44");')
+
+
+def test_index_values_refuses_nan():
+    with pytest.raises(PathError):
+        paths.index_values('index_1 ("1, nan");')
+
+
+# STATE COPY
+def test_state_copy_renames_the_path_instances(liberty, sensor, tmp_path):
+    netlist, found = sensor
+    library, design = paths.state_copy(liberty, NETLIST, found, tmp_path, "rise")
+    assert (library.name, design.name) == ("state_rise.lib", "state_rise.v")
+
+    names = {stage.instance: libread.state_name(stage.cell, stage.input, stage.side) for stage in found.stages}
+    assert sorted(names, key=paths.natural) == STAGE_INSTANCES
+    copied = logic.read_verilog(design.read_text(), paths.library_cells(libread.read(library.read_text(), "copy")),
+                                design.name)
+    for name, instance in netlist.instances.items():
+        assert copied.instances[name].cell == names.get(name, instance.cell)
+        assert copied.instances[name].connections == instance.connections
+
+    cells = libread.read(library.read_text(), library.name)
+    assert set(names.values()) == {"INVx2_ASAP7_75t_R__A", "NAND2xp5_ASAP7_75t_L__A_B1",
+                                   "NAND2xp5_ASAP7_75t_L__B_A1"}
+    assert set(names.values()) <= set(cells)
+    assert set(libread.read(liberty.read_text(), liberty.name)) <= set(cells)
+
+
+@pytest.mark.parametrize("old, new, count", [
+    (" u21 (", " u21x (", 0),
+    ("endmodule", "  INVx2_ASAP7_75t_R u21 (\n    .A(_20_),\n    .Y(_26_)\n  );\nendmodule", 2),
+], ids=["missing", "twice"])
+def test_state_copy_refuses_an_instance_not_found_once(liberty, sensor, tmp_path, old, new, count):
+    text = NETLIST.read_text()
+    assert old in text
+    netlist_path = tmp_path / "mapped.v"
+    netlist_path.write_text(text.replace(old, new))
+    with pytest.raises(PathError, match=f"instance u21 found {count} times"):
+        paths.state_copy(liberty, netlist_path, sensor[1], tmp_path, "rise")
+
+
+# TOOLS
+def test_map_design_without_yosys(liberty, tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(PathError, match="yosys is not on PATH; mapping of .* needs it"):
+        paths.map_design(liberty, ROOT / "synth" / "sensor_logic.v", "sensor_logic", MAP, tmp_path / "mapping")
+
+
+def test_run_sta_without_sta(liberty, tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(PathError, match="sta is not on PATH; OpenSTA on .* needs it"):
+        paths.run_sta(ROOT / "sta" / "time_path.tcl", liberty, NETLIST, "sensor_logic", 42.0, 1.3,
+                      tmp_path / "worst.json")
+
+
+def test_map_design_leaves_no_generic_cell(liberty, tmp_path):
+    # The library has no flip-flop, so the register stays a Yosys cell
+    with pytest.raises(PathError, match=r"yosys exit 1: .*selection is not empty"):
+        paths.map_design(liberty, CASES / "flop.v", "flop", MAP, tmp_path)
+    assert not (tmp_path / "mapped.v").exists()
+
+
+def test_map_design_on_two_cell_library(tmp_path):
+    # ABC refuses a library of two cell classes before it maps anything
+    with pytest.raises(PathError, match="yosys exit 1"):
+        paths.map_design(CASES / "two_cells.lib", ROOT / "synth" / "sensor_logic.v", "sensor_logic", MAP, tmp_path)
+
+
+def test_map_design_fails_on_a_yosys_warning(liberty, tmp_path):
+    with pytest.raises(PathError, match=r"Yosys warns: Warning: Wire undriven\.\\floating is used but has no driver"):
+        paths.map_design(liberty, CASES / "undriven.v", "undriven", MAP, tmp_path)
+
+
+# NGSPICE DECK
+@pytest.fixture(scope="module")
+def path_share(kit):
+    header = kit.header("R")
+    return dict(nldm.thresholds(header), derate=header["slew_derate_from_library"])
+
+
+@pytest.fixture(scope="module")
+def path_corner():
+    return nldm.Corner("tt_0p70v", "TT", 0.70, 25.0, {"*": (60.0, 40.0)}, waveform=[[0, 0], [1.25, 1]], abstol=1e-10)
+
+
+@pytest.mark.parametrize("start_edge", ["rise", "fall"])
+def test_path_job_deck(kit, path_corner, path_share, sensor, start_edge):
+    netlist, found = sensor
+    job = paths.path_job(kit, path_corner, path_share, netlist, found, SENSOR, start_edge, 42.0, 1.3, 80.0, 4000,
+                         0.02)
+    deck = job.make(1.0)
+    lines = deck.splitlines()
+    node = paths.node
+
+    instance_lines = [line for line in lines if line.startswith("xu")]
+    assert len(instance_lines) == len(netlist.instances)
+    for name, instance in netlist.instances.items():
+        line, = [line for line in instance_lines if line.split()[0] == f"x{name}"]
+        nets = {"VSS": "vss", "VDD": "vdd", **{pin: node(net) for pin, net in instance.connections.items()}}
+        ports = kit.ports(instance.cell, instance.cell.rpartition("_")[2])
+        assert line.split()[1:] == [nets[port] for port in ports] + [instance.cell]
+
+    for pin, level in found.vector.items():
+        assert f"vside_{node(pin)} {node(pin)} 0 {0.7 * level:g}" in lines
+    assert all(f"cload_{node(net)} {node(net)} 0 1.3f" in lines for net in netlist.outputs)
+
+    edges = found.edges(start_edge)
+    assert edges[0] == start_edge and len(edges) == len(found.nets) == 9
+    for number, (net, edge) in enumerate(zip(found.nets, edges)):
+        assert f"meas tran cross_{number} when v({node(net)})=0.35 {edge}=1" in lines
+    assert (f"meas tran path_delay trig v(w_vote_1_) val=0.35 {start_edge}=1 targ v(w_alarm) val=0.35 "
+            f"{edges[-1]}=1") in lines
+    assert job.expected == ["path_delay", "level_end", "start"] + [f"cross_{number}" for number in range(9)]
+
+    # The ramp is 42 ps from 10% to 90%, so 52.5 ps from rail to rail
+    source, = [line for line in lines if line.startswith("vin ")]
+    assert source.startswith("vin w_vote_1_ 0 pwl(")
+    values = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()]
+    times, volts = values[0::2], values[1::2]
+    rails = (0.0, 0.7) if start_edge == "rise" else (0.7, 0.0)
+    assert (volts[0], volts[-1]) == rails
+    assert times == sorted(times)
+    assert times[-1] - times[1] == pytest.approx(52.5e-12)
+
+
+@pytest.mark.parametrize("start_edge, rail, short", [("rise", 0.7, "0.6859 V at the end, short of 0.7 V"),
+                                                     ("fall", 0.0, "0.0141 V at the end, short of 0 V")])
+def test_path_job_checks_the_end_level(kit, path_corner, path_share, sensor, start_edge, rail, short):
+    netlist, found = sensor
+    job = paths.path_job(kit, path_corner, path_share, netlist, found, SENSOR, start_edge, 42.0, 1.3, 80.0, 4000,
+                         0.02)
+    inward = -1 if rail else 1
+    job.check({"level_end": rail + inward * 0.0139})
+    with pytest.raises(MeasureMissing, match=f"alarm is {short}"):
+        job.check({"level_end": rail + inward * 0.0141})
+
+
+# KIT CELLS
+@pytest.mark.parametrize("name, flavour", [("NAND2xp5_ASAP7_75t_SL", "SL"), ("NAND2xp5_ASAP7_75t_L", "L"),
+                                           ("INVx2_ASAP7_75t_R", "R")])
+def test_kit_cell_flavour(kit, name, flavour):
+    cell = paths.kit_cell(kit, name)
+    assert (cell.name, cell.flavour) == (name, flavour)
+
+
+def test_kit_cell_unknown_suffix(kit):
+    with pytest.raises(PathError, match="NAND2xp5_ASAP7_75t_X is no cell of kit asap7"):
+        paths.kit_cell(kit, "NAND2xp5_ASAP7_75t_X")
+
+
+def test_kit_cell_refuses_a_stand_in_drive(kit):
+    with pytest.raises(PathError):
+        paths.kit_cell(kit, "NAND2x7_ASAP7_75t_L")
+
+
+# CI BENCH
+@pytest.mark.parametrize("build", ["build/ci/paths", "build/ci_low/paths"])
+def test_ci_bench_stage_sums(build):
+    """Stage delays of each ngspice run summed against its path delay, and OpenSTA's against its arrival."""
+    summary = bench_summary(build, "make ci-paths")
+    for corner, figures in summary["corners"].items():
+        assert figures["cases"], f"{corner} has no case"
+        for case in figures["cases"]:
+            where = f"{corner}, {case['name']}"
+            assert case["spice_stage_sum_ps"] == pytest.approx(case["spice_ps"], rel=0.005), where
+            assert case["sta_stage_sum_ps"] == pytest.approx(case["gated_ps"], abs=0.1), where
+
+
+def test_between_takes_the_geometric_midpoint_of_the_points_around():
+    index = [1.0, 4.0, 16.0]
+    assert paths.between(5.0, index, "input transition", "tt_0p70v") == pytest.approx(8.0)
+    assert paths.between(3.9, index, "input transition", "tt_0p70v") == pytest.approx(2.0)
+    assert paths.between(4.0, index, "input transition", "tt_0p70v") == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("value", [0.99, 16.0, 16.01])
+def test_between_refuses_a_value_outside_the_index(value):
+    with pytest.raises(ConfigError, match="tt_0p70v: input transition .* lies outside the index of 1 to 16"):
+        paths.between(value, [1.0, 4.0, 16.0], "input transition", "tt_0p70v")

@@ -8,8 +8,8 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at the six corners of `config/library.toml` (0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V) with ngspice, writes `build/library/lib/CORNER/*.lib` with the Verilog models (`verilog/*.v` at 0.70 V, `build/library/verilog/CORNER/` at the others), runs `signoff run signoff/library_0pXXv.toml` for each corner and writes `reports/library_0pXXv.md` for each, and `reports/library_low.md` with every corner side by side, the kit median at 0.70 V against the straight-ramp build of `reports/library_0p70v_ramp.md`, and the driver waveforms with their plot. Every corner is signed off and reported before the job fails on any of them |
-| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), INVx2_R at 0.40, 0.35 and 0.30 V (`config/ci_low.toml`), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against the libraries, prints it and runs `signoff run` on `signoff/solver.toml`, `signoff/ci_0p40v.toml`, `ci_0p35v.toml`, `ci_0p30v.toml` and `signoff/ci.toml` |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at the six corners of `config/library.toml` (0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V) with ngspice, writes `build/library/lib/CORNER/*.lib` with the Verilog models (`verilog/*.v` at 0.70 V, `build/library/verilog/CORNER/` at the others), times the paths of `synth/sensor_logic.v` at every corner against ngspice and writes `reports/paths.md` (below), runs `signoff run signoff/library_0pXXv.toml` for each corner and writes `reports/library_0pXXv.md` for each, and `reports/library_low.md` with every corner side by side, the kit median at 0.70 V against the straight-ramp build of `reports/library_0p70v_ramp.md`, and the driver waveforms with their plot. Every corner is signed off and reported before the job fails on any of them |
+| `make test` | What CI runs: builds the CI sample (`config/ci.toml`), INVx2_R at 0.40, 0.35 and 0.30 V with NAND2xp5_R and XOR2xp5_R added at 0.35 V (`config/ci_low.toml`), the timed paths at 0.70 and 0.35 V, the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against the libraries, prints it and runs `signoff run` on `signoff/solver.toml`, `signoff/ci_0p40v.toml`, `ci_0p35v.toml`, `ci_0p30v.toml` and `signoff/ci.toml` |
 
 Validation builds have make targets of their own and stay outside the main job. `make solver-library` builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`.
 
@@ -39,6 +39,12 @@ Every arc deck drives its input with the corner's driver waveform, scaled so tha
 
 A run whose output does not reach the far rail within a window four times the first is an error that names the corner, cell, pin, side state, slew and load, never a default or a dropped point.
 
+## Timed paths
+
+`python3 -m glimmerdelay paths --config config/paths.toml --build BUILD [--corner NAME ...] [--workers N] [--report FILE]` maps `synth/sensor_logic.v` onto each corner's Liberty with Yosys (`synth/map.tcl`), times it with OpenSTA (`sta/time_path.tcl`), finds a vector that sensitises the worst path of each output edge, and simulates the whole mapped netlist with ngspice (`decks/path.sp`). OpenSTA's arrival on a copy of the library in which each path instance keeps only its true timing group must lie within 10% of ngspice, at two input transitions and two output loads off every index point. A corner that misses has its Liberty renamed to `.lib.path_miss`, so it stays out of the written libraries, and the command exits 1. The summary goes to `BUILD/paths/summary.json`. The method is in the note Timed paths under `doc/`.
+
+A build configuration may add cells at one corner under `[added]`, as `config/ci_low.toml` adds NAND2xp5_R and XOR2xp5_R at 0.35 V so that the design maps there.
+
 ## Device bench
 
 `python3 -m glimmerdelay devices --config config/devices.toml [--settings DIR] [--workers N] [--report FILE]` sweeps the n and p devices of each flavour at one fin, and writes their look-up tables to `BUILD/tables/MODEL.npz` and a summary to `BUILD/summary.json` (BUILD is `build/devices`). The tables hold the channel current, the four terminal currents (gate tunnelling and GIDL included) and the charges qg, qd and qs over gate voltage, drain voltage and gate length, and are made again on every run, never committed. The bench plays each table back against fresh ngspice sweeps off its grid, checks that current and charge scale with nfin, and extracts thresholds by the maximum-transconductance and constant-current methods. A figure past its bound in `config/devices.toml` is printed and the command exits 1, unless it is a terminal-current playback miss that `signoff/pending` lists under its own key (`glimmer:devices:playback/TYPE/CURRENT`). `make devices` runs it with the report `reports/devices.md` and its two plots.
@@ -60,7 +66,7 @@ A build configuration with the key `solver = "config/solver.toml"` is built by t
 | Tool | Use |
 |---|---|
 | ngspice with OSDI | every simulation, with the kit's BSIM-CMG model |
-| OpenSTA (`sta`) and Yosys | read by signoff |
+| OpenSTA (`sta`) and Yosys | read by signoff; the timed-path bench maps and times its design with them |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ASAP7 in `$PDK_ROOT` and the flow platform in `$FLOW_HOME` | models, netlists, LEF and the header values of the shipped Liberty |
 
@@ -72,6 +78,8 @@ A build configuration with the key `solver = "config/solver.toml"` is built by t
 |---|---|
 | `glimmerdelay/` | the command line (`cli.py`) and the build steps it calls (`flow.py`), kit access, ngspice runs, device bench and look-up tables, variation scheme, matrix array, arcs, NLDM tables, the own solver with its netlist reader and measurements, Liberty and Verilog writers, reports, the pending-list check |
 | `decks/` | SPICE deck templates |
+| `synth/` | the design of the timed paths and its Yosys mapping script |
+| `sta/` | the OpenSTA script of the timed paths |
 | `config/` | kit, corners, driver waveforms, grids, run budgets, the transient study, the build configurations of ngspice and of the solver, the solver's limits and throughput points, the device bench, the matrix array with its bounds, its study in full and reduced for CI, and the variation sigmas |
 | `signoff/` | signoff configurations and `pending`, the list of everything not met or not built |
 | `verilog/` | functional models with specify delays, written by `python3 -m glimmerdelay verilog` |

@@ -18,7 +18,7 @@ Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs
 | transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window, divided by the derate |
 | input edge | the corner's driver waveform, scaled so that its time between the slew thresholds is the index slew times the derate |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
-| pin capacitance | input source charge over the edge's window divided by VDD |
+| pin capacitance | input source charge from the edge's start to the input's delay threshold, divided by the threshold voltage, in a run of its own (`decks/pin_capacitance.sp`) |
 
 The last crossings are taken because a fast input edge couples through to the output before it switches. In the first library build of this release, XOR2xp5_R with A low and B falling at a 3.0 ps input into 0.29 fF dipped to 0.628 V, just below the 90% level, recovered to 0.754 V and only then fell. Its first 90% crossing gave a 19.9 ps fall transition where the fall itself takes 8.0 ps, and at 0.34 fF, where the dip stayed above 90%, the run gave 8.3 ps. No table can follow such a jump, so that arc missed at its centres and would have been left out.
 
@@ -62,13 +62,14 @@ arcs.py derives the arcs from the function by the Boolean difference. An arc wit
 
 ## Capacitance, leakage and energy
 
-Pin capacitance is taken at the second input index and the first load, averaged over the side states. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
+Pin capacitance is taken at the second input index and the first load, averaged over the side states. It is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, is 1.2 to 1.6 times larger for INVx2 and NAND2xp5 at 0.70 V, and it put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the delay-matched capacitor below stands in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
 
 signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
 
 | Figure | Second method | Bound |
 |---|---|---|
-| pin capacitance | AC input admittance integrated over the input swing at 40 levels, with the output on its transfer curve, against the charge of a 2 ns ramp | 15% |
+| pin capacitance | the capacitor that gives an INVx2_R driver the 50% delay it has into the real receiving pin, NAND2xp5_L B and XOR2xp5_SL A of the CI sample at 0.70 V, against the written rise and fall capacitance | 15% |
+| charge over swing | AC input admittance integrated over the input swing at 40 levels, with the output on its transfer curve, against the charge of a 2 ns ramp | 15% |
 | leakage | the drain and source currents (ideff, iseff) of every device terminal tied to VDD, for each state of XOR2xp5_SL | 5% |
 | energy | at the largest load, a rising output takes C V^2 from VDD within 5%, and a falling one less than 5% of it | 5% |
 
