@@ -23,7 +23,7 @@ from .spice import Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config"
-STEPS = ("prepass", "tables", "leakage")
+STEPS = ("prepass", "tables", "capacitance", "leakage")
 
 
 # COMMON

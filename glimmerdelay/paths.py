@@ -285,6 +285,7 @@ def path_job(kit, corner, share, netlist, found, pins, start_edge, transition, l
 
     def make(scale):
         return render(
+            # A corner without its own abstol keeps ngspice's default
             "path.sp", label=label, models=kit.models(corner.process), temp=corner.temp, abstol=f"{corner.abstol or 1e-12:g}",
             vdd=vdd, sides=sides, start=nodes[start],
             pwl=nldm.pwl_text(waveform_module.pwl(points, vdd, t_start, rising)),
@@ -354,7 +355,7 @@ def sensitised_path(candidates, netlist, edge):
     raise PathError(f"none of OpenSTA's {len(candidates)} worst paths to a {edge} is sensitised by any vector")
 
 
-def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder):
+def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder, rail_share):
     """Mapping, STA and ngspice of one corner, with each case's figures."""
     folder = Path(folder)
     liberty_path = ROOT / entry["liberty"]
@@ -367,7 +368,7 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder):
     cells = libread.read(text, shown(liberty_path))
     netlist = logic.read_verilog(netlist_path.read_text(), library_cells(cells), shown(netlist_path))
 
-    header = kit.header(next(iter(cells.values())).name.rpartition("_")[2])
+    header = kit.header(kit_cell(kit, next(iter(cells))).flavour)
     share = dict(nldm.thresholds(header), derate=header["slew_derate_from_library"])
     slews, loads = index_values(text, shown(liberty_path))
     transitions = [between(factor * driver_slew, slews, "input transition", spot.name)
@@ -396,7 +397,7 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder):
                 gated, = one_path(where / f"state_{edge}.json", timed.pins)
                 estimate = max(written.arrivals[-1], gated.arrivals[-1])
                 jobs.append(path_job(kit, spot, share, netlist, found, timed.pins, start_edge, transition, load,
-                                     estimate, bench_settings["steps_per_path"], 0.02))
+                                     estimate, bench_settings["steps_per_path"], rail_share))
                 cases.append({
                     "name": f"{edge} at {transition:.4g} ps and {load:g} fF", "edge": edge, "start_edge": start_edge,
                     "transition_ps": round(transition, 4), "load_ff": load, "pins": timed.pins, "false_paths": false,
@@ -444,6 +445,7 @@ def bench(config_path, build, corner_names=None, worker_count=None, config=CONFI
     if strange:
         raise ConfigError(f"--corner: {strange[0]} is not a corner of {build} (has {', '.join(summary['corners'])})")
     corners = settings.read(config / "corners.toml", "corners")
+    rail_share = settings.read(config / "grids.toml", "grids")["transient"]["rail_share"]
     waveforms = flow.read_waveforms(config / "waveforms.toml")
     kit = kit_module.load(bench_settings["kit"], config)
     folder = ROOT / build / "paths"
@@ -460,7 +462,7 @@ def bench(config_path, build, corner_names=None, worker_count=None, config=CONFI
     for name in names:
         spot = flow.corner_of(corners, name, config_path, config / "corners.toml", config / "waveforms.toml")
         result["corners"][name] = run_corner(bench_settings, spot, waveforms[name]["slew_ps"], summary["corners"][name],
-                                             kit, runner, folder / name)
+                                             kit, runner, folder / name, rail_share)
     result["set_aside"] = []
     for name, figures in result["corners"].items():
         if not figures["gate"]["pass"]:

@@ -81,4 +81,4 @@ Five deliberate test bugs under `tests/faults/` are planted by `signoff run sign
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,106 table and 10 leakage runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner, and in the clean-clone CI run of 26fb906 on two cores it took 33 s at 0.70 V and 36 s at 0.35 V, within the 2 minutes that the CI budget plans for mapping, STA and paths. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).

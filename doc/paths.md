@@ -35,7 +35,7 @@ OpenSTA then times that path again with `set_case_analysis` on the vector and ev
 
 | Setting (`config/paths.toml`) | Value |
 |---|---|
-| input transitions | 0.7 and 1.9 times the corner's driver slew |
+| input transitions | the geometric midpoint of the two index points of the corner's Liberty around 0.7 and 1.9 times the corner's driver slew |
 | output loads | 1.3 and 6.1 fF |
 | distance from every index point | at least 2% |
 | paths searched for a vector | 50 for each output edge |
@@ -44,9 +44,24 @@ OpenSTA then times that path again with `set_case_analysis` on the vector and ev
 
 The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's path delay, for both output edges at each transition and load. A corner passes when every error lies within 10%. A corner that misses has its Liberty renamed to `.lib.path_miss`, so signoff and users do not read it, and the command exits 1. `make ci-paths` runs the bench on the CI sample at 0.70 V and on the 0.35 V CI corner, and `make library` runs it at every corner and writes `reports/paths.md`.
 
+## Results
+
+| Build | Corner | Worst error | Cells | Longest path |
+|---|---|---|---|---|
+| CI sample | tt_0p70v | +3.13% | 29 | 8 stages |
+| CI sample | tt_0p35v | -3.61% | 29 | 8 stages |
+| library | tt_0p70v | -1.52% | 34 | 4 stages |
+| library | tt_0p55v | +2.87% | 24 | 3 stages |
+| library | tt_0p45v | +2.20% | 24 | 3 stages |
+| library | tt_0p40v | +1.82% | 24 | 3 stages |
+| library | tt_0p35v | +1.54% | 24 | 3 stages |
+| library | tt_0p30v | -1.47% | 23 | 3 stages |
+
+The CI rows come from the clean-clone CI run of 26fb906 on two cores, where the bench took 33 s at 0.70 V and 36 s at 0.35 V. The library rows come from `make library` on a clean clone of 26fb906 with the run cache of an earlier build, and `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are shorter than those of the CI sample. OpenSTA on the library as written, with the default groups in place, was up to 11% above the gated arrival (library at tt_0p70v).
+
 ## Pin capacitance
 
-The first runs of the bench on the CI sample at 0.70 V put OpenSTA 15 to 20% slow on 8-stage paths of INVx2_R, NAND2xp5_L and XOR2xp5_SL, although each stage alone, on a capacitor of its load and driven by the waveform, agreed with its table within 2%. A NAND2xp5_L stage driving the real B pin of the next NAND2xp5_L was 11% faster than the same stage driving a capacitor of that pin's Liberty capacitance. The receiver's Miller charge mostly flows after its input's 50% point, where the driver's delay ends, but the charge over the whole swing counted all of it. Pin capacitance is now the input charge up to the delay threshold (Nominal NLDM characterisation, section Capacitance, leakage and energy). The same bench then gave +3.4% at worst at 0.70 V and -3.5% at 0.35 V.
+The first runs of the bench on the CI sample at 0.70 V, before 26fb906, put OpenSTA 15 to 20% slow on 8-stage paths of INVx2_R, NAND2xp5_L and XOR2xp5_SL, although each stage alone, on a capacitor of its load and driven by the waveform, agreed with its table within 2%. A NAND2xp5_L stage driving the real B pin of the next NAND2xp5_L was 11% faster than the same stage driving a capacitor of that pin's Liberty capacitance. The receiver's Miller charge mostly flows after its input's 50% point, where the driver's delay ends, but the charge over the whole swing counted all of it. Pin capacitance is now the input charge up to the delay threshold (Nominal NLDM characterisation, section Capacitance, leakage and energy), and the bench passes as above.
 
 ## Limits
 
