@@ -739,3 +739,53 @@ The third round of the plan's review specified the timed-path bench and found th
      - medium
      - Built. The gated arrival comes from a copy of the library in which each path instance has a cell of its own, named by pin and side state, that keeps only the timing group its vector makes true. OpenSTA's arrival on the library as written, under the same case analysis, is reported beside it as an upper bound.
      - ``tests/test_libread.py`` (the copy keeps exactly the true group of a cell whose groups all differ); ``make ci-paths`` at 0.70 and 0.35 V
+
+Review of the pin capacitance to the delay threshold
+----------------------------------------------------
+
+The first timed-path runs found OpenSTA 15 to 20% slow at 0.70 V because the pin capacitance counted the receiver's Miller charge, most of which comes after the driver's delay ends. The change took the capacitance as the charge up to the input's delay threshold. A reviewer with no part in it got the plan and the change, and ran two-stage ngspice cases at 0.70 and 0.30 V in which a driver feeds k real receivers, or a capacitor of k times the pin capacitance whose edge is copied onto one receiver, with fanouts 1 to 8. The rows give the reviewer's figures and then what the project did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - Above fanout one the threshold capacitance makes the two-stage model fast: NAND2xp5_L into four INVx2_R at 0.70 V is 12.8% fast over both stages, XOR2xp5_SL into eight 16.8% fast, and all 288 cases at 0.70 V lie between -16.8% and -0.2%. A bench of 0.5 fF nets cannot see it.
+     - high
+     - The design gained outputs whose majority net fans out to nine pins besides its port load. On the whole path, where the edges are the cells' own, OpenSTA stays on the slow side: the CI builds give +3.5% at 0.70 V and -2.3% at 0.35 V with the majority net on the worst path. The two-stage figures isolate the capacitance alone, with the driver's real edge fed to the next stage, so they stand as a measured weakness of one number a pin.
+     - ``make ci-paths``; the path bench of ``make library`` at every corner
+   * - C2
+     - At 0.30 V the threshold capacitance gives the driver's delay within 0.3% but the net's slew 48% fast (XOR2xp5_SL into eight INVx2_R), so a check of delay alone passes what the next stage gets wrong.
+     - high
+     - The delay-matched test checks the definition only. The gate is the whole-path bench, whose delays carry every slew along the path, at every corner down to 0.30 V.
+     - the path bench of ``make library``
+   * - C3
+     - The point of the measurement, the second index slew, is a grid position that differs a flavour (6.40, 8.44 and 8.71 ps at 0.70 V) and moves when refinement adds a point. The threshold capacitance of NAND2xp5_L A rises from 0.345 to 0.475 fF between 3.3 and 305 ps.
+     - medium
+     - The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, which refinement does not move.
+     - ``tests/test_second.py``: ``test_written_capacitance_matches_the_delay_of_a_real_receiver``; ``make ci-paths``
+   * - C4
+     - The mean of the threshold capacitance and the charge over the swing kept the two-stage model within -3.9 to +3.0% at 0.70 V and -2.8 to +2.9% at 0.30 V over fanout 1 to 8.
+     - medium
+     - Not taken. On the whole-path bench with the majority net at fanout six, the mean gave +14.2% at 0.70 V and +12.0% at 0.35 V, the charge over the swing +25.2% and +24.3%, and the threshold capacitance +3.7% and -2.7% (CI builds of 26fb906 with the capacitances rewritten, before the point of C3 moved).
+     - the bench runs named
+   * - C5
+     - Net switching power comes from the pin capacitances, so it drops 25 to 35% against the charge over the swing (NAND2xp5_L A 0.361 against 0.509 fF), which signoff's per-cell energy check cannot see.
+     - medium
+     - Not fixed. The charge over the swing stays in every build summary beside the written value, and no power check of a net is built.
+     - ``glimmer:power:net_switching``
+   * - C6
+     - signoff's capacitance comparison is declared as differing everywhere, and the delay-matched test runs at one point, so a pF-fF slip, a swapped pin or a threshold share of 1 would ship.
+     - high
+     - Every pin of every build must lie between 0.5 and 1.05 of its charge over the swing, a band that follows from the Miller charge being at most the gate-drain capacitance times the swing. Each corner's report checks it, and a planted fault that halves every value must fail the test.
+     - ``tests/test_build.py``: ``test_capacitance_band_of_every_pin_of_the_ci_builds``; ``tests/test_nldm.py``: ``test_capacitance_band_limits_on_either_edge``; fault ``capacitance_share.patch``
+   * - C7
+     - The two-stage model drives the second stage with the real edge, not the corner's waveform, so its figures are the capacitance's share of the error and not OpenSTA's whole error.
+     - low
+     - Taken as stated; the whole-path bench gives OpenSTA's whole error.
+     - none

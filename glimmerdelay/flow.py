@@ -894,7 +894,21 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
         lines.append(f"No arc missed {bound} at any cell centre, so none was left out.")
     if speed is not None:
         lines += throughput_lines(speed)
+    cells = summary["corners"][corner_name]["cells"]
+    problems, ratios = [], []
+    for cell, entry in cells.items():
+        if "swing_capacitance" not in entry:
+            raise ConfigError(f"{ROOT / build / 'summary.json'}: {cell} has no charge over the swing; build it again")
+        problems += nldm.capacitance_problems(cell, entry["capacitance"], entry["swing_capacitance"], corner_name)
+        ratios += [written / whole for pin in entry["capacitance"]
+                   for written, whole in zip(entry["capacitance"][pin], entry["swing_capacitance"][pin])]
+    lines.append("")
+    lines.append(f"Pin capacitance, the charge up to the input's delay threshold, is {min(ratios):.3f} to "
+                 f"{max(ratios):.3f} of the charge over the swing, which signoff does not compare.")
+    lines += [f"- outside {nldm.CAPACITANCE_BAND[0]:g} to {nldm.CAPACITANCE_BAND[1]:g}: {problem}" for problem in problems]
     write_whole(out, "\n".join(lines) + "\n")
+    if problems:
+        raise ConfigError(f"{out}: {len(problems)} pin capacitances lie outside their band, the first {problems[0]}")
 
 
 def ramp_figures(path):

@@ -306,7 +306,7 @@ class Characteriser:
                     f"{self.corner.name}: output slews of flavour {flavour} {figures['smallest']:.3g} to "
                     f"{figures['largest']:.3g} ps lie outside its input index of {figures['first']:.3g} to "
                     f"{figures['last']:.3g} ps")
-        self.capacitance(results)
+        self.capacitance(results, coverage)
         return results, indices, coverage
 
     def loads(self, cell):
@@ -404,12 +404,16 @@ class Characteriser:
                 falls.append(input_capacitance_ff(value["charge_in_b"], self.corner.vdd))
             result.swing_capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
 
-    def capacitance(self, results):
-        """Charge up to the input's delay threshold over the threshold voltage, at the second slew and the first
-        load, averaged over side states. A driving cell's delay sees this charge, not the Miller charge after it."""
+    def capacitance(self, results, coverage):
+        """Charge up to the input's delay threshold over the threshold voltage, averaged over side states. A driving
+        cell's delay sees this charge, not the Miller charge after it.
+
+        The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, and
+        the output carries the first load. Neither moves when refinement adds index points.
+        """
         wanted = []
         for result in results:
-            slew, load = result.slews[min(1, len(result.slews) - 1)], result.loads[0]
+            slew, load = round(coverage[result.cell.flavour]["smallest"], 4), result.loads[0]
             for arc in result.arcs:
                 for state in arc.states:
                     wanted.append((result, arc, self.capacitance_job(result.cell, arc, state, slew, load)))
@@ -551,6 +555,32 @@ def input_capacitance_ff(charge, vdd):
 def threshold_capacitance_ff(charge, vdd, share):
     """Capacitance that draws this charge by the time its node reaches share of VDD."""
     return abs(charge) / (share * vdd) * 1e15
+
+
+# Pin capacitance against the charge over the swing. Up to the delay threshold a gate draws at least its charge
+# without Miller, which is at least half the charge over the swing, since the Miller charge of the gate-drain
+# capacitance is at most that capacitance times the swing again. It draws no more than the whole charge, with a
+# margin for the gate capacitance that is larger near the threshold than over the swing.
+CAPACITANCE_BAND = (0.5, 1.05)
+
+
+def capacitance_problems(cell, capacitance, swing, corner):
+    """Pins whose written rise or fall capacitance lies outside CAPACITANCE_BAND of the charge over the swing."""
+    problems = []
+    if set(capacitance) != set(swing):
+        raise CharacterisationError(f"{corner}/{cell}: pins {sorted(capacitance)} have a capacitance, but pins "
+                                    f"{sorted(swing)} a charge over the swing")
+    for pin in capacitance:
+        for edge, written, whole in zip(("rise", "fall"), capacitance[pin], swing[pin]):
+            if not (math.isfinite(written) and math.isfinite(whole) and whole > 0):
+                raise CharacterisationError(f"{corner}/{cell}/{pin}: {edge} capacitance {written} against a charge "
+                                            f"over the swing of {whole}")
+            ratio = written / whole
+            if not CAPACITANCE_BAND[0] <= ratio <= CAPACITANCE_BAND[1]:
+                problems.append(f"{corner}/{cell}/{pin}: {edge} capacitance {written:.4g} fF is {ratio:.3f} of the "
+                                f"charge over the swing ({whole:.4g} fF), outside {CAPACITANCE_BAND[0]:g} to "
+                                f"{CAPACITANCE_BAND[1]:g}")
+    return problems
 
 
 def leakage_pw(current, vdd):

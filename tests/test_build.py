@@ -3,7 +3,8 @@ import re
 import pytest
 
 import liberty_text
-from conftest import ROOT
+from conftest import ROOT, bench_summary
+from glimmerdelay import nldm
 
 
 def built_liberty(ci_build):
@@ -74,3 +75,14 @@ def test_default_group_is_the_slowest_state_at_every_point(ci_build):
                         slowest = max(state[kind][i][j] for state in states)
                         assert value == pytest.approx(slowest, rel=1e-5), (
                             f"default group of {name} {pin} {kind}[{i}][{j}] is {value}, not the slowest side state's {slowest}")
+
+
+@pytest.mark.parametrize("build", ["build/ci", "build/ci_low", "build/ci_solver"])
+def test_capacitance_band_of_every_pin_of_the_ci_builds(build):
+    """Each written capacitance lies between half and all of the charge over the swing (nldm.CAPACITANCE_BAND)."""
+    summary = bench_summary(build, "make test")
+    problems = []
+    for corner, figures in summary["corners"].items():
+        for cell, entry in figures["cells"].items():
+            problems += nldm.capacitance_problems(cell, entry["capacitance"], entry["swing_capacitance"], corner)
+    assert not problems, problems[0]

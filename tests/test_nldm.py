@@ -166,3 +166,23 @@ def test_default_takes_largest_delay_and_transition_in_either_order(order):
     merged = default_of(*pair)
     assert merged.cell_rise.tolist() == [[5.0, 10.0], [3.0, 4.0]]
     assert merged.rise_transition.tolist() == [[2.0, 8.0], [3.0, 6.0]]
+
+
+# PIN CAPACITANCE BAND
+@pytest.mark.parametrize("ratio, inside", [(0.499, False), (0.501, True), (1.049, True), (1.051, False)])
+def test_capacitance_band_limits_on_either_edge(ratio, inside):
+    for capacitance in ({"A": (ratio, 0.8)}, {"A": (0.8, ratio)}):
+        problems = nldm.capacitance_problems("INVx2_ASAP7_75t_R", capacitance, {"A": (1.0, 1.0)}, "tt_0p70v")
+        assert (problems == []) == inside, capacitance
+        if not inside:
+            assert "tt_0p70v/INVx2_ASAP7_75t_R/A" in problems[0] and "of the charge over the swing" in problems[0]
+
+
+@pytest.mark.parametrize("capacitance, swing, message", [
+    ({"A": (0.8, 0.8)}, {"B": (1.0, 1.0)}, "have a capacitance, but pins"),
+    ({"A": (0.8, 0.8)}, {"A": (0.0, 1.0)}, "against a charge over the swing of 0"),
+    ({"A": (float("nan"), 0.8)}, {"A": (1.0, 1.0)}, "rise capacitance nan"),
+], ids=["other pins", "no swing charge", "nan"])
+def test_capacitance_band_refuses_garbled_figures(capacitance, swing, message):
+    with pytest.raises(nldm.CharacterisationError, match=message):
+        nldm.capacitance_problems("INVx2_ASAP7_75t_R", capacitance, swing, "tt_0p70v")

@@ -62,7 +62,7 @@ arcs.py derives the arcs from the function by the Boolean difference. An arc wit
 
 ## Capacitance, leakage and energy
 
-Pin capacitance is taken at the second input index and the first load, averaged over the side states. It is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, is 1.2 to 1.6 times larger for INVx2 and NAND2xp5 at 0.70 V, and it put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the delay-matched capacitor below stands in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
+Pin capacitance is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. It is taken in a run of its own for each side state, with the input driven at the smallest output slew of the cell's flavour at the corner, the edge of a lightly loaded net, and the output on the first load, and the side states are averaged. Neither point moves when refinement adds index points. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). In the CI builds of this release the written value is 0.59 to 0.87 of it. Up to its delay threshold a gate draws at least the charge it would draw without Miller, which is at least half the charge over the swing, and at most the whole of it, so every pin of every build must lie between 0.5 and 1.05 of it (`nldm.CAPACITANCE_BAND`, 5% for the gate capacitance, which is larger near the threshold). Each corner's report gives the range, and a pin outside it fails the report and `tests/test_build.py`. signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the band and the delay-matched capacitor below stand in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
 
 signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
 
@@ -77,7 +77,7 @@ BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain 
 
 ## Planted faults
 
-Five deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). The fault of the later parts waits in `signoff/pending` for the part it guards.
+Six deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `capacitance_share.patch` divides the pin's charge by the whole supply instead of the threshold voltage, which halves every pin capacitance, and the band test of `tests/test_build.py` must fail. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). The fault of the later parts waits in `signoff/pending` for the part it guards.
 
 ## Run budgets
 

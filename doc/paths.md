@@ -4,7 +4,7 @@ We time a small design through every written Liberty with OpenSTA and compare th
 
 ## Design and mapping
 
-`synth/sensor_logic.v` is the kind of block a sensor chip runs at low supply. It has ten inputs and three outputs.
+`synth/sensor_logic.v` is the kind of block a sensor chip runs at low supply. It has ten inputs and ten outputs, and its majority net fans out to nine pins besides its output load, so the bench sees a heavily loaded net as well as lightly loaded ones.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -14,6 +14,7 @@ We time a small design through every written Liberty with OpenSTA and compare th
 | `agree` | output | majority of `vote` |
 | `parity` | output | parity of `word` and the majority |
 | `alarm` | output | majority and `word[3:1]` above `level` |
+| `held[6:0]` | output | `level` and `word`, passed only with the majority |
 
 `synth/map.tcl` reads the Liberty, synthesises the design flat and maps it with `abc -liberty`, then writes the netlist and Yosys's cell statistics. The script asserts that no generic cell is left and that `check` finds no problem. The bench fails the mapping on any Yosys warning and on any cell that the library does not hold. ABC's default script ends in `&nf`, which crashes on a library without a buffer cell, so the script runs the classic mapper (`strash; dch -f; map; topo`). ABC's note that the library has no buffer is kept in the report.
 
