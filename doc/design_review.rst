@@ -767,7 +767,7 @@ The first timed-path runs found OpenSTA 15 to 20% slow at 0.70 V because the pin
    * - C3
      - The point of the measurement, the second index slew, is a grid position that differs a flavour (6.40, 8.44 and 8.71 ps at 0.70 V) and moves when refinement adds a point. The threshold capacitance of NAND2xp5_L A rises from 0.345 to 0.475 fF between 3.3 and 305 ps.
      - medium
-     - The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, which refinement does not move.
+     - The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, which refinement does not move. The choice was made with the bench's figures in view: on the CI builds with the fanout-nine design, the corner's driver slew as the point gave +9.8% at 0.70 V, the second index slew +5.5% and the smallest output slew +3.5%, and -1.2%, -1.6% and -2.3% at 0.35 V.
      - ``tests/test_second.py``: ``test_written_capacitance_matches_the_delay_of_a_real_receiver``; ``make ci-paths``
    * - C4
      - The mean of the threshold capacitance and the charge over the swing kept the two-stage model within -3.9 to +3.0% at 0.70 V and -2.8 to +2.9% at 0.30 V over fanout 1 to 8.

@@ -320,8 +320,8 @@ def test_workers_end_when_their_parent_is_killed(running):
 ], ids=["other corner", "twice"])
 def test_added_cells_are_checked_before_any_run(tmp_path, added, message):
     path = tmp_path / "build.toml"
-    path.write_text(f'kit = "asap7"\ncells = ["INVx2_R"]\ncorners = ["tt_0p70v"]\nbuild = "build/nokit_added"\n'
+    path.write_text(f'kit = "asap7"\ncells = ["INVx2_R"]\ncorners = ["tt_0p70v"]\nbuild = "build/test_added_cells"\n'
                     f'budget = "ci"\n\n[added]\n{added}\n')
     with pytest.raises(ConfigError, match=message):
         flow.build_library(path)
-    assert not (ROOT / "build" / "nokit_added").exists()
+    assert not (ROOT / "build" / "test_added_cells").exists()

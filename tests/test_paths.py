@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import shutil
 
 import pytest
 
@@ -401,3 +402,29 @@ def test_between_takes_the_geometric_midpoint_of_the_points_around():
 def test_between_refuses_a_value_outside_the_index(value):
     with pytest.raises(ConfigError, match="tt_0p70v: input transition .* lies outside the index of 1 to 16"):
         paths.between(value, [1.0, 4.0, 16.0], "input transition", "tt_0p70v")
+
+
+# SET-ASIDE OF A MISSED CORNER
+@pytest.mark.parametrize("passes", [True, False])
+def test_a_corner_whose_paths_miss_has_its_liberty_set_aside(monkeypatch, passes):
+    build = ROOT / "build" / "test_paths_aside"
+    shutil.rmtree(build, ignore_errors=True)
+    (build / "lib").mkdir(parents=True)
+    liberty = build / "lib" / "glimmerdelay_tt_0p70v.lib"
+    liberty.write_text("library (glimmerdelay_tt_0p70v) {\n}\n")
+    summary = json.loads((ROOT / "tests" / "cases" / "summary.json").read_text())
+    summary["corners"]["tt_0p70v"]["liberty"] = str(liberty.relative_to(ROOT))
+    (build / "summary.json").write_text(json.dumps(summary))
+
+    def judged(bench_settings, spot, driver_slew, entry, kit, runner, folder, rail_share):
+        return {"liberty": entry["liberty"], "gate": {"pass": passes, "worst": 0.12, "case": "rise", "bound": 0.1}}
+
+    monkeypatch.setattr(paths, "run_corner", judged)
+    try:
+        result = paths.bench(ROOT / "config" / "paths.toml", "build/test_paths_aside")
+        aside = liberty.with_name(liberty.name + ".path_miss")
+        assert liberty.is_file() == passes and aside.is_file() != passes
+        assert result["set_aside"] == ([] if passes else [str(aside.relative_to(ROOT))])
+        assert json.loads((build / "paths" / "summary.json").read_text())["set_aside"] == result["set_aside"]
+    finally:
+        shutil.rmtree(build, ignore_errors=True)

@@ -62,7 +62,7 @@ arcs.py derives the arcs from the function by the Boolean difference. An arc wit
 
 ## Capacitance, leakage and energy
 
-Pin capacitance is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. It is taken in a run of its own for each side state, with the input driven at the smallest output slew of the cell's flavour at the corner, the edge of a lightly loaded net, and the output on the first load, and the side states are averaged. Neither point moves when refinement adds index points. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). In the CI builds of this release the written value is 0.59 to 0.87 of it. Up to its delay threshold a gate draws at least the charge it would draw without Miller, which is at least half the charge over the swing, and at most the whole of it, so every pin of every build must lie between 0.5 and 1.05 of it (`nldm.CAPACITANCE_BAND`, 5% for the gate capacitance, which is larger near the threshold). Each corner's report gives the range, and a pin outside it fails the report and `tests/test_build.py`. signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the band and the delay-matched capacitor below stand in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
+Pin capacitance is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. It is taken in a run of its own for each side state, with the input driven at the smallest output slew of the cell's flavour at the corner, the edge of a lightly loaded net, and the output on the first load, and the side states are averaged. Neither point moves when refinement adds index points. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). The written value is 0.59 to 0.87 of it in the CI builds and 0.58 to 0.88 in the library (CI run and `make library` of 7794711). Up to its delay threshold a gate draws at least the charge it would draw without Miller, which is at least half the charge over the swing, and at most the whole of it, so every pin of every build must lie between 0.5 and 1.05 of it (`nldm.CAPACITANCE_BAND`, 5% for the gate capacitance, which is larger near the threshold). Each corner's report gives the range, and a pin outside it fails the report and `tests/test_build.py`. signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the band and the delay-matched capacitor below stand in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
 
 signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
 
@@ -81,4 +81,4 @@ Six deliberate test bugs under `tests/faults/` are planted by `signoff run signo
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,106 table and 10 leakage runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner, and in the clean-clone CI run of 26fb906 on two cores it took 33 s at 0.70 V and 36 s at 0.35 V, within the 2 minutes that the CI budget plans for mapping, STA and paths. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,106 table and 10 leakage runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner, and in the clean-clone CI run of 7794711 on two cores it took 48 s at 0.70 V and 54 s at 0.35 V, within the 2 minutes that the CI budget plans for mapping, STA and paths. That CI run took 12 min 25 s in all. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).

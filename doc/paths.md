@@ -49,20 +49,20 @@ The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's p
 
 | Build | Corner | Worst error | Cells | Longest path |
 |---|---|---|---|---|
-| CI sample | tt_0p70v | +3.13% | 29 | 8 stages |
-| CI sample | tt_0p35v | -3.61% | 29 | 8 stages |
-| library | tt_0p70v | -1.52% | 34 | 4 stages |
-| library | tt_0p55v | +2.87% | 24 | 3 stages |
-| library | tt_0p45v | +2.20% | 24 | 3 stages |
-| library | tt_0p40v | +1.82% | 24 | 3 stages |
-| library | tt_0p35v | +1.54% | 24 | 3 stages |
-| library | tt_0p30v | -1.47% | 23 | 3 stages |
+| CI sample | tt_0p70v | +3.49% | 43 | 8 stages |
+| CI sample | tt_0p35v | -2.25% | 43 | 8 stages |
+| library | tt_0p70v | -2.40% | 48 | 6 stages |
+| library | tt_0p55v | +3.20% | 35 | 4 stages |
+| library | tt_0p45v | +3.99% | 35 | 4 stages |
+| library | tt_0p40v | +4.42% | 35 | 4 stages |
+| library | tt_0p35v | +4.41% | 35 | 4 stages |
+| library | tt_0p30v | +3.97% | 34 | 4 stages |
 
-The CI rows come from the clean-clone CI run of 26fb906 on two cores, where the bench took 33 s at 0.70 V and 36 s at 0.35 V. The library rows come from `make library` on a clean clone of 26fb906 with the run cache of an earlier build, and `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are shorter than those of the CI sample. OpenSTA on the library as written, with the default groups in place, was up to 11% above the gated arrival (library at tt_0p70v).
+The CI rows come from the clean-clone CI run of 7794711 on two cores, where the bench took 48 s at 0.70 V and 54 s at 0.35 V. The library rows come from `make library` on a clean clone of 7794711 with the run cache of an earlier build, and `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are shorter than those of the CI sample. OpenSTA on the library as written, with the default groups in place, was up to 6.6% above the gated arrival (library at tt_0p30v).
 
 ## Pin capacitance
 
-The first runs of the bench on the CI sample at 0.70 V, before 26fb906, put OpenSTA 15 to 20% slow on 8-stage paths of INVx2_R, NAND2xp5_L and XOR2xp5_SL, although each stage alone, on a capacitor of its load and driven by the waveform, agreed with its table within 2%. A NAND2xp5_L stage driving the real B pin of the next NAND2xp5_L was 11% faster than the same stage driving a capacitor of that pin's Liberty capacitance. The receiver's Miller charge mostly flows after its input's 50% point, where the driver's delay ends, but the charge over the whole swing counted all of it. Pin capacitance is now the input charge up to the delay threshold (Nominal NLDM characterisation, section Capacitance, leakage and energy), and the bench passes as above.
+The first runs of the bench on the CI sample at 0.70 V, before 26fb906, put OpenSTA 15 to 20% slow on 8-stage paths of INVx2_R, NAND2xp5_L and XOR2xp5_SL, although each stage alone, on a capacitor of its load and driven by the waveform, agreed with its table within 2%. A NAND2xp5_L stage driving the real B pin of the next NAND2xp5_L was 11% faster than the same stage driving a capacitor of that pin's Liberty capacitance. The receiver's Miller charge mostly flows after its input's 50% point, where the driver's delay ends, but the charge over the whole swing counted all of it. Pin capacitance is now the input charge up to the delay threshold (Nominal NLDM characterisation, section Capacitance, leakage and energy), and the bench passes as above. The design review of that change (design review table, Review of the pin capacitance to the delay threshold) found a two-stage model fast by up to 17% at fanout eight, which the whole paths of the fanout-nine design do not show.
 
 ## Limits
 

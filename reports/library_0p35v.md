@@ -1,6 +1,6 @@
 # Library at tt_0p35v
 
-Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library_0p35v`. Built at commit 62b32f4, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md, reports/library_0p30v.md, reports/library_0p35v.md, reports/library_0p40v.md, reports/library_0p45v.md, reports/library_0p55v.md.
+Made by `python3 -m glimmerdelay library --config config/library.toml` and `signoff run library_0p35v`. Built at commit 7794711, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md.
 This file is written by `python3 -m glimmerdelay report`.
 
 Verdict of signoff: **PASS**.
@@ -31,14 +31,17 @@ Errors are of the table against signoff's own ngspice runs. The bound is 5% or 2
 
 | Step | ngspice runs needed | Simulated | Budget | Wall seconds |
 |---|---|---|---|---|
-| prepass/tt_0p35v | 315 | 0 | 320 | 0.3 |
-| tables/tt_0p35v | 24929 | 0 | 37000 | 20.1 |
+| prepass/tt_0p35v | 315 | 0 | 320 | 0.4 |
+| tables/tt_0p35v | 24929 | 0 | 37000 | 21.4 |
+| capacitance/tt_0p35v | 63 | 63 | 70 | 0.4 |
 | leakage/tt_0p35v | 102 | 0 | 120 | 0.0 |
 
 A run that was needed but not simulated was read from the deck cache, filled by an earlier build or by a centre that refinement later made a grid point.
 
-Wall time of the characterisation: 142.9 s on 6 workers.
+Wall time of the characterisation: 155.9 s on 6 workers.
 
 Every requested drive is in the kit, so no cell stands in for another.
 
 No arc missed 5% or 2 ps at any cell centre, so none was left out.
+
+Pin capacitance, the charge up to the input's delay threshold, is 0.589 to 0.872 of the charge over the swing, which signoff does not compare.

@@ -1,15 +1,15 @@
 # Library at every corner
 
-Made by `python3 -m glimmerdelay library --config config/library.toml` and one `signoff run` a corner, on 6 workers. Built at commit 62b32f4, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md, reports/library_0p30v.md, reports/library_0p35v.md, reports/library_0p40v.md, reports/library_0p45v.md, reports/library_0p55v.md. This file is written by `python3 -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' --before reports/library_0p70v_ramp.md --out reports/library_low.md`.
+Made by `python3 -m glimmerdelay library --config config/library.toml` and one `signoff run` a corner, on 6 workers. Built at commit 7794711, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md. This file is written by `python3 -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' --before reports/library_0p70v_ramp.md --out reports/library_low.md`.
 
 | Corner | Verdict of signoff | Cells | Largest share of the bound (%) | Table runs needed | Simulated | Seconds of all steps |
 |---|---|---|---|---|---|---|
-| tt_0p70v | PASS | 18 | 28 | 19810 | 0 | 16 |
-| tt_0p55v | PASS | 18 | 44 | 23086 | 0 | 19 |
-| tt_0p45v | PASS | 18 | 30 | 24288 | 0 | 19 |
-| tt_0p40v | PASS | 18 | 37 | 24675 | 0 | 20 |
-| tt_0p35v | PASS | 18 | 52 | 24929 | 0 | 20 |
-| tt_0p30v | PASS | 18 | 39 | 36042 | 0 | 31 |
+| tt_0p70v | PASS | 18 | 28 | 19810 | 0 | 18 |
+| tt_0p55v | PASS | 18 | 44 | 23086 | 0 | 22 |
+| tt_0p45v | PASS | 18 | 30 | 24288 | 0 | 22 |
+| tt_0p40v | PASS | 18 | 37 | 24675 | 0 | 23 |
+| tt_0p35v | PASS | 18 | 52 | 24929 | 0 | 22 |
+| tt_0p30v | PASS | 18 | 39 | 36042 | 0 | 30 |
 
 Simulated counts the table runs that this build ran, and the seconds are this build's own. A run that was needed but not simulated was read from the run cache, filled by an earlier build.
 
@@ -41,7 +41,7 @@ The share of the bound is the table's distance from signoff's own ngspice runs o
 | Input edge | Build | Kit median error (%) | Largest share of the bound (%) |
 |---|---|---|---|
 | straight ramp | 48fb1fd, from reports/library_0p70v_ramp.md | 2.155 | 37 |
-| driver waveform | 62b32f4 | 4.639 | 28 |
+| driver waveform | 7794711 | 4.639 | 28 |
 
 ## Driver waveforms
 
