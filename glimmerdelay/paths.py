@@ -12,6 +12,7 @@ from . import flow, libread, logic, nldm, settings
 from . import kit as kit_module
 from . import waveform as waveform_module
 from .files import read_object, write_whole
+from .nldm import fmt
 from .flow import CONFIG, ROOT, shown
 from .settings import ConfigError
 from .spice import Job, MeasureMissing, Runner, render
@@ -323,10 +324,6 @@ def kit_cell(kit, name):
 
 def natural(name):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
-
-
-def fmt(number):
-    return f"{number:.6g}"
 
 
 # GATE
