@@ -789,3 +789,55 @@ The first timed-path runs found OpenSTA 15 to 20% slow at 0.70 V because the pin
      - low
      - Taken as stated; the whole-path bench gives OpenSTA's whole error.
      - none
+
+Review of the transition thresholds and the pin capacitance point
+-----------------------------------------------------------------
+
+The chain of the timed-path bench, thirteen SL stages with one extra NAND2xp5 B pin and 0.3 fF of wire on every net, was 10.6 to 15.2% fast in OpenSTA at 0.30 to 0.45 V, and 10.8 to 11.9% without wire at 0.55 and 0.70 V. Its nets' slews were 15 to 30% below ngspice's. The change measures transitions from 20% to 80% of the swing with a derate that makes a library transition the 10-90% time of an edge of the corner's driver waveform, takes the pin capacitance from an edge of the flavour's fanout-of-four slew instead of its smallest output slew, and probes the last input index until the output slews there lie inside it. A reviewer with no part in it got the plan and the change, and ran chains and single nets in ngspice and OpenSTA 3.1 on the changed libraries of six SL cells at 0.30 V, three R cells at 0.35 V and the CI sample at 0.70 V, and on capacitor-loaded decks of its own for R and L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - X1
+     - An earlier form measured transitions from 10 to 50%. OpenSTA's effective-capacitance calculators failed on nets with parasitics, wire-loaded nets read 15 to 22% slow and R and L chains overshot.
+     - high
+     - Dropped.
+     - that form's review runs
+   * - X2
+     - Nets of many real receivers are still fast. A 13-stage INVx2_SL chain of fanout four at 0.30 V is 16.7 and 16.4% fast, a chain with eight extra NAND2xp5_SL B pins a net 25.7 and 25.4%, an INVx2_R chain of fanout four at 0.35 V 10.6 and 10.0%, and a mixed net of fanout nine at 0.70 V 16.1 and 15.9%. Each INVx2_SL receiver draws 0.776 fF up to the net's 80% point with one receiver and 1.121 fF with nine, against 0.750 fF written, so a capacitor of the written load reaches 80% 28 to 41% early at fanout four and nine.
+     - high
+     - None in NLDM. The pin capacitance gives the driver's delay within 2.2% for one to nine receivers, and no single value gives both the delay and the slew. Liberty's CCS receiver capacitance holds two values a pin, and whether OpenSTA's default calculator reads it was not checked. The cases stand as a measured weakness, and none of these nets is in the bench.
+     - ``glimmer:receivers:fanout``, ``glimmer:receivers:transition``; ``tests/test_second.py::test_transition_into_real_receivers_is_the_table_s`` (xfail), ``test_delay_into_real_receivers_is_the_table_s``
+   * - X3
+     - The plan's edge study plays recorded edges back beside the waveform of the same 10-90% time, while OpenSTA reads the tables at the edge's 20-80% time over the derate, which differs from the 10-90% time by -18 to +11% on real nets. For R at 0.35 V with the INVx2 probe, the four-receiver control is +15.0% at the same 10-90% time and +0.8% at the library transition, and a slow-input edge +30.0% and +17.0%.
+     - high
+     - The edge study, its limits and its control are stated in the library transition. The study is not built yet.
+     - ``glimmer:edges:study``, ``glimmer:edges:input_limit``, ``glimmer:edges:wire_limit``
+   * - X4
+     - Wire-loaded R nets moved slow. At 0.35 V a chain with 3 fF of wire and one receiver a net is 10.2 and 10.3% slow, and with 1 fF 5.2 and 5.6%. An SL chain at 0.30 V with 3 fF went from +1.5% to +4.9%.
+     - medium
+     - No change. 3 fF on one receiver is past the largest wire share of the plan's study (300%). The wire limit waits for the study.
+     - ``glimmer:edges:wire_limit``
+   * - X5
+     - A pin's capacitance is taken at its own flavour's fanout-of-four slew, but a net's edge comes from its driver. SL pins driven at R's 517 ps slew at 0.30 V draw 4 to 12% more (NAND2xp5_SL B 0.342 against 0.305 fF).
+     - low
+     - No change. No chain of the bench mixes flavours yet.
+     - none
+   * - X6
+     - The last index holds NOR3xp33_SL A's largest rise transition at 0.30 V by 0.5% (2171.9 against 2182.06 ps), and the slope of output slew against input slew there is 0.15 to 0.41, not near 1, so repeated probing was not needed for that reason.
+     - low
+     - The reason is stated as the growth of the output slew with the input slew. The coverage check keeps every table's output slews inside the index. A Liberty written between corners, which could read past the last point, is not built.
+     - ``tests/test_nldm.py`` last-index tests; the coverage check of every build
+   * - X7
+     - INVx2's load index starts at 0.72 fF at every corner while NAND2xp5 pins are 0.27 to 0.40 fF, so one such receiver is read by extrapolation, and no input pin carries ``max_transition``. Both were so before the change.
+     - low
+     - Listed.
+     - ``glimmer:liberty:load_floor``, ``glimmer:edges:input_limit``
+
+Checked and found sound by the reviewer: OpenSTA with SPEF nets of 0.1 to 10 kOhm and 1 fF on the 20/80 header read -0.8 to -2.3% against ngspice with the default calculator, and all six calculators gave 421 to 429 ps against 426.6 ps at 1 kOhm; the change's own chain reproduced at -8.6 and -7.7% with the extra outputs open; slow starts of 400 and 1500 ps on that chain read -0.8 to -4.1%; light nets read +2.9 to +3.2% at 0.70 V, -2.4 to -2.8% at 0.35 V and -1.4 to -3.8% at 0.30 V; NAND2xp5 B draws 0.307 to 0.323 fF in place against 0.304 and 0.319 fF written, and the largest overestimate, INVx2_R at 0.70 V with one receiver (+3.5%), moves the driver's delay by 0.7%; the median error against the kit's 0.70 V tables is 6.1% over delays and slews (7.4% delays, 4.8% slews); the derates 0.6961 and 0.6359 follow from the waveform points. Not run by the reviewer: the sensor design, the corners from 0.40 to 0.55 V, real R and L libraries at 0.30 V, LVF and signoff.

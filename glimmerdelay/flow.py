@@ -319,9 +319,11 @@ def corner_of(corners, name, source, corners_path="corners.toml", waveforms_path
                    for flavour in flavours}
     else:
         windows = {"*": (float(entry["window_ps"]), float(entry["window_ps_per_ff"]))}
-    points = waveform_entry(found, name, waveforms_path)["points"] if found is not None else nldm.RAMP
+    edge = waveform_entry(found, name, waveforms_path) if found is not None else None
+    points = edge["points"] if edge else nldm.RAMP
     return nldm.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), windows,
-                       [list(point) for point in points], entry.get("abstol"), entry.get("steps_per_window"))
+                       [list(point) for point in points], entry.get("abstol"), entry.get("steps_per_window"),
+                       edge["slew_ps"] if edge else None, dict(edge["stage_ps"]) if edge else {})
 
 
 def read_waveforms(path):
@@ -437,9 +439,14 @@ def build_library(config_path, worker_count=None, config=CONFIG):
         name = f"glimmerdelay_{spot.name}"
         path = build / "lib" / spot.name / f"{name}.lib"
         areas = {cell.name: kit.area(cell) for cell in corner_cells[spot.name]}
-        liberty.write(path, name, spot, first, results, areas, command, origin)
+        header = nldm.written_header(first, grids.get("transition"), spot.waveform)
+        liberty.write(path, name, spot, header, results, areas, command, origin)
         summary["corners"][spot.name] = corner_summary(results, slews, grids["loads"], coverage, path, spot)
         summary["corners"][spot.name]["driver"] = edges[spot.name]
+        summary["corners"][spot.name]["capacitance_slews"] = {flavour: round(characteriser.stage_slew(flavour), 4)
+                                                             for flavour in slews}
+        summary["corners"][spot.name]["transition"] = {key: header[key] for key in nldm.THRESHOLD_KEYS[4:]
+                                                       + ("slew_derate_from_library",)}
     summary["runs_needed"] = runner.needed
     summary["runs_simulated"] = runner.simulated
     summary["step_seconds"] = runner.seconds
@@ -814,6 +821,32 @@ def throughput_lines(path):
     return lines
 
 
+def set_aside(build, corner_name, entry):
+    """The timed-path bench's gate of a corner whose Liberty it set aside, or None where the Liberty is in place."""
+    liberty_path = ROOT / entry["liberty"]
+    aside = liberty_path.with_name(liberty_path.name + ".path_miss")
+    if liberty_path.is_file() or not aside.is_file():
+        return None
+    bench_path = ROOT / build / "paths" / "summary.json"
+    bench = read_object(bench_path, ConfigError, f"; {shown(aside)} is set aside, but no bench summary says why")
+    figures = bench.get("corners", {}).get(corner_name)
+    if not isinstance(figures, dict) or shown(aside) not in bench.get("set_aside", []):
+        raise ConfigError(f"{shown(aside)} is set aside, but {shown(bench_path)} does not set it aside")
+    return figures["gate"]
+
+
+def write_set_aside(build, summary, corner_name, gate, out):
+    """Short report of a corner whose Liberty the timed-path bench set aside, so signoff judged no table of it."""
+    lines = [f"# Library at {corner_name}", "",
+             f"Made by `{summary['command']}`. This file is written by `python3 -m glimmerdelay report`.", "",
+             f"The Liberty of this corner is set aside: the timed-path bench of `{Path(build).as_posix()}` measured "
+             f"{100 * gate['worst']:+.2f}% ({gate['case']}) against its bound of {100 * gate['bound']:g}%, so the "
+             "file carries the suffix `.path_miss`, and signoff judged no table of it. The bench's report gives "
+             "every case."]
+    write_whole(out, "\n".join(lines) + "\n")
+    return Path(out)
+
+
 def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_name=None):
     """Short report of one corner of a build against its signoff run; the only corner where corner_name is None."""
     summary = read_summary(build)
@@ -825,6 +858,9 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
     if corner_name not in summary["corners"]:
         raise ConfigError(f"{ROOT / build / 'summary.json'} has no corner {corner_name} (has "
                           f"{', '.join(summary['corners'])})")
+    gate = set_aside(build, corner_name, summary["corners"][corner_name])
+    if gate is not None:
+        return write_set_aside(build, summary, corner_name, gate, out)
     report = read_object(signoff_report, ConfigError)
     if "arcs" not in report.get("checks", {}) or "verdict" not in report:
         raise ConfigError(f"{signoff_report} has no verdict or no arcs check")
@@ -902,8 +938,17 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
         problems += nldm.capacitance_problems(cell, entry["capacitance"], entry["swing_capacitance"], corner_name)
         ratios += [written / whole for pin in entry["capacitance"]
                    for written, whole in zip(entry["capacitance"][pin], entry["swing_capacitance"][pin])]
+    entry = summary["corners"][corner_name]
+    for key in ("capacitance_slews", "transition"):
+        if key not in entry:
+            raise ConfigError(f"{ROOT / build / 'summary.json'}: {corner_name} has no {key}; build it again")
+    edges = ", ".join(f"{flavour} {slew:.4g} ps" for flavour, slew in sorted(entry["capacitance_slews"].items()))
+    transition = entry["transition"]
     lines.append("")
-    lines.append(f"Pin capacitance, the charge up to the input's delay threshold, is {min(ratios):.3f} to "
+    lines.append(f"Transitions are measured from {transition['slew_lower_threshold_pct_rise']:g} to "
+                 f"{transition['slew_upper_threshold_pct_rise']:g}% of the swing with a derate of "
+                 f"{transition['slew_derate_from_library']:g}. Pin capacitance, the charge up to the input's delay "
+                 f"threshold from an edge of the flavour's fanout-of-four slew ({edges}), is {min(ratios):.3f} to "
                  f"{max(ratios):.3f} of the charge over the swing, which signoff does not compare.")
     lines += [f"- outside {nldm.CAPACITANCE_BAND[0]:g} to {nldm.CAPACITANCE_BAND[1]:g}: {problem}" for problem in problems]
     write_whole(out, "\n".join(lines) + "\n")
@@ -948,13 +993,21 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
             raise ConfigError(f"{ROOT / build / 'summary.json'}: corner {corner} records no driver waveform or "
                               f"window; build the library again")
         waveforms[corner] = entry["driver"]
-    reports = {}
+    reports, aside = {}, {}
     for corner in summary["corners"]:
+        gate = set_aside(build, corner, summary["corners"][corner])
+        if gate is not None:
+            aside[corner] = gate
+            reports[corner] = (None, None, {})
+            continue
         path = Path(signoff_pattern.format(supply=corner.split("_", 1)[1]))
         report = read_object(path, ConfigError, f"; run signoff for corner {corner}")
         if "arcs" not in report.get("checks", {}) or "verdict" not in report:
             raise ConfigError(f"{path} has no verdict or no arcs check")
-        reports[corner] = (path, report, arc_errors(report, tolerance))
+        worst = arc_errors(report, tolerance)
+        if not worst:
+            raise ConfigError(f"{path}: signoff judged no arc of corner {corner}")
+        reports[corner] = (path, report, worst)
     state = summary.get("commit")
     built = (f"Built at commit {state['commit']}" + (f", with uncommitted changes in {', '.join(state['changed'])}"
                                                       if state["changed"] else "") + "." if state
@@ -976,7 +1029,12 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
         needed = summary["runs_needed"][f"tables/{corner}"]
         simulated = summary["runs_simulated"][f"tables/{corner}"]
         seconds = sum(summary["step_seconds"][step] for step in steps)
-        largest = max((entry["share"] for entry in worst.values()), default=math.nan)
+        if corner in aside:
+            lines.append(f"| {corner} | set aside by the timed-path bench ({100 * aside[corner]['worst']:+.2f}%, "
+                         f"{aside[corner]['case']}), not signed off | {len(summary['corners'][corner]['cells'])} | "
+                         f"none | {needed} | {simulated} | {seconds:.0f} |")
+            continue
+        largest = max(entry["share"] for entry in worst.values())
         lines.append(f"| {corner} | {report['verdict']} | {len(summary['corners'][corner]['cells'])} | "
                      f"{largest:.0f} | {needed} | {simulated} | {seconds:.0f} |")
     lines += ["", "Simulated counts the table runs that this build ran, and the seconds are this build's own. A run that "
@@ -992,6 +1050,8 @@ def write_corners_report(build, signoff_pattern, before, out, config=CONFIG):
             entry = summary["corners"][corner]["cells"].get(cell)
             if entry is None:
                 row.append("not built")
+            elif corner in aside:
+                row.append("set aside")
             elif cell not in worst:
                 row.append("not judged")
             else:

@@ -16,6 +16,7 @@ class Group:
     argument_spans: list = field(default_factory=list)
     end: int = -1
     attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)     # name -> arguments of a statement such as index_1 ("...");
     groups: list = field(default_factory=list)
 
     def find(self, kind):
@@ -127,7 +128,9 @@ def parse(text, source):
             if kind_at(index) == "{":
                 stack[-1].groups.append(group)
                 stack.append(group)
-            elif kind_at(index) != ";":
+            elif kind_at(index) == ";":
+                stack[-1].complex[name] = group.arguments
+            else:
                 fail(f"{name} (...) is followed by neither '{{' nor ';'", start)
             index += 1
         else:
@@ -196,6 +199,52 @@ def library_of(text, source):
 
 def read(text, source):
     return library_of(text, source)[1]
+
+
+# TABLES
+def numbers(arguments, what):
+    try:
+        values = [float(part) for argument in arguments for part in argument.split(",") if part.strip()]
+    except ValueError:
+        raise LibertyError(f"{what} holds a value that is not a number") from None
+    if not values:
+        raise LibertyError(f"{what} holds no value")
+    return values
+
+
+def table(text, source, cell_name, related, kind):
+    """Input transitions, loads and values of one table of the timing group of a related pin without when."""
+    library, cells = library_of(text, source)
+    where = f"{source}: cell {cell_name}"
+    if cell_name not in cells:
+        raise LibertyError(f"{where} is not in the library")
+    group = next(group for group in library.find("cell") if group.arguments == [cell_name])
+    output = next(pin for pin in group.find("pin") if pin.attributes.get("direction") == "output")
+    found = [entry for entry in output.find("timing")
+             if entry.attributes.get("related_pin") == related and "when" not in entry.attributes]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} timing groups of pin {related} without when, expected 1")
+    tables = found[0].find(kind)
+    if len(tables) != 1:
+        raise LibertyError(f"{where}: pin {related} has {len(tables)} {kind} tables, expected 1")
+    what = f"{where}: {kind} of pin {related}"
+    if "values" not in tables[0].complex:
+        raise LibertyError(f"{what} has no values")
+    # A table without an index of its own takes its template's
+    templates = [entry for entry in library.find("lu_table_template") if entry.arguments == tables[0].arguments]
+    index = {}
+    for key in ("index_1", "index_2"):
+        if key in tables[0].complex:
+            index[key] = numbers(tables[0].complex[key], f"{what}: {key}")
+        elif len(templates) == 1 and key in templates[0].complex:
+            index[key] = numbers(templates[0].complex[key], f"{what}: {key} of template {templates[0].arguments[0]}")
+        else:
+            raise LibertyError(f"{what} has no {key}, nor a template that gives one")
+    slews, loads = index["index_1"], index["index_2"]
+    values = numbers(tables[0].complex["values"], f"{what}: values")
+    if len(values) != len(slews) * len(loads):
+        raise LibertyError(f"{what} holds {len(values)} values for a {len(slews)} x {len(loads)} index")
+    return slews, loads, [values[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
 
 
 # STATE COPIES

@@ -29,6 +29,8 @@ class Corner:
     waveform: list = field(default_factory=lambda: [list(point) for point in RAMP])
     abstol: float | None = None         # ngspice's default where None
     steps_per_window: float | None = None
+    slew: float | None = None           # ps, 10-90% time of the driver waveform's own chain
+    stages: dict = field(default_factory=dict)      # flavour -> fanout-of-four stage delay in ps
 
     def window(self, flavour):
         """Window and window per fF of a flavour; a window under "*" serves every flavour."""
@@ -83,6 +85,11 @@ class CellResult:
                          merged["fall_transition"], energies["rise_energy"], energies["fall_energy"])
 
 
+THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+
 def thresholds(header):
     """Delay and slew levels as shares of the swing, from the library header."""
     share = {key: header[key] / 100.0 for key in header if key.endswith(("_rise", "_fall")) and "pct" in key}
@@ -98,13 +105,44 @@ def thresholds(header):
     return share
 
 
-def ramp_ps(slew, share, derate):
-    """Full 0 to 100% ramp of an index slew, whose lower-to-upper time is the slew times the derate.
+def written_header(kit_header, transition, waveform):
+    """Header of a written Liberty: the kit's, or with transitions measured between the shares of the swing that
+    transition gives and a derate that makes a library transition the 10-90% time of an edge of the corner's
+    driver waveform.
 
-    Liberty's slew_derate_from_library scales a library transition to the time between the slew
-    thresholds, so a threshold-to-threshold time is divided by the derate to give a library value.
+    A net of real receivers follows a capacitor of their charge up to the delay threshold, and falls behind it once
+    their Miller charge flows, which is mostly near the end of the edge.
     """
-    return slew * derate / (share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"])
+    if transition is None:
+        return dict(kit_header)
+    lower, upper = transition["share"]
+    # One derate serves both edges only where a fall covers the same shares of its swing as a rise
+    if abs(lower + upper - 1.0) > 1e-9:
+        raise CharacterisationError(f"transition shares {lower:g} and {upper:g} do not lie evenly about the middle "
+                                    f"of the swing, so a rise and a fall would need derates of their own")
+    span = waveform_module.crossing(waveform, 0.9) - waveform_module.crossing(waveform, 0.1)
+    header = dict(kit_header)
+    for edge in ("rise", "fall"):
+        header[f"slew_lower_threshold_pct_{edge}"] = round(100 * lower, 6)
+        header[f"slew_upper_threshold_pct_{edge}"] = round(100 * upper, 6)
+    # Rounded as the Liberty writes it, so the tables are measured with the written value
+    header["slew_derate_from_library"] = float(
+        f"{(waveform_module.crossing(waveform, upper) - waveform_module.crossing(waveform, lower)) / span:.6g}")
+    thresholds(header)
+    return header
+
+
+def ramp_ps(slew, share, derate, waveform=RAMP):
+    """Full 0 to 100% length of the straight ramp whose 10-90% time is that of the input edge of an index slew.
+
+    Liberty's slew_derate_from_library scales a library transition to the time between the slew thresholds, so
+    the edge's threshold-to-threshold time is the slew times the derate, and its 10-90% time follows from the
+    waveform's shape.
+    """
+    lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
+    span = waveform_module.crossing(waveform, upper) - waveform_module.crossing(waveform, lower)
+    edge = slew * derate * (waveform_module.crossing(waveform, 0.9) - waveform_module.crossing(waveform, 0.1)) / span
+    return edge / 0.8
 
 
 def transition_ps(seconds, derate):
@@ -128,18 +166,22 @@ class Characteriser:
         self.models = kit.models(corner.process)
 
     # DECKS
+    def header(self, cell):
+        """Header of the Liberty that the cell's tables go into, whose thresholds and derate the decks take."""
+        return written_header(self.kit.header(cell.flavour), self.grids.get("transition"), self.corner.waveform)
+
     def derate(self, cell):
-        return self.kit.header(cell.flavour)["slew_derate_from_library"]
+        return self.header(cell)["slew_derate_from_library"]
 
     def ports(self, cell):
         return " ".join(port.lower() for port in self.kit.ports(cell.name, cell.flavour, self.plain))
 
     def arc_job(self, cell, arc, state, slew, load):
-        header = self.kit.header(cell.flavour)
+        header = self.header(cell)
         share = thresholds(header)
         vdd = self.corner.vdd
         lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
-        ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
+        ramp = ramp_ps(slew, share, header["slew_derate_from_library"], self.corner.waveform)
         # A falling input covers the shares from 1 - upper to 1 - lower between its slew thresholds
         length = slew * header["slew_derate_from_library"]
         rising = waveform_module.scaled(self.corner.waveform, length, lower, upper)
@@ -205,7 +247,8 @@ class Characteriser:
     def prepass(self, cells):
         """Smallest and largest output slew of each flavour at its cells' smallest and largest load.
 
-        Each flavour is probed at two slews scaled by its own window, and once more at its candidate last index.
+        Each flavour is probed at two slews scaled by its own window, and then at its candidate last index until the
+        output slews there lie inside it, at most last_rounds times.
         """
         rule = self.grids["slew"]
         arcs = [(cell, arc, state) for cell in cells for arc in arcs_module.derive(cell.function, cell.inputs)
@@ -225,15 +268,28 @@ class Characteriser:
         ends = {flavour: (min(slew for first, slew in slews if first), max(slew for first, slew in slews if not first))
                 for flavour, slews in found.items()}
 
-        # Output slew at the largest load still grows with the input slew, so probe once more at the last index
-        again = [self.arc_job(cell, arc, state, self.slew_index(*ends[cell.flavour])[-1], self.loads(cell)[-1])
-                 for cell, arc, state in arcs]
-        results = self.runner.run(self.step("prepass"), again)
-        for (cell, _, _), values in zip(arcs, results):
-            smallest, largest = ends[cell.flavour]
-            largest = max([largest] + [transition_ps(values[key], self.derate(cell)) for key in ("slew_a", "slew_b")])
-            ends[cell.flavour] = (smallest, largest)
-        return ends
+        # Output slew at the largest load still grows with the input slew, so the last index moves out until the
+        # output slews that it gives lie inside it
+        open_flavours = set(ends)
+        for _ in range(rule["last_rounds"]):
+            lasts = {flavour: self.slew_index(*ends[flavour])[-1] for flavour in open_flavours}
+            probed = [(cell, arc, state) for cell, arc, state in arcs if cell.flavour in open_flavours]
+            results = self.runner.run(self.step("prepass"), [
+                self.arc_job(cell, arc, state, lasts[cell.flavour], self.loads(cell)[-1]) for cell, arc, state in probed])
+            largest = {}
+            for (cell, _, _), values in zip(probed, results):
+                slews = [transition_ps(values[key], self.derate(cell)) for key in ("slew_a", "slew_b")]
+                largest[cell.flavour] = max([largest.get(cell.flavour, 0.0)] + slews)
+            for flavour, found in largest.items():
+                if found <= lasts[flavour]:
+                    open_flavours.discard(flavour)
+                else:
+                    ends[flavour] = (ends[flavour][0], max(ends[flavour][1], found))
+            if not open_flavours:
+                return ends
+        outside = ", ".join(sorted(open_flavours))
+        raise CharacterisationError(f"{self.corner.name}: output slews at the last input index of flavour {outside} "
+                                    f"still lay past it after {rule['last_rounds']} probes")
 
     def slew_index(self, smallest, largest):
         rule = self.grids["slew"]
@@ -306,7 +362,7 @@ class Characteriser:
                     f"{self.corner.name}: output slews of flavour {flavour} {figures['smallest']:.3g} to "
                     f"{figures['largest']:.3g} ps lie outside its input index of {figures['first']:.3g} to "
                     f"{figures['last']:.3g} ps")
-        self.capacitance(results, coverage)
+        self.capacitance(results)
         return results, indices, coverage
 
     def loads(self, cell):
@@ -404,16 +460,28 @@ class Characteriser:
                 falls.append(input_capacitance_ff(value["charge_in_b"], self.corner.vdd))
             result.swing_capacitance[arc.pin] = (float(np.mean(rises)), float(np.mean(falls)))
 
-    def capacitance(self, results, coverage):
+    def stage_slew(self, flavour):
+        """Fanout-of-four slew of a flavour at the corner: the driver waveform's slew scaled by the flavour's stage
+        delay against that of the waveform's own chain."""
+        rule = self.grids.get("waveform")
+        if rule is None or self.corner.slew is None or flavour not in self.corner.stages \
+                or rule["flavour"] not in self.corner.stages:
+            raise CharacterisationError(f"{self.corner.name}: no fanout-of-four slew of flavour {flavour}, which the "
+                                        f"pin capacitance needs; run python3 -m glimmerdelay waveform --corner "
+                                        f"{self.corner.name}")
+        return self.corner.slew * self.corner.stages[flavour] / self.corner.stages[rule["flavour"]]
+
+    def capacitance(self, results):
         """Charge up to the input's delay threshold over the threshold voltage, averaged over side states. A driving
         cell's delay sees this charge, not the Miller charge after it.
 
-        The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, and
-        the output carries the first load. Neither moves when refinement adds index points.
+        The input is driven at the fanout-of-four slew of the cell's flavour, the edge that a net of a few receivers
+        of that flavour carries, and the output carries the first load. Neither moves when refinement adds index
+        points.
         """
         wanted = []
         for result in results:
-            slew, load = round(coverage[result.cell.flavour]["smallest"], 4), result.loads[0]
+            slew, load = round(self.stage_slew(result.cell.flavour), 4), result.loads[0]
             for arc in result.arcs:
                 for state in arc.states:
                     wanted.append((result, arc, self.capacitance_job(result.cell, arc, state, slew, load)))
@@ -422,7 +490,7 @@ class Characteriser:
         for (result, arc, _), value in zip(wanted, values):
             found.setdefault((result.cell.name, arc.pin), []).append(value)
         for result in results:
-            share = thresholds(self.kit.header(result.cell.flavour))["input_threshold_pct_rise"]
+            share = thresholds(self.header(result.cell))["input_threshold_pct_rise"]
             for arc in result.arcs:
                 states = found[(result.cell.name, arc.pin)]
                 rise = [threshold_capacitance_ff(value["charge_a"], self.corner.vdd, share) for value in states]
@@ -430,12 +498,12 @@ class Characteriser:
                 result.capacitance[arc.pin] = (float(np.mean(rise)), float(np.mean(fall)))
 
     def capacitance_job(self, cell, arc, state, slew, load):
-        header = self.kit.header(cell.flavour)
+        header = self.header(cell)
         share = thresholds(header)
         vdd = self.corner.vdd
         lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
         length = slew * header["slew_derate_from_library"]
-        ramp = ramp_ps(slew, share, header["slew_derate_from_library"])
+        ramp = ramp_ps(slew, share, header["slew_derate_from_library"], self.corner.waveform)
         rising = waveform_module.scaled(self.corner.waveform, length, lower, upper)
         falling = waveform_module.scaled(self.corner.waveform, length, round(1.0 - upper, 9), round(1.0 - lower, 9))
         # Both edges reach the threshold at one time when it lies midway, as the deck takes

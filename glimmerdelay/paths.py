@@ -12,6 +12,7 @@ from . import flow, libread, logic, nldm, settings
 from . import kit as kit_module
 from . import waveform as waveform_module
 from .files import read_object, write_whole
+from .liberty import LibertyError
 from .nldm import fmt
 from .flow import CONFIG, ROOT, shown
 from .settings import ConfigError
@@ -95,7 +96,7 @@ def count_cells(netlist):
 
 # STA
 def run_sta(script, liberty_path, netlist_path, top, transition, load, report, case=None, pins=None, edges=None,
-            count=1):
+            count=1, wires=None):
     """OpenSTA's JSON report of the worst paths of each output edge, or of one path under case analysis.
 
     Reports of an earlier run are removed first, so a run that writes none leaves nothing to be read.
@@ -107,6 +108,7 @@ def run_sta(script, liberty_path, netlist_path, top, transition, load, report, c
         "LOAD": f"{load:.6g}", "REPORT": str(report), "COUNT": str(count),
         "CASE": " ".join(f"{pin}={level}" for pin, level in sorted((case or {}).items())),
         "PINS": " ".join(pins or []), "EDGES": " ".join(edges or []),
+        "WIRES": " ".join(f"{net}={load:.6g}" for net, load in sorted((wires or {}).items())),
     }
     what = f"OpenSTA on {shown(netlist_path)} with {shown(liberty_path)}"
     output = tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], environment, Path(report).parent, what)
@@ -237,13 +239,35 @@ def state_copy(liberty_path, netlist_path, found, folder, edge):
     return library, design
 
 
+def liberty_share(text, source):
+    """Delay and slew thresholds as shares of the swing, and the slew derate, from a Liberty's own header."""
+    library, _ = libread.library_of(text, source)
+    header = {}
+    for key in nldm.THRESHOLD_KEYS + ("slew_derate_from_library",):
+        if key not in library.attributes:
+            raise PathError(f"{source}: the library header has no {key}")
+        try:
+            header[key] = float(library.attributes[key])
+        except ValueError:
+            raise PathError(f"{source}: {key} is {library.attributes[key]!r}, not a number") from None
+    try:
+        return dict(nldm.thresholds(header), derate=header["slew_derate_from_library"])
+    except nldm.CharacterisationError as error:
+        raise PathError(f"{source}: {error}") from None
+
+
 # NGSPICE
 def node(net):
     return "w_" + re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def path_job(kit, corner, share, netlist, found, pins, start_edge, transition, load, estimate, steps, rail_share):
-    """One ngspice run of the whole mapped netlist with the path's start driven and its side inputs held."""
+def path_job(kit, corner, share, netlist, found, pins, start_edge, transition, load, estimate, steps, rail_share,
+             wires=None, ramp=False):
+    """One ngspice run of the whole mapped netlist with the path's start driven and its side inputs held.
+
+    The start is the corner's driver waveform between the library's slew thresholds, or a straight ramp whose
+    10-90% time is the transition. Each net of wires carries a capacitor beside its pins.
+    """
     if found.start != pins[0] or set(found.vector) != set(netlist.inputs) - {pins[0]}:
         raise PathError(f"the vector of the path from {pins[0]} does not hold every other input of the design")
     nodes = {}
@@ -257,9 +281,12 @@ def path_job(kit, corner, share, netlist, found, pins, start_edge, transition, l
     vdd = corner.vdd
     lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
     rising = start_edge == "rise"
-    points = waveform_module.scaled(corner.waveform, transition * share["derate"],
-                                    lower if rising else round(1.0 - upper, 9),
-                                    upper if rising else round(1.0 - lower, 9))
+    if ramp:
+        points = waveform_module.scaled(nldm.RAMP, transition, 0.1, 0.9)
+    else:
+        points = waveform_module.scaled(corner.waveform, transition * share["derate"],
+                                        lower if rising else round(1.0 - upper, 9),
+                                        upper if rising else round(1.0 - lower, 9))
     length = points[-1][0]
     t_start = 0.1 * estimate
     sides = "\n".join(f"vside_{nodes[pin]} {nodes[pin]} 0 {level * vdd:g}" for pin, level in sorted(found.vector.items()))
@@ -276,11 +303,18 @@ def path_job(kit, corner, share, netlist, found, pins, start_edge, transition, l
                 raise PathError(f"{cell.name}: kit port {port} is not a pin of instance {name}")
         lines.append(f"x{name} {' '.join(ports)} {cell.name}")
     loads = "\n".join(f"cload_{nodes[net]} {nodes[net]} 0 {load:g}f" for net in netlist.outputs)
+    for net, wire in sorted((wires or {}).items()):
+        if net not in nodes:
+            raise PathError(f"wire load on {net}, which is no net of the design")
+        if wire > 0:
+            loads += f"\ncwire_{nodes[net]} {nodes[net]} 0 {wire:g}f"
     nets = list(found.nets)
     edges = found.edges(start_edge)
     crossings = "\n".join(f"meas tran cross_{k} when v({nodes[net]})={vdd * share['input_threshold_pct_rise']:.6g} "
                           f"{edge}=1" for k, (net, edge) in enumerate(zip(nets, edges)))
     label = f"{corner.name}/{start}->{end}/{start_edge}/{transition:.4g}ps/{load:g}fF"
+    if wires:
+        label += "/wire " + "_".join(sorted({f"{wire:g}fF" for wire in wires.values()}))
     first = length + estimate
     step = first / steps
 
@@ -365,8 +399,7 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder, ra
     cells = libread.read(text, shown(liberty_path))
     netlist = logic.read_verilog(netlist_path.read_text(), library_cells(cells), shown(netlist_path))
 
-    header = kit.header(kit_cell(kit, next(iter(cells))).flavour)
-    share = dict(nldm.thresholds(header), derate=header["slew_derate_from_library"])
+    share = liberty_share(text, shown(liberty_path))
     slews, loads = index_values(text, shown(liberty_path))
     transitions = [between(factor * driver_slew, slews, "input transition", spot.name)
                    for factor in bench_settings["transitions"]]
@@ -416,8 +449,158 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder, ra
         case["error"] = (case["gated_ps"] - spice_ps) / spice_ps
     return {"liberty": shown(liberty_path), "netlist": shown(netlist_path), "cells": count_cells(netlist),
             "abc_notes": notes, "transitions_ps": [round(value, 4) for value in transitions],
-            "loads_ff": bench_settings["loads_ff"], "cases": cases,
-            "gate": judge(cases, bench_settings["bound"])}
+            "loads_ff": bench_settings["loads_ff"], "cases": cases}
+
+
+# CHAINS
+INSTANCE = re.compile(r"^(\s*)([A-Za-z_][A-Za-z0-9_]*)(\s+[A-Za-z_][A-Za-z0-9_]*\s*\()", re.M)
+KEYWORDS = {"module", "input", "output", "wire", "endmodule", "assign", "inout"}
+
+
+def flavoured(text, suffix):
+    """A chain netlist whose cells are written by base name (INVx2), with the flavour's suffix on every cell."""
+    count = 0
+
+    def rename(match):
+        nonlocal count
+        if match.group(2) in KEYWORDS:
+            return match.group(0)
+        count += 1
+        return f"{match.group(1)}{match.group(2)}{suffix}{match.group(3)}"
+
+    renamed = INSTANCE.sub(rename, text)
+    if not count:
+        raise PathError("the chain netlist has no cell instance")
+    return renamed
+
+
+def start_transition(text, source, cell, start, edge):
+    """Output transition of a cell at the start's slew and load, each held inside the table's index, and the slew
+    and load that were read."""
+    try:
+        slews, loads, values = libread.table(text, source, cell, "A", f"{edge}_transition")
+    except LibertyError as error:
+        raise PathError(str(error)) from None
+    slew = min(max(start["slew_ps"], slews[0]), slews[-1])
+    load = min(max(start["load_ff"], loads[0]), loads[-1])
+    return nldm.interpolate(values, slews, loads, slew, load), slew, load
+
+
+def run_chain(bench_settings, chain, flavour, spot, entry, kit, share, folder, rail_share):
+    """Cases of a chain of one flavour at one corner with their ngspice jobs, or the chain cells that the corner's
+    Liberty lacks.
+
+    The chain is timed from the output of its from_stage to its end, so the start's own edge is left out.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty_path = ROOT / entry["liberty"]
+    text = liberty_path.read_text()
+    cells = libread.read(text, shown(liberty_path))
+    source = ROOT / chain["netlist"]
+    if not source.is_file():
+        raise PathError(f"{shown(source)} is missing")
+    design = flavoured(source.read_text(), kit.suffix(flavour))
+    used = sorted({match.group(2) for match in INSTANCE.finditer(design) if match.group(2) not in KEYWORDS})
+    for name in used:
+        kit_cell(kit, name)
+    missing = [name for name in used if name not in cells]
+    if missing:
+        return {"missing": missing}
+    netlist_path = folder / "chain.v"
+    write_whole(netlist_path, design)
+    netlist = logic.read_verilog(design, library_cells(cells), shown(netlist_path))
+    if len(netlist.outputs) != 1:
+        raise PathError(f"{shown(source)}: a chain has one output, not {len(netlist.outputs)}")
+    script, top = ROOT / bench_settings["sta_script"], chain["top"]
+    start_cell = chain["start"]["cell"] + kit.suffix(flavour)
+
+    cases, jobs = [], []
+    for wire in chain["wires_ff"]:
+        for edge in EDGES:
+            where = folder / f"{wire:g}fF_{edge}"
+            where.mkdir(parents=True, exist_ok=True)
+            transition, slew, load = start_transition(text, shown(liberty_path), start_cell, chain["start"], edge)
+            # Every driven net with a pin or port on it carries the wire; an open output does not
+            wires = {net: wire for net in netlist.driver if net in netlist.loads or net in netlist.outputs} \
+                if wire > 0 else {}
+            run_sta(script, liberty_path, netlist_path, top, transition, chain["load_ff"], where / "worst.json",
+                    case=chain["case"], wires=wires)
+            candidates = read_report(where / f"worst.json.{edge}")
+            timed, found, start_edge, false = sensitised_path(candidates, netlist, edge)
+            if found.vector != chain["case"]:
+                raise PathError(f"{shown(source)}: the path to {edge} is sensitised by {found.vector}, not by the "
+                                f"chain's case {chain['case']}")
+            if start_edge != edge:
+                raise PathError(f"{shown(source)}: the chain's output does not follow its input's edge")
+            edges = (start_edge, edge)
+            run_sta(script, liberty_path, netlist_path, top, transition, chain["load_ff"], where / "written.json",
+                    case=found.vector, pins=timed.pins, edges=edges, wires=wires)
+            library, design_copy = state_copy(liberty_path, netlist_path, found, where, edge)
+            run_sta(script, library, design_copy, top, transition, chain["load_ff"], where / "state.json",
+                    case=found.vector, pins=timed.pins, edges=edges, wires=wires)
+            written, = one_path(where / "written.json", timed.pins)
+            gated, = one_path(where / "state.json", timed.pins)
+            first = 2 * chain["from_stage"]
+            if not 0 < first < len(timed.pins) - 1:
+                raise PathError(f"{shown(source)}: from_stage {chain['from_stage']} is not a stage of the path")
+            estimate = max(written.arrivals[-1], gated.arrivals[-1])
+            jobs.append(path_job(kit, spot, share, netlist, found, timed.pins, start_edge, transition,
+                                 chain["load_ff"], estimate, bench_settings["steps_per_path"], rail_share,
+                                 wires=wires, ramp=True))
+            cases.append({
+                "name": f"{flavour} {edge}, {'wire ' + format(wire, 'g') + ' fF' if wire else 'no wire'}",
+                "edge": edge, "start_edge": start_edge, "flavour": flavour, "wire_ff": wire,
+                "transition_ps": round(transition, 4), "transition_read_at": [slew, load],
+                "load_ff": chain["load_ff"], "pins": timed.pins, "false_paths": false, "vector": found.vector,
+                "from_pin": timed.pins[first],
+                "written_ps": round(written.arrivals[-1] - written.arrivals[first], 3),
+                "gated_ps": round(gated.arrivals[-1] - gated.arrivals[first], 3),
+                "stages": [{"instance": stage.instance, "cell": stage.cell, "pin": stage.input, "side": stage.side,
+                            "sta_ps": round(delay, 3)}
+                           for stage, delay in zip(found.stages, stage_delays(gated))],
+                "from_stage": chain["from_stage"],
+            })
+    return {"cases": cases, "jobs": jobs}
+
+
+def run_chains(bench_settings, chains, spot, entry, kit, runner, folder, rail_share):
+    """Every chain of every flavour at one corner, with the chains that the corner's Liberty cannot build."""
+    liberty_path = ROOT / entry["liberty"]
+    share = liberty_share(liberty_path.read_text(), shown(liberty_path))
+    cases, jobs, absent = [], [], []
+    for name, chain in chains.items():
+        for flavour in chain["flavours"]:
+            found = run_chain(bench_settings, chain, flavour, spot, entry, kit, share, Path(folder) / f"{name}_{flavour}",
+                              rail_share)
+            if "missing" in found:
+                absent.append({"chain": name, "flavour": flavour, "missing": found["missing"]})
+                continue
+            for case in found["cases"]:
+                case["chain"] = name
+                case["name"] = f"{name} {case['name']}"
+            cases += found["cases"]
+            jobs += found["jobs"]
+    if jobs:
+        for case, values in zip(cases, runner.run(f"chains/{spot.name}", jobs)):
+            chain_figures(case, values)
+    return {"chain_cases": cases, "chains_absent": absent}
+
+
+def chain_figures(case, values):
+    """ngspice's figures of a chain case, from the from_stage output's 50% crossing to the end's."""
+    crossings = [values[f"cross_{k}"] * 1e12 for k in range(len(case["stages"]) + 1)]
+    first = case["from_stage"]
+    spice_ps = crossings[-1] - crossings[first]
+    case["spice_ps"] = round(spice_ps, 3)
+    for stage, before, after in zip(case["stages"], crossings, crossings[1:]):
+        stage["spice_ps"] = round(after - before, 3)
+    case["sta_stage_sum_ps"] = round(sum(stage["sta_ps"] for stage in case["stages"][first:]), 3)
+    case["spice_stage_sum_ps"] = round(sum(stage["spice_ps"] for stage in case["stages"][first:]), 3)
+    # The path measure from the start port, less the stages before the first, is a second reading of the chain
+    case["spice_from_start_ps"] = round(values["path_delay"] * 1e12 - (crossings[first] - crossings[0]), 3)
+    case["error"] = (case["gated_ps"] - spice_ps) / spice_ps
+    return case
 
 
 def one_path(path, pins):
@@ -446,8 +629,11 @@ def bench(config_path, build, corner_names=None, worker_count=None, config=CONFI
     waveforms = flow.read_waveforms(config / "waveforms.toml")
     kit = kit_module.load(bench_settings["kit"], config)
     folder = ROOT / build / "paths"
-    runner = Runner(folder, kit.osdi(), {f"paths/{name}": bench_settings["runs"] for name in names},
-                    workers=worker_count, source=f"{shown(config_path)}: runs")
+    chains = bench_settings.get("chains", {})
+    chain_runs = sum(len(chain["flavours"]) * len(EDGES) * len(chain["wires_ff"]) for chain in chains.values())
+    budget = {f"paths/{name}": bench_settings["runs"] for name in names}
+    budget.update({f"chains/{name}": chain_runs for name in names if chain_runs})
+    runner = Runner(folder, kit.osdi(), budget, workers=worker_count, source=f"{shown(config_path)}: runs")
     command = f"python3 -m glimmerdelay paths --config {Path(config_path).as_posix()} --build {Path(build).as_posix()}"
     if corner_names:
         command += "".join(f" --corner {name}" for name in corner_names)
@@ -458,8 +644,13 @@ def bench(config_path, build, corner_names=None, worker_count=None, config=CONFI
               "library_command": summary["command"], "library_commit": summary.get("commit"), "corners": {}}
     for name in names:
         spot = flow.corner_of(corners, name, config_path, config / "corners.toml", config / "waveforms.toml")
-        result["corners"][name] = run_corner(bench_settings, spot, waveforms[name]["slew_ps"], summary["corners"][name],
-                                             kit, runner, folder / name, rail_share)
+        figures = run_corner(bench_settings, spot, waveforms[name]["slew_ps"], summary["corners"][name], kit, runner,
+                             folder / name, rail_share)
+        figures.update(run_chains(bench_settings, chains, spot, summary["corners"][name], kit, runner,
+                                  folder / name / "chains", rail_share))
+        cases = figures["cases"] + figures["chain_cases"]
+        figures["gate"] = judge(cases, bench_settings["bound"])
+        result["corners"][name] = figures
     result["set_aside"] = []
     for name, figures in result["corners"].items():
         if not figures["gate"]["pass"]:
@@ -506,6 +697,25 @@ def write_report(result, out):
         mix = ", ".join(f"{number} {cell}" for cell, number in figures["cells"].items())
         lines.append(f"| {name} | {100 * gate['worst']:+.2f}% ({gate['case']}) | "
                      f"{'pass' if gate['pass'] else 'miss, Liberty set aside'} | {count} | {mix} |")
+    chained = [(name, case) for name, figures in result["corners"].items() for case in figures.get("chain_cases", [])]
+    if chained:
+        lines += ["", "## Chains", "",
+                  "Each chain is timed from its first stage's output to its end, with its side inputs held, a wire "
+                  "load on every driven net with a pin and a straight ramp at its start, and gated like the paths "
+                  "above.", "",
+                  "| Corner | Chain | Flavour | Edge | Wire (fF) | Start (ps) | Stages | OpenSTA (ps) | As written (ps) | "
+                  "ngspice (ps) | Error |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for name, case in chained:
+            lines.append(f"| {name} | {case['chain']} | {case['flavour']} | {case['edge']} | {case['wire_ff']:g} | "
+                         f"{case['transition_ps']:.4g} | {len(case['stages']) - case['from_stage']} | "
+                         f"{case['gated_ps']:.2f} | {case['written_ps']:.2f} | {case['spice_ps']:.2f} | "
+                         f"{100 * case['error']:+.2f}% |")
+    absent = [(name, entry) for name, figures in result["corners"].items() for entry in figures.get("chains_absent", [])]
+    if absent:
+        lines += ["", "Chains not run, because the corner's Liberty lacks their cells: " + "; ".join(
+            f"{entry['chain']} {entry['flavour']} at {name} ({', '.join(entry['missing'])})" for name, entry in absent)
+            + "."]
     for name, figures in result["corners"].items():
         worst = max(figures["cases"], key=lambda case: abs(case["error"]))
         vector = " ".join(f"{pin}={level}" for pin, level in sorted(worst["vector"].items()))
@@ -519,6 +729,18 @@ def write_report(result, out):
             side = " ".join(f"{pin}={level}" for pin, level in sorted(stage["side"].items())) or "none"
             lines.append(f"| {stage['instance']} | {stage['cell']} | {stage['pin']} | {side} | {stage['sta_ps']:.2f} | "
                          f"{stage['spice_ps']:.2f} | {stage['sta_ps'] - stage['spice_ps']:+.2f} |")
+        chain_cases = figures.get("chain_cases", [])
+        if chain_cases:
+            worst = max(chain_cases, key=lambda case: abs(case["error"]))
+            lines += ["", f"## {name}, worst chain case: {worst['name']}", "",
+                      f"Timed from {worst['from_pin']}. Stage delays of OpenSTA sum to {worst['sta_stage_sum_ps']:.2f} ps "
+                      f"and those of ngspice to {worst['spice_stage_sum_ps']:.2f} ps.", "",
+                      "| Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |",
+                      "|---|---|---|---|---|---|---|"]
+            for stage in worst["stages"][worst["from_stage"]:]:
+                side = " ".join(f"{pin}={level}" for pin, level in sorted(stage["side"].items())) or "none"
+                lines.append(f"| {stage['instance']} | {stage['cell']} | {stage['pin']} | {side} | "
+                             f"{stage['sta_ps']:.2f} | {stage['spice_ps']:.2f} | {stage['sta_ps'] - stage['spice_ps']:+.2f} |")
         skipped = sorted({path for case in figures["cases"] for path in case["false_paths"]})
         if skipped:
             lines += ["", f"False paths passed over at {name}: " + "; ".join(skipped) + "."]

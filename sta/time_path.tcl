@@ -4,6 +4,7 @@
 #   REPORT                 JSON file to write
 #   COUNT                  worst paths listed for each output edge, when no path is given
 #   CASE                   side inputs and levels, such as "vote[0]=1 word[2]=0", or empty
+#   WIRES                  wire load (fF) of nets, such as "n1=0.3 n2=0.3", or empty
 #   PINS                   pins of one path from start port to end port, or empty
 #   EDGES                  start and end edge of that path, such as "rise fall"
 
@@ -17,6 +18,10 @@ set_load $::env(LOAD) [all_outputs]
 foreach setting $::env(CASE) {
     lassign [split $setting =] port level
     set_case_analysis $level [get_ports $port]
+}
+foreach setting $::env(WIRES) {
+    lassign [split $setting =] net load
+    set_load $load [get_nets $net]
 }
 
 # REPORT

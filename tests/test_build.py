@@ -1,5 +1,7 @@
 import re
+import tomllib
 
+import numpy as np
 import pytest
 
 import liberty_text
@@ -29,14 +31,31 @@ def test_first_index_lies_below_the_smallest_output_slew(ci_build):
             assert slews[-1] > corner["coverage"][flavour]["largest"]
 
 
-def test_header_matches_the_kit(ci_build, kit):
+def test_header_takes_the_kit_s_delay_thresholds_and_the_transition_shares(ci_build, kit, grids):
     text = built_liberty(ci_build)
     header = kit.header("R")
-    for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
-                "output_threshold_pct_fall", "slew_derate_from_library"):
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall"):
         assert re.search(rf"^\s*{key} : {header[key]:g};", text, re.M), key
+    lower, upper = grids["transition"]["share"]
+    for key, value in (("slew_lower_threshold_pct_rise", lower), ("slew_upper_threshold_pct_rise", upper),
+                       ("slew_lower_threshold_pct_fall", lower), ("slew_upper_threshold_pct_fall", upper)):
+        assert re.search(rf"^\s*{key} : {100 * value:g};", text, re.M), key
     assert 'time_unit : "1ps";' in text and "capacitive_load_unit (1, ff);" in text
     assert "nom_voltage : 0.7;" in text and "nom_temperature : 25;" in text
+
+
+def test_derate_by_hand_from_the_waveform_file(ci_build, grids):
+    """The derate is the share of the 0.70 V waveform's 10-90% time between the transition's shares, read here by
+    straight-line interpolation of the file's points."""
+    points = tomllib.loads((ROOT / "config" / "waveforms.toml").read_text())["tt_0p70v"]["points"]
+    times, shares = [point[0] for point in points], [point[1] for point in points]
+    lower, upper = grids["transition"]["share"]
+    hand = (np.interp(upper, shares, times) - np.interp(lower, shares, times)) / \
+        (np.interp(0.9, shares, times) - np.interp(0.1, shares, times))
+    written = float(re.search(r"^\s*slew_derate_from_library : (\S+);", built_liberty(ci_build), re.M).group(1))
+    assert written == pytest.approx(hand, abs=1e-5)
+    assert 0.5 < written < 0.75
 
 
 def test_max_capacitance_is_the_last_load(ci_build):

@@ -158,3 +158,44 @@ def test_two_groups_without_when_are_refused(small):
 def test_state_name_refuses_a_level_past_one():
     with pytest.raises(LibertyError, match="not a plain identifier of 0/1 levels"):
         libread.state_name(MAJ, "A", {"B": 2})
+
+
+# TABLES
+def test_table_of_a_template_index(small):
+    slews, loads, values = libread.table(small, "small.lib", INV, "A", "rise_transition")
+    assert (slews, loads) == ([5.0, 50.0], [1.0, 10.0])
+    assert values == [[61.1, 62.1], [63.1, 64.1]]
+
+
+def test_table_takes_the_group_without_when(small):
+    _, _, values = libread.table(small, "small.lib", MAJ, "A", "fall_transition")
+    assert values[0][0] == 31.3
+
+
+def test_table_of_its_own_index():
+    text = CI.read_text()
+    slews, loads, values = libread.table(text, str(CI), "INVx2_ASAP7_75t_R", "A", "rise_transition")
+    assert len(values) == len(slews) and all(len(row) == len(loads) for row in values)
+    assert slews == sorted(slews) and loads[0] == 0.72
+    assert values[0][0] < values[0][-1] and values[0][0] < values[-1][0]
+
+
+@pytest.mark.parametrize("cell, pin, kind, message", [
+    ("NAND2x1_ASAP7_75t_R", "A", "rise_transition", "is not in the library"),
+    (MAJ, "D", "rise_transition", "0 timing groups of pin D without when"),
+    (INV, "A", "ocv_sigma_cell_rise", "has 0 ocv_sigma_cell_rise tables"),
+])
+def test_table_that_is_not_there(small, cell, pin, kind, message):
+    with pytest.raises(LibertyError, match=message):
+        libread.table(small, "small.lib", cell, pin, kind)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values ("61.1, 62.1", "63.1, 64.1")', 'values ("61.1, 62.1", "63.1")', "holds 3 values for a 2 x 2 index"),
+    ('values ("61.1, 62.1", "63.1, 64.1")', 'values ("61.1, 6x.1", "63.1, 64.1")', "not a number"),
+    ('values ("61.1, 62.1", "63.1, 64.1")', 'index_3 ("1")', "has no values"),
+    ('    index_2 ("1, 10");\n', "", "has no index_2, nor a template"),
+])
+def test_garbled_table_is_refused(small, old, new, message):
+    with pytest.raises(LibertyError, match=message):
+        libread.table(garbled(small, old, new), "small.lib", INV, "A", "rise_transition")

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from conftest import ROOT
@@ -44,6 +46,11 @@ class WaveformKit:
         )
 
 
+def kit_thresholds(grids):
+    """Grids without a transition setting, so the decks take the kit header's own thresholds and derate."""
+    return {key: value for key, value in grids.items() if key != "transition"}
+
+
 def run(kit, corner, grids, runner, glitch, header=None):
     cell = Cell("FAKE", "INV", "x1", "R", "!A", ["A"], "Y")
     arc = arcs.derive("!A", ["A"])[0]
@@ -75,13 +82,25 @@ def test_derated_slews_by_hand(kit, corner, grids, runner):
 
     The delay line copies that edge to the output, whose measured 10 ps is written back as 20 ps.
     """
-    figures, value = run(kit, corner, grids, runner, [(0, 0.0), (1, 0.0)], DERATE_HEADER)
+    figures, value = run(kit, corner, kit_thresholds(grids), runner, [(0, 0.0), (1, 0.0)], DERATE_HEADER)
     assert value["slew_a"] == pytest.approx(SLEW * 0.5e-12, rel=2e-3)
     assert value["slew_b"] == pytest.approx(SLEW * 0.5e-12, rel=2e-3)
     for name in ("rise_transition", "fall_transition"):
         assert figures[name] == pytest.approx(SLEW, abs=0.04), name
     for name in ("cell_rise", "cell_fall"):
         assert figures[name] == pytest.approx(DELAY, abs=0.02), name
+
+
+def test_written_derate_of_a_waveform_by_hand(kit, grids, runner):
+    """With the 0.30 V waveform, a 20 ps index is an edge whose 20-80% time is 20 ps times 0.6359, the waveform's
+    share of its 10-90% time between 20% and 80%. The delay line copies it, and 20 ps is written back."""
+    waveform = tomllib.loads((ROOT / "config" / "waveforms.toml").read_text())["tt_0p30v"]["points"]
+    shaped = nldm.Corner("tt_0p70v", "TT", VDD, 25.0, {"*": (60.0, 40.0)}, waveform)
+    figures, value = run(kit, shaped, grids, runner, [(0, 0.0), (1, 0.0)])
+    assert value["slew_a"] == pytest.approx(SLEW * 0.6359e-12, rel=2e-3)
+    assert value["slew_b"] == pytest.approx(SLEW * 0.6359e-12, rel=2e-3)
+    for name in ("rise_transition", "fall_transition"):
+        assert figures[name] == pytest.approx(SLEW, abs=0.04), name
 
 
 class StuckKit(WaveformKit):

@@ -129,6 +129,48 @@ def test_unequal_delay_or_slew_thresholds_are_refused(key):
         nldm.thresholds(header(**{key: 40.0}))
 
 
+# A waveform whose 10%, 30%, 70% and 90% points lie at 0.2, 0.4, 0.8 and 1.2 of its time
+SKEWED = [[0.0, 0.0], [0.2, 0.1], [0.4, 0.3], [0.5, 0.5], [0.8, 0.7], [1.2, 0.9], [2.0, 1.0]]
+
+
+def test_written_header_by_hand():
+    written = nldm.written_header(header(slew_derate_from_library=1.0), {"share": [0.1, 0.9]}, SKEWED)
+    assert written["slew_derate_from_library"] == pytest.approx(1.0)
+    written = nldm.written_header(header(slew_derate_from_library=1.0), {"share": [0.3, 0.7]}, SKEWED)
+    # 30% at 0.4 and 70% at 0.8 of the skewed waveform, whose 10-90% time is 1.0
+    assert written["slew_derate_from_library"] == pytest.approx(0.4)
+    for edge in ("rise", "fall"):
+        assert (written[f"slew_lower_threshold_pct_{edge}"], written[f"slew_upper_threshold_pct_{edge}"]) == (30.0, 70.0)
+    assert written["input_threshold_pct_rise"] == 50.0
+
+
+@pytest.mark.parametrize("share", [[0.1, 0.5], [0.3, 0.8], [0.25, 0.7]])
+def test_written_header_refuses_shares_off_the_middle(share):
+    with pytest.raises(nldm.CharacterisationError, match="do not lie evenly about the middle"):
+        nldm.written_header(header(slew_derate_from_library=1.0), {"share": share}, SKEWED)
+
+
+def test_written_header_without_a_transition_setting_is_the_kit_s():
+    kit_header = header(slew_derate_from_library=1.0)
+    assert nldm.written_header(kit_header, None, SKEWED) == kit_header
+
+
+@pytest.mark.parametrize("waveform, derate", [(SKEWED, 0.4), (nldm.RAMP, 0.5)])
+def test_ramp_of_a_written_header_is_that_of_the_index_slew(waveform, derate):
+    """With the written derate, an index slew is the 10-90% time of its edge, so the ramp is the slew over 0.8."""
+    written = nldm.written_header(header(slew_derate_from_library=1.0), {"share": [0.3, 0.7]}, waveform)
+    assert written["slew_derate_from_library"] == pytest.approx(derate)
+    share = nldm.thresholds(written)
+    assert nldm.ramp_ps(20.0, share, written["slew_derate_from_library"], waveform) == pytest.approx(25.0)
+
+
+def test_ramp_of_a_shifted_derate_by_hand():
+    # 20 ps at a derate of 0.6 is 12 ps from 30% to 70%, which the skewed waveform covers in 0.4 of its 10-90% time
+    share = nldm.thresholds(header(**{f"slew_{level}_threshold_pct_{edge}": value for edge in ("rise", "fall")
+                                      for level, value in (("lower", 30.0), ("upper", 70.0))}))
+    assert nldm.ramp_ps(20.0, share, 0.6, SKEWED) == pytest.approx(12.0 / 0.4 / 0.8)
+
+
 # FIGURES
 def test_supply_energy_by_hand():
     value = {"start": 2e-11, "window_a": 1e-9, "window_b": 1e-9, "cross_a": 5e-10, "cross_b": 3e-10,
@@ -186,3 +228,61 @@ def test_capacitance_band_limits_on_either_edge(ratio, inside):
 def test_capacitance_band_refuses_garbled_figures(capacitance, swing, message):
     with pytest.raises(nldm.CharacterisationError, match=message):
         nldm.capacitance_problems("INVx2_ASAP7_75t_R", capacitance, swing, "tt_0p70v")
+
+
+# LAST INDEX AND STAGE SLEW
+class SlewRunner:
+    """Stands in for ngspice: each arc job is its input slew and load, and its output slew is rule(slew, load)."""
+
+    def __init__(self, rule, derate):
+        self.rule = rule
+        self.derate = derate
+        self.probes = []
+
+    def run(self, step, jobs):
+        self.probes.append([slew for slew, _ in jobs])
+        return [{"slew_a": self.rule(slew, load) * self.derate * 1e-12,
+                 "slew_b": self.rule(slew, load) * self.derate * 1e-12} for slew, load in jobs]
+
+
+def probing(kit, grids, corner, rule, rounds=6):
+    rules = {**grids, "slew": {**grids["slew"], "last_rounds": rounds}}
+    characteriser = nldm.Characteriser(kit, corner, None, rules)
+    characteriser.runner = SlewRunner(rule, characteriser.derate(kit.cell("INVx2", "R")))
+    characteriser.arc_job = lambda cell, arc, state, slew, load: (slew, load)
+    return characteriser
+
+
+def test_last_index_is_probed_until_its_output_slews_lie_inside_it(kit, grids, corner):
+    """Output slew of 100 ps plus 0.5 of the input at the largest load: each probe moves the last index out to
+    1.25 times the slew found there, until the slew at the last index lies inside it."""
+    characteriser = probing(kit, grids, corner, lambda slew, load: 100.0 + 0.5 * slew if load > 1 else 5.0)
+    smallest, largest = characteriser.prepass([kit.cell("INVx2", "R")])["R"]
+    last = characteriser.slew_index(smallest, largest)[-1]
+    assert 100.0 + 0.5 * last <= last
+    lasts = [probes[0] for probes in characteriser.runner.probes[1:]]
+    assert lasts == sorted(lasts) and len(lasts) >= 2
+    assert largest == pytest.approx(100.0 + 0.5 * lasts[-2], rel=1e-6)
+
+
+def test_last_index_that_never_holds_its_output_slews_fails(kit, grids, corner):
+    characteriser = probing(kit, grids, corner, lambda slew, load: 1.5 * slew + 10.0, rounds=3)
+    with pytest.raises(nldm.CharacterisationError, match="flavour R still lay past it after 3 probes"):
+        characteriser.prepass([kit.cell("INVx2", "R")])
+    assert len(characteriser.runner.probes) == 1 + 3
+
+
+def test_stage_slew_by_hand(kit, grids):
+    corner = nldm.Corner("tt_0p30v", "TT", 0.30, 25.0, {"*": (60.0, 40.0)}, slew=120.0,
+                         stages={"R": 500.0, "L": 120.0, "SL": 48.0})
+    characteriser = nldm.Characteriser(kit, corner, None, grids)
+    assert characteriser.stage_slew("SL") == pytest.approx(48.0)
+    assert characteriser.stage_slew("R") == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("slew, stages", [(None, {"R": 500.0, "L": 120.0}), (120.0, {"R": 500.0}),
+                                          (120.0, {"L": 120.0})])
+def test_stage_slew_without_its_figures_fails(kit, grids, slew, stages):
+    corner = nldm.Corner("tt_0p30v", "TT", 0.30, 25.0, {"*": (60.0, 40.0)}, slew=slew, stages=stages)
+    with pytest.raises(nldm.CharacterisationError, match="no fanout-of-four slew of flavour R"):
+        nldm.Characteriser(kit, corner, None, grids).stage_slew("R")

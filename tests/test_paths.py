@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from conftest import ROOT, bench_summary
-from glimmerdelay import libread, logic, nldm, paths
+from glimmerdelay import flow, libread, logic, nldm, paths, settings
 from glimmerdelay.paths import PathError, Timed
 from glimmerdelay.settings import ConfigError
 from glimmerdelay.spice import MeasureMissing
@@ -389,6 +389,19 @@ def test_ci_bench_stage_sums(build):
             where = f"{corner}, {case['name']}"
             assert case["spice_stage_sum_ps"] == pytest.approx(case["spice_ps"], rel=0.005), where
             assert case["sta_stage_sum_ps"] == pytest.approx(case["gated_ps"], abs=0.1), where
+        for case in figures["chain_cases"]:
+            where = f"{corner}, {case['chain']} {case['name']}"
+            assert case["spice_from_start_ps"] == pytest.approx(case["spice_ps"], rel=0.005), where
+            assert case["sta_stage_sum_ps"] == pytest.approx(case["gated_ps"], abs=0.1 * len(case["stages"])), where
+
+
+def test_ci_bench_times_the_three_function_chain_at_0p35v():
+    """The 0.35 V CI corner holds the R cells of the three-function chain but not the six functions of the other."""
+    figures = bench_summary("build/ci_low/paths", "make ci-paths")["corners"]["tt_0p35v"]
+    assert sorted((case["chain"], case["flavour"], case["edge"], case["wire_ff"]) for case in figures["chain_cases"]) == [
+        ("chain_three", "R", edge, wire) for edge in ("fall", "rise") for wire in (0.0, 0.3)]
+    assert sorted((entry["chain"], entry["flavour"]) for entry in figures["chains_absent"]) == [
+        ("chain", "L"), ("chain", "R"), ("chain", "SL")]
 
 
 def test_between_takes_the_geometric_midpoint_of_the_points_around():
@@ -417,9 +430,13 @@ def test_a_corner_whose_paths_miss_has_its_liberty_set_aside(monkeypatch, passes
     (build / "summary.json").write_text(json.dumps(summary))
 
     def judged(bench_settings, spot, driver_slew, entry, kit, runner, folder, rail_share):
-        return {"liberty": entry["liberty"], "gate": {"pass": passes, "worst": 0.12, "case": "rise", "bound": 0.1}}
+        return {"liberty": entry["liberty"], "cases": [{"name": "rise", "error": 0.08}]}
+
+    def chained(bench_settings, chains, spot, entry, kit, runner, folder, rail_share):
+        return {"chain_cases": [{"name": "chain rise", "error": 0.08 if passes else -0.12}], "chains_absent": []}
 
     monkeypatch.setattr(paths, "run_corner", judged)
+    monkeypatch.setattr(paths, "run_chains", chained)
     try:
         result = paths.bench(ROOT / "config" / "paths.toml", "build/test_paths_aside")
         aside = liberty.with_name(liberty.name + ".path_miss")
@@ -428,3 +445,141 @@ def test_a_corner_whose_paths_miss_has_its_liberty_set_aside(monkeypatch, passes
         assert json.loads((build / "paths" / "summary.json").read_text())["set_aside"] == result["set_aside"]
     finally:
         shutil.rmtree(build, ignore_errors=True)
+
+
+# CHAINS
+SMALL_LIBERTY = ROOT / "tests" / "cases" / "libread" / "small.lib"
+START = "INVx1_ASAP7_75t_R"     # rise_transition 61.1, 62.1 / 63.1, 64.1 over 5, 50 ps and 1, 10 fF
+
+
+def test_flavoured_names_every_cell_and_no_keyword():
+    text = (ROOT / "synth" / "chain.v").read_text()
+    renamed = paths.flavoured(text, "_ASAP7_75t_SL")
+    assert "module chain (in, hi, lo, out);" in renamed and "    input in;" in renamed
+    assert "    INVx2_ASAP7_75t_SL    s1  (.A(in),  .Y(n1));" in renamed
+    instances = [match.group(2) for match in paths.INSTANCE.finditer(renamed) if match.group(2) not in paths.KEYWORDS]
+    assert len(instances) == 32 and all(name.endswith("_ASAP7_75t_SL") for name in instances)
+
+
+def test_flavoured_refuses_a_netlist_without_an_instance():
+    with pytest.raises(PathError, match="no cell instance"):
+        paths.flavoured("module chain (in, out);\n    input in;\n    output out;\nendmodule\n", "_ASAP7_75t_R")
+
+
+@pytest.mark.parametrize("slew, load, value", [
+    (20.0, 4.0, 61.1 + (63.1 - 61.1) / 3 + (62.1 - 61.1) / 3),     # off the grid in both axes, one interval each
+    (50.0, 10.0, 64.1),                                             # the far corner
+    (2.0, 4.0, 61.1 + (62.1 - 61.1) / 3),                           # below the first slew, held at it
+    (20.0, 30.0, 62.1 + (64.1 - 62.1) / 3),                         # past the last load, held at it
+])
+def test_start_transition_by_hand(slew, load, value):
+    found, read_slew, read_load = paths.start_transition(SMALL_LIBERTY.read_text(), "small.lib", START,
+                                                         {"slew_ps": slew, "load_ff": load}, "rise")
+    assert found == pytest.approx(value)
+    assert (read_slew, read_load) == (min(max(slew, 5.0), 50.0), min(max(load, 1.0), 10.0))
+
+
+def test_start_transition_of_a_cell_the_library_lacks():
+    with pytest.raises(PathError, match="INVx2_ASAP7_75t_SL is not in the library"):
+        paths.start_transition(SMALL_LIBERTY.read_text(), "small.lib", "INVx2_ASAP7_75t_SL",
+                               {"slew_ps": 20.0, "load_ff": 4.0}, "fall")
+
+
+@pytest.mark.parametrize("start_edge", ["rise", "fall"])
+def test_chain_deck_has_wires_and_a_ramp(kit, path_corner, path_share, sensor, start_edge):
+    netlist, found = sensor
+    wires = {"_01_": 0.3, "alarm": 0.3, "_02_": 0.0}
+    job = paths.path_job(kit, path_corner, path_share, netlist, found, SENSOR, start_edge, 42.0, 1.3, 80.0, 4000,
+                         0.02, wires=wires, ramp=True)
+    lines = job.make(1.0).splitlines()
+    assert "cwire_w__01_ w__01_ 0 0.3f" in lines and "cwire_w_alarm w_alarm 0 0.3f" in lines
+    assert not any(line.startswith("cwire_w__02_ ") for line in lines)
+    assert "cload_w_alarm w_alarm 0 1.3f" in lines
+
+    # A straight ramp of 42 ps from 10% to 90% is 52.5 ps from rail to rail, with no point between
+    source, = [line for line in lines if line.startswith("vin ")]
+    values = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()]
+    times, volts = values[0::2], values[1::2]
+    assert len(times) == 3 and times[-1] - times[1] == pytest.approx(52.5e-12)
+
+
+def test_chain_deck_refuses_a_wire_on_no_net(kit, path_corner, path_share, sensor):
+    netlist, found = sensor
+    with pytest.raises(PathError, match="wire load on n99, which is no net of the design"):
+        paths.path_job(kit, path_corner, path_share, netlist, found, SENSOR, "rise", 42.0, 1.3, 80.0, 4000, 0.02,
+                       wires={"n99": 0.3})
+
+
+def test_chain_figures_start_at_the_from_stage():
+    case = {"stages": [{"sta_ps": 10.0}, {"sta_ps": 20.0}, {"sta_ps": 30.0}], "from_stage": 1, "gated_ps": 55.0}
+    values = {"cross_0": 0.0, "cross_1": 12e-12, "cross_2": 33e-12, "cross_3": 62e-12, "path_delay": 62.3e-12}
+    paths.chain_figures(case, values)
+    assert case["spice_ps"] == pytest.approx(50.0)
+    assert case["spice_from_start_ps"] == pytest.approx(50.3)
+    assert [stage["spice_ps"] for stage in case["stages"]] == pytest.approx([12.0, 21.0, 29.0])
+    assert case["sta_stage_sum_ps"] == pytest.approx(50.0)
+    assert case["error"] == pytest.approx(0.1)
+
+
+def test_chain_of_cells_the_library_lacks_is_not_run(kit, liberty, tmp_path):
+    bench_settings = settings.read(ROOT / "config" / "paths.toml", "paths")
+    chain = bench_settings["chains"]["chain"]
+    share = paths.liberty_share(liberty.read_text(), liberty.name)
+    found = paths.run_chain(bench_settings, chain, "SL", None, {"liberty": str(liberty)}, kit, share, tmp_path, 0.02)
+    assert found == {"missing": [f"{name}_ASAP7_75t_SL" for name in ("AOI21xp5", "INVx2", "MAJIxp5", "NAND2xp5",
+                                                                      "NOR3xp33")]}
+
+
+def test_wire_load_on_a_net_slows_the_path_in_opensta(liberty, sensor, tmp_path):
+    """The same path with 5 fF on one of its nets arrives later, so the wire setting reaches OpenSTA."""
+    _, found = sensor
+    arrivals = []
+    for wires in ({}, {"_01_": 5.0}):
+        report_path = tmp_path / f"wire_{len(wires)}.json"
+        paths.run_sta(ROOT / "sta" / "time_path.tcl", liberty, NETLIST, "sensor_logic", 42.0, 1.3, report_path,
+                      case=found.vector, pins=SENSOR, edges=("rise", found.edges("rise")[-1]), wires=wires)
+        timed, = paths.read_report(report_path)
+        arrivals.append(timed.arrivals[-1])
+    assert arrivals[1] > arrivals[0] + 1.0
+
+
+# REPORT OF A SET-ASIDE CORNER
+@pytest.fixture
+def aside_build():
+    build = ROOT / "build" / "test_paths_report_aside"
+    shutil.rmtree(build, ignore_errors=True)
+    (build / "lib").mkdir(parents=True)
+    (build / "paths").mkdir()
+    aside = build / "lib" / "glimmerdelay_tt_0p70v.lib.path_miss"
+    aside.write_text("library (glimmerdelay_tt_0p70v) {\n}\n")
+    summary = json.loads((ROOT / "tests" / "cases" / "summary.json").read_text())
+    summary["corners"]["tt_0p70v"]["liberty"] = str((build / "lib" / "glimmerdelay_tt_0p70v.lib").relative_to(ROOT))
+    (build / "summary.json").write_text(json.dumps(summary))
+    gate = {"worst": -0.1078, "case": "chain SL rise, no wire", "bound": 0.1, "pass": False}
+    bench = {"corners": {"tt_0p70v": {"gate": gate}}, "set_aside": [str(aside.relative_to(ROOT))]}
+    (build / "paths" / "summary.json").write_text(json.dumps(bench))
+    yield build
+    shutil.rmtree(build, ignore_errors=True)
+
+
+def test_report_of_a_set_aside_corner_gives_the_bench_s_error(aside_build, tmp_path):
+    out = flow.write_report(aside_build.relative_to(ROOT), tmp_path / "absent.json", tmp_path / "report.md",
+                            corner_name="tt_0p70v")
+    text = out.read_text()
+    assert "set aside" in text and "-10.78% (chain SL rise, no wire) against its bound of 10%" in text
+
+
+def test_set_aside_corner_that_the_bench_does_not_name_fails(aside_build):
+    bench_path = aside_build / "paths" / "summary.json"
+    bench = json.loads(bench_path.read_text())
+    bench["set_aside"] = []
+    bench_path.write_text(json.dumps(bench))
+    entry = json.loads((aside_build / "summary.json").read_text())["corners"]["tt_0p70v"]
+    with pytest.raises(ConfigError, match="does not set it aside"):
+        flow.set_aside(aside_build.relative_to(ROOT), "tt_0p70v", entry)
+
+
+def test_corner_in_place_is_not_set_aside(aside_build):
+    (aside_build / "lib" / "glimmerdelay_tt_0p70v.lib").write_text("library (glimmerdelay_tt_0p70v) {\n}\n")
+    entry = json.loads((aside_build / "summary.json").read_text())["corners"]["tt_0p70v"]
+    assert flow.set_aside(aside_build.relative_to(ROOT), "tt_0p70v", entry) is None

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from glimmerdelay import arcs, nldm, spice
+from conftest import bench_summary
+from glimmerdelay import arcs, flow, libread, nldm, paths, settings, spice
 from glimmerdelay import waveform as waveform_module
 from glimmerdelay.spice import Job, render
 
@@ -181,3 +182,110 @@ def test_supply_and_input_charge_follow_their_edges(kit, grids, corner, runner):
     supplied = -value["charge_vdd_b"]
     assert supplied > load * 1e-15 * VDD
     assert abs(value["charge_vdd_a"]) < 0.5 * supplied
+
+
+# REAL RECEIVERS
+RECEIVERS_DECK = """* glimmerdelay driver into real receivers {label}
+.include {models}
+.include cells.sp
+.temp 25
+.options abstol=1e-10
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhigh high 0 {vdd}
+vin a 0 pwl({pwl})
+xdriver {driver} INVx2_ASAP7_75t_R
+{receivers}
+.control
+tran {step}p {t_stop}p 0 {step}p
+meas tran delay trig v(a) val={v_mid} {input_edge}=1 targ v(n) val={v_mid} {output_edge}=1
+meas tran lower when v(n)={v_lower} {output_edge}=1
+meas tran upper when v(n)={v_upper} {output_edge}=1
+.endc
+.end
+"""
+# Receiving pins with their side inputs held so that each passes the edge on, four copies of each
+AT_0P70V = ("build/ci", "tt_0p70v", [("XOR2xp5", "SL", "A", {"B": 0}), ("NAND2xp5", "L", "B", {"A": 1})])
+AT_0P30V = ("build/ci_low", "tt_0p30v", [("INVx2", "R", "A", {})])
+COPIES = 4
+
+
+def receiver_lines(kit, entry, receiving):
+    """Instance lines of every receiving pin on node n, each output on its cell's first load, and their written
+    rise and fall capacitance summed."""
+    lines, rise, fall = [], 0.0, 0.0
+    for request_name, flavour, pin, side in receiving:
+        cell = kit.cell(request_name, flavour)
+        figures = entry["cells"][cell.name]
+        for copy in range(COPIES):
+            name = f"{cell.name}_{copy}"
+            nodes = {"vss": "vss", "vdd": "vdd", pin.lower(): "n", "y": f"y_{name}"}
+            nodes.update({other.lower(): "high" if level else "vss" for other, level in side.items()})
+            lines.append(f"x{name} {' '.join(nodes[port.lower()] for port in kit.ports(cell.name, flavour))} {cell.name}")
+            lines.append(f"cload_{name} y_{name} 0 {figures['loads'][0]}f")
+            rise += figures["capacitance"][pin][0]
+            fall += figures["capacitance"][pin][1]
+    return "\n".join(lines), rise, fall
+
+
+def into_receivers(kit, tmp_path, build, corner_name, receiving, rising_output):
+    """Table delay and transition of INVx2_R at the receivers' written capacitance, off the grid between its second
+    and third input index, and the same figures of one ngspice run into the real receivers."""
+    summary = bench_summary(f"{build}", "make test")
+    entry = summary["corners"][corner_name]
+    liberty = flow.ROOT / entry["liberty"]
+    text = liberty.read_text()
+    share = paths.liberty_share(text, liberty.name)
+    lower, upper = share["slew_lower_threshold_pct_rise"], share["slew_upper_threshold_pct_rise"]
+    corners = settings.read(flow.CONFIG / "corners.toml", "corners")
+    corner = flow.corner_of(corners, corner_name, "test", flow.CONFIG / "corners.toml",
+                            flow.CONFIG / "waveforms.toml")
+    edge = "rise" if rising_output else "fall"
+    slews, loads, transitions = libread.table(text, liberty.name, "INVx2_ASAP7_75t_R", "A", f"{edge}_transition")
+    _, _, delays = libread.table(text, liberty.name, "INVx2_ASAP7_75t_R", "A", f"cell_{edge}")
+    slew = (slews[1] * slews[2]) ** 0.5
+    receivers, rise, fall = receiver_lines(kit, entry, receiving)
+    load = rise if rising_output else fall
+
+    # The driver inverts, so a rising output follows a falling input, which covers 1 - upper to 1 - lower
+    points = waveform_module.scaled(corner.waveform, slew * share["derate"],
+                                    round(1.0 - upper, 9) if rising_output else lower,
+                                    round(1.0 - lower, 9) if rising_output else upper)
+    levels = (lower, upper) if rising_output else (upper, lower)
+    driver = kit.cell("INVx2", "R")
+    nodes = {"vss": "vss", "vdd": "vdd", "a": "a", "y": "n"}
+    span = max(max(row) for row in transitions) + max(max(row) for row in delays)
+    deck = RECEIVERS_DECK.format(
+        label=f"{corner_name}/{edge}", models=kit.models("TT"), vdd=corner.vdd, receivers=receivers,
+        v_mid=corner.vdd / 2, driver=" ".join(nodes[port.lower()] for port in kit.ports(driver.name, driver.flavour)),
+        pwl=nldm.pwl_text(waveform_module.pwl(points, corner.vdd, 20.0, not rising_output)),
+        step=nldm.fmt(span / 20000), t_stop=nldm.fmt(20.0 + 3 * slew + span),
+        input_edge="fall" if rising_output else "rise", output_edge=edge,
+        v_lower=levels[0] * corner.vdd, v_upper=levels[1] * corner.vdd)
+    cells = [driver] + [kit.cell(request_name, flavour) for request_name, flavour, _, _ in receiving]
+    files = {"cells.sp": "\n".join(kit.netlist(cell) for cell in cells)}
+    runner = spice.Runner(tmp_path, kit.osdi(), {"receivers": 1}, workers=1)
+    value, = runner.run("receivers", [Job(edge, lambda scale: deck, ["delay", "lower", "upper"], files, retry=False)])
+    return {"delay": (nldm.interpolate(delays, slews, loads, slew, load), value["delay"] * 1e12),
+            "transition": (nldm.interpolate(transitions, slews, loads, slew, load),
+                           abs(value["upper"] - value["lower"]) * 1e12 / share["derate"])}
+
+
+@pytest.mark.parametrize("case", [AT_0P70V, AT_0P30V], ids=["8 pins at 0.70 V", "fanout of four at 0.30 V"])
+@pytest.mark.parametrize("rising_output", [True, False], ids=["rise", "fall"])
+def test_delay_into_real_receivers_is_the_table_s(kit, grids, tmp_path, case, rising_output):
+    """INVx2_R driving real receiving pins takes the delay that its table gives at their written capacitance,
+    within the arc bound. The capacitance is the charge drawn up to the delay threshold from an edge of the
+    flavour's fanout-of-four slew, which is the edge such a net carries."""
+    table, real = into_receivers(kit, tmp_path, *case, rising_output)["delay"]
+    assert abs(table - real) <= nldm.bound(real, grids["arc"]), f"table {table:.3f} ps, real receivers {real:.3f} ps"
+
+
+@pytest.mark.xfail(strict=True, reason="glimmer:receivers:transition in signoff/pending: the transition table "
+                                       "read at the receivers' written capacitance is fast against real receivers")
+@pytest.mark.parametrize("rising_output", [True, False], ids=["rise", "fall"])
+def test_transition_into_real_receivers_is_the_table_s(kit, grids, tmp_path, rising_output):
+    """INVx2_R driving eight real receiving pins at 0.70 V passes on the transition that its table gives at their
+    written capacitance, within the arc bound."""
+    table, real = into_receivers(kit, tmp_path, *AT_0P70V, rising_output)["transition"]
+    assert abs(table - real) <= nldm.bound(real, grids["arc"]), f"table {table:.3f} ps, real receivers {real:.3f} ps"

@@ -96,8 +96,9 @@ def test_both_input_edges_meet_uneven_thresholds_and_the_derate(kit, corner, gri
     spot = dataclasses.replace(corner, waveform=shape)
     cell = kit.cell("INVx2", "R")
     arc = arcs.derive(cell.function, cell.inputs)[0]
-    deck = nldm.Characteriser(HeaderKit(kit), spot, None, grids).arc_job(cell, arc, arc.states[0], 40.0,
-                                                                          1.0).make(1.0)
+    kit_thresholds = {key: value for key, value in grids.items() if key != "transition"}
+    deck = nldm.Characteriser(HeaderKit(kit), spot, None, kit_thresholds).arc_job(cell, arc, arc.states[0], 40.0,
+                                                                                   1.0).make(1.0)
     text = re.search(r"^vin a 0 pwl\((.*)\)$", deck, re.M).group(1) if edge == "rise" else \
         re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.M)[0]
     words = [float(word) for word in text.split()]

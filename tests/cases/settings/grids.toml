@@ -6,6 +6,7 @@ probe_window_ps = 60.0
 ratio = 2.0
 below = 0.8
 above = 1.25
+last_rounds = 6
 widen_rounds = 1
 
 [refine]
@@ -16,6 +17,9 @@ rounds = 3
 [arc]
 percent = 5.0
 ps = 2.0
+
+[transition]
+share = [0.1, 0.5]
 
 [transient]
 settle_ps = 20.0

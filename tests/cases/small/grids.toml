@@ -7,6 +7,7 @@ probe_window_ps = 60.0
 ratio = 16.0
 below = 0.8
 above = 1.25
+last_rounds = 6
 widen_rounds = 1
 
 [refine]
@@ -17,6 +18,18 @@ rounds = 0
 [arc]
 percent = 5.0
 ps = 2.0
+
+[waveform]
+kit = "asap7"
+flavour = "L"                   # the chain whose fifth stage gives the waveform
+flavours = ["R", "L", "SL"]     # chains run for their stage delays, which scale the windows of a corner
+build = "build/waveform"
+guess_stage_ps = 500.0          # above INVx2_R's 470 ps at 0.30 V
+coarse_steps_per_stage = 100.0
+steps_per_stage = 200.0
+stages_per_edge = 40.0          # each edge's time before the next starts, in stage delays
+start_stages = 2.0              # the chain's start ramp, in stage delays
+abstol = 1e-10                  # at 1e-12 the R chain at 0.35 V stalls in 0.35 ps steps, and at 1e-14 it takes minutes
 
 [transient]
 settle_ps = 20.0

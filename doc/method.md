@@ -6,7 +6,7 @@ We characterise every arc with the kit's `.sp` netlists, which carry the extract
 
 kit.py confirms every requested cell against four sources: the `.sp` netlist, the `.cdl` netlist, the shipped TT Liberty of its flavour and the LEF. A requested drive that is missing is replaced by the nearest drive of the same function by drive number (xp33 is 0.33, x1p5 is 1.5). A tie goes to the weaker drive, so the choice never depends on the order of the kit files. The substitution is printed when the build starts, written into the build summary and named in the library report. A function with no cell at all is an error.
 
-From the shipped Liberty we read only header values: the delay and slew thresholds, `slew_derate_from_library`, the units, `nom_voltage`, `nom_temperature` and `nom_process`. All libraries of the requested flavours must agree on them. Areas come from the LEF `SIZE`.
+From the shipped Liberty we read only header values: the delay thresholds, the units, `nom_voltage`, `nom_temperature` and `nom_process`. All libraries of the requested flavours must agree on them. The slew thresholds and `slew_derate_from_library` of the written header are our own (Transition below). Areas come from the LEF `SIZE`.
 
 ## One run, both edges
 
@@ -15,16 +15,22 @@ Each run is rendered from `decks/arc.sp` into its own folder under `build/*/runs
 | Figure | Measurement |
 |---|---|
 | delay | input 50% to the last output 50% crossing of the edge's window, which starts with the input edge, so a negative delay is kept |
-| transition | output 10% to 90% (or 90% to 10%), both at their last crossing of the window, divided by the derate |
+| transition | output 20% to 80% of the swing (80% to 20% on a fall), both at their last crossing of the window, divided by the derate |
 | input edge | the corner's driver waveform, scaled so that its time between the slew thresholds is the index slew times the derate |
 | energy | supply charge over the edge's window times VDD, less the window's leakage, less C V^2 of the load on a rising output |
 | pin capacitance | input source charge from the edge's start to the input's delay threshold, divided by the threshold voltage, in a run of its own (`decks/pin_capacitance.sp`) |
 
 The last crossings are taken because a fast input edge couples through to the output before it switches. In the first library build of this release, XOR2xp5_R with A low and B falling at a 3.0 ps input into 0.29 fF dipped to 0.628 V, just below the 90% level, recovered to 0.754 V and only then fell. Its first 90% crossing gave a 19.9 ps fall transition where the fall itself takes 8.0 ps, and at 0.34 fF, where the dip stayed above 90%, the run gave 8.3 ps. No table can follow such a jump, so that arc missed at its centres and would have been left out.
 
-Liberty's `slew_derate_from_library` scales a library transition to the time between the slew thresholds. An index slew therefore becomes an input edge whose threshold-to-threshold time is the slew times the derate, and a measured output time is divided by the derate before it is written or used to set the input index. OpenSTA applies the derate the same way, dividing a threshold-to-threshold wire slew by it. The kit's derate is 1, and `tests/test_measure.py` checks both directions on an ideal delay line with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`).
+The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp`, where the ramp is the straight ramp of the same 10-90% time (the index slew over 0.8). The 0.70 V corner gives its window in `config/corners.toml`, and a lower corner with `scaled_from` takes it scaled for each flavour by the ratio of that flavour's fanout-of-four stage delays at the two corners (`config/waveforms.toml`), so R at 0.30 V has a window 25.6 times that of 0.70 V and SL 3.5 times (stage delays of 19.7 against 504 ps and 14.0 against 48.5 ps). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the first window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer and the same step, and then it fails with an error that names the corner, cell, pin, side state, slew and load. No failed point gets a default or is dropped. ngspice takes exactly this largest step on these decks, so a retry whose step grew with its window resolved a fast output edge after a slow input with too few points. XOR2xp5_SL at 0.30 V, A falling at 600 ps into 2.88 fF with B low, gave a fall slew of 70.8 ps at a 24 ps step against 61.1 ps at 0.25 and 0.5 ps (`tests/test_solver_low.py`).
 
-The window after each edge is `window_ps + window_ps_per_ff x load + 2 x ramp`, where the ramp is the straight ramp of the same slew (the slew times the derate over 0.8). The 0.70 V corner gives its window in `config/corners.toml`, and a lower corner with `scaled_from` takes it scaled for each flavour by the ratio of that flavour's fanout-of-four stage delays at the two corners (`config/waveforms.toml`), so R at 0.30 V has a window 25.6 times that of 0.70 V and SL 3.5 times (stage delays of 19.7 against 504 ps and 14.0 against 48.5 ps). The input edge starts after `settle_ps`, the time step is the smaller of the ramp over `steps_per_ramp` and the first window over `steps_per_window`, and the output must be within `rail_share` of VDD of its rail at the end of each window (`[transient]` in `config/grids.toml`: 20 ps, 10, 400 and 2%). Where it is not, or where a measure does not trigger, the run is repeated once with a window four times longer and the same step, and then it fails with an error that names the corner, cell, pin, side state, slew and load. No failed point gets a default or is dropped. ngspice takes exactly this largest step on these decks, so a retry whose step grew with its window resolved a fast output edge after a slow input with too few points. XOR2xp5_SL at 0.30 V, A falling at 600 ps into 2.88 fF with B low, gave a fall slew of 70.8 ps at a 24 ps step against 61.1 ps at 0.25 and 0.5 ps (`tests/test_solver_low.py`).
+## Transition
+
+Liberty's `slew_derate_from_library` scales a library transition to the time between the slew thresholds. An index slew therefore becomes an input edge whose threshold-to-threshold time is the slew times the derate, and a measured output time is divided by the derate before it is written or used to set the input index. OpenSTA applies the derate the same way, dividing a threshold-to-threshold wire slew by it.
+
+Transitions are measured between 20% and 80% of the swing (`[transition]` in `config/grids.toml`), and the derate of each corner is the share of its driver waveform's 10-90% time that lies between its own 20% and 80% points: 0.6961 at 0.70 V and 0.6359 at 0.30 V. A library transition is therefore the 10-90% time of an edge of the waveform's shape, and every deck's input edge is the same as with the kit's 10-90% thresholds and derate of 1. A net of real receivers follows a capacitor of their charge up to the delay threshold, and falls behind it once their Miller charge flows, which is mostly near the end of the edge, so measuring to 80% leaves out the part where a real net departs from the capacitor most. The lower threshold lies as far from the start, so that one derate serves a rise and a fall. A transition that ends at the delay threshold itself would follow a real net closely, but OpenSTA's effective-capacitance delay calculators fail on a library whose falling slew threshold equals the delay threshold once a net has parasitics, and edges of slow-input and wire-loaded nets are read far too slow (design review table, Review of the transition thresholds and the pin capacitance point). Nets of four or more receivers still reach 80% well after a capacitor of their written charge, so their transitions are read fast (`glimmer:receivers:fanout`).
+
+`tests/test_measure.py` checks both directions on an ideal delay line, with the written header of the corner's own waveform and with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`). `tests/test_build.py` computes the derate of the 0.70 V CI sample again from the waveform file.
 
 ## Step and abstol of a corner
 
@@ -48,7 +54,7 @@ Every TOML file of the settings folder (`config/` unless `--settings` names anot
 
 The load index is the kit's x1 set (0.72 to 46.08 fF) with 0.36 fF added below, halved for drives below x1 and doubled for each doubling above it. INVx2 therefore runs from 0.72 to 92.16 fF, and NAND2xp5 from 0.18 to 23.04 fF. `max_capacitance` is the last load.
 
-The input index is set for each flavour and corner from that flavour's own output slews. Its first point lies below the smallest output slew of any cell of the flavour at its smallest load, and its last above the largest output slew of any cell of the flavour at its largest load, so a cell driven by a cell of its own flavour is never read by extrapolation. At 0.30 V in a test build, INVx2_SL's output slews span 14.5 to 206 ps and INVx2_R's 165 to 1,457 ps, so one index for both would spend half its points where no cell of one flavour drives. A pre-pass runs every arc at both loads at two probe slews, scaled by the flavour's window, and once more at the candidate last index because the output slew into a heavy load still grows with the input slew. Points are spread geometrically with a ratio of at most 2. After the tables are run, a coverage check reads every output slew of every table of each flavour; where one lies outside its flavour's index, that index is widened and the flavour's tables are rerun once, and then the build fails.
+The input index is set for each flavour and corner from that flavour's own output slews. Its first point lies below the smallest output slew of any cell of the flavour at its smallest load, and its last above the largest output slew of any cell of the flavour at its largest load, so a cell driven by a cell of its own flavour is never read by extrapolation. At 0.30 V in a test build, INVx2_SL's output slews span 14.5 to 206 ps and INVx2_R's 165 to 1,457 ps, so one index for both would spend half its points where no cell of one flavour drives. A pre-pass runs every arc at both loads at two probe slews, scaled by the flavour's window, and then at the candidate last index, because the output slew into a heavy load still grows with the input slew. Near the last index it can grow as fast as the input slew, so the last index is probed again, each time at the largest output slew found there times `above`, until the output slews at the last index lie inside it (`last_rounds`, at most six probes). Points are spread geometrically with a ratio of at most 2. After the tables are run, a coverage check reads every output slew of every table of each flavour; where one lies outside its flavour's index, that index is widened and the flavour's tables are rerun once, and then the build fails.
 
 ## Refinement
 
@@ -62,13 +68,14 @@ arcs.py derives the arcs from the function by the Boolean difference. An arc wit
 
 ## Capacitance, leakage and energy
 
-Pin capacitance is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. It is taken in a run of its own for each side state, with the input driven at the smallest output slew of the cell's flavour at the corner, the edge of a lightly loaded net, and the output on the first load, and the side states are averaged. Neither point moves when refinement adds index points. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). The written value is 0.59 to 0.87 of it in the CI builds and 0.58 to 0.88 in the library (CI run and `make library` of 7794711). Up to its delay threshold a gate draws at least the charge it would draw without Miller, which is at least half the charge over the swing, and at most the whole of it, so every pin of every build must lie between 0.5 and 1.05 of it (`nldm.CAPACITANCE_BAND`, 5% for the gate capacitance, which is larger near the threshold). Each corner's report gives the range, and a pin outside it fails the report and `tests/test_build.py`. signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the band and the delay-matched capacitor below stand in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
+Pin capacitance is the charge that the input draws up to its 50% point over half the supply, because a driving cell's delay ends there and the receiver's Miller charge mostly comes after it. It is taken in a run of its own for each side state, with the input driven at the fanout-of-four slew of the cell's flavour at the corner, and the output on the first load, and the side states are averaged. That slew is the driver waveform's own 10-90% time (the L chain's) scaled by the flavour's stage delay over the L chain's, 50 ps for SL and 517 ps for R at 0.30 V, and it is the edge that a net of a few receivers of the flavour carries. The charge a pin draws up to its threshold grows with its input edge, because more of its own output edge passes before the threshold: XOR2xp5_SL A at 0.70 V draws 0.866 fF from a 3.8 ps edge and 0.935 fF from its 19.2 ps fanout-of-four edge, and NAND2xp5_L A 0.349 and 0.393 fF. Neither point moves when refinement adds index points. The charge over the whole swing, which the arc runs still measure and the build summary keeps as `swing_capacitance`, put OpenSTA 15 to 20% slow on the timed paths of the CI sample (Timed paths, in its own note). The written value is 0.63 to 0.92 of it in the CI builds and 0.61 to 0.92 in the library (the builds of this method behind `reports/library_low.md`). A capacitor of the written value gives INVx2_R the delay it has into eight real receiving pins at 0.70 V within 1.7%, and into four INVx2_R pins at 0.30 V within 0.2% (`tests/test_second.py`). Up to its delay threshold a gate draws at least the charge it would draw without Miller, which is at least half the charge over the swing, and at most the whole of it, so every pin of every build must lie between 0.5 and 1.05 of it (`nldm.CAPACITANCE_BAND`, 5% for the gate capacitance, which is larger near the threshold). Each corner's report gives the range, and a pin outside it fails the report and `tests/test_build.py`. signoff compares the charge over swing within a factor of 1.35, so every signoff configuration declares the capacitance as differing, and the band and the delay-matched capacitor below stand in for that comparison. Verilog specify delays are the rise and fall delays at the input index nearest 20 ps and the fourth load of the cell's index (the last where the index is shorter), written only for the arcs that the Liberty holds. Leakage is an operating point per input state (`decks/leakage.sp`), written with `when` on the inputs, and `cell_leakage_power` is their mean. Internal power has one group per side state with `when` where an arc has several, and a group without `when` that holds the mean of the states.
 
 signoff compares these figures only within a factor of 1.35, so each is checked at one point by a second method (`tests/test_second.py`):
 
 | Figure | Second method | Bound |
 |---|---|---|
 | pin capacitance | the capacitor that gives an INVx2_R driver the 50% delay it has into the real receiving pin, NAND2xp5_L B and XOR2xp5_SL A of the CI sample at 0.70 V, against the written rise and fall capacitance | 15% |
+| delay into real receivers | INVx2_R into four XOR2xp5_SL A and four NAND2xp5_L B pins at 0.70 V, and into four INVx2_R pins at 0.30 V, against its table at their written capacitance | 5% or 2 ps |
 | charge over swing | AC input admittance integrated over the input swing at 40 levels, with the output on its transfer curve, against the charge of a 2 ns ramp | 15% |
 | leakage | the drain and source currents (ideff, iseff) of every device terminal tied to VDD, for each state of XOR2xp5_SL | 5% |
 | energy | at the largest load, a rising output takes C V^2 from VDD within 5%, and a falling one less than 5% of it | 5% |
@@ -77,8 +84,8 @@ BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain 
 
 ## Planted faults
 
-Six deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `capacitance_share.patch` divides the pin's charge by the whole supply instead of the threshold voltage, which halves every pin capacitance, and the band test of `tests/test_build.py` must fail. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). The fault of the later parts waits in `signoff/pending` for the part it guards.
+Nine deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `transition_levels.patch` measures every output transition from 10% to 90% while the header gives 20% and 80%, and the arcs check must fail. `chain_from_start.patch` measures a chain case in ngspice from its start port while OpenSTA's arrival is taken from the first stage's output, and the chain figure test of `tests/test_paths.py` must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `capacitance_share.patch` divides the pin's charge by the whole supply instead of the threshold voltage, which halves every pin capacitance, and the band test of `tests/test_build.py` must fail. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). `bulk_into_source.patch` stamps the own solver's bulk current into the source, and the terminal-current test of `tests/test_solver.py` must fail. The fault of the later parts waits in `signoff/pending` for the part it guards.
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 2,038 table runs and 10 leakage runs with the driver waveform and an index per flavour (1,853 table runs with a ramp and one index), and INVx2_R needs 5 pre-pass, 332 to 418 table and 2 leakage runs at each of 0.40, 0.35 and 0.30 V (builds of 9b5b362 and fc32d73). With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,106 table and 10 leakage runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner, and in the clean-clone CI run of 7794711 on two cores it took 48 s at 0.70 V and 54 s at 0.35 V, within the 2 minutes that the CI budget plans for mapping, STA and paths. That CI run took 12 min 25 s in all. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,810, 23,086, 24,288, 24,675, 24,929 and 36,042 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (`make library` of fc32d73 from an empty cache, 3,949 s on six workers).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,728 table runs and 10 leakage runs, and INVx2_R needs 5 pre-pass, 324 and 434 table and 2 leakage runs at 0.40 and 0.30 V. With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,204 table and 10 leakage runs. The solver's CI sample at 0.50 V needs 35 pre-pass and 2,278 table runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner for the design and 4 for each flavour of each chain whose cells the corner holds. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,590, 20,475, 22,886, 24,548, 25,736 and 27,937 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (the library build behind `reports/library_low.md`, 6,089 s on six workers from an empty cache, with a second build of the 0.30 V corner on two workers sharing its run cache).

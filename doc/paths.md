@@ -32,6 +32,28 @@ OpenSTA then times that path again with `set_case_analysis` on the vector and ev
 
 `decks/path.sp` holds the whole mapped netlist with the kit's `.sp` netlist of every cell. The side inputs are DC sources at the vector's levels, the path's start is driven by the corner's driver waveform scaled to the input transition, and every output carries the output load. The path delay is measured from the start's 50% crossing to the output's, and each path net's 50% crossing is measured in the same run, so the report compares every stage. The step is the estimated path delay plus the input edge over 4,000, at the corner's `abstol`. The output must reach its rail by the end of the run, or the run is repeated once in a window four times longer and then fails.
 
+## Chains
+
+The mapped design runs mostly through R cells at the low corners and never drives a pin of one flavour from a chain of another, so the bench also times fixed chains of the Liberty's own cells. `synth/chain.v` is a chain of thirteen stages through all six functions, with its side inputs on the ports `hi` and `lo`.
+
+| Stage | Cell | Pin on the path | Side inputs |
+|---|---|---|---|
+| 1, 7, 13 | INVx2 | A | |
+| 2 | NAND2xp5 | A | B = 1 |
+| 3 | NOR3xp33 | B | A = C = 0 |
+| 4 | AOI21xp5 | A1 | A2 = 1, B = 0 |
+| 5 | XOR2xp5 | A | B = 0 |
+| 6 | MAJIxp5 | A | B = 1, C = 0 |
+| 8 | XOR2xp5 | B | A = 1 |
+| 9 | AOI21xp5 | B | A1 = 0, A2 = 1 |
+| 10 | MAJIxp5 | C | A = 0, B = 1 |
+| 11 | NAND2xp5 | B | A = 1 |
+| 12 | NOR3xp33 | C | A = B = 0 |
+
+The outputs of stages 2 to 12 each drive one more pin, a NAND2xp5 B with A high and its output open, and the output of stage 7 drives nine more (three each of INVx2 A, NAND2xp5 A with B high and MAJIxp5 B with A high and C low). A second chain, `synth/chain_three.v`, runs seven stages through INVx2, NAND2xp5 and XOR2xp5 in R, with one extra NAND2xp5 B pin on its nets and six on the fourth stage's, so that CI, whose 0.35 V corner holds those three R cells, times a chain as well. The netlists name their cells by base name, and `[chains]` in `config/paths.toml` gives each chain the flavours it is built in (R, L and SL for the first, R for the second), the wire loads it is timed with (0.3 fF on every driven net with a pin, and none), its output load (1 fF) and its start.
+
+The start is a straight ramp in ngspice whose 10-90% time is the INVx2 transition of the chain's flavour at 20 ps and 4 fF, read from the corner's Liberty with the point held inside the table, and the same value is OpenSTA's input transition. The chain is timed from the output of its first stage to its end, so the start's own edge is left out. The vector is the chain's own (`hi` high, `lo` low), and the bench checks that it sensitises the path OpenSTA reports. OpenSTA takes the wire with `set_load` on each net, and ngspice with a capacitor. Each chain gives four cases a flavour and corner, for both input edges with and without wire, and they are gated like the paths of the design. A corner whose Liberty lacks a chain's cells, as the CI builds do, runs no such case, and the report names the chain and the cells.
+
 ## Gate
 
 | Setting (`config/paths.toml`) | Value |
@@ -41,32 +63,36 @@ OpenSTA then times that path again with `set_case_analysis` on the vector and ev
 | distance from every index point | at least 2% |
 | paths searched for a vector | 50 for each output edge |
 | bound on the path delay | 10%, the specification's |
-| ngspice runs a corner | 8 |
+| ngspice runs a corner | 8 for the design, and 4 for each flavour of each chain |
 
-The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's path delay, for both output edges at each transition and load. A corner passes when every error lies within 10%. A corner that misses has its Liberty renamed to `.lib.path_miss`, so signoff and users do not read it, and the command exits 1. `make ci-paths` runs the bench on the CI sample at 0.70 V and on the 0.35 V CI corner, and `make library` runs it at every corner and writes `reports/paths.md`.
+The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's path delay, for both output edges at each transition and load, and for each chain case. A corner passes when every error lies within 10%. A corner that misses has its Liberty renamed to `.lib.path_miss`, so signoff and users do not read it, and the command exits 1. `make ci-paths` runs the bench on the CI sample at 0.70 V and on the 0.35 V CI corner, and `make library` runs it at every corner and writes `reports/paths.md`.
 
 ## Results
 
-| Build | Corner | Worst error | Cells | Longest path |
-|---|---|---|---|---|
-| CI sample | tt_0p70v | +3.49% | 43 | 8 stages |
-| CI sample | tt_0p35v | -2.25% | 43 | 8 stages |
-| library | tt_0p70v | -2.40% | 48 | 6 stages |
-| library | tt_0p55v | +3.20% | 35 | 4 stages |
-| library | tt_0p45v | +3.99% | 35 | 4 stages |
-| library | tt_0p40v | +4.42% | 35 | 4 stages |
-| library | tt_0p35v | +4.41% | 35 | 4 stages |
-| library | tt_0p30v | +3.97% | 34 | 4 stages |
+| Build | Corner | Design | Chain R | Chain L | Chain SL | Three-function chain R | Verdict |
+|---|---|---|---|---|---|---|---|
+| CI sample | tt_0p70v | +8.19% | | | | | pass |
+| CI | tt_0p35v | +3.81% | | | | -6.71% | pass |
+| library | tt_0p70v | -0.29% | -7.36% | -6.22% | -4.87% | -6.44% | pass |
+| library | tt_0p55v | +4.03% | -7.89% | -7.83% | -7.23% | -7.05% | pass |
+| library | tt_0p45v | +4.61% | -8.52% | -9.11% | -9.48% | -7.93% | pass |
+| library | tt_0p40v | +5.35% | -8.38% | -9.62% | -10.78% | -8.06% | set aside |
+| library | tt_0p35v | +7.83% | -6.83% | -8.78% | -10.61% | -6.68% | set aside |
+| library | tt_0p30v | +12.05% | -3.97% | -7.09% | -9.62% | -4.17% | set aside |
 
-The CI rows come from the clean-clone CI run of 7794711 on two cores, where the bench took 48 s at 0.70 V and 54 s at 0.35 V. The library rows come from `make library` on a clean clone of 7794711 with the run cache of an earlier build, and `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are shorter than those of the CI sample. OpenSTA on the library as written, with the default groups in place, was up to 6.6% above the gated arrival (library at tt_0p30v).
+Each figure is the worst case of its group. The CI rows come from `make ci-paths` on the CI builds of this method, and the library rows from `make library`, whose `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are 4 or 5 stages long against 8 on the CI builds. The CI sample at 0.70 V has no chain, because it holds no R NAND2xp5 or XOR2xp5.
 
-## Pin capacitance
+The chains are fast at every corner and the design is slow at the lower ones, and both grow with falling supply. Three corners miss, so their Liberty files are set aside and listed in `signoff/pending`: the SL chain without wire at 0.40 and 0.35 V, and the design at 0.30 V, where the stages behind the majority net see slow, ramp-like edges that the 0.30 V driver waveform reads slow.
 
-The first runs of the bench on the CI sample at 0.70 V, before 26fb906, put OpenSTA 15 to 20% slow on 8-stage paths of INVx2_R, NAND2xp5_L and XOR2xp5_SL, although each stage alone, on a capacitor of its load and driven by the waveform, agreed with its table within 2%. A NAND2xp5_L stage driving the real B pin of the next NAND2xp5_L was 11% faster than the same stage driving a capacitor of that pin's Liberty capacitance. The receiver's Miller charge mostly flows after its input's 50% point, where the driver's delay ends, but the charge over the whole swing counted all of it. Pin capacitance is now the input charge up to the delay threshold (Nominal NLDM characterisation, section Capacitance, leakage and energy), and the bench passes as above. The design review of that change (design review table, Review of the pin capacitance to the delay threshold) found a two-stage model fast by up to 17% at fanout eight, which the whole paths of the fanout-nine design do not show.
+## Pin capacitance and transition
+
+A path depends on two figures that no single cell check judges: the capacitance that a stage's receivers present and the slew it passes on. The pin capacitance is the charge that the receiver draws up to the delay threshold from an edge of its flavour's fanout-of-four slew, so a capacitor of that value gives a driver the delay it has into real receivers. The net's edge follows that capacitor up to the threshold, and falls behind it once the receivers' Miller charge flows. A transition table read at that load is therefore fast for a net of real receivers, and a path of such nets compounds the error, because each stage is read at the slew that the one before passed on. Transitions measured from 20 to 80% of the swing leave out the end of the edge, where a real net departs from the capacitor most (Nominal NLDM characterisation, section Transition).
+
+The chain of `synth/chain.v` in SL was 10.6 to 15.2% fast at 0.30 to 0.45 V with 10-90% transitions and the capacitance taken from the flavour's smallest output slew, and 10.8 to 11.9% without wire at 0.55 and 0.70 V (the six SL cells built at every corner with the library settings of 99ebd79, timed by this bench). The method brings it to -4.9 to -10.8%. Nets of four or more receivers remain fast (design review table, Review of the transition thresholds and the pin capacitance point), and the design at 0.30 V moved from +3.97% to +12.05%.
 
 ## Limits
 
-- The mapped netlist has no wires, so every net's load is its pins' capacitance, and the design's inner nets carry 0.5 to 3 fF.
+- The mapped design has no wires, so every net's load is its pins' capacitance, and its inner nets carry 0.5 to 3 fF. The chains carry 0.3 fF of wire on every net, or none.
 - OpenSTA's JSON report gives four significant digits, 1 ps at the 0.35 V arrivals of about 1 ns.
 - The input edges of the path's inner stages are not the driver waveform, and NLDM holds one slew a pin. The stage comparison of the report shows what that leaves.
 - The input transitions follow the L chain's slew, while R stages at 0.30 V are four times slower.
