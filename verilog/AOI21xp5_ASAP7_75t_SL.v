@@ -5,8 +5,8 @@ module AOI21xp5_ASAP7_75t_SL (A1, A2, B, Y);
   output Y;
   assign Y = ~((A1 & A2) | B);
   specify
-    (A1 => Y) = (15.434, 14.533);
-    (A2 => Y) = (16.017, 12.476);
-    (B => Y) = (17.649, 13.794);
+    (A1 => Y) = (14.959, 13.93);
+    (A2 => Y) = (15.494, 12.116);
+    (B => Y) = (16.932, 13.193);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_L (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (19.382, 17.086);
+    (A => Y) = (18.561, 16.372);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_R (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (22.558, 20.163);
+    (A => Y) = (23.658, 21.212);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (22.228, 18.476);
-    (B => Y) = (24.199, 20.121);
-    (C => Y) = (22.06, 17.538);
+    (A => Y) = (21.474, 17.793);
+    (B => Y) = (23.457, 19.43);
+    (C => Y) = (21.48, 17.066);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (26.535, 22.216);
-    (B => Y) = (29.075, 24.24);
-    (C => Y) = (27.328, 22.152);
+    (A => Y) = (27.515, 23.192);
+    (B => Y) = (30.032, 25.213);
+    (C => Y) = (28.207, 22.955);
   endspecify
 endmodule

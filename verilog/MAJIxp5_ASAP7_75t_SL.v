@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (18.553, 15.328);
-    (B => Y) = (20.193, 16.776);
-    (C => Y) = (17.744, 14.004);
+    (A => Y) = (17.819, 14.732);
+    (B => Y) = (19.46, 16.173);
+    (C => Y) = (17.246, 13.657);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_SL (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (15.744, 11.654);
-    (B => Y) = (15.042, 13.445);
+    (A => Y) = (14.969, 11.349);
+    (B => Y) = (14.315, 12.907);
   endspecify
 endmodule

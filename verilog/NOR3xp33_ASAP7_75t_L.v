@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (25.953, 16.46);
-    (B => Y) = (25.93, 17.104);
-    (C => Y) = (25.534, 17.677);
+    (A => Y) = (25.22, 15.77);
+    (B => Y) = (25.364, 16.387);
+    (C => Y) = (25.126, 16.937);
   endspecify
 endmodule

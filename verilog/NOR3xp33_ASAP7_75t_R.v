@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (31.778, 19.419);
-    (B => Y) = (32.51, 20.11);
-    (C => Y) = (32.725, 20.744);
+    (A => Y) = (32.694, 20.442);
+    (B => Y) = (33.305, 21.158);
+    (C => Y) = (33.409, 21.808);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (21.527, 13.644);
-    (B => Y) = (21.067, 14.224);
-    (C => Y) = (20.344, 14.733);
+    (A => Y) = (20.79, 13.062);
+    (B => Y) = (20.532, 13.609);
+    (C => Y) = (20.009, 14.09);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (34.191, 28.178);
-    (B => Y) = (33.606, 28.154);
+    (A => Y) = (35.094, 28.939);
+    (B => Y) = (34.426, 29.031);
   endspecify
 endmodule

@@ -1,15 +1,15 @@
 # Library at every corner
 
-Made by `python3 -m glimmerdelay library --config config/library.toml` and one `signoff run` a corner, on 6 workers. Built at commit 7794711, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md. This file is written by `python3 -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' --before reports/library_0p70v_ramp.md --out reports/library_low.md`.
+Made by `python3 -m glimmerdelay library --config config/library.toml` and one `signoff run` a corner, on 8 workers. Built at commit 0b0e546, with uncommitted changes in reports/devices.md, reports/dma.md, reports/dma_study.md, tests/test_second.py. This file is written by `python3 -m glimmerdelay report --corners build/library --signoff 'build/signoff/library_{supply}/report.json' --before reports/library_0p70v_ramp.md --out reports/library_low.md`.
 
 | Corner | Verdict of signoff | Cells | Largest share of the bound (%) | Table runs needed | Simulated | Seconds of all steps |
 |---|---|---|---|---|---|---|
-| tt_0p70v | PASS | 18 | 28 | 19810 | 0 | 18 |
-| tt_0p55v | PASS | 18 | 44 | 23086 | 0 | 22 |
-| tt_0p45v | PASS | 18 | 30 | 24288 | 0 | 22 |
-| tt_0p40v | PASS | 18 | 37 | 24675 | 0 | 23 |
-| tt_0p35v | PASS | 18 | 52 | 24929 | 0 | 22 |
-| tt_0p30v | PASS | 18 | 39 | 36042 | 0 | 30 |
+| tt_0p70v | PASS | 18 | 48 | 19590 | 0 | 47 |
+| tt_0p55v | PASS | 18 | 51 | 20475 | 0 | 61 |
+| tt_0p45v | PASS | 18 | 44 | 22886 | 0 | 69 |
+| tt_0p40v | set aside by the timed-path bench (-10.78%, chain SL rise, no wire), not signed off | 18 | none | 24548 | 0 | 68 |
+| tt_0p35v | set aside by the timed-path bench (-10.61%, chain SL rise, no wire), not signed off | 18 | none | 25736 | 0 | 80 |
+| tt_0p30v | set aside by the timed-path bench (+12.05%, fall at 81.17 ps and 1.3 fF), not signed off | 18 | none | 27937 | 0 | 89 |
 
 Simulated counts the table runs that this build ran, and the seconds are this build's own. A run that was needed but not simulated was read from the run cache, filled by an earlier build.
 
@@ -17,31 +17,31 @@ The share of the bound is the table's distance from signoff's own ngspice runs o
 
 | Cell | tt_0p70v | tt_0p55v | tt_0p45v | tt_0p40v | tt_0p35v | tt_0p30v |
 |---|---|---|---|---|---|---|
-| INVx2_ASAP7_75t_R | 17 | 44 | 30 | 19 | 30 | 16 |
-| NAND2xp5_ASAP7_75t_R | 23 | 29 | 17 | 24 | 25 | 19 |
-| NOR3xp33_ASAP7_75t_R | 20 | 34 | 29 | 27 | 27 | 16 |
-| AOI21xp5_ASAP7_75t_R | 28 | 22 | 26 | 28 | 32 | 30 |
-| XOR2xp5_ASAP7_75t_R | 19 | 22 | 25 | 32 | 23 | 32 |
-| MAJIxp5_ASAP7_75t_R | 23 | 31 | 27 | 22 | 32 | 36 |
-| INVx2_ASAP7_75t_L | 22 | 32 | 13 | 18 | 19 | 22 |
-| NAND2xp5_ASAP7_75t_L | 19 | 26 | 24 | 22 | 21 | 23 |
-| NOR3xp33_ASAP7_75t_L | 17 | 24 | 29 | 25 | 32 | 39 |
-| AOI21xp5_ASAP7_75t_L | 15 | 28 | 30 | 34 | 26 | 37 |
-| XOR2xp5_ASAP7_75t_L | 19 | 18 | 21 | 37 | 52 | 21 |
-| MAJIxp5_ASAP7_75t_L | 15 | 22 | 22 | 21 | 32 | 32 |
-| INVx2_ASAP7_75t_SL | 8 | 21 | 19 | 18 | 13 | 7 |
-| NAND2xp5_ASAP7_75t_SL | 17 | 24 | 18 | 18 | 26 | 21 |
-| NOR3xp33_ASAP7_75t_SL | 15 | 25 | 25 | 22 | 24 | 20 |
-| AOI21xp5_ASAP7_75t_SL | 25 | 24 | 25 | 27 | 28 | 20 |
-| XOR2xp5_ASAP7_75t_SL | 13 | 18 | 25 | 19 | 26 | 32 |
-| MAJIxp5_ASAP7_75t_SL | 25 | 18 | 26 | 25 | 27 | 36 |
+| INVx2_ASAP7_75t_R | 9 | 25 | 25 | set aside | set aside | set aside |
+| NAND2xp5_ASAP7_75t_R | 32 | 22 | 17 | set aside | set aside | set aside |
+| NOR3xp33_ASAP7_75t_R | 18 | 30 | 32 | set aside | set aside | set aside |
+| AOI21xp5_ASAP7_75t_R | 33 | 21 | 28 | set aside | set aside | set aside |
+| XOR2xp5_ASAP7_75t_R | 25 | 26 | 44 | set aside | set aside | set aside |
+| MAJIxp5_ASAP7_75t_R | 26 | 51 | 27 | set aside | set aside | set aside |
+| INVx2_ASAP7_75t_L | 20 | 28 | 20 | set aside | set aside | set aside |
+| NAND2xp5_ASAP7_75t_L | 18 | 36 | 18 | set aside | set aside | set aside |
+| NOR3xp33_ASAP7_75t_L | 19 | 29 | 33 | set aside | set aside | set aside |
+| AOI21xp5_ASAP7_75t_L | 14 | 28 | 31 | set aside | set aside | set aside |
+| XOR2xp5_ASAP7_75t_L | 23 | 26 | 33 | set aside | set aside | set aside |
+| MAJIxp5_ASAP7_75t_L | 19 | 29 | 24 | set aside | set aside | set aside |
+| INVx2_ASAP7_75t_SL | 13 | 24 | 20 | set aside | set aside | set aside |
+| NAND2xp5_ASAP7_75t_SL | 26 | 21 | 24 | set aside | set aside | set aside |
+| NOR3xp33_ASAP7_75t_SL | 17 | 21 | 22 | set aside | set aside | set aside |
+| AOI21xp5_ASAP7_75t_SL | 31 | 26 | 31 | set aside | set aside | set aside |
+| XOR2xp5_ASAP7_75t_SL | 48 | 23 | 19 | set aside | set aside | set aside |
+| MAJIxp5_ASAP7_75t_SL | 20 | 26 | 25 | set aside | set aside | set aside |
 
 ## Kit median at 0.70 V
 
 | Input edge | Build | Kit median error (%) | Largest share of the bound (%) |
 |---|---|---|---|
 | straight ramp | 48fb1fd, from reports/library_0p70v_ramp.md | 2.155 | 37 |
-| driver waveform | 7794711 | 4.639 | 28 |
+| driver waveform | 0b0e546 | 9.858 | 48 |
 
 ## Driver waveforms
 
