@@ -43,7 +43,7 @@ def test_charge_over_swing_matches_small_signal_capacitance(kit, grids, corner, 
 
 
 # DELAY-MATCHED PIN CAPACITANCE
-MATCHED_DECK = """* glimmerdelay delay-matched load {label}
+MATCHED_DECK = """* glimmerdelay INVx2_R driving a load {label}
 .include {models}
 .include cells.sp
 .temp 25
@@ -57,6 +57,7 @@ xdriver {driver} INVx2_ASAP7_75t_R
 .control
 tran {step}p {t_stop}p 0 {step}p
 meas tran delay trig v(a) val={v_mid} {input_edge}=1 targ v(n) val={v_mid} {output_edge}=1
+{measures}
 .endc
 .end
 """
@@ -72,7 +73,7 @@ def matched_job(kit, corner, label, load, sides, rising_output, files):
         label=label, models=kit.models("TT"), vdd=VDD, sides=sides, load=load, v_mid=VDD / 2,
         driver=" ".join(nodes[port.lower()] for port in kit.ports(driver.name, driver.flavour)),
         pwl=nldm.pwl_text(waveform_module.pwl(points, VDD, 20.0, not rising_output)), step=0.02, t_stop=300,
-        input_edge="fall" if rising_output else "rise", output_edge="rise" if rising_output else "fall")
+        input_edge="fall" if rising_output else "rise", output_edge="rise" if rising_output else "fall", measures="")
     return Job(label, lambda scale: text, ["delay"], files, retry=False)
 
 
@@ -185,25 +186,6 @@ def test_supply_and_input_charge_follow_their_edges(kit, grids, corner, runner):
 
 
 # REAL RECEIVERS
-RECEIVERS_DECK = """* glimmerdelay driver into real receivers {label}
-.include {models}
-.include cells.sp
-.temp 25
-.options abstol=1e-10
-vdd vdd 0 {vdd}
-vss vss 0 0
-vhigh high 0 {vdd}
-vin a 0 pwl({pwl})
-xdriver {driver} INVx2_ASAP7_75t_R
-{receivers}
-.control
-tran {step}p {t_stop}p 0 {step}p
-meas tran delay trig v(a) val={v_mid} {input_edge}=1 targ v(n) val={v_mid} {output_edge}=1
-meas tran lower when v(n)={v_lower} {output_edge}=1
-meas tran upper when v(n)={v_upper} {output_edge}=1
-.endc
-.end
-"""
 # Receiving pins with their side inputs held so that each passes the edge on, four copies of each
 AT_0P70V = ("build/ci", "tt_0p70v", [("XOR2xp5", "SL", "A", {"B": 0}), ("NAND2xp5", "L", "B", {"A": 1})])
 AT_0P30V = ("build/ci_low", "tt_0p30v", [("INVx2", "R", "A", {})])
@@ -255,13 +237,15 @@ def into_receivers(kit, tmp_path, build, corner_name, receiving, rising_output):
     driver = kit.cell("INVx2", "R")
     nodes = {"vss": "vss", "vdd": "vdd", "a": "a", "y": "n"}
     span = max(max(row) for row in transitions) + max(max(row) for row in delays)
-    deck = RECEIVERS_DECK.format(
-        label=f"{corner_name}/{edge}", models=kit.models("TT"), vdd=corner.vdd, receivers=receivers,
-        v_mid=corner.vdd / 2, driver=" ".join(nodes[port.lower()] for port in kit.ports(driver.name, driver.flavour)),
+    measures = (f"meas tran lower when v(n)={levels[0] * corner.vdd:.6g} {edge}=1\n"
+                f"meas tran upper when v(n)={levels[1] * corner.vdd:.6g} {edge}=1")
+    deck = MATCHED_DECK.format(
+        label=f"{corner_name}/{edge}", models=kit.models("TT"), vdd=corner.vdd, sides=f"vhigh high 0 {corner.vdd}",
+        load=receivers, v_mid=corner.vdd / 2,
+        driver=" ".join(nodes[port.lower()] for port in kit.ports(driver.name, driver.flavour)),
         pwl=nldm.pwl_text(waveform_module.pwl(points, corner.vdd, 20.0, not rising_output)),
         step=nldm.fmt(span / 20000), t_stop=nldm.fmt(20.0 + 3 * slew + span),
-        input_edge="fall" if rising_output else "rise", output_edge=edge,
-        v_lower=levels[0] * corner.vdd, v_upper=levels[1] * corner.vdd)
+        input_edge="fall" if rising_output else "rise", output_edge=edge, measures=measures)
     cells = [driver] + [kit.cell(request_name, flavour) for request_name, flavour, _, _ in receiving]
     files = {"cells.sp": "\n".join(kit.netlist(cell) for cell in cells)}
     runner = spice.Runner(tmp_path, kit.osdi(), {"receivers": 1}, workers=1)

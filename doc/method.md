@@ -38,7 +38,7 @@ Transitions are measured between 20% and 80% of the swing (`[transition]` in `co
 
 ## Input edge
 
-A real stage's output passes 50% after about a third of its 10-90% time and has long tails, which a straight ramp lacks, so tables made with a ramp make chains slow in a timing tool. Every arc deck therefore drives its input with the corner's driver waveform, the input edge of the fifth stage of a chain of INVx2_L cells, each driving the next and three copies of itself. `glimmerdelay waveform` first runs each flavour's chain on a guessed stage delay of 500 ps to measure it, then runs it again with the window and step scaled from the measured delay (200 steps a stage delay, 40 stage delays an edge). The edge is read at 31 levels of its swing, from 0.2% to 99.8%, taking the running greatest share so that the Miller dip before the edge and the kick of the next stage are passed over. Times are counted in the edge's own 10-90% time from its 10% point, the rising and falling edges are averaged, and the first and last levels stand for 0 and 1. The largest share of swing between either edge and the average was 0.029 at 0.70 V and 0.034 to 0.041 at the lower corners. From 0.70 to 0.30 V the 50% point lies 0.393 to 0.356 of the 10-90% time after the 10% point, against 0.5 for a ramp, and the 1% point lies 0.187 to 0.224 before it, against 0.11 (the waveforms of fc32d73). A start ramp of half a stage delay and one of six stage delays give the same shape at 0.30 V to 0.04% (`tests/test_waveform.py`). The list is written into `config/waveforms.toml` and, as `[models] waveform`, into every signoff configuration of that one corner, so signoff drives each cell exactly as the tables were made. With the waveform, the median error of our 0.70 V tables against the kit's rose from 2.155% (a straight ramp, the build of 48fb1fd) to 4.639% (`make library` of fc32d73), still inside signoff's 25%. The shipped Liberty does not say with what input edge the kit's tables were made, so we read the rise as the difference between a ramp and a stage's own edge, not as an error of either build.
+A real stage's output passes 50% after about a third of its 10-90% time and has long tails, which a straight ramp lacks, so tables made with a ramp make chains slow in a timing tool. Every arc deck therefore drives its input with the corner's driver waveform, the input edge of the fifth stage of a chain of INVx2_L cells, each driving the next and three copies of itself. `glimmerdelay waveform` first runs each flavour's chain on a guessed stage delay of 500 ps to measure it, then runs it again with the window and step scaled from the measured delay (200 steps a stage delay, 40 stage delays an edge). The edge is read at 31 levels of its swing, from 0.2% to 99.8%, taking the running greatest share so that the Miller dip before the edge and the kick of the next stage are passed over. Times are counted in the edge's own 10-90% time from its 10% point, the rising and falling edges are averaged, and the first and last levels stand for 0 and 1. The largest share of swing between either edge and the average was 0.029 at 0.70 V and 0.034 to 0.041 at the lower corners. From 0.70 to 0.30 V the 50% point lies 0.393 to 0.356 of the 10-90% time after the 10% point, against 0.5 for a ramp, and the 1% point lies 0.187 to 0.224 before it, against 0.11 (the waveforms of fc32d73). A start ramp of half a stage delay and one of six stage delays give the same shape at 0.30 V to 0.04% (`tests/test_waveform.py`). The list is written into `config/waveforms.toml` and, as `[models] waveform`, into every signoff configuration of that one corner, so signoff drives each cell exactly as the tables were made. With the waveform, the median error of our 0.70 V tables against the kit's rose from 2.155% (a straight ramp, the build of 48fb1fd) to 4.639% (`make library` of fc32d73), and with transitions from 20 to 80% over the derate and the capacitance from the fanout-of-four edge to 9.858% (`make library` of 0b0e546), still inside signoff's 25%. The shipped Liberty does not say with what input edge the kit's tables were made, so we read the rise as the difference between a ramp and a stage's own edge, not as an error of either build.
 
 ## Run cache
 
