@@ -84,7 +84,7 @@ BSIM-CMG reports `ids` in the device's own orientation, so a device whose drain 
 
 ## Planted faults
 
-Nine deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `transition_levels.patch` measures every output transition from 10% to 90% while the header gives 20% and 80%, and the arcs check must fail. `chain_from_start.patch` measures a chain case in ngspice from its start port while OpenSTA's arrival is taken from the first stage's output, and the chain figure test of `tests/test_paths.py` must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `capacitance_share.patch` divides the pin's charge by the whole supply instead of the threshold voltage, which halves every pin capacitance, and the band test of `tests/test_build.py` must fail. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). `bulk_into_source.patch` stamps the own solver's bulk current into the source, and the terminal-current test of `tests/test_solver.py` must fail. The fault of the later parts waits in `signoff/pending` for the part it guards.
+Nine deliberate test bugs under `tests/faults/` are planted by `signoff run signoff/ci.toml` in a copy of the project. `swapped_output_edges.patch` assigns the output rise and fall of every run to the wrong edge, and the arcs check must fail. `transition_levels.patch` measures every output transition from 30% to 70% while the header gives 20% and 80%, and the arcs check must fail. Levels of 10% and 90% lengthen every measured transition, so the prepass of `make ci-library` moves its last index out once more and needs 42 runs, over its budget of 40, and the build stops before the arcs check can judge it. `chain_from_start.patch` measures a chain case in ngspice from its start port while OpenSTA's arrival is taken from the first stage's output, and the chain figure test of `tests/test_paths.py` must fail. `default_first_state.patch` writes the default timing group from the first side state, which signoff's arcs check accepts because it compares a default group with the range of the side states. Our own test of the written Liberty, which requires the slowest state at every point, must fail instead. `capacitance_share.patch` divides the pin's charge by the whole supply instead of the threshold voltage, which halves every pin capacitance, and the band test of `tests/test_build.py` must fail. `threshold_sign.patch` flips the sign of the threshold-shift source of the variation scheme (Device bench and variation scheme, section Variation scheme), and the threshold-shift tests of `tests/test_devices.py` must fail. `dma_m_n_swap.patch` exchanges m and n in the mean estimator of the matrix array, and the estimates of the 7x13 and 13x7 arrays against their known population must fail. `resistance_kilohm.patch` writes the series resistors in kilohm, and G_off of the uniform 7x13 array with 100 Ohm resistors must miss its hand value n / (m (1/g + R)). `bulk_into_source.patch` stamps the own solver's bulk current into the source, and the terminal-current test of `tests/test_solver.py` must fail. The fault of the later parts waits in `signoff/pending` for the part it guards.
 
 ## Run budgets
 
