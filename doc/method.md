@@ -88,4 +88,4 @@ Nine deliberate test bugs under `tests/faults/` are planted by `signoff run sign
 
 ## Run budgets
 
-`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,728 table runs and 10 leakage runs, and INVx2_R needs 5 pre-pass, 324 and 434 table and 2 leakage runs at 0.40 and 0.30 V. With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,204 table and 10 leakage runs. The solver's CI sample at 0.50 V needs 35 pre-pass and 2,278 table runs. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner for the design and 4 for each flavour of each chain whose cells the corner holds. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,590, 20,475, 22,886, 24,548, 25,736 and 27,937 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (the library build behind `reports/library_low.md`, 6,089 s on six workers from an empty cache, with a second build of the 0.30 V corner on two workers sharing its run cache).
+`config/budget.toml` holds the largest count of ngspice runs each step may need at one corner, in one section per budget that a build configuration names. Steps are named by corner (`tables/tt_0p30v`), and each corner's steps hold to the counts by themselves. The count is of decks the step needs, cached or not, so the gate does not depend on what an earlier build left. A step that needs more fails with its count. The CI sample at 0.70 V needs 35 pre-pass runs, 1,728 table runs and 10 leakage runs, and INVx2_R needs 5 pre-pass, 324 and 434 table and 2 leakage runs at 0.40 and 0.30 V. With NAND2xp5_R and XOR2xp5_R added at 0.35 V for the timed path, that corner needs 35 pre-pass, 2,204 table and 10 leakage runs. The solver's CI sample at 0.50 V needs 35 pre-pass and 2,278 table runs. These CI counts are those of the clean-clone `.ci/run` of 563a708. Pin capacitance takes one run a side state of every arc, 7 for the CI sample and 63 a corner for the library. The timed-path bench takes 8 runs a corner for the design and 4 for each flavour of each chain whose cells the corner holds. The full library needs 315 pre-pass and 102 leakage runs at every corner, and 19,590, 20,475, 22,886, 24,548, 25,736 and 27,937 table runs at 0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V (the library build behind `reports/library_low.md`, 6,089 s on six workers from an empty cache, with a second build of the 0.30 V corner on two workers sharing its run cache).

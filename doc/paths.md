@@ -80,7 +80,7 @@ The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's p
 | library | tt_0p35v | +7.83% | -6.83% | -8.78% | -10.61% | -6.68% | set aside |
 | library | tt_0p30v | +12.05% | -3.97% | -7.09% | -9.62% | -4.17% | set aside |
 
-Each figure is the worst case of its group. The CI rows come from `make ci-paths` on the CI builds of this method, and the library rows from `make library`, whose `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are 4 or 5 stages long against 8 on the CI builds. The CI sample at 0.70 V has no chain, because it holds no R NAND2xp5 or XOR2xp5.
+Each figure is the worst case of its group. The CI rows come from `make ci-paths` in the clean-clone `.ci/run` of 563a708 on two cores, and the library rows from `make library`, whose `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are 4 or 5 stages long against 8 on the CI builds. The CI sample at 0.70 V has no chain, because it holds no R NAND2xp5 or XOR2xp5.
 
 The chains are fast at every corner and the design is slow at the lower ones, and both grow with falling supply. Three corners miss, so their Liberty files are set aside and listed in `signoff/pending`: the SL chain without wire at 0.40 and 0.35 V, and the design at 0.30 V, where the stages behind the majority net see slow, ramp-like edges that the 0.30 V driver waveform reads slow.
 
