@@ -289,6 +289,27 @@ def pins_of(function):
     return ordered
 
 
+# The header values that a written Liberty must share with the kit's, so that a timing run reading both holds one
+# definition of a delay, a slew and each unit
+MATCHED_HEADER = HEADER_NUMBERS[:9] + HEADER_UNITS + ("capacitive_load_unit",)
+
+
+def header_differences(written, shipped):
+    """Keys of MATCHED_HEADER whose values differ between two parsed headers, as (key, written, shipped)."""
+    found = []
+    for key in MATCHED_HEADER:
+        if key not in written or key not in shipped:
+            raise KitError(f"a header to compare has no {key}")
+        mine, theirs = written[key], shipped[key]
+        if isinstance(mine, tuple):
+            same = mine[1] == theirs[1] and abs(mine[0] - theirs[0]) <= 1e-9 * abs(theirs[0])
+        else:
+            same = abs(mine - theirs) <= 1e-9 * max(abs(theirs), 1.0)
+        if not same:
+            found.append((key, mine, theirs))
+    return found
+
+
 def parse_header(text, path="liberty"):
     head = re.split(r"^\s*cell\s*\(", text, maxsplit=1, flags=re.M)[0]
     header = {}

@@ -6,6 +6,7 @@ import pytest
 
 import liberty_text
 from conftest import ROOT, bench_summary
+from glimmerdelay import kit as kit_module
 from glimmerdelay import nldm
 
 
@@ -43,6 +44,45 @@ def test_header_takes_the_kit_s_delay_thresholds_and_the_transition_shares(ci_bu
         assert re.search(rf"^\s*{key} : {100 * value:g};", text, re.M), key
     assert 'time_unit : "1ps";' in text and "capacitive_load_unit (1, ff);" in text
     assert "nom_voltage : 0.7;" in text and "nom_temperature : 25;" in text
+
+
+CI_BUILDS = (("build/ci", "make ci-library"), ("build/ci_low", "make ci-low"), ("build/ci_solver", "make ci-solver"))
+
+
+class HeaderOffKit(AssertionError):
+    pass
+
+
+def written_liberties():
+    """The committed Liberty samples and every corner's Liberty of the CI builds."""
+    paths = sorted((ROOT / "lib").glob("**/*.lib"))
+    for build, command in CI_BUILDS:
+        paths += [ROOT / corner["liberty"] for corner in bench_summary(build, command)["corners"].values()]
+    return paths
+
+
+def test_every_written_liberty_is_read():
+    paths = written_liberties()
+    assert len(paths) >= 1 + 1 + 3 + 1
+    for path in paths:
+        assert path.is_file(), path
+        kit_module.parse_header(path.read_text(), path)
+
+
+@pytest.mark.xfail(strict=True, raises=HeaderOffKit, reason="glimmer:liberty:header in signoff/pending: every "
+                   "written header gives slew thresholds of 20 and 80% and its corner's derate, where the kit's "
+                   "TT Liberty of every flavour gives 10 and 90% and a derate of 1")
+def test_written_header_is_the_kit_s(kit):
+    """Delay and slew thresholds, derate and units of every written Liberty are those of each flavour's shipped TT
+    Liberty, so a timing run that reads both holds one definition of a slew."""
+    off = []
+    for path in written_liberties():
+        written = kit_module.parse_header(path.read_text(), path)
+        for flavour in ("R", "L", "SL"):
+            off += [f"{path.relative_to(ROOT)} against {flavour}: {key} {mine} for {theirs}"
+                    for key, mine, theirs in kit_module.header_differences(written, kit.header(flavour))]
+    if off:
+        raise HeaderOffKit("\n".join(off))
 
 
 def test_derate_by_hand_from_the_waveform_file(ci_build, grids):

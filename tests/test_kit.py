@@ -185,3 +185,45 @@ def test_ports_follow_each_netlist(kit):
     cell = kit.cell("INVx2", "R")
     assert kit.ports(cell.name, "R") == ["VSS", "VDD", "A", "Y"]
     assert kit.netlist(cell, plain=True).splitlines()[0].split()[2:] == ["A", "VDD", "VSS", "Y"]
+
+
+# WRITTEN HEADER AGAINST THE KIT'S
+def kit_like_header():
+    return kit_module.parse_header((ROOT / "tests" / "cases" / "header_derate.lib").read_text()) | {
+        "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
+        "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
+        "slew_derate_from_library": 1.0}
+
+
+def test_equal_headers_differ_in_nothing():
+    assert kit_module.header_differences(kit_like_header(), kit_like_header()) == []
+
+
+@pytest.mark.parametrize("mine, theirs", [(0.6961, 1.0), (1.0, 0.6961)])
+def test_a_derate_off_the_kit_s_is_found_in_both_orders(mine, theirs):
+    written, shipped = kit_like_header(), kit_like_header()
+    written["slew_derate_from_library"], shipped["slew_derate_from_library"] = mine, theirs
+    assert kit_module.header_differences(written, shipped) == [("slew_derate_from_library", mine, theirs)]
+
+
+def test_a_derate_just_past_the_rounding_is_found():
+    written = kit_like_header()
+    written["slew_derate_from_library"] = 1.0 + 1e-8
+    assert [key for key, _, _ in kit_module.header_differences(written, kit_like_header())] == \
+        ["slew_derate_from_library"]
+
+
+def test_slew_thresholds_and_units_off_the_kit_s_are_found():
+    written = kit_like_header()
+    written["slew_upper_threshold_pct_fall"] = 80.0
+    written["time_unit"] = (1.0, "ns")
+    written["capacitive_load_unit"] = (10.0, "ff")
+    assert [key for key, _, _ in kit_module.header_differences(written, kit_like_header())] == \
+        ["slew_upper_threshold_pct_fall", "time_unit", "capacitive_load_unit"]
+
+
+def test_a_header_without_a_compared_key_is_refused():
+    written = kit_like_header()
+    del written["slew_derate_from_library"]
+    with pytest.raises(kit_module.KitError, match="slew_derate_from_library"):
+        kit_module.header_differences(written, kit_like_header())

@@ -30,6 +30,8 @@ Liberty's `slew_derate_from_library` scales a library transition to the time bet
 
 Transitions are measured between 20% and 80% of the swing (`[transition]` in `config/grids.toml`), and the derate of each corner is the share of its driver waveform's 10-90% time that lies between its own 20% and 80% points: 0.6961 at 0.70 V and 0.6359 at 0.30 V. A library transition is therefore the 10-90% time of an edge of the waveform's shape, and every deck's input edge is the same as with the kit's 10-90% thresholds and derate of 1. A net of real receivers follows a capacitor of their charge up to the delay threshold, and falls behind it once their Miller charge flows, which is mostly near the end of the edge, so measuring to 80% leaves out the part where a real net departs from the capacitor most. The lower threshold lies as far from the start, so that one derate serves a rise and a fall. A transition that ends at the delay threshold itself would follow a real net closely, but OpenSTA's effective-capacitance delay calculators fail on a library whose falling slew threshold equals the delay threshold once a net has parasitics, and edges of slow-input and wire-loaded nets are read far too slow (design review table, Review of the transition thresholds and the pin capacitance point). Nets of four or more receivers still reach 80% well after a capacitor of their written charge, so their transitions are read fast (`glimmer:receivers:fanout`).
 
+The kit's shipped TT Liberty of every flavour gives slew thresholds of 10 and 90% and a derate of 1, so the written header differs from it in those five values. `tests/test_build.py` compares the thresholds, the derate and the units of every written Liberty with the kit's, and that test is an expected failure under `glimmer:liberty:header` in `signoff/pending`.
+
 `tests/test_measure.py` checks both directions on an ideal delay line, with the written header of the corner's own waveform and with a header whose derate is 0.5 and whose slew thresholds are 20% and 80% (`tests/cases/header_derate.lib`). `tests/test_build.py` computes the derate of the 0.70 V CI sample again from the waveform file.
 
 ## Step and abstol of a corner
