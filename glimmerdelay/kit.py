@@ -291,7 +291,8 @@ def pins_of(function):
 
 # The header values that a written Liberty must share with the kit's, so that a timing run reading both holds one
 # definition of a delay, a slew and each unit
-MATCHED_HEADER = HEADER_NUMBERS[:9] + HEADER_UNITS + ("capacitive_load_unit",)
+MATCHED_HEADER = tuple(key for key in HEADER_NUMBERS if not key.startswith("nom_")) + HEADER_UNITS + (
+    "capacitive_load_unit",)
 
 
 def header_differences(written, shipped):
