@@ -13,7 +13,8 @@ vss vss 0 0
 vin n0 0 pwl(0 0 {t_rise}p 0 {t_rise_end}p {vdd} {t_fall}p {vdd} {t_fall_end}p 0)
 
 * STAGES
-* Each stage drives the next and three copies of itself, and the last drives four copies.
+* Each stage drives the next and three copies of itself, and the last drives four copies; or each stage drives a
+* capacitor, and an ideal copy of its output drives the next stage.
 {stages}
 
 .control

@@ -2,7 +2,9 @@
 .include {models}
 .include cells.sp
 .temp {temp}
-.options abstol={abstol}
+* The operating point goes straight to gmin stepping, because the first Newton solve failed on two mapped
+* sensor decks, and a nodeset of logic levels mended one of them and broke the other.
+.options abstol={abstol} noopiter
 
 * SUPPLY AND SIDE INPUTS
 vdd vdd 0 {vdd}

@@ -473,6 +473,7 @@ def corner_summary(results, slews, loads, coverage, path, spot):
             "loads": result.loads,
             "arcs": [{"pin": arc.pin, "sense": arc.sense, "states": [s.label() for s in arc.states]} for arc in result.arcs],
             "capacitance": result.capacitance,
+            "threshold_capacitance": result.threshold_capacitance,
             "swing_capacitance": result.swing_capacitance,
             "leakage": result.leakage,
             "misses": [miss["text"] for miss in result.misses],
@@ -502,8 +503,10 @@ def read_summary(build):
 def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder=None):
     """Driver waveform and stage delays of a corner, written into the corner's entry of the waveform file.
 
-    A coarse run of each flavour's chain on a guessed stage delay sizes a fine run on the measured one. The
-    waveform is the input edge of the fifth stage of the chain of the waveform's flavour.
+    A coarse run of each chain on a guessed stage delay sizes a fine run on the measured one. The stage delays and
+    the slew come from chains of fanout four, one a flavour. The waveform is the input edge of the fifth stage of a
+    chain of the waveform's flavour whose stages each drive a capacitor of shape_load_ff: the edge of a stage into a
+    capacitor, which is what a library transition measures.
     """
     config = Path(config)
     corners = settings.read(config / "corners.toml", "corners")
@@ -525,22 +528,23 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
     if path.exists():
         read_waveforms(path)
     build = ROOT / rule["build"]
-    runner = Runner(build, kit.osdi(), {f"{step}/{spot.name}": len(flavours) for step in ("coarse", "fine")},
+    # Each step runs every flavour's chain of fanout four and the loaded chain of the waveform's flavour
+    chains = [(flavour, None) for flavour in flavours] + [(rule["flavour"], float(rule["shape_load_ff"]))]
+    runner = Runner(build, kit.osdi(), {f"{step}/{spot.name}": len(chains) for step in ("coarse", "fine")},
                     workers=worker_count, source=f"{shown(config / 'grids.toml')}: waveform")
     started, state = time.time(), git_state()
 
     def jobs(stages, steps, start):
-        return [waveform_module.chain_job(kit, spot, flavour, stages[flavour], start * stages[flavour], steps,
-                                          rule["stages_per_edge"], rule["abstol"]) for flavour in flavours]
+        return [waveform_module.chain_job(kit, spot, flavour, stage, start * stage, steps, rule["stages_per_edge"],
+                                          rule["abstol"], load) for (flavour, load), stage in zip(chains, stages)]
 
-    guess = {flavour: rule["guess_stage_ps"] for flavour in flavours}
-    coarse = runner.run(f"coarse/{spot.name}", jobs(guess, rule["coarse_steps_per_stage"], rule["start_stages"]))
-    stages = {flavour: (values["stage_rise"] + values["stage_fall"]) / 2 * 1e12
-              for flavour, values in zip(flavours, coarse)}
+    coarse = runner.run(f"coarse/{spot.name}", jobs([rule["guess_stage_ps"]] * len(chains),
+                                                    rule["coarse_steps_per_stage"], rule["start_stages"]))
+    stages = [(values["stage_rise"] + values["stage_fall"]) / 2 * 1e12 for values in coarse]
     chosen = jobs(stages, rule["steps_per_stage"], rule["start_stages"])
     fine = runner.run(f"fine/{spot.name}", chosen)
-    edges = {}
-    for flavour, job, values in zip(flavours, chosen, fine):
+    edges = []
+    for job, values in zip(chosen, fine):
         times, volts = values["edge.txt"][:, 0], values["edge.txt"][:, 1]
         half = (times[-1] + times[0]) / 2
         try:
@@ -548,9 +552,9 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
             fall = waveform_module.edge_times(times[times >= half], volts[times >= half], spot.vdd, False)
         except waveform_module.WaveformError as error:
             raise waveform_module.WaveformError(f"{job.name}: {error}") from None
-        edges[flavour] = (rise, fall)
-    rise, fall = edges[rule["flavour"]]
-    points, departure = waveform_module.shape(rise, fall)
+        edges.append((rise, fall))
+    points, departure = waveform_module.shape(*edges[-1])
+    rise, fall = edges[flavours.index(rule["flavour"])]
     lower, upper = waveform_module.LEVELS.index(0.1), waveform_module.LEVELS.index(0.9)
     slew = ((rise[upper] - rise[lower]) + (fall[upper] - fall[lower])) / 2 * 1e12
     command = f"python3 -m glimmerdelay waveform --corner {corner_name}"
@@ -576,8 +580,9 @@ def build_waveform(corner_name, worker_count=None, config=CONFIG, signoff_folder
                "runs_needed": runner.needed,
                "runs_simulated": runner.simulated, "step_seconds": runner.seconds,
                "wall_seconds": round(time.time() - started, 1),
-               "edges": {flavour: {"rise": rise_times, "fall": fall_times}
-                         for flavour, (rise_times, fall_times) in edges.items()}}
+               "edges": {flavour if load is None else f"{flavour} into {load:g} fF": {"rise": rise_times,
+                                                                                        "fall": fall_times}
+                         for (flavour, load), (rise_times, fall_times) in zip(chains, edges)}}
     write_whole(build / f"{corner_name}.json", json.dumps(summary, indent=1))
     return entry
 
@@ -933,11 +938,13 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
     cells = summary["corners"][corner_name]["cells"]
     problems, ratios = [], []
     for cell, entry in cells.items():
-        if "swing_capacitance" not in entry:
-            raise ConfigError(f"{ROOT / build / 'summary.json'}: {cell} has no charge over the swing; build it again")
-        problems += nldm.capacitance_problems(cell, entry["capacitance"], entry["swing_capacitance"], corner_name)
-        ratios += [written / whole for pin in entry["capacitance"]
-                   for written, whole in zip(entry["capacitance"][pin], entry["swing_capacitance"][pin])]
+        for key in ("swing_capacitance", "threshold_capacitance"):
+            if key not in entry:
+                raise ConfigError(f"{ROOT / build / 'summary.json'}: {cell} has no {key}; build it again")
+        problems += nldm.capacitance_problems(cell, entry["threshold_capacitance"], entry["swing_capacitance"],
+                                              corner_name)
+        ratios += [first / whole for pin in entry["threshold_capacitance"]
+                   for first, whole in zip(entry["threshold_capacitance"][pin], entry["swing_capacitance"][pin])]
     entry = summary["corners"][corner_name]
     for key in ("capacitance_slews", "transition"):
         if key not in entry:
@@ -947,9 +954,10 @@ def write_report(build, signoff_report, out, config=CONFIG, speed=None, corner_n
     lines.append("")
     lines.append(f"Transitions are measured from {transition['slew_lower_threshold_pct_rise']:g} to "
                  f"{transition['slew_upper_threshold_pct_rise']:g}% of the swing with a derate of "
-                 f"{transition['slew_derate_from_library']:g}. Pin capacitance, the charge up to the input's delay "
-                 f"threshold from an edge of the flavour's fanout-of-four slew ({edges}), is {min(ratios):.3f} to "
-                 f"{max(ratios):.3f} of the charge over the swing, which signoff does not compare.")
+                 f"{transition['slew_derate_from_library']:g}. The charge up to the input's delay threshold from an "
+                 f"edge of the flavour's fanout-of-four slew ({edges}) is {min(ratios):.3f} to {max(ratios):.3f} of "
+                 f"the charge over the swing. The written pin capacitance is the mean of the two, which signoff "
+                 f"does not compare.")
     lines += [f"- outside {nldm.CAPACITANCE_BAND[0]:g} to {nldm.CAPACITANCE_BAND[1]:g}: {problem}" for problem in problems]
     write_whole(out, "\n".join(lines) + "\n")
     if problems:

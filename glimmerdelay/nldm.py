@@ -61,7 +61,8 @@ class CellResult:
     loads: list
     loads_start: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)          # (pin, state label) -> ArcTables
-    capacitance: dict = field(default_factory=dict)     # pin -> (rise, fall) in fF, to the delay threshold
+    capacitance: dict = field(default_factory=dict)     # pin -> (rise, fall) in fF, written (written_capacitance)
+    threshold_capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in fF, to the delay threshold
     swing_capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in fF, over the whole swing
     leakage: dict = field(default_factory=dict)         # when -> pW
     misses: list = field(default_factory=list)          # (pin, quantity, slew, load, error text)
@@ -472,8 +473,8 @@ class Characteriser:
         return self.corner.slew * self.corner.stages[flavour] / self.corner.stages[rule["flavour"]]
 
     def capacitance(self, results):
-        """Charge up to the input's delay threshold over the threshold voltage, averaged over side states. A driving
-        cell's delay sees this charge, not the Miller charge after it.
+        """Charge up to the input's delay threshold over the threshold voltage, averaged over side states, and the
+        written capacitance from it and the charge over the swing (written_capacitance).
 
         The input is driven at the fanout-of-four slew of the cell's flavour, the edge that a net of a few receivers
         of that flavour carries, and the output carries the first load. Neither moves when refinement adds index
@@ -495,7 +496,10 @@ class Characteriser:
                 states = found[(result.cell.name, arc.pin)]
                 rise = [threshold_capacitance_ff(value["charge_a"], self.corner.vdd, share) for value in states]
                 fall = [threshold_capacitance_ff(value["charge_b"], self.corner.vdd, share) for value in states]
-                result.capacitance[arc.pin] = (float(np.mean(rise)), float(np.mean(fall)))
+                result.threshold_capacitance[arc.pin] = (float(np.mean(rise)), float(np.mean(fall)))
+                result.capacitance[arc.pin] = written_capacitance(
+                    result.threshold_capacitance[arc.pin], result.swing_capacitance[arc.pin],
+                    f"{self.corner.name}/{result.cell.name}/{arc.pin}")
 
     def capacitance_job(self, cell, arc, state, slew, load):
         header = self.header(cell)
@@ -625,15 +629,33 @@ def threshold_capacitance_ff(charge, vdd, share):
     return abs(charge) / (share * vdd) * 1e15
 
 
-# Pin capacitance against the charge over the swing. Up to the delay threshold a gate draws at least its charge
-# without Miller, which is at least half the charge over the swing, since the Miller charge of the gate-drain
-# capacitance is at most that capacitance times the swing again. It draws no more than the whole charge, with a
-# margin for the gate capacitance that is larger near the threshold than over the swing.
+def written_capacitance(threshold, swing, where):
+    """Written (rise, fall) capacitance: the mean of the charge up to the delay threshold and over the swing.
+
+    A net of real receivers takes their charge up to the delay threshold by the time its driver's delay ends, and
+    their Miller charge after it, mostly near the end of the edge. NLDM reads one capacitance for both the delay
+    and the transition that the net passes on: the first charge alone gives the delay and a transition that is
+    fast, the second alone a slow delay and nearly the transition. The mean sets their errors against each other.
+    """
+    written = []
+    for edge, first, whole in zip(("rise", "fall"), threshold, swing):
+        if not (math.isfinite(first) and math.isfinite(whole) and first > 0 and whole > 0):
+            raise CharacterisationError(f"{where}: {edge} capacitance {first} to the delay threshold against a "
+                                        f"charge over the swing of {whole}")
+        written.append((first + whole) / 2)
+    return tuple(written)
+
+
+# Charge up to the delay threshold against the charge over the swing. Up to the delay threshold a gate draws at least
+# its charge without Miller, which is at least half the charge over the swing, since the Miller charge of the
+# gate-drain capacitance is at most that capacitance times the swing again. It draws no more than the whole charge,
+# with a margin for the gate capacitance that is larger near the threshold than over the swing.
 CAPACITANCE_BAND = (0.5, 1.05)
 
 
 def capacitance_problems(cell, capacitance, swing, corner):
-    """Pins whose written rise or fall capacitance lies outside CAPACITANCE_BAND of the charge over the swing."""
+    """Pins whose rise or fall charge up to the delay threshold lies outside CAPACITANCE_BAND of the charge over the
+    swing."""
     problems = []
     if set(capacitance) != set(swing):
         raise CharacterisationError(f"{corner}/{cell}: pins {sorted(capacitance)} have a capacitance, but pins "

@@ -193,12 +193,27 @@ def index_values(text, source="Liberty"):
     return sorted(found["1"]), sorted(found["2"])
 
 
-def between(value, index, what, corner):
-    """Geometric midpoint of the two index points around a value, the place farthest from both in a table read."""
+def between(value, index, what, corner, share=0.0):
+    """Geometric midpoint of two neighbouring index points, the place farthest from both in a table read: of the pair
+    around the value, or of the pair nearest it whose midpoint lies more than share from both.
+
+    The index is every table's points together, so two cells can put points a few percent apart.
+    """
     if not index[0] <= value < index[-1]:
         raise ConfigError(f"{corner}: {what} {value:.4g} lies outside the index of {index[0]:g} to {index[-1]:g}")
-    lower = max(point for point in index if point <= value)
-    upper = min(point for point in index if point > value)
+    clear = [(lower, upper) for lower, upper in zip(index, index[1:])
+             if math.sqrt(lower * upper) - lower > share * lower and upper - math.sqrt(lower * upper) > share * upper]
+    if not clear:
+        raise ConfigError(f"{corner}: no two neighbouring index points lie far enough apart for a {what} "
+                          f"{100 * share:g}% clear of both")
+
+    def distance(pair):
+        lower, upper = pair
+        if lower <= value < upper:
+            return 0, 0.0
+        return 1, min(abs(math.log(value / lower)), abs(math.log(value / upper)))
+
+    lower, upper = min(clear, key=distance)
     return math.sqrt(lower * upper)
 
 
@@ -401,7 +416,7 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder, ra
 
     share = liberty_share(text, shown(liberty_path))
     slews, loads = index_values(text, shown(liberty_path))
-    transitions = [between(factor * driver_slew, slews, "input transition", spot.name)
+    transitions = [between(factor * driver_slew, slews, "input transition", spot.name, bench_settings["off_index"])
                    for factor in bench_settings["transitions"]]
     off_index(transitions, slews, bench_settings["off_index"], "input transition", spot.name)
     off_index(bench_settings["loads_ff"], loads, bench_settings["off_index"], "output load", spot.name)

@@ -143,6 +143,7 @@ SCHEMAS = {
             "kit": TEXT,
             "flavour": TEXT,
             "flavours": NAMES,
+            "shape_load_ff": POSITIVE,
             "build": TEXT,
             "guess_stage_ps": POSITIVE,
             "coarse_steps_per_stage": POSITIVE,

@@ -23,23 +23,38 @@ class WaveformError(Exception):
 
 
 # CHAIN DECK
-def stage_lines(cell, ports):
-    """Instance lines of the chain, with ports connected by name from the subcircuit's port list."""
+def stage_lines(cell, ports, load_ff=None):
+    """Instance lines of the chain, with ports connected by name from the subcircuit's port list.
+
+    Without load_ff each stage drives the next and three copies of itself, and the last drives four copies. With
+    load_ff each stage drives a capacitor of that many fF alone, and an ideal copy of its output drives the next
+    stage, so every edge is that of a stage into a capacitor.
+    """
     lines = []
     for stage in range(1, STAGES + 1):
-        copies = COPIES if stage < STAGES else COPIES + 1
-        names = [(f"xs{stage}", f"n{stage}")] + [(f"xl{stage}_{copy}", f"m{stage}_{copy}") for copy in range(copies)]
-        for name, output in names:
-            nodes = {"vss": "vss", "vdd": "vdd", "a": f"n{stage - 1}", "y": output}
+        if load_ff is None:
+            copies = COPIES if stage < STAGES else COPIES + 1
+            names = [(f"xs{stage}", f"n{stage - 1}", f"n{stage}")] + [
+                (f"xl{stage}_{copy}", f"n{stage - 1}", f"m{stage}_{copy}") for copy in range(copies)]
+        else:
+            lines.append(f"e{stage - 1} p{stage - 1} 0 n{stage - 1} 0 1")
+            names = [(f"xs{stage}", f"p{stage - 1}", f"n{stage}")]
+        for name, source, output in names:
+            nodes = {"vss": "vss", "vdd": "vdd", "a": source, "y": output}
             missing = [port for port in ports if port.lower() not in nodes]
             if missing:
                 raise WaveformError(f"{cell}: port {missing[0]} is not one of an inverter's VSS, VDD, A and Y")
             lines.append(f"{name} {' '.join(nodes[port.lower()] for port in ports)} {cell}")
+        if load_ff is not None:
+            lines.append(f"c{stage} n{stage} 0 {load_ff:g}f")
     return "\n".join(lines)
 
 
-def chain_job(kit, corner, flavour, stage_ps, start_ps, steps_per_stage, stages_per_edge, abstol):
-    """One run of the chain, rising and then falling, with a window and step scaled from an estimate of a stage."""
+def chain_job(kit, corner, flavour, stage_ps, start_ps, steps_per_stage, stages_per_edge, abstol, load_ff=None):
+    """One run of the chain, rising and then falling, with a window and step scaled from an estimate of a stage.
+
+    With load_ff the stages drive capacitors of that load and not each other (stage_lines).
+    """
     cell = kit.cell("INVx2", flavour)
     ports = kit.ports(cell.name, flavour)
     step = stage_ps / steps_per_stage
@@ -47,7 +62,7 @@ def chain_job(kit, corner, flavour, stage_ps, start_ps, steps_per_stage, stages_
     edge = stages_per_edge * stage_ps + start_ps
     t_rise = settle
     t_fall = t_rise + edge
-    label = f"{corner.name}/{cell.name}/{start_ps:g}ps"
+    label = f"{corner.name}/{cell.name}/{start_ps:g}ps" + ("" if load_ff is None else f"/{load_ff:g}fF")
 
     def make(scale):
         length = edge * scale
@@ -56,7 +71,7 @@ def chain_job(kit, corner, flavour, stage_ps, start_ps, steps_per_stage, stages_
             t_rise=fmt(t_rise), t_rise_end=fmt(t_rise + start_ps), t_fall=fmt(t_rise + length),
             t_fall_end=fmt(t_rise + length + start_ps), t_stop=fmt(t_rise + 2 * length),
             t_check=fmt(t_rise + 2 * length - 2 * step), step=fmt(step),
-            stages=stage_lines(cell.name, ports), probe=PROBE, next=PROBE + 1, v_mid=fmt(corner.vdd / 2),
+            stages=stage_lines(cell.name, ports, load_ff), probe=PROBE, next=PROBE + 1, v_mid=fmt(corner.vdd / 2),
         )
 
     def check(values):

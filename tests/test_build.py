@@ -49,10 +49,6 @@ def test_header_takes_the_kit_s_delay_thresholds_and_the_transition_shares(ci_bu
 CI_BUILDS = (("build/ci", "make ci-library"), ("build/ci_low", "make ci-low"), ("build/ci_solver", "make ci-solver"))
 
 
-class HeaderOffKit(AssertionError):
-    pass
-
-
 def written_liberties():
     """The committed Liberty samples and every corner's Liberty of the CI builds."""
     paths = sorted((ROOT / "lib").glob("**/*.lib"))
@@ -69,9 +65,6 @@ def test_every_written_liberty_is_read():
         kit_module.parse_header(path.read_text(), path)
 
 
-@pytest.mark.xfail(strict=True, raises=HeaderOffKit, reason="glimmer:liberty:header in signoff/pending: every "
-                   "written header gives slew thresholds of 20 and 80% and its corner's derate, where the kit's "
-                   "TT Liberty of every flavour gives 10 and 90% and a derate of 1")
 def test_written_header_is_the_kit_s(kit):
     """Delay and slew thresholds, derate and units of every written Liberty are those of each flavour's shipped TT
     Liberty, so a timing run that reads both holds one definition of a slew."""
@@ -81,13 +74,12 @@ def test_written_header_is_the_kit_s(kit):
         for flavour in ("R", "L", "SL"):
             off += [f"{path.relative_to(ROOT)} against {flavour}: {key} {mine} for {theirs}"
                     for key, mine, theirs in kit_module.header_differences(written, kit.header(flavour))]
-    if off:
-        raise HeaderOffKit("\n".join(off))
+    assert not off, "\n".join(off)
 
 
 def test_derate_by_hand_from_the_waveform_file(ci_build, grids):
     """The derate is the share of the 0.70 V waveform's 10-90% time between the transition's shares, read here by
-    straight-line interpolation of the file's points."""
+    straight-line interpolation of the file's points: 1 at shares of 10 and 90%."""
     points = tomllib.loads((ROOT / "config" / "waveforms.toml").read_text())["tt_0p70v"]["points"]
     times, shares = [point[0] for point in points], [point[1] for point in points]
     lower, upper = grids["transition"]["share"]
@@ -95,7 +87,7 @@ def test_derate_by_hand_from_the_waveform_file(ci_build, grids):
         (np.interp(0.9, shares, times) - np.interp(0.1, shares, times))
     written = float(re.search(r"^\s*slew_derate_from_library : (\S+);", built_liberty(ci_build), re.M).group(1))
     assert written == pytest.approx(hand, abs=1e-5)
-    assert 0.5 < written < 0.75
+    assert written == 1.0
 
 
 def test_max_capacitance_is_the_last_load(ci_build):
@@ -138,10 +130,16 @@ def test_default_group_is_the_slowest_state_at_every_point(ci_build):
 
 @pytest.mark.parametrize("build", ["build/ci", "build/ci_low", "build/ci_solver"])
 def test_capacitance_band_of_every_pin_of_the_ci_builds(build):
-    """Each written capacitance lies between half and all of the charge over the swing (nldm.CAPACITANCE_BAND)."""
+    """Each charge up to the delay threshold lies between half and all of the charge over the swing
+    (nldm.CAPACITANCE_BAND), and the written capacitance is the mean of the two."""
     summary = bench_summary(build, "make test")
     problems = []
     for corner, figures in summary["corners"].items():
         for cell, entry in figures["cells"].items():
-            problems += nldm.capacitance_problems(cell, entry["capacitance"], entry["swing_capacitance"], corner)
+            problems += nldm.capacitance_problems(cell, entry["threshold_capacitance"], entry["swing_capacitance"],
+                                                  corner)
+            for pin, written in entry["capacitance"].items():
+                for edge in range(2):
+                    mean = (entry["threshold_capacitance"][pin][edge] + entry["swing_capacitance"][pin][edge]) / 2
+                    assert written[edge] == pytest.approx(mean, rel=1e-12), f"{corner}/{cell}/{pin}"
     assert not problems, problems[0]

@@ -92,13 +92,14 @@ def test_derated_slews_by_hand(kit, corner, grids, runner):
 
 
 def test_written_derate_of_a_waveform_by_hand(kit, grids, runner):
-    """With the 0.30 V waveform, a 20 ps index is an edge whose 20-80% time is 20 ps times 0.6359, the waveform's
-    share of its 10-90% time between 20% and 80%. The delay line copies it, and 20 ps is written back."""
+    """With the 0.30 V waveform and transitions from 20 to 80%, a 20 ps index is an edge whose 20-80% time is 20 ps
+    times 0.6923, the waveform's share of its 10-90% time between 20% and 80%. The delay line copies it, and 20 ps
+    is written back."""
     waveform = tomllib.loads((ROOT / "config" / "waveforms.toml").read_text())["tt_0p30v"]["points"]
     shaped = nldm.Corner("tt_0p70v", "TT", VDD, 25.0, {"*": (60.0, 40.0)}, waveform)
-    figures, value = run(kit, shaped, grids, runner, [(0, 0.0), (1, 0.0)])
-    assert value["slew_a"] == pytest.approx(SLEW * 0.6359e-12, rel=2e-3)
-    assert value["slew_b"] == pytest.approx(SLEW * 0.6359e-12, rel=2e-3)
+    figures, value = run(kit, shaped, {**grids, "transition": {"share": [0.2, 0.8]}}, runner, [(0, 0.0), (1, 0.0)])
+    assert value["slew_a"] == pytest.approx(SLEW * 0.6923e-12, rel=2e-3)
+    assert value["slew_b"] == pytest.approx(SLEW * 0.6923e-12, rel=2e-3)
     for name in ("rise_transition", "fall_transition"):
         assert figures[name] == pytest.approx(SLEW, abs=0.04), name
 

@@ -181,6 +181,22 @@ def test_supply_energy_by_hand():
     assert nldm.supply_energy_fj(value, "b", 0.7) == pytest.approx((1e-15 - leakage_b) * 0.7e15)
 
 
+@pytest.mark.parametrize("threshold, swing", [((0.6, 0.5), (1.0, 0.9)), ((1.0, 0.9), (0.6, 0.5))])
+def test_written_capacitance_is_the_mean_by_hand(threshold, swing):
+    assert nldm.written_capacitance(threshold, swing, "case") == pytest.approx((0.8, 0.7))
+
+
+@pytest.mark.parametrize("threshold, swing, edge", [
+    ((float("nan"), 0.5), (1.0, 0.9), "rise"),
+    ((0.6, 0.5), (1.0, float("inf")), "fall"),
+    ((0.0, 0.5), (1.0, 0.9), "rise"),
+    ((0.6, 0.5), (1.0, -0.9), "fall"),
+])
+def test_written_capacitance_refuses_garbled_charges(threshold, swing, edge):
+    with pytest.raises(nldm.CharacterisationError, match=f"case: {edge} capacitance"):
+        nldm.written_capacitance(threshold, swing, "case")
+
+
 def test_capacitance_and_leakage_units():
     assert nldm.input_capacitance_ff(-0.7e-15, 0.7) == pytest.approx(1.0)
     assert nldm.leakage_pw(-1e-10, 0.7) == pytest.approx(70.0)

@@ -9,7 +9,7 @@ from conftest import ROOT, bench_summary
 from glimmerdelay import flow, libread, logic, nldm, paths, settings
 from glimmerdelay.paths import PathError, Timed
 from glimmerdelay.settings import ConfigError
-from glimmerdelay.spice import MeasureMissing
+from glimmerdelay.spice import Job, MeasureMissing, Runner
 
 CASES = ROOT / "tests" / "cases" / "paths"
 NETLIST = ROOT / "tests" / "cases" / "logic" / "sensor_logic.v"    # the netlist Yosys maps in make ci-paths
@@ -337,6 +337,8 @@ def test_path_job_deck(kit, path_corner, path_share, sensor, start_edge):
             f"{edges[-1]}=1") in lines
     assert job.expected == ["path_delay", "level_end", "start"] + [f"cross_{number}" for number in range(9)]
 
+    assert ".options abstol=1e-10 noopiter" in lines
+
     # The ramp is 42 ps from 10% to 90%, so 52.5 ps from rail to rail
     source, = [line for line in lines if line.startswith("vin ")]
     assert source.startswith("vin w_vote_1_ 0 pwl(")
@@ -409,6 +411,31 @@ def test_between_takes_the_geometric_midpoint_of_the_points_around():
     assert paths.between(5.0, index, "input transition", "tt_0p70v") == pytest.approx(8.0)
     assert paths.between(3.9, index, "input transition", "tt_0p70v") == pytest.approx(2.0)
     assert paths.between(4.0, index, "input transition", "tt_0p70v") == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("value, midpoint", [
+    (15.4, math.sqrt(10.0 * 15.3)),     # the pair around is 15.3 to 15.6, nearer its lower point
+    (15.59, math.sqrt(15.6 * 20.0)),    # nearer its upper point
+    (22.0, math.sqrt(20.0 * 40.0)),     # the last interval
+])
+def test_between_passes_over_a_pair_too_close_for_a_clear_midpoint(value, midpoint):
+    index = [10.0, 15.3, 15.6, 20.0, 40.0]
+    found = paths.between(value, index, "input transition", "tt_0p70v", 0.02)
+    assert found == pytest.approx(midpoint)
+    paths.off_index([found], index, 0.02, "input transition", "tt_0p70v")
+
+
+def test_between_takes_a_pair_just_wide_enough():
+    # The midpoint of 1 and 1.0405 lies 2.0% above 1 and 1.97% below 1.0405, so only the second pair is too close
+    assert paths.between(1.02, [1.0, 1.0405, 2.0], "input transition", "tt_0p70v", 0.02) == pytest.approx(
+        math.sqrt(1.0405 * 2.0))
+    assert paths.between(1.02, [1.0, 1.0420, 2.0], "input transition", "tt_0p70v", 0.02) == pytest.approx(
+        math.sqrt(1.0420))
+
+
+def test_between_refuses_an_index_of_close_points_only():
+    with pytest.raises(ConfigError, match="no two neighbouring index points lie far enough apart"):
+        paths.between(1.01, [1.0, 1.02, 1.04], "input transition", "tt_0p70v", 0.02)
 
 
 @pytest.mark.parametrize("value", [0.99, 16.0, 16.01])
@@ -583,3 +610,27 @@ def test_corner_in_place_is_not_set_aside(aside_build):
     (aside_build / "lib" / "glimmerdelay_tt_0p70v.lib").write_text("library (glimmerdelay_tt_0p70v) {\n}\n")
     entry = json.loads((aside_build / "summary.json").read_text())["corners"]["tt_0p70v"]
     assert flow.set_aside(aside_build.relative_to(ROOT), "tt_0p70v", entry) is None
+
+
+# OPERATING POINT
+@pytest.mark.parametrize("corner, delay_ps", [("tt_0p40v", 498.365), ("tt_0p70v", 102.372)])
+def test_decks_whose_first_newton_solve_failed_find_their_operating_point(kit, tmp_path, corner, delay_ps):
+    """Two sensor decks of the bench, run with the options of decks/path.sp: at 0.40 V as the bench wrote it before
+    its options took noopiter, and at 0.70 V with a nodeset of every net's logic level. Without noopiter ngspice
+    stops at the operating point of both."""
+    folder = ROOT / "tests" / "cases" / "path_operating_point" / corner
+    template = (ROOT / "decks" / "path.sp").read_text()
+    options, = [line for line in template.splitlines() if line.startswith(".options")]
+    lines = []
+    for line in (folder / "deck.sp").read_text().splitlines():
+        if line.startswith(".include") and line != ".include cells.sp":
+            line = f".include {kit.models('TT')}"
+        elif line.startswith(".options"):
+            line = options.format(abstol="1e-10")
+        lines.append(line)
+    assert sum(line.startswith(".options") for line in lines) == 1
+    text = "\n".join(lines) + "\n"
+    runner = Runner(tmp_path, kit.osdi(), {"operating_point": 1}, workers=1)
+    value, = runner.run("operating_point", [Job(corner, lambda scale: text, ["path_delay"],
+                                                {"cells.sp": (folder / "cells.sp").read_text()}, retry=False)])
+    assert value["path_delay"] * 1e12 == pytest.approx(delay_ps, rel=1e-4)

@@ -33,6 +33,25 @@ def test_garbled_or_non_monotone_list_is_an_error(points, says):
         waveform.check_points(points, "case")
 
 
+# CHAIN DECK
+def test_loaded_chain_stages_drive_a_capacitor_and_a_copy_drives_the_next():
+    lines = waveform.stage_lines("INVx2_ASAP7_75t_L", ["VSS", "VDD", "A", "Y"], 3.0).splitlines()
+    assert len(lines) == 3 * waveform.STAGES
+    for stage in range(1, waveform.STAGES + 1):
+        copy, instance, capacitor = lines[3 * (stage - 1):3 * stage]
+        assert copy == f"e{stage - 1} p{stage - 1} 0 n{stage - 1} 0 1"
+        assert instance == f"xs{stage} vss vdd p{stage - 1} n{stage} INVx2_ASAP7_75t_L"
+        assert capacitor == f"c{stage} n{stage} 0 3f"
+
+
+def test_chain_of_fanout_four_has_three_copies_a_stage_and_four_at_the_end():
+    lines = waveform.stage_lines("INVx2_ASAP7_75t_L", ["VSS", "VDD", "A", "Y"]).splitlines()
+    assert len(lines) == (1 + waveform.COPIES) * waveform.STAGES + 1
+    assert not any(line.startswith(("e", "c")) for line in lines)
+    last = [line for line in lines if line.split()[3] == f"n{waveform.STAGES - 1}"]
+    assert len(last) == 1 + waveform.COPIES + 1
+
+
 def test_good_list_passes():
     assert waveform.check_points(SHAPE, "case") == SHAPE
 
