@@ -768,7 +768,7 @@ The first timed-path runs found OpenSTA 15 to 20% slow at 0.70 V because the pin
      - The point of the measurement, the second index slew, is a grid position that differs a flavour (6.40, 8.44 and 8.71 ps at 0.70 V) and moves when refinement adds a point. The threshold capacitance of NAND2xp5_L A rises from 0.345 to 0.475 fF between 3.3 and 305 ps.
      - medium
      - The input is driven at the smallest output slew of the cell's flavour, the edge of a lightly loaded net, which refinement does not move. The choice was made with the bench's figures in view: on the CI builds with the fanout-nine design, the corner's driver slew as the point gave +9.8% at 0.70 V, the second index slew +5.5% and the smallest output slew +3.5%, and -1.2%, -1.6% and -2.3% at 0.35 V.
-     - ``tests/test_second.py``: ``test_written_capacitance_matches_the_delay_of_a_real_receiver``; ``make ci-paths``
+     - ``tests/test_second.py``: ``test_threshold_capacitance_matches_the_delay_of_a_real_receiver``; ``make ci-paths``
    * - C4
      - The mean of the threshold capacitance and the charge over the swing kept the two-stage model within -3.9 to +3.0% at 0.70 V and -2.8 to +2.9% at 0.30 V over fanout 1 to 8.
      - medium
@@ -839,5 +839,67 @@ The chain of the timed-path bench, thirteen SL stages with one extra NAND2xp5 B 
      - low
      - Listed.
      - ``glimmer:liberty:load_floor``, ``glimmer:edges:input_limit``
+   * - X8
+     - Later runs: the 20-80% header left the kit's and put the design at 0.30 V 12.05% slow. Transitions went back to 10-90% with a derate of 1, a capacitor-loaded driver waveform and the mean of both charges.
+     - high
+     - Replaced (Review of the loaded waveform and the mean capacitance).
+     - ``tests/test_build.py::test_written_header_is_the_kit_s``; ``reports/paths.md``
 
 Checked and found sound by the reviewer: OpenSTA with SPEF nets of 0.1 to 10 kOhm and 1 fF on the 20/80 header read -0.8 to -2.3% against ngspice with the default calculator, and all six calculators gave 421 to 429 ps against 426.6 ps at 1 kOhm; the change's own chain reproduced at -8.6 and -7.7% with the extra outputs open; slow starts of 400 and 1500 ps on that chain read -0.8 to -4.1%; light nets read +2.9 to +3.2% at 0.70 V, -2.4 to -2.8% at 0.35 V and -1.4 to -3.8% at 0.30 V; NAND2xp5 B draws 0.307 to 0.323 fF in place against 0.304 and 0.319 fF written, and the largest overestimate, INVx2_R at 0.70 V with one receiver (+3.5%), moves the driver's delay by 0.7%; the median error against the kit's 0.70 V tables is 6.1% over delays and slews (7.4% delays, 4.8% slews); the derates 0.6961 and 0.6359 follow from the waveform points. Not run by the reviewer: the sensor design, the corners from 0.40 to 0.55 V, real R and L libraries at 0.30 V, LVF and signoff.
+
+Review of the loaded waveform and the mean capacitance
+------------------------------------------------------
+
+The change measures transitions from 10% to 90% with a derate of 1, as the kit's header gives them, drives every arc deck with the edge of an INVx2_L stage into a 3 fF capacitor, and writes each pin's capacitance as the mean of its charge up to the delay threshold and its charge over the swing. A reviewer with no part in it got the plan and the change, and timed chains of real cells in OpenSTA 3.1 against ngspice on the change's 18-cell libraries at 0.30, 0.35 and 0.40 V: chains of INVx2, NAND2xp5, NOR3xp33 and AOI21xp5 with three or eight extra receivers a net, alternating flavours, 5 and 20 fF of wire, slow starts near the top of the index, and one light receiver a net, 65 runs in all. The reviewer also retimed the bench's own sensor and chain cases with only the pin capacitance rewritten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W1
+     - Nets of four or nine real receivers are still fast. Same-flavour chains are 9.2 to 13.4% fast at 0.30 to 0.40 V (SL with nine receivers at 0.30 V -13.4 and -12.5%, R with four -10.7 and -9.9%), and 17 of 20 such runs are past 10%. A chain with one light receiver on some nets is -9.1 to -11.0%.
+     - high
+     - Not mended, and listed. The bench's gated cases are light nets, and the weight study of W4 shows that no single capacitance serves both.
+     - ``glimmer:receivers:fanout``
+   * - W2
+     - Chains of alternating flavours are fast: SL driving R -16.6 and -15.8% at 0.30 V and -14.5 and -13.4% at 0.40 V, R driving SL -11.6 and -12.0% at 0.30 V. An SL stage after an R stage is 42.6 to 50.0% fast in delay at 0.30 V.
+     - high
+     - Not mended here. It is the case of the repair of mixed-flavour paths, which follows this one.
+     - ``glimmer:receivers:flavour_mix``
+   * - W3
+     - 120 of 439 stages on real nets lie within 5% or 2 ps. The first stage, fed by the waveform itself, is 7.3 to 10.9% slow in delay and 14.1 to 24.7% fast in slew on nets of four and nine receivers.
+     - high
+     - Listed. The written capacitance trades a stage's delay against the slew it passes on, so paths pass where the two errors cancel.
+     - ``glimmer:receivers:delay``, ``glimmer:receivers:fanout``
+   * - W4
+     - On the same tables, the 65 runs are -29.0 to -10.5% with the charge up to the threshold alone, -16.6 to -0.3% with the mean, -10.4 to +4.9% three quarters of the way to the charge over the swing, and -4.3 to +9.8% with the charge over the swing. The last puts the sensor design at 1.3 fF 12.0 to 14.9% slow, and three quarters 10.6%.
+     - medium
+     - The mean is kept. It was chosen after bench runs at 0.30 and 0.35 V, so the bench at those corners is no independent check of it.
+     - ``reports/paths.md``; ``glimmer:receivers:fanout``
+   * - W5
+     - A rising net of real receivers at 0.30 V passes 50% 0.28 to 0.34 of its 10-90% time after its 10% point (falling nets 0.31 to 0.71), against 0.466 for the waveform. INVx2_SL fed such a net takes 88.5 ps, and fed the waveform of the same 171.5 ps 10-90% time 69.1 ps. The edge study's four-receiver control cannot pass against a capacitor's edge.
+     - high
+     - Not mended. The rising and falling nets of one chain differ by up to 0.26 of their slew in the 50% point, which one averaged shape cannot serve. The edge study is not built.
+     - ``glimmer:edges:study``
+   * - W6
+     - A nodeset of every net's logic level let the 0.40 V sensor deck that had stopped at its operating point run, and the found point was that state. The 0.70 V bench of the full library then stopped at the operating point of a deck with the nodeset.
+     - medium
+     - The path deck takes ``noopiter`` and no nodeset. Both decks run.
+     - ``tests/test_paths.py::test_decks_whose_first_newton_solve_failed_find_their_operating_point``
+   * - W7
+     - The header of the waveform file and the small settings case still called the waveform the edge of a chain of fanout four.
+     - low
+     - Reworded.
+     - none
+   * - W8
+     - The plan still takes pin capacitance from the charge over the swing and leaves the receiver effect to the timed-path bench.
+     - low
+     - The method note states the rule that is kept. The plan is not changed here.
+     - none
+
+Checked and found sound by the reviewer: every written header equals the kit's twelve shipped TT headers in thresholds, derate (the literal 1) and units; every written capacitance is the mean of the two charges to six digits, and the charge up to the threshold is 0.621 to 0.904 of the charge over the swing; INVx2_R and INVx2_SL into a capacitor agree with their tables within 1.0% in delay and 0.3% in slew; chains with 5 and 20 fF of wire read -3.1 to -9.3%; slow starts near the top of the index read -0.3 to -8.7%; a single NAND2xp5 pin read below the first load point is within 2 ps; the loaded chain deck and the waveform code. Not run by the reviewer: XOR2xp5 and MAJIxp5 stages, the L flavour on a path, corners above 0.40 V, three falling starts that stalled in ngspice, new ngspice runs of the sensor design and the chain of the bench, the capacitance decks and the test suite.

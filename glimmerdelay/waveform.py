@@ -236,9 +236,10 @@ def replace(path, name, entry):
     corners = read(path) if path.exists() else {}
     corners[name] = entry
     body = "\n".join(corner_text(corner, corners[corner]) for corner in sorted(corners, key=lambda c: -float_of(c)))
-    head = ("# Driver waveforms, one a corner: the input edge of the fifth stage of an INVx2_L chain of fanout four,\n"
-            "# time in units of its 10-90% time and share of swing, rise and fall averaged. Written by\n"
-            "# python3 -m glimmerdelay waveform; each corner names the command and commit that wrote it.\n\n")
+    head = ("# Driver waveforms, one a corner: the input edge of the fifth stage of an INVx2_L chain whose stages each\n"
+            "# drive a capacitor, time in units of its 10-90% time and share of swing, rise and fall averaged. Stage\n"
+            "# delays and slew are those of chains of fanout four. Written by python3 -m glimmerdelay waveform; each\n"
+            "# corner names the command and commit that wrote it.\n\n")
     text = head + body
     try:
         again = checked(tomllib.loads(text), path)

@@ -5,8 +5,8 @@ module AOI21xp5_ASAP7_75t_R (A1, A2, B, Y);
   output Y;
   assign Y = ~((A1 & A2) | B);
   specify
-    (A1 => Y) = (24.52, 22.182);
-    (A2 => Y) = (25.18, 20.387);
-    (B => Y) = (26.446, 20.166);
+    (A1 => Y) = (23.383, 21.17);
+    (A2 => Y) = (24.061, 19.162);
+    (B => Y) = (25.502, 19.071);
   endspecify
 endmodule

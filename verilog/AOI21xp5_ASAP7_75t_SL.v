@@ -5,8 +5,8 @@ module AOI21xp5_ASAP7_75t_SL (A1, A2, B, Y);
   output Y;
   assign Y = ~((A1 & A2) | B);
   specify
-    (A1 => Y) = (14.959, 13.93);
-    (A2 => Y) = (15.494, 12.116);
-    (B => Y) = (16.932, 13.193);
+    (A1 => Y) = (14.087, 13.051);
+    (A2 => Y) = (14.623, 11.297);
+    (B => Y) = (16.064, 12.292);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_L (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (18.561, 16.372);
+    (A => Y) = (17.678, 15.466);
   endspecify
 endmodule

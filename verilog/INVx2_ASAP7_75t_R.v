@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_R (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (23.658, 21.212);
+    (A => Y) = (22.683, 20.162);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module INVx2_ASAP7_75t_SL (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (15.45, 13.563);
+    (A => Y) = (14.553, 12.694);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (21.474, 17.793);
-    (B => Y) = (23.457, 19.43);
-    (C => Y) = (21.48, 17.066);
+    (A => Y) = (20.658, 16.925);
+    (B => Y) = (22.684, 18.605);
+    (C => Y) = (20.6, 16.168);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (27.515, 23.192);
-    (B => Y) = (30.032, 25.213);
-    (C => Y) = (28.207, 22.955);
+    (A => Y) = (26.582, 22.199);
+    (B => Y) = (29.098, 24.24);
+    (C => Y) = (27.051, 21.724);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module MAJIxp5_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~((A & B) | (A & C) | (B & C));
   specify
-    (A => Y) = (17.819, 14.732);
-    (B => Y) = (19.46, 16.173);
-    (C => Y) = (17.246, 13.657);
+    (A => Y) = (16.971, 13.872);
+    (B => Y) = (18.666, 15.347);
+    (C => Y) = (16.433, 12.866);
   endspecify
 endmodule

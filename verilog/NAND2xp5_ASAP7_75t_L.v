@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_L (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (17.926, 14.346);
-    (B => Y) = (17.202, 15.825);
+    (A => Y) = (17.016, 13.418);
+    (B => Y) = (16.261, 14.909);
   endspecify
 endmodule

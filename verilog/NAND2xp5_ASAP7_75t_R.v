@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (22.8, 19.58);
-    (B => Y) = (21.983, 20.943);
+    (A => Y) = (21.81, 18.333);
+    (B => Y) = (20.954, 19.884);
   endspecify
 endmodule

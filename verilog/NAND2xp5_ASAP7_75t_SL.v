@@ -5,7 +5,7 @@ module NAND2xp5_ASAP7_75t_SL (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (14.969, 11.349);
-    (B => Y) = (14.315, 12.907);
+    (A => Y) = (14.033, 10.542);
+    (B => Y) = (13.371, 12.016);
   endspecify
 endmodule

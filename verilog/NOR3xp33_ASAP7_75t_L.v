@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_L (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (25.22, 15.77);
-    (B => Y) = (25.364, 16.387);
-    (C => Y) = (25.126, 16.937);
+    (A => Y) = (24.439, 14.837);
+    (B => Y) = (24.534, 15.482);
+    (C => Y) = (24.346, 16.06);
   endspecify
 endmodule

@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_R (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (32.694, 20.442);
-    (B => Y) = (33.305, 21.158);
-    (C => Y) = (33.409, 21.808);
+    (A => Y) = (31.757, 19.36);
+    (B => Y) = (32.244, 20.11);
+    (C => Y) = (32.239, 20.794);
   endspecify
 endmodule

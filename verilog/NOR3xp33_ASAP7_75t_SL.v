@@ -5,8 +5,8 @@ module NOR3xp33_ASAP7_75t_SL (A, B, C, Y);
   output Y;
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (20.79, 13.062);
-    (B => Y) = (20.532, 13.609);
-    (C => Y) = (20.009, 14.09);
+    (A => Y) = (19.966, 12.174);
+    (B => Y) = (19.7, 12.738);
+    (C => Y) = (19.31, 13.237);
   endspecify
 endmodule

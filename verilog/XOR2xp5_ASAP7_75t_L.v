@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_L (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (27.074, 21.773);
-    (B => Y) = (26.376, 22.264);
+    (A => Y) = (26.053, 20.811);
+    (B => Y) = (25.341, 21.25);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_R (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (35.094, 28.939);
-    (B => Y) = (34.426, 29.031);
+    (A => Y) = (33.872, 27.744);
+    (B => Y) = (33.143, 27.914);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module XOR2xp5_ASAP7_75t_SL (A, B, Y);
   output Y;
   assign Y = A ^ B;
   specify
-    (A => Y) = (22.37, 17.602);
-    (B => Y) = (21.628, 18.391);
+    (A => Y) = (21.42, 16.695);
+    (B => Y) = (20.726, 17.366);
   endspecify
 endmodule

@@ -21,8 +21,8 @@ ps = 2.0
 
 [waveform]
 kit = "asap7"
-flavour = "L"                   # the chain whose fifth stage gives the waveform
-flavours = ["R", "L", "SL"]     # chains run for their stage delays, which scale the windows of a corner
+flavour = "L"                   # the chain whose fifth stage gives the slew, and whose loaded chain the waveform
+flavours = ["R", "L", "SL"]     # chains of fanout four run for their stage delays, which scale the windows of a corner
 shape_load_ff = 3.0
 build = "build/waveform"
 guess_stage_ps = 500.0          # above INVx2_R's 470 ps at 0.30 V

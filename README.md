@@ -8,7 +8,7 @@ The two commands below do all set-up. Each makes a Python 3.11 virtual environme
 
 | Command | What it does |
 |---|---|
-| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at the six corners of `config/library.toml` (0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V) with ngspice, writes `build/library/lib/CORNER/*.lib` with the Verilog models (`verilog/*.v` at 0.70 V, `build/library/verilog/CORNER/` at the others), times the paths of `synth/sensor_logic.v` and the chains of `synth/chain.v` and `synth/chain_three.v` at every corner against ngspice and writes `reports/paths.md` (below), runs `signoff run signoff/library_0pXXv.toml` for each corner and writes `reports/library_0pXXv.md` for each, and `reports/library_low.md` with every corner side by side, the kit median at 0.70 V against the straight-ramp build of `reports/library_0p70v_ramp.md`, and the driver waveforms with their plot. Every corner is signed off and reported before the job fails on any of them. The timed paths at present set aside 0.40, 0.35 and 0.30 V (`signoff/pending`), so the job ends with exit 1 and three written corners |
+| `make library` | Runs the device bench, the matrix array and its gate-voltage study and writes `reports/devices.md`, `reports/dma.md` and `reports/dma_study.md` with its plots. It then characterises all 18 cells at the six corners of `config/library.toml` (0.70, 0.55, 0.45, 0.40, 0.35 and 0.30 V) with ngspice, writes `build/library/lib/CORNER/*.lib` with the Verilog models (`verilog/*.v` at 0.70 V, `build/library/verilog/CORNER/` at the others), times the paths of `synth/sensor_logic.v` and the chains of `synth/chain.v` and `synth/chain_three.v` at every corner against ngspice and writes `reports/paths.md` (below), runs `signoff run signoff/library_0pXXv.toml` for each corner and writes `reports/library_0pXXv.md` for each, and `reports/library_low.md` with every corner side by side, the kit median at 0.70 V against the straight-ramp build of `reports/library_0p70v_ramp.md`, and the driver waveforms with their plot. Every corner is signed off and reported before the job fails on any of them. At 0220ddb every corner passes its timed paths and signoff, and the job ends with exit 0 |
 | `make test` | What CI runs: builds the CI sample (`config/ci.toml`), INVx2_R at 0.40, 0.35 and 0.30 V with NAND2xp5_R and XOR2xp5_R added at 0.35 V (`config/ci_low.toml`), the timed paths at 0.70 and 0.35 V (with the chain of `synth/chain_three.v` at 0.35 V, the only chain whose cells the CI builds hold), the device bench, the matrix array, a reduced study (`config/dma_study_ci.toml`) and the CI sample at 0.50 V with the own solver (`config/ci_solver.toml`), runs pytest, checks `signoff/pending` against the libraries, prints it and runs `signoff run` on `signoff/solver.toml`, `signoff/ci_0p40v.toml`, `ci_0p35v.toml`, `ci_0p30v.toml` and `signoff/ci.toml` |
 
 Validation builds have make targets of their own and stay outside the main job. `make solver-library` builds all 18 cells at 0.50 V with the own solver, measures its throughput against ngspice, runs `signoff run signoff/library_solver.toml` and writes `reports/solver_0p50v.md`.
@@ -33,7 +33,7 @@ Every command exits with 0 when it has passed, 1 when a figure of a bench is pas
 
 Each corner of `config/corners.toml` gives its process, supply and temperature, the transient window of its arc decks and, where the transient study chose them, `steps_per_window` and ngspice's `abstol`. A corner with `scaled_from = "tt_0p70v"` takes the window of that corner scaled for each flavour by the ratio of the flavour's fanout-of-four stage delays at the two corners. The slew index is set for each flavour and corner from that flavour's own output slews, and each corner's run budgets hold by themselves.
 
-Every arc deck drives its input with the corner's driver waveform, scaled so that its 10-90% time is the index slew. Output transitions are measured from 20% to 80% of the swing, and each corner's Liberty carries the derate that makes a library transition the 10-90% time of an edge of the waveform's shape (`[transition]` in `config/grids.toml`). Pin capacitance is the charge drawn up to the delay threshold from an edge of the flavour's fanout-of-four slew. The method is in the note Nominal NLDM characterisation under `doc/`. `python3 -m glimmerdelay waveform --corner NAME [--settings DIR] [--workers N]` simulates a chain of INVx2 cells of each flavour at the corner, each stage driving the next and three copies of itself. The input edge of the fifth stage of the L chain, in units of its 10-90% time and in share of swing with rise and fall averaged, goes into `config/waveforms.toml` with the command and commit that made it, beside the stage delay of each flavour and each edge's largest departure from the average. The same list is written as `[models] waveform` into every signoff configuration of that one corner, so signoff drives each cell as the tables were made. A garbled or non-monotone list is an error.
+Every arc deck drives its input with the corner's driver waveform, scaled so that its 10-90% time is the index slew. Output transitions are measured from 10% to 90% of the swing with a derate of 1, as the kit's own Liberty gives them (`[transition]` in `config/grids.toml`). Pin capacitance is the mean of the charge drawn up to the delay threshold from an edge of the flavour's fanout-of-four slew and the charge over the swing. The method is in the note Nominal NLDM characterisation under `doc/`. `python3 -m glimmerdelay waveform --corner NAME [--settings DIR] [--workers N]` simulates a chain of INVx2 cells of each flavour at the corner, each stage driving the next and three copies of itself, for the stage delays and the slew, and a chain of INVx2_L cells in which each stage drives a 3 fF capacitor and an ideal copy of its output drives the next stage. The input edge of the fifth stage of that loaded chain, in units of its 10-90% time and in share of swing with rise and fall averaged, goes into `config/waveforms.toml` with the command and commit that made it, beside the stage delay of each flavour, the L chain's slew and each edge's largest departure from the average. The same list is written as `[models] waveform` into every signoff configuration of that one corner, so signoff drives each cell as the tables were made. A garbled or non-monotone list is an error.
 
 `python3 -m glimmerdelay transient-study --config config/transient_study.toml --corner NAME` runs hard arc points at candidate steps and values of `abstol` against a reference run of four times the steps at an `abstol` of 1e-14, and chooses the cheapest candidate whose worst delay or slew error is within a tenth of the arc bound. It exits 1 where none is. Its summary goes to `build/transient_study/NAME.json`, and the choice is copied into `config/corners.toml` by hand.
 
