@@ -862,7 +862,7 @@ The change measures transitions from 10% to 90% with a derate of 1, as the kit's
      - Fix or reason
      - Covered by
    * - W1
-     - Nets of four or nine real receivers are still fast. Same-flavour chains are 9.2 to 13.4% fast at 0.30 to 0.40 V (SL with nine receivers at 0.30 V -13.4 and -12.5%, R with four -10.7 and -9.9%), and 17 of 20 such runs are past 10%. A chain with one light receiver on some nets is -9.1 to -11.0%.
+     - Nets of four or nine real receivers are still fast. Same-flavour chains are 9.2 to 13.4% fast at 0.30 to 0.40 V (SL with nine receivers at 0.30 V -13.4 and -12.5%, R with four -10.7 and -9.9%), and 17 of 20 such runs are past 10%. A chain with one light receiver on two of its nets is -9.1 to -11.1%.
      - high
      - Not mended, and listed. The bench's gated cases are light nets, and the weight study of W4 shows that no single capacitance serves both.
      - ``glimmer:receivers:fanout``
