@@ -468,25 +468,147 @@ def run_corner(bench_settings, spot, driver_slew, entry, kit, runner, folder, ra
 
 
 # CHAINS
-INSTANCE = re.compile(r"^(\s*)([A-Za-z_][A-Za-z0-9_]*)(\s+[A-Za-z_][A-Za-z0-9_]*\s*\()", re.M)
+INSTANCE = re.compile(r"^(\s*)([A-Za-z_][A-Za-z0-9_]*)(\s+([A-Za-z_][A-Za-z0-9_]*)\s*\()", re.M)
 KEYWORDS = {"module", "input", "output", "wire", "endmodule", "assign", "inout"}
+
+
+def suffixed(text, suffix_of):
+    """A chain netlist whose cells are written by base name (INVx2), with a suffix on each cell by its instance name,
+    and the instance names in the order of the text."""
+    names = []
+
+    def rename(match):
+        if match.group(2) in KEYWORDS:
+            return match.group(0)
+        names.append(match.group(4))
+        return f"{match.group(1)}{match.group(2)}{suffix_of(match.group(4))}{match.group(3)}"
+
+    renamed = INSTANCE.sub(rename, text)
+    if not names:
+        raise PathError("the chain netlist has no cell instance")
+    return renamed, names
 
 
 def flavoured(text, suffix):
     """A chain netlist whose cells are written by base name (INVx2), with the flavour's suffix on every cell."""
-    count = 0
+    return suffixed(text, lambda instance: suffix)[0]
 
-    def rename(match):
-        nonlocal count
-        if match.group(2) in KEYWORDS:
-            return match.group(0)
-        count += 1
-        return f"{match.group(1)}{match.group(2)}{suffix}{match.group(3)}"
 
-    renamed = INSTANCE.sub(rename, text)
-    if not count:
-        raise PathError("the chain netlist has no cell instance")
+def path_stages(netlist, case, source):
+    """Instances of a chain's path from its input port to its output port, traced back from the output through the
+    one input pin of each stage that the case does not hold."""
+    held = sorted(set(case) - set(netlist.inputs))
+    if held:
+        raise PathError(f"{source}: the case holds {held[0]}, which is no input of {netlist.module}")
+    starts = [net for net in netlist.inputs if net not in case]
+    if len(starts) != 1:
+        raise PathError(f"{source}: a chain has one input besides its case, not {len(starts)} "
+                        f"({', '.join(starts) or 'none'})")
+    if len(netlist.outputs) != 1:
+        raise PathError(f"{source}: a chain has one output, not {len(netlist.outputs)}")
+    start, = starts
+    net, stages = netlist.outputs[0], []
+    while net != start:
+        instance = netlist.instances[netlist.driver[net]]
+        free = [pin for pin in netlist.cells[instance.cell].inputs if instance.connections[pin] not in case]
+        if not free:
+            raise PathError(f"{source}: the case holds every input of {instance.name}, so no path reaches {start}")
+        if len(free) > 1:
+            raise PathError(f"{source}: {instance.name} has {len(free)} inputs that the case does not hold "
+                            f"({', '.join(free)}), so the path through it is not known")
+        stages.append(instance.name)
+        net = instance.connections[free[0]]
+    return stages[::-1]
+
+
+def turn_flavours(netlist, turn, case, source):
+    """Flavour of every instance of a chain in turn: stage k of the path takes turn[(k - 1) % len(turn)], and an
+    instance off the path takes the flavour of the stage after its input net's driver."""
+    if not turn:
+        raise PathError(f"{source}: the turn names no flavour")
+    stages = path_stages(netlist, case, source)
+    place = {next(net for net in netlist.inputs if net not in case): 0}
+    for k, name in enumerate(stages, 1):
+        instance = netlist.instances[name]
+        place[instance.connections[netlist.cells[instance.cell].output]] = k
+    flavours = {name: turn[(k - 1) % len(turn)] for k, name in enumerate(stages, 1)}
+    for name, instance in netlist.instances.items():
+        if name in flavours:
+            continue
+        nets = {instance.connections[pin] for pin in netlist.cells[instance.cell].inputs} - set(case)
+        strange = sorted(nets - set(place))
+        if strange:
+            raise PathError(f"{source}: {name} is off the path and takes {strange[0]}, which is no net of the path")
+        places = sorted({place[net] for net in nets})
+        if not places:
+            raise PathError(f"{source}: {name} is off the path and on no net of it, so its flavour is not known")
+        if len(places) > 1:
+            raise PathError(f"{source}: {name} is off the path and on the nets of stages {places[0]} and {places[1]}, "
+                            f"so its flavour is not known")
+        flavours[name] = turn[places[0] % len(turn)]
+    return flavours
+
+
+def turned(text, turn, kit, case, source):
+    """A chain netlist whose cells are written by base name, with each instance in its flavour of the turn."""
+    cells = {}
+    for match in INSTANCE.finditer(text):
+        base = match.group(2)
+        if base in KEYWORDS or base in cells:
+            continue
+        try:
+            function_name, _ = kit_module.split_name(base)
+        except kit_module.KitError as error:
+            raise PathError(f"{source}: {error}") from None
+        if function_name not in kit.functions:
+            raise PathError(f"{source}: cell {base} has no logic in kit {kit.name}")
+        function = kit.functions[function_name]
+        cells[base] = {"function": function, "output": "Y", "inputs": kit_module.pins_of(function)}
+    try:
+        netlist = logic.read_verilog(text, cells, source)
+    except logic.NetlistError as error:
+        raise PathError(str(error)) from None
+    flavours = turn_flavours(netlist, turn, case, source)
+
+    def suffix_of(instance):
+        if instance not in flavours:
+            raise PathError(f"{source}: {instance} is not an instance of the netlist as read")
+        return kit.suffix(flavours[instance])
+
+    renamed, names = suffixed(text, suffix_of)
+    if sorted(names) != sorted(netlist.instances):
+        raise PathError(f"{source}: the netlist holds {len(netlist.instances)} instances but {len(names)} cell "
+                        f"lines were renamed")
     return renamed
+
+
+def check_turn(stages, turn, kit, what):
+    """Each stage of a timed path, counted from the chain's input port, is of its flavour in the turn."""
+    for k, stage in enumerate(stages, 1):
+        wanted = turn[(k - 1) % len(turn)]
+        if kit_cell(kit, stage.cell).flavour != wanted:
+            raise PathError(f"{what}: stage {k}, {stage.instance}, is a {stage.cell}, not of the turn's flavour "
+                            f"{wanted}")
+
+
+def chain_flavours(chain):
+    """Flavours a chain is built in, a turn counting as one and named by its flavours (R/SL/L)."""
+    return ["/".join(chain["turn"])] if "turn" in chain else list(chain["flavours"])
+
+
+def chain_runs(chains):
+    """ngspice runs of every chain at one corner: each flavour, or the turn, for both edges and every wire load."""
+    return sum(len(chain_flavours(chain)) * len(EDGES) * len(chain["wires_ff"]) for chain in chains.values())
+
+
+def check_flavours(chains, kit, source):
+    """Every flavour of every chain is one of the kit's."""
+    for name, chain in chains.items():
+        key = "turn" if "turn" in chain else "flavours"
+        for index, flavour in enumerate(chain[key]):
+            if flavour not in kit.flavours:
+                raise ConfigError(f"{source}: chains.{name}.{key}[{index}] is {settings.shown(flavour)}, which is no "
+                                  f"flavour of kit {kit.name} (has {', '.join(kit.flavours)})")
 
 
 def start_transition(text, source, cell, start, edge):
@@ -502,8 +624,8 @@ def start_transition(text, source, cell, start, edge):
 
 
 def run_chain(bench_settings, chain, flavour, spot, entry, kit, share, folder, rail_share):
-    """Cases of a chain of one flavour at one corner with their ngspice jobs, or the chain cells that the corner's
-    Liberty lacks.
+    """Cases of a chain in one flavour, or in its turn, at one corner with their ngspice jobs, or the chain cells that
+    the corner's Liberty lacks.
 
     The chain is timed from the output of its from_stage to its end, so the start's own edge is left out.
     """
@@ -515,7 +637,12 @@ def run_chain(bench_settings, chain, flavour, spot, entry, kit, share, folder, r
     source = ROOT / chain["netlist"]
     if not source.is_file():
         raise PathError(f"{shown(source)} is missing")
-    design = flavoured(source.read_text(), kit.suffix(flavour))
+    if "turn" in chain:
+        design = turned(source.read_text(), chain["turn"], kit, chain["case"], shown(source))
+        first = chain["turn"][0]
+    else:
+        design = flavoured(source.read_text(), kit.suffix(flavour))
+        first = flavour
     used = sorted({match.group(2) for match in INSTANCE.finditer(design) if match.group(2) not in KEYWORDS})
     for name in used:
         kit_cell(kit, name)
@@ -528,7 +655,7 @@ def run_chain(bench_settings, chain, flavour, spot, entry, kit, share, folder, r
     if len(netlist.outputs) != 1:
         raise PathError(f"{shown(source)}: a chain has one output, not {len(netlist.outputs)}")
     script, top = ROOT / bench_settings["sta_script"], chain["top"]
-    start_cell = chain["start"]["cell"] + kit.suffix(flavour)
+    start_cell = chain["start"]["cell"] + kit.suffix(first)
 
     cases, jobs = [], []
     for wire in chain["wires_ff"]:
@@ -548,6 +675,8 @@ def run_chain(bench_settings, chain, flavour, spot, entry, kit, share, folder, r
                                 f"chain's case {chain['case']}")
             if start_edge != edge:
                 raise PathError(f"{shown(source)}: the chain's output does not follow its input's edge")
+            if "turn" in chain:
+                check_turn(found.stages, chain["turn"], kit, f"{shown(source)}: OpenSTA's path to {edge}")
             edges = (start_edge, edge)
             run_sta(script, liberty_path, netlist_path, top, transition, chain["load_ff"], where / "written.json",
                     case=found.vector, pins=timed.pins, edges=edges, wires=wires)
@@ -585,9 +714,9 @@ def run_chains(bench_settings, chains, spot, entry, kit, runner, folder, rail_sh
     share = liberty_share(liberty_path.read_text(), shown(liberty_path))
     cases, jobs, absent = [], [], []
     for name, chain in chains.items():
-        for flavour in chain["flavours"]:
-            found = run_chain(bench_settings, chain, flavour, spot, entry, kit, share, Path(folder) / f"{name}_{flavour}",
-                              rail_share)
+        for flavour in chain_flavours(chain):
+            found = run_chain(bench_settings, chain, flavour, spot, entry, kit, share,
+                              Path(folder) / f"{name}_{flavour.replace('/', '_')}", rail_share)
             if "missing" in found:
                 absent.append({"chain": name, "flavour": flavour, "missing": found["missing"]})
                 continue
@@ -645,9 +774,10 @@ def bench(config_path, build, corner_names=None, worker_count=None, config=CONFI
     kit = kit_module.load(bench_settings["kit"], config)
     folder = ROOT / build / "paths"
     chains = bench_settings.get("chains", {})
-    chain_runs = sum(len(chain["flavours"]) * len(EDGES) * len(chain["wires_ff"]) for chain in chains.values())
+    check_flavours(chains, kit, shown(config_path))
+    runs = chain_runs(chains)
     budget = {f"paths/{name}": bench_settings["runs"] for name in names}
-    budget.update({f"chains/{name}": chain_runs for name in names if chain_runs})
+    budget.update({f"chains/{name}": runs for name in names if runs})
     runner = Runner(folder, kit.osdi(), budget, workers=worker_count, source=f"{shown(config_path)}: runs")
     command = f"python3 -m glimmerdelay paths --config {Path(config_path).as_posix()} --build {Path(build).as_posix()}"
     if corner_names:

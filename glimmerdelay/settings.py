@@ -50,6 +50,13 @@ class Optional:
 
 
 @dataclass(frozen=True)
+class Either:
+    """Table that gives exactly one of the keys in choice, each of them Optional in the table."""
+    table: dict
+    choice: tuple
+
+
+@dataclass(frozen=True)
 class Matched:
     """Table whose lists all hold as many entries as the list under key by, read side by side."""
     table: dict
@@ -175,16 +182,17 @@ SCHEMAS = {
         "steps_per_path": Number(ge=100, whole=True),
         "bound": Number(gt=0, lt=1),
         "runs": Number(ge=1, whole=True),
-        "chains": Optional(Each({
+        "chains": Optional(Each(Either({
             "netlist": TEXT,
             "top": TEXT,
-            "flavours": NAMES,
+            "flavours": Optional(NAMES),
+            "turn": Optional(List(TEXT)),
             "case": Each(Number(ge=0, le=1, whole=True), "side input"),
             "start": {"cell": TEXT, "slew_ps": POSITIVE, "load_ff": POSITIVE},
             "wires_ff": List(Number(ge=0), unique=True),
             "load_ff": POSITIVE,
             "from_stage": Number(ge=1, whole=True),
-        }, "chain")),
+        }, ("flavours", "turn")), "chain")),
     },
     "budget": Each({step: COUNT for step in ("prepass", "tables", "capacitance", "leakage", "second")},
                    "budget"),
@@ -354,6 +362,14 @@ def walk(value, spec, where, path):
             if len(item) != count:
                 raise ConfigError(f"{path}: {joined(where, key)} holds {len(item)} entries, but "
                                   f"{joined(where, spec.by)} holds {count}")
+
+    elif isinstance(spec, Either):
+        walk(value, spec.table, where, path)
+        given = [key for key in spec.choice if key in value]
+        if not given:
+            fail(f"gives none of {', '.join(spec.choice)}; exactly one is needed")
+        if len(given) > 1:
+            fail(f"gives {' and '.join(given)}; exactly one of them is allowed")
 
     elif isinstance(spec, Each):
         if not isinstance(value, dict):

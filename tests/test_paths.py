@@ -2,6 +2,7 @@ import json
 import math
 import re
 import shutil
+import tomllib
 
 import pytest
 
@@ -398,12 +399,12 @@ def test_ci_bench_stage_sums(build):
 
 
 def test_ci_bench_times_the_three_function_chain_at_0p35v():
-    """The 0.35 V CI corner holds the R cells of the three-function chain but not the six functions of the other."""
+    """The 0.35 V CI corner holds the R cells of the three-function chain but not the six functions of the others."""
     figures = bench_summary("build/ci_low/paths", "make ci-paths")["corners"]["tt_0p35v"]
     assert sorted((case["chain"], case["flavour"], case["edge"], case["wire_ff"]) for case in figures["chain_cases"]) == [
         ("chain_three", "R", edge, wire) for edge in ("fall", "rise") for wire in (0.0, 0.3)]
     assert sorted((entry["chain"], entry["flavour"]) for entry in figures["chains_absent"]) == [
-        ("chain", "L"), ("chain", "R"), ("chain", "SL")]
+        ("chain", "L"), ("chain", "R"), ("chain", "SL"), ("chain_mixed", "R/SL/L")]
 
 
 def test_between_takes_the_geometric_midpoint_of_the_points_around():
@@ -491,6 +492,133 @@ def test_flavoured_names_every_cell_and_no_keyword():
 def test_flavoured_refuses_a_netlist_without_an_instance():
     with pytest.raises(PathError, match="no cell instance"):
         paths.flavoured("module chain (in, out);\n    input in;\n    output out;\nendmodule\n", "_ASAP7_75t_R")
+
+
+# MIXED CHAIN
+CHAINS = ROOT / "tests" / "cases" / "chains"
+CASE = {"hi": 1, "lo": 0}
+MIXED = {
+    "s1": "R", "s2": "SL", "s3": "L", "s4": "R", "s5": "SL", "s6": "L", "s7": "R", "s8": "SL", "s9": "L",
+    "s10": "R", "s11": "SL", "s12": "L", "s13": "R",
+    "x2": "L", "x3": "R", "x4": "SL", "x5": "L", "x6": "R", "x8": "L", "x9": "R", "x10": "SL", "x11": "L", "x12": "R",
+    **{name: "SL" for name in ("f1i", "f2i", "f3i", "g1i", "g2i", "g3i", "h1i", "h2i", "h3i")},
+}
+
+
+def cell_flavours(text):
+    """Flavour of each instance of a flavoured chain netlist, by its cell's suffix."""
+    found = {}
+    for match in paths.INSTANCE.finditer(text):
+        if match.group(2) not in paths.KEYWORDS:
+            found[match.group(4)] = match.group(2).rpartition("_")[2]
+    return found
+
+
+def test_turn_gives_every_instance_of_the_chain_its_flavour(kit):
+    text = paths.turned((ROOT / "synth" / "chain.v").read_text(), ["R", "SL", "L"], kit, CASE, "chain.v")
+    assert cell_flavours(text) == MIXED
+    assert "    MAJIxp5_ASAP7_75t_SL  h1i (.A(hi), .B(n7), .C(lo), .Y(h1));" in text
+
+
+@pytest.mark.parametrize("netlist", ["chain.v", "chain_three.v"])
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_turn_of_one_flavour_is_the_flavoured_chain(kit, netlist, flavour):
+    text = (ROOT / "synth" / netlist).read_text()
+    assert paths.turned(text, [flavour], kit, CASE, netlist) == paths.flavoured(text, kit.suffix(flavour))
+
+
+def test_check_turn_refuses_a_timed_stage_of_another_flavour(kit):
+    cells = {"s1": "INVx2", "s2": "NAND2xp5", "s3": "NOR3xp33", "s4": "AOI21xp5"}
+    stages = [logic.Stage(name, f"{cell}_ASAP7_75t_{MIXED[name]}", "A", "Y", {}, True) for name, cell in cells.items()]
+    paths.check_turn(stages, ["R", "SL", "L"], kit, "chain.v")
+    stages[2].cell = "NOR3xp33_ASAP7_75t_SL"
+    message = "chain.v: stage 3, s3, is a NOR3xp33_ASAP7_75t_SL, not of the turn's flavour L"
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.check_turn(stages, ["R", "SL", "L"], kit, "chain.v")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("two_inputs.v", "s2 has 2 inputs that the case does not hold (A, B), so the path through it is not known"),
+    ("off_path.v", "x1 is off the path and on no net of it"),
+    ("off_net.v", "x2 is off the path and takes e1, which is no net of the path"),
+    ("two_nets.v", "x1 is off the path and on the nets of stages 1 and 2"),
+    ("no_path.v", "the case holds every input of s2, so no path reaches in"),
+])
+def test_turn_refuses_a_chain_it_cannot_trace(kit, netlist, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.turned((CHAINS / netlist).read_text(), ["R", "SL", "L"], kit, CASE, netlist)
+
+
+def test_turn_refuses_a_loop_and_names_its_instances(kit):
+    with pytest.raises(PathError, match="loop.v:12: combinational loop through") as failure:
+        paths.turned((CHAINS / "loop.v").read_text(), ["R", "SL"], kit, CASE, "loop.v")
+    assert "s2" in str(failure.value) and "s3" in str(failure.value)
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"hi": 1, "lo": 0, "en": 1}, "the case holds en, which is no input of chain"),
+    ({"hi": 1}, "a chain has one input besides its case, not 2 (in, lo)"),
+])
+def test_turn_refuses_a_case_that_leaves_no_single_input(kit, case, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.turned((ROOT / "synth" / "chain.v").read_text(), ["R"], kit, case, "chain.v")
+
+
+def test_turn_refuses_a_cell_without_logic_in_the_kit(kit):
+    text = (ROOT / "synth" / "chain.v").read_text().replace("INVx2    s13", "BUFx2    s13")
+    with pytest.raises(PathError, match="cell BUFx2 has no logic in kit asap7"):
+        paths.turned(text, ["R"], kit, CASE, "chain.v")
+
+
+def test_turn_refuses_an_empty_turn(kit):
+    with pytest.raises(PathError, match="the turn names no flavour"):
+        paths.turned((ROOT / "synth" / "chain.v").read_text(), [], kit, CASE, "chain.v")
+
+
+def paths_settings(change):
+    with open(ROOT / "config" / "paths.toml", "rb") as handle:
+        data = tomllib.load(handle)
+    change(data["chains"]["chain_mixed"])
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda chain: chain.update(turn=[]), "chains.chain_mixed.turn must not be empty"),
+    (lambda chain: chain.update(flavours=["R"]), "chains.chain_mixed gives flavours and turn; exactly one of them"),
+    (lambda chain: chain.pop("turn"), "chains.chain_mixed gives none of flavours, turn; exactly one is needed"),
+    (lambda chain: chain.update(turn="R"), "chains.chain_mixed.turn must be a list, not \"R\""),
+], ids=["empty", "both", "neither", "not a list"])
+def test_chain_settings_refuse_a_turn(change, message):
+    with pytest.raises(ConfigError, match=re.escape(f"paths.toml: {message}")):
+        settings.check(paths_settings(change), "paths", "paths.toml")
+
+
+@pytest.mark.parametrize("name, key, value, message", [
+    ("chain_mixed", "turn", ["R", "XL", "L"], 'chains.chain_mixed.turn[1] is "XL", which is no flavour of kit asap7'),
+    ("chain", "flavours", ["R", "LVT"], 'chains.chain.flavours[1] is "LVT", which is no flavour of kit asap7'),
+])
+def test_chain_flavours_must_be_the_kit_s(kit, name, key, value, message):
+    chains = settings.read(ROOT / "config" / "paths.toml", "paths")["chains"]
+    chains[name][key] = value
+    with pytest.raises(ConfigError, match=re.escape(f"paths.toml: {message} (has R, L, SL)")):
+        paths.check_flavours(chains, kit, "paths.toml")
+
+
+def test_chain_runs_count_the_turn_as_one_flavour(kit):
+    chains = settings.read(ROOT / "config" / "paths.toml", "paths")["chains"]
+    paths.check_flavours(chains, kit, "paths.toml")
+    assert [paths.chain_flavours(chain) for chain in chains.values()] == [["R", "L", "SL"], ["R"], ["R/SL/L"]]
+    assert paths.chain_runs(chains) == (3 + 1 + 1) * 2 * 2
+
+
+def test_mixed_chain_of_cells_the_library_lacks_is_not_run(kit, liberty, tmp_path):
+    bench_settings = settings.read(ROOT / "config" / "paths.toml", "paths")
+    share = paths.liberty_share(liberty.read_text(), liberty.name)
+    found = paths.run_chain(bench_settings, bench_settings["chains"]["chain_mixed"], "R/SL/L", None,
+                            {"liberty": str(liberty)}, kit, share, tmp_path, 0.02)
+    assert found == {"missing": ["AOI21xp5_ASAP7_75t_L", "AOI21xp5_ASAP7_75t_R", "INVx2_ASAP7_75t_SL",
+                                 "MAJIxp5_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_SL",
+                                 "NAND2xp5_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_SL", "NOR3xp33_ASAP7_75t_L"]}
 
 
 @pytest.mark.parametrize("slew, load, value", [

@@ -41,7 +41,7 @@ A run whose output does not reach the far rail within a window four times the fi
 
 ## Timed paths
 
-`python3 -m glimmerdelay paths --config config/paths.toml --build BUILD [--corner NAME ...] [--workers N] [--report FILE]` maps `synth/sensor_logic.v` onto each corner's Liberty with Yosys (`synth/map.tcl`), times it with OpenSTA (`sta/time_path.tcl`), finds a vector that sensitises the worst path of each output edge, and simulates the whole mapped netlist with ngspice (`decks/path.sp`). OpenSTA's arrival on a copy of the library in which each path instance keeps only its true timing group must lie within 10% of ngspice, at two input transitions and two output loads off every index point. The bench also times the chains of `[chains]` in `config/paths.toml`: `synth/chain.v`, thirteen stages through the six functions with one or nine extra pins on every net, in each flavour, and `synth/chain_three.v`, seven stages through INVx2, NAND2xp5 and XOR2xp5 in R, each with and without 0.3 fF of wire on every net, from its first stage's output to its end, under the same bound. A corner whose Liberty lacks the chain's cells, as the CI builds do, runs no chain, and the report says so. A corner that misses has its Liberty renamed to `.lib.path_miss`, so it stays out of the written libraries, and the command exits 1. The summary goes to `BUILD/paths/summary.json`. The method is in the note Timed paths under `doc/`.
+`python3 -m glimmerdelay paths --config config/paths.toml --build BUILD [--corner NAME ...] [--workers N] [--report FILE]` maps `synth/sensor_logic.v` onto each corner's Liberty with Yosys (`synth/map.tcl`), times it with OpenSTA (`sta/time_path.tcl`), finds a vector that sensitises the worst path of each output edge, and simulates the whole mapped netlist with ngspice (`decks/path.sp`). OpenSTA's arrival on a copy of the library in which each path instance keeps only its true timing group must lie within 10% of ngspice, at two input transitions and two output loads off every index point. The bench also times the chains of `[chains]` in `config/paths.toml`: `synth/chain.v`, thirteen stages through the six functions with one or nine extra pins on every net, in each flavour and once with its stages in R, SL and L in turn, and `synth/chain_three.v`, seven stages through INVx2, NAND2xp5 and XOR2xp5 in R, each with and without 0.3 fF of wire on every net, from its first stage's output to its end, under the same bound. A corner whose Liberty lacks the chain's cells, as the CI builds do, runs no chain, and the report says so. A corner that misses has its Liberty renamed to `.lib.path_miss`, so it stays out of the written libraries, and the command exits 1. The summary goes to `BUILD/paths/summary.json`. The method is in the note Timed paths under `doc/`.
 
 A build configuration may add cells at one corner under `[added]`, as `config/ci_low.toml` adds NAND2xp5_R and XOR2xp5_R at 0.35 V so that the design maps there.
 

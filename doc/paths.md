@@ -52,6 +52,10 @@ The mapped design runs mostly through R cells at the low corners and never drive
 
 The outputs of stages 2 to 12 each drive one more pin, a NAND2xp5 B with A high and its output open, and the output of stage 7 drives nine more (three each of INVx2 A, NAND2xp5 A with B high and MAJIxp5 B with A high and C low). A second chain, `synth/chain_three.v`, runs seven stages through INVx2, NAND2xp5 and XOR2xp5 in R, with one extra NAND2xp5 B pin on its nets and six on the fourth stage's, so that CI, whose 0.35 V corner holds those three R cells, times a chain as well. The netlists name their cells by base name, and `[chains]` in `config/paths.toml` gives each chain the flavours it is built in (R, L and SL for the first, R for the second), the wire loads it is timed with (0.3 fF on every driven net with a pin, and none), its output load (1 fF) and its start.
 
+A third chain, `chain_mixed`, is `synth/chain.v` with its flavours taken in turn instead of one at a time, because a net whose receivers are of another flavour than its driver is read fast. Its entry gives `turn = ["R", "SL", "L"]` in place of `flavours`, and every chain gives exactly one of the two. Stage k of the path, counted from the input port, is built in flavour `turn[(k - 1) % 3]`, so stage 1 is R, stage 2 SL, stage 3 L and stage 4 R again. Every instance off the path takes the flavour of the stage after its input net's driver, so each extra pin is of the same flavour as the next stage. The nine pins on the seventh stage's net are therefore SL, driven by an R stage. The start uses the INVx2 of the first stage's flavour, and the report names the flavour R/SL/L.
+
+The path of a turned chain is traced in the netlist and not from the instance names. From the single output port the bench follows, at each stage, the one input pin whose net is not a port of the case, back to the single input port besides the case. A stage with two such pins or none, an instance off the path that takes no path net, two path nets or a net off the path, and a combinational loop each fail the bench with the instance named. Once OpenSTA has reported the path, the bench also checks that each of its stages is of its flavour in the turn.
+
 The start is a straight ramp in ngspice whose 10-90% time is the INVx2 transition of the chain's flavour at 20 ps and 4 fF, read from the corner's Liberty with the point held inside the table, and the same value is OpenSTA's input transition. The chain is timed from the output of its first stage to its end, so the start's own edge is left out. The vector is the chain's own (`hi` high, `lo` low), and the bench checks that it sensitises the path OpenSTA reports. OpenSTA takes the wire with `set_load` on each net, and ngspice with a capacitor. Each chain gives four cases a flavour and corner, for both input edges with and without wire, and they are gated like the paths of the design. A corner whose Liberty lacks a chain's cells, as the CI builds do, runs no such case, and the report names the chain and the cells.
 
 ## Gate
@@ -63,7 +67,7 @@ The start is a straight ramp in ngspice whose 10-90% time is the INVx2 transitio
 | distance from every index point | at least 2% |
 | paths searched for a vector | 50 for each output edge |
 | bound on the path delay | 10%, the specification's |
-| ngspice runs a corner | 8 for the design, and 4 for each flavour of each chain |
+| ngspice runs a corner | 8 for the design, and 4 for each flavour or turn of each chain |
 
 The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's path delay, for both output edges at each transition and load, and for each chain case. A corner passes when every error lies within 10%. A corner that misses has its Liberty renamed to `.lib.path_miss`, so signoff and users do not read it, and the command exits 1. `make ci-paths` runs the bench on the CI sample at 0.70 V and on the 0.35 V CI corner, and `make library` runs it at every corner and writes `reports/paths.md`.
 
@@ -84,11 +88,21 @@ Each figure is the worst case of its group. The CI rows come from `make ci-paths
 
 The chains are fast and the design is slow at every corner, and every corner passes. The CI sample's design at 0.70 V, eight stages whose nets carry one to three real receivers and no wire, is the closest to the bound.
 
+The mixed chain came after that build. We ran it on a copy of the Liberty of `make library` of 0220ddb with `python3 -m glimmerdelay paths --config config/paths.toml --build build/trial_mixed --corner tt_0p30v --corner tt_0p35v --corner tt_0p40v`, on be554cd with the changes that add the chain. The design and the other chains repeat the library rows above to the hundredth in that run.
+
+| Corner | Rise, 0.3 fF | Fall, 0.3 fF | Rise, no wire | Fall, no wire | Stage 8 | Verdict |
+|---|---|---|---|---|---|---|
+| tt_0p40v | -5.48% | -5.39% | -6.17% | -5.83% | -23.1 to -31.5% | pass |
+| tt_0p35v | -6.40% | -6.65% | -7.29% | -7.35% | -29.8 to -36.5% | pass |
+| tt_0p30v | -7.12% | -7.41% | -8.31% | -8.39% | -37.4 to -40.5% | pass |
+
+The mixed chain is the worst case at 0.30 and 0.35 V. Stage 8 is the SL XOR2xp5 on the net of the R inverter of stage 7 and its nine SL pins, and it is read fastest. The SL stages 5 and 11 after an R stage are read 9 to 27% fast as well, and the SL stage 2 after the first R stage is 12 to 37% slow. The R stages carry 51 to 62% of the chain's delay and lie within 10% apart from the last, which is up to 16% fast, so the chain stays inside the bound. The mixed chain has not been run at 0.45, 0.55 or 0.70 V.
+
 ## Pin capacitance and transition
 
 A path depends on two figures that no single cell check judges: the capacitance that a stage's receivers present and the slew it passes on. A net of real receivers follows a capacitor of their charge up to the delay threshold as far as that threshold, and falls behind it once the receivers' Miller charge flows. A transition table read at that capacitance is therefore fast for the real net, and a path of such nets compounds the error, because each stage is read at the slew that the one before passed on. The written capacitance is the mean of that charge and the charge over the swing (Nominal NLDM characterisation, section Capacitance, leakage and energy), so a stage's delay is read somewhat slow and the slew it passes on somewhat fast, and along a path the two errors largely cancel.
 
-Under the earlier method, transitions from 20 to 80% over a waveform derate and the charge up to the threshold as the pin capacitance (`make library` of 0b0e546), the SL chain without wire was 10.78% fast at 0.40 V and 10.61% at 0.35 V, and the design 12.05% slow at 0.30 V, so those corners were set aside. The mean was chosen after runs of this bench at 0.30 and 0.35 V, so the bench at those corners is no independent check of it. Nets of four or nine receivers and chains that mix flavours, which the bench does not hold, are 9.2 to 16.6% fast at 0.30 to 0.40 V (design review table, Review of the loaded waveform and the mean capacitance).
+Under the earlier method, transitions from 20 to 80% over a waveform derate and the charge up to the threshold as the pin capacitance (`make library` of 0b0e546), the SL chain without wire was 10.78% fast at 0.40 V and 10.61% at 0.35 V, and the design 12.05% slow at 0.30 V, so those corners were set aside. The mean was chosen after runs of this bench at 0.30 and 0.35 V, so the bench at those corners is no independent check of it. Nets of four or nine receivers and chains that mix flavours are 9.2 to 16.6% fast at 0.30 to 0.40 V (design review table, Review of the loaded waveform and the mean capacitance). Of these the bench holds only `chain_mixed`, whose figures are given under Results.
 
 ## Limits
 
