@@ -827,8 +827,8 @@ The chain of the timed-path bench, thirteen SL stages with one extra NAND2xp5 B 
    * - X5
      - A pin's capacitance is taken at its own flavour's fanout-of-four slew, but a net's edge comes from its driver. SL pins driven at R's 517 ps slew at 0.30 V draw 4 to 12% more (NAND2xp5_SL B 0.342 against 0.305 fF).
      - low
-     - No change. No chain of the bench mixes flavours yet.
-     - none
+     - No change. The bench's mixed chain drives SL pins from R stages and passes at every corner.
+     - ``chain_mixed`` in ``config/paths.toml``
    * - X6
      - The last index holds NOR3xp33_SL A's largest rise transition at 0.30 V by 0.5% (2171.9 against 2182.06 ps), and the slope of output slew against input slew there is 0.15 to 0.41, not near 1, so repeated probing was not needed for that reason.
      - low
@@ -869,8 +869,8 @@ The change measures transitions from 10% to 90% with a derate of 1, as the kit's
    * - W2
      - Chains of alternating flavours are fast: SL driving R -16.6 and -15.8% at 0.30 V and -14.5 and -13.4% at 0.40 V, R driving SL -11.6 and -12.0% at 0.30 V. An SL stage after an R stage is 42.6 to 50.0% fast in delay at 0.30 V.
      - high
-     - Not mended here. It is the case of the repair of mixed-flavour paths, which follows this one.
-     - ``glimmer:receivers:flavour_mix``
+     - Not mended. The bench now holds a chain of R, SL and L in turn, which passes at every corner (worst -8.39% at 0.30 V) while its SL XOR2xp5 behind an R stage is 37.4 to 40.5% fast. One table cannot serve both edge shapes that such pins see.
+     - ``chain_mixed`` in ``config/paths.toml``; ``glimmer:receivers:flavour_mix``
    * - W3
      - 120 of 439 stages on real nets lie within 5% or 2 ps. The first stage, fed by the waveform itself, is 7.3 to 10.9% slow in delay and 14.1 to 24.7% fast in slew on nets of four and nine receivers.
      - high

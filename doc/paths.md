@@ -73,36 +73,28 @@ The error is OpenSTA's gated arrival less ngspice's path delay, over ngspice's p
 
 ## Results
 
-| Build | Corner | Design | Chain R | Chain L | Chain SL | Three-function chain R | Verdict |
-|---|---|---|---|---|---|---|---|
-| CI sample | tt_0p70v | +9.80% | | | | | pass |
-| CI | tt_0p35v | +5.73% | | | | -3.61% | pass |
-| library | tt_0p70v | +4.00% | -3.02% | -2.90% | -2.94% | -2.40% | pass |
-| library | tt_0p55v | +5.35% | -3.29% | -3.53% | -3.37% | -2.50% | pass |
-| library | tt_0p45v | +6.39% | -3.61% | -4.00% | -3.86% | -2.76% | pass |
-| library | tt_0p40v | +6.58% | -3.82% | -4.33% | -4.26% | -3.23% | pass |
-| library | tt_0p35v | +6.32% | -3.93% | -4.96% | -4.73% | -3.59% | pass |
-| library | tt_0p30v | +5.41% | -4.24% | -5.62% | -5.26% | -4.02% | pass |
+| Build | Corner | Design | Chain R | Chain L | Chain SL | Mixed chain | Three-function chain R | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| CI sample | tt_0p70v | +9.80% | | | | | | pass |
+| CI | tt_0p35v | +5.73% | | | | | -3.61% | pass |
+| library | tt_0p70v | +4.00% | -3.02% | -2.90% | -2.94% | -3.19% | -2.40% | pass |
+| library | tt_0p55v | +5.35% | -3.29% | -3.53% | -3.37% | -4.21% | -2.50% | pass |
+| library | tt_0p45v | +6.39% | -3.61% | -4.00% | -3.86% | -5.38% | -2.76% | pass |
+| library | tt_0p40v | +6.58% | -3.82% | -4.33% | -4.26% | -6.17% | -3.23% | pass |
+| library | tt_0p35v | +6.32% | -3.93% | -4.96% | -4.73% | -7.35% | -3.59% | pass |
+| library | tt_0p30v | +5.41% | -4.24% | -5.62% | -5.26% | -8.39% | -4.02% | pass |
 
-Each figure is the worst case of its group. The CI rows come from `make ci-paths` on the tree committed as 0220ddb, and the library rows from `make library` of 0220ddb, whose `reports/paths.md` holds every case. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are 3 or 4 stages long against 5 to 8 on the CI builds. The CI sample at 0.70 V has no chain, because it holds no R NAND2xp5 or XOR2xp5.
+Each figure is the worst case of its group. The CI rows come from `make ci-paths` on the tree committed as 0220ddb. The library rows come from `python3 -m glimmerdelay paths --config config/paths.toml --build build/library` at 8de3409 on the Liberty of `make library` of 0220ddb, whose `reports/paths.md` holds every case, and they repeat that build's own bench run to the hundredth apart from the mixed chain, which it did not hold. The full library maps the design onto AOI21xp5, MAJIxp5 and NOR3xp33 as well, so its paths are 3 or 4 stages long against 5 to 8 on the CI builds. The CI sample at 0.70 V has no chain, because it holds no R NAND2xp5 or XOR2xp5.
 
-The chains are fast and the design is slow at every corner, and every corner passes. The CI sample's design at 0.70 V, eight stages whose nets carry one to three real receivers and no wire, is the closest to the bound.
+The chains are fast and the design is slow at every corner, and every corner passes. The CI sample's design at 0.70 V, eight stages whose nets carry one to three real receivers and no wire, is the closest to the bound. The mixed chain is the worst case at 0.30 and 0.35 V.
 
-The mixed chain came after that build. We ran it on a copy of the Liberty of `make library` of 0220ddb with `python3 -m glimmerdelay paths --config config/paths.toml --build build/trial_mixed --corner tt_0p30v --corner tt_0p35v --corner tt_0p40v`, on be554cd with the changes that add the chain. The design and the other chains repeat the library rows above to the hundredth in that run.
-
-| Corner | Rise, 0.3 fF | Fall, 0.3 fF | Rise, no wire | Fall, no wire | Stage 8 | Verdict |
-|---|---|---|---|---|---|---|
-| tt_0p40v | -5.48% | -5.39% | -6.17% | -5.83% | -23.1 to -31.5% | pass |
-| tt_0p35v | -6.40% | -6.65% | -7.29% | -7.35% | -29.8 to -36.5% | pass |
-| tt_0p30v | -7.12% | -7.41% | -8.31% | -8.39% | -37.4 to -40.5% | pass |
-
-The mixed chain is the worst case at 0.30 and 0.35 V. Stage 8 is the SL XOR2xp5 on the net of the R inverter of stage 7 and its nine SL pins, and it is read fastest. The SL stages 5 and 11 after an R stage are read 9 to 27% fast as well, and the SL stage 2 after the first R stage is 12 to 37% slow. The R stages carry 51 to 62% of the chain's delay and lie within 10% apart from the last, which is up to 16% fast, so the chain stays inside the bound. The mixed chain has not been run at 0.45, 0.55 or 0.70 V.
+The mixed chain passes only because its stage errors cancel. Stage 8, the SL XOR2xp5 on the net of the R inverter of stage 7 and its nine SL pins, is read 9.7 to 15.6% fast at 0.70 V and 37.4 to 40.5% fast at 0.30 V, and stage 2, the SL NAND2xp5 behind the first R stage, 9.6 to 12.3% slow at 0.70 V and up to 37.0% slow at 0.35 V. No table can hold such stages, because the delay of a pin depends on the shape of its input edge as well as on its 10-90% time. At 0.30 V an XOR2xp5_SL B pin at a 1.05 fF load whose net rises in 818 ps takes 257.6 ps behind an INVx2_R with nine more SL pins and 163.8 ps behind a NOR3xp33_SL into a capacitor. These two figures come from one-off ngspice runs outside the bench.
 
 ## Pin capacitance and transition
 
 A path depends on two figures that no single cell check judges: the capacitance that a stage's receivers present and the slew it passes on. A net of real receivers follows a capacitor of their charge up to the delay threshold as far as that threshold, and falls behind it once the receivers' Miller charge flows. A transition table read at that capacitance is therefore fast for the real net, and a path of such nets compounds the error, because each stage is read at the slew that the one before passed on. The written capacitance is the mean of that charge and the charge over the swing (Nominal NLDM characterisation, section Capacitance, leakage and energy), so a stage's delay is read somewhat slow and the slew it passes on somewhat fast, and along a path the two errors largely cancel.
 
-Under the earlier method, transitions from 20 to 80% over a waveform derate and the charge up to the threshold as the pin capacitance (`make library` of 0b0e546), the SL chain without wire was 10.78% fast at 0.40 V and 10.61% at 0.35 V, and the design 12.05% slow at 0.30 V, so those corners were set aside. The mean was chosen after runs of this bench at 0.30 and 0.35 V, so the bench at those corners is no independent check of it. Nets of four or nine receivers and chains that mix flavours are 9.2 to 16.6% fast at 0.30 to 0.40 V (design review table, Review of the loaded waveform and the mean capacitance). Of these the bench holds only `chain_mixed`, whose figures are given under Results.
+Under the earlier method, transitions from 20 to 80% over a waveform derate and the charge up to the threshold as the pin capacitance (`make library` of 0b0e546), the SL chain without wire was 10.78% fast at 0.40 V and 10.61% at 0.35 V, and the design 12.05% slow at 0.30 V, so those corners were set aside. The mean was chosen after runs of this bench at 0.30 and 0.35 V, so the bench at those corners is no independent check of it. Nets of four or nine receivers and chains that mix flavours are 9.2 to 16.6% fast at 0.30 to 0.40 V (design review table, Review of the loaded waveform and the mean capacitance). Of these the bench holds only `chain_mixed`. A chain with three more INVx2 pins of its own flavour on every net is 10.8 to 11.6% fast even at 0.70 V, where the kit's shipped Liberty times it within 1.0% with pin capacitances above the charge over the swing (one-off runs outside the bench, `glimmer:receivers:fanout`).
 
 ## Limits
 

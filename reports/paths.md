@@ -1,6 +1,6 @@
 # Timed paths against ngspice
 
-Made by `python3 -m glimmerdelay paths --config config/paths.toml --build build/library` at 0220ddb with changes to reports/devices.md, reports/dma.md, reports/dma_study.md, reports/library_0p30v.md, reports/library_0p35v.md, reports/library_0p40v.md, reports/library_0p45v.md, reports/library_0p55v.md, reports/library_0p70v.md, reports/library_low.md, reports/library_low_waveforms.png, reports/paths.md, verilog/AOI21xp5_ASAP7_75t_L.v, verilog/AOI21xp5_ASAP7_75t_R.v, verilog/AOI21xp5_ASAP7_75t_SL.v, verilog/INVx2_ASAP7_75t_L.v, verilog/INVx2_ASAP7_75t_R.v, verilog/INVx2_ASAP7_75t_SL.v, verilog/MAJIxp5_ASAP7_75t_L.v, verilog/MAJIxp5_ASAP7_75t_R.v, verilog/MAJIxp5_ASAP7_75t_SL.v, verilog/NAND2xp5_ASAP7_75t_L.v, verilog/NAND2xp5_ASAP7_75t_R.v, verilog/NAND2xp5_ASAP7_75t_SL.v, verilog/NOR3xp33_ASAP7_75t_L.v, verilog/NOR3xp33_ASAP7_75t_R.v, verilog/NOR3xp33_ASAP7_75t_SL.v, verilog/XOR2xp5_ASAP7_75t_L.v, verilog/XOR2xp5_ASAP7_75t_R.v, verilog/XOR2xp5_ASAP7_75t_SL.v, on the Liberty of `python3 -m glimmerdelay library --config config/library.toml` (built at 0220ddb), in 74.8 s.
+Made by `python3 -m glimmerdelay paths --config config/paths.toml --build build/library` at 8de3409, on the Liberty of `python3 -m glimmerdelay library --config config/library.toml` (built at 0220ddb), in 500.2 s.
 
 OpenSTA times the worst sensitised path of each output edge on a copy of the library in which every path instance keeps only the timing group that its side inputs make true. That arrival is gated against ngspice on the whole mapped netlist, within 10%. OpenSTA's arrival on the library as written, with the same case analysis, is given beside it as an upper bound.
 
@@ -61,8 +61,8 @@ OpenSTA times the worst sensitised path of each output edge on a copy of the lib
 | tt_0p55v | +5.35% (fall at 52.66 ps and 1.3 fF) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
 | tt_0p45v | +6.39% (fall at 70.3 ps and 1.3 fF) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
 | tt_0p40v | +6.58% (fall at 108 ps and 1.3 fF) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
-| tt_0p35v | +6.32% (fall at 49.17 ps and 1.3 fF) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
-| tt_0p30v | -5.62% (chain L rise, no wire) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
+| tt_0p35v | -7.35% (chain_mixed R/SL/L fall, no wire) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
+| tt_0p30v | -8.39% (chain_mixed R/SL/L fall, no wire) | pass | 35 | 3 AOI21xp5_ASAP7_75t_R, 12 INVx2_ASAP7_75t_L, 9 NAND2xp5_ASAP7_75t_R, 7 NOR3xp33_ASAP7_75t_R, 4 XOR2xp5_ASAP7_75t_R |
 
 ## Chains
 
@@ -86,6 +86,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p70v | chain_three | R | fall | 0.3 | 17.81 | 6 | 118.08 | 122.89 | 120.99 | -2.40% |
 | tt_0p70v | chain_three | R | rise | 0 | 22.1 | 6 | 117.57 | 118.97 | 120.17 | -2.16% |
 | tt_0p70v | chain_three | R | fall | 0 | 17.81 | 6 | 105.42 | 109.92 | 107.92 | -2.32% |
+| tt_0p70v | chain_mixed | R/SL/L | rise | 0.3 | 22.1 | 12 | 214.93 | 217.83 | 221.91 | -3.15% |
+| tt_0p70v | chain_mixed | R/SL/L | fall | 0.3 | 17.81 | 12 | 228.28 | 233.68 | 233.78 | -2.35% |
+| tt_0p70v | chain_mixed | R/SL/L | rise | 0 | 22.1 | 12 | 188.24 | 191.54 | 194.44 | -3.19% |
+| tt_0p70v | chain_mixed | R/SL/L | fall | 0 | 17.81 | 12 | 199.52 | 204.62 | 203.90 | -2.15% |
 | tt_0p55v | chain | R | rise | 0.3 | 31.28 | 12 | 439.76 | 445.06 | 453.17 | -2.96% |
 | tt_0p55v | chain | R | fall | 0.3 | 23.52 | 12 | 486.69 | 497.79 | 495.49 | -1.78% |
 | tt_0p55v | chain | R | rise | 0 | 31.28 | 12 | 377.78 | 384.08 | 390.64 | -3.29% |
@@ -102,6 +106,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p55v | chain_three | R | fall | 0.3 | 23.52 | 6 | 194.19 | 203.19 | 198.92 | -2.38% |
 | tt_0p55v | chain_three | R | rise | 0 | 31.28 | 6 | 194.58 | 197.08 | 199.28 | -2.36% |
 | tt_0p55v | chain_three | R | fall | 0 | 23.52 | 6 | 172.17 | 180.17 | 176.58 | -2.50% |
+| tt_0p55v | chain_mixed | R/SL/L | rise | 0.3 | 31.28 | 12 | 311.83 | 317.43 | 324.55 | -3.92% |
+| tt_0p55v | chain_mixed | R/SL/L | fall | 0.3 | 23.52 | 12 | 340.20 | 349.40 | 351.05 | -3.09% |
+| tt_0p55v | chain_mixed | R/SL/L | rise | 0 | 31.28 | 12 | 271.05 | 277.55 | 282.97 | -4.21% |
+| tt_0p55v | chain_mixed | R/SL/L | fall | 0 | 23.52 | 12 | 294.98 | 303.68 | 304.25 | -3.05% |
 | tt_0p45v | chain | R | rise | 0.3 | 51.86 | 12 | 817.45 | 826.95 | 842.44 | -2.97% |
 | tt_0p45v | chain | R | fall | 0.3 | 37.75 | 12 | 916.37 | 938.07 | 933.98 | -1.89% |
 | tt_0p45v | chain | R | rise | 0 | 51.86 | 12 | 695.48 | 706.98 | 721.54 | -3.61% |
@@ -118,6 +126,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p45v | chain_three | R | fall | 0.3 | 37.75 | 6 | 361.57 | 379.37 | 371.16 | -2.58% |
 | tt_0p45v | chain_three | R | rise | 0 | 51.86 | 6 | 361.18 | 365.58 | 371.44 | -2.76% |
 | tt_0p45v | chain_three | R | fall | 0 | 37.75 | 6 | 318.64 | 333.54 | 327.37 | -2.67% |
+| tt_0p45v | chain_mixed | R/SL/L | rise | 0.3 | 51.86 | 12 | 494.79 | 507.79 | 519.70 | -4.79% |
+| tt_0p45v | chain_mixed | R/SL/L | fall | 0.3 | 37.75 | 12 | 546.73 | 563.73 | 571.45 | -4.33% |
+| tt_0p45v | chain_mixed | R/SL/L | rise | 0 | 51.86 | 12 | 427.72 | 442.82 | 452.05 | -5.38% |
+| tt_0p45v | chain_mixed | R/SL/L | fall | 0 | 37.75 | 12 | 471.30 | 487.40 | 493.24 | -4.45% |
 | tt_0p40v | chain | R | rise | 0.3 | 79.54 | 12 | 1333.24 | 1347.24 | 1374.24 | -2.98% |
 | tt_0p40v | chain | R | fall | 0.3 | 59.99 | 12 | 1498.95 | 1536.95 | 1530.95 | -2.09% |
 | tt_0p40v | chain | R | rise | 0 | 79.54 | 12 | 1127.78 | 1145.78 | 1172.55 | -3.82% |
@@ -134,6 +146,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p40v | chain_three | R | fall | 0.3 | 59.99 | 6 | 594.75 | 625.05 | 610.46 | -2.57% |
 | tt_0p40v | chain_three | R | rise | 0 | 79.54 | 6 | 586.18 | 592.98 | 605.74 | -3.23% |
 | tt_0p40v | chain_three | R | fall | 0 | 59.99 | 6 | 521.18 | 546.38 | 536.06 | -2.78% |
+| tt_0p40v | chain_mixed | R/SL/L | rise | 0.3 | 79.54 | 12 | 713.67 | 738.57 | 755.03 | -5.48% |
+| tt_0p40v | chain_mixed | R/SL/L | fall | 0.3 | 59.99 | 12 | 790.17 | 818.67 | 835.16 | -5.39% |
+| tt_0p40v | chain_mixed | R/SL/L | rise | 0 | 79.54 | 12 | 615.92 | 643.82 | 656.44 | -6.17% |
+| tt_0p40v | chain_mixed | R/SL/L | fall | 0 | 59.99 | 12 | 678.50 | 706.40 | 720.52 | -5.83% |
 | tt_0p35v | chain | R | rise | 0.3 | 149.8 | 12 | 2705.80 | 2729.80 | 2789.41 | -3.00% |
 | tt_0p35v | chain | R | fall | 0.3 | 128.4 | 12 | 3035.20 | 3123.20 | 3107.62 | -2.33% |
 | tt_0p35v | chain | R | rise | 0 | 149.8 | 12 | 2275.99 | 2306.99 | 2369.03 | -3.93% |
@@ -150,6 +166,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p35v | chain_three | R | fall | 0.3 | 128.4 | 6 | 1229.20 | 1300.20 | 1259.60 | -2.41% |
 | tt_0p35v | chain_three | R | rise | 0 | 149.8 | 6 | 1179.99 | 1192.99 | 1223.90 | -3.59% |
 | tt_0p35v | chain_three | R | fall | 0 | 128.4 | 6 | 1067.54 | 1126.54 | 1099.32 | -2.89% |
+| tt_0p35v | chain_mixed | R/SL/L | rise | 0.3 | 149.8 | 12 | 1222.20 | 1281.20 | 1305.80 | -6.40% |
+| tt_0p35v | chain_mixed | R/SL/L | fall | 0.3 | 128.4 | 12 | 1352.91 | 1413.91 | 1449.24 | -6.65% |
+| tt_0p35v | chain_mixed | R/SL/L | rise | 0 | 149.8 | 12 | 1052.43 | 1114.43 | 1135.18 | -7.29% |
+| tt_0p35v | chain_mixed | R/SL/L | fall | 0 | 128.4 | 12 | 1161.25 | 1222.25 | 1253.37 | -7.35% |
 | tt_0p30v | chain | R | rise | 0.3 | 384.7 | 12 | 7698.20 | 7761.20 | 7947.39 | -3.14% |
 | tt_0p30v | chain | R | fall | 0.3 | 417.9 | 12 | 8533.70 | 8830.70 | 8780.46 | -2.81% |
 | tt_0p30v | chain | R | rise | 0 | 384.7 | 12 | 6434.40 | 6503.40 | 6719.52 | -4.24% |
@@ -166,6 +186,10 @@ Each chain is timed from its first stage's output to its end, with its side inpu
 | tt_0p30v | chain_three | R | fall | 0.3 | 417.9 | 6 | 3588.70 | 3830.70 | 3684.52 | -2.60% |
 | tt_0p30v | chain_three | R | rise | 0 | 384.7 | 6 | 3304.40 | 3336.40 | 3442.62 | -4.02% |
 | tt_0p30v | chain_three | R | fall | 0 | 417.9 | 6 | 3087.20 | 3289.20 | 3190.99 | -3.25% |
+| tt_0p30v | chain_mixed | R/SL/L | rise | 0.3 | 384.7 | 12 | 2803.00 | 2988.00 | 3017.88 | -7.12% |
+| tt_0p30v | chain_mixed | R/SL/L | fall | 0.3 | 417.9 | 12 | 3110.40 | 3320.40 | 3359.23 | -7.41% |
+| tt_0p30v | chain_mixed | R/SL/L | rise | 0 | 384.7 | 12 | 2408.20 | 2597.20 | 2626.43 | -8.31% |
+| tt_0p30v | chain_mixed | R/SL/L | fall | 0 | 417.9 | 12 | 2679.90 | 2889.90 | 2925.38 | -8.39% |
 
 ## tt_0p70v, worst case: fall at 41.51 ps and 1.3 fF
 
@@ -178,24 +202,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 16.33 | 16.07 | +0.25 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=1 A2=0 | 15.75 | 15.39 | +0.36 |
 
-## tt_0p70v, worst chain case: chain R rise, no wire
+## tt_0p70v, worst chain case: chain_mixed R/SL/L rise, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 231.17 ps and those of ngspice to 238.37 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 188.24 ps and those of ngspice to 194.44 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_R | A | B=1 | 11.44 | 10.20 | +1.24 |
-| s3 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 14.37 | 15.12 | -0.75 |
-| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 20.33 | 19.92 | +0.41 |
-| s5 | XOR2xp5_ASAP7_75t_R | A | B=0 | 30.31 | 31.13 | -0.82 |
-| s6 | MAJIxp5_ASAP7_75t_R | A | B=1 C=0 | 21.02 | 21.52 | -0.50 |
-| s7 | INVx2_ASAP7_75t_R | A | none | 28.30 | 28.35 | -0.05 |
-| s8 | XOR2xp5_ASAP7_75t_R | B | A=1 | 21.20 | 26.39 | -5.19 |
-| s9 | AOI21xp5_ASAP7_75t_R | B | A1=0 A2=1 | 22.40 | 21.86 | +0.54 |
-| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 18.30 | 19.08 | -0.78 |
-| s11 | NAND2xp5_ASAP7_75t_R | B | A=1 | 15.30 | 15.40 | -0.10 |
-| s12 | NOR3xp33_ASAP7_75t_R | C | A=0 B=0 | 18.60 | 19.02 | -0.42 |
-| s13 | INVx2_ASAP7_75t_R | A | none | 9.60 | 10.36 | -0.76 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 8.40 | 7.52 | +0.88 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 11.03 | 11.44 | -0.41 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 21.04 | 20.95 | +0.09 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 19.90 | 20.61 | -0.71 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 15.77 | 15.98 | -0.21 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 28.90 | 31.34 | -2.44 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 13.50 | 16.00 | -2.50 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 17.40 | 16.74 | +0.66 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 18.10 | 18.78 | -0.68 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 10.60 | 10.80 | -0.20 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 14.50 | 14.51 | -0.01 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 9.10 | 9.77 | -0.67 |
 
 False paths passed over at tt_0p70v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
@@ -212,24 +236,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 29.20 | 29.05 | +0.14 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=1 A2=0 | 25.40 | 24.36 | +1.04 |
 
-## tt_0p55v, worst chain case: chain L rise, no wire
+## tt_0p55v, worst chain case: chain_mixed R/SL/L rise, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 256.08 ps and those of ngspice to 265.46 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 271.05 ps and those of ngspice to 282.97 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_L | A | B=1 | 12.85 | 11.47 | +1.38 |
-| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 15.48 | 16.53 | -1.05 |
-| s4 | AOI21xp5_ASAP7_75t_L | A1 | A2=1 B=0 | 23.09 | 22.68 | +0.41 |
-| s5 | XOR2xp5_ASAP7_75t_L | A | B=0 | 33.95 | 34.99 | -1.04 |
-| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 22.91 | 23.65 | -0.74 |
-| s7 | INVx2_ASAP7_75t_L | A | none | 31.60 | 31.99 | -0.39 |
-| s8 | XOR2xp5_ASAP7_75t_L | B | A=1 | 23.00 | 28.56 | -5.56 |
-| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 25.30 | 24.88 | +0.42 |
-| s10 | MAJIxp5_ASAP7_75t_L | C | A=0 B=1 | 19.90 | 20.92 | -1.02 |
-| s11 | NAND2xp5_ASAP7_75t_L | B | A=1 | 17.30 | 17.48 | -0.18 |
-| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 19.90 | 20.64 | -0.74 |
-| s13 | INVx2_ASAP7_75t_L | A | none | 10.80 | 11.68 | -0.88 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 10.67 | 9.26 | +1.41 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 14.45 | 15.03 | -0.58 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 33.64 | 33.48 | +0.16 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 27.15 | 28.81 | -1.66 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 20.84 | 21.24 | -0.40 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 43.20 | 47.43 | -4.23 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 18.60 | 23.57 | -4.97 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 24.60 | 23.67 | +0.93 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 29.60 | 30.73 | -1.13 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 14.50 | 15.02 | -0.52 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 18.90 | 19.08 | -0.18 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 14.90 | 15.66 | -0.76 |
 
 False paths passed over at tt_0p55v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
@@ -246,24 +270,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 57.30 | 56.34 | +0.96 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=1 A2=0 | 46.70 | 44.63 | +2.07 |
 
-## tt_0p45v, worst chain case: chain L rise, no wire
+## tt_0p45v, worst chain case: chain_mixed R/SL/L rise, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 384.98 ps and those of ngspice to 401.01 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 427.72 ps and those of ngspice to 452.05 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_L | A | B=1 | 18.63 | 16.38 | +2.25 |
-| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 22.57 | 24.38 | -1.81 |
-| s4 | AOI21xp5_ASAP7_75t_L | A1 | A2=1 B=0 | 34.70 | 34.01 | +0.69 |
-| s5 | XOR2xp5_ASAP7_75t_L | A | B=0 | 52.38 | 54.43 | -2.05 |
-| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 34.10 | 35.53 | -1.43 |
-| s7 | INVx2_ASAP7_75t_L | A | none | 46.60 | 46.91 | -0.31 |
-| s8 | XOR2xp5_ASAP7_75t_L | B | A=1 | 35.40 | 44.38 | -8.98 |
-| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 38.00 | 37.30 | +0.70 |
-| s10 | MAJIxp5_ASAP7_75t_L | C | A=0 B=1 | 31.20 | 33.20 | -2.00 |
-| s11 | NAND2xp5_ASAP7_75t_L | B | A=1 | 26.00 | 26.25 | -0.25 |
-| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 28.30 | 29.99 | -1.69 |
-| s13 | INVx2_ASAP7_75t_L | A | none | 17.10 | 18.25 | -1.15 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 14.90 | 12.20 | +2.70 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 20.18 | 20.95 | -0.77 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 58.64 | 58.55 | +0.09 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 39.70 | 44.29 | -4.59 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 29.60 | 30.27 | -0.67 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 71.90 | 78.30 | -6.40 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 28.20 | 39.25 | -11.05 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 37.20 | 35.61 | +1.59 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 53.00 | 55.19 | -2.19 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 22.20 | 23.65 | -1.45 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 27.00 | 27.22 | -0.22 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 25.20 | 26.57 | -1.37 |
 
 False paths passed over at tt_0p45v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
@@ -280,24 +304,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 95.50 | 94.08 | +1.42 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=1 A2=0 | 76.80 | 73.56 | +3.23 |
 
-## tt_0p40v, worst chain case: chain L rise, no wire
+## tt_0p40v, worst chain case: chain_mixed R/SL/L rise, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 522.46 ps and those of ngspice to 546.10 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 615.92 ps and those of ngspice to 656.44 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_L | A | B=1 | 24.75 | 21.51 | +3.24 |
-| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 30.25 | 32.95 | -2.70 |
-| s4 | AOI21xp5_ASAP7_75t_L | A1 | A2=1 B=0 | 46.76 | 45.92 | +0.84 |
-| s5 | XOR2xp5_ASAP7_75t_L | A | B=0 | 71.90 | 75.23 | -3.33 |
-| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 46.30 | 48.49 | -2.19 |
-| s7 | INVx2_ASAP7_75t_L | A | none | 62.00 | 62.88 | -0.88 |
-| s8 | XOR2xp5_ASAP7_75t_L | B | A=1 | 49.20 | 61.13 | -11.93 |
-| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 51.30 | 50.52 | +0.78 |
-| s10 | MAJIxp5_ASAP7_75t_L | C | A=0 B=1 | 43.50 | 46.44 | -2.94 |
-| s11 | NAND2xp5_ASAP7_75t_L | B | A=1 | 35.30 | 35.60 | -0.30 |
-| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 37.50 | 40.16 | -2.66 |
-| s13 | INVx2_ASAP7_75t_L | A | none | 23.70 | 25.27 | -1.57 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 19.68 | 15.30 | +4.38 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 26.17 | 27.05 | -0.88 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 89.87 | 90.00 | -0.13 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 54.10 | 62.49 | -8.39 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 38.80 | 39.65 | -0.85 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 107.70 | 116.53 | -8.83 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 39.90 | 58.26 | -18.36 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 50.70 | 48.60 | +2.10 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 83.60 | 87.13 | -3.53 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 31.80 | 35.11 | -3.31 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 36.50 | 36.74 | -0.24 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 37.10 | 39.58 | -2.48 |
 
 False paths passed over at tt_0p40v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
@@ -314,24 +338,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 196.50 | 198.49 | -1.99 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=1 A2=0 | 161.20 | 154.89 | +6.31 |
 
-## tt_0p35v, worst chain case: chain L rise, no wire
+## tt_0p35v, worst chain case: chain_mixed R/SL/L fall, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 794.37 ps and those of ngspice to 835.84 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 1161.25 ps and those of ngspice to 1253.37 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_L | A | B=1 | 36.69 | 31.44 | +5.25 |
-| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 45.68 | 50.36 | -4.68 |
-| s4 | AOI21xp5_ASAP7_75t_L | A1 | A2=1 B=0 | 70.10 | 69.34 | +0.76 |
-| s5 | XOR2xp5_ASAP7_75t_L | A | B=0 | 110.70 | 116.59 | -5.89 |
-| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 71.10 | 74.58 | -3.48 |
-| s7 | INVx2_ASAP7_75t_L | A | none | 92.90 | 94.67 | -1.77 |
-| s8 | XOR2xp5_ASAP7_75t_L | B | A=1 | 75.90 | 94.39 | -18.49 |
-| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 77.00 | 76.61 | +0.39 |
-| s10 | MAJIxp5_ASAP7_75t_L | C | A=0 B=1 | 68.40 | 73.25 | -4.85 |
-| s11 | NAND2xp5_ASAP7_75t_L | B | A=1 | 53.40 | 54.33 | -0.93 |
-| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 55.90 | 60.80 | -4.90 |
-| s13 | INVx2_ASAP7_75t_L | A | none | 36.60 | 39.49 | -2.89 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 24.05 | 19.93 | +4.12 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 74.80 | 69.97 | +4.83 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 182.70 | 199.54 | -16.84 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 70.30 | 81.43 | -11.13 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 70.00 | 64.33 | +5.67 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 197.60 | 215.56 | -17.96 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 64.50 | 92.30 | -27.80 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 60.10 | 69.36 | -9.26 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 156.60 | 156.33 | +0.27 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 45.60 | 56.93 | -11.33 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 108.00 | 100.77 | +7.23 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 107.00 | 126.92 | -19.92 |
 
 False paths passed over at tt_0p35v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
@@ -348,24 +372,24 @@ Path from vote[1] (fall) to alarm (fall), with level[0]=0 level[1]=0 level[2]=0 
 | u29 | NAND2xp5_ASAP7_75t_R | B | A=1 | 577.00 | 599.73 | -22.73 |
 | u30 | AOI21xp5_ASAP7_75t_R | B | A1=0 A2=1 | 489.00 | 472.75 | +16.25 |
 
-## tt_0p30v, worst chain case: chain L rise, no wire
+## tt_0p30v, worst chain case: chain_mixed R/SL/L fall, no wire
 
-Timed from s1/Y. Stage delays of OpenSTA sum to 1455.61 ps and those of ngspice to 1542.35 ps.
+Timed from s1/Y. Stage delays of OpenSTA sum to 2679.90 ps and those of ngspice to 2925.38 ps.
 
 | Instance | Cell | Pin | Side inputs | OpenSTA (ps) | ngspice (ps) | Difference |
 |---|---|---|---|---|---|---|
-| s2 | NAND2xp5_ASAP7_75t_L | A | B=1 | 65.01 | 54.66 | +10.35 |
-| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 83.80 | 93.44 | -9.64 |
-| s4 | AOI21xp5_ASAP7_75t_L | A1 | A2=1 B=0 | 125.80 | 125.52 | +0.28 |
-| s5 | XOR2xp5_ASAP7_75t_L | A | B=0 | 203.30 | 216.02 | -12.72 |
-| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 132.60 | 138.52 | -5.92 |
-| s7 | INVx2_ASAP7_75t_L | A | none | 167.70 | 172.55 | -4.85 |
-| s8 | XOR2xp5_ASAP7_75t_L | B | A=1 | 140.90 | 174.50 | -33.60 |
-| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 138.50 | 139.32 | -0.82 |
-| s10 | MAJIxp5_ASAP7_75t_L | C | A=0 B=1 | 130.00 | 139.45 | -9.45 |
-| s11 | NAND2xp5_ASAP7_75t_L | B | A=1 | 97.00 | 100.77 | -3.77 |
-| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 102.00 | 112.18 | -10.18 |
-| s13 | INVx2_ASAP7_75t_L | A | none | 69.00 | 75.42 | -6.42 |
+| s2 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 49.20 | 39.08 | +10.12 |
+| s3 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 133.70 | 121.24 | +12.46 |
+| s4 | AOI21xp5_ASAP7_75t_R | A1 | A2=1 B=0 | 501.30 | 528.05 | -26.75 |
+| s5 | XOR2xp5_ASAP7_75t_SL | A | B=0 | 146.70 | 180.36 | -33.66 |
+| s6 | MAJIxp5_ASAP7_75t_L | A | B=1 C=0 | 124.00 | 115.39 | +8.61 |
+| s7 | INVx2_ASAP7_75t_R | A | none | 537.00 | 573.21 | -36.21 |
+| s8 | XOR2xp5_ASAP7_75t_SL | B | A=1 | 142.00 | 227.01 | -85.01 |
+| s9 | AOI21xp5_ASAP7_75t_L | B | A1=0 A2=1 | 132.00 | 160.78 | -28.78 |
+| s10 | MAJIxp5_ASAP7_75t_R | C | A=0 B=1 | 380.00 | 378.55 | +1.45 |
+| s11 | NAND2xp5_ASAP7_75t_SL | B | A=1 | 91.00 | 124.28 | -33.28 |
+| s12 | NOR3xp33_ASAP7_75t_L | C | A=0 B=0 | 200.00 | 191.56 | +8.44 |
+| s13 | INVx2_ASAP7_75t_R | A | none | 243.00 | 285.88 | -42.88 |
 
 False paths passed over at tt_0p30v: vote[0] u2/A1 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[0] u2/A1 u2/Y u3/B u3/Y u34/A u34/Y parity; vote[2] u2/A2 u2/Y u3/B u3/Y u29/B u29/Y u30/B u30/Y alarm; vote[2] u2/A2 u2/Y u3/B u3/Y u34/A u34/Y parity.
 
